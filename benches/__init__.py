@@ -1,0 +1,1 @@
+"""uslock benches: command benches run by signoff, and their helpers."""

@@ -1,0 +1,189 @@
+"""Common plumbing for the project's command benches.
+
+A bench run by signoff finds its corner in the SIGNOFF_* environment and the
+leaf cells in $SIGNOFF_NETLIST; the composite levels (la, ring, hogge_pd, fd,
+div, deser, lane) are .included from circuits/. Run on its own (while
+designing), a bench takes its corner from the locked limits file and the leaf
+cells straight from circuits/.
+
+Every failure raises: a simulation that did not finish, an ngspice error, a
+failed measure or an unparsed number is never a pass or a zero.
+"""
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+LEAVES = ["term", "ctle", "la_stage", "offdac", "cml_latch", "cml_xor", "cp", "cpdac",
+          "lpf", "vco_cell", "phbuf", "fd_logic", "c2c", "bias"]
+COMPOSITES = ["la", "ring", "hogge_pd", "fd", "div", "deser", "lane"]
+
+
+class BenchError(RuntimeError):
+    """A bench could not produce its figure."""
+
+
+def system() -> dict:
+    """The project's numbers (config/system.toml)."""
+    with open(ROOT / "config" / "system.toml", "rb") as fh:
+        return tomllib.load(fh)
+
+
+def _limits() -> dict:
+    with open(ROOT / "signoff" / "uslock.limits.toml", "rb") as fh:
+        return tomllib.load(fh)
+
+
+def corner(name: str | None = None) -> dict:
+    """The corner this run is at: from signoff's environment, else by name
+    from the locked limits file. Keys: name, process, vdd, temp, rscale,
+    cscale, wscale, cwire, vtsigma, seed (None when no mismatch is drawn)."""
+    env = os.environ
+    if name is None and "SIGNOFF_CORNER" in env:
+        c = {"name": env["SIGNOFF_CORNER"], "process": env["SIGNOFF_PROCESS"],
+             "vdd": float(env["SIGNOFF_VDD"]), "temp": float(env["SIGNOFF_TEMP"])}
+        for key in ("rscale", "cscale", "wscale", "cwire", "vtsigma"):
+            c[key] = float(env["SIGNOFF_" + key.upper()])
+        seed = env.get("SIGNOFF_SEED", "")
+        c["seed"] = int(seed) if seed.strip() else None
+        return c
+    name = name or "tt"
+    for cn in _limits()["corner"]:
+        if cn["name"] == name:
+            c = {"name": cn["name"], "process": cn["process"], "vdd": float(cn["vdd"]),
+                 "temp": float(cn["temp"]), "seed": None}
+            c.update({k: float(v) for k, v in cn["params"].items()})
+            wscale = env.get("USLOCK_WSCALE")
+            if wscale:
+                c["wscale"] = float(wscale)
+            return c
+    raise BenchError(f"no corner named {name!r} in signoff/uslock.limits.toml")
+
+
+def header_text(c: dict) -> str:
+    """The corner's header: signoff's own file when it gave one, else the
+    same lines written from the corner."""
+    hdr = os.environ.get("SIGNOFF_HEADER")
+    if hdr and os.environ.get("SIGNOFF_CORNER") == c["name"]:
+        return Path(hdr).read_text()
+    models = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}[c["process"]]
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise BenchError("PDK_ROOT is not set")
+    lines = [f"* {c['name']}", f".include {pdk}/asap7/models/ngspice/{models}",
+             ".option seed=1", f".temp {c['temp']:g}", f".param vdd={c['vdd']:g}"]
+    for key in ("rscale", "cscale", "wscale", "cwire", "vtsigma"):
+        lines.append(f".param {key}={c[key]:g}")
+    return "\n".join(lines) + "\n"
+
+
+def leaf_netlist_text() -> str:
+    """The leaf cells: $SIGNOFF_NETLIST under signoff, else circuits/*.sp."""
+    net = os.environ.get("SIGNOFF_NETLIST")
+    if net:
+        return Path(net).read_text()
+    parts = []
+    for leaf in LEAVES:
+        p = ROOT / "circuits" / f"{leaf}.sp"
+        if p.exists():
+            parts.append(p.read_text())
+    return "\n".join(parts)
+
+
+def composite_includes(names) -> str:
+    """.include lines for composite levels (they only instantiate leaves)."""
+    out = []
+    for n in names:
+        p = ROOT / "circuits" / f"{n}.sp"
+        if not p.exists():
+            raise BenchError(f"missing composite circuits/{n}.sp")
+        out.append(f".include {p}")
+    return "\n".join(out) + "\n"
+
+
+def run_dir(sub: str) -> Path:
+    """A folder for this bench's runs: under $SIGNOFF_DIR, else build/runs."""
+    base = Path(os.environ.get("SIGNOFF_DIR") or (ROOT / "build" / "runs"))
+    d = base / sub
+    d.mkdir(parents=True, exist_ok=True)
+    return d
+
+
+_ERR = re.compile(r"(^|\n)\s*(error|fatal)\b|timestep too small|singular matrix|"
+                  r"simulation\(s\) aborted|no such (file|vector)|unknown subckt|"
+                  r"could not find|cannot find|doAnalyses: |measure .* failed|"
+                  r"is not (defined|a valid)", re.IGNORECASE)
+
+
+def run_ngspice(deck: str, folder: Path, name: str, timeout_s: float = 3600.0) -> str:
+    """Write DECK as folder/name.sp, run ngspice in batch there with one
+    thread, and return its log. Raises BenchError when the run failed in any
+    way ngspice reports (ngspice may exit 0 after an abort)."""
+    folder.mkdir(parents=True, exist_ok=True)
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise BenchError("PDK_ROOT is not set")
+    (folder / ".spiceinit").write_text(
+        f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\nset num_threads=1\nset ngbehavior=hsa\n")
+    deck_path = folder / f"{name}.sp"
+    deck_path.write_text(deck)
+    log_path = folder / f"{name}.log"
+    try:
+        proc = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder,
+                              capture_output=True, text=True, timeout=timeout_s)
+    except subprocess.TimeoutExpired as exc:
+        raise BenchError(f"ngspice {name}: time-out after {timeout_s:g} s") from exc
+    log = proc.stdout + "\n" + proc.stderr
+    log_path.write_text(log)
+    bad = [ln for ln in log.splitlines() if _ERR.search("\n" + ln)
+           and "warning" not in ln.lower()]
+    if proc.returncode != 0 or bad:
+        raise BenchError(f"ngspice {name} failed (exit {proc.returncode}) in {folder}: "
+                         + "; ".join(bad[:5]))
+    if "USLOCK_DONE" not in log:
+        raise BenchError(f"ngspice {name}: the deck's closing echo USLOCK_DONE is missing "
+                         f"(run did not finish), see {log_path}")
+    return log
+
+
+def meas(log: str, key: str) -> float:
+    """The value that `meas`/`print`/`echo` wrote as 'key = number'. A
+    missing or unparsable value raises (a failed meas keeps no value here)."""
+    m = list(re.finditer(rf"^\s*{re.escape(key)}\s*=\s*([-+0-9.eE]+)\b", log, re.M))
+    if not m:
+        raise BenchError(f"no value for {key!r} in the log")
+    try:
+        return float(m[-1].group(1))
+    except ValueError as exc:
+        raise BenchError(f"unparsable value for {key!r}: {m[-1].group(1)!r}") from exc
+
+
+def read_wrdata(path: Path, ncols: int) -> np.ndarray:
+    """Read an ngspice wrdata file of NCOLS vectors: returns t and each
+    vector's values as columns (t, v1, v2, ...). Raises on a missing file or
+    a row of the wrong width."""
+    if not Path(path).exists():
+        raise BenchError(f"missing waveform file {path}")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * ncols:
+        raise BenchError(f"{path}: {data.shape[1]} columns, expected {2 * ncols}")
+    return np.column_stack([data[:, 0]] + [data[:, 2 * k + 1] for k in range(ncols)])
+
+
+def deck_head(title: str, c: dict, composites=()) -> str:
+    """Title, the corner's header, the leaf cells and the composites."""
+    return (f"* {title}\n" + header_text(c) + "\n" + leaf_netlist_text() + "\n"
+            + composite_includes(composites))
+
+
+def figure(name: str, value: float, fmt: str = "{:.6g}") -> None:
+    """Print a figure as signoff reads it: 'name = number'."""
+    if value is None or not np.isfinite(value):
+        raise BenchError(f"figure {name} has no finite value: {value!r}")
+    print(f"{name} = {fmt.format(value)}", flush=True)

@@ -1,0 +1,45 @@
+# Design conventions
+
+These hold between every pair of blocks; each cell's header repeats the part
+that it relies on. The numbers live in `config/system.toml`.
+
+## Devices and passives
+- ASAP7 BSIM-CMG cards `nmos_lvt`, `pmos_lvt` (also `_rvt`, `_slvt` where a
+  cell says why), `l=20n`, size by `nfin=`. Device names start with `N`.
+- Every R is `{value*rscale}`, every C `{value*cscale}`; every internal net
+  and every output port of a leaf cell carries `C... net vss {cwire*wscale}`.
+  A leaf loads its outputs with that wire cap; inputs get theirs from the
+  driver. Composites only instantiate.
+- Nothing but transistors, R and C inside `circuits/`.
+
+## Bias
+- One `bias` cell in the lane mirrors `iref` (100 uA, from outside the IP)
+  into a diode `nmos_lvt l=20n nfin=10`; its gate is `vbn`.
+- Every tail in the IP is an `nmos_lvt l=20n` with its gate on `vbn`:
+  `nfin=n` gives about `n * 10 uA` (each cell states the current it measured
+  at its own Vds).
+
+## Signal levels
+- CML: output high near vdd, single-ended swing 0.3 to 0.45 V (0.35 V
+  design target at typical), common mode about vdd - swing/2. A CML latch on
+  this kit needs 0.3 V of swing at its clock and data.
+- CMOS code bits (band3..0, os5..0, cs5..0, cal, fll_en, pll_en): 0 or vdd,
+  MSB first in port order. A cell that needs a complement makes it inside.
+- Pads: the bench transmitter holds the common mode at 0.45 V; `term` is two
+  50 ohm legs to a decoupled centre tap, so the CTLE sees that common mode.
+
+## Loop signs
+- Loop voltage: vctrl = v(vc_p) - v(vc_n), its common mode held by the
+  charge pump's CMFB at about vdd/2. Ring frequency rises with vctrl.
+- `up` raises vctrl (raises frequency), `dn` lowers it: the quadricorrelator
+  gives up when the ring is slower than the data; the Hogge detector's `err`
+  drives up and `ref` drives dn.
+- The half-rate Hogge detector's err pulses are 0.5 UI wide at lock and its
+  ref pulses 1 UI, so the PLL's pump weights err twice ref (cp parameters).
+- I is the ring's 0-degree tap, Q its 90-degree tap; Q lags I by 90 degrees.
+  Latches are transparent while ck_p is high.
+
+## Simulation
+- `set num_threads=1`, one ngspice a core, time step 0.5 ps, fixed seeds.
+- Corners, models and temperature come from signoff's header (or from
+  `benches/common.py` when a bench runs on its own), never from a deck.
