@@ -1,0 +1,47 @@
+# uslock: make help lists every target.
+SHELL := /bin/bash
+VENV ?= .venv
+PY := $(VENV)/bin/python
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+export MPLBACKEND := Agg
+BENCH ?= lane
+CORNER ?= tt
+CONFIG := signoff/uslock.toml
+
+.PHONY: help venv channel sim lane pytest test signoff plots clean
+
+help:            ## list every target with its effect
+	@grep -E '^[a-z-]+:.*##' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t 18
+
+venv: $(VENV)/.done   ## make the Python venv with the packages the project imports
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(PY) -m pip install -q --upgrade pip
+	$(PY) -m pip install -q -r requirements.txt
+	touch $@
+
+channel: venv    ## regenerate the channel's SPICE ladder from the Python model
+	$(PY) -m model.channel --write benches/channel_ladder.sp
+
+sim: venv        ## run one bench at one corner: make sim BENCH=ring CORNER=tt
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+lane: venv       ## the main job: the whole transistor lane carrying PRBS7 at typical
+	signoff sim $(CONFIG) lane --corner tt
+
+pytest: venv     ## the project's own tests of its measurement code
+	$(PY) -m pytest -q tests
+
+signoff: venv    ## the whole sign-off run (all benches, all corners)
+	signoff lock
+	signoff run $(CONFIG)
+
+test: pytest signoff   ## the README's test command: pytest, then the whole sign-off run
+	@echo "pending rows (signoff/pending):"; cat signoff/pending
+
+plots: venv      ## the committed PNGs (channel loss, LA eye) from fresh runs
+	$(PY) scripts/plot_channel.py
+	$(PY) scripts/plot_eye.py
+
+clean:           ## remove build outputs
+	rm -rf build
