@@ -1,0 +1,1 @@
+"""uslock's Python models (the channel, and the lane's behavioural model)."""
