@@ -25,7 +25,7 @@ that it relies on. The numbers live in `config/system.toml`.
   this kit needs 0.3 V of swing at its clock and data.
 - CMOS code bits (band3..0, os5..0, cs5..0, cal, fll_en, pll_en): 0 or vdd,
   MSB first in port order. A cell that needs a complement makes it inside.
-- Pads: the bench transmitter holds the common mode at 0.45 V; `term` is two
+- Pads: the bench transmitter holds the common mode at 0.55 V (so the CTLE tails keep saturation); `term` is two
   50 ohm legs to a decoupled centre tap, so the CTLE sees that common mode.
 
 ## Loop signs
