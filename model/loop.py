@@ -164,9 +164,11 @@ def design(*, i_up_a, kvco_hz_per_v, transition_density, c_f, zeta, c2_over_c):
     }
 
 
-# The design point (circuits/cp.sp PLL weights nup=2 ndn=1, ~10 uA a fin;
-# the ring's Kvco as estimated before its bench: 4 GHz * 0.2 / 0.4 V).
-DESIGN = dict(i_up_a=20e-6, kvco_hz_per_v=2e9, transition_density=0.5,
+# The design point: circuits/cp.sp PLL weights nup=2 ndn=1, whose effective
+# up current is 15.7 uA (schematic, tt: benches/loop.py --corner tt,
+# cp_iup_eff_ua); the ring's Kvco as estimated before its bench
+# (4 GHz * 0.2 / 0.4 V).
+DESIGN = dict(i_up_a=15.7e-6, kvco_hz_per_v=2e9, transition_density=0.5,
               c_f=5e-12, zeta=2.0, c2_over_c=1 / 100)
 
 if __name__ == "__main__":

@@ -1,0 +1,30 @@
+* lpf: floating RC loop filter of the PLL/FLL between the loop nodes.
+*
+*   vc_p ---+---[Rz 10k] ---zc---[Cz 5p]---+--- vc_n
+*           +-------------[C2 50f]---------+
+*           Ccm_p 25f                   Ccm_n 25f      (to vss)
+*
+* ports: vc_p:B vc_n:B vss:B
+* operating point: no DC current; the charge pump's CMFB holds both nodes at
+*   ~vdd/2; vctrl = v(vc_p) - v(vc_n) in -0.2..+0.2 V.
+* sizes (model/loop.py, `python -m model.loop`; design by damping and
+*   jitter peaking after "An integrated CMOS optical receiver with clock and
+*   data recovery circuit", section 4.2.1.3): PLL pump Iup = 15.7 uA effective (cp
+*   nup=2 ndn=1, schematic tt), PD gain Iup*D/pi = 2.5 uA/rad at D = 0.5, Kvco 2 GHz/V
+*   (estimate): Cz 5 pF gives fn = 12.6 MHz; zeta = 2 (0.26 dB peaking,
+*   equation 4.25) sets Rz = 2 zeta/(wn Cz) = 10k; the -3 dB jitter
+*   bandwidth is ~54 MHz (model). C2 = Cz/100 puts the ripple pole at
+*   ~315 MHz, ~6x the crossover; Ccm_p/n hold the common mode against the
+*   pump's switching kicks (they add 12.5 fF across the filter).
+* corners: Rz, Cz, C2 move by rscale/cscale (+-20 %): zeta ~ R sqrt(C)
+*   moves by up to +-30 %, fn ~ 1/sqrt(C) by +-10 %.
+.subckt lpf vc_p vc_n vss
+Rz vc_p zc {10k*rscale}
+Cz zc vc_n {5p*cscale}
+C2 vc_p vc_n {50f*cscale}
+Ccm_p vc_p vss {25f*cscale}
+Ccm_n vc_n vss {25f*cscale}
+Cw_vc_p vc_p vss {cwire*wscale}
+Cw_vc_n vc_n vss {cwire*wscale}
+Cw_zc zc vss {cwire*wscale}
+.ends lpf
