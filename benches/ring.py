@@ -1,0 +1,437 @@
+"""Ring bench: band coverage of the uslock ring (circuits/ring.sp) at one corner.
+
+Measures, against the specification's row "4 GHz inside one band with 8 %
+headroom either side, every corner (transistors, ring bench)":
+  for each of the 16 bands (band3..band0 as CMOS levels, 0/vdd), the ring
+  frequency at vctrl = v(vc_p) - v(vc_n) in VCTRL_POINTS_V (-0.2 .. +0.2 V,
+  common mode vdd/2), taken from the zero crossings of the I output
+  v(i_p) - v(i_n) after start-up; then the band that holds 4 GHz best
+  (largest min(headroom below, headroom above)), the loop voltage bisected
+  in that band to within 0.02 % of 4 GHz, Kvco there, the ring's supply
+  current and the phase buffers' swing, common mode and I/Q phase.
+
+Prints (figure = value): band, headroom_below_pct, headroom_above_pct,
+vctrl_4ghz_v, f_bisected_hz, kvco_hz_per_v, ring_current_ua, i_swing_v,
+i_cm_v, q_swing_v, iq_phase_deg, and a band table.
+
+Bench circuit (every deck): the ring with its own supply Vsup (no source shares a
+net's name: ngspice 45 crashes on .ic when one does); the bias cell
+(circuits/bias.sp) fed 100 uA from a separate supply through an I source;
+vc_p/vc_n each driven from an ideal bench source through 1 kohm with the
+loop filter's capacitance (1 pF floating, 0.2 pF each to vss); band bits
+from ideal sources through 1 kohm; I loaded with 10 cml_latch clock pairs
+(nmos_lvt nfin=8 gates on 12-fin tails at vbn, drains on a separate load
+supply; lumped into one pair of the same gate area), Q with 2 latch data
+pairs (nfin=6) plus 8 clock-pair dummies so that I and Q carry about equal
+loads (the lane must balance Q the same way to keep the 90 degrees). The ring starts from an .ic kick on
+s0 (operating point with s0_p high, s0_n low, then released).
+
+Run: python3 -m benches.ring [--corner tt|slow|fast] (USLOCK_WSCALE=2 for
+doubled wire loads, USLOCK_JOBS parallel ngspice processes, default 4).
+Under signoff the corner comes from SIGNOFF_* and the leaf cells from
+$SIGNOFF_NETLIST (benches/common.py).
+
+Reusable pieces (the lane bench imports them):
+  sweep_bands(c, folder, jobs=None) -> table
+  choose_band(table) -> (band, below_pct, above_pct)
+  bisect_vctrl(c, band, folder, tol=2e-4, table=None) -> vctrl
+  ring_snapshot(c, band, vctrl, folder) -> dict
+  ring_ic(c, band, vctrl, folder, phase=0.0) -> dict node -> voltage
+"""
+from __future__ import annotations
+
+import argparse
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from benches.common import (BenchError, corner, deck_head, figure, meas, run_dir,
+                            run_ngspice, system)
+
+F_TARGET_HZ = system()["link"]["clock_hz"]
+BANDS = int(system()["link"]["bands"])
+VCTRL_POINTS_V = (-0.2, 0.0, 0.2)
+VCTRL_MIN_V, VCTRL_MAX_V = -0.2, 0.2
+TSTEP_S = system()["sim"]["tstep_s"]
+TSTOP_S = 2.4e-9          # one transient per vctrl point
+TSETTLE_S = 0.75e-9       # start-up left out of the frequency measurement
+TSTOP_LONG_S = 4.5e-9     # bisection and snapshot runs: longer settle, more periods
+TSETTLE_LONG_S = 2.0e-9
+R_SRC_OHM = 1e3           # source impedance of the vc drivers and band bits
+C_LF_F = 1e-12            # loop filter capacitance, floating vc_p - vc_n
+C_VC_F = 0.2e-12          # charge-pump output capacitance, each vc node to vss
+
+STAGE_NODES = [f"s{k}_{s}" for k in range(4) for s in "pn"]
+OUT_NODES = ["i_p", "i_n", "q_p", "q_n"]
+# the AC-coupled varactor nodes inside each stage (slow: their DC settles
+# through 20 kohm); the lane should start them from the snapshot too
+VAR_NODES = [f"xs{k}.{n}_{s}" for k in range(4) for n in ("va", "vb") for s in "pn"]
+WAVE_VECS = ([f"v(xring.{n})" for n in STAGE_NODES] + [f"v({n})" for n in OUT_NODES]
+             + [f"v(xring.{n})" for n in VAR_NODES] + ["i(vsup)"])
+WAVE_KEYS = STAGE_NODES + OUT_NODES + VAR_NODES + ["i_vdd"]
+
+
+def band_bits(band: int) -> list[int]:
+    """band3..band0 of BAND (0..15), MSB first."""
+    if not 0 <= band < BANDS:
+        raise BenchError(f"band {band} outside 0..{BANDS - 1}")
+    return [(band >> k) & 1 for k in (3, 2, 1, 0)]
+
+
+def _deck(c: dict, band: int, vctrls, tstop: float, title: str,
+          vm: float | None = None) -> str:
+    vdd = c["vdd"]
+    vcm = vdd / 2
+    b = band_bits(band)
+    lines = [deck_head(f"ring bench: {title}", c, composites=["ring"])]
+    lines += [
+        "* supplies: ring, bias, bench loads",
+        f"Vsup vdd 0 {vdd:g}",
+        f"Vsupb vddb 0 {vdd:g}",
+        f"Vsupl vddl 0 {vdd:g}",
+        "Ibias vddb iref 100u",
+        "Xbias iref vbn vddb 0 bias",
+        "* loop voltage through a real source impedance and the loop filter's capacitance",
+        f"Vcp vcp_src 0 {vcm + vctrls[0] / 2:.6g}",
+        f"Vcn vcn_src 0 {vcm - vctrls[0] / 2:.6g}",
+        f"Rcp vcp_src vc_p {R_SRC_OHM:g}",
+        f"Rcn vcn_src vc_n {R_SRC_OHM:g}",
+        f"Clf vc_p vc_n {C_LF_F:g}",
+        f"Ccp vc_p 0 {C_VC_F:g}",
+        f"Ccn vc_n 0 {C_VC_F:g}",
+        "* band code (CMOS levels) through 1 kohm",
+    ]
+    for k, bit in zip((3, 2, 1, 0), b):
+        lines += [f"Vb{k} b{k}_src 0 {bit * vdd:g}", f"Rb{k} b{k}_src band{k} {R_SRC_OHM:g}"]
+    lines += ["Xring vc_p vc_n band3 band2 band1 band0 i_p i_n q_p q_n vbn vdd 0 ring",
+              "* I load: 10 cml_latch clock pairs (hogge_pd 4, div 2, deser 2, fd 1, margin 1),",
+              "* lumped: one pair of 10 x nfin=8 gates on a 10 x 12-fin tail at vbn, drains",
+              "* through 3.6k/10 to a separate load supply (same gate area and bias)",
+              "NLi_p ldi_p i_p lti 0 nmos_lvt l=20n nfin=80",
+              "NLi_n ldi_n i_n lti 0 nmos_lvt l=20n nfin=80",
+              "NLti lti vbn 0 0 nmos_lvt l=20n nfin=120",
+              "RLi_p vddl ldi_p 360", "RLi_n vddl ldi_n 360",
+              "* Q load: 2 latch data pairs (fd, nfin=6) and 8 clock-pair dummies (nfin=8)",
+              "* that balance it to I's, lumped the same way (76 fins a side)",
+              "NLq_p ldq_p q_p ltq 0 nmos_lvt l=20n nfin=76",
+              "NLq_n ldq_n q_n ltq 0 nmos_lvt l=20n nfin=76",
+              "NLtq ltq vbn 0 0 nmos_lvt l=20n nfin=120",
+              "RLq_p vddl ldq_p 360", "RLq_n vddl ldq_n 360"]
+    for n in OUT_NODES:
+        lines.append(f"Cw_{n} {n} 0 {{cwire*wscale}}")
+    if vm is None:
+        # operating-point deck: the ring at rest (balanced), for the kick level
+        lines += [".control", "op", "print v(xring.s0_p) v(xring.s0_n)",
+                  "echo USLOCK_DONE", ".endc", ".end", ""]
+        return "\n".join(lines)
+    # start-up kick: every stage node held at its rest level vm (s0 10 mV
+    # apart) and the AC-coupled varactor nodes at their DC in the operating
+    # point, released at t = 0, so the coupling capacitors start charged as
+    # in steady state (a full-swing kick leaves them off by ~0.1 V, which
+    # decays through 20 kohm over nanoseconds and drags the frequency)
+    ic = [f"v(xring.s0_p)={vm + 0.01:.5g}", f"v(xring.s0_n)={vm - 0.01:.5g}"]
+    ic += [f"v(xring.s{k}_{s})={vm:.5g}" for k in (1, 2, 3) for s in "pn"]
+    ic += [f"v(xring.xs{k}.va_{s})=0" for k in range(4) for s in "pn"]
+    ic += [f"v(xring.xs{k}.vb_{s})={vdd:g}" for k in range(4) for s in "pn"]
+    lines += [".ic " + " ".join(ic), ".control", "set wr_singlescale", "set wr_vecnames"]
+    for j, v in enumerate(vctrls):
+        lines += [f"alter Vcp dc = {vcm + v / 2:.6g}", f"alter Vcn dc = {vcm - v / 2:.6g}",
+                  f"tran {TSTEP_S:g} {tstop:g}",
+                  f"wrdata wave{j}.txt " + " ".join(WAVE_VECS),
+                  f"echo point_{j}_done = 1"]
+    lines += ["echo USLOCK_DONE", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def _waves(path: Path) -> dict:
+    """One wrdata file (wr_singlescale, wr_vecnames) as a dict of arrays."""
+    if not path.exists():
+        raise BenchError(f"missing waveform file {path}")
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[1] != 1 + len(WAVE_KEYS):
+        raise BenchError(f"{path}: {data.shape[1]} columns, expected {1 + len(WAVE_KEYS)}")
+    out = {"t": data[:, 0]}
+    out.update({k: data[:, j + 1] for j, k in enumerate(WAVE_KEYS)})
+    return out
+
+
+def rising_crossings(t, v) -> np.ndarray:
+    """Times where V rises through zero, linearly interpolated. Raises on a
+    garbled input (lengths differ, NaN, time not increasing)."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 3:
+        raise BenchError("rising_crossings: t and v must be equal 1-D arrays of 3+ samples")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))) or np.any(np.diff(t) <= 0):
+        raise BenchError("rising_crossings: NaN or non-increasing time")
+    k = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
+    return t[k] - v[k] * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+
+
+def frequency_hz(t, v, t_from: float, min_periods: int = 2) -> float:
+    """Mean frequency of V (a differential clock) from its rising zero
+    crossings after T_FROM: (n - 1) / (last - first). Raises when fewer than
+    MIN_PERIODS periods are seen (the ring did not start) or when the period
+    drifts by more than 1 % between the first and last third."""
+    tc = rising_crossings(t, v)
+    tc = tc[tc >= t_from]
+    if tc.size < min_periods + 1:
+        raise BenchError(f"only {max(tc.size - 1, 0)} periods after {t_from:g} s: "
+                         "the ring did not oscillate")
+    per = np.diff(tc)
+    n3 = max(per.size // 3, 1)
+    if abs(per[:n3].mean() - per[-n3:].mean()) > 0.01 * per.mean():
+        raise BenchError("ring period still drifting: "
+                         f"{per[:n3].mean():.4g} s then {per[-n3:].mean():.4g} s")
+    return (tc.size - 1) / (tc[-1] - tc[0])
+
+
+def _point(w: dict, t_from: float) -> dict:
+    """Figures of one transient: frequency, current, output swing/CM, I/Q phase."""
+    t = w["t"]
+    f = frequency_hz(t, w["i_p"] - w["i_n"], t_from)
+    sel = t >= t_from
+    tc_i = rising_crossings(t, w["i_p"] - w["i_n"])
+    tc_q = rising_crossings(t, w["q_p"] - w["q_n"])
+    tc_i = tc_i[tc_i >= t_from]
+    lag = []
+    for ti in tc_i[:-1]:
+        after = tc_q[tc_q > ti]
+        if after.size:
+            lag.append(((after[0] - ti) * f) % 1.0)
+    if not lag:
+        raise BenchError("no Q crossing after an I crossing")
+    ts = t[sel]
+    iv = w["i_vdd"][sel]
+    cur = -float(np.sum(0.5 * (iv[1:] + iv[:-1]) * np.diff(ts))) / (ts[-1] - ts[0])
+    ip, qp = w["i_p"][sel], w["q_p"][sel]
+    return {"f_hz": f, "current_a": cur,
+            "i_swing_v": ip.max() - ip.min(), "i_cm_v": 0.5 * (ip.max() + ip.min()),
+            "q_swing_v": qp.max() - qp.min(),
+            "ring_swing_v": w["s0_p"][sel].max() - w["s0_p"][sel].min(),
+            "iq_phase_deg": 360.0 * float(np.median(lag))}
+
+
+_VM_CACHE: dict = {}
+
+
+def rest_level(c: dict, folder: Path) -> float:
+    """The ring's stage outputs at rest (operating point, band 8, vctrl 0):
+    the level the start-up kick holds them at. One short ngspice run a
+    corner (kept for this process only)."""
+    key = (c["name"], c["wscale"], c["rscale"], c["vdd"])
+    if key not in _VM_CACHE:
+        log = run_ngspice(_deck(c, 8, [0.0], TSTOP_S, "rest level"), folder / "rest", "rest")
+        vp, vn = meas(log, "v(xring.s0_p)"), meas(log, "v(xring.s0_n)")
+        if abs(vp - vn) > 0.02:
+            raise BenchError(f"ring at rest is not balanced: {vp:.3f} / {vn:.3f} V")
+        _VM_CACHE[key] = 0.5 * (vp + vn)
+    return _VM_CACHE[key]
+
+
+def _run_points(c: dict, band: int, vctrls, folder: Path, name: str,
+                tstop: float, tsettle: float) -> list[dict]:
+    sub = folder / name
+    vm = rest_level(c, folder)
+    run_ngspice(_deck(c, band, list(vctrls), tstop, f"band {band} {name}", vm), sub, name)
+    return [_point(_waves(sub / f"wave{j}.txt"), tsettle) for j in range(len(vctrls))]
+
+
+def sweep_bands(c: dict, folder: Path, jobs: int | None = None) -> list[dict]:
+    """Frequency against vctrl for every band at corner C.
+
+    One ngspice process a band (its .control loop steps vctrl over
+    VCTRL_POINTS_V), JOBS at once (default env USLOCK_JOBS or 4). Returns a
+    list indexed by band of {'band', 'vctrl_v': [...], 'f_hz': [...],
+    'points': [per-point dicts], 'fmin_hz', 'fmax_hz'}. Raises BenchError
+    when any simulation or measurement fails."""
+    jobs = jobs or int(os.environ.get("USLOCK_JOBS", "4"))
+    rest_level(c, folder)
+
+    def one(band):
+        pts = _run_points(c, band, VCTRL_POINTS_V, folder, f"band{band:02d}",
+                          TSTOP_S, TSETTLE_S)
+        f = [p["f_hz"] for p in pts]
+        return {"band": band, "vctrl_v": list(VCTRL_POINTS_V), "f_hz": f, "points": pts,
+                "fmin_hz": min(f), "fmax_hz": max(f)}
+
+    with ThreadPoolExecutor(max_workers=jobs) as ex:
+        futs = [ex.submit(one, b) for b in range(BANDS)]
+        rows, errors = [], []
+        for fu in futs:
+            try:
+                rows.append(fu.result())
+            except BenchError as exc:
+                errors.append(str(exc))
+    if errors:
+        raise BenchError(f"{len(errors)} band(s) failed: " + " | ".join(errors[:4]))
+    return rows
+
+
+def headroom_pct(fmin_hz: float, fmax_hz: float, f_hz: float = F_TARGET_HZ):
+    """(below, above) in % of F_HZ: how far FMIN lies below and FMAX above."""
+    return (f_hz - fmin_hz) / f_hz * 100.0, (fmax_hz - f_hz) / f_hz * 100.0
+
+
+def choose_band(table: list[dict]) -> tuple[int, float, float]:
+    """The band that holds 4 GHz best: largest min(below, above) headroom
+    over the vctrl range. Returns (band, below_pct, above_pct). Raises on
+    an empty table."""
+    if not table:
+        raise BenchError("choose_band: empty band table")
+    best = None
+    for row in table:
+        below, above = headroom_pct(row["fmin_hz"], row["fmax_hz"])
+        score = min(below, above)
+        if best is None or score > best[0]:
+            best = (score, row["band"], below, above)
+    return best[1], best[2], best[3]
+
+
+BISECT_POINTS: list = []   # (vctrl_v, f_hz) of the last bisect_vctrl, in order
+
+
+def kvco_local(points=None) -> float:
+    """Kvco (Hz/V) at 4 GHz from the two bisection points nearest 4 GHz
+    (BISECT_POINTS by default)."""
+    pts = sorted(points if points is not None else BISECT_POINTS,
+                 key=lambda p: abs(p[1] - F_TARGET_HZ))
+    if len(pts) < 2 or pts[0][0] == pts[1][0]:
+        raise BenchError("kvco_local: fewer than two distinct points")
+    (v0, f0), (v1, f1) = pts[0], pts[1]
+    return (f1 - f0) / (v1 - v0)
+
+
+def bisect_vctrl(c: dict, band: int, folder: Path, tol: float = 2e-4,
+                 table: list[dict] | None = None, max_steps: int = 12) -> float:
+    """The vctrl (V) in BAND at which the ring runs at 4 GHz within TOL
+    (relative), by regula falsi (Illinois) on longer transients. Starts from
+    the band's sweep in TABLE when given, else from the ends of the vctrl
+    range. Raises when 4 GHz is outside the band or it does not converge."""
+    BISECT_POINTS.clear()
+
+    def f_at(v, k):
+        f = _run_points(c, band, [v], folder, f"bisect{k:02d}", TSTOP_LONG_S,
+                        TSETTLE_LONG_S)[0]["f_hz"]
+        BISECT_POINTS.append((v, f))
+        return f
+
+    if table is not None:
+        row = table[band]
+        vs, fs = row["vctrl_v"], row["f_hz"]
+        lo = hi = None
+        for j in range(len(vs) - 1):
+            if (fs[j] - F_TARGET_HZ) * (fs[j + 1] - F_TARGET_HZ) <= 0:
+                lo, hi = j, j + 1
+                break
+        if lo is None:
+            raise BenchError(f"4 GHz not inside band {band} on the sweep")
+        a, b = vs[lo], vs[hi]
+    else:
+        a, b = VCTRL_MIN_V, VCTRL_MAX_V
+    fa, fb = f_at(a, 0) - F_TARGET_HZ, f_at(b, 1) - F_TARGET_HZ
+    if fa * fb > 0:
+        raise BenchError(f"4 GHz not between vctrl {a} and {b} V in band {band}")
+    side = 0
+    for k in range(2, 2 + max_steps):
+        v = (a * fb - b * fa) / (fb - fa)
+        fv = f_at(v, k) - F_TARGET_HZ
+        if abs(fv) <= tol * F_TARGET_HZ:
+            return v
+        if fv * fb > 0:
+            b, fb = v, fv
+            if side == 1:
+                fa /= 2
+            side = 1
+        else:
+            a, fa = v, fv
+            if side == -1:
+                fb /= 2
+            side = -1
+    raise BenchError(f"vctrl bisection in band {band} did not converge in {max_steps} steps")
+
+
+def ring_snapshot(c: dict, band: int, vctrl: float, folder: Path) -> dict:
+    """One steady period of the ring at (BAND, VCTRL): runs a long transient
+    and returns {'f_hz', 'period_s', 'phase': array 0..1 (0 = rising zero
+    crossing of v(i_p) - v(i_n)), and for each node of STAGE_NODES,
+    OUT_NODES and VAR_NODES (names inside the ring, e.g. 's0_p',
+    'xs0.va_p', or 'i_p') its voltage over that phase}, plus 'point' (the
+    figures of _point). Use ring_ic for .ic values at one phase."""
+    sub = folder / "snapshot"
+    vm = rest_level(c, folder)
+    run_ngspice(_deck(c, band, [vctrl], TSTOP_LONG_S, "snapshot", vm), sub, "snapshot")
+    w = _waves(sub / "wave0.txt")
+    pt = _point(w, TSETTLE_LONG_S)
+    tc = rising_crossings(w["t"], w["i_p"] - w["i_n"])
+    t0, t1 = tc[-2], tc[-1]
+    ph = np.linspace(0.0, 1.0, 201)
+    out = {"f_hz": pt["f_hz"], "period_s": t1 - t0, "phase": ph, "point": pt}
+    for k in STAGE_NODES + OUT_NODES + VAR_NODES:
+        out[k] = np.interp(t0 + ph * (t1 - t0), w["t"], w[k])
+    return out
+
+
+def ring_ic(c: dict, band: int, vctrl: float, folder: Path, phase: float = 0.0,
+            snapshot: dict | None = None) -> dict:
+    """Node voltages of the running ring at PHASE (cycles after the rising
+    zero crossing of the I output), for .ic lines of a lane deck: keys are
+    the ring's internal names ('s0_p' .. 's3_n', 'xs0.va_p' ..) and 'i_p'..;
+    a lane writes .ic v(xring.<key>)=value. Pass SNAPSHOT (from
+    ring_snapshot) to avoid a new simulation."""
+    snap = snapshot or ring_snapshot(c, band, vctrl, folder)
+    p = phase % 1.0
+    return {k: float(np.interp(p, snap["phase"], snap[k]))
+            for k in STAGE_NODES + OUT_NODES + VAR_NODES}
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--corner", default=None, help="tt, slow or fast (default: SIGNOFF_* env, else tt)")
+    args = ap.parse_args(argv)
+    t_start = time.time()
+    try:
+        c = corner(args.corner)
+        tag = f"{c['name']}_w{c['wscale']:g}"
+        folder = run_dir(f"ring/{tag}")
+        print(f"corner = {c['name']} process {c['process']} vdd {c['vdd']:g} temp {c['temp']:g} "
+              f"rscale {c['rscale']:g} cscale {c['cscale']:g} wscale {c['wscale']:g}", flush=True)
+        table = sweep_bands(c, folder)
+        print("band table (schematic): band, f at vctrl " +
+              " ".join(f"{v:+.1f}" for v in VCTRL_POINTS_V) + " V in GHz; headroom below/above %")
+        for row in table:
+            below, above = headroom_pct(row["fmin_hz"], row["fmax_hz"])
+            print(f"  band {row['band']:2d}: " + " ".join(f"{f / 1e9:6.3f}" for f in row["f_hz"])
+                  + f"   {below:+6.1f} {above:+6.1f}")
+        band, below, above = choose_band(table)
+        figure("band", band, "{:d}")
+        figure("headroom_below_pct", below, "{:.3f}")
+        figure("headroom_above_pct", above, "{:.3f}")
+        vc = bisect_vctrl(c, band, folder, table=table)
+        figure("vctrl_4ghz_v", vc, "{:.5f}")
+        snap = ring_snapshot(c, band, vc, folder)
+        pt = snap["point"]
+        figure("f_bisected_hz", pt["f_hz"], "{:.6e}")
+        row = table[band]
+        figure("kvco_hz_per_v", kvco_local(), "{:.4e}")
+        figure("kvco_mean_hz_per_v", (row["f_hz"][-1] - row["f_hz"][0])
+               / (row["vctrl_v"][-1] - row["vctrl_v"][0]), "{:.4e}")
+        figure("ring_current_ua", pt["current_a"] * 1e6, "{:.1f}")
+        figure("i_swing_v", pt["i_swing_v"], "{:.4f}")
+        figure("i_cm_v", pt["i_cm_v"], "{:.4f}")
+        figure("q_swing_v", pt["q_swing_v"], "{:.4f}")
+        figure("ring_swing_v", pt["ring_swing_v"], "{:.4f}")
+        figure("iq_phase_deg", pt["iq_phase_deg"], "{:.2f}")
+        figure("bench_time_s", time.time() - t_start, "{:.0f}")
+    except BenchError as exc:
+        print(f"ring bench failed: {exc}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
