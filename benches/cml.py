@@ -403,7 +403,10 @@ def pd_characteristic(c: dict, folder: Path, phases_ui, jobs: int = 2) -> dict:
 
 def zero_crossing(x, y):
     """The first falling zero crossing of y(x) (linear interpolation)."""
-    x, y = np.asarray(x), np.asarray(y)
+    x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape or x.size < 2 or not (
+            np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise BenchError("zero_crossing: x and y must be equal 1-D finite arrays")
     for k in range(len(x) - 1):
         if y[k] > 0 >= y[k + 1]:
             return float(x[k] + y[k] * (x[k + 1] - x[k]) / (y[k] - y[k + 1]))

@@ -92,6 +92,9 @@ def sar_search(table) -> tuple[int, list[int]]:
     positive output means the code is too high (offset binary), so the trial
     bit is cleared. Then the smallest |output| of the final code and its
     neighbours."""
+    table = np.asarray(table, dtype=float)
+    if table.shape != (64,) or not np.all(np.isfinite(table)):
+        raise cm.BenchError("sar_search: the code table must hold 64 finite outputs")
     code = 0
     tried = []
     for b in range(5, -1, -1):

@@ -1,0 +1,100 @@
+"""Tests of the block benches' measurement code: the ring's frequency and
+band choice, the offset search and the detector's zero crossing. Known
+answers tight enough to catch a factor of 2, a swapped edge or sign; a worst
+or best picked from unequal values in both orders; garbled input raises."""
+import numpy as np
+import pytest
+
+from benches.common import BenchError
+from benches import ring, offset_cal, cml
+
+
+def _sine(f_hz, t_stop=5e-9, dt=1e-13, phase=0.0):
+    t = np.arange(0.0, t_stop, dt)
+    return t, np.sin(2 * np.pi * f_hz * t + phase)
+
+
+def test_frequency_known_answer():
+    t, v = _sine(4e9)
+    assert ring.frequency_hz(t, v, t_from=0.5e-9) == pytest.approx(4e9, rel=1e-4)
+    t, v = _sine(2e9)
+    assert ring.frequency_hz(t, v, t_from=0.5e-9) == pytest.approx(2e9, rel=1e-4)
+
+
+def test_rising_crossings_edge_and_sign():
+    t, v = _sine(1e9, t_stop=3e-9)
+    up = ring.rising_crossings(t, v)
+    assert up[0] == pytest.approx(1e-9, abs=1e-13)      # sin rises through 0 at 0, 1 ns, ...
+    down = ring.rising_crossings(t, -v)                 # the swapped sign rises at 0.5 ns
+    assert down[0] == pytest.approx(0.5e-9, abs=1e-13)
+
+
+def test_frequency_garbled_inputs_raise():
+    t, v = _sine(4e9)
+    with pytest.raises(BenchError):
+        ring.frequency_hz(t[:10], v[:10], t_from=0.0)   # too few periods
+    v2 = v.copy(); v2[100] = np.nan
+    with pytest.raises(BenchError):
+        ring.frequency_hz(t, v2, t_from=0.0)
+    with pytest.raises(BenchError):
+        ring.rising_crossings(t, v[:-1])                # lengths differ
+    t_drift = np.arange(0.0, 5e-9, 1e-13)
+    with pytest.raises(BenchError):                     # a chirp: still drifting
+        ring.frequency_hz(t_drift, np.sin(2 * np.pi * (3e9 + 2e17 * t_drift) * t_drift), 0.0)
+
+
+def test_headroom_signs():
+    below, above = ring.headroom_pct(3.6e9, 4.4e9)
+    assert below == pytest.approx(10.0) and above == pytest.approx(10.0)
+    below, above = ring.headroom_pct(4.1e9, 4.8e9)      # 4 GHz outside: below is negative
+    assert below == pytest.approx(-2.5) and above == pytest.approx(20.0)
+
+
+def test_choose_band_best_in_both_orders():
+    rows = [{"band": 3, "fmin_hz": 3.5e9, "fmax_hz": 4.2e9},   # min headroom 5 %
+            {"band": 7, "fmin_hz": 3.4e9, "fmax_hz": 4.5e9},   # min headroom 12.5 %
+            {"band": 9, "fmin_hz": 3.8e9, "fmax_hz": 5.0e9}]   # min headroom 5 %
+    for order in (rows, rows[::-1]):
+        band, below, above = ring.choose_band(order)
+        assert band == 7
+        assert below == pytest.approx(15.0) and above == pytest.approx(12.5)
+    with pytest.raises(BenchError):
+        ring.choose_band([])
+
+
+def _table(zero_code, lsb_mv=2.0):
+    # la output (cal = 1) against code: rises through zero between codes
+    return (np.arange(64) - zero_code) * lsb_mv * 1e-3 * 6.0
+
+
+@pytest.mark.parametrize("zero", [20.3, 31.6, 44.0, 3.2, 60.8])
+def test_sar_search_finds_the_zero(zero):
+    code, tried = offset_cal.sar_search(_table(zero))
+    assert code == int(round(zero))
+    assert tried[0] == 32 and len(tried) == 6
+
+
+def test_sar_search_sign():
+    # a falling table (swapped sign) must not give the same code
+    code_up, _ = offset_cal.sar_search(_table(20.2))
+    code_dn, _ = offset_cal.sar_search(-_table(20.2))
+    assert code_up == 20 and code_dn != 20
+
+
+def test_sar_search_garbled_raises():
+    t = _table(30.0)
+    with pytest.raises(BenchError):
+        offset_cal.sar_search(t[:63])
+    t[5] = np.nan
+    with pytest.raises(BenchError):
+        offset_cal.sar_search(t)
+
+
+def test_pd_zero_crossing():
+    x = np.linspace(0.0, 1.0, 11)
+    assert cml.zero_crossing(x, 0.52 - x) == pytest.approx(0.52)
+    assert cml.zero_crossing(x, 2 * (0.3 - x)) == pytest.approx(0.3)
+    with pytest.raises(BenchError):
+        cml.zero_crossing(x, x - 0.5)                   # rising only: wrong sign of gain
+    with pytest.raises(BenchError):
+        cml.zero_crossing(x, np.full(11, np.nan))
