@@ -1,0 +1,44 @@
+* lane: the whole uslock receive lane, pad to the 1:4 outputs (composite,
+* instantiation only).
+*
+*  pad_p/n -[xterm]- -[xctle]- ctle -[xla]- la --+--> [xpd hogge_pd] --err,ref--> [xcp_pll cp, pll_en] --+
+*                              os5..0,cal ^      |        ^ I       |de,do                              |
+*                                                +--> [xfd fd] --fup,fdn--> [xcp_fll cp, fll_en] -------+
+*                                                         ^ I,Q             [xcpdac cs5..0] ------------+
+*                                                         |                 [xlpf] ---------------------+ vc_p/vc_n
+*                                      [xring] <-- vc_p/vc_n, band3..0                                  |
+*                                        | I ---> xpd ck, xfd, xdiv ck, xdeser ck                       |
+*                                        | Q ---> xfd                                                   |
+*                                      [xdiv] ck2 --> [xdeser] de,do --> d0..d3, ck2g (CMOS)
+*                                      [xbias] iref --> vbn (every tail)
+*
+* ports: pad_p:I pad_n:I iref:I band3:I band2:I band1:I band0:I os5:I os4:I
+*        os3:I os2:I os1:I os0:I cal:I cs5:I cs4:I cs3:I cs2:I cs1:I cs0:I
+*        fll_en:I pll_en:I d0:O d1:O d2:O d3:O ck2g:O vdd:B vss:B
+* nets: ctle_p/n (ctle out), la_p/n (la out), i_p/i_n and q_p/q_n (ring),
+*   ck2_p/n (div), err_p/n and ref_p/n (detector to the PLL pump), de_p/n and
+*   do_p/n (retimed even and odd bits), fup_p/n and fdn_p/n (frequency
+*   detector to the FLL pump), vc_p/vc_n (loop voltage), vbn (tail bias).
+* loop: the PLL pump's up is err and its dn is ref, err weighted twice ref
+*   (the detector's err pulses are 0.5 UI wide at lock, its ref pulses 1 UI);
+*   the FLL pump is even (cp parameters nup, ndn: tail fins of the up and dn
+*   currents; PLL nup=2 ndn=1, FLL nup=2 ndn=2). Both pumps, the offset-current DAC and the filter
+*   share vc_p/vc_n; the ring's frequency rises with v(vc_p) - v(vc_n).
+* operating point, sizes and corners: those of each block (their headers);
+*   this level adds only the wiring.
+.subckt lane pad_p pad_n iref band3 band2 band1 band0 os5 os4 os3 os2 os1 os0 cal
++ cs5 cs4 cs3 cs2 cs1 cs0 fll_en pll_en d0 d1 d2 d3 ck2g vdd vss
+xbias iref vbn vdd vss bias
+xterm pad_p pad_n vss term
+xctle pad_p pad_n ctle_p ctle_n vbn vdd vss ctle
+xla ctle_p ctle_n la_p la_n os5 os4 os3 os2 os1 os0 cal vbn vdd vss la
+xpd la_p la_n i_p i_n err_p err_n ref_p ref_n de_p de_n do_p do_n vbn vdd vss hogge_pd
+xfd la_p la_n i_p i_n q_p q_n fup_p fup_n fdn_p fdn_n vbn vdd vss fd
+xcp_pll err_p err_n ref_p ref_n pll_en vc_p vc_n vbn vdd vss cp nup=2 ndn=1
+xcp_fll fup_p fup_n fdn_p fdn_n fll_en vc_p vc_n vbn vdd vss cp nup=2 ndn=2
+xcpdac cs5 cs4 cs3 cs2 cs1 cs0 vc_p vc_n vbn vdd vss cpdac
+xlpf vc_p vc_n vss lpf
+xring vc_p vc_n band3 band2 band1 band0 i_p i_n q_p q_n vbn vdd vss ring
+xdiv i_p i_n ck2_p ck2_n vbn vdd vss div
+xdeser de_p de_n do_p do_n i_p i_n ck2_p ck2_n d0 d1 d2 d3 ck2g vbn vdd vss deser
+.ends lane
