@@ -175,22 +175,44 @@ def ring_start(c: dict, folder: Path, standins: set, band=None, vctrl=None) -> d
     return ringb_start(ringb, c, folder, f_target, band, vctrl)
 
 
+def band_search(ringb, c, folder, f_target) -> int:
+    """The band search as the logic holds it: the loop voltage held at the
+    middle of its range (vctrl = 0), bands tried from the MSB (successive
+    approximation on whether the ring runs at or below 4 GHz; frequency
+    rises with the band code), then the nearer of the final band and the
+    one above it."""
+    sub = folder / "ring"
+    f_of = {}
+
+    def f(band):
+        if band not in f_of:
+            f_of[band] = ringb.frequency_at(c, band, 0.0, sub, f"search_b{band:02d}")
+        return f_of[band]
+
+    code = 0
+    for bit in (8, 4, 2, 1):
+        if f(code | bit) <= f_target:
+            code |= bit
+    cands = [b for b in (code, code + 1) if b < int(SYS["link"]["bands"])]
+    best = min(cands, key=lambda b: abs(f(b) - f_target))
+    print("# band search at vctrl 0: " + ", ".join(f"{b}: {f_of[b] / 1e9:.4f} GHz"
+                                                 for b in sorted(f_of)), flush=True)
+    return best
+
+
 def ringb_start(ringb, c, folder, f_target, band=None, vctrl=None):
-    """The ring bench's own search (benches/ring.py): every band swept,
-    choose_band, then vctrl by bisection to within 0.02 % of 4 GHz, and one
-    steady period (ring_snapshot) for the .ic at the lock phase. BAND and
-    VCTRL, when given by hand, skip the search (designing only)."""
-    for fn in ("sweep_bands", "choose_band", "bisect_vctrl", "ring_snapshot", "ring_ic"):
+    """The band by band_search (the logic's search at a held loop voltage),
+    then vctrl by the ring bench's bisection to within 0.02 % of 4 GHz, and
+    one steady period (ring_snapshot) for the .ic at the lock phase. BAND
+    and VCTRL, when given by hand, skip the searches (designing only)."""
+    for fn in ("frequency_at", "bisect_vctrl", "ring_snapshot", "ring_ic"):
         if not hasattr(ringb, fn):
             raise cm.BenchError(f"benches/ring.py has no {fn}()")
     sub = folder / "ring"
-    table = None
     if band is None:
-        table = ringb.sweep_bands(c, sub, jobs=jobs())
-        band, below, above = ringb.choose_band(table)
-        print(f"# ring: band {band}, headroom {below:.1f} % below, {above:.1f} % above", flush=True)
+        band = band_search(ringb, c, folder, f_target)
     if vctrl is None:
-        vctrl = ringb.bisect_vctrl(c, band, sub, tol=2e-4, table=table)
+        vctrl = ringb.bisect_vctrl(c, band, sub, tol=2e-4)
     snap = ringb.ring_snapshot(c, int(band), float(vctrl), sub)
     f = float(snap["f_hz"])
     if abs(f / f_target - 1) > 2e-4:
@@ -343,7 +365,7 @@ def main(argv=None) -> int:
     lat_ch_bits = int(math.ceil(t_ch / UI))
 
     # ---- lock phase: the la output's data phase with the loop held
-    n_short = lat_ch_bits + 48
+    n_short = lat_ch_bits + 30
     tx_s, d_s, cpu_s, _ = run_lane(c, folder, standins, f"lane_front_{tag}", n_short,
                                    (n_short + 2) * UI, rs["band"], os_code, 0,
                                    {**ic_vc, **ring_ic_nodes(ring_ic(rs, 0.0))})
@@ -394,7 +416,7 @@ def main(argv=None) -> int:
     np.savez(folder / f"lane_{tag}_eye.npz", t=t, vla=vla, t0=t_la0, ui=UI, bits=COMPARED,
              corner=c["name"], standins=",".join(sorted(standins)))
     cm.figure("bit_errors", a.errors, "{:d}")
-    cm.figure("bits_compared", COMPARED, "{:d}")
+    cm.figure("bits_compared", len(want), "{:d}")
     cm.figure("settle_bits", SETTLE, "{:d}")
     cm.figure("la_eye_height_mv", e.height_v * 1e3, "{:.1f}")
     cm.figure("la_eye_width_ui", e.width_ui, "{:.3f}")

@@ -71,10 +71,7 @@ def pd_zero_ui(char: dict) -> float:
     for k in range(ph.size - 1):
         if net[k] > 0 >= net[k + 1]:
             return float(ph[k] + (ph[k + 1] - ph[k]) * net[k] / (net[k] - net[k + 1]))
-    for k in range(ph.size - 1):
-        if net[k] < 0 <= net[k + 1]:
-            return float(ph[k] + (ph[k + 1] - ph[k]) * net[k] / (net[k] - net[k + 1]))
-    raise BenchError(f"pd_zero_ui: net never crosses zero over {ph.min():.2f}..{ph.max():.2f} UI: "
+    raise BenchError(f"pd_zero_ui: net never falls through zero over {ph.min():.2f}..{ph.max():.2f} UI: "
                      f"{np.round(net, 3).tolist()}")
 
 

@@ -241,6 +241,13 @@ def _run_points(c: dict, band: int, vctrls, folder: Path, name: str,
     return [_point(_waves(sub / f"wave{j}.txt"), tsettle) for j in range(len(vctrls))]
 
 
+def frequency_at(c: dict, band: int, vctrl: float, folder: Path, name: str) -> float:
+    """The ring's frequency (Hz) in BAND at VCTRL: one short transient
+    (the sweep's length), for a search that holds the loop voltage, as the
+    logic's band search does."""
+    return _run_points(c, band, [vctrl], folder, name, TSTOP_S, TSETTLE_S)[0]["f_hz"]
+
+
 def sweep_bands(c: dict, folder: Path, jobs: int | None = None) -> list[dict]:
     """Frequency against vctrl for every band at corner C.
 

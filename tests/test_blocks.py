@@ -98,3 +98,23 @@ def test_pd_zero_crossing():
         cml.zero_crossing(x, x - 0.5)                   # rising only: wrong sign of gain
     with pytest.raises(BenchError):
         cml.zero_crossing(x, np.full(11, np.nan))
+
+
+def test_lock_phase_model():
+    from benches import lock
+    x = np.linspace(0.3, 0.7, 5)
+    assert lock.pd_zero_ui({"phase_ui": x, "net": -(x - 0.515)}) == pytest.approx(0.515)
+    # the same points in the other order give the same zero
+    assert lock.pd_zero_ui({"phase_ui": x[::-1], "net": -(x[::-1] - 0.515)}) == pytest.approx(0.515)
+    with pytest.raises(BenchError):                     # rising: the loop's wrong sign
+        lock.pd_zero_ui({"phase_ui": x, "net": x - 0.515})
+    with pytest.raises(BenchError):
+        lock.pd_zero_ui({"phase_ui": x, "net": np.full(5, np.nan)})
+    # crossings at 0.9 UI after each bit boundary, some just past the wrap
+    ui = 125e-12
+    t = np.array([k * ui + 0.9 * ui + d for k, d in zip(range(10), [0, 2e-12, -2e-12] * 4)])
+    assert lock.circular_mean_ui(t, ui) == pytest.approx(0.9, abs=1e-3)
+    assert lock.ck_rise_time(0.0, ui, 0.9, 0.5) == pytest.approx(0.4 * ui)
+    assert lock.ck_rise_time(0.0, ui, 0.2, 0.5) == pytest.approx(0.7 * ui)
+    with pytest.raises(BenchError):
+        lock.circular_mean_ui([], ui)
