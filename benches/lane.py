@@ -18,7 +18,8 @@ At the corner the bench finds its own start:
   (benches/offset_cal.py: find_offset_code).
 Then one transient of the whole lane: the bench transmitter (50 ohm legs,
 30 ps edges), the channel, the pads and the lane; code inputs from CMOS
-levels through 1 kohm; iref 100 uA from vdd by a bench current source;
+levels through 1 kohm; iref 100 uA from vdd by a bench current source with 1 Mohm
+output resistance;
 pll_en = 1, fll_en = 0, cs = 32, cal = 0. 40 bits of settle, then 254 bits
 compared at d0..d3 (sampled on the ck2g edge that the deser names), with
 the word alignment found by correlation.
@@ -51,6 +52,7 @@ UI = float(SYS["link"]["ui_s"])
 SETTLE = int(SYS["lane"]["settle_bits"])
 COMPARED = int(SYS["lane"]["compared_bits"])
 IREF = float(SYS["bias"]["iref_a"])
+R_REF = 1e6        # the bench reference's output resistance
 STANDIN_DIR = cm.ROOT / "benches" / "standins"
 BLOCKS = ["bias", "term", "ctle", "la", "hogge_pd", "fd", "cp", "cpdac", "lpf", "ring",
           "div", "deser", "channel"]
@@ -133,7 +135,11 @@ def code_bits(value: int, width: int) -> list[int]:
 
 def bench_sources(band: int, os_code: int, pll_en: int, fll_en: int = 0, cal: int = 0) -> str:
     """Supply, reference current, code drivers (CMOS level through 1 kohm)."""
-    lines = ["Vdd vdd 0 {vdd}", f"Iref vdd iref {IREF:g}", "Vhi chi 0 {vdd}", "Vlo clo 0 0"]
+    # Rref: the reference's Norton output resistance (1 Mohm); iref is a node
+    # of current sources and gates only, and ngspice's op at the fast corner
+    # failed on it without a conductance (docs/notes/lane-iref-node.md)
+    lines = ["Vdd vdd 0 {vdd}", f"Iref vdd iref {IREF:g}", f"Rref vdd iref {R_REF:g}",
+             "Vhi chi 0 {vdd}", "Vlo clo 0 0"]
     codes = {}
     for k, b in zip((3, 2, 1, 0), code_bits(band, 4)):
         codes[f"band{k}"] = b

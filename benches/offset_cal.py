@@ -10,9 +10,10 @@ by the la's small-signal gain (measured at that code with cal = 0 and a
 
 The la sits in its lane context: bias cell, term and ctle before it (pads
 held at config [tx] vcm_v), its output loaded by the next-stage dummy of
-benches/frontend.py. All 64 codes are solved in one ngspice process (DC
-operating points), the search reads that table; a second short process
-measures the gain at the chosen code.
+benches/frontend.py. All 64 codes are solved in one ngspice process (a
+transient that steps the code as the logic's register would, read at the end
+of each code's hold), the search reads that table; a second short process
+measures the gain at the chosen code (DC operating points).
 
 Mismatch: DELVT maps device paths below the la instance (e.g.
 "xs1.nin_p", "xs2.ntail", "xdac.ncs_t3_b5") to BSIM-CMG delvtrand values in
@@ -24,6 +25,7 @@ Usage: python3 -m benches.offset_cal --corner tt
 from __future__ import annotations
 
 import argparse
+import re
 
 import numpy as np
 
@@ -65,26 +67,73 @@ def _code_alters(code, vdd) -> str:
     return "".join(f"alter vos{b} dc={vdd if (code >> b) & 1 else 0:g}\n" for b in range(6))
 
 
+T_TABLE_FIRST_S = 1.0e-9    # code 0 (from the operating point) settles over this
+T_TABLE_CODE_S = 0.3e-9     # each further code is held this long
+T_TABLE_EDGE_S = 20e-12     # code edges, as a register's
+T_TABLE_CHECK_S = 50e-12    # the output must be still over this window
+
+
+def _steps_pwl(levels, t0s, edge_s) -> str:
+    """PWL text: LEVELS[k] from t0s[k] on, each change taken with a real edge."""
+    pts = [(0.0, levels[0])]
+    for k in range(1, len(levels)):
+        if levels[k] != levels[k - 1]:
+            pts += [(t0s[k], levels[k - 1]), (t0s[k] + edge_s, levels[k])]
+    return " ".join(f"{t:.6e} {v:.6g}" for t, v in pts)
+
+
+def table_schedule() -> tuple[list[float], list[float]]:
+    """(start, read) times of codes 0..63 in code_table's transient."""
+    t0, tr = [], []
+    t = 0.0
+    for k in range(64):
+        t0.append(t)
+        t += T_TABLE_FIRST_S if k == 0 else T_TABLE_CODE_S
+        tr.append(t)
+    return t0, tr
+
+
 def code_table(c, folder, delvt=None, tag="cal") -> np.ndarray:
-    """v(la_p) - v(la_n) with cal = 1 for codes 0..63 (volts)."""
+    """v(la_p) - v(la_n) with cal = 1 for codes 0..63 (volts).
+
+    One transient steps the code 0..63 (all bits at once, 20 ps edges, as the
+    logic's register would) and reads the output at the end of each code's
+    hold. An `op` from scratch per code failed to converge on this kit at
+    some codes (docs/notes/offdac-convergence.md); the transient moves from
+    one solved state to the next. Raises if an output is still moving at its
+    read time."""
     sysc = cm.system()
-    body = [cm.deck_head("la offset vs code, cal = 1", c, ["la"]),
-            fe.lane_front(c, sysc, code=32, cal=1), _pads(sysc["tx"]["vcm_v"], 0.0),
-            ".control\n", _alter_lines(delvt)]
-    for code in range(64):
-        body.append(_code_alters(code, c["vdd"]) + "op\n"
-                    + f"let o = v(la_p) - v(la_n)\nprint o\necho CODE_{code}_DONE\n")
-    body.append("echo USLOCK_DONE\n.endc\n.end\n")
-    log = cm.run_ngspice("".join(body), folder, f"offset_table_{tag}")
-    vals = []
-    chunks = log.split("CODE_")
-    # chunk k (k >= 1) starts with "k_DONE"; the value printed before it is in chunk k-1
-    for code in range(64):
-        seg = chunks[code]
-        vals.append(cm.meas(seg, "o"))
-    if len(vals) != 64:
-        raise cm.BenchError("code table incomplete")
-    return np.array(vals)
+    vdd = c["vdd"]
+    t0, tr = table_schedule()
+    front = fe.lane_front(c, sysc, code=0, cal=1)
+    for b in range(6):
+        levels = [vdd * ((k >> b) & 1) for k in range(64)]
+        line = f"Vos{b} os{b} 0 PWL({_steps_pwl(levels, t0, T_TABLE_EDGE_S)})"
+        front, n = re.subn(rf"^Vos{b} os{b} 0 .*$", line, front, flags=re.M)
+        if n != 1:
+            raise cm.BenchError(f"code_table: no Vos{b} source in the front end")
+    out_name = f"offset_table_{tag}.txt"
+    (folder / out_name).unlink(missing_ok=True)
+    deck = "".join([
+        cm.deck_head("la offset vs code, cal = 1 (transient through the codes)", c, ["la"]),
+        front, _pads(sysc["tx"]["vcm_v"], 0.0), ".control\n", _alter_lines(delvt),
+        f"tran 1p {tr[-1] + T_TABLE_EDGE_S:.6e} 0 10p\n",
+        "let o = v(la_p) - v(la_n)\nset wr_singlescale\n",
+        f"wrdata {out_name} o\necho USLOCK_DONE\n.endc\n.end\n"])
+    cm.run_ngspice(deck, folder, f"offset_table_{tag}")
+    d = np.loadtxt(folder / out_name, ndmin=2)
+    if d.ndim != 2 or d.shape[1] != 2 or len(d) < 64 * 10:
+        raise cm.BenchError(f"{out_name}: shape {d.shape}, expected (many, 2)")
+    t, o = d[:, 0], d[:, 1]
+    if t[-1] < tr[-1] * (1 - 1e-6):
+        raise cm.BenchError(f"{out_name}: transient stopped at {t[-1]:.3g} s")
+    vals = np.interp(tr, t, o)
+    early = np.interp(np.array(tr) - T_TABLE_CHECK_S, t, o)
+    moving = np.abs(vals - early) > 0.05 * np.abs(vals) + 50e-6
+    if np.any(moving):
+        raise cm.BenchError(f"code_table: output still moving at codes "
+                            f"{list(np.nonzero(moving)[0])}")
+    return vals
 
 
 def sar_search(table) -> tuple[int, list[int]]:

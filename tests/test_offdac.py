@@ -102,3 +102,13 @@ def test_garbled_table_raises(table):
 def test_garbled_codes_raise(codes):
     with pytest.raises(BenchError):
         residual_mv([linear(0.0, 2.0)], codes)
+
+
+# ------------------------------------------------------------- code table schedule
+def test_code_table_schedule_reads_after_each_hold():
+    from benches.offset_cal import T_TABLE_CODE_S, T_TABLE_FIRST_S, table_schedule
+    t0, tr = table_schedule()
+    assert len(t0) == len(tr) == 64
+    assert tr[0] == pytest.approx(T_TABLE_FIRST_S)
+    assert all(b - a == pytest.approx(T_TABLE_CODE_S) for a, b in zip(t0[1:], tr[1:]))
+    assert all(t0[k + 1] == pytest.approx(tr[k]) for k in range(63))

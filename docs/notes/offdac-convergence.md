@@ -18,3 +18,8 @@ rising with |vz| where the la's gain falls, zeroes the output in each
 code's cal = 0 phase (settled to < 2 uV a 100 ps at tt). Its values agree
 with the converged DC sweep to ~2 uV (schematic, seed 0, tt) and its cal = 1
 outputs with offset_cal's op table to ~10 uV; ~25 s a seed.
+The same failure hit benches/offset_cal.py's code_table (an `op` per code,
+seed 0, tt, code 12). It now takes the table from one transient that steps
+the code as a register would (1 ns for code 0, 0.3 ns a code after, read at
+the end of each hold, and raises if the output still moves over the last
+50 ps).

@@ -21,3 +21,18 @@ nfin=6 a side: ~4 mV sigma a side instead of 12) so the offset to cancel
 shrinks; keep the DAC's full-scale below ~1/3 of the first stage's tail (a
 larger tail, or a smaller unit with a 7th bit) so the end steps stay near
 the middle ones.
+
+Explored, not in circuits/ (the proposed cells were not kept; figures from
+2-seed schematic runs of the offdac bench on them, slow and fast): pairs of
+16 instances a side in both stages gave an la offset rms of 6.7 mV; a first
+stage with a 550 uA tail and 230 ohm a leg of degeneration brought the DAC's
+imbalance to ~36 % of the tail. Two more causes were met there:
+- the binary segments were off their weights (the same step pattern in
+  every seed, os0's segment 7-12 % heavy) because their steering switches
+  did not scale their fins with the weight; switch fins in proportion to
+  the weight (8/4/2/1) removed it;
+- the DAC span moved ~75 % between slow and fast (122 vs 70 mV from code
+  32) because the unit current is fixed by iref while the input-referred
+  step Iu * (1/gm1 + rs) grows with rscale; units made of resistors to vss
+  behind pmos switches (Iu ~ v(out) / (ru * rscale)) tracked (82 / 90 mV).
+These are the next attempt at the reach and step rows.
