@@ -159,10 +159,19 @@ def tx_and_channel(vcm, ac=False, pwl_p=None, pwl_n=None) -> str:
 
 
 OP_PRINT = ("v(vbn) v(pad_p) v(ctle_p) v(ctle_n) v(xctle.src_p) v(xla.mid_p) v(xla.mid_n) "
-            "v(xla.xs1.tail) v(la_p) v(la_n) v(xla.xs2.tail)")
-IDS = ["@n.xctle.ntail_p[ids]", "@n.xctle.ntail_n[ids]", "@n.xla.xs1.ntail[ids]",
-       "@n.xla.xs2.ntail[ids]", "@n.xctle.nin_p[gm]", "@n.xla.xs1.nin_p[gm]",
-       "@n.xla.xs2.nin_p[gm]"]
+            "v(xla.xs1.src_p) v(xla.xs1.src_n) v(la_p) v(la_n) v(xla.xs2.src_p)")
+LA_INSTANCES = 16  # parallel instances a side of each la_stage pair device and tail
+
+
+def _sum(path, dev, field):
+    return " + ".join(f"@n.{path}.{dev}_{k:02d}[{field}]" for k in range(LA_INSTANCES))
+
+
+# la tails: both sides' instances; la gm: one side's pair instances
+IDS = ["@n.xctle.ntail_p[ids]", "@n.xctle.ntail_n[ids]",
+       _sum("xla.xs1", "ntail_p", "ids") + " + " + _sum("xla.xs1", "ntail_n", "ids"),
+       _sum("xla.xs2", "ntail_p", "ids") + " + " + _sum("xla.xs2", "ntail_n", "ids"),
+       "@n.xctle.nin_p[gm]", _sum("xla.xs1", "nin_p", "gm"), _sum("xla.xs2", "nin_p", "gm")]
 
 
 def run_op_ac(c, folder, sysc):

@@ -245,11 +245,21 @@ def ring_ic(rs: dict, t_rise_s: float) -> dict:
                                snapshot=rs["snap"])
 
 
+RING_OUTPUTS = ("i_p", "i_n", "q_p", "q_n")
+
+
 def ring_ic_nodes(ic: dict) -> dict:
-    """Ring .ic keys as lane node names: the ring's ports (i_p .. q_n) are
-    lane nets, the rest are inside xlane.xring."""
-    ports = {"i_p", "i_n", "q_p", "q_n", "vc_p", "vc_n"}
-    return {(f"xlane.{k}" if k in ports else f"xlane.xring.{k}"): v for k, v in ic.items()}
+    """Ring .ic keys as lane node names, inside xlane.xring. The ring's
+    outputs (i, q: phbuf outputs under the latches' load) are left to the
+    operating point, which sets them from the stage nodes: forcing them as
+    well made the lane's op fail at the fast corner
+    (docs/notes/lane-ring-ic.md)."""
+    out = {}
+    for k, v in ic.items():
+        if k in RING_OUTPUTS:
+            continue
+        out["xlane." + k if k in ("vc_p", "vc_n") else "xlane.xring." + k] = v
+    return out
 
 
 def find_os_code(c, folder, standins, given):
@@ -316,6 +326,100 @@ def run_lane(c, folder, standins, name, n_bits, tstop, band, os_code, pll_en, ic
     return tx, data, cpu, time.time() - t_wall
 
 
+# ---- the latches' start state. With the ring forced by its .ic, every
+# cml_latch of the lane (detector, fd, divider, deserialiser) is a
+# bistable whose clock is near a rail, and the t = 0 op of the fast corner
+# converged or gave NaN from starts that differ in the 7th digit
+# (docs/notes/lane-ring-ic.md). The .ic also sets each latch's output to a
+# logic state, q_p high (vdd) and q_n low (vdd - LATCH_SWING_V): a known
+# power-up state that the lane leaves within a few clock periods (no output
+# is compared before the settle bits), like the divider's random start.
+LATCH_HOSTS = (("xpd", "hogge_pd"), ("xfd", "fd"), ("xdiv", "div"), ("xdeser", "deser"))
+LATCH_SWING_V = 0.35
+
+
+def _subckt_lines(path: Path, name: str) -> list[list[str]]:
+    """Token lists of the .subckt NAME block in PATH (header first)."""
+    out, inside = [], False
+    for line in path.read_text().splitlines():
+        tok = line.split()
+        if not tok or tok[0].startswith("*"):
+            continue
+        if tok[0].lower() == ".subckt" and len(tok) > 1 and tok[1].lower() == name:
+            inside = True
+        if inside:
+            out.append(tok)
+            if tok[0].lower() == ".ends":
+                return out
+    raise cm.BenchError(f"{path}: no .subckt {name}")
+
+
+def latch_start_ic(vdd: float, standins: set = frozenset(),
+                   circuits: Path | None = None) -> dict:
+    """.ic of every cml_latch output in the lane (names under xlane); the
+    blocks in STANDINS are skipped."""
+    d = circuits or (cm.ROOT / "circuits")
+    lane = _subckt_lines(d / "lane.sp", "lane")
+    ic = {}
+    for inst, cell in LATCH_HOSTS:
+        if cell in standins:
+            continue
+        inst_line = [t for t in lane if t[0].lower() == inst]
+        if len(inst_line) != 1 or inst_line[0][-1].lower() != cell:
+            raise cm.BenchError(f"lane.sp: no single instance {inst} of {cell}")
+        body = _subckt_lines(d / f"{cell}.sp", cell)
+        ports = body[0][2:]
+        actual = inst_line[0][1:-1]
+        if len(actual) != len(ports):
+            raise cm.BenchError(f"lane.sp: {inst} has {len(actual)} nets, {cell} {len(ports)} ports")
+        where = dict(zip(ports, actual))
+        latches = [t for t in body[1:] if t[-1].lower() == "cml_latch"]
+        if not latches:
+            raise cm.BenchError(f"{cell}.sp: no cml_latch instance")
+        for t in latches:
+            if len(t) != 11:
+                raise cm.BenchError(f"{cell}.sp: {t[0]} has {len(t) - 2} nets, cml_latch 9")
+            for net, v in ((t[5], vdd), (t[6], vdd - LATCH_SWING_V)):
+                node = f"xlane.{where[net]}" if net in where else f"xlane.{inst}.{net}"
+                ic[node.lower()] = v
+    return ic
+
+
+# the op with the ring's .ic is ill-conditioned at the fast corner: states
+# that differ in the 7th digit solve or give NaN (docs/notes/lane-ring-ic.md);
+# a failed op is retried with the ring's start moved by these few tenths of a
+# picosecond (< 0.005 UI), in this fixed order
+OP_RETRY_SHIFTS_S = (0.0, 0.25e-12, -0.25e-12, 0.5e-12)
+OP_FAILED = ("operating point could not be simulated", "initial timepoint")
+
+
+def op_failed(exc: Exception) -> bool:
+    """True when a BenchError from ngspice is the t = 0 operating point's."""
+    return isinstance(exc, cm.BenchError) and any(m in str(exc) for m in OP_FAILED)
+
+
+def run_lane_started(c, folder, standins, name, n_bits, tstop, band, os_code, pll_en,
+                     ic_vc: dict, ic_ring):
+    """run_lane with the latches' start state (latch_start_ic) and the
+    ring's .ic from IC_RING(shift_s), retried over
+    OP_RETRY_SHIFTS_S while only the t = 0 operating point fails. Returns
+    run_lane's tuple and the shift used."""
+    last = None
+    for shift in OP_RETRY_SHIFTS_S:
+        try:
+            ic = {**ic_vc, **latch_start_ic(c["vdd"], standins), **ring_ic_nodes(ic_ring(shift))}
+            out = run_lane(c, folder, standins, name, n_bits, tstop, band, os_code, pll_en, ic)
+            return out, shift
+        except cm.BenchError as exc:
+            if not op_failed(exc):
+                raise
+            last = exc
+            print(f"# {name}: the t = 0 operating point failed with the ring started "
+                  f"{shift * 1e12:+.2f} ps; retrying", flush=True)
+    raise cm.BenchError(f"{name}: the operating point failed at every ring start "
+                        f"{[f'{x * 1e12:+.2f} ps' for x in OP_RETRY_SHIFTS_S]}: {last}")
+
+
 def channel_delay_s(standins: set) -> float:
     """The channel's T-line delay from its header (the ladder adds ~10 ps)."""
     if "channel" in standins:
@@ -372,9 +476,9 @@ def main(argv=None) -> int:
 
     # ---- lock phase: the la output's data phase with the loop held
     n_short = lat_ch_bits + 30
-    tx_s, d_s, cpu_s, _ = run_lane(c, folder, standins, f"lane_front_{tag}", n_short,
-                                   (n_short + 2) * UI, rs["band"], os_code, 0,
-                                   {**ic_vc, **ring_ic_nodes(ring_ic(rs, 0.0))})
+    (tx_s, d_s, cpu_s, _), _ = run_lane_started(
+        c, folder, standins, f"lane_front_{tag}", n_short, (n_short + 2) * UI, rs["band"],
+        os_code, 0, ic_vc, lambda sh: ring_ic(rs, sh))
     t, vla = d_s[:, 0], d_s[:, 1] - d_s[:, 2]
     data_ui = lock.data_delay_ui(t, vla, tx_s.t0_s, UI, tx_s.t0_s + t_ch + 12 * UI)
     zero_ui = pd_zero(c, folder, standins)
@@ -382,14 +486,15 @@ def main(argv=None) -> int:
     lock_phase_ui = (t_rise - tx_s.t0_s) / UI % 2.0
     print(f"# la data phase {data_ui:.4f} UI, detector zero {zero_ui:.4f} UI, ck rises at "
           f"{lock_phase_ui:.4f} UI after t0 (mod 2)", flush=True)
-    ic = {**ic_vc, **ring_ic_nodes(ring_ic(rs, t_rise))}
 
     # ---- the lane run
     lat_max = lat_ch_bits + 24
     n_bits = SETTLE + COMPARED + lat_max
     tstop = tx_s.t0_s + n_bits * UI
-    tx, d, cpu, wall = run_lane(c, folder, standins, f"lane_{tag}", n_bits, tstop,
-                                rs["band"], os_code, 1, ic)
+    (tx, d, cpu, wall), shift = run_lane_started(
+        c, folder, standins, f"lane_{tag}", n_bits, tstop, rs["band"], os_code, 1, ic_vc,
+        lambda sh: ring_ic(rs, t_rise + sh))
+    lock_phase_ui = (t_rise + shift - tx_s.t0_s) / UI % 2.0
     t = d[:, 0]
     vla = d[:, 1] - d[:, 2]
     dv = d[:, 3:7]

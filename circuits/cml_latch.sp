@@ -26,10 +26,13 @@
 *     10 uA a fin at Vds = Vgs); three-level stack (tail, clock, data) in 0.7 V.
 *   Rl 3.4k: 0.35 V swing at ~100 uA (the whole tail current through one side).
 *   Nck nfin=8: steers the tail with 0.3-0.35 V of clock swing (CM ~0.53 V).
-*   Ntrk nfin=10, Nhld nfin=8: ~10 uA a fin keeps their Vgs low, so their
-*     sources and the tail node sit high enough that the off clock device is
-*     below threshold (narrower pairs leaked data into the held value:
-*     docs/notes/cml-latch-hold-leak.md); hold loop gain > 1.
+*   Ntrk nfin=10: ~10 uA a fin keeps its Vgs low, so its sources and the
+*     tail node sit high enough that the off clock device is below threshold
+*     (narrower pairs leaked data into the held value:
+*     docs/notes/cml-latch-hold-leak.md).
+*   Nhld nfin=12: hold loop gain well above 1 at slow/100 C. With nfin=8 the
+*     divider's first latch lost its state in each hold phase at slow when
+*     clocked by the ring's near-sinusoidal I (docs/notes/div-hold-slow.md).
 * corners: the tail current follows vbn (a mirror of iref), so swing moves
 *   with rscale (+-20 %) and little with process; slow/100 C has the least
 *   headroom for the three-level stack (vdd 0.665 V).
@@ -39,8 +42,8 @@ Rl_p vdd q_p {rl*rscale}
 Rl_n vdd q_n {rl*rscale}
 Ntrk_p q_n d_p trk vss nmos_lvt l=20n nfin=10
 Ntrk_n q_p d_n trk vss nmos_lvt l=20n nfin=10
-Nhld_p q_n q_p hld vss nmos_lvt l=20n nfin=8
-Nhld_n q_p q_n hld vss nmos_lvt l=20n nfin=8
+Nhld_p q_n q_p hld vss nmos_lvt l=20n nfin=12
+Nhld_n q_p q_n hld vss nmos_lvt l=20n nfin=12
 Nck_p trk ck_p tail vss nmos_lvt l=20n nfin=8
 Nck_n hld ck_n tail vss nmos_lvt l=20n nfin=8
 Ntail tail vbn vss vss nmos_lvt l=20n nfin=12

@@ -1,37 +1,47 @@
-* offdac: 6-bit segmented current-steering offset DAC into the first
-* la_stage's loads. Offset binary: code 32 is near zero (+1 LSB), code 0 the
-* most negative offset, code 63 the most positive.
+* offdac: 6-bit segmented offset DAC of switched resistor units into the
+* first la_stage's loads. Offset binary: code 32 is near zero (+1 LSB),
+* code 0 the most negative offset, code 63 the most positive.
 *
 *   os5..os3 -> thermometer t1..t7 (CMOS decoder) -> 7 segments of 8 units
 *   os2, os1, os0 -> binary segments of 4, 2, 1 units
-*   each segment:   out_p --Nsw_x_p(gate x_b)--+--Nsw_x_n(gate x)-- out_n
-*                                             seg_x
-*                              w x [3-stack of nmos_lvt nfin=1, gate vbn]
-*                                             vss
-*   a set bit (segment on) pulls its current from out_n, so
-*   v(out_p) - v(out_n) rises with the code: Vod = Rl * (2*code - 63) * Iu.
+*   each segment (weight w):
+*       out_p --Nsw_x_p (pmos, gate x)--+--Nsw_x_n (pmos, gate x_b)-- out_n
+*                                      u_x
+*                                Ru_x = ru / w
+*                                      vss
+*   a set bit (segment on) connects its resistor to out_n, so
+*   v(out_p) - v(out_n) rises with the code. Every unit always draws
+*   Iu = v(out) / (ru * rscale) from one side; the code moves (2*code - 63)
+*   units of imbalance, the first stage's pair cancels it.
 *
 * ports: os5:I os4:I os3:I os2:I os1:I os0:I out_p:O out_n:O vbn:I vdd:B vss:B
-* operating point (~ until measured, see docs/notes/frontend-offdac.md):
-*   unit Iu ~3.3 uA (a 3-stack of nfin=1 at gate vbn: 3.28 uA measured at
-*   0.3 V, tt); 63 units ~ 205 uA always flow, split between out_p and
-*   out_n by the code. Input-referred step = 2*Iu/gm1 ~ 2 mV with the first
-*   stage's gm1 ~ 3 mS, range ~ +-63 mV.
-* sizes: a unit is three series nfin=1 devices so that it carries 1/3 of a
-*   fin's current and each device's threshold offset moves it by 1/3 to 1/2
-*   as much as one device would (unit sigma ~6-7 % at 12 mV); segments are
-*   built of w parallel unit rows (w devices a level), so the 8-unit MSB
-*   segment averages 24 devices: the thermometer boundary step (8 units
-*   against 7) keeps sigma ~0.25 Iu against its 1 Iu, monotonic at ~4 sigma.
-*   Switches nfin=2 (MSB) / 1 (LSB) at gate vdd leave ~0.3 V across the
-*   stack. The decoder is minimum static CMOS (nfin=1); it never switches
-*   in operation.
-* corners: Iu follows vbn like the tails; the input-referred step follows
-*   Iu/gm1 (larger at slow, hot: gm/Id falls).
+*   (vbn unused: the units are resistors)
+* parameters: ru (ohm), the unit resistor.
+* operating point (measured, frontend bench op at code 32, mismatch-free):
+*   v(out) 0.50 V tt / 0.46 V slow / 0.55 V fast; a unit carries
+*   Iu = v(out) / (ru * rscale + Ron) ~ 1.7 uA tt (1.3 slow, 2.3 fast);
+*   63 units (~105 uA tt) always flow, split between out_p and out_n by the
+*   code. Input-referred step 2 * Iu / Gm1 ~ 2.7 mV at tt with la's first
+*   stage (Gm1 ~ 1.25 mS, see la), half-span ~83 mV.
+* sizes: ru = 290 k (la sets it) gives the step above; a segment of weight
+*   w is one resistor ru/w, so the weights are exact (the kit's resistors
+*   carry no mismatch). The switch of a segment has w fins (8/4/2/1): its
+*   Ron (nfin=1 at |Vgs| 0.5 V: ~11 k tt, 18 k slow, 7 k fast) over ru/w
+*   is the same ~4 % (tt) for every segment, so the binary segments keep
+*   their weight against the thermometer ones at every corner (one switch
+*   size for all would leave Ron/R 8x apart between segments). A
+*   switch's threshold offset (12 mV, ~5 % of its Ron) moves its segment by
+*   ~0.2 %: the DAC's steps vary only with la's Gm1 over the code.
+*   pmos switches: their source sits at v(out) ~0.5 V, so a gate at 0
+*   gives |Vgs| ~0.5 V (an nmos with gate at vdd would have 0.2 V).
+*   The decoder is minimum static CMOS (nfin=1); it never switches in
+*   operation.
+* corners: Iu follows v(out) / rscale, la's 1/Gm1 follows rdeg * rscale +
+*   1/gm, so the span moves with v(out) and 1/gm only (see la's header).
 * mismatch: no parameters; benches set BSIM-CMG's instance parameter
 *   delvtrand per device with ngspice `alter` (device names below, e.g.
-*   n.<path>.ncs_t3_b5), see benches/offset_cal.py.
-.subckt offdac os5 os4 os3 os2 os1 os0 out_p out_n vbn vdd vss
+*   n.<path>.nsw_t3_n), see the offset calibration bench.
+.subckt offdac os5 os4 os3 os2 os1 os0 out_p out_n vbn vdd vss ru=290k
 * ---- bit complements for the binary segments
 Ninv_os2_n os2_b os2 vss vss nmos_lvt l=20n nfin=1
 Ninv_os2_p os2_b os2 vdd vdd pmos_lvt l=20n nfin=1
@@ -95,226 +105,47 @@ Nt6_inv2_n t6 t6_b vss vss nmos_lvt l=20n nfin=1
 Nt6_inv2_p t6 t6_b vdd vdd pmos_lvt l=20n nfin=1
 Nt7_inv2_n t7 t7_b vss vss nmos_lvt l=20n nfin=1
 Nt7_inv2_p t7 t7_b vdd vdd pmos_lvt l=20n nfin=1
-* ---- segments: steering pair and w parallel 3-stack units (levels a, b, c)
-* segment t1: 8 unit(s)
-Nsw_t1_n out_n t1 seg_t1 vss nmos_lvt l=20n nfin=2
-Nsw_t1_p out_p t1_b seg_t1 vss nmos_lvt l=20n nfin=2
-Ncs_t1_a0 seg_t1 vbn m1_t1 vss nmos_lvt l=20n nfin=1
-Ncs_t1_a1 seg_t1 vbn m1_t1 vss nmos_lvt l=20n nfin=1
-Ncs_t1_a2 seg_t1 vbn m1_t1 vss nmos_lvt l=20n nfin=1
-Ncs_t1_a3 seg_t1 vbn m1_t1 vss nmos_lvt l=20n nfin=1
-Ncs_t1_a4 seg_t1 vbn m1_t1 vss nmos_lvt l=20n nfin=1
-Ncs_t1_a5 seg_t1 vbn m1_t1 vss nmos_lvt l=20n nfin=1
-Ncs_t1_a6 seg_t1 vbn m1_t1 vss nmos_lvt l=20n nfin=1
-Ncs_t1_a7 seg_t1 vbn m1_t1 vss nmos_lvt l=20n nfin=1
-Ncs_t1_b0 m1_t1 vbn m2_t1 vss nmos_lvt l=20n nfin=1
-Ncs_t1_b1 m1_t1 vbn m2_t1 vss nmos_lvt l=20n nfin=1
-Ncs_t1_b2 m1_t1 vbn m2_t1 vss nmos_lvt l=20n nfin=1
-Ncs_t1_b3 m1_t1 vbn m2_t1 vss nmos_lvt l=20n nfin=1
-Ncs_t1_b4 m1_t1 vbn m2_t1 vss nmos_lvt l=20n nfin=1
-Ncs_t1_b5 m1_t1 vbn m2_t1 vss nmos_lvt l=20n nfin=1
-Ncs_t1_b6 m1_t1 vbn m2_t1 vss nmos_lvt l=20n nfin=1
-Ncs_t1_b7 m1_t1 vbn m2_t1 vss nmos_lvt l=20n nfin=1
-Ncs_t1_c0 m2_t1 vbn vss vss nmos_lvt l=20n nfin=1
-Ncs_t1_c1 m2_t1 vbn vss vss nmos_lvt l=20n nfin=1
-Ncs_t1_c2 m2_t1 vbn vss vss nmos_lvt l=20n nfin=1
-Ncs_t1_c3 m2_t1 vbn vss vss nmos_lvt l=20n nfin=1
-Ncs_t1_c4 m2_t1 vbn vss vss nmos_lvt l=20n nfin=1
-Ncs_t1_c5 m2_t1 vbn vss vss nmos_lvt l=20n nfin=1
-Ncs_t1_c6 m2_t1 vbn vss vss nmos_lvt l=20n nfin=1
-Ncs_t1_c7 m2_t1 vbn vss vss nmos_lvt l=20n nfin=1
-* segment t2: 8 unit(s)
-Nsw_t2_n out_n t2 seg_t2 vss nmos_lvt l=20n nfin=2
-Nsw_t2_p out_p t2_b seg_t2 vss nmos_lvt l=20n nfin=2
-Ncs_t2_a0 seg_t2 vbn m1_t2 vss nmos_lvt l=20n nfin=1
-Ncs_t2_a1 seg_t2 vbn m1_t2 vss nmos_lvt l=20n nfin=1
-Ncs_t2_a2 seg_t2 vbn m1_t2 vss nmos_lvt l=20n nfin=1
-Ncs_t2_a3 seg_t2 vbn m1_t2 vss nmos_lvt l=20n nfin=1
-Ncs_t2_a4 seg_t2 vbn m1_t2 vss nmos_lvt l=20n nfin=1
-Ncs_t2_a5 seg_t2 vbn m1_t2 vss nmos_lvt l=20n nfin=1
-Ncs_t2_a6 seg_t2 vbn m1_t2 vss nmos_lvt l=20n nfin=1
-Ncs_t2_a7 seg_t2 vbn m1_t2 vss nmos_lvt l=20n nfin=1
-Ncs_t2_b0 m1_t2 vbn m2_t2 vss nmos_lvt l=20n nfin=1
-Ncs_t2_b1 m1_t2 vbn m2_t2 vss nmos_lvt l=20n nfin=1
-Ncs_t2_b2 m1_t2 vbn m2_t2 vss nmos_lvt l=20n nfin=1
-Ncs_t2_b3 m1_t2 vbn m2_t2 vss nmos_lvt l=20n nfin=1
-Ncs_t2_b4 m1_t2 vbn m2_t2 vss nmos_lvt l=20n nfin=1
-Ncs_t2_b5 m1_t2 vbn m2_t2 vss nmos_lvt l=20n nfin=1
-Ncs_t2_b6 m1_t2 vbn m2_t2 vss nmos_lvt l=20n nfin=1
-Ncs_t2_b7 m1_t2 vbn m2_t2 vss nmos_lvt l=20n nfin=1
-Ncs_t2_c0 m2_t2 vbn vss vss nmos_lvt l=20n nfin=1
-Ncs_t2_c1 m2_t2 vbn vss vss nmos_lvt l=20n nfin=1
-Ncs_t2_c2 m2_t2 vbn vss vss nmos_lvt l=20n nfin=1
-Ncs_t2_c3 m2_t2 vbn vss vss nmos_lvt l=20n nfin=1
-Ncs_t2_c4 m2_t2 vbn vss vss nmos_lvt l=20n nfin=1
-Ncs_t2_c5 m2_t2 vbn vss vss nmos_lvt l=20n nfin=1
-Ncs_t2_c6 m2_t2 vbn vss vss nmos_lvt l=20n nfin=1
-Ncs_t2_c7 m2_t2 vbn vss vss nmos_lvt l=20n nfin=1
-* segment t3: 8 unit(s)
-Nsw_t3_n out_n t3 seg_t3 vss nmos_lvt l=20n nfin=2
-Nsw_t3_p out_p t3_b seg_t3 vss nmos_lvt l=20n nfin=2
-Ncs_t3_a0 seg_t3 vbn m1_t3 vss nmos_lvt l=20n nfin=1
-Ncs_t3_a1 seg_t3 vbn m1_t3 vss nmos_lvt l=20n nfin=1
-Ncs_t3_a2 seg_t3 vbn m1_t3 vss nmos_lvt l=20n nfin=1
-Ncs_t3_a3 seg_t3 vbn m1_t3 vss nmos_lvt l=20n nfin=1
-Ncs_t3_a4 seg_t3 vbn m1_t3 vss nmos_lvt l=20n nfin=1
-Ncs_t3_a5 seg_t3 vbn m1_t3 vss nmos_lvt l=20n nfin=1
-Ncs_t3_a6 seg_t3 vbn m1_t3 vss nmos_lvt l=20n nfin=1
-Ncs_t3_a7 seg_t3 vbn m1_t3 vss nmos_lvt l=20n nfin=1
-Ncs_t3_b0 m1_t3 vbn m2_t3 vss nmos_lvt l=20n nfin=1
-Ncs_t3_b1 m1_t3 vbn m2_t3 vss nmos_lvt l=20n nfin=1
-Ncs_t3_b2 m1_t3 vbn m2_t3 vss nmos_lvt l=20n nfin=1
-Ncs_t3_b3 m1_t3 vbn m2_t3 vss nmos_lvt l=20n nfin=1
-Ncs_t3_b4 m1_t3 vbn m2_t3 vss nmos_lvt l=20n nfin=1
-Ncs_t3_b5 m1_t3 vbn m2_t3 vss nmos_lvt l=20n nfin=1
-Ncs_t3_b6 m1_t3 vbn m2_t3 vss nmos_lvt l=20n nfin=1
-Ncs_t3_b7 m1_t3 vbn m2_t3 vss nmos_lvt l=20n nfin=1
-Ncs_t3_c0 m2_t3 vbn vss vss nmos_lvt l=20n nfin=1
-Ncs_t3_c1 m2_t3 vbn vss vss nmos_lvt l=20n nfin=1
-Ncs_t3_c2 m2_t3 vbn vss vss nmos_lvt l=20n nfin=1
-Ncs_t3_c3 m2_t3 vbn vss vss nmos_lvt l=20n nfin=1
-Ncs_t3_c4 m2_t3 vbn vss vss nmos_lvt l=20n nfin=1
-Ncs_t3_c5 m2_t3 vbn vss vss nmos_lvt l=20n nfin=1
-Ncs_t3_c6 m2_t3 vbn vss vss nmos_lvt l=20n nfin=1
-Ncs_t3_c7 m2_t3 vbn vss vss nmos_lvt l=20n nfin=1
-* segment t4: 8 unit(s)
-Nsw_t4_n out_n t4 seg_t4 vss nmos_lvt l=20n nfin=2
-Nsw_t4_p out_p t4_b seg_t4 vss nmos_lvt l=20n nfin=2
-Ncs_t4_a0 seg_t4 vbn m1_t4 vss nmos_lvt l=20n nfin=1
-Ncs_t4_a1 seg_t4 vbn m1_t4 vss nmos_lvt l=20n nfin=1
-Ncs_t4_a2 seg_t4 vbn m1_t4 vss nmos_lvt l=20n nfin=1
-Ncs_t4_a3 seg_t4 vbn m1_t4 vss nmos_lvt l=20n nfin=1
-Ncs_t4_a4 seg_t4 vbn m1_t4 vss nmos_lvt l=20n nfin=1
-Ncs_t4_a5 seg_t4 vbn m1_t4 vss nmos_lvt l=20n nfin=1
-Ncs_t4_a6 seg_t4 vbn m1_t4 vss nmos_lvt l=20n nfin=1
-Ncs_t4_a7 seg_t4 vbn m1_t4 vss nmos_lvt l=20n nfin=1
-Ncs_t4_b0 m1_t4 vbn m2_t4 vss nmos_lvt l=20n nfin=1
-Ncs_t4_b1 m1_t4 vbn m2_t4 vss nmos_lvt l=20n nfin=1
-Ncs_t4_b2 m1_t4 vbn m2_t4 vss nmos_lvt l=20n nfin=1
-Ncs_t4_b3 m1_t4 vbn m2_t4 vss nmos_lvt l=20n nfin=1
-Ncs_t4_b4 m1_t4 vbn m2_t4 vss nmos_lvt l=20n nfin=1
-Ncs_t4_b5 m1_t4 vbn m2_t4 vss nmos_lvt l=20n nfin=1
-Ncs_t4_b6 m1_t4 vbn m2_t4 vss nmos_lvt l=20n nfin=1
-Ncs_t4_b7 m1_t4 vbn m2_t4 vss nmos_lvt l=20n nfin=1
-Ncs_t4_c0 m2_t4 vbn vss vss nmos_lvt l=20n nfin=1
-Ncs_t4_c1 m2_t4 vbn vss vss nmos_lvt l=20n nfin=1
-Ncs_t4_c2 m2_t4 vbn vss vss nmos_lvt l=20n nfin=1
-Ncs_t4_c3 m2_t4 vbn vss vss nmos_lvt l=20n nfin=1
-Ncs_t4_c4 m2_t4 vbn vss vss nmos_lvt l=20n nfin=1
-Ncs_t4_c5 m2_t4 vbn vss vss nmos_lvt l=20n nfin=1
-Ncs_t4_c6 m2_t4 vbn vss vss nmos_lvt l=20n nfin=1
-Ncs_t4_c7 m2_t4 vbn vss vss nmos_lvt l=20n nfin=1
-* segment t5: 8 unit(s)
-Nsw_t5_n out_n t5 seg_t5 vss nmos_lvt l=20n nfin=2
-Nsw_t5_p out_p t5_b seg_t5 vss nmos_lvt l=20n nfin=2
-Ncs_t5_a0 seg_t5 vbn m1_t5 vss nmos_lvt l=20n nfin=1
-Ncs_t5_a1 seg_t5 vbn m1_t5 vss nmos_lvt l=20n nfin=1
-Ncs_t5_a2 seg_t5 vbn m1_t5 vss nmos_lvt l=20n nfin=1
-Ncs_t5_a3 seg_t5 vbn m1_t5 vss nmos_lvt l=20n nfin=1
-Ncs_t5_a4 seg_t5 vbn m1_t5 vss nmos_lvt l=20n nfin=1
-Ncs_t5_a5 seg_t5 vbn m1_t5 vss nmos_lvt l=20n nfin=1
-Ncs_t5_a6 seg_t5 vbn m1_t5 vss nmos_lvt l=20n nfin=1
-Ncs_t5_a7 seg_t5 vbn m1_t5 vss nmos_lvt l=20n nfin=1
-Ncs_t5_b0 m1_t5 vbn m2_t5 vss nmos_lvt l=20n nfin=1
-Ncs_t5_b1 m1_t5 vbn m2_t5 vss nmos_lvt l=20n nfin=1
-Ncs_t5_b2 m1_t5 vbn m2_t5 vss nmos_lvt l=20n nfin=1
-Ncs_t5_b3 m1_t5 vbn m2_t5 vss nmos_lvt l=20n nfin=1
-Ncs_t5_b4 m1_t5 vbn m2_t5 vss nmos_lvt l=20n nfin=1
-Ncs_t5_b5 m1_t5 vbn m2_t5 vss nmos_lvt l=20n nfin=1
-Ncs_t5_b6 m1_t5 vbn m2_t5 vss nmos_lvt l=20n nfin=1
-Ncs_t5_b7 m1_t5 vbn m2_t5 vss nmos_lvt l=20n nfin=1
-Ncs_t5_c0 m2_t5 vbn vss vss nmos_lvt l=20n nfin=1
-Ncs_t5_c1 m2_t5 vbn vss vss nmos_lvt l=20n nfin=1
-Ncs_t5_c2 m2_t5 vbn vss vss nmos_lvt l=20n nfin=1
-Ncs_t5_c3 m2_t5 vbn vss vss nmos_lvt l=20n nfin=1
-Ncs_t5_c4 m2_t5 vbn vss vss nmos_lvt l=20n nfin=1
-Ncs_t5_c5 m2_t5 vbn vss vss nmos_lvt l=20n nfin=1
-Ncs_t5_c6 m2_t5 vbn vss vss nmos_lvt l=20n nfin=1
-Ncs_t5_c7 m2_t5 vbn vss vss nmos_lvt l=20n nfin=1
-* segment t6: 8 unit(s)
-Nsw_t6_n out_n t6 seg_t6 vss nmos_lvt l=20n nfin=2
-Nsw_t6_p out_p t6_b seg_t6 vss nmos_lvt l=20n nfin=2
-Ncs_t6_a0 seg_t6 vbn m1_t6 vss nmos_lvt l=20n nfin=1
-Ncs_t6_a1 seg_t6 vbn m1_t6 vss nmos_lvt l=20n nfin=1
-Ncs_t6_a2 seg_t6 vbn m1_t6 vss nmos_lvt l=20n nfin=1
-Ncs_t6_a3 seg_t6 vbn m1_t6 vss nmos_lvt l=20n nfin=1
-Ncs_t6_a4 seg_t6 vbn m1_t6 vss nmos_lvt l=20n nfin=1
-Ncs_t6_a5 seg_t6 vbn m1_t6 vss nmos_lvt l=20n nfin=1
-Ncs_t6_a6 seg_t6 vbn m1_t6 vss nmos_lvt l=20n nfin=1
-Ncs_t6_a7 seg_t6 vbn m1_t6 vss nmos_lvt l=20n nfin=1
-Ncs_t6_b0 m1_t6 vbn m2_t6 vss nmos_lvt l=20n nfin=1
-Ncs_t6_b1 m1_t6 vbn m2_t6 vss nmos_lvt l=20n nfin=1
-Ncs_t6_b2 m1_t6 vbn m2_t6 vss nmos_lvt l=20n nfin=1
-Ncs_t6_b3 m1_t6 vbn m2_t6 vss nmos_lvt l=20n nfin=1
-Ncs_t6_b4 m1_t6 vbn m2_t6 vss nmos_lvt l=20n nfin=1
-Ncs_t6_b5 m1_t6 vbn m2_t6 vss nmos_lvt l=20n nfin=1
-Ncs_t6_b6 m1_t6 vbn m2_t6 vss nmos_lvt l=20n nfin=1
-Ncs_t6_b7 m1_t6 vbn m2_t6 vss nmos_lvt l=20n nfin=1
-Ncs_t6_c0 m2_t6 vbn vss vss nmos_lvt l=20n nfin=1
-Ncs_t6_c1 m2_t6 vbn vss vss nmos_lvt l=20n nfin=1
-Ncs_t6_c2 m2_t6 vbn vss vss nmos_lvt l=20n nfin=1
-Ncs_t6_c3 m2_t6 vbn vss vss nmos_lvt l=20n nfin=1
-Ncs_t6_c4 m2_t6 vbn vss vss nmos_lvt l=20n nfin=1
-Ncs_t6_c5 m2_t6 vbn vss vss nmos_lvt l=20n nfin=1
-Ncs_t6_c6 m2_t6 vbn vss vss nmos_lvt l=20n nfin=1
-Ncs_t6_c7 m2_t6 vbn vss vss nmos_lvt l=20n nfin=1
-* segment t7: 8 unit(s)
-Nsw_t7_n out_n t7 seg_t7 vss nmos_lvt l=20n nfin=2
-Nsw_t7_p out_p t7_b seg_t7 vss nmos_lvt l=20n nfin=2
-Ncs_t7_a0 seg_t7 vbn m1_t7 vss nmos_lvt l=20n nfin=1
-Ncs_t7_a1 seg_t7 vbn m1_t7 vss nmos_lvt l=20n nfin=1
-Ncs_t7_a2 seg_t7 vbn m1_t7 vss nmos_lvt l=20n nfin=1
-Ncs_t7_a3 seg_t7 vbn m1_t7 vss nmos_lvt l=20n nfin=1
-Ncs_t7_a4 seg_t7 vbn m1_t7 vss nmos_lvt l=20n nfin=1
-Ncs_t7_a5 seg_t7 vbn m1_t7 vss nmos_lvt l=20n nfin=1
-Ncs_t7_a6 seg_t7 vbn m1_t7 vss nmos_lvt l=20n nfin=1
-Ncs_t7_a7 seg_t7 vbn m1_t7 vss nmos_lvt l=20n nfin=1
-Ncs_t7_b0 m1_t7 vbn m2_t7 vss nmos_lvt l=20n nfin=1
-Ncs_t7_b1 m1_t7 vbn m2_t7 vss nmos_lvt l=20n nfin=1
-Ncs_t7_b2 m1_t7 vbn m2_t7 vss nmos_lvt l=20n nfin=1
-Ncs_t7_b3 m1_t7 vbn m2_t7 vss nmos_lvt l=20n nfin=1
-Ncs_t7_b4 m1_t7 vbn m2_t7 vss nmos_lvt l=20n nfin=1
-Ncs_t7_b5 m1_t7 vbn m2_t7 vss nmos_lvt l=20n nfin=1
-Ncs_t7_b6 m1_t7 vbn m2_t7 vss nmos_lvt l=20n nfin=1
-Ncs_t7_b7 m1_t7 vbn m2_t7 vss nmos_lvt l=20n nfin=1
-Ncs_t7_c0 m2_t7 vbn vss vss nmos_lvt l=20n nfin=1
-Ncs_t7_c1 m2_t7 vbn vss vss nmos_lvt l=20n nfin=1
-Ncs_t7_c2 m2_t7 vbn vss vss nmos_lvt l=20n nfin=1
-Ncs_t7_c3 m2_t7 vbn vss vss nmos_lvt l=20n nfin=1
-Ncs_t7_c4 m2_t7 vbn vss vss nmos_lvt l=20n nfin=1
-Ncs_t7_c5 m2_t7 vbn vss vss nmos_lvt l=20n nfin=1
-Ncs_t7_c6 m2_t7 vbn vss vss nmos_lvt l=20n nfin=1
-Ncs_t7_c7 m2_t7 vbn vss vss nmos_lvt l=20n nfin=1
-* segment b2: 4 unit(s)
-Nsw_b2_n out_n os2 seg_b2 vss nmos_lvt l=20n nfin=1
-Nsw_b2_p out_p os2_b seg_b2 vss nmos_lvt l=20n nfin=1
-Ncs_b2_a0 seg_b2 vbn m1_b2 vss nmos_lvt l=20n nfin=1
-Ncs_b2_a1 seg_b2 vbn m1_b2 vss nmos_lvt l=20n nfin=1
-Ncs_b2_a2 seg_b2 vbn m1_b2 vss nmos_lvt l=20n nfin=1
-Ncs_b2_a3 seg_b2 vbn m1_b2 vss nmos_lvt l=20n nfin=1
-Ncs_b2_b0 m1_b2 vbn m2_b2 vss nmos_lvt l=20n nfin=1
-Ncs_b2_b1 m1_b2 vbn m2_b2 vss nmos_lvt l=20n nfin=1
-Ncs_b2_b2 m1_b2 vbn m2_b2 vss nmos_lvt l=20n nfin=1
-Ncs_b2_b3 m1_b2 vbn m2_b2 vss nmos_lvt l=20n nfin=1
-Ncs_b2_c0 m2_b2 vbn vss vss nmos_lvt l=20n nfin=1
-Ncs_b2_c1 m2_b2 vbn vss vss nmos_lvt l=20n nfin=1
-Ncs_b2_c2 m2_b2 vbn vss vss nmos_lvt l=20n nfin=1
-Ncs_b2_c3 m2_b2 vbn vss vss nmos_lvt l=20n nfin=1
-* segment b1: 2 unit(s)
-Nsw_b1_n out_n os1 seg_b1 vss nmos_lvt l=20n nfin=1
-Nsw_b1_p out_p os1_b seg_b1 vss nmos_lvt l=20n nfin=1
-Ncs_b1_a0 seg_b1 vbn m1_b1 vss nmos_lvt l=20n nfin=1
-Ncs_b1_a1 seg_b1 vbn m1_b1 vss nmos_lvt l=20n nfin=1
-Ncs_b1_b0 m1_b1 vbn m2_b1 vss nmos_lvt l=20n nfin=1
-Ncs_b1_b1 m1_b1 vbn m2_b1 vss nmos_lvt l=20n nfin=1
-Ncs_b1_c0 m2_b1 vbn vss vss nmos_lvt l=20n nfin=1
-Ncs_b1_c1 m2_b1 vbn vss vss nmos_lvt l=20n nfin=1
-* segment b0: 1 unit(s)
-Nsw_b0_n out_n os0 seg_b0 vss nmos_lvt l=20n nfin=1
-Nsw_b0_p out_p os0_b seg_b0 vss nmos_lvt l=20n nfin=1
-Ncs_b0_a0 seg_b0 vbn m1_b0 vss nmos_lvt l=20n nfin=1
-Ncs_b0_b0 m1_b0 vbn m2_b0 vss nmos_lvt l=20n nfin=1
-Ncs_b0_c0 m2_b0 vbn vss vss nmos_lvt l=20n nfin=1
+* ---- segments: a pmos pair steering one resistor to vss
+* segment t1: 8 unit(s), switches nfin=8
+Nsw_t1_n out_n t1_b u_t1 vdd pmos_lvt l=20n nfin=8
+Nsw_t1_p out_p t1 u_t1 vdd pmos_lvt l=20n nfin=8
+Ru_t1 u_t1 vss {ru/8*rscale}
+* segment t2: 8 unit(s), switches nfin=8
+Nsw_t2_n out_n t2_b u_t2 vdd pmos_lvt l=20n nfin=8
+Nsw_t2_p out_p t2 u_t2 vdd pmos_lvt l=20n nfin=8
+Ru_t2 u_t2 vss {ru/8*rscale}
+* segment t3: 8 unit(s), switches nfin=8
+Nsw_t3_n out_n t3_b u_t3 vdd pmos_lvt l=20n nfin=8
+Nsw_t3_p out_p t3 u_t3 vdd pmos_lvt l=20n nfin=8
+Ru_t3 u_t3 vss {ru/8*rscale}
+* segment t4: 8 unit(s), switches nfin=8
+Nsw_t4_n out_n t4_b u_t4 vdd pmos_lvt l=20n nfin=8
+Nsw_t4_p out_p t4 u_t4 vdd pmos_lvt l=20n nfin=8
+Ru_t4 u_t4 vss {ru/8*rscale}
+* segment t5: 8 unit(s), switches nfin=8
+Nsw_t5_n out_n t5_b u_t5 vdd pmos_lvt l=20n nfin=8
+Nsw_t5_p out_p t5 u_t5 vdd pmos_lvt l=20n nfin=8
+Ru_t5 u_t5 vss {ru/8*rscale}
+* segment t6: 8 unit(s), switches nfin=8
+Nsw_t6_n out_n t6_b u_t6 vdd pmos_lvt l=20n nfin=8
+Nsw_t6_p out_p t6 u_t6 vdd pmos_lvt l=20n nfin=8
+Ru_t6 u_t6 vss {ru/8*rscale}
+* segment t7: 8 unit(s), switches nfin=8
+Nsw_t7_n out_n t7_b u_t7 vdd pmos_lvt l=20n nfin=8
+Nsw_t7_p out_p t7 u_t7 vdd pmos_lvt l=20n nfin=8
+Ru_t7 u_t7 vss {ru/8*rscale}
+* segment b2: 4 unit(s), switches nfin=4
+Nsw_b2_n out_n os2_b u_b2 vdd pmos_lvt l=20n nfin=4
+Nsw_b2_p out_p os2 u_b2 vdd pmos_lvt l=20n nfin=4
+Ru_b2 u_b2 vss {ru/4*rscale}
+* segment b1: 2 unit(s), switches nfin=2
+Nsw_b1_n out_n os1_b u_b1 vdd pmos_lvt l=20n nfin=2
+Nsw_b1_p out_p os1 u_b1 vdd pmos_lvt l=20n nfin=2
+Ru_b1 u_b1 vss {ru/2*rscale}
+* segment b0: 1 unit(s), switches nfin=1
+Nsw_b0_n out_n os0_b u_b0 vdd pmos_lvt l=20n nfin=1
+Nsw_b0_p out_p os0 u_b0 vdd pmos_lvt l=20n nfin=1
+Ru_b0 u_b0 vss {ru/1*rscale}
 * ---- wire load on every internal net and output
 Cw_os2_b os2_b vss {cwire*wscale}
 Cw_os1_b os1_b vss {cwire*wscale}
@@ -343,36 +174,16 @@ Cw_t5_z t5_z vss {cwire*wscale}
 Cw_t6_y t6_y vss {cwire*wscale}
 Cw_t7_y1 t7_y1 vss {cwire*wscale}
 Cw_t7_y2 t7_y2 vss {cwire*wscale}
-Cw_seg_t1 seg_t1 vss {cwire*wscale}
-Cw_m1_t1 m1_t1 vss {cwire*wscale}
-Cw_m2_t1 m2_t1 vss {cwire*wscale}
-Cw_seg_t2 seg_t2 vss {cwire*wscale}
-Cw_m1_t2 m1_t2 vss {cwire*wscale}
-Cw_m2_t2 m2_t2 vss {cwire*wscale}
-Cw_seg_t3 seg_t3 vss {cwire*wscale}
-Cw_m1_t3 m1_t3 vss {cwire*wscale}
-Cw_m2_t3 m2_t3 vss {cwire*wscale}
-Cw_seg_t4 seg_t4 vss {cwire*wscale}
-Cw_m1_t4 m1_t4 vss {cwire*wscale}
-Cw_m2_t4 m2_t4 vss {cwire*wscale}
-Cw_seg_t5 seg_t5 vss {cwire*wscale}
-Cw_m1_t5 m1_t5 vss {cwire*wscale}
-Cw_m2_t5 m2_t5 vss {cwire*wscale}
-Cw_seg_t6 seg_t6 vss {cwire*wscale}
-Cw_m1_t6 m1_t6 vss {cwire*wscale}
-Cw_m2_t6 m2_t6 vss {cwire*wscale}
-Cw_seg_t7 seg_t7 vss {cwire*wscale}
-Cw_m1_t7 m1_t7 vss {cwire*wscale}
-Cw_m2_t7 m2_t7 vss {cwire*wscale}
-Cw_seg_b2 seg_b2 vss {cwire*wscale}
-Cw_m1_b2 m1_b2 vss {cwire*wscale}
-Cw_m2_b2 m2_b2 vss {cwire*wscale}
-Cw_seg_b1 seg_b1 vss {cwire*wscale}
-Cw_m1_b1 m1_b1 vss {cwire*wscale}
-Cw_m2_b1 m2_b1 vss {cwire*wscale}
-Cw_seg_b0 seg_b0 vss {cwire*wscale}
-Cw_m1_b0 m1_b0 vss {cwire*wscale}
-Cw_m2_b0 m2_b0 vss {cwire*wscale}
+Cw_u_t1 u_t1 vss {cwire*wscale}
+Cw_u_t2 u_t2 vss {cwire*wscale}
+Cw_u_t3 u_t3 vss {cwire*wscale}
+Cw_u_t4 u_t4 vss {cwire*wscale}
+Cw_u_t5 u_t5 vss {cwire*wscale}
+Cw_u_t6 u_t6 vss {cwire*wscale}
+Cw_u_t7 u_t7 vss {cwire*wscale}
+Cw_u_b2 u_b2 vss {cwire*wscale}
+Cw_u_b1 u_b1 vss {cwire*wscale}
+Cw_u_b0 u_b0 vss {cwire*wscale}
 Cw_out_p out_p vss {cwire*wscale}
 Cw_out_n out_n vss {cwire*wscale}
 .ends offdac

@@ -118,3 +118,59 @@ def test_lock_phase_model():
     assert lock.ck_rise_time(0.0, ui, 0.2, 0.5) == pytest.approx(0.7 * ui)
     with pytest.raises(BenchError):
         lock.circular_mean_ui([], ui)
+
+
+# ------------------------------------------------------------- lane op retry
+def test_op_failed_knows_the_operating_point_failure():
+    from benches.common import BenchError
+    from benches.lane import op_failed
+    assert op_failed(BenchError("ngspice lane_fast failed (exit 1) in x: Error: The operating "
+                                "point could not be simulated successfully.; doAnalyses"))
+    assert op_failed(BenchError("TRAN:  Timestep too small; initial timepoint: trouble"))
+    assert not op_failed(BenchError("ngspice lane_tt: time-out after 60 s"))
+    assert not op_failed(BenchError("TRAN:  Timestep too small; trouble with node x at 3 ns"))
+    assert not op_failed(ValueError("The operating point could not be simulated"))
+
+
+# ------------------------------------------------------------- latch start state
+def _latch_tree(tmp_path, div_line="XLA fb_n fb_p ck_p ck_n ck2_p ck2_n vbn vdd vss cml_latch"):
+    (tmp_path / "lane.sp").write_text(
+        "* lane\n.subckt lane a b vdd vss\n"
+        "xpd a b p1 p2 vbn vdd vss hogge_pd\nxfd a b f1 f2 vbn vdd vss fd\n"
+        "xdiv a b k2p k2n vbn vdd vss div\nxdeser a b e1 e2 vbn vdd vss deser\n.ends lane\n")
+    for cell in ("hogge_pd", "fd", "deser"):
+        (tmp_path / f"{cell}.sp").write_text(
+            f".subckt {cell} d_p d_n o_p o_n vbn vdd vss\n"
+            "X1 d_p d_n d_n d_p o_p o_n vbn vdd vss cml_latch\n.ends\n")
+    (tmp_path / "div.sp").write_text(
+        ".subckt div ck_p ck_n ck2_p ck2_n vbn vdd vss\n" + div_line + "\n.ends div\n")
+    return tmp_path
+
+
+def test_latch_start_ic_maps_ports_and_inner_nets(tmp_path):
+    from benches.lane import latch_start_ic
+    ic = latch_start_ic(0.7, circuits=_latch_tree(tmp_path))
+    assert ic["xlane.k2p"] == pytest.approx(0.7)          # div port ck2_p -> lane net k2p
+    assert ic["xlane.k2n"] == pytest.approx(0.35)         # q_n low, not high
+    assert ic["xlane.p1"] == pytest.approx(0.7) and ic["xlane.p2"] == pytest.approx(0.35)
+    assert len(ic) == 8
+    ic2 = latch_start_ic(0.7, circuits=_latch_tree(
+        tmp_path, "XLA fb_n fb_p ck_p ck_n q_p q_n vbn vdd vss cml_latch"))
+    assert ic2["xlane.xdiv.q_p"] == pytest.approx(0.7)    # inner net keeps its instance path
+
+
+def test_latch_start_ic_skips_standins_and_reads_the_real_lane():
+    from benches.lane import latch_start_ic
+    ic = latch_start_ic(0.7)
+    assert ic["xlane.ck2_p"] == pytest.approx(0.7) and ic["xlane.ck2_n"] == pytest.approx(0.35)
+    assert not any(k.startswith("xlane.xdeser.") for k in latch_start_ic(0.7, {"deser"}))
+
+
+def test_latch_start_ic_garbled_or_missing_raises(tmp_path):
+    from benches.common import BenchError
+    from benches.lane import latch_start_ic
+    with pytest.raises(BenchError):
+        latch_start_ic(0.7, circuits=_latch_tree(tmp_path, "XLA fb_n fb_p ck_p vdd vss cml_latch"))
+    (tmp_path / "fd.sp").unlink()
+    with pytest.raises(OSError):
+        latch_start_ic(0.7, circuits=tmp_path)

@@ -112,3 +112,29 @@ def test_code_table_schedule_reads_after_each_hold():
     assert tr[0] == pytest.approx(T_TABLE_FIRST_S)
     assert all(b - a == pytest.approx(T_TABLE_CODE_S) for a, b in zip(t0[1:], tr[1:]))
     assert all(t0[k + 1] == pytest.approx(tr[k]) for k in range(63))
+
+
+# ------------------------------------------------------------- devices that get mismatch
+def test_la_devices_lists_every_split_instance():
+    from benches.offset_cal import la_devices
+    devs = la_devices()
+    assert len(devs) == len(set(devs))
+    for stage in ("xs1", "xs2"):
+        for dev in ("nin_p", "nin_n", "ntail_p", "ntail_n"):
+            names = [d for d in devs if d.startswith(f"{stage}.{dev}_")]
+            assert len(names) == 16, (stage, dev, len(names))
+        assert f"{stage}.ncal_p" in devs
+    assert "xdac.nsw_t7_n" in devs and "xdac.nsw_b0_p" in devs
+    assert not any(d.split(".")[1].startswith(("r", "c")) for d in devs)  # ideal R, C: no delvt
+
+
+def test_la_devices_raises_without_a_cell(tmp_path, monkeypatch):
+    from benches import common as cm
+    from benches.offset_cal import la_devices
+    text = cm.leaf_netlist_text()
+    cut = text.lower().split(".subckt offdac ", 1)[0]
+    bad = tmp_path / "leaves.sp"
+    bad.write_text(cut)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(bad))
+    with pytest.raises(BenchError):
+        la_devices()

@@ -12,3 +12,8 @@ stack moves it 6 % for 12 mV); segments are rows of w parallel units, so the
 8-unit MSB segment has 24 devices. The segment currents are tails at gate
 vbn like every other, and the first la_stage's rload (750 ohm) is lowered
 to carry the DAC's constant ~190 uA at a 0.51 V output CM.
+
+Later: the current units were replaced by resistor units behind pmos
+switches (resistors carry no mismatch on this kit, and their current
+tracks rscale against the first stage's degeneration); see the note
+"offdac: reach and step rows missed", section Fix.
