@@ -11,10 +11,9 @@ from fast on random data; it does on edges spaced by whole ring periods
 fd_logic.
 Cause: the quadricorrelator of the cited section 4.2.2.1 samples a full-rate
 clock; here the clock is half rate.
-Fix (not yet built): detect on the doubled phase 2*theta. Sample four taps
-45 degrees apart (s0, s1, s2, s3 of the ring, whose s1/s3 phbufs are now
-dummies) and feed fd_logic with X = I xor Q and Y = I45 xor Q45 (a quadrature
-pair of 2*theta, sign(sin 2 theta) and -sign(cos 2 theta)); or sample I/Q
-also at data edges delayed by ~31 ps (45 degrees of 4 GHz). Either needs
-two more ports (ring taps or a delayed data) on fd; fd_logic stays as is.
-With a 1010 training word during FLL acquisition the present fd.sp works.
+Fix: detect on the doubled phase 2*theta. Built inside fd with its ports
+unchanged: x = I xor Q sampled at the data's rising edges and at the same
+edges delayed by ~30 ps (a CML chain inside fd), a quadrature pair of
+2*theta into fd_logic as it stands; the note "fd: detecting on the doubled
+ring phase" gives the form and its figures. (The other form, four ring taps
+45 degrees apart, would have needed two more ports on the ring and fd.)

@@ -1,0 +1,112 @@
+# uslock: an 8 Gb/s NRZ receive lane with a dual-loop CDR
+
+uslock is the receive half of an 8 Gb/s NRZ chip-to-chip host link, sold as
+IP: it takes the pads, through the package and a short board route, and
+delivers four bits at 2 GHz from a CML 1:4 deserialiser (16 bits at 500 MHz
+after the RTL's 4:16 stage, not built yet), with its clock recovered from the
+data by a dual-loop CDR: a band search sets one of 16 ring bands, a
+referenceless quadrature frequency-locked loop pulls the ring near the data
+rate, and a phase-locked loop with a half-rate linear (Hogge-type) detector,
+a differential switched-current charge pump and a floating RC filter takes
+over. A four-stage differential CML ring at 4 GHz gives the I and Q phases.
+It is a pre-layout design at transistor level in ngspice on the predictive
+ASAP7 0.7 V FinFET models; no block is drawn.
+
+```
+ bench TX -- channel --> pad_p/n [term]-[ctle]-[la]--+--> [hogge_pd] --err,ref--> [cp]+[cpdac] --+
+ (PRBS7, 50 ohm, 30 ps)  150 fF/pad  os5..0,cal ^    |        |  ^ I                            |
+                                                     |     de,do  |               [lpf] <-------+
+                                                     |        v   |                 | vc_p/n
+                                                     +--> [fd] --up,dn--> [cp] -----+  (fll_en)
+                                                              ^ I,Q          |
+                                                     [ring: 4 x vco_cell] <-- band3..0, vc_p/n
+                                                              | I,Q via [phbuf]
+                                                           [div] 4 -> 2 GHz --> [deser 1:4] --> [c2c] x5
+                                                                                 d0..d3, ck2g (CMOS)
+```
+
+## Results
+
+Every figure below is from the schematic (transistor level, ngspice 45,
+ASAP7 BSIM-CMG), unless it says model; nothing is drawn, so none is from an
+extracted layout. "Run" names the command that made it;
+`signoff run signoff/uslock.toml` runs them all at every corner. The lane
+is a short run: 254 bits compared after a 40-bit settle prove that those
+bits were carried, not a low error rate; ngspice's devices are silent in
+transient, so no noise is simulated.
+
+Lane (`python3 -m benches.lane --corner C`, all transistors, 1 ps steps):
+
+| figure | tt | slow | fast | limit |
+|---|---|---|---|---|
+| bit errors / bits compared | 0 / 254 | 0 / 254 | 0 / 254 | 0 / >= 254 |
+| settle bits | 40 | 40 | 40 | <= 40 |
+| la eye height, width | 693 mV, 0.93 UI | 702 mV, 0.91 UI | 570 mV, 0.96 UI | >= 150 mV, >= 0.55 UI at slow |
+| energy | 0.550 pJ/bit | 0.444 | 0.632 | <= 4.5 at tt |
+| band, offset code | 9, 32 | 12, 31 | 6, 31 | |
+
+Blocks:
+
+| rows | figures | run |
+|---|---|---|
+| channel_loss, channel_pulse | 8.40 dB at 4 GHz (>= 8); 0.54 % pulse error (<= 5) | `python3 -m benches.channel` (the generated ladder against the Python model's S21) |
+| band_headroom_below / above | tt 16.3 / 20.6 %, slow 16.1 / 17.0 %, fast 17.7 / 16.9 %, tt with wires doubled 17.4 / 18.2 % (>= 8); measured at a 0.5 ps step before the step became 1 ps | `python3 -m benches.ring --corner C` |
+| offdac (20 seeds, 12 mV vt sigma) | reach -73.0 / +73.7 mV tt, -65.1 / +67.0 slow, -86.9 / +86.7 fast (>= 50); 0 backward steps; largest step 2.80 / 2.58 / 3.38 mV (<= 4); residual 1.29 / 1.15 / 1.52 mV (<= 4) | `python3 -m benches.offdac --corner C` |
+| fd (12 offsets, +-0.2 to +-8 %) | tt and slow: no wrong sign; fast: 6 points run, -8 % of wrong sign (pending) | `python3 -m benches.fd --corner C` |
+
+The lane figures are from the runs of the lane bench at each corner before
+the frequency detector took its present form (docs/notes/fd-doubled-phase.md);
+the sign-off run measures them again with it. The full table of every row
+at every corner is `build/signoff/uslock/spec/table.md` after a sign-off
+run; `signoff/pending` lists every row not yet met or not yet built, with
+its reason (CI prints it).
+
+The lane's main transient costs about 3 CPU seconds a simulated bit (328
+bits in 960-1030 s, one ngspice thread, 1 ps steps, with other runs on the
+machine); its whole bench, the start's searches included, takes about 30
+minutes. These are benchmarks, not timed tests.
+
+The eye at the limiting amplifier's output at slow (`docs/img/eye_la.png`,
+from `python3 -m benches.lane --corner slow`, schematic, 254 bits) and the
+channel's loss (`docs/img/channel_loss.png`, model and ladder):
+
+![la eye at slow](docs/img/eye_la.png)
+![channel loss](docs/img/channel_loss.png)
+
+## Sign-off
+
+The project needs `signoff`, the machine's tested sign-off command (read
+`signoff help`). It judges what the project built: the benches' figures at
+every corner against the specification's limits, locked in
+`signoff/uslock.limits.toml`. Its last line is the verdict, and only
+**SIGNOFF PASS** is signed off. SIGNOFF OPEN means that all that failed
+stands on the pending list; it is not a sign-off.
+
+## Set up and run
+
+```
+make lane        # the whole transistor lane carrying PRBS7 at typical (about 30 min)
+make test        # the tests: pytest, then the whole signoff run (the README's test command)
+```
+
+`make help` lists every target; `make sim BENCH=ring CORNER=slow` runs one
+bench at one corner. `.ci/run` installs what the project uses (a venv with
+the Python packages it imports: numpy, scipy, matplotlib, scikit-rf, pytest,
+cocotb) and calls `make test`.
+
+## Where things are
+
+| folder | what |
+|---|---|
+| `circuits/` | one block a file: the 14 leaf cells (transistors and ideal R/C) and the 7 composites (instantiation only) |
+| `benches/` | the command benches (`channel`, `ring`, `offdac`, `fd`, `lane`), block benches (`frontend`, `cml`, `loop`, `offset_cal`), the bench transmitter, measurements and the generated channel ladder; `benches/standins/` holds behavioural stand-ins used only while designing |
+| `model/` | the channel's RLGC model and the loop-filter design equations |
+| `config/system.toml` | one place for each number (rates, levels, bias, time step) |
+| `signoff/` | the configuration, the locked limits and the pending list |
+| `docs/` | design conventions, notes of each design failure (`docs/notes/`), plots (`docs/img/`) |
+| `tests/` | pytest for the measurement code; `tests/cases/` inputs the project writes, `tests/fixtures/` files from elsewhere |
+
+`docs/design-conventions.md` holds the electrical contract between blocks
+(bias, levels, loop signs). Not built yet: the RTL, the model's acquisition
+and budgets, the margin scan, the OpenROAD flow and the faults (all on the
+pending list).
