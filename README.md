@@ -35,14 +35,15 @@ is a short run: 254 bits compared after a 40-bit settle prove that those
 bits were carried, not a low error rate; ngspice's devices are silent in
 transient, so no noise is simulated.
 
-Lane (`python3 -m benches.lane --corner C`, all transistors, 1 ps steps):
+Lane (`python3 -m benches.lane --corner C` in the sign-off run, all
+transistors, 1 ps steps):
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
 | bit errors / bits compared | 0 / 254 | 0 / 254 | 0 / 254 | 0 / >= 254 |
 | settle bits | 40 | 40 | 40 | <= 40 |
-| la eye height, width | 693 mV, 0.93 UI | 702 mV, 0.91 UI | 570 mV, 0.96 UI | >= 150 mV, >= 0.55 UI at slow |
-| energy | 0.550 pJ/bit | 0.444 | 0.632 | <= 4.5 at tt |
+| la eye height, width | 693 mV, 0.93 UI | 702 mV, 0.91 UI | 569 mV, 0.96 UI | >= 150 mV, >= 0.55 UI at slow |
+| energy | 0.620 pJ/bit | 0.498 | 0.715 | <= 4.5 at tt |
 | band, offset code | 9, 32 | 12, 31 | 6, 31 | |
 
 Blocks:
@@ -50,13 +51,11 @@ Blocks:
 | rows | figures | run |
 |---|---|---|
 | channel_loss, channel_pulse | 8.40 dB at 4 GHz (>= 8); 0.54 % pulse error (<= 5) | `python3 -m benches.channel` (the generated ladder against the Python model's S21) |
-| band_headroom_below / above | tt 16.3 / 20.6 %, slow 16.1 / 17.0 %, fast 17.7 / 16.9 %, tt with wires doubled 17.4 / 18.2 % (>= 8); measured at a 0.5 ps step before the step became 1 ps | `python3 -m benches.ring --corner C` |
-| offdac (20 seeds, 12 mV vt sigma) | reach -73.0 / +73.7 mV tt, -65.1 / +67.0 slow, -86.9 / +86.7 fast (>= 50); 0 backward steps; largest step 2.80 / 2.58 / 3.38 mV (<= 4); residual 1.29 / 1.15 / 1.52 mV (<= 4) | `python3 -m benches.offdac --corner C` |
-| fd (12 offsets, +-0.2 to +-8 %) | tt and slow: no wrong sign; fast: 6 points run, -8 % of wrong sign (pending) | `python3 -m benches.fd --corner C` |
+| band_headroom_below / above (and _2x) | tt 16.3 / 20.6 %, slow 16.1 / 17.0 %, fast 17.7 / 16.9 %; wires doubled: tt 17.4 / 18.2 %, slow 14.5 / 18.5 %, fast 14.9 / 20.1 % (>= 8) | `python3 -m benches.ring --corner C` (the sign-off run, 1 ps steps) |
+| offdac rows (20 seeds, 12 mV vt sigma; the sign-off run) | reach -73.0 / +73.7 mV tt, -65.1 / +67.0 slow, -86.9 / +86.7 fast (>= 50); 0 backward steps; largest step 2.80 / 2.58 / 3.38 mV (<= 4); residual 1.29 / 1.15 / 1.52 mV (<= 4) | `python3 -m benches.offdac --corner C` |
+| fd rows (12 offsets, +-0.2 to +-8 %; the sign-off run) | no wrong sign at tt, slow, fast; thinnest: fast -4 % (-2.7 mV, 2 up / 3 down pulses) and -8 % (-5.2 mV, 4 / 5) | `python3 -m benches.fd --corner C` |
 
-The lane figures are from the runs of the lane bench at each corner before
-the frequency detector took its present form (docs/notes/fd-doubled-phase.md);
-the sign-off run measures them again with it. The full table of every row
+The full table of every row
 at every corner is `build/signoff/uslock/spec/table.md` after a sign-off
 run; `signoff/pending` lists every row not yet met or not yet built, with
 its reason (CI prints it).
@@ -64,7 +63,10 @@ its reason (CI prints it).
 The lane's main transient costs about 3 CPU seconds a simulated bit (328
 bits in 960-1030 s, one ngspice thread, 1 ps steps, with other runs on the
 machine); its whole bench, the start's searches included, takes about 30
-minutes. These are benchmarks, not timed tests.
+minutes. The whole CI run (`bash .ci/run`: venv, pytest, then every bench
+at every corner under `signoff run`) took about 56 minutes on this 8-core
+machine, 49 of them in the spec group. These are benchmarks, not timed
+tests.
 
 The eye at the limiting amplifier's output at slow (`docs/img/eye_la.png`,
 from `python3 -m benches.lane --corner slow`, schematic, 254 bits) and the

@@ -25,8 +25,8 @@ x, so the XOR's own input skew is common to both. Any tau between ~15 and
 ~50 ps (45 to 135 degrees of 2theta) orders the transitions, so the chain
 is not tuned.
 
-Figures (schematic, transistors; `USLOCK_JOBS=2 python3 -m benches.fd
---corner <corner>`, PRBS7, 12 points at +-0.2, 0.5, 1, 2, 4, 8 % from twice
+Figures (schematic, transistors, with cml_latch's hold pair still at
+nfin 8; `USLOCK_JOBS=2 python3 -m benches.fd --corner <corner>`, PRBS7, 12 points at +-0.2, 0.5, 1, 2, 4, 8 % from twice
 the ring's frequency as measured in the fd deck):
 
 | corner | wrong_sign_points | points | min_offset_pct | max_offset_pct | data_delay_ps | bench_time_s |
@@ -78,3 +78,11 @@ Fix (not yet built): both of an eighth delay stage (tau ~25 ps at fast, 72
 degrees; ~30 / 34 ps at tt / slow) and a longer window at the high offsets
 (16 ns: the model's worst start phase nets +2 at tau 22 ps); then rerun the
 three corners.
+
+Sign-off run (`signoff run signoff/uslock.toml`, the bench as committed,
+cml_latch hold pair nfin 12 from docs/notes/div-hold-slow.md, which also
+slows the transparent chain): no wrong sign at tt, slow or fast, 12 points
+each; data delay 30.8 / 35.7 / 25.4 ps. At fast -8 % gave -5.20 mV (4 up /
+5 dn pulses) and -4 % -2.73 mV (2 / 3): right, with one pulse of margin.
+The eighth stage and the 16 ns window above are not built; the margin at
+the high offsets is still about one pulse.
