@@ -35,28 +35,45 @@ is a short run: 254 bits compared after a 40-bit settle prove that those
 bits were carried, not a low error rate; ngspice's devices are silent in
 transient, so no noise is simulated.
 
-Lane (`python3 -m benches.lane --corner C` in the sign-off run, all
-transistors, 1 ps steps):
+Values are per corner, tt / slow / fast, from the sign-off run of
+`bash .ci/run` (1 ps steps); "lane" is `python3 -m benches.lane --corner C`,
+"ring" `python3 -m benches.ring --corner C`, "offdac" `python3 -m
+benches.offdac --corner C` (20 fixed seeds), "fd" `python3 -m benches.fd
+--corner C`, "channel" `python3 -m benches.channel`.
 
-| figure | tt | slow | fast | limit |
-|---|---|---|---|---|
-| bit errors / bits compared | 0 / 254 | 0 / 254 | 0 / 254 | 0 / >= 254 |
-| settle bits | 40 | 40 | 40 | <= 40 |
-| la eye height, width | 693 mV, 0.93 UI | 702 mV, 0.91 UI | 569 mV, 0.96 UI | >= 150 mV, >= 0.55 UI at slow |
-| energy | 0.620 pJ/bit | 0.498 | 0.715 | <= 4.5 at tt |
-| band, offset code | 9, 32 | 12, 31 | 6, 31 | |
+| row | corner | value | limit | from | run |
+|---|---|---|---|---|---|
+| prbs_errors_tt | tt | 0 bit errors | 0 | schematic | lane |
+| prbs_bits_tt | tt | 254 bits | >= 254 | schematic | lane |
+| prbs_settle_tt | tt | 40 bits | <= 40 | schematic | lane |
+| prbs_errors | tt / slow / fast | 0 / 0 / 0 | 0 | schematic | lane |
+| prbs_bits | tt / slow / fast | 254 / 254 / 254 | >= 254 | schematic | lane |
+| prbs_settle | tt / slow / fast | 40 / 40 / 40 | <= 40 | schematic | lane |
+| la_eye_height | slow | 702 mV (tt 693, fast 569) | >= 150 mV | schematic | lane |
+| la_eye_width | slow | 0.91 UI (tt 0.93, fast 0.96) | >= 0.55 UI | schematic | lane |
+| energy | tt | 0.620 pJ/bit (slow 0.498, fast 0.715) | <= 4.5 | schematic | lane |
+| model_agreement | all | not built (pending) | <= 20 % | model | - |
+| channel_loss | tt | 8.40 dB at 4 GHz | >= 8 | generated ladder, ngspice ac | channel |
+| channel_pulse | tt | 0.54 % | <= 5 % | ladder against the model's S21 | channel |
+| band_headroom_below | tt / slow / fast | 16.3 / 16.1 / 17.7 % | >= 8 % | schematic | ring |
+| band_headroom_above | tt / slow / fast | 20.6 / 17.0 / 16.9 % | >= 8 % | schematic | ring |
+| band_headroom_below_2x | tt / slow / fast | 17.4 / 14.5 / 14.9 % | >= 8 % | schematic, wires doubled | ring |
+| band_headroom_above_2x | tt / slow / fast | 18.2 / 18.5 / 20.1 % | >= 8 % | schematic, wires doubled | ring |
+| fd_wrong_sign | tt / slow / fast | 0 / 0 / 0 points (thinnest: fast -4 %, -2.7 mV, 2 up / 3 down pulses) | 0 | schematic | fd |
+| fd_points | tt / slow / fast | 12 / 12 / 12 | >= 12 | schematic | fd |
+| fd_offset_smallest, fd_offset_largest | tt / slow / fast | 0.2 % and 8 % | <= 0.2, >= 8 | schematic | fd |
+| offdac_reach_neg | tt / slow / fast | 73.0 / 65.1 / 86.9 mV | >= 50 | schematic | offdac |
+| offdac_reach_pos | tt / slow / fast | 73.7 / 67.0 / 86.7 mV | >= 50 | schematic | offdac |
+| offdac_monotonic | tt / slow / fast | 0 / 0 / 0 steps | 0 | schematic | offdac |
+| offdac_step | tt / slow / fast | 2.80 / 2.58 / 3.38 mV | <= 4 | schematic | offdac |
+| offdac_residual | tt / slow / fast | 1.29 / 1.15 / 1.52 mV | <= 4 | schematic | offdac |
+| offdac_seeds, offdac_sigma | tt / slow / fast | 20 seeds at 12 mV | >= 20, >= 12 | schematic | offdac |
 
-Blocks:
+Not built yet, and pending: model_agreement, the margin scan (scan_*),
+relock and cold acquisition (model), the logic and flow rows, and the
+stretch rows.
 
-| rows | figures | run |
-|---|---|---|
-| channel_loss, channel_pulse | 8.40 dB at 4 GHz (>= 8); 0.54 % pulse error (<= 5) | `python3 -m benches.channel` (the generated ladder against the Python model's S21) |
-| band_headroom_below / above (and _2x) | tt 16.3 / 20.6 %, slow 16.1 / 17.0 %, fast 17.7 / 16.9 %; wires doubled: tt 17.4 / 18.2 %, slow 14.5 / 18.5 %, fast 14.9 / 20.1 % (>= 8) | `python3 -m benches.ring --corner C` (the sign-off run, 1 ps steps) |
-| offdac rows (20 seeds, 12 mV vt sigma; the sign-off run) | reach -73.0 / +73.7 mV tt, -65.1 / +67.0 slow, -86.9 / +86.7 fast (>= 50); 0 backward steps; largest step 2.80 / 2.58 / 3.38 mV (<= 4); residual 1.29 / 1.15 / 1.52 mV (<= 4) | `python3 -m benches.offdac --corner C` |
-| fd rows (12 offsets, +-0.2 to +-8 %; the sign-off run) | no wrong sign at tt, slow, fast; thinnest: fast -4 % (-2.7 mV, 2 up / 3 down pulses) and -8 % (-5.2 mV, 4 / 5) | `python3 -m benches.fd --corner C` |
-
-The full table of every row
-at every corner is `build/signoff/uslock/spec/table.md` after a sign-off
+The full table of every row at every corner is `build/signoff/uslock/spec/table.md` after a sign-off
 run; `signoff/pending` lists every row not yet met or not yet built, with
 its reason (CI prints it).
 
@@ -69,7 +86,9 @@ machine, 49 of them in the spec group. These are benchmarks, not timed
 tests.
 
 The eye at the limiting amplifier's output at slow (`docs/img/eye_la.png`,
-from `python3 -m benches.lane --corner slow`, schematic, 254 bits) and the
+from `python3 -m benches.lane --corner slow`, schematic, 254 bits, a run
+made just before the fd took its present form: 701.5 mV, 0.909 UI, against
+701.8 mV, 0.909 UI in the sign-off run) and the
 channel's loss (`docs/img/channel_loss.png`, model and ladder):
 
 ![la eye at slow](docs/img/eye_la.png)
