@@ -1,0 +1,416 @@
+"""The margin scan's reductions (benches/scan.py) on synthetic inputs with
+known answers: the segments of the scan stream and their settles, the code
+drivers' PWL, the phase unwrapped about the set phase, each segment's
+measured phase and mean current from a synthetic clock and data, the zero
+of a code's current, the two reaches and their signs, the zeros moved by
+the DAC's steps, the trimmed offset code, the map's CSV and the DAC deck's
+text (built, never run). Garbled or missing inputs raise."""
+from __future__ import annotations
+
+import math
+
+import numpy as np
+import pytest
+
+from benches import characterize as ch
+from benches import common as cm
+from benches import scan
+from benches.common import BenchError
+
+UI = scan.UI
+P = scan.PRBS7_PERIOD            # 127
+PD = scan.PD_SETTLE_BITS         # 2: after a phase step
+CS = scan.CODE_SETTLE_BITS       # 16: after a code step, and before the first segment
+
+
+def test_settle_constants_are_the_documented_ones():
+    assert (P, PD, CS) == (127, 2, 16)
+    assert (scan.CODE_NEG, scan.CODE_MID, scan.CODE_POS) == (0, 32, 63)
+
+
+# ------------------------------------------------------------------ scan_stream
+def test_scan_stream_segments_and_settles():
+    segs = [(0.05, 32), (0.95, 32), (0.95, 63), (0.5, 63), (0.05, 0), (0.05, 32)]
+    bits, seg = scan.scan_stream(segs)
+    # first segment: a code settle; a phase step: PD; a code change: CS
+    settles = [CS, PD, CS, PD, CS, CS]
+    k = 0
+    for (k0, ka, ph, code), (ph_set, code_set), st in zip(seg, segs, settles):
+        assert (k0, ka, ph, code) == (k, k + st, ph_set, code_set)
+        assert isinstance(ph, float) and isinstance(code, int)
+        k += st + P
+    assert len(seg) == len(segs)
+    assert len(bits) == k + 1
+    assert bits == list(ch.prbs7(k + 1, ch.SEED_PRBS))
+    assert set(bits) == {0, 1}
+    assert all(bits[j] == bits[j + P] for j in range(len(bits) - P))   # PRBS7's period
+    # the seed is honoured
+    bits2, seg2 = scan.scan_stream(segs, seed_bits=5)
+    assert seg2 == seg and bits2 == list(ch.prbs7(k + 1, 5)) and bits2 != bits
+
+
+def test_scan_stream_two_phases_at_code_32():
+    bits, seg = scan.scan_stream(scan.SEGMENTS)
+    assert seg == [(0, 16, 0.05, 32), (143, 145, 0.95, 32)]
+    assert len(bits) == 145 + 127 + 1
+
+
+def test_scan_stream_code_change_settles_longer_than_phase_step_both_orders():
+    _, a = scan.scan_stream([(0.05, 32), (0.95, 32), (0.95, 0)])
+    _, b = scan.scan_stream([(0.05, 32), (0.95, 0), (0.05, 0)])
+    assert [s[1] - s[0] for s in a] == [CS, PD, CS]
+    assert [s[1] - s[0] for s in b] == [CS, CS, PD]
+
+
+@pytest.mark.parametrize("code", [64, -1, 32.0, "32", None, 100])
+def test_scan_stream_code_outside_range_raises(code):
+    with pytest.raises(BenchError):
+        scan.scan_stream([(0.05, 32), (0.95, code)])
+
+
+# ------------------------------------------------------------------ code_pwl
+def _pairs(pwl: str):
+    v = [float(x) for x in pwl.split()]
+    assert len(v) % 2 == 0
+    return list(zip(v[0::2], v[1::2]))
+
+
+def test_code_pwl_levels_and_edges():
+    segs = [(0.05, 32), (0.95, 32), (0.95, 63), (0.5, 1), (0.05, 0)]
+    _, seg = scan.scan_stream(segs)
+    t0, vdd, e = 1e-9, 0.7, scan.CODE_EDGE_S
+    starts = [t0 + s[0] * UI for s in seg]
+    for bit in range(6):
+        pts = _pairs(scan.code_pwl(seg, bit, t0, vdd))
+        levels = [vdd if (c >> bit) & 1 else 0.0 for _, c in segs]
+        want = [(0.0, levels[0])]
+        for j in range(1, len(segs)):
+            if levels[j] != levels[j - 1]:
+                want += [(starts[j], levels[j - 1]), (starts[j] + e, levels[j])]
+        assert len(pts) == len(want), bit
+        for (t, v), (tw, vw) in zip(pts, want):
+            assert t == pytest.approx(tw, rel=1e-5, abs=1e-15) and v == pytest.approx(vw)
+        ts = [t for t, _ in pts]
+        assert all(b > a for a, b in zip(ts, ts[1:]))          # a valid PWL
+    # by hand: bit 5 is 1, 1, 1, 0, 0: one falling edge at the fourth segment's first bit
+    p5 = _pairs(scan.code_pwl(seg, 5, t0, vdd))
+    assert p5[0] == (0.0, pytest.approx(vdd)) and len(p5) == 3
+    assert p5[1] == (pytest.approx(starts[3], rel=1e-5), pytest.approx(vdd))
+    assert p5[2] == (pytest.approx(starts[3] + e, rel=1e-5), 0.0)
+    # bit 0 is 0, 0, 1, 1, 0: up at the third segment, down at the fifth
+    p0 = _pairs(scan.code_pwl(seg, 0, t0, vdd))
+    assert [v for _, v in p0] == [0.0, 0.0, pytest.approx(vdd), pytest.approx(vdd), 0.0]
+    assert p0[1][0] == pytest.approx(starts[2], rel=1e-5)
+    assert p0[3][0] == pytest.approx(starts[4], rel=1e-5)
+    # a code held throughout: one point per bit, no edge
+    _, seg32 = scan.scan_stream(scan.SEGMENTS)
+    for bit in range(6):
+        assert len(_pairs(scan.code_pwl(seg32, bit, t0, vdd))) == 1
+
+
+# ------------------------------------------------------------------ unwrap_about
+@pytest.mark.parametrize("measured,set_ui,want", [
+    (0.30, 0.30, 0.30),
+    (0.02, 0.95, 1.02),       # just past the wrap, set before it
+    (0.98, 0.05, -0.02),      # just before the wrap, set after it
+    (0.93, 0.95, 0.93),
+    (0.07, 0.05, 0.07),
+    (0.40, 0.05, 0.40),
+    (0.60, 0.05, -0.40),
+    (0.60, 0.95, 0.60),
+    (0.40, 0.95, 1.40),
+    (1.30, 0.25, 0.30),
+])
+def test_unwrap_about_known_answers(measured, set_ui, want):
+    got = scan.unwrap_about(measured, set_ui)
+    assert got == pytest.approx(want, abs=1e-12)
+    assert abs(got - set_ui) <= 0.5
+
+
+@pytest.mark.parametrize("bad", [(math.nan, 0.5), (0.5, math.nan), (math.inf, 0.5),
+                                 (0.5, -math.inf)])
+def test_unwrap_about_non_finite_raises(bad):
+    with pytest.raises(BenchError):
+        scan.unwrap_about(*bad)
+
+
+# ------------------------------------------------------------------ segment_means
+CK_BIAS = 0.3          # the clock's offset: rising and falling crossings are not 1 UI apart
+TC_UI = 0.17           # a rising crossing of the clock's sine, after t0, in UI
+
+
+def synthetic_scan(segs, true_phase, currents, t0=1e-9, dt=UI / 64, clock=True, data=True):
+    """A half-rate clock (period 2 UI, a sine offset by CK_BIAS), data
+    whose crossings lie TRUE_PHASE[j] UI after the clock's rising crossings
+    in segment j, and a hold current CURRENTS[j] in segment j (stepping a
+    bit after each segment's start, inside its settle)."""
+    bits, seg = scan.scan_stream(segs)
+    t_end = t0 + (seg[-1][1] + P + 1) * UI
+    t = np.arange(0.0, t_end + dt, dt)
+    tc = t0 + TC_UI * UI
+    ck = np.sin(2 * np.pi * (t - tc) / (2 * UI)) + CK_BIAS if clock else np.full(t.size, 0.5)
+    t_rise = tc - math.asin(CK_BIAS) / (2 * np.pi) * 2 * UI        # the clock's rising crossings
+    # each bit's start, from its segment's phase
+    starts = np.arange(len(seg))
+    k0s = [s[0] for s in seg] + [len(bits) + 10]
+    ph_bit = np.empty(len(bits))
+    for j in range(len(seg)):
+        ph_bit[k0s[j]:k0s[j + 1]] = true_phase[j]
+    b_n = t_rise + (np.arange(len(bits)) + ph_bit) * UI
+    kt, kv = [], []
+    for n, b in enumerate(bits):
+        lvl = 1.0 if (b or not data) else -1.0
+        kt += [b_n[n] + 0.1 * UI, b_n[n] + 0.9 * UI]
+        kv += [lvl, lvl]
+    d = np.interp(t, kt, kv)
+    i_hold = np.zeros(t.size)
+    for j in starts:
+        i_hold[t >= t0 + (k0s[j] + 1) * UI] = currents[j]
+    return t, ck, d, i_hold, seg, t0
+
+
+def test_segment_means_known_phases_and_means():
+    segs = [(0.05, 32), (0.95, 32), (0.5, 63)]
+    true_ph = [-0.02, 0.93, 0.41]       # the first one just before the wrap
+    cur = [2.5e-6, -1.25e-6, 0.4e-6]
+    t, ck, d, i, seg, t0 = synthetic_scan(segs, true_ph, cur)
+    out = scan.segment_means(t, ck, d, i, seg, t0)
+    assert len(out) == 3
+    for (ph, code, p, m), (ph_set, code_set), pw, cw in zip(out, segs, true_ph, cur):
+        assert (ph, code) == (ph_set, code_set)
+        assert p == pytest.approx(pw, abs=2e-3)
+        assert m == pytest.approx(cw, rel=1e-6)
+
+
+def test_segment_means_reads_the_clocks_rising_edges():
+    """The falling crossings of the offset clock lie 0.19 UI from the
+    rising ones modulo 1 UI: a reduction on the falling (or both) edges
+    would be off by that much."""
+    off = 2 * math.asin(CK_BIAS) / math.pi        # 0.194 UI
+    assert off > 0.15
+    segs = [(0.3, 32), (0.7, 32)]
+    t, ck, d, i, seg, t0 = synthetic_scan(segs, [0.3, 0.7], [1e-6, -1e-6])
+    out = scan.segment_means(t, ck, d, i, seg, t0)
+    assert [o[2] for o in out] == [pytest.approx(0.3, abs=2e-3), pytest.approx(0.7, abs=2e-3)]
+    # the clock negated: its rising crossings are the old falling ones, OFF UI later
+    out2 = scan.segment_means(t, -ck, d, i, seg, t0)
+    assert out2[0][2] == pytest.approx(0.3 - off, abs=3e-3)
+    assert out2[1][2] == pytest.approx(0.7 - off, abs=3e-3)
+
+
+def test_segment_means_too_few_edges_raises():
+    segs = [(0.05, 32), (0.95, 32)]
+    t, ck, d, i, seg, t0 = synthetic_scan(segs, [0.05, 0.95], [1e-6, -1e-6], clock=False)
+    with pytest.raises(BenchError):
+        scan.segment_means(t, ck, d, i, seg, t0)
+    t, ck, d, i, seg, t0 = synthetic_scan(segs, [0.05, 0.95], [1e-6, -1e-6], data=False)
+    with pytest.raises(BenchError):
+        scan.segment_means(t, ck, d, i, seg, t0)
+    # the waveform ends before the last segment's average
+    t, ck, d, i, seg, t0 = synthetic_scan(segs, [0.05, 0.95], [1e-6, -1e-6])
+    cut = t < t0 + (seg[1][1] + 5) * UI
+    with pytest.raises(BenchError):
+        scan.segment_means(t[cut], ck[cut], d[cut], i[cut], seg, t0)
+
+
+# ------------------------------------------------------------------ zero_phase
+def test_zero_phase_known_answers_both_orders():
+    # (set, code, measured, current): +1 uA at 0.1, -3 uA at 0.9: zero at 0.3
+    pts = [(0.05, 32, 0.1, 1e-6), (0.95, 32, 0.9, -3e-6)]
+    assert scan.zero_phase(pts, 32) == pytest.approx(0.3, abs=1e-12)
+    assert scan.zero_phase(pts[::-1], 32) == pytest.approx(0.3, abs=1e-12)
+    # the mirror: -1 uA at 0.9, +3 uA at 0.1: zero at 0.7
+    pts2 = [(0.05, 32, 0.1, 3e-6), (0.95, 32, 0.9, -1e-6)]
+    assert scan.zero_phase(pts2, 32) == pytest.approx(0.7, abs=1e-12)
+    # other codes' segments are left out
+    mixed = pts + [(0.5, 63, 0.5, 5e-6), (0.95, 63, 0.95, 4e-6), (0.05, 0, 0.2, -2e-6)]
+    assert scan.zero_phase(mixed, 32) == pytest.approx(0.3, abs=1e-12)
+    # three segments: the falling crossing between the middle and the last
+    pts3 = [(0.05, 0, 0.05, 2e-6), (0.5, 0, 0.5, 1e-6), (0.95, 0, 0.95, -1e-6)]
+    assert scan.zero_phase(pts3[::-1], 0) == pytest.approx(0.725, abs=1e-12)
+
+
+def test_zero_phase_raises():
+    pts = [(0.05, 32, 0.1, 1e-6), (0.95, 32, 0.9, -3e-6)]
+    with pytest.raises(BenchError):                      # one segment of the code
+        scan.zero_phase(pts[:1], 32)
+    with pytest.raises(BenchError):                      # none
+        scan.zero_phase(pts, 63)
+    with pytest.raises(BenchError):                      # phases do not rise
+        scan.zero_phase([(0.05, 32, 0.5, 1e-6), (0.95, 32, 0.5, -1e-6)], 32)
+    with pytest.raises(BenchError):                      # a rising current: no falling zero
+        scan.zero_phase([(0.05, 32, 0.1, -1e-6), (0.95, 32, 0.9, 3e-6)], 32)
+    with pytest.raises(BenchError):                      # no crossing at all
+        scan.zero_phase([(0.05, 32, 0.1, 1e-6), (0.95, 32, 0.9, 3e-6)], 32)
+    with pytest.raises(BenchError):                      # a non-finite current
+        scan.zero_phase([(0.05, 32, 0.1, 1e-6), (0.95, 32, 0.9, math.nan)], 32)
+
+
+# ------------------------------------------------------------------ reach_of
+def test_reach_of_known_answers_and_signs():
+    neg, pos = scan.reach_of({0: 0.30, 32: 0.50, 63: 0.85})
+    assert (neg, pos) == (pytest.approx(0.20), pytest.approx(0.35))
+    neg, pos = scan.reach_of({0: 0.15, 32: 0.50, 63: 0.70})
+    assert (neg, pos) == (pytest.approx(0.35), pytest.approx(0.20))
+    # an end code that moves the zero the wrong way gives a negative reach
+    neg, pos = scan.reach_of({0: 0.55, 32: 0.50, 63: 0.85})
+    assert neg == pytest.approx(-0.05) and pos == pytest.approx(0.35)
+    neg, pos = scan.reach_of({0: 0.30, 32: 0.50, 63: 0.45})
+    assert neg == pytest.approx(0.20) and pos == pytest.approx(-0.05)
+
+
+@pytest.mark.parametrize("zeros", [{0: 0.3, 32: 0.5}, {32: 0.5, 63: 0.8}, {0: 0.3, 63: 0.8},
+                                   {0: 0.3, 32: math.nan, 63: 0.8}, {0: math.inf, 32: 0.5, 63: 0.8},
+                                   {}])
+def test_reach_of_missing_code_raises(zeros):
+    with pytest.raises(BenchError):
+        scan.reach_of(zeros)
+
+
+# ------------------------------------------------------------------ zeros_from
+def test_zeros_from_dac_steps_move_the_zero_the_right_way():
+    idle = 7e-6                                      # in every code's figure alike
+    pts = [(0.05, 32, 0.05, 2e-6), (0.95, 32, 0.95, -2e-6)]
+    z = scan.zeros_from(pts, {0: idle - 0.5e-6, 32: idle, 63: idle + 1e-6})
+    assert z[32] == pytest.approx(0.5, abs=1e-12)
+    assert z[63] == pytest.approx(0.05 + 0.9 * 3 / 4, abs=1e-12)      # 0.725: later
+    assert z[0] == pytest.approx(0.05 + 0.9 * 1.5 / 4, abs=1e-12)     # 0.3875: earlier
+    # the unequal steps the other way round
+    z = scan.zeros_from(pts, {0: idle - 1e-6, 32: idle, 63: idle + 0.5e-6})
+    assert z[63] == pytest.approx(0.05 + 0.9 * 2.5 / 4, abs=1e-12)    # 0.6125
+    assert z[0] == pytest.approx(0.05 + 0.9 * 1 / 4, abs=1e-12)       # 0.275
+    assert set(z) == {0, 32, 63}
+    # a positive step at code 63 gives a later zero than code 32's, a reach > 0
+    neg, pos = scan.reach_of(z)
+    assert neg == pytest.approx(0.225) and pos == pytest.approx(0.1125)
+
+
+def test_zeros_from_reads_only_code_32s_segments():
+    pts = [(0.05, 32, 0.05, 2e-6), (0.95, 32, 0.95, -2e-6),
+           (0.95, 63, 0.95, 9e-6), (0.05, 63, 0.05, 8e-6), (0.05, 0, 0.5, -5e-6)]
+    z = scan.zeros_from(pts, {0: -1e-6, 32: 0.0, 63: 1e-6})
+    assert z[32] == pytest.approx(0.5) and z[63] == pytest.approx(0.725)
+    assert z[0] == pytest.approx(0.275)
+
+
+def test_zeros_from_raises():
+    pts = [(0.05, 32, 0.05, 2e-6), (0.95, 32, 0.95, -2e-6)]
+    for dac in ({0: 0.0, 32: 0.0}, {32: 0.0, 63: 1e-6}, {0: 0.0, 32: math.nan, 63: 1e-6}, {}):
+        with pytest.raises(BenchError):
+            scan.zeros_from(pts, dac)
+    with pytest.raises(BenchError):           # a step that pushes the zero off the phases
+        scan.zeros_from(pts, {0: -3e-6, 32: 0.0, 63: 1e-6})
+    with pytest.raises(BenchError):           # no code-32 segments
+        scan.zeros_from([(0.05, 63, 0.05, 2e-6), (0.95, 63, 0.95, -2e-6)],
+                        {0: -1e-6, 32: 0.0, 63: 1e-6})
+
+
+# ------------------------------------------------------------------ trimmed_code
+def test_trimmed_code_nearest_zero_both_signs():
+    k = np.arange(64)
+    assert scan.trimmed_code((k - 40.3) * 1e-3) == 40       # -0.3 mV beats +0.7 mV
+    assert scan.trimmed_code((k - 20.6) * 1e-3) == 21       # +0.4 mV beats -0.6 mV
+    assert scan.trimmed_code(-(k - 40.3) * 1e-3) == 40      # a falling table
+    assert scan.trimmed_code(list((k - 20.6) * 1e-3)) == 21
+    tab = np.full(64, 0.05)
+    tab[7], tab[50] = -0.002, 0.001
+    assert scan.trimmed_code(tab) == 50
+    tab[7], tab[50] = -0.001, 0.002
+    assert scan.trimmed_code(tab) == 7
+    assert isinstance(scan.trimmed_code(tab), int)
+
+
+@pytest.mark.parametrize("bad", [list(range(63)), list(range(65)), [0.0] * 63 + [math.nan],
+                                 [0.0] * 63 + [math.inf], [[0.0] * 64], [None] * 64, []])
+def test_trimmed_code_garbled_raises(bad):
+    with pytest.raises(BenchError):
+        scan.trimmed_code(bad)
+
+
+def test_trimmed_code_text_raises():
+    with pytest.raises((BenchError, ValueError)):
+        scan.trimmed_code(["x"] * 64)
+
+
+# ------------------------------------------------------------------ write_map
+def test_write_map_header_and_rows(tmp_path):
+    shifts = {32: 0.0, 0: -0.3125, 63: 0.28}
+    scan_res = {
+        5: {"ber": {0: 0.5, 32: 1.5e-15, 63: 2e-3}, "errors": {0: 5e6, 32: 1.5e-8, 63: 2e4}},
+        2: {"ber": {0: 0.25, 32: 3e-9, 63: 0.5}, "errors": {0: 2.5e6, 32: 0.03, 63: 5e6}},
+    }
+    p = tmp_path / "map.csv"
+    scan.write_map(p, scan_res, shifts)
+    lines = p.read_text().splitlines()
+    assert lines[0] == "os_code,cs_code,shift_ui,ber,errors"
+    assert lines[1:] == [
+        "2,0,-0.312500,2.500000e-01,2.500000e+06",
+        "2,32,0.000000,3.000000e-09,3.000000e-02",
+        "2,63,0.280000,5.000000e-01,5.000000e+06",
+        "5,0,-0.312500,5.000000e-01,5.000000e+06",
+        "5,32,0.000000,1.500000e-15,1.500000e-08",
+        "5,63,0.280000,2.000000e-03,2.000000e+04",
+    ]
+    assert p.read_text().endswith("\n")
+
+
+def test_write_map_missing_code_raises(tmp_path):
+    with pytest.raises(KeyError):
+        scan.write_map(tmp_path / "m.csv", {1: {"ber": {32: 0.1}, "errors": {32: 1.0}}},
+                       {0: -0.1, 32: 0.0})
+
+
+# ------------------------------------------------------------------ dac_deck (text only)
+def test_dac_deck_text():
+    c = cm.corner("tt")
+    deck = scan.dac_deck(c, 0.4123, 0.3877, None)
+    lines = deck.splitlines()
+    xdac = ch.lane_instance("xcpdac")
+    xcp = ch.lane_instance("xcp_pll")
+    assert ch._top_level(xdac) in lines
+    assert ch._top_level(xcp) in lines
+    assert ch._top_level(ch.lane_instance("xbias")) in lines
+    # the lane's DAC and PLL pump share the loop nodes; the holds through 10 ohm each,
+    # vc_p held at VCP and vc_n at VCN
+    assert xdac[7:9] == xcp[6:8]
+    assert f"Vhp hp 0 {0.4123:.6g}" in lines and f"Vhn hn 0 {0.3877:.6g}" in lines
+    assert f"Rhp hp {xdac[7]} 10" in lines and f"Rhn hn {xdac[8]} 10" in lines
+    assert scan.ch.R_HOLD == 10.0
+    # one print per code, in the order of the codes
+    prints = [ln for ln in lines if ln.startswith("print ")]
+    assert prints == ["print i0", "print i32", "print i63"]
+    for code in (0, 32, 63):
+        assert sum(ln.startswith(f"let i{code} = ") for ln in lines) == 1
+    # each code's driver levels: bit b of the code on vcs<b>, through 1 kohm into cs<b>
+    for j, net in enumerate(xdac[1:7]):
+        assert f"Rcs{5 - j} cs{5 - j}_src {net} 1000" in lines
+    assert xdac[1:7] == ["cs5", "cs4", "cs3", "cs2", "cs1", "cs0"]
+    vdd = c["vdd"]
+    blocks = deck.split("tran ")[:-1]
+    assert len(blocks) == 3
+    for code, blk in zip((0, 32, 63), blocks):
+        seen = {}
+        for ln in blk.splitlines():
+            if ln.startswith("alter vcs"):
+                name, val = ln.split()[1], float(ln.split("=")[1])
+                seen[int(name[3:])] = val
+        assert seen == {b: (vdd if (code >> b) & 1 else 0.0) for b in range(6)}, code
+    # the pump's inputs idle through 500 ohm, enabled through 1 kohm
+    for net in xcp[1:5]:
+        assert any(ln.startswith(f"Rin_{net} ") and ln.endswith(" 500") for ln in lines)
+    assert f"Rc_en chi {xcp[5]} 1000" in lines
+    assert deck.rstrip().endswith(".end")
+
+
+def test_dac_deck_other_codes():
+    c = cm.corner("tt")
+    deck = scan.dac_deck(c, 0.41, 0.39, None, codes=(5, 40))
+    lines = deck.splitlines()
+    assert [ln for ln in lines if ln.startswith("print ")] == ["print i5", "print i40"]
+    blk5, blk40 = deck.split("tran ")[:2]
+    vdd = c["vdd"]
+    assert f"alter vcs0 dc = {vdd:g}" in blk5 and f"alter vcs2 dc = {vdd:g}" in blk5
+    assert "alter vcs1 dc = 0" in blk5 and "alter vcs5 dc = 0" in blk5
+    tail40 = blk40.split("print i5")[1]
+    assert f"alter vcs5 dc = {vdd:g}" in tail40 and f"alter vcs3 dc = {vdd:g}" in tail40
+    assert "alter vcs0 dc = 0" in tail40 and "alter vcs4 dc = 0" in tail40
