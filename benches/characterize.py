@@ -881,11 +881,32 @@ def data_pwl(bits, seg, t0_s: float, edge_s: float, lo: float, hi: float) -> str
 
 def pd_deck(c: dict, snap: dict, vctrl: float, la: dict, phases_ui, draw: dict | None):
     """The detector bench deck and its stream. Returns (deck, bits, seg, t0)."""
-    vdd = c["vdd"]
     bits, seg, idle = pd_stream(phases_ui)
-    period = 2 * UI
-    t0 = PD_START_PERIODS * period
+    t0 = PD_START_PERIODS * 2 * UI
+    lines = pd_bench_lines(c, snap, vctrl, la, bits, seg, t0)
+    alter = ""
+    if draw is not None:
+        d, g = draw_subset(draw, ("xpd.", "xcp_pll.", "xbias."))
+        alter = mm.alter_lines(d, g) + mm.readback_lines(g)
+    tstop = t0 + idle[1] * UI
+    vecs = ["v(ck_p)", "v(ck_n)", "v(la_p)", "v(la_n)", "i(vhold)"]
+    body = (alter + f"save {' '.join(vecs)}\ntran {TSTEP:g} {tstop:.6g} 0 {TSTEP:g}\n"
+            f"set wr_singlescale\nwrdata pd.txt {' '.join(vecs)}")
+    deck = (cm.deck_head("Hogge detector characteristic, phbuf clock, PLL pump into a held filter",
+                         c, ["hogge_pd"]) + "\n".join(lines) + "\n" + _deck_control(body))
+    return deck, bits, seg, idle, t0
+
+
+def pd_bench_lines(c: dict, snap: dict, vctrl: float, la: dict, bits, seg, t0: float) -> list:
+    """The detector bench's circuit (no control): the ring tap's waveform
+    through 50 ohm into the I phbuf under the lane's I load, data BITS at
+    the la output's levels and edges through 100 ohm with the phases of
+    SEG from T0, the detector (the lane's xpd) under the deser's data
+    pairs, the PLL pump enabled, the filter held at VCTRL by a floating
+    source (Vhold) through R_HOLD a leg. The scan bench adds to it."""
+    vdd = c["vdd"]
     edge = max(la["la_edge_2080_s"] / 0.6, 5e-12)
+    period = 2 * UI
     lines = ["Vdd vdd 0 {vdd}", f"Iref vdd iref {IREF:g}", f"Rref vdd iref {R_REF:g}",
              "Vhi chi 0 {vdd}", _top_level(lane_instance("xbias")),
              "* the ring's tap s0 (one steady period of the bisected ring, as a Fourier",
@@ -923,17 +944,7 @@ def pd_deck(c: dict, snap: dict, vctrl: float, la: dict, phases_ui, draw: dict |
               "* start the loop nodes at vdd/2 -+ vctrl/2 (their common mode is the pump's own;",
               "* the operating point at slow did not solve from nothing with KLU)",
               f".ic v(vc_p)={vdd / 2 + vctrl / 2:.6g} v(vc_n)={vdd / 2 - vctrl / 2:.6g}"]
-    alter = ""
-    if draw is not None:
-        d, g = draw_subset(draw, ("xpd.", "xcp_pll.", "xbias."))
-        alter = mm.alter_lines(d, g) + mm.readback_lines(g)
-    tstop = t0 + idle[1] * UI
-    vecs = ["v(ck_p)", "v(ck_n)", "v(la_p)", "v(la_n)", "i(vhold)"]
-    body = (alter + f"save {' '.join(vecs)}\ntran {TSTEP:g} {tstop:.6g} 0 {TSTEP:g}\n"
-            f"set wr_singlescale\nwrdata pd.txt {' '.join(vecs)}")
-    deck = (cm.deck_head("Hogge detector characteristic, phbuf clock, PLL pump into a held filter",
-                         c, ["hogge_pd"]) + "\n".join(lines) + "\n" + _deck_control(body))
-    return deck, bits, seg, idle, t0
+    return lines
 
 
 def mean_between(t, y, a: float, b: float) -> float:

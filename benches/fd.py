@@ -474,8 +474,8 @@ def fll_pump_params(lane_text: str | None = None) -> str:
         raise cm.BenchError(f"lane.sp: {len(lines)} xcp_fll lines, expected one")
     tok = lines[0]
     cells = [j for j, s in enumerate(tok) if "=" not in s]
-    if tok[cells[-1]].lower() != "cp" or len(cells) != 12:
-        raise cm.BenchError(f"lane.sp: xcp_fll is not a cp with 10 nets: {' '.join(tok)}")
+    if tok[cells[-1]].lower() != "cp" or len(cells) != 13:
+        raise cm.BenchError(f"lane.sp: xcp_fll is not a cp with 11 nets: {' '.join(tok)}")
     return " ".join(s for s in tok if "=" in s)
 
 
@@ -708,7 +708,7 @@ def fd_deck(c: dict, start: dict, x_pct: float, t_stop: float, wfile: str,
     lines += ["Xfd d_p d_n i_p i_n q_p q_n up_p up_n dn_p dn_n vbn vdd 0 fd",
               "* the lane's FLL pump (circuits/lane.sp xcp_fll) into its own held filter",
               f"Ven en 0 {vdd:g}",
-              f"Xcp_fll up_p up_n dn_p dn_n en vcf_p vcf_n vbn vdd 0 cp {fll_pump_params()}",
+              f"Xcp_fll up_p up_n dn_p dn_n en vcf_p vcf_n vbt_fll vbn vdd 0 cp {fll_pump_params()}",
               f"Xlf vcf_p vcf_n 0 lpf cwvc={ringb.lane_loop_wire_load()}",
               "* the lane's other loads on the loop nodes (the ring's varactor inputs, the PLL",
               "* pump, the cpdac), lumped to vss as the ring bench lumps the pumps'",

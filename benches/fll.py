@@ -209,18 +209,18 @@ def fll_deck(c: dict, start: dict, t_stop: float, wfile: str) -> str:
     lines += fdb.tap_load("d", "d_p", "d_n", 20)
     lines += ["xfd d_p d_n i_p i_n q_p q_n up_p up_n dn_p dn_n vbn vdd 0 fd",
               f"Vfen fen_s 0 {vdd:g}", "Rfen fen_s fll_en 1k",
-              f"xcp_fll up_p up_n dn_p dn_n fll_en vc_p vc_n vbn vdd 0 cp "
+              f"xcp_fll up_p up_n dn_p dn_n fll_en vc_p vc_n vbt_fll vbn vdd 0 cp "
               f"nup={w['fll'][0]} ndn={w['fll'][1]}",
               "Vpen pen_s 0 0", "Rpen pen_s pll_en 1k",
               f"Vphi lv_hi 0 {hi_c:g}", f"Vplo lv_lo 0 {lo_c:g}",
               f"Rpe_p lv_lo e_p {pb.R_IN_OHM:g}", f"Rpe_n lv_hi e_n {pb.R_IN_OHM:g}",
               f"Rpr_p lv_lo r_p {pb.R_IN_OHM:g}", f"Rpr_n lv_hi r_n {pb.R_IN_OHM:g}",
-              f"xcp_pll e_p e_n r_p r_n pll_en vc_p vc_n vbn vdd 0 cp "
+              f"xcp_pll e_p e_n r_p r_n pll_en vc_p vc_n vbt_pll vbn vdd 0 cp "
               f"nup={w['pll'][0]} ndn={w['pll'][1]}",
               "Vz lv_z 0 0"]
     for k in range(6):
         lines.append(f"Rcs{k} {'lv_hi' if k == 5 else 'lv_z'} cs{k} 1k")
-    lines += ["xcpdac cs5 cs4 cs3 cs2 cs1 cs0 vc_p vc_n vbn vdd 0 cpdac",
+    lines += ["xcpdac cs5 cs4 cs3 cs2 cs1 cs0 vc_p vc_n vbt_pll vdd 0 cpdac",
               f"xlpf vc_p vc_n 0 lpf cwvc={ringb.lane_loop_wire_load()}"]
     ic = ringb.ring_ic(c, start["band"], vs, Path("."), phase=0.0, snapshot=start["snap"])
     ics = [f"v({k if k in ('i_p', 'i_n', 'q_p', 'q_n') else 'xring.' + k})={v:.6g}"

@@ -119,14 +119,14 @@ def hold_circuit(c: dict, weights: dict, rest_v: float, vdd_node: str = "vdd",
               f"Rpr_p lv_lo r_p {pb.R_IN_OHM:g}", f"Rpr_n lv_hi r_n {pb.R_IN_OHM:g}",
               f"Rfu_p lv_z fu_p {pb.R_IN_OHM:g}", f"Rfu_n lv_hi fu_n {pb.R_IN_OHM:g}",
               f"Rfd_p lv_z fd_p {pb.R_IN_OHM:g}", f"Rfd_n lv_hi fd_n {pb.R_IN_OHM:g}",
-              f"xcp_pll e_p e_n r_p r_n en vc_p vc_n vbn {vdd_node} 0 cp "
+              f"xcp_pll e_p e_n r_p r_n en vc_p vc_n vbt_pll vbn {vdd_node} 0 cp "
               f"nup={weights['pll'][0]} ndn={weights['pll'][1]}",
-              f"xcp_fll fu_p fu_n fd_p fd_n en vc_p vc_n vbn {vdd_node} 0 cp "
+              f"xcp_fll fu_p fu_n fd_p fd_n en vc_p vc_n vbt_fll vbn {vdd_node} 0 cp "
               f"nup={weights['fll'][0]} ndn={weights['fll'][1]}"]
     # the DAC at code 32 (cs5 = 1, cs4..cs0 = 0)
     for k in range(6):
         lines.append(f"Rcs{k} {'lv_hi' if k == 5 else 'lv_z'} cs{k} 1k")
-    lines += [f"xcpdac cs5 cs4 cs3 cs2 cs1 cs0 vc_p vc_n vbn {vdd_node} 0 cpdac",
+    lines += [f"xcpdac cs5 cs4 cs3 cs2 cs1 cs0 vc_p vc_n vbt_pll {vdd_node} 0 cpdac",
               f"xlpf vc_p vc_n 0 lpf cwvc={ringb.lane_loop_wire_load()}"]
     for k, bit in zip((3, 2, 1, 0), ringb.band_bits(BAND)):
         lines.append(f"Rb{k} {'lv_hi' if bit else 'lv_z'} band{k} 1k")

@@ -49,7 +49,16 @@ def cpdac_deck(c):
     d += bias_lines(c)
     for k in range(6):
         d += f"Vcs{k} cs{k} 0 0\n"
-    d += ("Xdac cs5 cs4 cs3 cs2 cs1 cs0 op on vbn vdd 0 cpdac\n"
+    # the DAC's reference is a tail on the PLL pump's vbt: the lane's PLL pump,
+    # enabled, its inputs idle (CML through 500 ohm), its outputs on the same
+    # held nodes (its idle current, nA, is in every code's figure alike)
+    w = P.read_lane_weights()["pll"]
+    hi, lo = P.input_levels("pll", v)
+    d += (f"Ven en 0 {v:g}\nVpl pl 0 {lo:g}\nVph ph 0 {hi:g}\n"
+          f"Rup_p pl up_p {P.R_IN_OHM:g}\nRup_n ph up_n {P.R_IN_OHM:g}\n"
+          f"Rdn_p pl dn_p {P.R_IN_OHM:g}\nRdn_n ph dn_n {P.R_IN_OHM:g}\n"
+          f"Xcp up_p up_n dn_p dn_n en op on vbt vbn vdd 0 cp nup={w[0]} ndn={w[1]}\n"
+          "Xdac cs5 cs4 cs3 cs2 cs1 cs0 op on vbt vdd 0 cpdac\n"
           f"Vmp op 0 {vm:g}\nVmn on 0 {vm:g}\n.control\n")
     for code in range(64):
         for k in range(6):
@@ -99,7 +108,7 @@ def fd_logic_deck(c, offset, fll_w, t_stop=32e-9):
           "Rq_p sq_p q_p {3.4k*rscale}\nRq_n sq_n q_n {3.4k*rscale}\n"
           "Xfd i_p i_n q_p q_n up_p up_n dn_p dn_n vdd 0 fd_logic\n"
           f"Ven en 0 {v:g}\n"
-          f"Xcp up_p up_n dn_p dn_n en vc_p vc_n vbn vdd 0 cp nup={fll_w[0]} ndn={fll_w[1]}\n"
+          f"Xcp up_p up_n dn_p dn_n en vc_p vc_n vbt vbn vdd 0 cp nup={fll_w[0]} ndn={fll_w[1]}\n"
           "Xf vc_p vc_n 0 lpf\n"
           ".control\n"
           f"tran 0.5p {t_stop:g}\n"

@@ -136,9 +136,9 @@ def loop_groups(leaf_text: str, weights: dict) -> dict:
     hold benches draw over this one set, so a device gets the same offset
     in both."""
     wrap = (".subckt uslock_loop a b vbn vdd vss\n"
-            + "".join(f"{INSTANCE[p]} a a a a a b b vbn vdd vss cp nup={weights[p][0]} "
+            + "".join(f"{INSTANCE[p]} a a a a a b b vbt_{p} vbn vdd vss cp nup={weights[p][0]} "
                       f"ndn={weights[p][1]}\n" for p in PUMPS)
-            + "xcpdac a a a a a a b b vbn vdd vss cpdac\nxbias a vbn vdd vss bias\n"
+            + "xcpdac a a a a a a b b vbt_pll vdd vss cpdac\nxbias a vbn vdd vss bias\n"
             + ".ends uslock_loop\n")
     try:
         paths = mm.flatten("uslock_loop", leaf_text + "\n" + wrap)
@@ -213,7 +213,7 @@ def pump_deck(c: dict, pump: str, weights: tuple, vctrls=VCTRL_POINTS_V, states=
              f"Ven en_s 0 {vdd:g}", "Ren en_s en 1k"]
     for pin in ("up_p", "up_n", "dn_p", "dn_n"):
         lines += [f"V{pin} {pin}_s 0 {lo:g}", f"R{pin} {pin}_s {pin} {R_IN_OHM:g}"]
-    lines += [f"{inst} up_p up_n dn_p dn_n en vc_p vc_n vbn vdd 0 cp nup={nup} ndn={ndn}",
+    lines += [f"{inst} up_p up_n dn_p dn_n en vc_p vc_n vbt vbn vdd 0 cp nup={nup} ndn={ndn}",
               f"Xlpf vc_p vc_n 0 lpf cwvc={ringb.lane_loop_wire_load()}", "Vtgt tgt 0 0",
               servo_lines("vc_p", "vc_n", "tgt"),
               anchor_lines("vc_p", "vc_n", vdd),
@@ -532,7 +532,7 @@ def lock_deck(c: dict, weights: tuple, e_ui: float, t_stop_s: float = 14e-9,
          + f"Vsup vdd 0 {vdd:g}\nVsupb vddb 0 {vdd:g}\nIref vddb iref 100u\nRref vddb iref 1e6\n"
          + f"xbias iref vbn vddb 0 bias cwvbn={ringb.lane_wire_loads()['cwvbn']}\n" + f"Ven en 0 {vdd:g}\n"
          + src("up", (0.5 + e_ui) * UI) + src("dn", UI)
-         + f"xcp_pll up_p up_n dn_p dn_n en vc_p vc_n vbn vdd 0 cp nup={weights[0]} ndn={weights[1]}\n"
+         + f"xcp_pll up_p up_n dn_p dn_n en vc_p vc_n vbt vbn vdd 0 cp nup={weights[0]} ndn={weights[1]}\n"
          + f"Xlpf vc_p vc_n 0 lpf cwvc={ringb.lane_loop_wire_load()}\nVtgt tgt 0 0\n" + servo_lines("vc_p", "vc_n", "tgt")
          + f".ic v(vc_p)={vcm:g} v(vc_n)={vcm:g} v(xlpf.zc)={vcm:g}\n"
          + ".control\n")

@@ -27,7 +27,10 @@
 *     I(ka) > 1.5 I(kb) -> khi rises -> Nkdn_p/n pull both down; off inside
 *     that window
 *
-* ports: up_p:I up_n:I dn_p:I dn_n:I en:I out_p:O out_n:O vbn:I vdd:B vss:B
+* ports: up_p:I up_n:I dn_p:I dn_n:I en:I out_p:O out_n:O vbt:O vbn:I vdd:B vss:B
+*   vbt: the tails' bias (the replica's, vss while en = 0), out to the
+*   offset-current DAC, whose reference is a tail like these on it, so the
+*   DAC's full scale tracks the pump's current (circuits/cpdac.sp).
 *   out_p/out_n are the loop nodes vc_p/vc_n; vctrl = v(out_p) - v(out_n).
 *   up_p/up_n, dn_p/dn_n: complementary pairs, CML (vdd / vdd - 0.35 V) or
 *   CMOS (vdd / 0). en: CMOS, 1 = pump, 0 = hold.
@@ -118,7 +121,7 @@
 *   mirror) and rscale (rdeg); the CM set point and window follow vdd; the
 *   P switches' headroom is tightest at slow (vdd 0.665 V, CML low ~0.32 V);
 *   leakage grows at slow (100 C).
-.subckt cp up_p up_n dn_p dn_n en out_p out_n vbn vdd vss nup=2 ndn=1
+.subckt cp up_p up_n dn_p dn_n en out_p out_n vbt vbn vdd vss nup=2 ndn=1
 .param rdeg=16k nsn=8 nsp=8 kp=5
 * the keeper's output stage only in an uneven pump (the lane's PLL pump, 2:1), so the
 * loop has one keeper; m -> 1e-6 (no device) in an even pump: BSIM-CMG returns NaN at m = 0

@@ -57,9 +57,9 @@ xdac os5 os4 os3 os2 os1 os0 ctle_sp ctle_sn pad_cm vdd vss offdac
 xla ctle_p ctle_n la_p la_n vbn vdd vss la
 xpd la_p la_n i_p i_n err_p err_n ref_p ref_n de_p de_n do_p do_n vbn vdd vss hogge_pd
 xfd la_p la_n i_p i_n q_p q_n fup_p fup_n fdn_p fdn_n vbn vdd vss fd
-xcp_pll err_p err_n ref_p ref_n pll_en vc_p vc_n vbn vdd vss cp nup=2 ndn=1
-xcp_fll fup_p fup_n fdn_p fdn_n fll_en vc_p vc_n vbn vdd vss cp nup=4 ndn=4
-xcpdac cs5 cs4 cs3 cs2 cs1 cs0 vc_p vc_n vbn vdd vss cpdac
+xcp_pll err_p err_n ref_p ref_n pll_en vc_p vc_n vbt_pll vbn vdd vss cp nup=2 ndn=1
+xcp_fll fup_p fup_n fdn_p fdn_n fll_en vc_p vc_n vbt_fll vbn vdd vss cp nup=4 ndn=4
+xcpdac cs5 cs4 cs3 cs2 cs1 cs0 vc_p vc_n vbt_pll vdd vss cpdac
 xlpf vc_p vc_n vss lpf cwvc=3.8f
 xring vc_p vc_n band3 band2 band1 band0 i_p i_n q_p q_n vbn vdd vss ring cwi=5.7f cwq=5.7f
 xqd1 q_p q_n qd1_p qd1_n vbn vdd vss phbuf

@@ -452,3 +452,119 @@ def timing_margin(record: dict, eye_result: dict, os_code: int,
     out.update({k: v for k, v in rj.items()})
     out.update({f"loop_{k}": v for k, v in lp.items()})
     return out
+
+
+# ------------------------------------------------------------------ the margin scan's bathtub
+def code_shifts_ui(*, zeros_ui: dict, codes) -> dict:
+    """The sampling-phase shift of each offset-current DAC code in CODES
+    from the scan's zeros ZEROS_UI {0: ..., 32: ..., 63: ...} (the data
+    phase at which the detector, the pump and the DAC's currents cancel,
+    benches/scan.py): phase(code) - phase(32), linear in the code between
+    the three measured codes (the DAC is binary weighted). Raises on a
+    missing or non-finite zero or a code outside 0..63."""
+    if not isinstance(zeros_ui, dict) or set(zeros_ui) != {0, 32, 63}:
+        raise ModelError(f"zeros_ui: codes 0, 32 and 63 expected, got {zeros_ui!r}")
+    z = [zeros_ui[k] for k in (0, 32, 63)]
+    if not all(isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v)
+               for v in z):
+        raise ModelError(f"zeros_ui: non-finite zero in {zeros_ui!r}")
+    out = {}
+    for k in codes:
+        if isinstance(k, bool) or not isinstance(k, (int, np.integer)) or not 0 <= k < 64:
+            raise ModelError(f"code {k!r} outside 0..63")
+        out[int(k)] = float(np.interp(k, [0, 32, 63], [z[0] - z[1], 0.0, z[2] - z[1]]))
+    return out
+
+
+def tail_ber(*, margin_ui: float, sigma_ui: float) -> float:
+    """The error ratio of one eye edge: a Gaussian tail of rms SIGMA_UI at
+    MARGIN_UI (erfc(m / (sigma sqrt 2)) / 2; a negative margin gives more
+    than one half, capped at 1)."""
+    s = _pos("sigma_ui", sigma_ui)
+    if not (isinstance(margin_ui, (int, float)) and math.isfinite(margin_ui)):
+        raise ModelError(f"margin_ui: expected a finite number, got {margin_ui!r}")
+    return float(min(1.0, 0.5 * math.erfc(margin_ui / (s * math.sqrt(2.0)))))
+
+
+def bathtub(*, left_ui: float, right_ui: float, sample_ui: float, sigma_left_ui: float,
+            sigma_right_ui: float, tracking_ui: float, shifts_ui: dict, n_bits: float) -> dict:
+    """The margin scan at one threshold: for each code's phase shift d (data
+    later by d, so the clock samples d earlier: s = SAMPLE_UI - d) the
+    estimated error ratio, the two edges' Gaussian tails
+        ber = tail(s - left - e_track, sigma_left) + tail(right - s - e_track,
+              sigma_right)   (capped at 1/2),
+    and the errors expected in N_BITS bits. A code is error-free when fewer
+    than one error is expected. Returns {'ber': {code: ...}, 'errors':
+    {code: ...}, 'free': sorted codes, 'width_ui' (the shift span of the
+    run of error-free codes that holds code 32, 0 when code 32 is not
+    error-free), 'lo_code', 'hi_code' (that run's ends), 'wall_neg',
+    'wall_pos' (True when an error-bearing code lies beyond that end)}."""
+    for name, v in (("left_ui", left_ui), ("right_ui", right_ui), ("sample_ui", sample_ui),
+                    ("tracking_ui", tracking_ui)):
+        if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+            raise ModelError(f"{name}: expected a finite number, got {v!r}")
+    if not right_ui > left_ui:
+        raise ModelError(f"right_ui {right_ui!r} must lie after left_ui {left_ui!r}")
+    n = _pos("n_bits", n_bits)
+    if not isinstance(shifts_ui, dict) or 32 not in shifts_ui:
+        raise ModelError("shifts_ui: {code: shift} with code 32 expected")
+    ber, err = {}, {}
+    for k in sorted(shifts_ui):
+        d = shifts_ui[k]
+        if isinstance(d, bool) or not isinstance(d, (int, float)) or not math.isfinite(d):
+            raise ModelError(f"shifts_ui[{k}]: expected a finite number, got {d!r}")
+        s = sample_ui - d
+        b = (tail_ber(margin_ui=s - left_ui - tracking_ui, sigma_ui=sigma_left_ui)
+             + tail_ber(margin_ui=right_ui - s - tracking_ui, sigma_ui=sigma_right_ui))
+        ber[k] = min(0.5, b)
+        err[k] = n * ber[k]
+    codes = sorted(shifts_ui)
+    free = [k for k in codes if err[k] < 1.0]
+    out = {"ber": ber, "errors": err, "free": free, "width_ui": 0.0, "lo_code": None,
+           "hi_code": None, "wall_neg": True, "wall_pos": True}
+    if err[32] < 1.0:
+        j = codes.index(32)
+        lo = hi = j
+        while lo - 1 >= 0 and err[codes[lo - 1]] < 1.0:
+            lo -= 1
+        while hi + 1 < len(codes) and err[codes[hi + 1]] < 1.0:
+            hi += 1
+        out.update(lo_code=codes[lo], hi_code=codes[hi],
+                   width_ui=abs(shifts_ui[codes[hi]] - shifts_ui[codes[lo]]),
+                   wall_neg=lo > 0, wall_pos=hi < len(codes) - 1)
+    return out
+
+
+def margin_scan(*, record: dict, eye_result: dict, os_codes, shifts_ui: dict,
+                n_bits: float) -> dict:
+    """The margin scan over both DACs: for each offset-DAC code in OS_CODES
+    (the decision threshold and the detector's crossings move together,
+    since the offset DAC sits in the la's first stage) the timing terms at
+    that threshold (timing_margin with the lane's seed only) and the bathtub
+    over the offset-current DAC's shifts SHIFTS_UI {cs code: UI}, sampled at
+    the lock point of the record's lock loop voltage. A threshold at which
+    the eye is closed gives every cs code an error ratio of 1/2. Returns
+    {os code: bathtub(...) result, with 'closed' and 'sample_ui'}."""
+    out = {}
+    for j in os_codes:
+        try:
+            tm = timing_margin(record, eye_result, j, None)
+        except ModelError as exc:
+            if "closed at the threshold" not in str(exc):
+                raise
+            n = _pos("n_bits", n_bits)
+            codes = sorted(shifts_ui)
+            out[int(j)] = {"ber": {k: 0.5 for k in codes}, "errors": {k: n / 2 for k in codes},
+                           "free": [], "width_ui": 0.0, "lo_code": None, "hi_code": None,
+                           "wall_neg": True, "wall_pos": True, "closed": True,
+                           "sample_ui": math.nan}
+            continue
+        centre = 0.5 * (tm["eye_left_ui"] + tm["eye_right_ui"])
+        s = centre + tm["static_offset_lock_ui"]
+        r = bathtub(left_ui=tm["eye_left_ui"], right_ui=tm["eye_right_ui"], sample_ui=s,
+                    sigma_left_ui=math.hypot(tm["ring_rj_rms_ui"], tm["data_rj_left_rms_ui"]),
+                    sigma_right_ui=math.hypot(tm["ring_rj_rms_ui"], tm["data_rj_right_rms_ui"]),
+                    tracking_ui=tm["tracking_error_ui"], shifts_ui=shifts_ui, n_bits=n_bits)
+        r.update(closed=False, sample_ui=s)
+        out[int(j)] = r
+    return out

@@ -365,16 +365,12 @@ def test_read_map_incomplete_grid(tmp_path, pb):
         pb.read_map(_write(tmp_path / "m.csv", rows))
 
 
-@pytest.mark.xfail(strict=True, reason="read_map counts rows, not grid cells: a duplicated "
-                   "row in place of a missing one passes as a full grid, its hole left NaN")
 def test_read_map_duplicate_row_is_an_incomplete_grid(tmp_path, pb):
     rows = ["0,0,-0.1,0.5,5e6", "0,32,0.0,1e-9,0.01", "1,0,-0.1,0.5,5e6", "1,0,-0.1,0.5,5e6"]
     with pytest.raises(SystemExit):
         pb.read_map(_write(tmp_path / "m.csv", rows))
 
 
-@pytest.mark.xfail(strict=True, reason="read_map never reads the errors column: a row without "
-                   "it (four fields) or with a sixth passes as a good row")
 @pytest.mark.parametrize("row", ["1,32,0.0,1e-9", "1,32,0.0,1e-9,0.01,7"])
 def test_read_map_row_with_a_wrong_field_count_is_garbled(tmp_path, pb, row):
     rows = ["0,0,-0.1,0.5,5e6", "0,32,0.0,1e-9,0.01", "1,0,-0.1,0.5,5e6", row]

@@ -155,7 +155,7 @@ xla ctle_p ctle_n la_p la_n vbn vdd vss la
 xpd la_p la_n i_p i_n e_p e_n r_p r_n de_p de_n do_p do_n vbn vdd vss hogge_pd
 xring vc_p vc_n b3 b2 b1 b0 i_p i_n q_p q_n vbn vdd vss ring
 xqd1 q_p q_n qd1_p qd1_n vbn vdd vss phbuf
-xcp_pll e_p e_n r_p r_n pll_en vc_p vc_n vbn vdd vss cp nup=2 ndn=1
+xcp_pll e_p e_n r_p r_n pll_en vc_p vc_n vbt_pll vbn vdd vss cp nup=2 ndn=1
 .ends lane
 """
 

@@ -286,17 +286,17 @@ def test_ideal_crossings_four_a_beat_and_its_sign():
 
 # ----------------------------------------------------------------- deck pieces
 def test_fll_pump_params_reads_the_lane_line():
-    lane = ("xcp_pll err_p err_n ref_p ref_n pll_en vc_p vc_n vbn vdd vss cp nup=2 ndn=1\n"
-            "xcp_fll fup_p fup_n fdn_p fdn_n fll_en vc_p vc_n vbn vdd vss cp nup=3 ndn=3 w=2\n")
+    lane = ("xcp_pll err_p err_n ref_p ref_n pll_en vc_p vc_n vbt_pll vbn vdd vss cp nup=2 ndn=1\n"
+            "xcp_fll fup_p fup_n fdn_p fdn_n fll_en vc_p vc_n vbt_fll vbn vdd vss cp nup=3 ndn=3 w=2\n")
     assert fll_pump_params(lane) == "nup=3 ndn=3 w=2"
-    assert fll_pump_params("XCP_FLL a b c d e f g h i j cp\n") == ""
+    assert fll_pump_params("XCP_FLL a b c d e f g h i j k cp\n") == ""
     assert "ndn=" in fll_pump_params()                  # the repository's lane.sp
 
 
-@pytest.mark.parametrize("text", ["", "xcp_pll a b c d e f g h i j cp nup=2\n",
-                                  "xcp_fll a b c d e f g h i j cpdac nup=2\n",
-                                  "xcp_fll a b c d e f g h i cp nup=2\n",
-                                  "xcp_fll a b c d e f g h i j cp\nxcp_fll a b c d e f g h i j cp\n"])
+@pytest.mark.parametrize("text", ["", "xcp_pll a b c d e f g h i j k cp nup=2\n",
+                                  "xcp_fll a b c d e f g h i j k cpdac nup=2\n",
+                                  "xcp_fll a b c d e f g h i j cp nup=2\n",
+                                  "xcp_fll a b c d e f g h i j k cp\nxcp_fll a b c d e f g h i j k cp\n"])
 def test_fll_pump_params_garbled_raises(text):
     with pytest.raises(BenchError):
         fll_pump_params(text)

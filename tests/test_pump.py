@@ -13,8 +13,8 @@ from benches import common as cm
 from benches.common import BenchError, ROOT, leaf_netlist_text
 
 LANE = """
-xcp_pll err_p err_n ref_p ref_n pll_en vc_p vc_n vbn vdd vss cp nup=2 ndn=1
-xcp_fll fup_p fup_n fdn_p fdn_n fll_en vc_p vc_n vbn vdd vss cp nup=4 ndn=3
+xcp_pll err_p err_n ref_p ref_n pll_en vc_p vc_n vbt_pll vbn vdd vss cp nup=2 ndn=1
+xcp_fll fup_p fup_n fdn_p fdn_n fll_en vc_p vc_n vbt_fll vbn vdd vss cp nup=4 ndn=3
 """
 
 
@@ -193,7 +193,7 @@ def test_pump_deck_carries_the_lane_instance_and_draws():
     g = pb.loop_groups(leaf_netlist_text(), {"pll": (2, 1), "fll": (4, 4)})
     d = {k: 0.01 for k in g if k.startswith("xcp_pll.")}
     deck = pb.pump_deck(c, "pll", (2, 1), VCT, pb.STATES, d, g)
-    assert "\nxcp_pll up_p up_n dn_p dn_n en vc_p vc_n vbn vdd 0 cp nup=2 ndn=1" in deck
+    assert "\nxcp_pll up_p up_n dn_p dn_n en vc_p vc_n vbt vbn vdd 0 cp nup=2 ndn=1" in deck
     assert "alter n.xcp_pll.ntail_up delvtrand=0.01" in deck
     assert deck.count("\nop\n") == len(pb.STATES) * len(VCT)
     assert deck.count("\nreset\n") == len(pb.STATES) * len(VCT)

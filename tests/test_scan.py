@@ -49,10 +49,13 @@ def test_scan_stream_segments_and_settles():
     assert seg2 == seg and bits2 == list(ch.prbs7(k + 1, 5)) and bits2 != bits
 
 
-def test_scan_stream_two_phases_at_code_32():
+def test_scan_stream_six_phases_round_the_ui_at_code_32():
     bits, seg = scan.scan_stream(scan.SEGMENTS)
-    assert seg == [(0, 16, 0.05, 32), (143, 145, 0.95, 32)]
-    assert len(bits) == 145 + 127 + 1
+    assert [s[3] for s in seg] == [32] * 6
+    assert [s[2] for s in seg] == pytest.approx([1 / 12 + k / 6 for k in range(6)])
+    assert [s[:2] for s in seg] == [(0, 16), (143, 145), (272, 274), (401, 403), (530, 532),
+                                    (659, 661)]
+    assert len(bits) == 661 + 127 + 1
 
 
 def test_scan_stream_code_change_settles_longer_than_phase_step_both_orders():
@@ -62,10 +65,16 @@ def test_scan_stream_code_change_settles_longer_than_phase_step_both_orders():
     assert [s[1] - s[0] for s in b] == [CS, CS, PD]
 
 
-@pytest.mark.parametrize("code", [64, -1, 32.0, "32", None, 100])
+@pytest.mark.parametrize("code", [64, -1, 32.0, "32", None, 100, True])
 def test_scan_stream_code_outside_range_raises(code):
     with pytest.raises(BenchError):
         scan.scan_stream([(0.05, 32), (0.95, code)])
+
+
+def test_scan_stream_takes_numpy_integer_codes():
+    import numpy as np
+    _, seg = scan.scan_stream([(0.05, np.int64(32)), (0.95, np.int64(63))])
+    assert [s[3] for s in seg] == [32, 63]
 
 
 # ------------------------------------------------------------------ code_pwl
@@ -259,9 +268,14 @@ def test_reach_of_known_answers_and_signs():
     assert neg == pytest.approx(0.20) and pos == pytest.approx(-0.05)
 
 
+def test_reach_of_an_end_code_with_no_zero_gives_0():
+    assert scan.reach_of({0: None, 32: 0.5, 63: 0.85}) == (0.0, pytest.approx(0.35))
+    assert scan.reach_of({0: 0.2, 32: 0.5, 63: None}) == (pytest.approx(0.3), 0.0)
+
+
 @pytest.mark.parametrize("zeros", [{0: 0.3, 32: 0.5}, {32: 0.5, 63: 0.8}, {0: 0.3, 63: 0.8},
                                    {0: 0.3, 32: math.nan, 63: 0.8}, {0: math.inf, 32: 0.5, 63: 0.8},
-                                   {}])
+                                   {0: 0.3, 32: None, 63: 0.8}, {}])
 def test_reach_of_missing_code_raises(zeros):
     with pytest.raises(BenchError):
         scan.reach_of(zeros)
@@ -270,7 +284,7 @@ def test_reach_of_missing_code_raises(zeros):
 # ------------------------------------------------------------------ zeros_from
 def test_zeros_from_dac_steps_move_the_zero_the_right_way():
     idle = 7e-6                                      # in every code's figure alike
-    pts = [(0.05, 32, 0.05, 2e-6), (0.95, 32, 0.95, -2e-6)]
+    pts = [(0.05, 32, 0.05, 2e-6), (0.5, 32, 0.5, 0.0), (0.95, 32, 0.95, -2e-6)]
     z = scan.zeros_from(pts, {0: idle - 0.5e-6, 32: idle, 63: idle + 1e-6})
     assert z[32] == pytest.approx(0.5, abs=1e-12)
     assert z[63] == pytest.approx(0.05 + 0.9 * 3 / 4, abs=1e-12)      # 0.725: later
@@ -286,7 +300,7 @@ def test_zeros_from_dac_steps_move_the_zero_the_right_way():
 
 
 def test_zeros_from_reads_only_code_32s_segments():
-    pts = [(0.05, 32, 0.05, 2e-6), (0.95, 32, 0.95, -2e-6),
+    pts = [(0.05, 32, 0.05, 2e-6), (0.5, 32, 0.5, 0.0), (0.95, 32, 0.95, -2e-6),
            (0.95, 63, 0.95, 9e-6), (0.05, 63, 0.05, 8e-6), (0.05, 0, 0.5, -5e-6)]
     z = scan.zeros_from(pts, {0: -1e-6, 32: 0.0, 63: 1e-6})
     assert z[32] == pytest.approx(0.5) and z[63] == pytest.approx(0.725)
@@ -294,15 +308,63 @@ def test_zeros_from_reads_only_code_32s_segments():
 
 
 def test_zeros_from_raises():
-    pts = [(0.05, 32, 0.05, 2e-6), (0.95, 32, 0.95, -2e-6)]
+    pts = [(0.05, 32, 0.05, 2e-6), (0.5, 32, 0.5, 0.0), (0.95, 32, 0.95, -2e-6)]
     for dac in ({0: 0.0, 32: 0.0}, {32: 0.0, 63: 1e-6}, {0: 0.0, 32: math.nan, 63: 1e-6}, {}):
         with pytest.raises(BenchError):
             scan.zeros_from(pts, dac)
-    with pytest.raises(BenchError):           # a step that pushes the zero off the phases
-        scan.zeros_from(pts, {0: -3e-6, 32: 0.0, 63: 1e-6})
+    # a step that pushes the zero off the branch: no zero (None), not a guess
+    assert scan.zeros_from(pts, {0: -3e-6, 32: 0.0, 63: 1e-6})[0] is None
+    assert scan.zeros_from(pts, {0: -1e-6, 32: 0.0, 63: 3e-6})[63] is None
     with pytest.raises(BenchError):           # no code-32 segments
         scan.zeros_from([(0.05, 63, 0.05, 2e-6), (0.95, 63, 0.95, -2e-6)],
                         {0: -1e-6, 32: 0.0, 63: 1e-6})
+
+
+# ------------------------------------------------------------------ falling_branch
+def _saw(p, zero, jump, slope=-7.5e-6):
+    """A falling sawtooth with its zero at ZERO and its jump at JUMP (mod 1)."""
+    lo = jump - 1.0 if zero < jump else jump       # the branch runs from lo to lo + 1
+    x = lo + ((p - lo) % 1.0)
+    return slope * (x - zero)
+
+
+@pytest.mark.parametrize("zero,jump", [(0.49, 0.99), (0.27, 0.95), (0.7, 0.3), (0.2, 0.55)])
+def test_falling_branch_orders_from_the_jump_and_finds_the_zero(zero, jump):
+    ph = [1 / 12 + k / 6 for k in range(6)]
+    pts = [(p, _saw(p, zero, jump)) for p in ph]
+    for order in (pts, pts[::-1], pts[2:] + pts[:2]):
+        b_ph, b_i = scan.falling_branch(order)
+        assert all(b > a for a, b in zip(b_ph, b_ph[1:]))
+        assert all(b < a for a, b in zip(b_i, b_i[1:]))
+        assert b_ph[-1] - b_ph[0] == pytest.approx(5 / 6)
+        z = scan.branch_zero(b_ph, b_i)
+        assert z % 1.0 == pytest.approx(zero % 1.0, abs=1e-9)
+        # a positive DAC step moves the zero later, a negative one earlier, by step / slope
+        zp = scan.branch_zero(b_ph, b_i, 0.75e-6)
+        zn = scan.branch_zero(b_ph, b_i, -0.75e-6)
+        if zp is not None:
+            assert zp - z == pytest.approx(0.1, abs=1e-9)
+        if zn is not None:
+            assert z - zn == pytest.approx(0.1, abs=1e-9)
+
+
+def test_branch_zero_none_off_the_branch():
+    ph, cur = [0.1, 0.5, 0.9], [3e-6, 0.0, -3e-6]
+    assert scan.branch_zero(ph, cur, 3.5e-6) is None
+    assert scan.branch_zero(ph, cur, -3.5e-6) is None
+    assert scan.branch_zero(ph, cur, 1.5e-6) == pytest.approx(0.7)
+    assert scan.branch_zero(ph, cur, -1.5e-6) == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("pts", [
+    [(0.1, 1e-6), (0.5, 0.0)],                                       # too few points
+    [(0.1, 1e-6), (0.1, 0.0), (0.9, -1e-6)],                          # two at one phase
+    [(0.1, 1e-6), (0.5, 2e-6), (0.7, 3e-6), (0.9, -1e-6)],            # rises twice round the UI
+    [(0.1, 1e-6), (0.5, math.nan), (0.9, -1e-6)],
+])
+def test_falling_branch_raises(pts):
+    with pytest.raises(BenchError):
+        scan.falling_branch(pts)
 
 
 # ------------------------------------------------------------------ trimmed_code

@@ -1,0 +1,448 @@
+"""Command bench `scan`: the margin scan's sampling-phase reach on
+transistors, and its bathtub from the model.
+
+  python3 -m benches.scan --corner tt        (also slow, fast; --seeds N, --validate)
+
+Reach (transistors, schematic, open loop), for the nominal circuit and the
+fixed seeds 1..SEEDS:
+- the scan transient: the detector bench of benches/characterize.py (the
+  ring's own tap waveform from the bisected ring at this corner through
+  50 ohm into the I phbuf under the lane's I load, PRBS7 at the la output's
+  levels and edges through 100 ohm, the lane's Hogge detector xpd under
+  the deser's data pairs, the PLL pump xcp_pll enabled, the filter xlpf
+  held at the lock loop voltage by a floating source through 10 ohm a leg)
+  with the lane's offset-current DAC xcpdac on the filter nodes at code 32,
+  its code inputs at CMOS levels through 1 kohm. The data phase steps
+  through PHASES_UI (0.05 and 0.95 UI, the detector bench's two ends); at
+  each, after a settle, the current into the hold is averaged over one
+  PRBS7 period (127 bits): the detector and pump's averaged current, every
+  idle current included.
+- the DAC deck: the lane's cpdac and PLL pump (enabled, inputs idle; the
+  DAC's reference is a tail on the pump's vbt) on the loop nodes held at
+  the transient's mean voltages through 10 ohm; the current into the hold
+  at codes 0, 32 and 63 (each op relaxed by a 400 ps transient).
+- each code's zero: the phase at which the transient's averaged current
+  plus the DAC's step from code 32 falls through zero (linear between the
+  two phases): where the closed PLL settles with that code, the detector
+  and pump's averaged current cancelling the DAC's. The phase is the data
+  crossings' at the detector's pins against the clock's (the detector
+  bench's reduction), unwrapped about the set phase.
+  phase_reach_neg_ui = min over nominal and seeds of phase(32) - phase(0)
+  phase_reach_pos_ui = min over nominal and seeds of phase(63) - phase(32)
+  (code 63 sources current into vc_p, which moves the zero to a later data
+  phase; a seed whose end code moves the wrong way gives a negative reach;
+  a zero outside the two phases fails the bench: the detector's
+  characteristic is not measured there.)
+  --validate: the nominal run also holds codes 63 and 0 in place at three
+  phases each and prints their own zeros beside those from the DAC's
+  currents (designing; docs/notes/scan-cpdac-common-mode.md).
+Mismatch: the lane's draw (benches/characterize.py lane_draw) at each seed
+on the devices the decks hold (xpd's deciding latches, xcp_pll, xcpdac,
+xbias), applied with alter and read back (vt_sigma_mv: the smallest rms).
+
+Bathtub (model, an estimate): the block record of this corner at the
+lane's seed (benches/characterize.py record_for, as the model bench makes
+it; its ring and front end also give the scan transient its clock, data
+levels and loop voltage), the model's eye (model/pda.py) and, at every
+offset-DAC code, the timing terms of model/budget.py timing_margin at that
+threshold; the cs codes' shifts from the lane seed's three zeros, linear in
+the code between them (model/budget.py code_shifts_ui); each code's error
+ratio from the eye's edges with the ring's random jitter, the noise at the
+la input over the eye's slope and the loop's tracking error
+(model/budget.py bathtub); errors expected in SCAN_BITS bits a code; a code
+is error-free when fewer than one is expected. bathtub_width_ui: the shift
+span of the error-free run of cs codes around 32 at the offset-DAC code
+whose offset lies nearest zero (bathtub_os_code); bathtub_wall_neg_reached
+/ _pos_reached: 0 when the run reaches the DAC's end code (the width is
+then the scan's span on that side, not the eye's). The whole map (os code,
+cs code, shift, error ratio, errors) goes to margin_scan_<corner>.csv in
+the run folder (scripts/plot_bathtub.py draws it).
+
+Prints `name = number` (schematic for the reach, model for the bathtub;
+this corner). Exits non-zero on any failure.
+"""
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from benches import characterize as ch
+from benches import common as cm
+from benches import mismatch as mm
+from benches.measure import circular_phase_ui, crossings
+
+UI = ch.UI
+TSTEP = ch.TSTEP
+PRBS7_PERIOD = ch.PRBS7_PERIOD
+CODE_MID, CODE_NEG, CODE_POS = 32, 0, 63
+PHASES_UI = tuple(1 / 12 + k / 6 for k in range(6))   # six phases round the UI, 1/6 apart:
+# the characteristic is a falling sawtooth whose jump moves with mismatch
+# (a seed at tt put the zero at 0.27 UI and the jump near 0.95 UI, where two
+# fixed ends at 0.05 and 0.95 UI read a wrong zero: docs/notes/scan-branch.md)
+SEGMENTS = tuple((p, CODE_MID) for p in PHASES_UI)
+# --validate: the end codes in place too, a snake through three phases (no
+# step larger than half a UI: data_pwl's edges)
+VALIDATE_PHASES_UI = (0.05, 0.5, 0.95)
+VALIDATE_SEGMENTS = (tuple((p, CODE_MID) for p in VALIDATE_PHASES_UI)
+                     + tuple((p, CODE_POS) for p in VALIDATE_PHASES_UI[::-1])
+                     + tuple((p, CODE_NEG) for p in VALIDATE_PHASES_UI))
+PD_SETTLE_BITS = ch.PD_SETTLE_BITS     # after a phase step (the detector bench's)
+CODE_SETTLE_BITS = 16                  # after a code step: the DAC and the pump's common mode
+CODE_EDGE_S = 30e-12
+SEEDS = 4                  # seeds 1..4: the lane's seed and three more
+SCAN_BITS = 1e7            # bits a code of the margin scan (the bathtub's stated count)
+LOOP_PREFIXES = ("xpd.", "xcp_pll.", "xcpdac.", "xbias.")
+
+
+def scan_stream(segments, seed_bits: int = ch.SEED_PRBS):
+    """PRBS7 bits and the segments (first bit, first averaged bit, phase,
+    code) of SEGMENTS [(phase, code)]. Raises on a code outside 0..63."""
+    seg, k, prev = [], 0, None
+    for ph, code in segments:
+        if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < 64:
+            raise cm.BenchError(f"scan: code {code!r} outside 0..63")
+        settle = PD_SETTLE_BITS if (prev is None or code == prev) else CODE_SETTLE_BITS
+        if prev is None:
+            settle = CODE_SETTLE_BITS
+        seg.append((k, k + settle, float(ph), int(code)))
+        k += settle + PRBS7_PERIOD
+        prev = code
+    bits = list(ch.prbs7(k + 1, seed_bits))
+    return bits, seg
+
+
+def code_pwl(seg, bit: int, t0_s: float, vdd: float, edge_s: float = CODE_EDGE_S) -> str:
+    """PWL of code bit BIT over the segments: each segment's code from its
+    first bit's start, with EDGE_S ramps."""
+    level = lambda code: vdd if (code >> bit) & 1 else 0.0  # noqa: E731
+    pts = [(0.0, level(seg[0][3]))]
+    for (k0, _, _, code), (_, _, _, prev) in zip(seg[1:], seg[:-1]):
+        if level(code) != level(prev):
+            ts = t0_s + k0 * UI
+            pts += [(ts, level(prev)), (ts + edge_s, level(code))]
+    return " ".join(f"{t:.6g} {v:.6g}" for t, v in pts)
+
+
+def scan_deck(c: dict, snap: dict, vctrl: float, la: dict, segments, draw: dict | None):
+    """The scan deck: the detector bench's circuit, the lane's cpdac on the
+    held filter and its code drivers. Returns (deck, seg, t0, tstop)."""
+    bits, seg = scan_stream(segments)
+    t0 = ch.PD_START_PERIODS * 2 * UI
+    lines = ch.pd_bench_lines(c, snap, vctrl, la, bits, [s[:3] for s in seg], t0)
+    xdac = ch.lane_instance("xcpdac")
+    lines += ["* the offset-current DAC as the lane has it, on the held filter nodes; its",
+              "* codes at CMOS levels through 1 kohm, 30 ps edges",
+              ch._top_level(xdac)]
+    cs_nets = xdac[1:7]                       # cs5 .. cs0 as the lane names them
+    for j, net in enumerate(cs_nets):
+        b = 5 - j
+        lines += [f"Vcs{b} cs{b}_src 0 PWL({code_pwl(seg, b, t0, c['vdd'])})",
+                  f"Rcs{b} cs{b}_src {net} {ch.R_CODE:g}"]
+    alter = ""
+    if draw is not None:
+        d, g = ch.draw_subset(draw, LOOP_PREFIXES)
+        alter = mm.alter_lines(d, g) + mm.readback_lines(g)
+    k_end = seg[-1][1] + PRBS7_PERIOD
+    tstop = t0 + (k_end + 1) * UI
+    vecs = ["v(ck_p)", "v(ck_n)", "v(la_p)", "v(la_n)", "i(vhold)", "v(vc_p)", "v(vc_n)"]
+    body = (alter + f"save {' '.join(vecs)}\ntran {TSTEP:g} {tstop:.6g} 0 {TSTEP:g}\n"
+            f"set wr_singlescale\nwrdata scan.txt {' '.join(vecs)}")
+    deck = (cm.deck_head("margin scan: Hogge detector, PLL pump and offset-current DAC "
+                         "into a held filter", c, ["hogge_pd"])
+            + "\n".join(lines) + "\n" + ch._deck_control(body))
+    return deck, seg, t0, tstop
+
+
+def unwrap_about(measured_ui: float, set_ui: float) -> float:
+    """MEASURED (modulo 1 UI) moved by whole UIs to lie within 0.5 UI of SET."""
+    if not (np.isfinite(measured_ui) and np.isfinite(set_ui)):
+        raise cm.BenchError(f"unwrap_about: {measured_ui!r}, {set_ui!r}")
+    return float(set_ui + ((measured_ui - set_ui + 0.5) % 1.0) - 0.5)
+
+
+def segment_means(t, ck, d, i_hold, seg, t0_s: float):
+    """[(set phase, code, measured phase, mean current)] of each segment:
+    the data crossings' phase against the clock's rising crossings over its
+    averaged period, and the mean current into the hold there."""
+    tr = crossings(t, ck, 0.0, +1)
+    td = crossings(t, d)
+    out = []
+    for k0, ka, ph, code in seg:
+        a, b = t0_s + ka * UI, t0_s + (ka + PRBS7_PERIOD) * UI
+        r = tr[(tr >= a) & (tr < b)]
+        x = td[(td >= a) & (td < b)]
+        if r.size < 8 or x.size < 16:
+            raise cm.BenchError(f"scan segment at bit {k0}: {r.size} clock edges, "
+                                f"{x.size} data edges")
+        r0 = circular_phase_ui(r, 2 * UI, 0.0) * 2 * UI
+        out.append((ph, code, unwrap_about(circular_phase_ui(x, UI, r0), ph),
+                    ch.mean_between(t, i_hold, a, b)))
+    return out
+
+
+def zero_phase(points, code: int) -> float:
+    """The phase at which the mean current of CODE's segments falls through
+    zero (linear between its phases). Raises when CODE has fewer than two
+    segments or its current does not fall through zero over them."""
+    pts = sorted((p, i) for _, cd, p, i in points if cd == code)
+    if len(pts) < 2:
+        raise cm.BenchError(f"scan: code {code} has {len(pts)} segment(s), two or more needed")
+    ph = [p for p, _ in pts]
+    if any(b <= a for a, b in zip(ph, ph[1:])):
+        raise cm.BenchError(f"scan: code {code}'s measured phases do not rise: {ph}")
+    return ch.falling_zero(ph, [i for _, i in pts])
+
+
+def falling_branch(points) -> tuple[list, list]:
+    """The detector's characteristic as one falling branch: the (phase,
+    current) POINTS of code 32 over one UI (phases modulo 1, any order),
+    ordered round the UI from just after its one rising step (the
+    sawtooth's jump, where the data edge meets the sampling edge), the
+    phases after the wrap moved up by one UI. Returns (phases, currents),
+    phases rising. Raises on fewer than three points, two points at one
+    phase, or a characteristic that does not fall between every pair of
+    neighbours but one."""
+    pts = sorted(((float(p) % 1.0, float(i)) for p, i in points), key=lambda x: x[0])
+    if len(pts) < 3 or not all(np.isfinite(v) for q in pts for v in q):
+        raise cm.BenchError(f"scan: {len(pts)} points, three or more finite ones needed")
+    ph = [q[0] for q in pts]
+    if any(b - a < 1e-6 for a, b in zip(ph, ph[1:])) or ph[0] + 1.0 - ph[-1] < 1e-6:
+        raise cm.BenchError(f"scan: two points at one phase: {ph}")
+    n = len(pts)
+    rises = [pts[(k + 1) % n][1] - pts[k][1] for k in range(n)]
+    j = int(np.argmax(rises))
+    if sum(1 for r in rises if r >= 0) != 1:
+        raise cm.BenchError("scan: the characteristic is not one falling branch round the UI: "
+                            + ", ".join(f"{p:.3f} {i * 1e6:+.3f} uA" for p, i in pts))
+    order = [(j + 1 + k) % n for k in range(n)]
+    # unwrap: every point after the wrap (index below the first's) one UI up
+    first = order[0]
+    phases = [pts[k][0] + (1.0 if k < first else 0.0) for k in order]
+    return phases, [pts[k][1] for k in order]
+
+
+def branch_zero(phases, currents, step_a: float = 0.0):
+    """Where CURRENTS + STEP_A falls through zero on the branch (linear
+    between its points), or None when it does not inside the branch (the
+    DAC's current is not cancelled on the measured characteristic)."""
+    y = [i + step_a for i in currents]
+    if y[0] <= 0 or y[-1] > 0:
+        return None
+    return ch.falling_zero(phases, y)
+
+
+def reach_of(zeros: dict) -> tuple[float, float]:
+    """(negative reach, positive reach) of one seed from its zeros {code:
+    phase or None}: phase(32) - phase(0) and phase(63) - phase(32); an end
+    code with no zero (None: its current not cancelled on the measured
+    branch, where the closed loop would slip or was not measured) gives
+    0. Raises when code 32 has no zero or a code is missing."""
+    for k in (CODE_MID, CODE_NEG, CODE_POS):
+        if k not in zeros:
+            raise cm.BenchError(f"scan: no entry for code {k}")
+        v = zeros[k]
+        if v is not None and not np.isfinite(v):
+            raise cm.BenchError(f"scan: non-finite zero for code {k}")
+    if zeros[CODE_MID] is None:
+        raise cm.BenchError("scan: code 32 has no zero on the characteristic")
+    neg = 0.0 if zeros[CODE_NEG] is None else zeros[CODE_MID] - zeros[CODE_NEG]
+    pos = 0.0 if zeros[CODE_POS] is None else zeros[CODE_POS] - zeros[CODE_MID]
+    return neg, pos
+
+
+DAC_CODES = (CODE_NEG, CODE_MID, CODE_POS)
+DAC_RELAX_S = 400e-12     # each code's op relaxed by a short transient (docs/notes/loop-cpdac-op.md)
+
+
+def dac_deck(c: dict, vcp: float, vcn: float, draw: dict | None, codes=DAC_CODES) -> str:
+    """The lane's cpdac with its reference on the lane's PLL pump's vbt (the
+    pump enabled, its inputs at the detector's idle CML levels through
+    500 ohm), both on the loop nodes held at the scan transient's mean
+    voltages (VCP, VCN) through R_HOLD each (bench sources at the blocks'
+    own ports), the bias cell fed as in the scan deck, the code inputs at
+    CMOS levels through 1 kohm; for each code an op and a short transient,
+    then i<code> = (i(vc_p) - i(vc_n))/2 into the hold. The pump's idle
+    current is in every code's figure alike and drops out of the steps."""
+    from benches import pump as pb
+    vdd = c["vdd"]
+    xdac = ch.lane_instance("xcpdac")
+    xcp = ch.lane_instance("xcp_pll")
+    hi, lo = pb.input_levels("pll", vdd)
+    lines = ["Vdd vdd 0 {vdd}", f"Iref vdd iref {ch.IREF:g}", f"Rref vdd iref {ch.R_REF:g}",
+             "Vhi chi 0 {vdd}", ch._top_level(ch.lane_instance("xbias")),
+             f"Vil il 0 {lo:g}", f"Vih ih 0 {hi:g}"]
+    for net, lvl in zip(xcp[1:5], ("il", "ih", "il", "ih")):     # up_p up_n dn_p dn_n
+        lines.append(f"Rin_{net} {lvl} {net} {pb.R_IN_OHM:g}")
+    lines += [f"Rc_en chi {xcp[5]} {ch.R_CODE:g}", ch._top_level(xcp), ch._top_level(xdac),
+              f"Vhp hp 0 {vcp:.6g}", f"Vhn hn 0 {vcn:.6g}",
+              f"Rhp hp {xdac[7]} {ch.R_HOLD:g}", f"Rhn hn {xdac[8]} {ch.R_HOLD:g}"]
+    for j, net in enumerate(xdac[1:7]):
+        lines += [f"Vcs{5 - j} cs{5 - j}_src 0 0", f"Rcs{5 - j} cs{5 - j}_src {net} {ch.R_CODE:g}"]
+    body = ""
+    if draw is not None:
+        d, g = ch.draw_subset(draw, ("xcpdac.", "xcp_pll.", "xbias."))
+        body += mm.alter_lines(d, g)
+    for code in codes:
+        for b in range(6):
+            body += f"alter vcs{b} dc = {vdd if (code >> b) & 1 else 0:g}\n"
+        # what flows into vc_p goes on through Rhp into Vhp's + terminal
+        body += (f"tran 1p {DAC_RELAX_S:g}\nlet nl = length(vhp#branch) - 1\n"
+                 f"let i{code} = (vhp#branch[nl] - vhn#branch[nl])/2\nprint i{code}\n")
+    return (cm.deck_head("margin scan: the offset-current DAC's current at the held loop nodes", c)
+            + "\n".join(lines) + "\n" + ch._deck_control(body))
+
+
+def dac_currents(c: dict, folder: Path, vcp: float, vcn: float, draw: dict | None) -> dict:
+    """{code: current into the filter (A)} of DAC_CODES (dac_deck)."""
+    log = cm.run_ngspice(dac_deck(c, vcp, vcn, draw), folder, "dac")
+    return {k: cm.meas(log, f"i{k}") for k in DAC_CODES}
+
+
+def zeros_from(points, dac_a: dict) -> dict:
+    """{code: phase or None} where the code-32 characteristic (its falling
+    branch round the UI, falling_branch) plus the DAC's current step
+    (dac_a[code] - dac_a[32]) falls through zero (branch_zero)."""
+    for k in DAC_CODES:
+        if k not in dac_a or not np.isfinite(dac_a[k]):
+            raise cm.BenchError(f"scan: no DAC current for code {k}")
+    ph, cur = falling_branch([(p, i) for _, cd, p, i in points if cd == CODE_MID])
+    return {k: branch_zero(ph, cur, dac_a[k] - dac_a[CODE_MID]) for k in DAC_CODES}
+
+
+def run_seed(c: dict, folder: Path, snap: dict, vctrl: float, la: dict, seed: int | None,
+             segments=SEGMENTS) -> dict:
+    """One seed (None: nominal): the scan transient over SEGMENTS, the DAC's
+    currents at its loop nodes, the zeros and the two reaches. Codes other
+    than 32 among SEGMENTS (--validate) give their own zeros in place,
+    printed beside the ones from the DAC's currents."""
+    draw = ch.lane_draw(c, seed) if seed is not None else None
+    tag = "nominal" if seed is None else f"seed{seed}"
+    deck, seg, t0, _ = scan_deck(c, snap, vctrl, la, segments, draw)
+    sub = folder / tag
+    log = cm.run_ngspice(deck, sub, "scan")
+    sigma = None
+    if draw is not None:
+        _, g = ch.draw_subset(draw, LOOP_PREFIXES)
+        sigma = mm.drawn_sigma_v(mm.read_back(log, g))
+    w = np.loadtxt(sub / "scan.txt", ndmin=2)
+    if w.shape[1] != 8 or len(w) < 1000 or not np.all(np.isfinite(w)):
+        raise cm.BenchError(f"{sub / 'scan.txt'}: shape {w.shape}, 8 finite columns expected")
+    t = w[:, 0]
+    pts = segment_means(t, w[:, 1] - w[:, 2], w[:, 3] - w[:, 4], w[:, 5], seg, t0)
+    a, b = t0 + seg[0][1] * UI, t[-1]
+    vcp, vcn = ch.mean_between(t, w[:, 6], a, b), ch.mean_between(t, w[:, 7], a, b)
+    dac = dac_currents(c, sub, vcp, vcn, draw)
+    zeros = zeros_from(pts, dac)
+    in_place = {code: zero_phase(pts, code) for code in sorted({p[1] for p in pts})
+                if code != CODE_MID and sum(1 for q in pts if q[1] == code) >= 2}
+    neg, pos = reach_of(zeros)
+    return {"tag": tag, "points": pts, "zeros": zeros, "neg": neg, "pos": pos, "sigma": sigma,
+            "dac_a": dac, "vc_v": (vcp, vcn), "in_place": in_place}
+
+
+def trimmed_code(offset_code_v) -> int:
+    """The offset-DAC code whose pad-referred offset (the record's
+    offset_code_v, 64 values) lies nearest zero: the code the calibration
+    converges on, to a step. Raises on a garbled table."""
+    tab = np.asarray(offset_code_v, dtype=float)
+    if tab.shape != (64,) or not np.all(np.isfinite(tab)):
+        raise cm.BenchError("offset_code_v: 64 finite values expected")
+    return int(np.argmin(np.abs(tab)))
+
+
+def write_map(path: Path, scan: dict, shifts: dict) -> None:
+    """The margin scan's map as CSV: os code, cs code, shift (UI), error
+    ratio, errors expected in the scan's bits (model)."""
+    rows = ["os_code,cs_code,shift_ui,ber,errors"]
+    for j in sorted(scan):
+        for k in sorted(shifts):
+            rows.append(f"{j},{k},{shifts[k]:.6f},{scan[j]['ber'][k]:.6e},"
+                        f"{scan[j]['errors'][k]:.6e}")
+    path.write_text("\n".join(rows) + "\n")
+
+
+def main(argv=None) -> int:
+    from benches.lane import lane_seed
+    from model import budget, pda
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--corner", default=None)
+    ap.add_argument("--seeds", type=int, default=SEEDS)
+    ap.add_argument("--validate", action="store_true",
+                    help="the nominal run also holds codes 0 and 63 in place (designing)")
+    a = ap.parse_args(argv)
+    if a.seeds < 1:
+        raise cm.BenchError("--seeds: one or more (the lane's seed is among them)")
+    c = cm.corner(a.corner)
+    folder = cm.run_dir(f"scan/{c['name']}")
+    cost: dict = {}
+    seed_lane = lane_seed(c)
+    rec, x = ch.record_for(c, folder, seed_lane, f"benches.scan at {c['name']}", cost,
+                           ch.lane_draw(c, seed_lane))
+    snap, vctrl, la = x["ring"]["snap"], rec["ring"]["lock_vctrl_v"], x["frontend"]
+    seeds = [None] + sorted(set(range(1, a.seeds + 1)) | {seed_lane})
+    results = {}
+    for seed in seeds:
+        segs = VALIDATE_SEGMENTS if (a.validate and seed is None) else SEGMENTS
+        with ch.Part("scan " + ("nominal" if seed is None else f"seed {seed}"), cost):
+            r = run_seed(c, folder, snap, vctrl, la, seed, segs)
+        for ph, code, p, i in r["points"]:
+            print(f"# {r['tag']}: code {code:2d} set {ph:.2f} UI, measured {p:.4f} UI: "
+                  f"{i * 1e6:+.4f} uA", flush=True)
+        print(f"# {r['tag']}: DAC " + ", ".join(f"code {k} {v * 1e6:+.4f} uA" for k, v in
+                                              sorted(r["dac_a"].items()))
+              + f" at vc_p/vc_n {r['vc_v'][0]:.4f}/{r['vc_v'][1]:.4f} V", flush=True)
+        print(f"# {r['tag']}: zeros " + ", ".join(f"code {k} {v:.4f} UI" for k, v in
+                                                  sorted(r["zeros"].items()))
+              + f"; reach -{r['neg']:.4f} / +{r['pos']:.4f} UI", flush=True)
+        for k, v in r["in_place"].items():
+            print(f"# {r['tag']}: code {k} in place: zero {v:.4f} UI (from the DAC's "
+                  f"current: {r['zeros'][k]:.4f})", flush=True)
+        results[seed] = r
+    worst_neg = min(results.values(), key=lambda r: r["neg"])
+    worst_pos = min(results.values(), key=lambda r: r["pos"])
+    cm.figure("phase_reach_neg_ui", worst_neg["neg"], "{:.4f}")
+    cm.figure("phase_reach_pos_ui", worst_pos["pos"], "{:.4f}")
+    print(f"# worst: negative reach at {worst_neg['tag']}, positive at {worst_pos['tag']}")
+    cm.figure("seeds", float(len(seeds) - 1), "{:.0f}")
+    sig = [r["sigma"] for r in results.values() if r["sigma"] is not None]
+    cm.figure("vt_sigma_mv", min(sig) * 1e3, "{:.2f}")
+    # the bathtub (model): the lane's seed, its zeros, the record's eye and jitter
+    with ch.Part("bathtub", cost):
+        lane_r = results[seed_lane]
+        shifts = budget.code_shifts_ui(zeros_ui=lane_r["zeros"], codes=range(64))
+        eye = pda.eye(rec)
+        os_trim = trimmed_code(rec["frontend"]["offset_code_v"])
+        scan = budget.margin_scan(record=rec, eye_result=eye, os_codes=range(64),
+                                  shifts_ui=shifts, n_bits=SCAN_BITS)
+        write_map(folder / f"margin_scan_{c['name']}.csv", scan, shifts)
+    bt = scan[os_trim]
+    cm.figure("bathtub_width_ui", bt["width_ui"], "{:.4f}")
+    cm.figure("bathtub_bits_per_code", SCAN_BITS, "{:.3g}")
+    cm.figure("bathtub_os_code", float(os_trim), "{:.0f}")
+    cm.figure("bathtub_lo_cs_code", float(bt["lo_code"] if bt["lo_code"] is not None else -1),
+              "{:.0f}")
+    cm.figure("bathtub_hi_cs_code", float(bt["hi_code"] if bt["hi_code"] is not None else -1),
+              "{:.0f}")
+    cm.figure("bathtub_wall_neg_reached", float(bt["wall_neg"]), "{:.0f}")
+    cm.figure("bathtub_wall_pos_reached", float(bt["wall_pos"]), "{:.0f}")
+    cm.figure("bathtub_sample_ui", bt["sample_ui"], "{:.4f}")
+    open_os = [j for j in sorted(scan) if scan[j]["width_ui"] > 0]
+    cm.figure("os_codes_open", float(len(open_os)), "{:.0f}")
+    print("# bathtub (model estimate, ring random jitter, noise at the la input and the loop's "
+          "tracking error as timing_* of the model bench give them; errors expected in "
+          f"{SCAN_BITS:.3g} bits a code): os code {os_trim}, error-free cs codes "
+          f"{bt['lo_code']}..{bt['hi_code']}", flush=True)
+    for k, v in cost.items():
+        cm.figure(f"cpu_{k.replace(' ', '_')}_s", v, "{:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except Exception as exc:  # every failure exits non-zero with its reason
+        print(f"scan: FAILED: {exc}", file=sys.stderr)
+        sys.exit(2)

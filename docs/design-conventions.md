@@ -40,6 +40,6 @@ that it relies on. The numbers live in `config/system.toml`.
   Latches are transparent while ck_p is high.
 
 ## Simulation
-- `set num_threads=1`, one ngspice a core, time step 0.5 ps, fixed seeds.
+- `set num_threads=1`, one ngspice a core, time step and its maximum 1 ps (config/system.toml tstep_s; docs/notes/lane-time-step.md), fixed seeds.
 - Corners, models and temperature come from signoff's header (or from
   `benches/common.py` when a bench runs on its own), never from a deck.
