@@ -5,9 +5,9 @@
 * (to its P/N mismatch) not the common mode, which the pump's CMFB would
 * otherwise have to absorb by unbalancing its own pulse currents.
 *
-*   reference: Ndac_t (vbn, ~10 uA) -> Ndio_p (PMOS diode, 100 fins, Rdio_p)
-*              = vgp;  Ncpy_p (copy of Ndio_p, Rcpy_p) -> Ndio_n (NMOS diode,
-*              100 fins, Rdio_n) = vgn
+*   reference: Ndac_t (on the PLL pump's vbt, 16k: one pump tail unit, ~8 uA)
+*              -> Ndio_p (PMOS diode, 88 fins, Rdio_p) = vgp;  Ncpy_p (copy of
+*              Ndio_p, Rcpy_p) -> Ndio_n (NMOS diode, 88 fins, Rdio_n) = vgn
 *   bit k (k = 0..4, weight 2^k u, on while cs_k = 1):
 *     vdd - Rp_k - Nsrc_k (vgp, 2^k fins) - xp_k -+- Npo_k (gate csb_k) --> out_p
 *                                                 +- Npd_k (gate cs_k)  --> vss (dump)
@@ -16,30 +16,40 @@
 *   bit 5 (weight 32 u, on while cs5 = 0): the same with out_p and out_n
 *     swapped and the gates' polarity reversed.
 *
-* ports: cs5:I cs4:I cs3:I cs2:I cs1:I cs0:I out_p:O out_n:O vbn:I vdd:B vss:B
+* ports: cs5:I cs4:I cs3:I cs2:I cs1:I cs0:I out_p:O out_n:O vbt:I vdd:B vss:B
 *   cs5..cs0 CMOS (0/vdd), MSB first; complements csb_k made inside.
+*   vbt: the PLL pump's tail bias (circuits/cp.sp; vss while the pump is
+*   disabled, which turns the DAC off with it).
 * function: i = (i(out_p) - i(out_n))/2 into the floating filter is
 *   u*(code - 32): bits 4..0 give +2^k u each, cs5 = 0 gives -32 u; code 63
 *   +31 u, code 0 -32 u, code 32 exactly zero (every source and sink dumped),
 *   so a held loop sees no DAC current.
-* full scale: u = 10 uA / 100 fins = ~0.10 uA, 32 u = ~3.2 uA: about 0.39 UI
-*   against the detector and PLL pump's averaged gain of ~8.2 uA/UI at tt
-*   (benches/scan.py, nominal), so that the end codes keep 0.3 UI with the
-*   spread that mismatch and the corners give the ratio.
+* full scale: u = one pump tail unit / 88 = ~90 nA at tt, so 32 u is ~0.18 of
+*   the pump's up current (2 units). The detector and PLL pump's averaged
+*   gain is ~0.52 of the up current per UI (benches/scan.py, nominal, tt:
+*   8.2 uA/UI at 15.9 uA), so the end codes move the zero ~0.37 UI each way.
+*   Because u follows the pump's own tail bias, the ratio holds over the
+*   pump's replica and bias offsets and over the corners (a DAC on vbn
+*   alone moved with the bias but not with the pump's replica, which took
+*   the pump's up current from 10.9 to 18.2 uA over five seeds at tt:
+*   docs/notes/scan-cpdac-tracking.md). DC (benches/loop.py, outputs at
+*   vdd/2): +2.97 / -3.05 uA at tt.
 * sizes: every source and sink runs at the reference diodes' density (one
-*   fin a unit, 0.1 uA a fin: weak inversion) with its resistor scaled as
-*   1/fins (Rp_k = Rn_k = 1.2 Mohm / 2^k, the diodes 12 kohm): each carries
-*   the same 0.12 V, so the ratios are the resistors' (no mismatch) and a
-*   device's 12 mV threshold offset moves its current by 12 / (120 + n Ut)
-*   ~ 8 % instead of the ~40 % that an undegenerated weak-inversion mirror
-*   gives (the previous cpdac: docs/notes/scan-cpdac-mismatch.md).
+*   fin a unit, ~0.09 uA a fin: weak inversion) with its resistor scaled as
+*   1/fins (Rp_k = Rn_k = 1.2 Mohm / 2^k, the diodes 13.6 kohm): each carries
+*   ~0.12 V, so the ratios are the resistors' (no mismatch) and a device's
+*   12 mV threshold offset moves its current by 12 / (120 + n Ut) ~ 8 %
+*   instead of the ~40 % that an undegenerated weak-inversion mirror gives
+*   (docs/notes/scan-cpdac-mismatch.md). The reference tail is degenerated
+*   like the pump's (rdeg 16k), so it matches a pump tail to ~4 % a device.
 *   Headroom: the PMOS side leaves out_p/out_n up to vdd - 0.12 V - ~0.1 V
 *   (0.445 V at slow), the NMOS side down to 0.22 V; the loop nodes sit at
 *   the pump's common mode (0.34..0.36 V) +- vctrl/2. Switches 1 fin
 *   (static codes, sub-uA currents); the dumps keep every source flowing.
-* corners: the ratios are resistor ratios; the unit follows vbn's ~10 uA a
-*   fin (so it tracks the bias, as the pumps' currents do); rscale moves
-*   every resistor together and leaves the ratios.
+*   Push-pull: what an end code leaves in the common mode is the P/N
+*   mismatch only (docs/notes/scan-cpdac-common-mode.md).
+* corners: the ratios are resistor ratios; the unit follows the pump's tail
+*   (vbt and rscale alike); rscale moves every resistor together.
 .subckt cpdac cs5 cs4 cs3 cs2 cs1 cs0 out_p out_n vbt vdd vss
 * ---- reference: one PLL-pump tail unit on vbt (nmos_lvt 1 fin, 16k: the pump's
 * rdeg), ~8 uA, into the degenerated PMOS diode, copied into the NMOS diode

@@ -142,3 +142,20 @@ def test_lpf_reader_refuses_a_garbled_value():
     text = (ROOT / "circuits" / "lpf.sp").read_text().replace("{25f*cscale}", "{25f*cscal}", 1)
     with pytest.raises(BenchError):
         ch.lpf_values(text)
+
+
+CPDAC_FAULT = FAULTS / "cpdac-msb-resistor.patch"
+
+
+def test_cpdac_fault_changes_only_bit_5s_two_resistors(tmp_path):
+    text = CPDAC_FAULT.read_text()
+    assert touched_files(text) == ["circuits/cpdac.sp"]
+    before = (ROOT / "circuits" / "cpdac.sp").read_text().splitlines()
+    after = apply_to_copy(CPDAC_FAULT, ["circuits/cpdac.sp"], tmp_path).joinpath(
+        "circuits", "cpdac.sp").read_text().splitlines()
+    assert len(before) == len(after)
+    changed = [(a, b) for a, b in zip(before, after) if a != b]
+    assert changed == [("Rp_5 vdd sp5 {37.5k*rscale}", "Rp_5 vdd sp5 {75k*rscale}"),
+                       ("Rn_5 sn5 vss {37.5k*rscale}", "Rn_5 sn5 vss {75k*rscale}")]
+    # bit 4's resistors are the values the slip copied: twice bit 5's
+    assert "Rp_4 vdd sp4 {75k*rscale}" in before and "Rn_4 sn4 vss {75k*rscale}" in before

@@ -203,6 +203,35 @@ around the instant, so that motion may use all of it. Df is the ring's
 room from its lock frequency to the nearer end of the record's tuning
 curve: the ring must follow the data's frequency swing f_clk UI pi f A.
 
+## 4a. The margin scan's bathtub (`model/budget.py`)
+
+The margin scan steps the offset-current DAC (cs codes) and, around it, the
+la's offset DAC (os codes), and counts the PRBS checker's errors at each
+pair. The model's estimate of that count, for the scan bench
+(`python3 -m benches.scan`):
+
+    shift(cs)  = phase(cs) - phase(32)       linear in the code between the
+                                             transistor zeros at 0, 32, 63
+    s(cs)      = s_lock - shift(cs)          the data later by the shift, so
+                                             the clock samples that much earlier
+    ber(cs)    = T(s - t_left - e_track, sigma_left) + T(t_right - s - e_track, sigma_right)
+    T(m, sigma) = erfc(m / (sigma sqrt 2)) / 2,   ber capped at 1/2
+    errors(cs) = N ber(cs),   error-free when errors < 1
+
+at each os code: t_left, t_right are the peak-distortion eye's edges at
+that code's threshold (the decision threshold and the detector's crossings
+move together, since the offset DAC sits in the la's first stage), s_lock
+the sampling instant at the record's lock loop voltage, sigma the ring's
+random jitter and the la-input noise over the eye's slope at that edge in
+quadrature, e_track the loop's tracking error (all as in section 3, at the
+lane's own seed). The phase per code comes from the scan bench's
+transistor zeros (schematic); the error ratios are estimates of the model,
+with the jitter and noise it assumes; N is the scan's count of bits a code
+(1e7). The bathtub's width is the shift span of the run of error-free cs
+codes around 32 at the os code nearest zero offset; where that run reaches
+an end code the width is the scan's span on that side, not the eye's, and
+the bench says so (bathtub_wall_*_reached).
+
 ## 5. The loop (`model/loop.py`)
 
     i = Kpd (theta_data - theta_clock),  vctrl = Z(s) i,  s theta_clock = Kvco vctrl / (f_clk UI)
