@@ -45,8 +45,10 @@ lane's seed (benches/characterize.py record_for, as the model bench makes
 it; its ring and front end also give the scan transient its clock, data
 levels and loop voltage), the model's eye (model/pda.py) and, at every
 offset-DAC code, the timing terms of model/budget.py timing_margin at that
-threshold; the cs codes' shifts from the lane seed's three zeros, linear in
-the code between them (model/budget.py code_shifts_ui); each code's error
+threshold; each cs code's shift from the lane seed's characteristic, with the DAC's
+step linear in the code between the three measured codes (code_zeros; a
+code whose current is not cancelled on the branch has no lock point and
+counts as erring); each code's error
 ratio from the eye's edges with the ring's random jitter, the noise at the
 la input over the eye's slope and the loop's tracking error
 (model/budget.py bathtub); errors expected in SCAN_BITS bits a code; a code
@@ -312,35 +314,87 @@ def zeros_from(points, dac_a: dict) -> dict:
     return {k: branch_zero(ph, cur, dac_a[k] - dac_a[CODE_MID]) for k in DAC_CODES}
 
 
-def run_seed(c: dict, folder: Path, snap: dict, vctrl: float, la: dict, seed: int | None,
-             segments=SEGMENTS) -> dict:
-    """One seed (None: nominal): the scan transient over SEGMENTS, the DAC's
-    currents at its loop nodes, the zeros and the two reaches. Codes other
-    than 32 among SEGMENTS (--validate) give their own zeros in place,
-    printed beside the ones from the DAC's currents."""
-    draw = ch.lane_draw(c, seed) if seed is not None else None
-    tag = "nominal" if seed is None else f"seed{seed}"
+def code_zeros(phases, currents, dac_a: dict, codes=range(64)) -> dict:
+    """{code: phase or None} for every code in CODES: the DAC's step from
+    code 32 linear in the code between the measured codes 0, 32 and 63
+    (the DAC is binary weighted, its steps within a few % of one LSB:
+    benches/loop.py), on the falling branch (branch_zero). Raises on a
+    missing DAC current or a code outside 0..63."""
+    for k in DAC_CODES:
+        if k not in dac_a or not np.isfinite(dac_a[k]):
+            raise cm.BenchError(f"scan: no DAC current for code {k}")
+    out = {}
+    for k in codes:
+        if isinstance(k, bool) or not isinstance(k, (int, np.integer)) or not 0 <= k < 64:
+            raise cm.BenchError(f"scan: code {k!r} outside 0..63")
+        step = float(np.interp(k, [0, 32, 63], [dac_a[CODE_NEG] - dac_a[CODE_MID], 0.0,
+                                                dac_a[CODE_POS] - dac_a[CODE_MID]]))
+        out[int(k)] = branch_zero(phases, currents, step)
+    return out
+
+
+def gap_phases(phases) -> tuple[float, float]:
+    """Two set phases inside the branch's unmeasured gap (from its last
+    point to its first one UI on, where the jump lies), at a third and two
+    thirds of it. Raises on fewer than two phases or a branch that spans a
+    whole UI or more."""
+    if len(phases) < 2:
+        raise cm.BenchError("gap_phases: two or more branch phases needed")
+    g = phases[0] + 1.0 - phases[-1]
+    if not 0 < g < 1:
+        raise cm.BenchError(f"gap_phases: the branch spans {1 - g:.3f} UI")
+    return phases[-1] + g / 3, phases[-1] + 2 * g / 3
+
+
+def transient_points(c: dict, sub: Path, name: str, snap: dict, vctrl: float, la: dict,
+                     segments, draw: dict | None):
+    """One scan transient: (segment points, ngspice log, mean v(vc_p), mean
+    v(vc_n) after the first settle)."""
     deck, seg, t0, _ = scan_deck(c, snap, vctrl, la, segments, draw)
-    sub = folder / tag
-    log = cm.run_ngspice(deck, sub, "scan")
-    sigma = None
-    if draw is not None:
-        _, g = ch.draw_subset(draw, LOOP_PREFIXES)
-        sigma = mm.drawn_sigma_v(mm.read_back(log, g))
+    log = cm.run_ngspice(deck, sub, name)
     w = np.loadtxt(sub / "scan.txt", ndmin=2)
     if w.shape[1] != 8 or len(w) < 1000 or not np.all(np.isfinite(w)):
         raise cm.BenchError(f"{sub / 'scan.txt'}: shape {w.shape}, 8 finite columns expected")
     t = w[:, 0]
     pts = segment_means(t, w[:, 1] - w[:, 2], w[:, 3] - w[:, 4], w[:, 5], seg, t0)
     a, b = t0 + seg[0][1] * UI, t[-1]
-    vcp, vcn = ch.mean_between(t, w[:, 6], a, b), ch.mean_between(t, w[:, 7], a, b)
+    return pts, log, ch.mean_between(t, w[:, 6], a, b), ch.mean_between(t, w[:, 7], a, b)
+
+
+def run_seed(c: dict, folder: Path, snap: dict, vctrl: float, la: dict, seed: int | None,
+             segments=SEGMENTS) -> dict:
+    """One seed (None: nominal): the scan transient over SEGMENTS, the DAC's
+    currents at its loop nodes, the zeros and the two reaches. When an end
+    code's zero is not on the measured branch, a second transient measures
+    two phases inside the branch's gap (gap_phases) and the zeros are taken
+    again on the branch of all the points: the gap left is a third of the
+    first. Codes other than 32 among SEGMENTS (--validate) give their own
+    zeros in place, printed beside the ones from the DAC's currents."""
+    draw = ch.lane_draw(c, seed) if seed is not None else None
+    tag = "nominal" if seed is None else f"seed{seed}"
+    sub = folder / tag
+    pts, log, vcp, vcn = transient_points(c, sub, "scan", snap, vctrl, la, segments, draw)
+    sigma = None
+    if draw is not None:
+        _, g = ch.draw_subset(draw, LOOP_PREFIXES)
+        sigma = mm.drawn_sigma_v(mm.read_back(log, g))
     dac = dac_currents(c, sub, vcp, vcn, draw)
     zeros = zeros_from(pts, dac)
+    refined = False
+    if zeros[CODE_NEG] is None or zeros[CODE_POS] is None:
+        ph, _ = falling_branch([(p, i) for _, cd, p, i in pts if cd == CODE_MID])
+        extra, _, _, _ = transient_points(c, folder / f"{tag}_gap", "scan", snap, vctrl, la,
+                                          tuple((q, CODE_MID) for q in gap_phases(ph)), draw)
+        pts = pts + extra
+        zeros = zeros_from(pts, dac)
+        refined = True
+    branch = falling_branch([(p, i) for _, cd, p, i in pts if cd == CODE_MID])
     in_place = {code: zero_phase(pts, code) for code in sorted({p[1] for p in pts})
                 if code != CODE_MID and sum(1 for q in pts if q[1] == code) >= 2}
     neg, pos = reach_of(zeros)
     return {"tag": tag, "points": pts, "zeros": zeros, "neg": neg, "pos": pos, "sigma": sigma,
-            "dac_a": dac, "vc_v": (vcp, vcn), "in_place": in_place}
+            "dac_a": dac, "vc_v": (vcp, vcn), "in_place": in_place, "branch": branch,
+            "refined": refined}
 
 
 def trimmed_code(offset_code_v) -> int:
@@ -359,8 +413,8 @@ def write_map(path: Path, scan: dict, shifts: dict) -> None:
     rows = ["os_code,cs_code,shift_ui,ber,errors"]
     for j in sorted(scan):
         for k in sorted(shifts):
-            rows.append(f"{j},{k},{shifts[k]:.6f},{scan[j]['ber'][k]:.6e},"
-                        f"{scan[j]['errors'][k]:.6e}")
+            sh = "nan" if shifts[k] is None else f"{shifts[k]:.6f}"
+            rows.append(f"{j},{k},{sh},{scan[j]['ber'][k]:.6e},{scan[j]['errors'][k]:.6e}")
     path.write_text("\n".join(rows) + "\n")
 
 
@@ -394,12 +448,13 @@ def main(argv=None) -> int:
         print(f"# {r['tag']}: DAC " + ", ".join(f"code {k} {v * 1e6:+.4f} uA" for k, v in
                                               sorted(r["dac_a"].items()))
               + f" at vc_p/vc_n {r['vc_v'][0]:.4f}/{r['vc_v'][1]:.4f} V", flush=True)
-        print(f"# {r['tag']}: zeros " + ", ".join(f"code {k} {v:.4f} UI" for k, v in
-                                                  sorted(r["zeros"].items()))
+        print(f"# {r['tag']}: zeros " + ", ".join(
+            f"code {k} " + ("none on the measured branch" if v is None else f"{v:.4f} UI")
+            for k, v in sorted(r["zeros"].items()))
               + f"; reach -{r['neg']:.4f} / +{r['pos']:.4f} UI", flush=True)
         for k, v in r["in_place"].items():
             print(f"# {r['tag']}: code {k} in place: zero {v:.4f} UI (from the DAC's "
-                  f"current: {r['zeros'][k]:.4f})", flush=True)
+                  f"current: {r['zeros'][k]})", flush=True)
         results[seed] = r
     worst_neg = min(results.values(), key=lambda r: r["neg"])
     worst_pos = min(results.values(), key=lambda r: r["pos"])
@@ -412,7 +467,8 @@ def main(argv=None) -> int:
     # the bathtub (model): the lane's seed, its zeros, the record's eye and jitter
     with ch.Part("bathtub", cost):
         lane_r = results[seed_lane]
-        shifts = budget.code_shifts_ui(zeros_ui=lane_r["zeros"], codes=range(64))
+        z_all = code_zeros(*lane_r["branch"], lane_r["dac_a"])
+        shifts = {k: (None if v is None else v - z_all[CODE_MID]) for k, v in z_all.items()}
         eye = pda.eye(rec)
         os_trim = trimmed_code(rec["frontend"]["offset_code_v"])
         scan = budget.margin_scan(record=rec, eye_result=eye, os_codes=range(64),

@@ -455,27 +455,6 @@ def timing_margin(record: dict, eye_result: dict, os_code: int,
 
 
 # ------------------------------------------------------------------ the margin scan's bathtub
-def code_shifts_ui(*, zeros_ui: dict, codes) -> dict:
-    """The sampling-phase shift of each offset-current DAC code in CODES
-    from the scan's zeros ZEROS_UI {0: ..., 32: ..., 63: ...} (the data
-    phase at which the detector, the pump and the DAC's currents cancel,
-    benches/scan.py): phase(code) - phase(32), linear in the code between
-    the three measured codes (the DAC is binary weighted). Raises on a
-    missing or non-finite zero or a code outside 0..63."""
-    if not isinstance(zeros_ui, dict) or set(zeros_ui) != {0, 32, 63}:
-        raise ModelError(f"zeros_ui: codes 0, 32 and 63 expected, got {zeros_ui!r}")
-    z = [zeros_ui[k] for k in (0, 32, 63)]
-    if not all(isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v)
-               for v in z):
-        raise ModelError(f"zeros_ui: non-finite zero in {zeros_ui!r}")
-    out = {}
-    for k in codes:
-        if isinstance(k, bool) or not isinstance(k, (int, np.integer)) or not 0 <= k < 64:
-            raise ModelError(f"code {k!r} outside 0..63")
-        out[int(k)] = float(np.interp(k, [0, 32, 63], [z[0] - z[1], 0.0, z[2] - z[1]]))
-    return out
-
-
 def tail_ber(*, margin_ui: float, sigma_ui: float) -> float:
     """The error ratio of one eye edge: a Gaussian tail of rms SIGMA_UI at
     MARGIN_UI (erfc(m / (sigma sqrt 2)) / 2; a negative margin gives more
@@ -489,7 +468,8 @@ def tail_ber(*, margin_ui: float, sigma_ui: float) -> float:
 def bathtub(*, left_ui: float, right_ui: float, sample_ui: float, sigma_left_ui: float,
             sigma_right_ui: float, tracking_ui: float, shifts_ui: dict, n_bits: float) -> dict:
     """The margin scan at one threshold: for each code's phase shift d (data
-    later by d, so the clock samples d earlier: s = SAMPLE_UI - d) the
+    later by d, so the clock samples d earlier: s = SAMPLE_UI - d; None for a
+    code other than 32 where the loop has no lock point, error ratio 1/2) the
     estimated error ratio, the two edges' Gaussian tails
         ber = tail(s - left - e_track, sigma_left) + tail(right - s - e_track,
               sigma_right)   (capped at 1/2),
@@ -511,6 +491,10 @@ def bathtub(*, left_ui: float, right_ui: float, sample_ui: float, sigma_left_ui:
     ber, err = {}, {}
     for k in sorted(shifts_ui):
         d = shifts_ui[k]
+        if d is None and k != 32:          # no lock point at this code: the loop slips
+            ber[k] = 0.5
+            err[k] = n * 0.5
+            continue
         if isinstance(d, bool) or not isinstance(d, (int, float)) or not math.isfinite(d):
             raise ModelError(f"shifts_ui[{k}]: expected a finite number, got {d!r}")
         s = sample_ui - d

@@ -5,7 +5,9 @@ os_code, cs_code, shift_ui, ber, errors; benches/scan.py write_map) and
 draws, left, the estimated error ratio against the sampling-phase shift of
 each offset-current DAC code at the offset-DAC code OS_CODE (the bathtub,
 with the level of one error in the scan's bits a code), and right, log10 of
-the error ratio over both DACs' codes. Writes docs/img/bathtub.png unless
+the error ratio over both DACs' codes. Codes with no lock point (shift
+nan: the DAC's current is not cancelled on the characteristic) are left
+out of both panels. Writes docs/img/bathtub.png unless
 --out names another file. The title names the run (--run) and says that the
 error ratios are the model's estimates; the shifts come from the
 transistor scan (schematic).
@@ -52,7 +54,9 @@ def read_map(path: Path) -> dict:
             sh, ber, err = float(r[2]), float(r[3]), float(r[4])
         except ValueError as exc:
             raise SystemExit(f"plot_bathtub: {path}:{k}: garbled row {r}") from exc
-        if not (np.isfinite(sh) and 0 <= ber <= 1 and np.isfinite(err) and err >= 0):
+        # a shift of nan: a code with no lock point (the scan's loop slips there)
+        if not ((np.isfinite(sh) or np.isnan(sh)) and 0 <= ber <= 1 and np.isfinite(err)
+                and err >= 0):
             raise SystemExit(f"plot_bathtub: {path}:{k}: value out of range {r}")
         if (os_c, cs_c) in seen:
             raise SystemExit(f"plot_bathtub: {path}:{k}: os code {os_c}, cs code {cs_c} twice")
@@ -67,7 +71,7 @@ def read_map(path: Path) -> dict:
     shift = {}
     for o, c_, sh, b in data:
         ber[oss.index(o), css.index(c_)] = b
-        if c_ in shift and shift[c_] != sh:
+        if c_ in shift and not (shift[c_] == sh or (np.isnan(shift[c_]) and np.isnan(sh))):
             raise SystemExit(f"plot_bathtub: {path}: cs code {c_} has two shifts")
         shift[c_] = sh
     return {"os": oss, "cs": css, "shift": shift, "ber": ber}
@@ -85,8 +89,10 @@ def main(argv=None) -> int:
     if a.os_code not in m["os"]:
         raise SystemExit(f"plot_bathtub: os code {a.os_code} not in the map")
     floor = 1e-30
-    x = np.array([m["shift"][c] for c in m["cs"]])
-    y = np.maximum(m["ber"][m["os"].index(a.os_code)], floor)
+    x_all = np.array([m["shift"][c] for c in m["cs"]])
+    held = np.isfinite(x_all)              # codes with a lock point
+    x = x_all[held]
+    y = np.maximum(m["ber"][m["os"].index(a.os_code)][held], floor)
     fig, (ax1, ax2) = plt.subplots(1, 2, figsize=(10, 4))
     ax1.semilogy(x, y, "o-", ms=3)
     ax1.axhline(1.0 / a.bits, color="k", ls="--", lw=0.8,
@@ -97,7 +103,8 @@ def main(argv=None) -> int:
     ax1.set_title(f"bathtub at os code {a.os_code}")
     ax1.legend(loc="lower center", fontsize=8)
     ax1.grid(True, which="major", alpha=0.3)
-    im = ax2.pcolormesh(x, m["os"], np.log10(np.maximum(m["ber"], floor)), shading="nearest",
+    im = ax2.pcolormesh(x, m["os"], np.log10(np.maximum(m["ber"][:, held], floor)),
+                        shading="nearest",
                         cmap="viridis", vmin=np.log10(floor), vmax=0)
     ax2.set_xlabel("sampling-phase shift (UI)")
     ax2.set_ylabel("offset-DAC code")

@@ -1,7 +1,6 @@
-"""The margin scan's bathtub (model/budget.py code_shifts_ui, tail_ber,
-bathtub, margin_scan) and its map reader (scripts/plot_bathtub.py
-read_map) on known answers: the shifts linear between the three measured
-zeros, the Gaussian tail at known Q, the error-free run of a symmetric eye
+"""The margin scan's bathtub (model/budget.py tail_ber, bathtub,
+margin_scan) and its map reader (scripts/plot_bathtub.py
+read_map) on known answers: the Gaussian tail at known Q, the error-free run of a symmetric eye
 and of a sample point moved toward either edge, the walls, a closed run;
 margin_scan on the committed tt record; garbled inputs raise."""
 from __future__ import annotations
@@ -19,44 +18,6 @@ from model.pda import ModelError
 
 ROOT = Path(__file__).resolve().parent.parent
 RECORD = ROOT / "tests" / "cases" / "logic" / "record_tt.toml"
-
-
-# ------------------------------------------------------------------ code_shifts_ui
-def test_code_shifts_known_answers():
-    sh = budget.code_shifts_ui(zeros_ui={0: 0.31, 32: 0.50, 63: 0.81}, codes=range(64))
-    assert sorted(sh) == list(range(64))
-    assert sh[32] == 0.0
-    assert sh[0] == pytest.approx(-0.19, abs=1e-12)
-    assert sh[63] == pytest.approx(0.31, abs=1e-12)
-    assert sh[16] == pytest.approx(-0.095, abs=1e-12)           # half way down
-    assert sh[40] == pytest.approx(0.31 * 8 / 31, abs=1e-12)    # 8 of the 31 steps up
-    assert sh[8] == pytest.approx(-0.19 * 24 / 32, abs=1e-12)
-    assert all(sh[k + 1] > sh[k] for k in range(63))
-    # a DAC that moves the wrong way: its shifts keep their sign
-    sh2 = budget.code_shifts_ui(zeros_ui={0: 0.60, 32: 0.50, 63: 0.45}, codes=[0, 32, 63, 47])
-    assert sh2 == {0: pytest.approx(0.10), 32: 0.0, 63: pytest.approx(-0.05),
-                   47: pytest.approx(-0.05 * 15 / 31)}
-    # numpy integers are codes too
-    assert budget.code_shifts_ui(zeros_ui={0: 0.3, 32: 0.5, 63: 0.7},
-                                 codes=np.arange(0, 64, 21)) == \
-        {0: pytest.approx(-0.2), 21: pytest.approx(-0.2 * 11 / 32),
-         42: pytest.approx(0.2 * 10 / 31),
-         63: pytest.approx(0.2)}
-
-
-@pytest.mark.parametrize("zeros", [{0: 0.3, 32: 0.5}, {32: 0.5, 63: 0.7}, {0: 0.3, 63: 0.7}, {},
-                                   {0: 0.3, 32: math.nan, 63: 0.7}, {0: math.inf, 32: 0.5, 63: 0.7},
-                                   {0: 0.3, 32: 0.5, 63: None}, {0: 0.3, 32: 0.5, 63: "0.7"},
-                                   [0.3, 0.5, 0.7]])
-def test_code_shifts_missing_or_non_finite_zero_raises(zeros):
-    with pytest.raises(ModelError):
-        budget.code_shifts_ui(zeros_ui=zeros, codes=range(64))
-
-
-@pytest.mark.parametrize("code", [64, -1, 2.5, True, "3", None])
-def test_code_shifts_code_outside_range_raises(code):
-    with pytest.raises(ModelError):
-        budget.code_shifts_ui(zeros_ui={0: 0.3, 32: 0.5, 63: 0.7}, codes=[0, 32, code])
 
 
 # ------------------------------------------------------------------ tail_ber
@@ -205,7 +166,7 @@ def test_bathtub_code_32_not_error_free_gives_width_0():
     {"tracking_ui": math.nan}, {"left_ui": True}, {"sample_ui": "0.5"},
     {"sigma_left_ui": 0.0}, {"sigma_right_ui": -0.02}, {"n_bits": 0.0}, {"n_bits": -1e7},
     {"shifts_ui": {k: v for k, v in SHIFTS.items() if k != 32}}, {"shifts_ui": [0.0] * 64},
-    {"shifts_ui": {**SHIFTS, 40: math.nan}}, {"shifts_ui": {**SHIFTS, 40: None}},
+    {"shifts_ui": {**SHIFTS, 40: math.nan}}, {"shifts_ui": {**SHIFTS, 32: None}},
 ])
 def test_bathtub_garbled_raises(kw):
     with pytest.raises(ModelError):
@@ -224,7 +185,7 @@ def test_margin_scan_on_the_tt_record(tt):
     trim = scan.trimmed_code(rec["frontend"]["offset_code_v"])
     assert 0 < trim < 63
     # a 1 UI span of shifts across the codes: the walls are inside it at every threshold
-    shifts = budget.code_shifts_ui(zeros_ui={0: 0.0, 32: 0.5, 63: 1.0}, codes=range(64))
+    shifts = {k: float(np.interp(k, [0, 32, 63], [-0.5, 0.0, 0.5])) for k in range(64)}
     os_codes = sorted({0, max(0, trim - 12), trim, min(63, trim + 12)})
     assert len(os_codes) == 4
     res = budget.margin_scan(record=rec, eye_result=eye, os_codes=os_codes, shifts_ui=shifts,
@@ -350,7 +311,7 @@ def test_read_map_empty_file(tmp_path, pb):
         pb.read_map(p)
 
 
-@pytest.mark.parametrize("row", ["0,x,0.0,1e-9,0.01", "0,32,nan,1e-9,0.01", "0,32,0.0,1.5,1.5e7",
+@pytest.mark.parametrize("row", ["0,x,0.0,1e-9,0.01", "0,32,inf,1e-9,0.01", "0,32,0.0,1.5,1.5e7",
                                  "0,32,0.0,-1e-9,0", "0,32", "0.5,32,0.0,1e-9,0.01",
                                  "0,32,0.0,abc,0.01"])
 def test_read_map_garbled_row(tmp_path, pb, row):
@@ -376,3 +337,16 @@ def test_read_map_row_with_a_wrong_field_count_is_garbled(tmp_path, pb, row):
     rows = ["0,0,-0.1,0.5,5e6", "0,32,0.0,1e-9,0.01", "1,0,-0.1,0.5,5e6", row]
     with pytest.raises(SystemExit):
         pb.read_map(_write(tmp_path / "m.csv", rows))
+
+
+def test_bathtub_code_with_no_lock_point_errs_and_ends_the_run():
+    sh = {**SHIFTS, 40: None}
+    r = budget.bathtub(**{**BASE, "shifts_ui": sh})
+    assert r["ber"][40] == 0.5 and r["errors"][40] == BASE["n_bits"] / 2
+    assert 40 not in r["free"] and r["hi_code"] == 39 and r["wall_pos"] is True
+
+
+def test_read_map_takes_a_code_with_no_lock_point(tmp_path, pb):
+    rows = ["0,0,nan,0.5,5e6", "0,32,0.0,1e-9,0.01", "1,0,nan,0.5,5e6", "1,32,0.0,1e-9,0.01"]
+    m = pb.read_map(_write(tmp_path / "m.csv", rows))
+    assert math.isnan(m["shift"][0]) and m["shift"][32] == 0.0

@@ -476,3 +476,41 @@ def test_dac_deck_other_codes():
     tail40 = blk40.split("print i5")[1]
     assert f"alter vcs5 dc = {vdd:g}" in tail40 and f"alter vcs3 dc = {vdd:g}" in tail40
     assert "alter vcs0 dc = 0" in tail40 and "alter vcs4 dc = 0" in tail40
+
+
+# ------------------------------------------------------------------ code_zeros
+def test_code_zeros_linear_dac_steps_on_the_branch():
+    ph, cur = [0.1, 0.5, 0.9], [3.2e-6, 0.0, -3.2e-6]          # 8 uA/UI, zero at 0.5
+    dac = {0: 7e-9 - 1.6e-6, 32: 7e-9, 63: 7e-9 + 3.3e-6}         # a common idle current drops out
+    z = scan.code_zeros(ph, cur, dac)
+    assert sorted(z) == list(range(64))
+    assert z[32] == pytest.approx(0.5)
+    assert z[0] == pytest.approx(0.5 - 0.2)                       # -1.6 uA / 8 uA/UI: earlier
+    assert z[16] == pytest.approx(0.5 - 0.1)                      # half the step
+    assert z[63] is None                                          # +3.3 uA: 0.4125 UI, past the branch
+    assert z[48] == pytest.approx(0.5 + 3.3e-6 * 16 / 31 / 8e-6)  # 16 of the 31 steps up: later
+    # the unequal steps the other way round
+    z2 = scan.code_zeros(ph, cur, {0: -3.3e-6, 32: 0.0, 63: 1.6e-6})
+    assert z2[0] is None and z2[63] == pytest.approx(0.7)
+
+
+@pytest.mark.parametrize("dac,codes", [({0: 0.0, 32: 0.0}, range(64)),
+                                       ({0: 0.0, 32: math.nan, 63: 0.0}, range(64)),
+                                       ({0: 0.0, 32: 0.0, 63: 0.0}, [64]),
+                                       ({0: 0.0, 32: 0.0, 63: 0.0}, [True])])
+def test_code_zeros_raises(dac, codes):
+    with pytest.raises(BenchError):
+        scan.code_zeros([0.1, 0.5, 0.9], [1e-6, 0.0, -1e-6], dac, codes)
+
+
+# ------------------------------------------------------------------ gap_phases
+def test_gap_phases_thirds_of_the_gap_both_places():
+    ph = [1 / 12 + k / 6 for k in range(6)]
+    a, b = scan.gap_phases(ph)                         # gap 0.9167 .. 1.0833
+    assert (a, b) == (pytest.approx(0.9167 + 0.1667 / 3, abs=1e-3),
+                      pytest.approx(0.9167 + 2 * 0.1667 / 3, abs=1e-3))
+    a, b = scan.gap_phases([0.4, 0.6, 0.8, 1.0, 1.2])  # gap 1.2 .. 1.4
+    assert (a, b) == (pytest.approx(1.2 + 0.2 / 3), pytest.approx(1.2 + 0.4 / 3))
+    for bad in ([0.5], [0.1, 1.2]):
+        with pytest.raises(BenchError):
+            scan.gap_phases(bad)
