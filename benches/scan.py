@@ -11,8 +11,8 @@ fixed seeds 1..SEEDS:
   levels and edges through 100 ohm, the lane's Hogge detector xpd under
   the deser's data pairs, the PLL pump xcp_pll enabled, the filter xlpf
   held at the lock loop voltage by a floating source through 10 ohm a leg)
-  with the lane's offset-current DAC xcpdac on the filter nodes at code 32,
-  its code inputs at CMOS levels through 1 kohm. The data phase steps
+  (the lane's offset-current DAC xcpdac is left out of it at code 32, where
+  it carries no current: see scan_deck). The data phase steps
   through PHASES_UI (0.05 and 0.95 UI, the detector bench's two ends); at
   each, after a settle, the current into the hold is averaged over one
   PRBS7 period (127 bits): the detector and pump's averaged current, every
@@ -129,23 +129,30 @@ def code_pwl(seg, bit: int, t0_s: float, vdd: float, edge_s: float = CODE_EDGE_S
 
 
 def scan_deck(c: dict, snap: dict, vctrl: float, la: dict, segments, draw: dict | None):
-    """The scan deck: the detector bench's circuit, the lane's cpdac on the
-    held filter and its code drivers. Returns (deck, seg, t0, tstop)."""
+    """The scan deck: the detector bench's circuit and, when a segment holds
+    a code other than 32 (--validate), the lane's cpdac on the held filter
+    with its code drivers. At code 32 alone the DAC is left out: every bit
+    is dumped there (no current: the DAC deck measures it), the hold makes
+    its loading of the loop nodes irrelevant, and it nearly doubled the
+    transient's cost (123 s against 70 s for two segments at tt).
+    Returns (deck, seg, t0, tstop)."""
     bits, seg = scan_stream(segments)
     t0 = ch.PD_START_PERIODS * 2 * UI
     lines = ch.pd_bench_lines(c, snap, vctrl, la, bits, [s[:3] for s in seg], t0)
-    xdac = ch.lane_instance("xcpdac")
-    lines += ["* the offset-current DAC as the lane has it, on the held filter nodes; its",
-              "* codes at CMOS levels through 1 kohm, 30 ps edges",
-              ch._top_level(xdac)]
-    cs_nets = xdac[1:7]                       # cs5 .. cs0 as the lane names them
-    for j, net in enumerate(cs_nets):
-        b = 5 - j
-        lines += [f"Vcs{b} cs{b}_src 0 PWL({code_pwl(seg, b, t0, c['vdd'])})",
-                  f"Rcs{b} cs{b}_src {net} {ch.R_CODE:g}"]
+    with_dac = any(sg[3] != CODE_MID for sg in seg)
+    if with_dac:
+        xdac = ch.lane_instance("xcpdac")
+        lines += ["* the offset-current DAC as the lane has it, on the held filter nodes; its",
+                  "* codes at CMOS levels through 1 kohm, 30 ps edges",
+                  ch._top_level(xdac)]
+        for j, net in enumerate(xdac[1:7]):       # cs5 .. cs0 as the lane names them
+            b = 5 - j
+            lines += [f"Vcs{b} cs{b}_src 0 PWL({code_pwl(seg, b, t0, c['vdd'])})",
+                      f"Rcs{b} cs{b}_src {net} {ch.R_CODE:g}"]
     alter = ""
     if draw is not None:
-        d, g = ch.draw_subset(draw, LOOP_PREFIXES)
+        d, g = ch.draw_subset(draw, LOOP_PREFIXES if with_dac else
+                              tuple(x for x in LOOP_PREFIXES if x != "xcpdac."))
         alter = mm.alter_lines(d, g) + mm.readback_lines(g)
     k_end = seg[-1][1] + PRBS7_PERIOD
     tstop = t0 + (k_end + 1) * UI
@@ -256,6 +263,7 @@ def reach_of(zeros: dict) -> tuple[float, float]:
 
 
 DAC_CODES = (CODE_NEG, CODE_MID, CODE_POS)
+DAC_PREFIXES = ("xcpdac.", "xcp_pll.", "xbias.")
 DAC_RELAX_S = 400e-12     # each code's op relaxed by a short transient (docs/notes/loop-cpdac-op.md)
 
 
@@ -285,8 +293,8 @@ def dac_deck(c: dict, vcp: float, vcn: float, draw: dict | None, codes=DAC_CODES
         lines += [f"Vcs{5 - j} cs{5 - j}_src 0 0", f"Rcs{5 - j} cs{5 - j}_src {net} {ch.R_CODE:g}"]
     body = ""
     if draw is not None:
-        d, g = ch.draw_subset(draw, ("xcpdac.", "xcp_pll.", "xbias."))
-        body += mm.alter_lines(d, g)
+        d, g = ch.draw_subset(draw, DAC_PREFIXES)
+        body += mm.alter_lines(d, g) + mm.readback_lines(g)
     for code in codes:
         for b in range(6):
             body += f"alter vcs{b} dc = {vdd if (code >> b) & 1 else 0:g}\n"
@@ -297,10 +305,11 @@ def dac_deck(c: dict, vcp: float, vcn: float, draw: dict | None, codes=DAC_CODES
             + "\n".join(lines) + "\n" + ch._deck_control(body))
 
 
-def dac_currents(c: dict, folder: Path, vcp: float, vcn: float, draw: dict | None) -> dict:
-    """{code: current into the filter (A)} of DAC_CODES (dac_deck)."""
+def dac_currents(c: dict, folder: Path, vcp: float, vcn: float,
+                 draw: dict | None) -> tuple[dict, str]:
+    """({code: current into the filter (A)} of DAC_CODES, the log) (dac_deck)."""
     log = cm.run_ngspice(dac_deck(c, vcp, vcn, draw), folder, "dac")
-    return {k: cm.meas(log, f"i{k}") for k in DAC_CODES}
+    return {k: cm.meas(log, f"i{k}") for k in DAC_CODES}, log
 
 
 def zeros_from(points, dac_a: dict) -> dict:
@@ -374,11 +383,16 @@ def run_seed(c: dict, folder: Path, snap: dict, vctrl: float, la: dict, seed: in
     tag = "nominal" if seed is None else f"seed{seed}"
     sub = folder / tag
     pts, log, vcp, vcn = transient_points(c, sub, "scan", snap, vctrl, la, segments, draw)
+    dac, dlog = dac_currents(c, sub, vcp, vcn, draw)
     sigma = None
-    if draw is not None:
-        _, g = ch.draw_subset(draw, LOOP_PREFIXES)
-        sigma = mm.drawn_sigma_v(mm.read_back(log, g))
-    dac = dac_currents(c, sub, vcp, vcn, draw)
+    if draw is not None:              # the offsets ngspice holds, read back from both decks
+        with_dac = any(code != CODE_MID for _, code in segments)
+        _, g = ch.draw_subset(draw, LOOP_PREFIXES if with_dac else
+                              tuple(x for x in LOOP_PREFIXES if x != "xcpdac."))
+        back = mm.read_back(log, g)
+        _, gd = ch.draw_subset(draw, ("xcpdac.",))
+        back.update(mm.read_back(dlog, gd))
+        sigma = mm.drawn_sigma_v(back)
     zeros = zeros_from(pts, dac)
     refined = False
     if zeros[CODE_NEG] is None or zeros[CODE_POS] is None:
