@@ -8,7 +8,7 @@ BENCH ?= lane
 CORNER ?= tt
 CONFIG := signoff/uslock.toml
 
-.PHONY: help venv channel sim lane pytest test signoff flow plots clean
+.PHONY: help venv channel sim lane pytest test signoff flow plots scan clean
 
 help:            ## list every target with its effect
 	@grep -E '^[a-z0-9-]+:.*##' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t 18
@@ -34,6 +34,9 @@ lane-2x: venv    ## the whole transistor lane once at slow with every wire load 
 
 model: venv      ## the model bench at one corner: block record, logic on the model, model figures (make model CORNER=slow)
 	$(PY) -m benches.lane --bench model --corner $(CORNER)
+
+scan: venv       ## the margin-scan bench at one corner: phase reach over seeds (transistors), bathtub over both DACs (model); make scan CORNER=slow
+	$(PY) -m benches.scan --corner $(CORNER)
 
 pytest: venv     ## the project's own tests of its measurement code
 	$(PY) -m pytest -q tests
