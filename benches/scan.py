@@ -206,14 +206,15 @@ def zero_phase(points, code: int) -> float:
 
 
 def falling_branch(points) -> tuple[list, list]:
-    """The detector's characteristic as one falling branch: the (phase,
+    """The detector's characteristic as one falling branch: of the (phase,
     current) POINTS of code 32 over one UI (phases modulo 1, any order),
-    ordered round the UI from just after its one rising step (the
-    sawtooth's jump, where the data edge meets the sampling edge), the
-    phases after the wrap moved up by one UI. Returns (phases, currents),
-    phases rising. Raises on fewer than three points, two points at one
-    phase, or a characteristic that does not fall between every pair of
-    neighbours but one."""
+    the run round the UI from the largest current forward to the smallest
+    (the sawtooth's falling part; the points past the smallest lie on the
+    flank where it rises again, near where the data edge meets the sampling
+    edge, and are left out), the phases after the wrap moved up by one UI.
+    Returns (phases, currents), phases rising. Raises on fewer than three
+    points, two points at one phase, a run of fewer than three points or a
+    current that does not fall at every step of the run."""
     pts = sorted(((float(p) % 1.0, float(i)) for p, i in points), key=lambda x: x[0])
     if len(pts) < 3 or not all(np.isfinite(v) for q in pts for v in q):
         raise cm.BenchError(f"scan: {len(pts)} points, three or more finite ones needed")
@@ -221,16 +222,17 @@ def falling_branch(points) -> tuple[list, list]:
     if any(b - a < 1e-6 for a, b in zip(ph, ph[1:])) or ph[0] + 1.0 - ph[-1] < 1e-6:
         raise cm.BenchError(f"scan: two points at one phase: {ph}")
     n = len(pts)
-    rises = [pts[(k + 1) % n][1] - pts[k][1] for k in range(n)]
-    j = int(np.argmax(rises))
-    if sum(1 for r in rises if r >= 0) != 1:
-        raise cm.BenchError("scan: the characteristic is not one falling branch round the UI: "
+    cur = [q[1] for q in pts]
+    j_max, j_min = int(np.argmax(cur)), int(np.argmin(cur))
+    order = [(j_max + k) % n for k in range((j_min - j_max) % n + 1)]
+    run = [cur[k] for k in order]
+    if len(order) < 3 or any(b >= a for a, b in zip(run, run[1:])):
+        raise cm.BenchError("scan: the characteristic has no falling run of three points or "
+                            "more from its largest to its smallest current: "
                             + ", ".join(f"{p:.3f} {i * 1e6:+.3f} uA" for p, i in pts))
-    order = [(j + 1 + k) % n for k in range(n)]
-    # unwrap: every point after the wrap (index below the first's) one UI up
-    first = order[0]
-    phases = [pts[k][0] + (1.0 if k < first else 0.0) for k in order]
-    return phases, [pts[k][1] for k in order]
+    # unwrap: a point whose index lies below the run's first lies past the wrap
+    phases = [pts[k][0] + (1.0 if k < j_max else 0.0) for k in order]
+    return phases, run
 
 
 def branch_zero(phases, currents, step_a: float = 0.0):

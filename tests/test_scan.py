@@ -359,7 +359,8 @@ def test_branch_zero_none_off_the_branch():
 @pytest.mark.parametrize("pts", [
     [(0.1, 1e-6), (0.5, 0.0)],                                       # too few points
     [(0.1, 1e-6), (0.1, 0.0), (0.9, -1e-6)],                          # two at one phase
-    [(0.1, 1e-6), (0.5, 2e-6), (0.7, 3e-6), (0.9, -1e-6)],            # rises twice round the UI
+    [(0.1, 1e-6), (0.5, 2e-6), (0.7, 3e-6), (0.9, -1e-6)],            # a run of two points only
+    [(0.1, 3e-6), (0.3, 1e-6), (0.5, 2e-6), (0.7, 0.0), (0.9, -1e-6)],  # rises inside the run
     [(0.1, 1e-6), (0.5, math.nan), (0.9, -1e-6)],
 ])
 def test_falling_branch_raises(pts):
@@ -514,3 +515,18 @@ def test_gap_phases_thirds_of_the_gap_both_places():
     for bad in ([0.5], [0.1, 1.2]):
         with pytest.raises(BenchError):
             scan.gap_phases(bad)
+
+
+def test_falling_branch_leaves_out_the_rising_flank():
+    # slow, nominal circuit, with the two gap points: the flank before the jump rises
+    pts = [(0.037, 2.722e-6), (0.088, 2.404e-6), (0.255, 1.369e-6), (0.421, 0.305e-6),
+           (0.588, -0.777e-6), (0.755, -1.900e-6), (0.921, -2.905e-6), (0.981, -2.582e-6)]
+    ph, cur = scan.falling_branch(pts[3:] + pts[:3])
+    assert ph == pytest.approx([0.037, 0.088, 0.255, 0.421, 0.588, 0.755, 0.921])
+    z = scan.branch_zero(ph, cur, -2.616e-6)
+    assert 0.037 < z < 0.088
+    # the same shape moved round the UI: the run unwraps past 1
+    moved = [((p + 0.5) % 1.0, i) for p, i in pts]
+    ph2, cur2 = scan.falling_branch(moved)
+    assert ph2[0] == pytest.approx(0.537) and ph2[-1] == pytest.approx(1.421)
+    assert cur2 == cur
