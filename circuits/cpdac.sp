@@ -55,12 +55,12 @@
 * rdeg), ~8 uA, into the degenerated PMOS diode, copied into the NMOS diode
 Ndac_t vgp vbt sdt vss nmos_lvt l=20n nfin=1
 Rdac_t sdt vss {16k*rscale}
-Ndio_p vgp vgp sdp vdd pmos_lvt l=20n nfin=88
-Rdio_p vdd sdp {13.6k*rscale}
-Ncpy_p vgn vgp scp vdd pmos_lvt l=20n nfin=88
-Rcpy_p vdd scp {13.6k*rscale}
-Ndio_n vgn vgn sdn vss nmos_lvt l=20n nfin=88
-Rdio_n sdn vss {13.6k*rscale}
+Ndio_p vgp vgp sdp vdd pmos_lvt l=20n nfin=100
+Rdio_p vdd sdp {12k*rscale}
+Ncpy_p vgn vgp scp vdd pmos_lvt l=20n nfin=100
+Rcpy_p vdd scp {12k*rscale}
+Ndio_n vgn vgn sdn vss nmos_lvt l=20n nfin=100
+Rdio_n sdn vss {12k*rscale}
 * ---- complements of the code bits
 Ninvp_0 csb0 cs0 vdd vdd pmos_lvt l=20n nfin=1
 Ninvn_0 csb0 cs0 vss vss nmos_lvt l=20n nfin=1

@@ -144,18 +144,19 @@ def test_lpf_reader_refuses_a_garbled_value():
         ch.lpf_values(text)
 
 
-CPDAC_FAULT = FAULTS / "cpdac-msb-resistor.patch"
+
+OFFDAC_FAULT = FAULTS / "offdac-segment-weight.patch"
 
 
-def test_cpdac_fault_changes_only_bit_5s_two_resistors(tmp_path):
-    text = CPDAC_FAULT.read_text()
-    assert touched_files(text) == ["circuits/cpdac.sp"]
-    before = (ROOT / "circuits" / "cpdac.sp").read_text().splitlines()
-    after = apply_to_copy(CPDAC_FAULT, ["circuits/cpdac.sp"], tmp_path).joinpath(
-        "circuits", "cpdac.sp").read_text().splitlines()
+def test_offdac_fault_changes_only_segment_b3s_four_resistors(tmp_path):
+    text = OFFDAC_FAULT.read_text()
+    assert touched_files(text) == ["circuits/offdac.sp"]
+    before = (ROOT / "circuits" / "offdac.sp").read_text().splitlines()
+    after = apply_to_copy(OFFDAC_FAULT, ["circuits/offdac.sp"], tmp_path).joinpath(
+        "circuits", "offdac.sp").read_text().splitlines()
     assert len(before) == len(after)
     changed = [(a, b) for a, b in zip(before, after) if a != b]
-    assert changed == [("Rp_5 vdd sp5 {37.5k*rscale}", "Rp_5 vdd sp5 {75k*rscale}"),
-                       ("Rn_5 sn5 vss {37.5k*rscale}", "Rn_5 sn5 vss {75k*rscale}")]
-    # bit 4's resistors are the values the slip copied: twice bit 5's
-    assert "Rp_4 vdd sp4 {75k*rscale}" in before and "Rn_4 sn4 vss {75k*rscale}" in before
+    assert len(changed) == 4
+    for a, b in changed:
+        assert a.split()[0].startswith(("Rsk_b3_", "Rsr_b3_")) and a.endswith("{ru/8*rscale}")
+        assert b == a.replace("{ru/8*rscale}", "{ru/4*rscale}")    # b2's value: half the weight
