@@ -6,8 +6,8 @@
 * otherwise have to absorb by unbalancing its own pulse currents.
 *
 *   reference: Ndac_t (on the PLL pump's vbt, 16k: one pump tail unit, ~8 uA)
-*              -> Ndio_p (PMOS diode, 88 fins, Rdio_p) = vgp;  Ncpy_p (copy of
-*              Ndio_p, Rcpy_p) -> Ndio_n (NMOS diode, 88 fins, Rdio_n) = vgn
+*              -> Ndio_p (PMOS diode, 100 fins, Rdio_p) = vgp;  Ncpy_p (copy of
+*              Ndio_p, Rcpy_p) -> Ndio_n (NMOS diode, 100 fins, Rdio_n) = vgn
 *   bit k (k = 0..4, weight 2^k u, on while cs_k = 1):
 *     vdd - Rp_k - Nsrc_k (vgp, 2^k fins) - xp_k -+- Npo_k (gate csb_k) --> out_p
 *                                                 +- Npd_k (gate cs_k)  --> vss (dump)
@@ -24,19 +24,22 @@
 *   u*(code - 32): bits 4..0 give +2^k u each, cs5 = 0 gives -32 u; code 63
 *   +31 u, code 0 -32 u, code 32 exactly zero (every source and sink dumped),
 *   so a held loop sees no DAC current.
-* full scale: u = one pump tail unit / 88 = ~90 nA at tt, so 32 u is ~0.18 of
+* full scale: u = one pump tail unit / 100 = ~80 nA at tt, so 32 u is ~0.17 of
 *   the pump's up current (2 units). The detector and PLL pump's averaged
 *   gain is ~0.52 of the up current per UI (benches/scan.py, nominal, tt:
-*   8.2 uA/UI at 15.9 uA), so the end codes move the zero ~0.37 UI each way.
-*   Because u follows the pump's own tail bias, the ratio holds over the
-*   pump's replica and bias offsets and over the corners (a DAC on vbn
-*   alone moved with the bias but not with the pump's replica, which took
-*   the pump's up current from 10.9 to 18.2 uA over five seeds at tt:
-*   docs/notes/scan-cpdac-tracking.md). DC (benches/loop.py, outputs at
-*   vdd/2): +2.97 / -3.05 uA at tt.
+*   8.2 uA/UI at 15.9 uA), so the end codes move the zero ~0.33 UI each way
+*   on the nominal circuit. u follows the pump's own tail bias, so the
+*   ratio holds over the pump's replica and bias offsets and the corners to
+*   the DAC's and the tail's own mismatch (docs/notes/scan-cpdac-tracking.md).
+*   The full scale is a compromise that mismatch does not leave: an end code
+*   needs its current below the characteristic's peak on its side to have a
+*   lock point at all, and 0.3 UI of shift; over the seeds the two do not
+*   fit at once (docs/notes/scan-reach-spread.md). DC (benches/loop.py,
+*   outputs at vdd/2): +2.66 / -2.73 uA at tt, +2.28 / -2.34 slow,
+*   +3.01 / -3.09 fast.
 * sizes: every source and sink runs at the reference diodes' density (one
 *   fin a unit, ~0.09 uA a fin: weak inversion) with its resistor scaled as
-*   1/fins (Rp_k = Rn_k = 1.2 Mohm / 2^k, the diodes 13.6 kohm): each carries
+*   1/fins (Rp_k = Rn_k = 1.2 Mohm / 2^k, the diodes 12 kohm): each carries
 *   ~0.12 V, so the ratios are the resistors' (no mismatch) and a device's
 *   12 mV threshold offset moves its current by 12 / (120 + n Ut) ~ 8 %
 *   instead of the ~40 % that an undegenerated weak-inversion mirror gives

@@ -409,10 +409,12 @@ The scan moves the sampling phase with the charge-pump offset-current DAC
 (register CS, cs5..cs0) and the decision threshold with the limiting
 amplifier's offset DAC (register OVR with CTRL's os_ovr_en), and counts
 PRBS errors at each point. The cpdac sources u x (code - 32) into the
-floating filter; the PLL settles where the detector's and pump's averaged
-current cancels it, which moves the sampling phase. Its full scale is
-sized to the PLL pump's average current at 0.3 UI of phase error
-(circuits/cpdac.sp).
+floating filter, push-pull (into one loop node and out of the other); the
+PLL settles where the detector's and pump's averaged current cancels it,
+which moves the sampling phase. Its unit is a hundredth of one PLL-pump
+tail unit, taken from the pump's own tail bias (vbt), so that the shift
+follows the pump's current over corners and bias offsets; the DAC is off
+whenever the PLL pump is (circuits/cpdac.sp).
 
 Procedure, from the host, on the register bus (every write to CTRL writes
 all its bits; keep bit 0, restart, at 0):
