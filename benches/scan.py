@@ -38,7 +38,9 @@ fixed seeds 1..SEEDS:
   currents (designing; docs/notes/scan-cpdac-common-mode.md).
 Mismatch: the lane's draw (benches/characterize.py lane_draw) at each seed
 on the devices the decks hold (xpd's deciding latches, xcp_pll, xcpdac,
-xbias), applied with alter and read back (vt_sigma_mv: the smallest rms).
+xbias), applied with alter and read back (drawn_sigma_mv: the smallest rms
+over the seeds of what the decks hold, a subset of the lane's draw, whose
+12 mV rms holds over its whole set).
 
 Bathtub (model, an estimate): the block record of this corner at the
 lane's seed (benches/characterize.py record_for, as the model bench makes
@@ -479,7 +481,9 @@ def main(argv=None) -> int:
     print(f"# worst: negative reach at {worst_neg['tag']}, positive at {worst_pos['tag']}")
     cm.figure("seeds", float(len(seeds) - 1), "{:.0f}")
     sig = [r["sigma"] for r in results.values() if r["sigma"] is not None]
-    cm.figure("vt_sigma_mv", min(sig) * 1e3, "{:.2f}")
+    # the rms of the offsets the decks hold, read back: a subset of the lane's draw,
+    # which is scaled to the corner's sigma over its whole set
+    cm.figure("drawn_sigma_mv", min(sig) * 1e3, "{:.2f}")
     # the bathtub (model): the lane's seed, its zeros, the record's eye and jitter
     with ch.Part("bathtub", cost):
         lane_r = results[seed_lane]
