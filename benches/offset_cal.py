@@ -557,9 +557,18 @@ def latch_script(sysc: dict, plan: Plan, alters: str, readback: str) -> str:
             hi = f"{float(centre) + NULL_BRACKET_EMF_V:.6g}"
         if j and k is not None:
             s.append(_set_code("kt") + _adv(f"{CAL_SETTLE_PERIODS}*tper"))
-        # at the searched code the search's split guarantees the bracket;
-        # when it found none (the logic's failure), the ends are checked
+        # at the searched code the search's split guarantees the bracket of a
+        # monotonic DAC; when it found none (the logic's failure), the ends
+        # are checked
         s.append(_threshold(tag, lo, hi, check_ends=True if k is not None else "sfail eq 1"))
+        if k is None:
+            # a DAC that is not monotonic about the chosen code can leave the
+            # split outside the search's bracket: then the bisection runs
+            # again with both ends checked and widened (a monotonic DAC never
+            # comes here, so its figures are the first bisection's)
+            s.append(f"if thf_{tag} eq 1\n" + _threshold(f"{tag}r", lo, hi, check_ends=True)
+                     + f"let thr_{tag} = thr_{tag}r\nlet thw_{tag} = thw_{tag}r\n"
+                     f"let thf_{tag} = thf_{tag}r\nlet thm_{tag} = thm_{tag} + thm_{tag}r\nend")
         s.append(f'echo "OFFCAL_THRESHOLD index {j} code $&kt fail $&thf_{tag} meta $&thm_{tag}"\n'
                  f"print thr_{tag} thw_{tag}")
         s.append(_phase(f"threshold_{tag}"))

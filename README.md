@@ -40,7 +40,7 @@ model's timing margin and jitter tolerance are estimates, with the jitter
 and noise they assume printed beside them (`timing_*` lines).
 
 Runs (each at tt, slow and fast), all from one whole CI run, `bash
-.ci/run` on a clean clone of commit 1da8e75 with an empty HOME (the
+.ci/run` on a clean clone of commit bf69d1a with an empty HOME (the
 sign-off's own runs of each bench; its table is
 `build/signoff/uslock/spec/table.md`):
 - **lane**: `python3 -m benches.lane --bench lane --corner C` (seed 1; the
@@ -51,6 +51,10 @@ sign-off's own runs of each bench; its table is
   _2x rows);
 - **offdac**: `python3 -m benches.offdac --corner C` (20 fixed seeds);
 - **fd**: `python3 -m benches.fd --corner C`;
+- **scan**: `python3 -m benches.scan --corner C` (the margin scan: the
+  phase reach on transistors for the nominal circuit and seeds 1 to 4, and
+  the bathtub over both DACs from the model on the block record at the
+  lane's seed);
 - **logic**: `python3 -m benches.logic` (once; the RTL around the tt
   record `tests/cases/logic/record_tt.toml`);
 - **flow**: `python3 -m benches.flow` (once: the logic through the stock
@@ -66,12 +70,15 @@ sign-off's own runs of each bench; its table is
 | la_eye_height | slow | 786.5 mV (tt 706.6, fast 584.0) | >= 150 mV | schematic | lane |
 | la_eye_width | slow | 0.909 UI (tt 0.899, fast 0.940) | >= 0.55 UI | schematic | lane |
 | energy | tt | 0.631 pJ/bit (slow 0.530, fast 0.701) | <= 4.5 | schematic | lane |
-| model_agreement | tt / slow / fast | 7.77 / 4.42 / 10.00 % | <= 20 % | model against schematic | lane |
-| relock | tt / slow / fast | 78.9 / 71.0 / 79.0 ns (worst of 8 data phases, 10 us idle) | <= 300 ns | model | model |
+| model_agreement | tt / slow / fast | 7.77 / 4.42 / 9.99 % | <= 20 % | model against schematic | lane |
+| relock | tt / slow / fast | 78.9 / 70.9 / 79.0 ns (worst of 8 data phases, 10 us idle) | <= 300 ns | model | model |
 | cold_acquisition | tt / slow / fast | 4.688 / 4.688 / 4.688 us | <= 10 us | model | model |
-| timing_margin (stretch) | tt / slow / fast | 0.465 / 0.493 / 0.353 UI at 1e-12 (estimate) | >= 0.2 UI | model | model |
-| timing_margin_2x (stretch) | tt / slow / fast | 0.468 / 0.490 / 0.350 UI at 1e-12 (estimate, wires doubled) | >= 0.2 UI | model | model |
-| jitter_tolerance (stretch) | tt / slow / fast | 76.9 / 75.9 / 62.8 UIpp at 1 MHz (estimate) | >= 0.4 UIpp | model | model |
+| timing_margin (stretch) | tt / slow / fast | 0.447 / 0.481 / 0.329 UI at 1e-12 (estimate) | >= 0.2 UI | model | model |
+| timing_margin_2x (stretch) | tt / slow / fast | 0.451 / 0.479 / 0.329 UI at 1e-12 (estimate, wires doubled) | >= 0.2 UI | model | model |
+| jitter_tolerance (stretch) | tt / slow / fast | 72.8 / 73.5 / 57.8 UIpp at 1 MHz (estimate) | >= 0.4 UIpp | model | model |
+| scan_phase_neg | tt / slow / fast | 0 / 0 / 0 UI, worst over the nominal circuit and seeds 1 to 4 (seed 2: no lock point at code 0); nominal circuit 0.336 / 0.370 / 0.336 | >= 0.3 UI | schematic | scan (pending: out of reach) |
+| scan_phase_pos | tt / slow / fast | 0.282 / 0.314 / 0 UI, worst over the nominal circuit and seeds 1 to 4 (seed 4 at tt and slow; seed 1 at fast: no lock point at code 63); nominal circuit 0.317 / 0.349 / 0.311 | >= 0.3 UI | schematic | scan (pending: out of reach) |
+| scan_bathtub (stretch) | tt / slow / fast | 0.783 / 0.753 / 0.782 UI error-free at 1e7 bits a code (estimate; both walls inside the scan) | printed | model, phase per code from the schematic | scan |
 | band_headroom_below | tt / slow / fast | 16.3 / 16.1 / 17.7 % | >= 8 % | schematic | ring |
 | band_headroom_above | tt / slow / fast | 20.3 / 16.9 / 16.6 % | >= 8 % | schematic | ring |
 | band_headroom_below_2x | tt / slow / fast | 17.3 / 14.3 / 14.8 % | >= 8 % | schematic, wires doubled | ring |
@@ -104,8 +111,8 @@ split at the chosen code at 1 / 6 / 3 of the 20 seeds (tt / slow / fast),
 each with a residual under 4 mV (docs/notes/frontend-offset-topology.md).
 The timing budget takes the PLL pump's static phase offset at the lane's
 seed over the loop voltage's range, and its spread over the pump bench's
-20 fixed seeds (docs/model.md): the seeds' estimates lie -0.018 to +0.147
-/ -0.019 to +0.108 / -0.005 to +0.199 UI from the lane seed's at tt / slow
+20 fixed seeds (docs/model.md): the seeds' estimates lie -0.016 to +0.156
+/ -0.018 to +0.115 / -0.001 to +0.213 UI from the lane seed's at tt / slow
 / fast (static currents, which overstate what pulse trains give:
 docs/notes/cp-tail-mismatch.md), and the margins above include the worst.
 
@@ -118,12 +125,12 @@ bench and model bench, schematic and model):
 
 | corner | wscale | band | headroom below / above (%) | Kvco at lock (GHz/V) | I / Q swing at the latches (V; need 0.3) | I/Q phase (deg) | timing margin (UI, model) |
 |---|---|---|---|---|---|---|---|
-| tt | 1 | 7 | 16.28 / 20.28 | 4.63 | 0.389 / 0.389 | 89.40 | 0.465 |
-| tt | 2 | 7 | 17.26 / 18.18 | 4.80 | 0.367 / 0.368 | 89.64 | 0.468 |
-| slow | 1 | 10 | 16.09 / 16.88 | 4.23 | 0.368 / 0.369 | 89.70 | 0.493 |
-| slow | 2 | 11 | 14.33 / 18.76 | 3.94 | 0.336 / 0.337 | 89.67 | 0.490 |
-| fast | 1 | 4 | 17.70 / 16.58 | 5.05 | 0.338 / 0.339 | 89.67 | 0.353 |
-| fast | 2 | 5 | 14.81 / 20.06 | 4.28 | 0.326 / 0.326 | 89.46 | 0.350 |
+| tt | 1 | 7 | 16.28 / 20.28 | 4.63 | 0.389 / 0.389 | 89.40 | 0.447 |
+| tt | 2 | 7 | 17.26 / 18.18 | 4.80 | 0.367 / 0.368 | 89.64 | 0.451 |
+| slow | 1 | 10 | 16.09 / 16.88 | 4.23 | 0.368 / 0.369 | 89.70 | 0.481 |
+| slow | 2 | 11 | 14.33 / 18.76 | 3.94 | 0.336 / 0.337 | 89.67 | 0.479 |
+| fast | 1 | 4 | 17.70 / 16.58 | 5.05 | 0.338 / 0.339 | 89.67 | 0.329 |
+| fast | 2 | 5 | 14.81 / 20.06 | 4.28 | 0.326 / 0.326 | 89.46 | 0.329 |
 
 The doubled wires slow the ring by about one band step; the headroom
 stays 14.3 % or more each side, the phbuf swing 26 mV or more above the
@@ -131,6 +138,47 @@ latches' 0.3 V (fast, 2x), and the margin moves by 0.005 UI or less. The
 whole lane once at slow with wscale 2 (`make lane-2x`, commit bc19ef9,
 schematic; not a sign-off row): 0 bit errors in 262 bits compared, la eye
 786.7 mV and 0.908 UI, band 13 (docs/wire-loads.md).
+
+**Margin scan** (`python3 -m benches.scan`, docs/model.md section 4a,
+docs/notes/scan-*.md). The offset-current DAC (circuits/cpdac.sp) is
+push-pull, degenerated, and takes its unit from one PLL-pump tail on the
+pump's own bias (cp's new port vbt), so its full scale follows the pump's
+current. The bench measures the Hogge detector and PLL pump's averaged
+current into the held filter at six data phases round the UI (two more
+inside the gap when an end code needs them), the DAC's current at codes 0,
+32 and 63 at the loop nodes' voltages, and takes each code's phase where
+the two cancel (schematic). Shift of the end codes from code 32:
+
+| circuit | tt: code 0 / code 63 (UI) | slow | fast |
+|---|---|---|---|
+| nominal | -0.336 / +0.317 | -0.370 / +0.349 | -0.336 / +0.311 |
+| seed 1 (the lane's) | -0.406 / +0.415 | -0.419 / +0.434 | -0.423 / no lock point |
+| seed 2 | no lock point / +0.376 | no lock point / +0.417 | no lock point / +0.429 |
+| seed 3 | -0.327 / +0.334 | -0.378 / +0.364 | -0.328 / +0.326 |
+| seed 4 | -0.308 / +0.282 | -0.343 / +0.314 | -0.308 / +0.283 |
+
+The rows take the worst over the nominal circuit and the four seeds, so
+both stay unmet: no one full scale both keeps every seed's end codes
+inside the detector's characteristic (where the loop has a lock point)
+and gives each 0.3 UI, since the DAC's current against the characteristic
+spreads by about 1.5 over the seeds and the window allows about 1.4. Three
+designs were measured (docs/notes/scan-reach-spread.md); the rows stand on
+the pending list as out of reach, with their best figures. The scan also
+reads the lock point's spread over the seeds on transistors (code 32's
+zero: 0.42 to 0.52 UI at tt over seeds 1 to 4, 0.48 UI nominal), which the
+timing budget's pump-only estimate of the seeds does not hold.
+
+The bathtub (model estimate, at 1e7 bits a code; the phase per code from
+the transistor scan at the lane's seed, the error ratios from the model's
+eye at each offset-DAC code with the ring's random jitter, the noise at
+the la input and the loop's tracking error): error-free over cs codes
+1 to 61 at tt (0.783 UI), 3 to 59 at slow (0.753 UI) and 2 to 60 at fast
+(0.782 UI) at the offset code nearest zero offset (os code 36 / 37 / 36), with both
+walls inside the scan; every one of the 64 offset-DAC codes leaves an
+error-free run. `python3 scripts/plot_bathtub.py` on the bench's
+`margin_scan_<corner>.csv` draws it:
+
+![margin scan at tt](docs/img/bathtub.png)
 
 **Planted faults** (each a patch in `tests/faults/` whose first lines say
 it is a deliberate test bug; the sign-off applies it to a copy and reruns
@@ -141,27 +189,48 @@ its row at every corner), caught in the same CI run:
   25f): relock, 606 to 980.9 ns at the three corners against 300 ns
   (docs/notes/fault-lpf-ccm-unit.md);
 - `flow-route-iterations` (the detailed router capped at two passes):
-  flow_violations, 62 markers.
+  flow_violations, 62 markers;
+- `offdac-segment-weight` (the offset DAC's 8-unit segment written with
+  the 4-unit segment's resistors): offdac_monotonic. In this CI run the
+  bench stopped at a seed at each corner instead of measuring (its
+  latch-threshold search assumed a monotonic DAC about the trimmed code:
+  "the bracket did not hold the split"), so the row gave no value and the
+  fault counted as not caught. With the search's second bisection since
+  then (offdac bench alone, 20 seeds, a patched copy, schematic): 80
+  non-monotonic steps, largest step 17.0 / 18.1 mV, residual 14.9 / 16.3
+  mV at tt / slow; on the clean tree at tt the figures are those of the CI
+  run to the last digit (57.872 / 65.833 mV, 0 steps, 3.4309 mV, 3.1055
+  mV).
 
 Pending (`signoff/pending`, printed by CI, each with its reason): the
-margin scan (scan_phase_*, scan_bathtub), the second circuit fault, and
-the junction areas that the kit's cards do not model (docs/junctions.md:
-BSIM-CMG here gives no drain or source junction capacitance, so every
-transistor figure is without it).
+margin scan's two rows, out of reach after three attempts with their best
+figures (docs/notes/scan-reach-spread.md), and the junction areas that the
+kit's cards do not model (docs/junctions.md: BSIM-CMG here gives no drain
+or source junction capacitance, so every transistor figure is without
+it). An open item that is not a row: the band search picks the band
+nearest 4 GHz at the power-up loop voltage, which at fast has 6.0 % below
+4 GHz where the ring bench's best band has 17.7 %
+(docs/notes/band-choice-headroom.md).
 
 Cost (CPU seconds, from the same CI run, one ngspice thread a bench run,
-up to 7 bench runs at once): the lane bench 1003 / 953 / 1097 at tt / slow
-/ fast, of which the lane's main transient 612 / 622 / 645 (1.93 / 1.96 /
-2.03 CPU s a simulated bit, 318 bits) and the rest its model part; the
-model bench 357 / 320 / 360 (and 337 to 351 at wscale 2); the fd bench
-1188 / 1184 / 1179 (docs/notes/fd-bench-cost.md); the offdac bench 632 /
-629 / 587 (20 seeds); the ring bench 72 to 87; the logic bench 12; the
-flow bench 851 (its flow 496 s of wall time and 845 CPU s on two threads;
+up to 7 bench runs at once): the lane bench 1119 / 1216 / 1176 at tt / slow
+/ fast, of which the lane's main transient 630 / 624 / 676 (2.06 / 1.96 /
+1.98 CPU s a simulated bit, 318 bits) and the rest its model part; the
+model bench 415 / 502 / 425 (and 444 to 517 at wscale 2); the scan bench
+1703 / 1865 / 1775 (its block record about 330 to 480, then 170 to 420 a
+seed's scan); the fd bench 1298 / 1289 / 1280 (docs/notes/fd-bench-cost.md);
+the offdac bench 731 / 681 / 643 (20 seeds); the ring bench 65 to 78; the
+logic bench 12; the flow bench 1203 (its flow 1194 CPU s on two threads;
 docs/flow.md gives it by stage). The whole CI run, `.ci/run` on a clean
-clone with the three faults: 13,904 CPU s (3.86 CPU-hours) in 2,714 s of
+clone with the four faults: 22,236 CPU s (6.18 CPU-hours) in 4,704 s of
 wall time on this machine's 8 cores, against the sign-off's aim of 6
 CPU-hours and 30 minutes of wall time. `.ci/run` prints both as its last
-line (`CI CPU: ...`).
+line (`CI CPU: ...`). That run ended SIGNOFF FAIL on one check: the
+planted fault offdac-segment-weight was not caught on a figure (the offdac
+bench stopped at a seed, see the faults above); every other check was as
+this page gives it. The offdac bench's threshold search now runs again
+with its ends checked when the search's bracket does not hold the split
+(benches/offset_cal.py); see the sign-off status below.
 
 The eye at the limiting amplifier's output at slow and the model's eye
 against it (`python3 scripts/plot_eye.py` and `python3
@@ -186,6 +255,13 @@ every corner against the specification's limits, locked in
 **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that all that failed
 stands on the pending list; it is not a sign-off.
 
+Status: the last whole CI run on a clean clone, of commit bf69d1a, ended
+**SIGNOFF FAIL** (exit 2): spec OPEN (only the margin scan's two rows
+failed, both on the pending list), lock PASS, faults 3 of 4 (the offdac
+fault not caught on a figure). The offdac bench's change that follows it
+was run on the offdac bench alone (clean and with the fault, below); the
+whole CI has not been run on it.
+
 ## Set up and run
 
 ```
@@ -197,6 +273,7 @@ make rtl-lint    # the RTL through verilator -Wall, iverilog -g2012 and Yosys (r
 make fll         # the FLL closed on transistors (ring, fd, FLL pump, filter) at CORNER (tt by default)
 make flow        # the logic through the stock OpenROAD flow (asap7), then OpenSTA at slow and fast (docs/flow.md)
 make lane-2x     # the whole transistor lane once at slow with every wire load doubled (docs/wire-loads.md)
+make scan CORNER=tt      # the margin scan: phase reach over seeds (transistors), bathtub over both DACs (model)
 make junction    # what drain and source capacitance the kit's BSIM-CMG gives a device, at CORNER
 ```
 
@@ -219,15 +296,15 @@ threads, and `make signoff` starts at most 7 bench runs at once
 |---|---|
 | `circuits/` | one block a file: the 14 leaf cells (transistors and ideal R/C) and the composites (instantiation only) |
 | `rtl/` | the logic in SystemVerilog: uslock_ctrl (top), deser4to16, wake_seq, band_search, offset_cal, lock_det, prbs_check, regs and the synchronisers (docs/logic.md) |
-| `benches/` | the command benches (`channel`, `ring` with its plain deck `benches/decks/ring.sp`, `offdac`, `fd`, `lane` with `--bench model` and `--bench lane`, `logic`, `flow`), block benches (`frontend`, `cml`, `pump`, `hold`, `fll`, `offset_cal`, `junction`, `tx`), the block record's measurements (`characterize.py`), the mismatch draw (`mismatch.py`), the one PRBS generator (`prbs.py`), the bench transmitter, measurements and the generated channel ladder; `benches/logic_tb/` the cocotb cases; `benches/standins/` behavioural stand-ins used only while designing |
+| `benches/` | the command benches (`channel`, `ring` with its plain deck `benches/decks/ring.sp`, `offdac`, `fd`, `scan`, `lane` with `--bench model` and `--bench lane`, `logic`, `flow`), block benches (`frontend`, `cml`, `pump`, `hold`, `fll`, `offset_cal`, `junction`, `tx`), the block record's measurements (`characterize.py`), the mismatch draw (`mismatch.py`), the one PRBS generator (`prbs.py`), the bench transmitter, measurements and the generated channel ladder; `benches/logic_tb/` the cocotb cases; `benches/standins/` behavioural stand-ins used only while designing |
 | `model/` | the channel's RLGC model, the block record (`params.py`), the peak-distortion eye (`pda.py`), the budgets and margin (`budget.py`), the loop (`loop.py`), the acquisition around the RTL (`acquire.py`), jitter tolerance (`jtol.py`): docs/model.md |
 | `flow/` | the logic's run through the stock OpenROAD flow: `run.sh`, `config.mk`, the SDC `uslock.sdc` and the clock-tree hooks (docs/flow.md) |
 | `config/system.toml` | one place for each number (rates, levels, bias, time step) |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `docs/` | design conventions, the model (`model.md`), the logic (`logic.md`), the flow (`flow.md`), the floorplan sketch and long nets (`floorplan.md`), wire loads 1x against 2x (`wire-loads.md`), junctions (`junctions.md`), notes of each design failure (`docs/notes/`), plots (`docs/img/`) |
-| `scripts/` | the plots (eye, model eye, training, channel, the routed logic) |
+| `docs/` | the datasheet (`datasheet.md`), design conventions, the model (`model.md`), the logic (`logic.md`), the flow (`flow.md`), the floorplan sketch and long nets (`floorplan.md`), wire loads 1x against 2x (`wire-loads.md`), junctions (`junctions.md`), notes of each design failure (`docs/notes/`), plots (`docs/img/`) |
+| `scripts/` | the plots (eye, model eye, training, channel, the routed logic, the margin scan's bathtub) |
 | `tests/` | pytest for the measurement code, the bench transmitter in every deck and the mismatch draw applied at every analysis; `tests/cases/` inputs the project writes (the logic bench's records), `tests/faults/` the planted slips (no file is taken from elsewhere, so there is no `tests/fixtures/`) |
 
 `docs/design-conventions.md` holds the electrical contract between blocks
-(bias, levels, loop signs). Not built yet: the margin scan, the datasheet
-and the second circuit fault (on the pending list).
+(bias, levels, loop signs). Every part of the specification is built; what
+is unmet stands on the pending list with its reason.

@@ -7,7 +7,7 @@ layout (the stock OpenROAD flow).
 
 **Where the figures come from.** Unless a line says otherwise, every
 measured figure on this page is from one whole CI run: `bash .ci/run` on a clean clone of
-commit 1da8e75 with an empty HOME, which ran `make test` and in it
+commit bf69d1a with an empty HOME, which ran `make test` and in it
 `signoff run signoff/uslock.toml` (each bench at tt, slow and fast; its
 table is `build/signoff/uslock/spec/table.md` in that clone). Each figure
 is marked with its source:
@@ -28,8 +28,9 @@ reset values and settings are design values, read from the files named.
 
 **Sign-off status of that run: SIGNOFF OPEN, not signed off.** 40 of the
 42 binding rows met; the two open rows are the margin scan's
-(scan_phase_neg, scan_phase_pos: no margin-scan bench yet). The sign-off's
-check of the locked files and the three planted faults passed. Open items: section 8.
+(scan_phase_neg, scan_phase_pos: unmet over the mismatch seeds, and out of
+reach with this detector and pump, section 6.1). The sign-off's check of
+the locked files and the four planted faults passed. Open items: section 8.
 
 ## 1. Overview
 
@@ -207,7 +208,7 @@ carry their routes' estimate x wscale (docs/wire-loads.md):
 ## 4. Electrical characteristics
 
 All rows of the specification (the locked limits file), with the figures
-of the whole CI run of commit 1da8e75 as the README's results tables give
+of the whole CI run of commit bf69d1a as the README's results tables give
 them. "Bench" is the sign-off bench that made the figure. Where a row is
 judged at one corner, the other corners' figures are in parentheses, for
 information.
@@ -225,7 +226,7 @@ information.
 | la_eye_height | binding | >= 150 mV, slow | (706.6) | 786.5 | (584.0) | schematic | lane |
 | la_eye_width | binding | >= 0.55 UI, slow | (0.899) | 0.909 | (0.940) | schematic | lane |
 | energy | binding | <= 4.5 pJ/bit, tt | 0.631 | (0.530) | (0.701) | schematic | lane |
-| model_agreement | binding | <= 20 % | 7.77 | 4.42 | 10.00 | model against schematic | lane |
+| model_agreement | binding | <= 20 % | 7.77 | 4.42 | 9.99 | model against schematic | lane |
 | band_headroom_below | binding | >= 8 % | 16.3 | 16.1 | 17.7 | schematic | ring |
 | band_headroom_above | binding | >= 8 % | 20.3 | 16.9 | 16.6 | schematic | ring |
 | band_headroom_below_2x | binding | >= 8 % | 17.3 | 14.3 | 14.8 | schematic, wires doubled | ring |
@@ -241,14 +242,14 @@ information.
 | offdac_residual | binding | <= 4 mV | 3.11 | 3.19 | 3.24 | schematic | offdac |
 | offdac_seeds | binding | >= 20 seeds | 20 | 20 | 20 | schematic | offdac |
 | offdac_sigma | binding | >= 12 mV | 12.00 (read back) | 12.00 | 12.00 | schematic | offdac |
-| scan_phase_neg | binding | >= 0.3 UI | not yet measured: on the pending list (no margin-scan bench) | | | - | scan |
-| scan_phase_pos | binding | >= 0.3 UI | not yet measured: on the pending list (no margin-scan bench) | | | - | scan |
-| relock | binding | <= 300 ns | 78.9 | 71.0 | 79.0 | model | model |
+| scan_phase_neg | binding | >= 0.3 UI | 0 (unmet, out of reach: section 6) | 0 | 0 | schematic | scan |
+| scan_phase_pos | binding | >= 0.3 UI | 0.282 (unmet, out of reach: section 6) | 0.314 | 0 | schematic | scan |
+| relock | binding | <= 300 ns | 78.9 | 70.9 | 79.0 | model | model |
 | cold_acquisition | binding | <= 10 us | 4.688 | 4.688 | 4.688 | model | model |
-| timing_margin | stretch | >= 0.2 UI at 1e-12 | 0.465 | 0.493 | 0.353 | model (estimate) | model |
-| timing_margin_2x | stretch | >= 0.2 UI at 1e-12 | 0.468 | 0.490 | 0.350 | model (estimate, wires doubled) | model |
-| jitter_tolerance | stretch | >= 0.4 UIpp at 1 MHz | 76.9 | 75.9 | 62.8 | model (estimate) | model |
-| scan_bathtub | stretch | none (printed, gates nothing) | not yet measured: on the pending list (no margin-scan bench) | | | - | scan |
+| timing_margin | stretch | >= 0.2 UI at 1e-12 | 0.447 | 0.481 | 0.329 | model (estimate) | model |
+| timing_margin_2x | stretch | >= 0.2 UI at 1e-12 | 0.451 | 0.479 | 0.329 | model (estimate, wires doubled) | model |
+| jitter_tolerance | stretch | >= 0.4 UIpp at 1 MHz | 72.8 | 73.5 | 57.8 | model (estimate) | model |
+| scan_bathtub | stretch | none (printed, gates nothing) | 0.783 | 0.753 | 0.782 | model (estimate at 1e7 bits a code; phase per code from the schematic) | scan |
 
 Units: bits, mV, UI, pJ/bit, %, points, steps, seeds, ns, us, UIpp as in
 the limit column. The lane simulates 318 bits at each corner and compares
@@ -292,12 +293,12 @@ model; README):
 
 | corner | wscale | band | headroom below / above (%) | Kvco at lock (GHz/V) | I / Q swing at the latches (V; need 0.3) | I/Q phase (deg) | timing margin (UI, model) |
 |---|---|---|---|---|---|---|---|
-| tt | 1 | 7 | 16.28 / 20.28 | 4.63 | 0.389 / 0.389 | 89.40 | 0.465 |
-| tt | 2 | 7 | 17.26 / 18.18 | 4.80 | 0.367 / 0.368 | 89.64 | 0.468 |
-| slow | 1 | 10 | 16.09 / 16.88 | 4.23 | 0.368 / 0.369 | 89.70 | 0.493 |
-| slow | 2 | 11 | 14.33 / 18.76 | 3.94 | 0.336 / 0.337 | 89.67 | 0.490 |
-| fast | 1 | 4 | 17.70 / 16.58 | 5.05 | 0.338 / 0.339 | 89.67 | 0.353 |
-| fast | 2 | 5 | 14.81 / 20.06 | 4.28 | 0.326 / 0.326 | 89.46 | 0.350 |
+| tt | 1 | 7 | 16.28 / 20.28 | 4.63 | 0.389 / 0.389 | 89.40 | 0.447 |
+| tt | 2 | 7 | 17.26 / 18.18 | 4.80 | 0.367 / 0.368 | 89.64 | 0.451 |
+| slow | 1 | 10 | 16.09 / 16.88 | 4.23 | 0.368 / 0.369 | 89.70 | 0.481 |
+| slow | 2 | 11 | 14.33 / 18.76 | 3.94 | 0.336 / 0.337 | 89.67 | 0.479 |
+| fast | 1 | 4 | 17.70 / 16.58 | 5.05 | 0.338 / 0.339 | 89.67 | 0.329 |
+| fast | 2 | 5 | 14.81 / 20.06 | 4.28 | 0.326 / 0.326 | 89.46 | 0.329 |
 
 The band of the headroom rows is the ring bench's own choice: the band
 that holds 4 GHz best over vctrl -0.2 .. +0.2 V. The band search chooses
@@ -313,13 +314,13 @@ Model assumptions of the estimates (model bench, `timing_*` lines):
 | figure | tt | slow | fast |
 |---|---|---|---|
 | BER, Q (Gaussian tails) | 1e-12, 7.03 | 1e-12, 7.03 | 1e-12, 7.03 |
-| ring random jitter in the loop (ps rms; UI rms) | 1.61; 0.0129 | 1.73; 0.0139 | 1.91; 0.0153 |
+| ring random jitter in the loop (ps rms; UI rms) | 1.62; 0.0130 | 1.74; 0.0139 | 1.92; 0.0153 |
 | noise at the data edges, left / right (UI rms) | 0.00150 / 0.00144 | 0.00189 / 0.00184 | 0.00154 / 0.00147 |
 | noise at the la input (mV rms) | 1.94 | 2.17 | 1.79 |
 | ISI (UI) | 0.0511 | 0.0760 | 0.0334 |
-| sampling instant's largest distance from the eye's centre (static phase offset), over the loop voltage's range and the pump seeds' deviations (UI) | 0.143 | 0.108 | 0.193 |
-| tracking error (UI) | 0.00751 | 0.00897 | 0.00577 |
-| one-sided margins at the worst point, left / right (UI) | 0.519 / 0.232 | 0.463 / 0.246 | 0.563 / 0.176 |
+| sampling instant's largest distance from the eye's centre (static phase offset), over the loop voltage's range and the pump seeds' deviations (UI) | 0.152 | 0.114 | 0.205 |
+| tracking error (UI) | 0.00739 | 0.00890 | 0.00565 |
+| one-sided margins at the worst point, left / right (UI) | 0.527 / 0.223 | 0.469 / 0.240 | 0.574 / 0.164 |
 
 The ring's jitter is the white-noise floor of the ring's own measured
 currents, swings and delays ("Jitter and phase noise in ring oscillators",
@@ -331,12 +332,12 @@ The PLL as a linear loop on each corner's record (model bench, model):
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| natural frequency fn (MHz) | 12.8 | 12.1 | 13.5 |
-| damping zeta | 2.01 | 2.73 | 1.36 |
-| open-loop crossover (MHz) | 45.0 | 52.4 | 34.3 |
-| phase margin (deg) | 60.2 | 52.5 | 65.9 |
-| jitter transfer -3 dB (MHz) | 72.9 | 85.6 | 51.9 |
-| jitter transfer peaking (dB) | 0.60 | 1.20 | 0.97 |
+| natural frequency fn (MHz) | 12.7 | 12.0 | 13.4 |
+| damping zeta | 2.00 | 2.72 | 1.35 |
+| open-loop crossover (MHz) | 44.5 | 52.1 | 33.9 |
+| phase margin (deg) | 60.4 | 52.7 | 66.0 |
+| jitter transfer -3 dB (MHz) | 71.6 | 85.1 | 51.3 |
+| jitter transfer peaking (dB) | 0.59 | 1.18 | 0.98 |
 
 ## 5. Start-up and training sequence
 
@@ -389,9 +390,9 @@ later of the two):
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
 | cold acquisition, from reset release, band search included (us) | 4.688 | 4.688 | 4.688 | <= 10 |
-| relock after a 10 us idle, worst of 8 data phases (ns) | 78.9 | 71.0 | 79.0 | <= 300 |
-| relock after 0.1 / 1 / 100 us of idle (ns) | 71.0 / 70.9 / 71.0 | 71.0 / 70.9 / 71.0 | 71.0 / 70.9 / 70.9 | - |
-| held loop voltage drift, differential / common mode (mV/us; transistor hold bench, schematic) | 0.0232 / 0.0301 | 0.0204 / 1.17 | 0.0279 / 0.0526 | - |
+| relock after a 10 us idle, worst of 8 data phases (ns) | 78.9 | 70.9 | 79.0 | <= 300 |
+| relock after 0.1 / 1 / 100 us of idle (ns) | 71.0 / 70.9 / 71.0 | 71.0 / 70.9 / 70.9 | 71.0 / 70.9 / 70.9 | - |
+| held loop voltage drift, differential / common mode (mV/us; transistor hold bench, schematic) | 0.0231 / 0.0196 | 0.0157 / 0.583 | 0.0277 / 0.0359 | - |
 
 The relock time is mostly the lock detector's own count (16 clean words
 after the checker's history, the idle_i synchroniser and the enable's age);
@@ -446,19 +447,72 @@ all its bits; keep bit 0, restart, at 0):
 10. Repeat from 2 for the next code. At the end write CS = 32 and CTRL with
     os_ovr_en = 0 and err_count_en = 1 (the reset values).
 
-The phase that each cs code gives (scan_phase_neg, scan_phase_pos: at
-least 0.3 UI either way at the end codes), the settling time of step 4 and
-the bathtub (scan_bathtub) are to come from the margin-scan bench; they
-are not yet in this datasheet. No run so far has used a cs code other than
-32: the transistor lane runs at cs = 32, the model's plant refuses any
+### 6.1 Phase per code (schematic, scan bench)
+
+The scan bench (`python3 -m benches.scan`) measures, open loop, the Hogge
+detector and PLL pump's averaged current into the held filter at six data
+phases round the UI (and two inside the gap near the characteristic's
+jump when an end code needs them), the DAC's current at codes 0, 32 and 63
+at the loop nodes' voltages, and takes each code's phase where the two
+cancel. Shift of the end codes from code 32 (UI; whole CI run of commit
+bf69d1a):
+
+| circuit | tt: code 0 / code 63 | slow | fast |
+|---|---|---|---|
+| nominal | -0.336 / +0.317 | -0.370 / +0.349 | -0.336 / +0.311 |
+| seed 1 (the lane's draw) | -0.406 / +0.415 | -0.419 / +0.434 | -0.423 / no lock point |
+| seed 2 | no lock point / +0.376 | no lock point / +0.417 | no lock point / +0.429 |
+| seed 3 | -0.327 / +0.334 | -0.378 / +0.364 | -0.328 / +0.326 |
+| seed 4 | -0.308 / +0.282 | -0.343 / +0.314 | -0.308 / +0.283 |
+
+"No lock point": the DAC's current at that code exceeds the detector and
+pump's averaged current on that side of the characteristic, so the loop
+cannot hold the phase there (it would slip). The rows take the worst over
+the nominal circuit and the four seeds: scan_phase_neg 0 / 0 / 0 UI,
+scan_phase_pos 0.282 / 0.314 / 0 UI at tt / slow / fast, against 0.3 UI:
+**unmet, and out of reach with this detector and pump** (three designs of
+the DAC measured; docs/notes/scan-reach-spread.md): no one full scale both
+keeps every seed's end codes on the characteristic and gives each 0.3 UI.
+Between the measured codes the shift follows the DAC's current, linear in
+the code (binary weighted; steps 0.84 to 1.01 of an LSB at tt on its DC
+bench, benches/loop.py). Codes that leave no lock point show up in a scan
+as errors, not as a phase.
+
+The settling time of step 4 is not measured: the PLL's closed-loop
+bandwidth is 51 to 85 MHz over the corners (section 4.4, model), so a
+wait of 1 us is some fifty of its time constants; a host may wait longer.
+The transistor lane runs at cs = 32 only, the model's plant refuses any
 other code, and the logic bench checks the overrides on the pins only
-(case reset_regs).
+(case reset_regs): no closed-loop run has moved the code.
+
+### 6.2 Bathtub (model estimate)
+
+The scan bench's bathtub: the phase per code from the lane seed's
+transistor scan (seed 1; between the measured codes from the DAC's current
+linear in the code), and at every offset-DAC code the model's error ratio
+from the peak-distortion eye's edges at that threshold with the ring's
+random jitter, the noise at the la input and the loop's tracking error
+(docs/model.md section 4a), errors expected in 1e7 bits a code; a code is
+error-free when fewer than one error is expected (model estimate, not a
+count):
+
+| corner | os code (nearest zero offset) | error-free cs codes | width (UI) | walls |
+|---|---|---|---|---|
+| tt | 36 | 1 .. 61 | 0.783 | both inside the scan |
+| slow | 37 | 3 .. 59 | 0.753 | both inside the scan |
+| fast | 36 | 2 .. 60 | 0.782 | both inside the scan |
+
+Every one of the 64 offset-DAC codes leaves an error-free run of cs codes
+at each corner: the offset DAC's range (about +-60 mV at the pads) does
+not close the eye at the la input. The map over both DACs is written to
+`margin_scan_<corner>.csv` in the bench's run folder and drawn by
+`scripts/plot_bathtub.py` (docs/img/bathtub.png, tt).
 
 ## 7. Power
 
 Supply energy from the pads to the 1:4 outputs, clock path included: the
 lane's vdd current over the compared bits (schematic, lane bench, whole CI
-run of commit 1da8e75):
+run of commit bf69d1a):
 
 | corner | energy (pJ/bit) | limit |
 |---|---|---|
@@ -474,13 +528,18 @@ holds.
 
 ## 8. Known limitations
 
-- **Margin scan not built**: scan_phase_neg and scan_phase_pos (binding)
-  and scan_bathtub (stretch) are not measured; no margin-scan bench yet
-  (the cpdac is in the lane at cs = 32 only). On the pending list. Until
-  they are, the sign-off stays OPEN.
-- **Second circuit fault not built**: the specification asks for two
-  planted circuit faults; one (lpf-ccm-unit, caught by relock) is built,
-  the second, caught by a transistor row, is not. On the pending list.
+- **Margin scan's phase reach: out of reach.** scan_phase_neg and
+  scan_phase_pos are unmet over the mismatch seeds (section 6.1): at seed 2
+  code 0 leaves no lock point at every corner, at seed 1 code 63 none at
+  fast, and at seed 4 code 63 reaches 0.282 UI at tt. Three designs of
+  the DAC were measured (docs/notes/scan-reach-spread.md); what would meet
+  the rows (an offset made as a ratio of the pump's own pulse currents, or
+  a better-matched detector and pump) changes the pump and is not built.
+  On the pending list; the sign-off stays OPEN.
+- **Lock point's spread over seeds**: the scan reads the detector and
+  pump's zero on transistors at 0.42 to 0.52 UI over seeds 1 to 4 at tt
+  (0.48 UI nominal); the timing budget's seed spread comes from the pump's
+  static currents alone and does not hold the detector's part.
 - **Junction areas: not met.** The kit's BSIM-CMG cards leave the junction
   section empty and no device line sets areas, so no device has junction
   capacitance; every transistor figure is without it. No block or lane
@@ -513,8 +572,8 @@ holds.
   ngspice's devices are silent in transient: no noise is simulated there.
 - **Model rates are estimates**: the timing margin at 1e-12 and the jitter
   tolerance come from the model with the jitter and noise of section 4.4
-  (Gaussian tails, Q 7.03; the ring's tracked random jitter 1.61 / 1.73 /
-  1.91 ps rms at tt / slow / fast). The static phase offset over mismatch
+  (Gaussian tails, Q 7.03; the ring's tracked random jitter 1.62 / 1.74 /
+  1.92 ps rms at tt / slow / fast). The static phase offset over mismatch
   seeds uses static pump currents, which overstate what pulse trains give
   (docs/notes/cp-tail-mismatch.md).
 - **Model coverage**: the loop model's frequency-detector table covers
