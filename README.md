@@ -182,11 +182,11 @@ error-free run. `python3 scripts/plot_bathtub.py` on the bench's
 
 **Planted faults** (each a patch in `tests/faults/` whose first lines say
 it is a deliberate test bug; the sign-off applies it to a copy and reruns
-its row at every corner), caught in the same CI run:
+its row at every corner), in the same CI run:
 - `logic-band-window` (band_search counts one reference cycle too many):
   logic_failures, 2 failed cases;
 - `lpf-ccm-unit` (the filter's common-mode capacitors written 25p for
-  25f): relock, 606 to 980.9 ns at the three corners against 300 ns
+  25f): relock, 613 to 984.9 ns at the three corners against 300 ns
   (docs/notes/fault-lpf-ccm-unit.md);
 - `flow-route-iterations` (the detailed router capped at two passes):
   flow_violations, 62 markers;

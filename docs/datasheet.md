@@ -30,7 +30,10 @@ reset values and settings are design values, read from the files named.
 42 binding rows met; the two open rows are the margin scan's
 (scan_phase_neg, scan_phase_pos: unmet over the mismatch seeds, and out of
 reach with this detector and pump, section 6.1). The sign-off's check of
-the locked files and the four planted faults passed. Open items: section 8.
+the locked files passed; of the four planted faults three were caught, and
+the offset DAC's (offdac-segment-weight) was not caught on a figure: the
+offdac bench stopped at a seed, and the run ended SIGNOFF FAIL (section 8).
+Open items: section 8.
 
 ## 1. Overview
 
@@ -536,6 +539,14 @@ holds.
   the rows (an offset made as a ratio of the pump's own pulse currents, or
   a better-matched detector and pump) changes the pump and is not built.
   On the pending list; the sign-off stays OPEN.
+- **The last whole CI run ended SIGNOFF FAIL** on the planted fault
+  offdac-segment-weight: the offdac bench's latch-threshold search stopped
+  at a seed ("the bracket did not hold the split") instead of measuring the
+  faulty DAC. The search now bisects again with its ends widened in that
+  case (benches/offset_cal.py); on the offdac bench alone it then reads the
+  fault (80 non-monotonic steps at tt and at slow over 20 seeds) and gives
+  the clean figures of the CI run unchanged at tt. No whole CI run has been
+  made on that change.
 - **Lock point's spread over seeds**: the scan reads the detector and
   pump's zero on transistors at 0.42 to 0.52 UI over seeds 1 to 4 at tt
   (0.48 UI nominal); the timing budget's seed spread comes from the pump's
@@ -545,10 +556,11 @@ holds.
   capacitance; every transistor figure is without it. No block or lane
   bench has been run with junction areas, so how far the figures would move
   is not known (docs/junctions.md). On the pending list.
-- **CI wall time**: the whole CI run took 2,714 s of wall time against the
+- **CI wall time**: the whole CI run took 4,704 s of wall time against the
   30 minutes (1,800 s) the specification aims at, on this machine's 8
-  cores; its CPU time, 13,904 s (3.86 CPU-hours), is inside the sign-off's
-  aim of 6 CPU-hours.
+  cores, and 22,236 CPU s (6.18 CPU-hours) against the sign-off's aim of 6
+  CPU-hours; the margin-scan bench (about 1,800 CPU s a corner) ran last
+  in the sign-off's schedule.
 - **Thin setup slack at slow**: flow_setup_slow is +0.027 ns (routed
   layout, OpenSTA, 5 % derate); its worst path is the divider's bit used as
   data through the word clock's tree (docs/flow.md). The flow's LVS is not
