@@ -259,8 +259,12 @@ Status: the last whole CI run on a clean clone, of commit bf69d1a, ended
 **SIGNOFF FAIL** (exit 2): spec OPEN (only the margin scan's two rows
 failed, both on the pending list), lock PASS, faults 3 of 4 (the offdac
 fault not caught on a figure). The offdac bench's change that follows it
-was run on the offdac bench alone (clean and with the fault, below); the
-whole CI has not been run on it.
+was run on the offdac bench alone (clean and with the fault, above), and
+in `signoff run --only faults` on a clean clone of commit 0c572e8: there
+the offdac fault read 80 non-monotonic steps at each of tt, slow and fast,
+and the other three faults were caught as in the CI run; that run's own
+verdict line had not been printed when this page was last written. The
+whole CI has not been run on the change.
 
 ## Set up and run
 
