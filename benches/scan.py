@@ -496,7 +496,6 @@ def main(argv=None) -> int:
         write_map(folder / f"margin_scan_{c['name']}.csv", scan, shifts)
     bt = scan[os_trim]
     cm.figure("bathtub_width_ui", bt["width_ui"], "{:.4f}")
-    cm.figure("bathtub_bits_per_code", SCAN_BITS, "{:.3g}")
     cm.figure("bathtub_os_code", float(os_trim), "{:.0f}")
     cm.figure("bathtub_lo_cs_code", float(bt["lo_code"] if bt["lo_code"] is not None else -1),
               "{:.0f}")
