@@ -43,32 +43,14 @@ def bias_lines(c):
 
 
 def cpdac_deck(c):
-    v = c["vdd"]
-    vm = v / 2
-    d = C.deck_head("loop bench: cpdac current per code", c)
-    d += bias_lines(c)
-    for k in range(6):
-        d += f"Vcs{k} cs{k} 0 0\n"
-    # the DAC's reference is a tail on the PLL pump's vbt: the lane's PLL pump,
-    # enabled, its inputs idle (CML through 500 ohm), its outputs on the same
-    # held nodes (its idle current, nA, is in every code's figure alike)
-    w = P.read_lane_weights()["pll"]
-    hi, lo = P.input_levels("pll", v)
-    d += (f"Ven en 0 {v:g}\nVpl pl 0 {lo:g}\nVph ph 0 {hi:g}\n"
-          f"Rup_p pl up_p {P.R_IN_OHM:g}\nRup_n ph up_n {P.R_IN_OHM:g}\n"
-          f"Rdn_p pl dn_p {P.R_IN_OHM:g}\nRdn_n ph dn_n {P.R_IN_OHM:g}\n"
-          f"Xcp up_p up_n dn_p dn_n en op on vbt vbn vdd 0 cp nup={w[0]} ndn={w[1]}\n"
-          "Xdac cs5 cs4 cs3 cs2 cs1 cs0 op on vbt vdd 0 cpdac\n"
-          f"Vmp op 0 {vm:g}\nVmn on 0 {vm:g}\n.control\n")
-    for code in range(64):
-        for k in range(6):
-            d += f"alter vcs{k} dc = {v if (code >> k) & 1 else 0:g}\n"
-        # op alone found a spurious solution at one code (docs/notes/loop-cpdac-op.md):
-        # a short transient from it relaxes to the circuit's state
-        d += (f"tran 1p 400p\nlet nlast = length(vmp#branch) - 1\n"
-              f"let i{code} = (vmp#branch[nlast] - vmn#branch[nlast])/2\nprint i{code}\n")
-    d += "echo USLOCK_DONE\n.endc\n.end\n"
-    return d
+    """The cpdac's current at every code, its outputs held at vdd/2: the scan
+    bench's DAC deck (benches/scan.py dac_deck: the lane's cpdac on the lane's
+    PLL pump's vbt, the pump enabled with idle inputs, the holds through
+    10 ohm, each code's op relaxed by a short transient,
+    docs/notes/loop-cpdac-op.md), over all 64 codes."""
+    from benches import scan
+    vm = c["vdd"] / 2
+    return scan.dac_deck(c, vm, vm, None, codes=range(64))
 
 
 def fd_samples(offset, t_stop, f_ring=4e9, t0=0.3e-9, tcq=20e-12):
