@@ -42,7 +42,6 @@ pytest: venv     ## the project's own tests of its measurement code
 	$(PY) -m pytest -q tests
 
 signoff: venv    ## the whole sign-off run (all benches, all corners; one ngspice process a bench run, the flow two threads: -j 7 keeps it to 8 processes)
-	signoff lock
 	USLOCK_JOBS=1 signoff run -j 7 $(CONFIG)
 
 flow: venv       ## the logic through the stock OpenROAD flow (asap7), then OpenSTA at slow and fast (two threads; docs/flow.md)

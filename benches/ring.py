@@ -17,7 +17,11 @@ headroom either side, every corner (transistors, ring bench)":
   sure). Then the loop voltage bisected in that band to within 0.02 % of
   4 GHz from the tuning curve's bracket, every try started from the running
   ring, Kvco there, and from the last try's waveform the ring's supply
-  current and the phase buffers' swing, common mode and I/Q phase.
+  current and the phase buffers' swing, common mode and I/Q phase. When
+  4 GHz lies outside even the chosen band's tuning curve, the headroom
+  figures are printed as measured (negative on that side: how far 4 GHz
+  lies outside), the bench says so and ends there (exit 0): there is no
+  loop voltage at which to measure the rest.
 
 Prints (figure = value): band, headroom_below_pct, headroom_above_pct,
 vctrl_4ghz_v, f_bisected_hz, kvco_hz_per_v, kvco_mean_hz_per_v,
@@ -716,6 +720,16 @@ def candidate_bands(table: list[dict], tie_pct: float = TIE_PCT) -> list[int]:
     return [b for s, b in sorted(scored, key=lambda x: -x[0]) if s >= best - tie_pct]
 
 
+def target_inside(fs, f_target: float = F_TARGET_HZ) -> bool:
+    """True when F_TARGET lies between the lowest and the highest frequency
+    of the tuning curve FS (Hz; ends included). Raises on an empty or
+    non-finite curve."""
+    fs = np.asarray(fs, float)
+    if fs.ndim != 1 or fs.size < 2 or not np.all(np.isfinite(fs)) or np.any(fs <= 0):
+        raise BenchError("target_inside: fs must be a finite 1-D array of 2+ positive frequencies")
+    return bool(fs.min() <= f_target <= fs.max())
+
+
 def tuning_bracket(vs, fs, f_target: float = F_TARGET_HZ):
     """((v_a, f_a), (v_b, f_b), guess): the first two neighbouring tuning
     points around F_TARGET and a quadratic estimate of its vctrl through the
@@ -934,6 +948,17 @@ def main(argv=None) -> int:
         figure("band", band, "{:d}")
         figure("headroom_below_pct", below, "{:.3f}")
         figure("headroom_above_pct", above, "{:.3f}")
+        if not target_inside(trow["f_hz"]):
+            # no loop voltage gives 4 GHz: the headroom figures above say by
+            # how much (negative on that side); nothing at 4 GHz can be measured
+            print(f"# 4 GHz lies outside band {band}'s tuning curve "
+                  f"({min(trow['f_hz']) / 1e9:.4f} .. {max(trow['f_hz']) / 1e9:.4f} GHz), the "
+                  "best band of the table: no loop voltage gives it, so vctrl_4ghz_v, Kvco and "
+                  "the ring's and phase buffers' figures at 4 GHz are not measured", flush=True)
+            figure("cpu_s_table", cpu1 - cpu0, "{:.1f}")
+            figure("cpu_s_tune", cpu2 - cpu1, "{:.1f}")
+            figure("bench_time_s", time.time() - t_start, "{:.0f}")
+            return 0
         a, b, guess = tuning_bracket(trow["vctrl_v"], trow["f_hz"])
         j = int(np.argmin(np.abs(np.asarray(trow["vctrl_v"]) - guess)))
         start = state_at(_waves(trow["points"][j]["wave"]),

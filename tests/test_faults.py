@@ -3,7 +3,8 @@ each patch says in its first lines that it is a deliberate test bug and
 applies cleanly (patch -p1 --dry-run, no fuzz) to the project as it is now;
 the circuit slip of the model's fault (lpf-ccm-unit.patch) changes only the
 two values it names, as the model bench reads them
-(benches/characterize.py lpf_values). The checks themselves are tested on
+(benches/characterize.py lpf_values), and the ring's (vco-coupling-cap.patch)
+only vco_cell's coupling capacitor, tenfold. The checks themselves are tested on
 known answers and on a changed tree, a missing file and a patch without its
 header, which must fail."""
 import re
@@ -144,19 +145,37 @@ def test_lpf_reader_refuses_a_garbled_value():
         ch.lpf_values(text)
 
 
+VCO_FAULT = FAULTS / "vco-coupling-cap.patch"
 
-OFFDAC_FAULT = FAULTS / "offdac-segment-weight.patch"
+
+def vco_param(text: str, name: str) -> str:
+    """The value of NAME on vco_cell's one .param line. Raises when the line
+    or the name is missing."""
+    m = re.search(r"^\.param\s+(.*)$", text, re.M)
+    if not m:
+        raise ValueError("vco_cell has no .param line")
+    vals = dict(re.findall(r"(\w+)=(\S+)", m.group(1)))
+    if name not in vals:
+        raise ValueError(f"vco_cell's .param line sets no {name}")
+    return vals[name]
 
 
-def test_offdac_fault_changes_only_segment_b3s_four_resistors(tmp_path):
-    text = OFFDAC_FAULT.read_text()
-    assert touched_files(text) == ["circuits/offdac.sp"]
-    before = (ROOT / "circuits" / "offdac.sp").read_text().splitlines()
-    after = apply_to_copy(OFFDAC_FAULT, ["circuits/offdac.sp"], tmp_path).joinpath(
-        "circuits", "offdac.sp").read_text().splitlines()
-    assert len(before) == len(after)
-    changed = [(a, b) for a, b in zip(before, after) if a != b]
-    assert len(changed) == 4
-    for a, b in changed:
-        assert a.split()[0].startswith(("Rsk_b3_", "Rsr_b3_")) and a.endswith("{ru/8*rscale}")
-        assert b == a.replace("{ru/8*rscale}", "{ru/4*rscale}")    # b2's value: half the weight
+def test_vco_fault_changes_only_the_coupling_cap_tenfold(tmp_path):
+    text = VCO_FAULT.read_text()
+    assert touched_files(text) == ["circuits/vco_cell.sp"]
+    before = (ROOT / "circuits" / "vco_cell.sp").read_text()
+    after = apply_to_copy(VCO_FAULT, ["circuits/vco_cell.sp"], tmp_path).joinpath(
+        "circuits", "vco_cell.sp").read_text()
+    changed = [(a, b) for a, b in zip(before.splitlines(), after.splitlines()) if a != b]
+    assert len(before.splitlines()) == len(after.splitlines()) and len(changed) == 1
+    assert ch.spice_number(vco_param(before, "cc")) == pytest.approx(55e-15)
+    assert ch.spice_number(vco_param(after, "cc")) == pytest.approx(5.5e-15)
+    for name in ("r0", "nbase", "npair", "nvar", "rb", "nswp", "nswn", "rsw"):
+        assert vco_param(before, name) == vco_param(after, name)
+
+
+def test_vco_param_reader_refuses_a_missing_line_or_name():
+    with pytest.raises(ValueError):
+        vco_param("* no parameters here\n", "cc")
+    with pytest.raises(ValueError):
+        vco_param(".param r0=2.85k\n", "cc")

@@ -245,3 +245,18 @@ def test_main_fails_when_the_bisected_ring_is_off(monkeypatch, tmp_path, capsys)
     _stub_bench(monkeypatch, tmp_path, f_last=4.002e9)           # 0.05 % off 4 GHz
     assert ring.main(["--corner", "tt"]) == 1
     assert "f_bisected_hz" not in capsys.readouterr().out
+
+
+def test_target_inside_known_answers():
+    assert ring.target_inside([3.35e9, 3.9e9, 4.8e9])
+    assert ring.target_inside([4.8e9, 3.9e9, 3.35e9])          # either order
+    assert ring.target_inside([4.0e9, 4.5e9])                  # an end included
+    assert not ring.target_inside([4.59e9, 4.75e9, 5.21e9])    # the ring too fast
+    assert not ring.target_inside([2.28e9, 3.19e9])            # too slow
+    assert ring.target_inside([4.59e9, 5.21e9], f_target=5e9)
+
+
+@pytest.mark.parametrize("bad", [[], [4e9], [np.nan, 4e9], [3e9, -4e9], [[3e9, 5e9]]])
+def test_target_inside_refuses_a_garbled_curve(bad):
+    with pytest.raises(BenchError):
+        ring.target_inside(bad)
