@@ -68,19 +68,27 @@ this corner). Exits non-zero on any failure.
 from __future__ import annotations
 
 import argparse
+import math
+import os
 import sys
 from pathlib import Path
 
-import numpy as np
+# the bathtub's arithmetic on one thread: numpy's BLAS threads doubled its CPU
+# seconds (28 against 51 s for the 64 offset codes at tt) for no time gained
+for _v in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(_v, "1")
 
-from benches import characterize as ch
-from benches import common as cm
-from benches import mismatch as mm
-from benches.measure import circular_phase_ui, crossings
+import numpy as np  # noqa: E402
+
+from benches import characterize as ch  # noqa: E402
+from benches import common as cm  # noqa: E402
+from benches import mismatch as mm  # noqa: E402
+from benches.measure import circular_phase_ui, crossings  # noqa: E402
 
 UI = ch.UI
 TSTEP = ch.TSTEP
 PRBS7_PERIOD = ch.PRBS7_PERIOD
+PRBS7_TRANSITIONS = 64     # data transitions in one PRBS7 period (its 127 bit boundaries, cyclic)
 CODE_MID, CODE_NEG, CODE_POS = 32, 0, 63
 PHASES_UI = tuple(1 / 12 + k / 6 for k in range(6))   # six phases round the UI, 1/6 apart:
 # the characteristic is a falling sawtooth whose jump moves with mismatch
@@ -93,40 +101,150 @@ VALIDATE_PHASES_UI = (0.05, 0.5, 0.95)
 VALIDATE_SEGMENTS = (tuple((p, CODE_MID) for p in VALIDATE_PHASES_UI)
                      + tuple((p, CODE_POS) for p in VALIDATE_PHASES_UI[::-1])
                      + tuple((p, CODE_NEG) for p in VALIDATE_PHASES_UI))
-PD_SETTLE_BITS = ch.PD_SETTLE_BITS     # after a phase step (the detector bench's)
-CODE_SETTLE_BITS = 16                  # after a code step: the DAC and the pump's common mode
+# Each segment's window (docs/notes/scan-cost.md): from a quiet point of
+# the stream to the next quiet point at least WINDOW_MIN_BITS and
+# WINDOW_MIN_EDGES data edges later; a
+# quiet point lies QUIET_LAG_UI after a data edge whose run of equal bits
+# lasts at least QUIET_LAG_UI + QUIET_LEAD_UI (the edge's err pulse, up to
+# the next sampling edge, and its ref pulse, one UI, are over; the next
+# edge's ramp has not begun), so the window holds whole pulses only. Its
+# mean current scaled to the PRBS7 period's transition density (window_mean)
+# is the period's average to a few nA (at tt, nominal: 4 to 15 nA over 25-
+# to 43-bit windows against the 127-bit means of the same run).
+WINDOW_MIN_BITS = 24
+WINDOW_MIN_EDGES = 12      # and at least this many data edges (the measured phase's mean)
+QUIET_LAG_UI = 2.5
+QUIET_LEAD_UI = 0.3
+CODE_SETTLE_BITS = 16      # before the first window, and after a code step (the DAC and
+                           # the pump's common mode)
+IDLE_FROM_UI = float(ch.PD_IDLE_FROM_BIT)   # the data held after the last window: the idle
+IDLE_TO_UI = float(ch.PD_IDLE_BITS)         # current from 8 to 20 UI after the last edge
 CODE_EDGE_S = 30e-12
 SEEDS = 4                  # seeds 1..4: the lane's seed and three more
 SCAN_BITS = 1e7            # bits a code of the margin scan (the bathtub's stated count)
 LOOP_PREFIXES = ("xpd.", "xcp_pll.", "xcpdac.", "xbias.")
 
 
-def scan_stream(segments, seed_bits: int = ch.SEED_PRBS):
-    """PRBS7 bits and the segments (first bit, first averaged bit, phase,
-    code) of SEGMENTS [(phase, code)]. Raises on a code outside 0..63."""
-    seg, k, prev = [], 0, None
+def _check_code(code) -> int:
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < 64:
+        raise cm.BenchError(f"scan: code {code!r} outside 0..63")
+    return int(code)
+
+
+def quiet_points(trans, ph: float, k_from: int, x_from: float, run_ui: float):
+    """The quiet points x = k1 + PH + QUIET_LAG_UI (UI) of the transitions
+    k1 >= K_FROM in TRANS (boundaries k, bit k differing from bit k - 1,
+    rising) whose next transition k2 lies at least RUN_UI later, with
+    x >= X_FROM: [(x, k1, k2)] in order."""
+    out = []
+    for k1, k2 in zip(trans[:-1], trans[1:]):
+        if k1 < k_from or k2 - k1 < run_ui:
+            continue
+        x = k1 + ph + QUIET_LAG_UI
+        if x >= x_from:
+            out.append((x, int(k1), int(k2)))
+    return out
+
+
+def balanced_edges(trans, ph: float, k_from: int, x1: float, x2: float):
+    """The number of data edges (transitions k >= K_FROM of TRANS at k + PH)
+    inside (X1, X2) when they are at least WINDOW_MIN_EDGES and as many at
+    even boundaries as at odd ones (the half-rate detector's two latches:
+    over two PRBS7 periods, as the lane runs, every transition comes once
+    at each; near the characteristic's jump the two differ), else None."""
+    ks = [k for k in trans if k >= k_from and x1 < k + ph < x2]
+    n_even = sum(1 for k in ks if k % 2 == 0)
+    if len(ks) < WINDOW_MIN_EDGES or 2 * n_even != len(ks):
+        return None
+    return len(ks)
+
+
+def scan_block(seed_bits: int = ch.SEED_PRBS, min_bits: int = WINDOW_MIN_BITS) -> dict:
+    """The stretch of the PRBS7 period that each scan segment sends: the
+    shortest (then the one whose transition density lies nearest the
+    period's) of an even number of bits, at least MIN_BITS, that starts and
+    ends inside runs of one level (so that copies of it join without a
+    transition), holds at least WINDOW_MIN_EDGES transitions, as many at
+    even as at odd boundaries (balanced_edges), and whose last run and
+    first run together last at least QUIET_LAG_UI + QUIET_LEAD_UI + 1 UI
+    (a quiet point between copies at any phase step up to 1 UI back).
+    Returns {'start' (its first bit in the period), 'bits', 'edges' (its
+    transitions' boundaries, from its first bit), 'n'}. Raises when none."""
+    b = list(ch.prbs7(PRBS7_PERIOD, seed_bits))
+    at = lambda i: b[i % PRBS7_PERIOD]  # noqa: E731
+    best = None
+    for start in range(PRBS7_PERIOD):
+        if at(start - 1) != at(start):
+            continue
+        for n_bits in range(min_bits + (min_bits % 2), PRBS7_PERIOD, 2):
+            end = start + n_bits
+            if at(end - 1) != at(end) or at(start) != at(end - 1):
+                continue
+            edges = [i for i in range(1, n_bits) if at(start + i) != at(start + i - 1)]
+            if len(edges) < WINDOW_MIN_EDGES or 2 * sum(1 for i in edges if i % 2 == 0) \
+                    != len(edges):
+                continue
+            if edges[0] + n_bits - edges[-1] < QUIET_LAG_UI + QUIET_LEAD_UI + 1.0:
+                continue
+            key = (n_bits, abs(len(edges) / n_bits - PRBS7_TRANSITIONS / PRBS7_PERIOD), start)
+            if best is None or key < best[0]:
+                best = (key, {"start": start, "bits": [at(start + i) for i in range(n_bits)],
+                              "edges": edges, "n": len(edges)})
+            break
+    if best is None:
+        raise cm.BenchError("scan_block: no stretch of the PRBS7 period fits")
+    return best[1]
+
+
+def scan_stream(segments, seed_bits: int = ch.SEED_PRBS, min_bits: int = WINDOW_MIN_BITS):
+    """The scan stream for SEGMENTS [(phase, code)]: copies of the PRBS7
+    stretch scan_block gives, one a segment (after a lead copy at the first
+    segment's phase and code, and a settle copy before a segment whose code
+    differs from the one before), then the data held at its last level.
+    Returns (bits, seg, idle): segment j (k0, x1, x2, phase, code, n): its
+    phase and code from bit boundary k0 on (its first copy's first bit);
+    its window from x1 to x2 (UI from the first bit), quiet points
+    QUIET_LAG_UI after the last edge of the copy before it and of its own
+    copy, holding that copy's n edges; idle (a, b): IDLE_FROM_UI to
+    IDLE_TO_UI after the last edge. Raises on a code outside 0..63 or a
+    phase step back by more than the block's quiet run allows."""
+    segments = [(float(ph), _check_code(code)) for ph, code in segments]
+    if not segments:
+        raise cm.BenchError("scan_stream: no segments")
+    blk = scan_block(seed_bits, min_bits)
+    n_bits, first, last = len(blk["bits"]), blk["edges"][0], blk["edges"][-1]
+    junction = first + n_bits - last
+    if CODE_SETTLE_BITS > last + QUIET_LAG_UI:
+        raise cm.BenchError("scan_stream: a copy is shorter than the code settle")
+    seg, start, prev_ph, prev_code = [], n_bits, segments[0][0], segments[0][1]
     for ph, code in segments:
-        if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < 64:
-            raise cm.BenchError(f"scan: code {code!r} outside 0..63")
-        settle = PD_SETTLE_BITS if (prev is None or code == prev) else CODE_SETTLE_BITS
-        if prev is None:
-            settle = CODE_SETTLE_BITS
-        seg.append((k, k + settle, float(ph), int(code)))
-        k += settle + PRBS7_PERIOD
-        prev = code
-    bits = list(ch.prbs7(k + 1, seed_bits))
-    return bits, seg
+        k0 = start
+        if code != prev_code:            # a settle copy at the new code and phase
+            prev_ph, start = ph, start + n_bits
+        if junction < QUIET_LAG_UI + QUIET_LEAD_UI + max(0.0, prev_ph - ph):
+            raise cm.BenchError(f"scan_stream: a phase step from {prev_ph:.3f} to {ph:.3f} UI "
+                                "back is more than the copies' quiet run allows")
+        x1 = start - n_bits + last + prev_ph + QUIET_LAG_UI
+        x2 = start + last + ph + QUIET_LAG_UI
+        seg.append((k0, x1, x2, ph, code, blk["n"]))
+        prev_ph, prev_code, start = ph, code, start + n_bits
+    bits = blk["bits"] * (start // n_bits)
+    k_last = start - n_bits + last           # the last edge's boundary
+    edge = k_last + seg[-1][3]
+    idle = (edge + IDLE_FROM_UI, edge + IDLE_TO_UI)
+    bits = bits[:k_last + 1] + [bits[k_last]] * (int(math.ceil(idle[1])) + 2 - (k_last + 1))
+    return bits, seg, idle
 
 
 def code_pwl(seg, bit: int, t0_s: float, vdd: float, edge_s: float = CODE_EDGE_S) -> str:
     """PWL of code bit BIT over the segments: each segment's code from its
-    first bit's start, with EDGE_S ramps."""
+    first bit boundary k0, with EDGE_S ramps."""
     level = lambda code: vdd if (code >> bit) & 1 else 0.0  # noqa: E731
-    pts = [(0.0, level(seg[0][3]))]
-    for (k0, _, _, code), (_, _, _, prev) in zip(seg[1:], seg[:-1]):
-        if level(code) != level(prev):
-            ts = t0_s + k0 * UI
-            pts += [(ts, level(prev)), (ts + edge_s, level(code))]
+    pts = [(0.0, level(seg[0][4]))]
+    for sg, sp in zip(seg[1:], seg[:-1]):
+        if level(sg[4]) != level(sp[4]):
+            ts = t0_s + sg[0] * UI
+            pts += [(ts, level(sp[4])), (ts + edge_s, level(sg[4]))]
     return " ".join(f"{t:.6g} {v:.6g}" for t, v in pts)
 
 
@@ -137,11 +255,11 @@ def scan_deck(c: dict, snap: dict, vctrl: float, la: dict, segments, draw: dict 
     is dumped there (no current: the DAC deck measures it), the hold makes
     its loading of the loop nodes irrelevant, and it nearly doubled the
     transient's cost (123 s against 70 s for two segments at tt).
-    Returns (deck, seg, t0, tstop)."""
-    bits, seg = scan_stream(segments)
+    Returns (deck, seg, idle, t0, tstop)."""
+    bits, seg, idle = scan_stream(segments)
     t0 = ch.PD_START_PERIODS * 2 * UI
-    lines = ch.pd_bench_lines(c, snap, vctrl, la, bits, [s[:3] for s in seg], t0)
-    with_dac = any(sg[3] != CODE_MID for sg in seg)
+    lines = ch.pd_bench_lines(c, snap, vctrl, la, bits, [(s[0], s[1], s[3]) for s in seg], t0)
+    with_dac = any(sg[4] != CODE_MID for sg in seg)
     if with_dac:
         xdac = ch.lane_instance("xcpdac")
         lines += ["* the offset-current DAC as the lane has it, on the held filter nodes; its",
@@ -156,15 +274,14 @@ def scan_deck(c: dict, snap: dict, vctrl: float, la: dict, segments, draw: dict 
         d, g = ch.draw_subset(draw, LOOP_PREFIXES if with_dac else
                               tuple(x for x in LOOP_PREFIXES if x != "xcpdac."))
         alter = mm.alter_lines(d, g) + mm.readback_lines(g)
-    k_end = seg[-1][1] + PRBS7_PERIOD
-    tstop = t0 + (k_end + 1) * UI
+    tstop = t0 + (idle[1] + 1) * UI
     vecs = ["v(ck_p)", "v(ck_n)", "v(la_p)", "v(la_n)", "i(vhold)", "v(vc_p)", "v(vc_n)"]
     body = (alter + f"save {' '.join(vecs)}\ntran {TSTEP:g} {tstop:.6g} 0 {TSTEP:g}\n"
             f"set wr_singlescale\nwrdata scan.txt {' '.join(vecs)}")
     deck = (cm.deck_head("margin scan: Hogge detector, PLL pump and offset-current DAC "
                          "into a held filter", c, ["hogge_pd"])
             + "\n".join(lines) + "\n" + ch._deck_control(body))
-    return deck, seg, t0, tstop
+    return deck, seg, idle, t0, tstop
 
 
 def unwrap_about(measured_ui: float, set_ui: float) -> float:
@@ -174,23 +291,43 @@ def unwrap_about(measured_ui: float, set_ui: float) -> float:
     return float(set_ui + ((measured_ui - set_ui + 0.5) % 1.0) - 0.5)
 
 
-def segment_means(t, ck, d, i_hold, seg, t0_s: float):
-    """[(set phase, code, measured phase, mean current)] of each segment:
-    the data crossings' phase against the clock's rising crossings over its
-    averaged period, and the mean current into the hold there."""
+def period_mean(window_a: float, idle_a: float, width_ui: float, n_edges: int) -> float:
+    """The PRBS7 period's mean current from a window's: WINDOW_A (mean over
+    a window of WIDTH_UI holding N_EDGES whole pulses) less the idle current
+    IDLE_A, scaled to the period's transition density (PRBS7_TRANSITIONS in
+    PRBS7_PERIOD bits), plus IDLE_A again:
+        idle + (64 / 127) (width / n) (window - idle).
+    Raises on a garbled input."""
+    for name, v in (("window_a", window_a), ("idle_a", idle_a), ("width_ui", width_ui)):
+        if isinstance(v, bool) or not isinstance(v, (int, float, np.floating)) \
+                or not math.isfinite(v):
+            raise cm.BenchError(f"period_mean: {name} {v!r} is not a finite number")
+    if isinstance(n_edges, bool) or not isinstance(n_edges, (int, np.integer)) or n_edges < 1 \
+            or not width_ui >= n_edges:
+        raise cm.BenchError(f"period_mean: {n_edges!r} edges in {width_ui!r} UI")
+    dens = PRBS7_TRANSITIONS / PRBS7_PERIOD
+    return float(idle_a + dens * (width_ui / n_edges) * (window_a - idle_a))
+
+
+def segment_means(t, ck, d, i_hold, seg, t0_s: float, idle_a: float):
+    """[(set phase, code, measured phase, mean current)] of each segment
+    (scan_stream's): the data crossings' phase against the clock's rising
+    crossings over its window, and the PRBS7 period's mean current into the
+    hold from the window's (period_mean, with IDLE_A). Raises when a window
+    holds fewer than 8 clock edges or not the stream's count of data edges."""
     tr = crossings(t, ck, 0.0, +1)
     td = crossings(t, d)
     out = []
-    for k0, ka, ph, code in seg:
-        a, b = t0_s + ka * UI, t0_s + (ka + PRBS7_PERIOD) * UI
+    for k0, x1, x2, ph, code, n in seg:
+        a, b = t0_s + x1 * UI, t0_s + x2 * UI
         r = tr[(tr >= a) & (tr < b)]
         x = td[(td >= a) & (td < b)]
-        if r.size < 8 or x.size < 16:
+        if r.size < 8 or x.size != n:
             raise cm.BenchError(f"scan segment at bit {k0}: {r.size} clock edges, "
-                                f"{x.size} data edges")
+                                f"{x.size} data edges ({n} in the stream)")
         r0 = circular_phase_ui(r, 2 * UI, 0.0) * 2 * UI
         out.append((ph, code, unwrap_about(circular_phase_ui(x, UI, r0), ph),
-                    ch.mean_between(t, i_hold, a, b)))
+                    period_mean(ch.mean_between(t, i_hold, a, b), idle_a, x2 - x1, n)))
     return out
 
 
@@ -360,18 +497,21 @@ def gap_phases(phases) -> tuple[float, float]:
 
 
 def transient_points(c: dict, sub: Path, name: str, snap: dict, vctrl: float, la: dict,
-                     segments, draw: dict | None):
-    """One scan transient: (segment points, ngspice log, mean v(vc_p), mean
-    v(vc_n) after the first settle)."""
-    deck, seg, t0, _ = scan_deck(c, snap, vctrl, la, segments, draw)
+                     segments, draw: dict | None) -> dict:
+    """One scan transient: {'points' (segment_means), 'log', 'vc_v' (mean
+    v(vc_p), v(vc_n) from the first window on), 'idle_a' (the mean current
+    into the hold over the idle window, the data held)}."""
+    deck, seg, idle, t0, _ = scan_deck(c, snap, vctrl, la, segments, draw)
     log = cm.run_ngspice(deck, sub, name)
     w = np.loadtxt(sub / "scan.txt", ndmin=2)
     if w.shape[1] != 8 or len(w) < 1000 or not np.all(np.isfinite(w)):
         raise cm.BenchError(f"{sub / 'scan.txt'}: shape {w.shape}, 8 finite columns expected")
     t = w[:, 0]
-    pts = segment_means(t, w[:, 1] - w[:, 2], w[:, 3] - w[:, 4], w[:, 5], seg, t0)
+    i_idle = ch.mean_between(t, w[:, 5], t0 + idle[0] * UI, t0 + idle[1] * UI)
+    pts = segment_means(t, w[:, 1] - w[:, 2], w[:, 3] - w[:, 4], w[:, 5], seg, t0, i_idle)
     a, b = t0 + seg[0][1] * UI, t[-1]
-    return pts, log, ch.mean_between(t, w[:, 6], a, b), ch.mean_between(t, w[:, 7], a, b)
+    return {"points": pts, "log": log, "idle_a": i_idle,
+            "vc_v": (ch.mean_between(t, w[:, 6], a, b), ch.mean_between(t, w[:, 7], a, b))}
 
 
 def run_seed(c: dict, folder: Path, snap: dict, vctrl: float, la: dict, seed: int | None,
@@ -386,7 +526,9 @@ def run_seed(c: dict, folder: Path, snap: dict, vctrl: float, la: dict, seed: in
     draw = ch.lane_draw(c, seed) if seed is not None else None
     tag = "nominal" if seed is None else f"seed{seed}"
     sub = folder / tag
-    pts, log, vcp, vcn = transient_points(c, sub, "scan", snap, vctrl, la, segments, draw)
+    tr = transient_points(c, sub, "scan", snap, vctrl, la, segments, draw)
+    pts, log, (vcp, vcn) = tr["points"], tr["log"], tr["vc_v"]
+    idle = [tr["idle_a"]]
     dac, dlog = dac_currents(c, sub, vcp, vcn, draw)
     sigma = None
     if draw is not None:              # the offsets ngspice holds, read back from both decks
@@ -401,9 +543,10 @@ def run_seed(c: dict, folder: Path, snap: dict, vctrl: float, la: dict, seed: in
     refined = False
     if zeros[CODE_NEG] is None or zeros[CODE_POS] is None:
         ph, _ = falling_branch([(p, i) for _, cd, p, i in pts if cd == CODE_MID])
-        extra, _, _, _ = transient_points(c, folder / f"{tag}_gap", "scan", snap, vctrl, la,
-                                          tuple((q, CODE_MID) for q in gap_phases(ph)), draw)
-        pts = pts + extra
+        gap = transient_points(c, folder / f"{tag}_gap", "scan", snap, vctrl, la,
+                               tuple((q, CODE_MID) for q in gap_phases(ph)), draw)
+        pts = pts + gap["points"]
+        idle.append(gap["idle_a"])
         zeros = zeros_from(pts, dac)
         refined = True
     branch = falling_branch([(p, i) for _, cd, p, i in pts if cd == CODE_MID])
@@ -412,7 +555,7 @@ def run_seed(c: dict, folder: Path, snap: dict, vctrl: float, la: dict, seed: in
     neg, pos = reach_of(zeros)
     return {"tag": tag, "points": pts, "zeros": zeros, "neg": neg, "pos": pos, "sigma": sigma,
             "dac_a": dac, "vc_v": (vcp, vcn), "in_place": in_place, "branch": branch,
-            "refined": refined}
+            "refined": refined, "idle_a": idle}
 
 
 def trimmed_code(offset_code_v) -> int:
@@ -436,24 +579,302 @@ def write_map(path: Path, scan: dict, shifts: dict) -> None:
     path.write_text("\n".join(rows) + "\n")
 
 
+# ----------------------------------------------------------------- the earlier reduction
+OLD_SETTLE_FIRST, OLD_SETTLE_STEP = 16, 2     # the 127-bit form's settles (code 32 only)
+
+
+def old_segments(segments, seed_bits: int = ch.SEED_PRBS):
+    """The bits and segments (k0, first averaged bit, phase) of the scan
+    stream's earlier form: 16 bits, then each phase's settle of 2 bits and
+    one PRBS7 period (127 bits) averaged."""
+    seg, k = [], 0
+    for j, (ph, _) in enumerate(segments):
+        st = OLD_SETTLE_FIRST if j == 0 else OLD_SETTLE_STEP
+        seg.append((k, k + st, float(ph)))
+        k += st + PRBS7_PERIOD
+    return list(ch.prbs7(k + 1, seed_bits)), seg
+
+
+def rereduce_points(t, ck, d, i_hold, bits, seg, t0_s: float, min_bits: int = WINDOW_MIN_BITS):
+    """Both reductions on one transient of the earlier form (old_segments):
+    [(phase, code 32, measured phase, 127-bit mean, window estimate)], the
+    window estimate from the scan block's stretch inside each 127-bit
+    period (scan_stream's window on it, the idle current taken as 0: the earlier
+    form holds no idle window; period_mean's (1 - scale) x idle is then the
+    only term it leaves out). Raises when a period holds no such window."""
+    trans = [k for k in range(1, len(bits)) if bits[k] != bits[k - 1]]
+    blk = scan_block(min_bits=min_bits)
+    first, last = blk["edges"][0], blk["edges"][-1]
+    tr = crossings(t, ck, 0.0, +1)
+    td = crossings(t, d)
+    out = []
+    for k0, ka, ph in seg:
+        end = ka + PRBS7_PERIOD
+        # the block's stretch inside this period, between quiet points
+        i = ka + (blk["start"] - ka) % PRBS7_PERIOD
+        before = [k for k in trans if k < i + first]
+        after = [k for k in trans if k > i + last]
+        if i + len(blk["bits"]) > end or not before or not after \
+                or i + first - before[-1] < QUIET_LAG_UI + QUIET_LEAD_UI \
+                or after[0] - (i + last) < QUIET_LAG_UI + QUIET_LEAD_UI:
+            raise cm.BenchError(f"rereduce: the block has no quiet ends in the period at bit {ka}")
+        win = (before[-1] + ph + QUIET_LAG_UI, i + last + ph + QUIET_LAG_UI, blk["n"])
+        a, b = t0_s + ka * UI, t0_s + end * UI
+        r = tr[(tr >= a) & (tr < b)]
+        r0 = circular_phase_ui(r, 2 * UI, 0.0) * 2 * UI
+        x = td[(td >= a) & (td < b)]
+        p = unwrap_about(circular_phase_ui(x, UI, r0), ph)
+        wa, wb = t0_s + win[0] * UI, t0_s + win[1] * UI
+        est = period_mean(ch.mean_between(t, i_hold, wa, wb), 0.0, win[1] - win[0], win[2])
+        out.append((ph, CODE_MID, p, ch.mean_between(t, i_hold, a, b), est))
+    return out
+
+
+def rereduce(folder: Path) -> None:
+    """Prints, for each seed folder of an earlier run of this bench (the
+    127-bit form: FOLDER holds nominal/, seed<N>/ and seed<N>_gap/, each with
+    scan.txt, and dac.log beside the first), the zeros of codes 0, 32 and
+    63 and the two reaches from the 127-bit means and from the window
+    estimates of the same waveforms (designing: docs/notes/scan-cost.md)."""
+    folder = Path(folder)
+    tags = sorted(p.name for p in folder.iterdir() if p.is_dir() and (
+        p.name == "nominal" or (p.name.startswith("seed") and not p.name.endswith("_gap"))))
+    if not tags:
+        raise cm.BenchError(f"rereduce: no nominal/ or seed<N>/ folder in {folder}")
+    t0 = ch.PD_START_PERIODS * 2 * UI
+
+    def load(sub, segments):
+        w = np.loadtxt(sub / "scan.txt", ndmin=2)
+        if w.shape[1] != 8 or not np.all(np.isfinite(w)):
+            raise cm.BenchError(f"{sub / 'scan.txt'}: shape {w.shape}")
+        bits, seg = old_segments(segments)
+        return rereduce_points(w[:, 0], w[:, 1] - w[:, 2], w[:, 3] - w[:, 4], w[:, 5], bits,
+                               seg, t0)
+    for tag in tags:
+        log = (folder / tag / "dac.log").read_text()
+        dac = {k: cm.meas(log, f"i{k}") for k in DAC_CODES}
+        pts = load(folder / tag, SEGMENTS)
+        gap = folder / f"{tag}_gap"
+        if gap.is_dir():
+            ph, _ = falling_branch([(p, i) for _, _, p, i, _ in pts])
+            pts = pts + load(gap, tuple((q, CODE_MID) for q in gap_phases(ph)))
+        for j, name in ((3, "127-bit means"), (4, "window estimates")):
+            pp = [(q[0], q[1], q[2], q[j]) for q in pts]
+            z = zeros_from(pp, dac)
+            neg, pos = reach_of(z)
+            print(f"# {tag} {name}: " + ", ".join(f"{q[0]:.3f} UI {q[j] * 1e6:+.4f} uA"
+                                                   for q in pts), flush=True)
+            print(f"{tag}: {name}: zeros " + ", ".join(
+                f"code {k} " + ("none" if v is None else f"{v:.4f}") for k, v in sorted(z.items()))
+                + f"; reach -{neg:.4f} / +{pos:.4f} UI", flush=True)
+
+
+# ----------------------------------------------------------------- the bathtub's inputs
+def pump_point(c: dict, pump: str, vctrl: float, state: str, folder: Path, draws: dict,
+               groups: dict) -> float:
+    """One operating point of the pump bench (benches/pump.py pump_deck: the
+    pump PUMP in STATE with its servo holding VCTRL, the lane's DRAWS on the
+    pump and the bias cell, read back): its current into the filter (A,
+    signed as the pump bench's: > 0 raises vctrl). Raises when the servo
+    did not hold the point within 5 mV or a drawn offset is not read back."""
+    from benches import pump as pb
+    weights = pb.read_lane_weights()
+    sub = pb.subset(draws, (pb.INSTANCE[pump] + ".", "xbias."))
+    if not sub:
+        raise cm.BenchError(f"pump_point: the lane's draw holds no {pump} pump device")
+    deck = pb.pump_deck(c, pump, weights[pump], (float(vctrl),), (state,), sub, groups)
+    log, _ = pb.run_with_retry(deck, folder, "pump")
+    p = pb.parse_states(log, (state,), 1)[(state, 0)]
+    if abs(p["vp_v"] - p["vn_v"] - vctrl) > 5e-3:
+        raise cm.BenchError(f"pump_point: {pump} {state} at {vctrl:+.4f} V held "
+                            f"{p['vp_v'] - p['vn_v']:+.4f} V")
+    g = {k: v for k, v in groups.items() if k in sub}
+    back = mm.read_back(log, g)
+    for k, v in sub.items():
+        if abs(back[k] - v) > 1e-6:
+            raise cm.BenchError(f"pump_point: {k} read back {back[k]:.6g} V, drawn {v:.6g} V")
+    return float(p["i_a"] + pb.anchor_current_a(p["vp_v"], p["vn_v"]))
+
+
+def loop_currents(c: dict, folder: Path, draw: dict, vctrl: float) -> dict:
+    """The pump currents the bathtub's loop reads that the scan transient
+    does not hold, at the lane's draw (the pump bench's operating points):
+    the PLL pump's up and dn currents at vctrl = 0 as magnitudes (the
+    record's pll.up_a, dn_a) and the FLL pump's current disabled at VCTRL
+    (fll.hold_a there; it flows into the locked loop)."""
+    from benches import pump as pb
+    groups = pb.loop_groups(cm.leaf_netlist_text(), pb.read_lane_weights())
+    draws = {k: float(v) for k, v in draw["draws"].items() if k in groups}
+    up = pump_point(c, "pll", 0.0, "up", folder / "pll_up", draws, groups)
+    dn = pump_point(c, "pll", 0.0, "dn", folder / "pll_dn", draws, groups)
+    up_a, dn_a = ch.pump_magnitudes({"up_a": up, "dn_a": dn}, "PLL")
+    hold = pump_point(c, "fll", vctrl, "hold", folder / "fll_hold", draws, groups)
+    return {"up_a": up_a, "dn_a": dn_a, "fll_hold_a": hold}
+
+
+def bathtub_loop(branch, idle_a: float, pumps: dict) -> dict:
+    """The loop as the bathtub reads it at the lane's seed: the detector's
+    table from the scan transient's code-32 branch (BRANCH: phases rising,
+    the PRBS7 period's mean current, every idle current in it) less its
+    idle current IDLE_A (the record's pd_current_a, the pulse part), the
+    static current at the lock loop voltage IDLE_A plus the FLL pump's hold
+    current, and the PLL pump's up and dn currents (PUMPS, loop_currents)."""
+    ph, cur = branch
+    if len(ph) < 2 or len(ph) != len(cur):
+        raise cm.BenchError(f"bathtub_loop: {len(ph)} phases, {len(cur)} currents")
+    for k in ("up_a", "dn_a", "fll_hold_a"):
+        if k not in pumps or not math.isfinite(pumps[k]):
+            raise cm.BenchError(f"bathtub_loop: no {k}")
+    if not math.isfinite(idle_a):
+        raise cm.BenchError(f"bathtub_loop: idle current {idle_a!r}")
+    return {"pd_phase_ui": [float(p) for p in ph],
+            "pd_current_a": [float(i) - idle_a for i in cur],
+            "static_a": float(idle_a + pumps["fll_hold_a"]),
+            "up_a": float(pumps["up_a"]), "dn_a": float(pumps["dn_a"])}
+
+
+def _place(s_ui: float, centre_ui: float) -> float:
+    """S_UI moved by whole UIs to lie within half a UI of CENTRE_UI (as
+    model/budget.py places the sampling instant)."""
+    return centre_ui + ((s_ui - centre_ui + 0.5) % 1.0) - 0.5
+
+
+def bathtub_map(*, frontend: dict, ring: dict, temp_c: float, filt: dict, loop_in: dict,
+                eye_result: dict, os_codes, shifts_ui: dict, n_bits: float) -> dict:
+    """model/budget.py margin_scan's arithmetic on the parts of a block
+    record that it reads, and no more: FRONTEND (offset_code_v, gain_dc,
+    noise_la_in_vrms), RING (lock_vctrl_v, kvco_hz_per_v and the jitter
+    terms: stages, stage_tail_a, load_ohm, swing_v, slew_v_per_s,
+    pair_noise_a2_per_hz), TEMP_C, FILT ([filter]) and LOOP_IN (the
+    detector's table pd_phase_ui / pd_current_a, the static current at the
+    lock voltage static_a, up_a, dn_a: bathtub_loop). For each offset code:
+    the eye's edges at its threshold, the lock phase and its sampling
+    instant, the ring's and the noise's jitter, the loop's tracking error
+    (model/budget.py timing_margin's terms) and the bathtub over SHIFTS_UI
+    (model/budget.py bathtub). Returns {os code: bathtub result with
+    'closed', 'sample_ui' and 'tracking_error_ui'}, and the loop's figures
+    {'lock_phase_ui', 'kpd_a_per_ui', 'fn_hz', 'zeta', 'ring_rj_rms_ui'});
+    model errors raise."""
+    from model import budget, loop
+    from model.pda import ModelError, crossing_phase_ui, eye_edges, link
+    for key in ("time_ui", "wc1_in_v", "wc0_in_v", "best_index", "prbs_in_v", "height_in_v"):
+        if key not in eye_result:
+            raise ModelError(f"eye_result has no {key!r}: pass model.pda.eye_at's result")
+    lk = link()
+    ui, f_clk = float(lk["ui_s"]), float(lk["clock_hz"])
+    ph = loop.lock_phase_ui(pd_phase_ui=loop_in["pd_phase_ui"],
+                            pd_current_a=loop_in["pd_current_a"], static_a=loop_in["static_a"])
+    kpd = loop.kpd_a_per_ui(pd_phase_ui=loop_in["pd_phase_ui"],
+                            pd_current_a=loop_in["pd_current_a"], phase_ui=ph)
+    kv = loop.vco_gain_ui_per_v_s(kvco_hz_per_v=float(ring["kvco_hz_per_v"]), f_clk_hz=f_clk,
+                                  t_ui_s=ui)
+    fig = loop.loop_figures(kpd_a_per_ui=kpd, kvco_ui_per_v_s=kv, rz_ohm=filt["rz_ohm"],
+                            cz_f=filt["cz_f"], c2_f=filt["c2_f"], ccm_f=filt["ccm_f"])
+    f = budget.ERROR_GRID_HZ
+    z = loop.filter_impedance_ohm(f_hz=f, rz_ohm=filt["rz_ohm"], cz_f=filt["cz_f"],
+                                  c2_f=filt["c2_f"], ccm_f=filt["ccm_f"])
+    g = loop.open_loop_gain(f_hz=f, kpd_a_per_ui=kpd, kvco_ui_per_v_s=kv, z_ohm=z)
+    e_mag = np.abs(loop.error_transfer(g=g))
+    rj = budget.ring_jitter({"ring": ring, "meta": {"temp_c": float(temp_c)}}, f_osc_hz=f_clk,
+                            error_f_hz=f, error_transfer_mag=e_mag)
+    sig_ring = rj["ring_tracked_rms_s"] / ui
+    sig_n = float(frontend["noise_la_in_vrms"])
+    levels = np.asarray(eye_result["prbs_in_v"], dtype=float)
+    settle = budget.settle_periods_for(fn_hz=fig["fn_hz"], zeta_value=fig["zeta"],
+                                       period_s=levels.shape[0] * ui)
+    n = budget._pos("n_bits", n_bits)
+    out = {}
+    for j in os_codes:
+        vos_pad = budget.residual_offset_v(offset_code_v=frontend["offset_code_v"], os_code=j)
+        vos = vos_pad * budget._pos("frontend.gain_dc", frontend["gain_dc"])
+        try:
+            ed = eye_edges(time_ui=eye_result["time_ui"], wc1_v=eye_result["wc1_in_v"],
+                           wc0_v=eye_result["wc0_in_v"], threshold_v=vos,
+                           best=int(eye_result["best_index"]))
+        except ModelError as exc:
+            if "closed at the threshold" not in str(exc):
+                raise
+            codes = sorted(shifts_ui)
+            out[int(j)] = {"ber": {k: 0.5 for k in codes}, "errors": {k: n / 2 for k in codes},
+                           "free": [], "width_ui": 0.0, "lo_code": None, "hi_code": None,
+                           "wall_neg": True, "wall_pos": True, "closed": True,
+                           "sample_ui": math.nan}
+            continue
+        cross, _ = crossing_phase_ui(levels_v=levels, threshold_v=vos)
+        centre = 0.5 * (ed["left_ui"] + ed["right_ui"])
+        flat = levels.ravel() - vos
+        nxt = np.roll(flat, -1)
+        kx = np.nonzero(np.signbit(flat) != np.signbit(nxt))[0]
+        tc = (kx + flat[kx] / (flat[kx] - nxt[kx])) / levels.shape[1]
+        tc = (tc - cross) % levels.shape[0]
+        tr = budget.tracking_error_ui(
+            crossings_ui=tc, period_ui=int(levels.shape[0]), up_a=loop_in["up_a"],
+            dn_a=loop_in["dn_a"], static_a=loop_in["static_a"], rz_ohm=filt["rz_ohm"],
+            cz_f=filt["cz_f"], c2_f=filt["c2_f"], ccm_f=filt["ccm_f"], kvco_ui_per_v_s=kv,
+            t_ui_s=ui, substeps_per_ui=budget.TRACK_SUBSTEPS_PER_UI, settle_periods=settle,
+            measure_periods=budget.TRACK_MEASURE_PERIODS)
+        s_lock = _place(cross + (1.0 - ph), centre)
+        s = centre + (s_lock - centre)
+        r = budget.bathtub(left_ui=ed["left_ui"], right_ui=ed["right_ui"], sample_ui=s,
+                           sigma_left_ui=math.hypot(sig_ring, sig_n / ed["slope_left_v_per_ui"]),
+                           sigma_right_ui=math.hypot(sig_ring,
+                                                     sig_n / ed["slope_right_v_per_ui"]),
+                           tracking_ui=tr["tracking_error_ui"], shifts_ui=shifts_ui,
+                           n_bits=n_bits)
+        r.update(closed=False, sample_ui=s, tracking_error_ui=tr["tracking_error_ui"])
+        out[int(j)] = r
+    info = {"lock_phase_ui": ph, "kpd_a_per_ui": kpd, "fn_hz": fig["fn_hz"],
+            "zeta": fig["zeta"], "ring_rj_rms_ui": sig_ring}
+    return out, info
+
+
+def eye_of(frontend: dict) -> dict:
+    """The model's eye (model/pda.py eye_at, as model.pda.eye takes it from
+    a record) from the front end's pulse response and la characteristic."""
+    from benches.prbs import prbs7
+    from model import pda
+    return pda.eye_at(pulse_v=frontend["pulse_v"], pulse_dt_s=frontend["pulse_dt_s"],
+                      t_ui_s=float(pda.link()["ui_s"]), la_vin_v=frontend["la_vin_v"],
+                      la_vout_v=frontend["la_vout_v"], phases_per_ui=pda.PHASES_PER_UI,
+                      prbs_bits=prbs7(127, ch.SEED_PRBS))
+
+
 def main(argv=None) -> int:
     from benches.lane import lane_seed
-    from model import budget, pda
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default=None)
     ap.add_argument("--seeds", type=int, default=SEEDS)
     ap.add_argument("--validate", action="store_true",
                     help="the nominal run also holds codes 0 and 63 in place (designing)")
+    ap.add_argument("--rereduce", default=None, metavar="DIR",
+                    help="both reductions on an earlier run's 127-bit transients (designing)")
     a = ap.parse_args(argv)
+    if a.rereduce:
+        rereduce(Path(a.rereduce))
+        return 0
     if a.seeds < 1:
         raise cm.BenchError("--seeds: one or more (the lane's seed is among them)")
     c = cm.corner(a.corner)
     folder = cm.run_dir(f"scan/{c['name']}")
     cost: dict = {}
     seed_lane = lane_seed(c)
-    rec, x = ch.record_for(c, folder, seed_lane, f"benches.scan at {c['name']}", cost,
-                           ch.lane_draw(c, seed_lane))
-    snap, vctrl, la = x["ring"]["snap"], rec["ring"]["lock_vctrl_v"], x["frontend"]
+    draw_lane = ch.lane_draw(c, seed_lane)
+    # the parts of the block record that the scan and its bathtub read, at the lane's draw
+    with ch.Part("ring", cost):
+        ring_rec, ring_x = ch.ring_record(c, folder, draw_lane)
+    with ch.Part("frontend", cost):
+        fe_rec, la = ch.frontend_record(c, folder, draw_lane)
+    vctrl = ring_rec["lock_vctrl_v"]
+    with ch.Part("filter", cost):
+        filt, _ = ch.filter_record(c, folder, vctrl, ring_x["ccm_ring_f"], draw_lane)
+    offset_table = ch._find("offset_table", ("benches.offset_cal", "benches.offdac"))
+    with ch.Part("offset table", cost):
+        table = [float(x) for x in offset_table(c, folder / "offdac", seed_lane)]
+    if len(table) != 64:
+        raise cm.BenchError(f"offset_table gave {len(table)} codes, not 64")
+    with ch.Part("pump currents", cost):
+        pumps = loop_currents(c, folder / "pump", draw_lane, vctrl)
+    snap = ring_x["snap"]
     seeds = [None] + sorted(set(range(1, a.seeds + 1)) | {seed_lane})
     results = {}
     for seed in seeds:
@@ -463,8 +884,9 @@ def main(argv=None) -> int:
         for ph, code, p, i in r["points"]:
             print(f"# {r['tag']}: code {code:2d} set {ph:.2f} UI, measured {p:.4f} UI: "
                   f"{i * 1e6:+.4f} uA", flush=True)
-        print(f"# {r['tag']}: DAC " + ", ".join(f"code {k} {v * 1e6:+.4f} uA" for k, v in
-                                              sorted(r["dac_a"].items()))
+        print(f"# {r['tag']}: idle " + ", ".join(f"{v * 1e9:+.3f} nA" for v in r["idle_a"])
+              + "; DAC " + ", ".join(f"code {k} {v * 1e6:+.4f} uA" for k, v in
+                                     sorted(r["dac_a"].items()))
               + f" at vc_p/vc_n {r['vc_v'][0]:.4f}/{r['vc_v'][1]:.4f} V", flush=True)
         print(f"# {r['tag']}: zeros " + ", ".join(
             f"code {k} " + ("none on the measured branch" if v is None else f"{v:.4f} UI")
@@ -484,16 +906,24 @@ def main(argv=None) -> int:
     # the rms of the offsets the decks hold, read back: a subset of the lane's draw,
     # which is scaled to the corner's sigma over its whole set
     cm.figure("drawn_sigma_mv", min(sig) * 1e3, "{:.2f}")
-    # the bathtub (model): the lane's seed, its zeros, the record's eye and jitter
+    # the bathtub (model): the lane's seed, its zeros, its detector table, the eye and jitter
     with ch.Part("bathtub", cost):
         lane_r = results[seed_lane]
         z_all = code_zeros(*lane_r["branch"], lane_r["dac_a"])
         shifts = {k: (None if v is None else v - z_all[CODE_MID]) for k, v in z_all.items()}
-        eye = pda.eye(rec)
-        os_trim = trimmed_code(rec["frontend"]["offset_code_v"])
-        scan = budget.margin_scan(record=rec, eye_result=eye, os_codes=range(64),
-                                  shifts_ui=shifts, n_bits=SCAN_BITS)
+        loop_in = bathtub_loop(lane_r["branch"], lane_r["idle_a"][0], pumps)
+        fe = {**fe_rec, "offset_code_v": table}
+        scan, info = bathtub_map(frontend=fe, ring=ring_rec, temp_c=float(c["temp"]),
+                                 filt=filt, loop_in=loop_in, eye_result=eye_of(fe),
+                                 os_codes=range(64), shifts_ui=shifts, n_bits=SCAN_BITS)
         write_map(folder / f"margin_scan_{c['name']}.csv", scan, shifts)
+    print(f"# bathtub loop (lane's seed {seed_lane}): up {loop_in['up_a'] * 1e6:.3f} uA, "
+          f"dn {loop_in['dn_a'] * 1e6:.3f} uA, static {loop_in['static_a'] * 1e9:+.3f} nA "
+          f"(idle {lane_r['idle_a'][0] * 1e9:+.3f}, FLL hold {pumps['fll_hold_a'] * 1e9:+.3f}), "
+          f"lock phase {info['lock_phase_ui']:.4f} UI, Kpd {info['kpd_a_per_ui'] * 1e6:.3f} "
+          f"uA/UI, fn {info['fn_hz'] / 1e6:.2f} MHz, zeta {info['zeta']:.3f}, ring jitter "
+          f"{info['ring_rj_rms_ui'] * 1e3:.3f} mUI rms", flush=True)
+    os_trim = trimmed_code(table)
     bt = scan[os_trim]
     cm.figure("bathtub_width_ui", bt["width_ui"], "{:.4f}")
     cm.figure("bathtub_os_code", float(os_trim), "{:.0f}")

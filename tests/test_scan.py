@@ -19,50 +19,99 @@ from benches.common import BenchError
 
 UI = scan.UI
 P = scan.PRBS7_PERIOD            # 127
-PD = scan.PD_SETTLE_BITS         # 2: after a phase step
-CS = scan.CODE_SETTLE_BITS       # 16: after a code step, and before the first segment
+CS = scan.CODE_SETTLE_BITS       # 16: before the first window, and after a code step
+BLK = scan.scan_block()
 
 
 def test_settle_constants_are_the_documented_ones():
-    assert (P, PD, CS) == (127, 2, 16)
+    assert (P, CS, scan.PRBS7_TRANSITIONS) == (127, 16, 64)
     assert (scan.CODE_NEG, scan.CODE_MID, scan.CODE_POS) == (0, 32, 63)
+    assert (scan.QUIET_LAG_UI, scan.QUIET_LEAD_UI) == (2.5, 0.3)
+    # PRBS7's period holds 64 transitions over its 127 boundaries (cyclic)
+    b = list(ch.prbs7(P, ch.SEED_PRBS))
+    assert sum(b[k] != b[k - 1] for k in range(P)) == 64
+
+
+# ------------------------------------------------------------------ scan_block
+def test_scan_block_is_a_balanced_stretch_of_the_period():
+    per = list(ch.prbs7(P, ch.SEED_PRBS))
+    n = len(BLK["bits"])
+    assert n % 2 == 0 and n >= scan.WINDOW_MIN_BITS
+    # a stretch of the PRBS7 period, cyclic
+    assert BLK["bits"] == [per[(BLK["start"] + i) % P] for i in range(n)]
+    assert BLK["bits"][0] == BLK["bits"][-1]                     # copies join without an edge
+    edges = [i for i in range(1, n) if BLK["bits"][i] != BLK["bits"][i - 1]]
+    assert edges == BLK["edges"] and BLK["n"] == len(edges) >= scan.WINDOW_MIN_EDGES
+    assert 2 * sum(1 for i in edges if i % 2 == 0) == len(edges)   # as many even as odd
+    assert edges[0] + n - edges[-1] >= scan.QUIET_LAG_UI + scan.QUIET_LEAD_UI + 1.0
+    # at the project's seed: 24 bits, 14 edges, from bit 61 of the period
+    assert (BLK["start"], n, BLK["n"]) == (61, 24, 14)
+    # another seed gives another stretch of its own period
+    b2 = scan.scan_block(seed_bits=5)
+    per5 = list(ch.prbs7(P, 5))
+    assert b2["bits"] == [per5[(b2["start"] + i) % P] for i in range(len(b2["bits"]))]
+
+
+def test_scan_block_longer_window_raises_or_grows():
+    b = scan.scan_block(min_bits=30)
+    assert len(b["bits"]) >= 30
+    with pytest.raises(BenchError):
+        scan.scan_block(min_bits=126)
 
 
 # ------------------------------------------------------------------ scan_stream
-def test_scan_stream_segments_and_settles():
-    segs = [(0.05, 32), (0.95, 32), (0.95, 63), (0.5, 63), (0.05, 0), (0.05, 32)]
-    bits, seg = scan.scan_stream(segs)
-    # first segment: a code settle; a phase step: PD; a code change: CS
-    settles = [CS, PD, CS, PD, CS, CS]
-    k = 0
-    for (k0, ka, ph, code), (ph_set, code_set), st in zip(seg, segs, settles):
-        assert (k0, ka, ph, code) == (k, k + st, ph_set, code_set)
-        assert isinstance(ph, float) and isinstance(code, int)
-        k += st + P
-    assert len(seg) == len(segs)
-    assert len(bits) == k + 1
-    assert bits == list(ch.prbs7(k + 1, ch.SEED_PRBS))
-    assert set(bits) == {0, 1}
-    assert all(bits[j] == bits[j + P] for j in range(len(bits) - P))   # PRBS7's period
-    # the seed is honoured
-    bits2, seg2 = scan.scan_stream(segs, seed_bits=5)
-    assert seg2 == seg and bits2 == list(ch.prbs7(k + 1, 5)) and bits2 != bits
-
-
 def test_scan_stream_six_phases_round_the_ui_at_code_32():
-    bits, seg = scan.scan_stream(scan.SEGMENTS)
-    assert [s[3] for s in seg] == [32] * 6
-    assert [s[2] for s in seg] == pytest.approx([1 / 12 + k / 6 for k in range(6)])
-    assert [s[:2] for s in seg] == [(0, 16), (143, 145), (272, 274), (401, 403), (530, 532),
-                                    (659, 661)]
-    assert len(bits) == 661 + 127 + 1
+    bits, seg, idle = scan.scan_stream(scan.SEGMENTS)
+    n, last = len(BLK["bits"]), BLK["edges"][-1]
+    assert [s[4] for s in seg] == [32] * 6
+    assert [s[3] for s in seg] == pytest.approx([1 / 12 + k / 6 for k in range(6)])
+    # a lead copy, then one copy a segment
+    assert [s[0] for s in seg] == [n * (j + 1) for j in range(6)]
+    for j, (k0, x1, x2, ph, code, ne) in enumerate(seg):
+        prev_ph = seg[j - 1][3] if j else ph
+        assert x1 == pytest.approx(k0 - n + last + prev_ph + scan.QUIET_LAG_UI)
+        assert x2 == pytest.approx(k0 + last + ph + scan.QUIET_LAG_UI)
+        assert ne == BLK["n"]
+        if j:
+            assert x1 == seg[j - 1][2]                        # back to back
+    assert seg[0][1] >= CS
+    # the copies' bits, then the data held from the last edge on
+    k_last = seg[-1][0] + last
+    assert bits[:k_last] == (BLK["bits"] * 7)[:k_last]
+    assert set(bits[k_last:]) == {bits[k_last]} and bits[k_last] != bits[k_last - 1]
+    e = k_last + seg[-1][3]
+    assert idle == pytest.approx((e + 8.0, e + 20.0))
+    assert len(bits) >= idle[1] + 1
+    # every window quiet at both ends: no data edge within 2.5 UI before or 0.3 UI after
+    ph_of = np.empty(len(bits))
+    ks = [s[0] for s in seg] + [len(bits)]
+    ph_of[:ks[0]] = seg[0][3]
+    for j in range(6):
+        ph_of[ks[j]:ks[j + 1]] = seg[j][3]
+    edge_t = [k + ph_of[k] for k in range(1, len(bits)) if bits[k] != bits[k - 1]]
+    for k0, x1, x2, ph, code, ne in seg:
+        for x in (x1, x2):
+            assert not any(x - 2.5 < t < x + 0.3 for t in edge_t), x
+        assert sum(1 for t in edge_t if x1 < t < x2) == ne
 
 
-def test_scan_stream_code_change_settles_longer_than_phase_step_both_orders():
-    _, a = scan.scan_stream([(0.05, 32), (0.95, 32), (0.95, 0)])
-    _, b = scan.scan_stream([(0.05, 32), (0.95, 0), (0.05, 0)])
-    assert [s[1] - s[0] for s in a] == [CS, PD, CS]
-    assert [s[1] - s[0] for s in b] == [CS, CS, PD]
+def test_scan_stream_code_change_gets_a_settle_copy_both_orders():
+    n = len(BLK["bits"])
+    _, a, _ = scan.scan_stream([(0.05, 32), (0.95, 32), (0.95, 0)])
+    _, b, _ = scan.scan_stream([(0.05, 32), (0.95, 0), (0.05, 0)])
+    assert [s[0] for s in a] == [n, 2 * n, 3 * n]
+    assert [s[0] for s in b] == [n, 2 * n, 4 * n]
+    # after the code step (at k0) the window waits for the settle copy
+    assert a[2][1] - a[2][0] > n and a[2][1] - a[2][0] - n >= 0
+    assert b[1][1] >= b[1][0] + CS and b[1][1] > b[1][0] + n - 1
+    assert b[2][1] == b[1][2]
+    assert a[1][1] == a[0][2] and a[2][1] > a[1][2]
+
+
+def test_scan_stream_step_back_too_far_raises():
+    scan.scan_stream([(0.95, 32), (0.05, 32)])          # 0.9 UI back: the quiet run holds it
+    with pytest.raises(BenchError):
+        scan.scan_stream([(1.95, 32), (0.05, 32)])
 
 
 @pytest.mark.parametrize("code", [64, -1, 32.0, "32", None, 100, True])
@@ -72,9 +121,34 @@ def test_scan_stream_code_outside_range_raises(code):
 
 
 def test_scan_stream_takes_numpy_integer_codes():
-    import numpy as np
-    _, seg = scan.scan_stream([(0.05, np.int64(32)), (0.95, np.int64(63))])
-    assert [s[3] for s in seg] == [32, 63]
+    _, seg, _ = scan.scan_stream([(0.05, np.int64(32)), (0.95, np.int64(63))])
+    assert [s[4] for s in seg] == [32, 63]
+    with pytest.raises(BenchError):
+        scan.scan_stream([])
+
+
+# ------------------------------------------------------------------ period_mean
+def test_period_mean_known_answers():
+    # 14 edges in 24 UI: the period's density (64/127) over the window's (14/24)
+    r = (64 / 127) / (14 / 24)
+    assert scan.period_mean(2e-6, 0.0, 24.0, 14) == pytest.approx(2e-6 * r, rel=1e-12)
+    assert scan.period_mean(-2e-6, 0.0, 24.0, 14) == pytest.approx(-2e-6 * r, rel=1e-12)
+    # the idle current is not scaled
+    assert scan.period_mean(1e-6 + 5e-8, 5e-8, 24.0, 14) == pytest.approx(5e-8 + 1e-6 * r)
+    # a window at the period's own density leaves the mean as it is
+    assert scan.period_mean(1.3e-6, 4e-8, 127.0, 64) == pytest.approx(1.3e-6, rel=1e-12)
+    # twice the edges in the same width: half the scale
+    assert scan.period_mean(2e-6, 0.0, 24.0, 7) == pytest.approx(
+        2 * scan.period_mean(2e-6, 0.0, 24.0, 14), rel=1e-12)
+
+
+@pytest.mark.parametrize("args", [(math.nan, 0.0, 24.0, 14), (1e-6, math.inf, 24.0, 14),
+                                  (1e-6, 0.0, math.nan, 14), (1e-6, 0.0, 24.0, 0),
+                                  (1e-6, 0.0, 10.0, 14), (1e-6, 0.0, 24.0, 14.0),
+                                  (1e-6, 0.0, 24.0, True), ("1e-6", 0.0, 24.0, 14)])
+def test_period_mean_garbled_raises(args):
+    with pytest.raises(BenchError):
+        scan.period_mean(*args)
 
 
 # ------------------------------------------------------------------ code_pwl
@@ -86,7 +160,7 @@ def _pairs(pwl: str):
 
 def test_code_pwl_levels_and_edges():
     segs = [(0.05, 32), (0.95, 32), (0.95, 63), (0.5, 1), (0.05, 0)]
-    _, seg = scan.scan_stream(segs)
+    _, seg, _ = scan.scan_stream(segs)
     t0, vdd, e = 1e-9, 0.7, scan.CODE_EDGE_S
     starts = [t0 + s[0] * UI for s in seg]
     for bit in range(6):
@@ -112,7 +186,7 @@ def test_code_pwl_levels_and_edges():
     assert p0[1][0] == pytest.approx(starts[2], rel=1e-5)
     assert p0[3][0] == pytest.approx(starts[4], rel=1e-5)
     # a code held throughout: one point per bit, no edge
-    _, seg32 = scan.scan_stream(scan.SEGMENTS)
+    _, seg32, _ = scan.scan_stream(scan.SEGMENTS)
     for bit in range(6):
         assert len(_pairs(scan.code_pwl(seg32, bit, t0, vdd))) == 1
 
@@ -148,47 +222,67 @@ CK_BIAS = 0.3          # the clock's offset: rising and falling crossings are no
 TC_UI = 0.17           # a rising crossing of the clock's sine, after t0, in UI
 
 
-def synthetic_scan(segs, true_phase, currents, t0=1e-9, dt=UI / 64, clock=True, data=True):
+def synthetic_scan(segs, true_phase, currents, t0=1e-9, dt=UI / 64, clock=True, data=True,
+                   per_edge=None, idle=0.0):
     """A half-rate clock (period 2 UI, a sine offset by CK_BIAS), data
     whose crossings lie TRUE_PHASE[j] UI after the clock's rising crossings
-    in segment j, and a hold current CURRENTS[j] in segment j (stepping a
-    bit after each segment's start, inside its settle)."""
-    bits, seg = scan.scan_stream(segs)
-    t_end = t0 + (seg[-1][1] + P + 1) * UI
+    in segment j, and a hold current: IDLE plus, in each window, what makes
+    the window's mean CURRENTS[j] (or, with PER_EDGE[j], a charge of
+    PER_EDGE[j] A UI a data edge spread over the window)."""
+    bits, seg, idle_w = scan.scan_stream(segs)
+    t_end = t0 + (idle_w[1] + 1) * UI
     t = np.arange(0.0, t_end + dt, dt)
     tc = t0 + TC_UI * UI
     ck = np.sin(2 * np.pi * (t - tc) / (2 * UI)) + CK_BIAS if clock else np.full(t.size, 0.5)
     t_rise = tc - math.asin(CK_BIAS) / (2 * np.pi) * 2 * UI        # the clock's rising crossings
-    # each bit's start, from its segment's phase
-    starts = np.arange(len(seg))
     k0s = [s[0] for s in seg] + [len(bits) + 10]
-    ph_bit = np.empty(len(bits))
+    ph_bit = np.full(len(bits), true_phase[0])
     for j in range(len(seg)):
         ph_bit[k0s[j]:k0s[j + 1]] = true_phase[j]
-    b_n = t_rise + (np.arange(len(bits)) + ph_bit) * UI
+    b_n = t_rise - t0 + t0 + (np.arange(len(bits)) + ph_bit) * UI
     kt, kv = [], []
     for n, b in enumerate(bits):
         lvl = 1.0 if (b or not data) else -1.0
         kt += [b_n[n] + 0.1 * UI, b_n[n] + 0.9 * UI]
         kv += [lvl, lvl]
     d = np.interp(t, kt, kv)
-    i_hold = np.zeros(t.size)
-    for j in starts:
-        i_hold[t >= t0 + (k0s[j] + 1) * UI] = currents[j]
+    i_hold = np.full(t.size, float(idle))
+    for j, (k0, x1, x2, ph, code, ne) in enumerate(seg):
+        sel = (t >= t0 + x1 * UI) & (t < t0 + x2 * UI)
+        if per_edge is not None:
+            i_hold[sel] += per_edge[j] * ne / (x2 - x1)
+        else:
+            i_hold[sel] = currents[j]
     return t, ck, d, i_hold, seg, t0
 
 
 def test_segment_means_known_phases_and_means():
     segs = [(0.05, 32), (0.95, 32), (0.5, 63)]
-    true_ph = [-0.02, 0.93, 0.41]       # the first one just before the wrap
+    true_ph = [0.02, 0.93, 0.41]
     cur = [2.5e-6, -1.25e-6, 0.4e-6]
     t, ck, d, i, seg, t0 = synthetic_scan(segs, true_ph, cur)
-    out = scan.segment_means(t, ck, d, i, seg, t0)
+    out = scan.segment_means(t, ck, d, i, seg, t0, 0.0)
     assert len(out) == 3
-    for (ph, code, p, m), (ph_set, code_set), pw, cw in zip(out, segs, true_ph, cur):
+    for (ph, code, p, m), (ph_set, code_set), pw, cw, sg in zip(out, segs, true_ph, cur, seg):
         assert (ph, code) == (ph_set, code_set)
         assert p == pytest.approx(pw, abs=2e-3)
-        assert m == pytest.approx(cw, rel=1e-6)
+        r = (64 / 127) * (sg[2] - sg[1]) / sg[5]
+        assert m == pytest.approx(cw * r, rel=1e-3)
+
+
+def test_segment_means_per_edge_charge_gives_the_period_mean():
+    """A charge Q a data edge (and an idle current) over whole pulses: the
+    period's mean is idle + 64 Q / 127 whatever the window's own density."""
+    segs = [(0.25, 32), (0.75, 32)]
+    q = [3e-6, -2e-6]                  # A UI a data edge
+    t, ck, d, i, seg, t0 = synthetic_scan(segs, [0.25, 0.75], None, per_edge=q, idle=4e-8)
+    out = scan.segment_means(t, ck, d, i, seg, t0, 4e-8)
+    for (_, _, _, m), qq in zip(out, q):
+        assert m == pytest.approx(4e-8 + 64 / 127 * qq, rel=2e-3)
+    # the idle current left out: the answer moves by (1 - scale) idle, not by idle
+    out0 = scan.segment_means(t, ck, d, i, seg, t0, 0.0)
+    r = (64 / 127) * (seg[0][2] - seg[0][1]) / seg[0][5]
+    assert out0[0][3] - out[0][3] == pytest.approx(4e-8 * (r - 1), rel=2e-2, abs=1e-12)
 
 
 def test_segment_means_reads_the_clocks_rising_edges():
@@ -199,10 +293,10 @@ def test_segment_means_reads_the_clocks_rising_edges():
     assert off > 0.15
     segs = [(0.3, 32), (0.7, 32)]
     t, ck, d, i, seg, t0 = synthetic_scan(segs, [0.3, 0.7], [1e-6, -1e-6])
-    out = scan.segment_means(t, ck, d, i, seg, t0)
+    out = scan.segment_means(t, ck, d, i, seg, t0, 0.0)
     assert [o[2] for o in out] == [pytest.approx(0.3, abs=2e-3), pytest.approx(0.7, abs=2e-3)]
     # the clock negated: its rising crossings are the old falling ones, OFF UI later
-    out2 = scan.segment_means(t, -ck, d, i, seg, t0)
+    out2 = scan.segment_means(t, -ck, d, i, seg, t0, 0.0)
     assert out2[0][2] == pytest.approx(0.3 - off, abs=3e-3)
     assert out2[1][2] == pytest.approx(0.7 - off, abs=3e-3)
 
@@ -211,15 +305,17 @@ def test_segment_means_too_few_edges_raises():
     segs = [(0.05, 32), (0.95, 32)]
     t, ck, d, i, seg, t0 = synthetic_scan(segs, [0.05, 0.95], [1e-6, -1e-6], clock=False)
     with pytest.raises(BenchError):
-        scan.segment_means(t, ck, d, i, seg, t0)
+        scan.segment_means(t, ck, d, i, seg, t0, 0.0)
     t, ck, d, i, seg, t0 = synthetic_scan(segs, [0.05, 0.95], [1e-6, -1e-6], data=False)
     with pytest.raises(BenchError):
-        scan.segment_means(t, ck, d, i, seg, t0)
-    # the waveform ends before the last segment's average
+        scan.segment_means(t, ck, d, i, seg, t0, 0.0)
+    # the waveform ends before the last segment's window
     t, ck, d, i, seg, t0 = synthetic_scan(segs, [0.05, 0.95], [1e-6, -1e-6])
     cut = t < t0 + (seg[1][1] + 5) * UI
     with pytest.raises(BenchError):
-        scan.segment_means(t[cut], ck[cut], d[cut], i[cut], seg, t0)
+        scan.segment_means(t[cut], ck[cut], d[cut], i[cut], seg, t0, 0.0)
+    with pytest.raises(BenchError):
+        scan.segment_means(t, ck, d, i, seg, t0, math.nan)
 
 
 # ------------------------------------------------------------------ zero_phase
@@ -530,3 +626,105 @@ def test_falling_branch_leaves_out_the_rising_flank():
     ph2, cur2 = scan.falling_branch(moved)
     assert ph2[0] == pytest.approx(0.537) and ph2[-1] == pytest.approx(1.421)
     assert cur2 == cur
+
+
+# ------------------------------------------------------------------ the earlier form
+def test_old_segments_layout():
+    bits, seg = scan.old_segments(scan.SEGMENTS)
+    assert [s[:2] for s in seg] == [(0, 16), (143, 145), (272, 274), (401, 403), (530, 532),
+                                    (659, 661)]
+    assert len(bits) == 661 + 127 + 1 and bits == list(ch.prbs7(len(bits), ch.SEED_PRBS))
+
+
+def test_rereduce_points_per_edge_charge_both_reductions_agree():
+    """An earlier-form transient with a charge Q a data edge over whole
+    pulses: the 127-bit means and the block's window estimates agree."""
+    segs = [(0.25, 32), (0.75, 32)]
+    bits, seg = scan.old_segments(segs)
+    t0, dt = 1e-9, UI / 32
+    t = np.arange(0.0, t0 + (len(bits) + 1) * UI, dt)
+    tc = t0 + TC_UI * UI
+    ck = np.sin(2 * np.pi * (t - tc) / (2 * UI)) + CK_BIAS
+    t_rise = tc - math.asin(CK_BIAS) / (2 * np.pi) * 2 * UI
+    q = {0.25: 3e-6, 0.75: -2e-6}
+    ph_bit = np.full(len(bits), 0.25)
+    ph_bit[seg[1][0]:] = 0.75
+    kt, kv = [], []
+    i = np.zeros(t.size)
+    for n, b in enumerate(bits):
+        bn = t_rise + (n + ph_bit[n]) * UI
+        kt += [bn + 0.1 * UI, bn + 0.9 * UI]
+        kv += [1.0 if b else -1.0] * 2
+        if n and b != bits[n - 1]:          # one pulse: Q over the 1 UI after the edge
+            i[(t >= bn) & (t < bn + UI)] += q[ph_bit[n]] / 1.0
+    d = np.interp(t, kt, kv)
+    out = scan.rereduce_points(t, ck, d, i, bits, seg, t0)
+    for ph, code, p, m127, est in out:
+        assert code == 32 and p == pytest.approx(ph, abs=2e-3)
+        assert est == pytest.approx(64 / 127 * q[ph], rel=2e-2)
+        assert m127 == pytest.approx(64 / 127 * q[ph], rel=2e-2)
+
+
+# ------------------------------------------------------------------ the bathtub's loop
+def test_bathtub_loop_known_answer():
+    pumps = {"up_a": 16e-6, "dn_a": 8e-6, "fll_hold_a": -3e-9}
+    lp = scan.bathtub_loop(([0.1, 0.5, 0.9], [3e-6, 1e-8, -3e-6]), 1e-8, pumps)
+    assert lp["pd_phase_ui"] == [0.1, 0.5, 0.9]
+    assert lp["pd_current_a"] == pytest.approx([3e-6 - 1e-8, 0.0, -3e-6 - 1e-8])
+    assert lp["static_a"] == pytest.approx(1e-8 - 3e-9)
+    assert (lp["up_a"], lp["dn_a"]) == (16e-6, 8e-6)
+    # the lock phase it gives is the zero of the whole current plus the FLL's hold
+    from model import loop
+    ph = loop.lock_phase_ui(pd_phase_ui=lp["pd_phase_ui"], pd_current_a=lp["pd_current_a"],
+                            static_a=lp["static_a"])
+    assert ph == pytest.approx(0.5 + (1e-8 - 3e-9) / (3.01e-6 / 0.4), rel=1e-9)
+
+
+@pytest.mark.parametrize("branch,idle,pumps", [
+    (([0.1], [1e-6]), 0.0, {"up_a": 1e-5, "dn_a": 5e-6, "fll_hold_a": 0.0}),
+    (([0.1, 0.9], [1e-6]), 0.0, {"up_a": 1e-5, "dn_a": 5e-6, "fll_hold_a": 0.0}),
+    (([0.1, 0.9], [1e-6, -1e-6]), math.nan, {"up_a": 1e-5, "dn_a": 5e-6, "fll_hold_a": 0.0}),
+    (([0.1, 0.9], [1e-6, -1e-6]), 0.0, {"up_a": 1e-5, "fll_hold_a": 0.0}),
+    (([0.1, 0.9], [1e-6, -1e-6]), 0.0, {"up_a": 1e-5, "dn_a": 5e-6, "fll_hold_a": math.inf})])
+def test_bathtub_loop_garbled_raises(branch, idle, pumps):
+    with pytest.raises(BenchError):
+        scan.bathtub_loop(branch, idle, pumps)
+
+
+def test_bathtub_map_is_margin_scan_on_a_records_parts():
+    """On the committed tt record: the map from the record's parts equals
+    model/budget.py margin_scan's on the whole record, code by code."""
+    from model import budget, params, pda
+    rec = params.load(ch.cm.ROOT / "tests" / "cases" / "logic" / "record_tt.toml")
+    sh = {k: (k - 32) * 0.012 for k in range(64)}
+    sh[3] = None
+    codes = [0, 36, 63]
+    ref = budget.margin_scan(record=rec, eye_result=pda.eye(rec), os_codes=codes, shifts_ui=sh,
+                             n_bits=1e7)
+    pll, fll, ring = rec["pll"], rec["fll"], rec["ring"]
+    iv = pll["idle_vctrl_v"]
+    static = float(np.interp(ring["lock_vctrl_v"], iv, pll["idle_a"])
+                   + np.interp(ring["lock_vctrl_v"], iv, fll["hold_a"]))
+    loop_in = {"pd_phase_ui": pll["pd_phase_ui"], "pd_current_a": pll["pd_current_a"],
+               "static_a": static, "up_a": pll["up_a"], "dn_a": pll["dn_a"]}
+    got, info = scan.bathtub_map(frontend=rec["frontend"], ring=ring, temp_c=rec["meta"]["temp_c"],
+                                 filt=rec["filter"], loop_in=loop_in,
+                                 eye_result=scan.eye_of(rec["frontend"]), os_codes=codes,
+                                 shifts_ui=sh, n_bits=1e7)
+    assert sorted(got) == codes
+    for j in codes:
+        for k in ("ber", "errors", "free", "width_ui", "lo_code", "hi_code", "wall_neg",
+                  "wall_pos", "closed", "sample_ui"):
+            assert got[j][k] == ref[j][k], (j, k)
+    assert 0.3 < info["lock_phase_ui"] < 0.7 and info["kpd_a_per_ui"] > 0
+    # a sign slip in the static current moves the sampling instant
+    bad = dict(loop_in, static_a=-static + 2e-7)
+    got2, _ = scan.bathtub_map(frontend=rec["frontend"], ring=ring, temp_c=rec["meta"]["temp_c"],
+                               filt=rec["filter"], loop_in=bad,
+                               eye_result=scan.eye_of(rec["frontend"]), os_codes=[36],
+                               shifts_ui=sh, n_bits=1e7)
+    assert got2[36]["sample_ui"] != got[36]["sample_ui"]
+    with pytest.raises(Exception):
+        scan.bathtub_map(frontend=rec["frontend"], ring=ring, temp_c=rec["meta"]["temp_c"],
+                         filt=rec["filter"], loop_in=loop_in, eye_result={}, os_codes=[36],
+                         shifts_ui=sh, n_bits=1e7)
