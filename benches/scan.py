@@ -13,10 +13,20 @@ fixed seeds 1..SEEDS:
   held at the lock loop voltage by a floating source through 10 ohm a leg)
   (the lane's offset-current DAC xcpdac is left out of it at code 32, where
   it carries no current: see scan_deck). The data phase steps
-  through PHASES_UI (0.05 and 0.95 UI, the detector bench's two ends); at
-  each, after a settle, the current into the hold is averaged over one
-  PRBS7 period (127 bits): the detector and pump's averaged current, every
-  idle current included.
+  through PHASES_UI (six phases round the UI, docs/notes/scan-branch.md).
+  Each phase sends one copy of a 24-bit stretch of the PRBS7 period
+  (scan_block: 14 transitions, as many at even as at odd bit boundaries,
+  so both of the half-rate detector's latches count alike, as over the two
+  periods the lane runs), after a lead; the window runs from the
+  quiet point 2.5 UI after the last edge of the copy before to the one
+  after its own last edge (the pulses of its edges whole inside it), and
+  its mean current scaled to the period's transition density (period_mean:
+  idle + (64/127)(width/edges)(window - idle)) is the PRBS7 period's mean
+  current: the detector and pump's averaged current, every idle current
+  included. The idle current is read after the last window with the data
+  held (4 to 10 UI after the last edge). This reads
+  the 127-bit means of the earlier form to a few nA
+  (docs/notes/scan-cost.md; --rereduce DIR gives both on an earlier run).
 - the DAC deck: the lane's cpdac and PLL pump (enabled, inputs idle; the
   DAC's reference is a tail on the pump's vbt) on the loop nodes held at
   the transient's mean voltages through 10 ohm; the current into the hold
@@ -42,11 +52,21 @@ xbias), applied with alter and read back (drawn_sigma_mv: the smallest rms
 over the seeds of what the decks hold, a subset of the lane's draw, whose
 12 mV rms holds over its whole set).
 
-Bathtub (model, an estimate): the block record of this corner at the
-lane's seed (benches/characterize.py record_for, as the model bench makes
-it; its ring and front end also give the scan transient its clock, data
-levels and loop voltage), the model's eye (model/pda.py) and, at every
-offset-DAC code, the timing terms of model/budget.py timing_margin at that
+Bathtub (model, an estimate): at the lane's seed, the parts of the block
+record that model/budget.py margin_scan reads and no more (bathtub_map,
+its arithmetic on those parts): the ring (benches/characterize.py
+ring_record: its bisected lock point, Kvco and jitter terms; it also gives
+the scan transient its clock and loop voltage), the front end
+(frontend_record: the pulse response, la characteristic and noise; the
+la's levels and edges for the scan), the filter (filter_record), the
+offset table (the offset-DAC codes' thresholds: benches/offset_cal.py
+offset_table), the detector's table from the lane seed's scan branch
+(its idle current subtracted; the lock phase is where that branch plus
+the FLL pump's hold current falls through zero) and three pump operating
+points (the PLL pump's up and dn currents at vctrl 0, the FLL pump's hold
+current at the lock voltage: loop_currents); the model's eye
+(model/pda.py) and, at every offset-DAC code, the timing terms of
+model/budget.py timing_margin at that
 threshold; each cs code's shift from the lane seed's characteristic, with the DAC's
 step linear in the code between the three measured codes (code_zeros; a
 code whose current is not cancelled on the branch has no lock point and
@@ -101,24 +121,25 @@ VALIDATE_PHASES_UI = (0.05, 0.5, 0.95)
 VALIDATE_SEGMENTS = (tuple((p, CODE_MID) for p in VALIDATE_PHASES_UI)
                      + tuple((p, CODE_POS) for p in VALIDATE_PHASES_UI[::-1])
                      + tuple((p, CODE_NEG) for p in VALIDATE_PHASES_UI))
-# Each segment's window (docs/notes/scan-cost.md): from a quiet point of
-# the stream to the next quiet point at least WINDOW_MIN_BITS and
-# WINDOW_MIN_EDGES data edges later; a
-# quiet point lies QUIET_LAG_UI after a data edge whose run of equal bits
-# lasts at least QUIET_LAG_UI + QUIET_LEAD_UI (the edge's err pulse, up to
-# the next sampling edge, and its ref pulse, one UI, are over; the next
-# edge's ramp has not begun), so the window holds whole pulses only. Its
-# mean current scaled to the PRBS7 period's transition density (window_mean)
-# is the period's average to a few nA (at tt, nominal: 4 to 15 nA over 25-
-# to 43-bit windows against the 127-bit means of the same run).
+# Each segment's window (docs/notes/scan-cost.md): one copy of the stretch
+# of the PRBS7 period that scan_block picks (at least WINDOW_MIN_BITS bits
+# and WINDOW_MIN_EDGES edges, balanced between even and odd boundaries),
+# from a quiet point to a quiet point: QUIET_LAG_UI after a data edge (its
+# err pulse, up to the next sampling edge, and its ref pulse, one UI, are
+# over) and QUIET_LEAD_UI before the next (its ramp has not begun), so the
+# window holds its edges' whole pulses. Its mean current scaled to the
+# PRBS7 period's transition density (period_mean) is the period's mean to
+# a few nA (at tt on the 127-bit form's waveforms: nominal and seed 1
+# within 10 nA at every phase on the characteristic's falling branch).
 WINDOW_MIN_BITS = 24
 WINDOW_MIN_EDGES = 12      # and at least this many data edges (the measured phase's mean)
 QUIET_LAG_UI = 2.5
 QUIET_LEAD_UI = 0.3
 CODE_SETTLE_BITS = 16      # before the first window, and after a code step (the DAC and
                            # the pump's common mode)
-IDLE_FROM_UI = float(ch.PD_IDLE_FROM_BIT)   # the data held after the last window: the idle
-IDLE_TO_UI = float(ch.PD_IDLE_BITS)         # current from 8 to 20 UI after the last edge
+IDLE_FROM_UI = 4.0         # the data held after the last window: the idle current from 4 to
+IDLE_TO_UI = 10.0          # 10 UI after the last edge (the pulses end 2.5 UI after it; the
+                           # detector bench's idle from 8 to 20 UI read the same to 0.05 nA)
 CODE_EDGE_S = 30e-12
 SEEDS = 4                  # seeds 1..4: the lane's seed and three more
 SCAN_BITS = 1e7            # bits a code of the margin scan (the bathtub's stated count)
@@ -198,8 +219,9 @@ def scan_block(seed_bits: int = ch.SEED_PRBS, min_bits: int = WINDOW_MIN_BITS) -
 
 def scan_stream(segments, seed_bits: int = ch.SEED_PRBS, min_bits: int = WINDOW_MIN_BITS):
     """The scan stream for SEGMENTS [(phase, code)]: copies of the PRBS7
-    stretch scan_block gives, one a segment (after a lead copy at the first
-    segment's phase and code, and a settle copy before a segment whose code
+    stretch scan_block gives, one a segment (after a lead, the copy's tail
+    from CODE_SETTLE_BITS before the first window, at the first segment's
+    phase and code, and a settle copy before a segment whose code
     differs from the one before), then the data held at its last level.
     Returns (bits, seg, idle): segment j (k0, x1, x2, phase, code, n): its
     phase and code from bit boundary k0 on (its first copy's first bit);
@@ -216,7 +238,9 @@ def scan_stream(segments, seed_bits: int = ch.SEED_PRBS, min_bits: int = WINDOW_
     junction = first + n_bits - last
     if CODE_SETTLE_BITS > last + QUIET_LAG_UI:
         raise cm.BenchError("scan_stream: a copy is shorter than the code settle")
-    seg, start, prev_ph, prev_code = [], n_bits, segments[0][0], segments[0][1]
+    # the lead: the copy's tail from the bit that leaves CODE_SETTLE_BITS to the first window
+    lead = max(0, min(n_bits - 1, int(math.floor(last + QUIET_LAG_UI - CODE_SETTLE_BITS))))
+    seg, start, prev_ph, prev_code = [], n_bits - lead, segments[0][0], segments[0][1]
     for ph, code in segments:
         k0 = start
         if code != prev_code:            # a settle copy at the new code and phase
@@ -228,7 +252,7 @@ def scan_stream(segments, seed_bits: int = ch.SEED_PRBS, min_bits: int = WINDOW_
         x2 = start + last + ph + QUIET_LAG_UI
         seg.append((k0, x1, x2, ph, code, blk["n"]))
         prev_ph, prev_code, start = ph, code, start + n_bits
-    bits = blk["bits"] * (start // n_bits)
+    bits = blk["bits"][lead:] + blk["bits"] * ((start - (n_bits - lead)) // n_bits)
     k_last = start - n_bits + last           # the last edge's boundary
     edge = k_last + seg[-1][3]
     idle = (edge + IDLE_FROM_UI, edge + IDLE_TO_UI)

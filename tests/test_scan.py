@@ -63,10 +63,11 @@ def test_scan_block_longer_window_raises_or_grows():
 def test_scan_stream_six_phases_round_the_ui_at_code_32():
     bits, seg, idle = scan.scan_stream(scan.SEGMENTS)
     n, last = len(BLK["bits"]), BLK["edges"][-1]
+    lead = 8                      # the copy's tail from bit 8: its last edge 16 - 2.5 UI in
     assert [s[4] for s in seg] == [32] * 6
     assert [s[3] for s in seg] == pytest.approx([1 / 12 + k / 6 for k in range(6)])
-    # a lead copy, then one copy a segment
-    assert [s[0] for s in seg] == [n * (j + 1) for j in range(6)]
+    # a lead, then one copy a segment
+    assert [s[0] for s in seg] == [n - lead + n * j for j in range(6)]
     for j, (k0, x1, x2, ph, code, ne) in enumerate(seg):
         prev_ph = seg[j - 1][3] if j else ph
         assert x1 == pytest.approx(k0 - n + last + prev_ph + scan.QUIET_LAG_UI)
@@ -77,10 +78,10 @@ def test_scan_stream_six_phases_round_the_ui_at_code_32():
     assert seg[0][1] >= CS
     # the copies' bits, then the data held from the last edge on
     k_last = seg[-1][0] + last
-    assert bits[:k_last] == (BLK["bits"] * 7)[:k_last]
+    assert bits[:k_last] == (BLK["bits"] * 7)[lead:lead + k_last]
     assert set(bits[k_last:]) == {bits[k_last]} and bits[k_last] != bits[k_last - 1]
     e = k_last + seg[-1][3]
-    assert idle == pytest.approx((e + 8.0, e + 20.0))
+    assert idle == pytest.approx((e + 4.0, e + 10.0))
     assert len(bits) >= idle[1] + 1
     # every window quiet at both ends: no data edge within 2.5 UI before or 0.3 UI after
     ph_of = np.empty(len(bits))
@@ -99,8 +100,9 @@ def test_scan_stream_code_change_gets_a_settle_copy_both_orders():
     n = len(BLK["bits"])
     _, a, _ = scan.scan_stream([(0.05, 32), (0.95, 32), (0.95, 0)])
     _, b, _ = scan.scan_stream([(0.05, 32), (0.95, 0), (0.05, 0)])
-    assert [s[0] for s in a] == [n, 2 * n, 3 * n]
-    assert [s[0] for s in b] == [n, 2 * n, 4 * n]
+    m = n - 8                                         # the lead
+    assert [s[0] for s in a] == [m, m + n, m + 2 * n]
+    assert [s[0] for s in b] == [m, m + n, m + 3 * n]
     # after the code step (at k0) the window waits for the settle copy
     assert a[2][1] - a[2][0] > n and a[2][1] - a[2][0] - n >= 0
     assert b[1][1] >= b[1][0] + CS and b[1][1] > b[1][0] + n - 1
