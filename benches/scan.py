@@ -135,8 +135,10 @@ WINDOW_MIN_BITS = 24
 WINDOW_MIN_EDGES = 12      # and at least this many data edges (the measured phase's mean)
 QUIET_LAG_UI = 2.5
 QUIET_LEAD_UI = 0.3
-CODE_SETTLE_BITS = 16      # before the first window, and after a code step (the DAC and
-                           # the pump's common mode)
+CODE_SETTLE_BITS = 16      # after a code step (the DAC and the pump's common mode)
+START_SETTLE_BITS = 24     # before the first window: the loop nodes' common mode, at vdd/2
+                           # from the start, settles to the pump's own over some 20 bits
+                           # after the first data edge (0.350 to 0.327 V at tt, seed 2)
 IDLE_FROM_UI = 4.0         # the data held after the last window: the idle current from 4 to
 IDLE_TO_UI = 10.0          # 10 UI after the last edge (the pulses end 2.5 UI after it; the
                            # detector bench's idle from 8 to 20 UI read the same to 0.05 nA)
@@ -220,11 +222,12 @@ def scan_block(seed_bits: int = ch.SEED_PRBS, min_bits: int = WINDOW_MIN_BITS) -
 def scan_stream(segments, seed_bits: int = ch.SEED_PRBS, min_bits: int = WINDOW_MIN_BITS):
     """The scan stream for SEGMENTS [(phase, code)]: copies of the PRBS7
     stretch scan_block gives, one a segment (after a lead, the copy's tail
-    from CODE_SETTLE_BITS before the first window, at the first segment's
+    from START_SETTLE_BITS before the first window, at the first segment's
     phase and code, and a settle copy before a segment whose code
     differs from the one before), then the data held at its last level.
     Returns (bits, seg, idle): segment j (k0, x1, x2, phase, code, n): its
-    phase and code from bit boundary k0 on (its first copy's first bit);
+    phase and code from bit boundary k0 on (its first copy's first bit; the
+    first segment's from the start);
     its window from x1 to x2 (UI from the first bit), quiet points
     QUIET_LAG_UI after the last edge of the copy before it and of its own
     copy, holding that copy's n edges; idle (a, b): IDLE_FROM_UI to
@@ -238,11 +241,11 @@ def scan_stream(segments, seed_bits: int = ch.SEED_PRBS, min_bits: int = WINDOW_
     junction = first + n_bits - last
     if CODE_SETTLE_BITS > last + QUIET_LAG_UI:
         raise cm.BenchError("scan_stream: a copy is shorter than the code settle")
-    # the lead: the copy's tail from the bit that leaves CODE_SETTLE_BITS to the first window
-    lead = max(0, min(n_bits - 1, int(math.floor(last + QUIET_LAG_UI - CODE_SETTLE_BITS))))
+    # the lead: the copy's tail from the bit that leaves START_SETTLE_BITS to the first window
+    lead = max(0, min(n_bits - 1, int(math.floor(last + QUIET_LAG_UI - START_SETTLE_BITS))))
     seg, start, prev_ph, prev_code = [], n_bits - lead, segments[0][0], segments[0][1]
     for ph, code in segments:
-        k0 = start
+        k0 = start if seg else 0          # the lead sends the first segment's phase and code
         if code != prev_code:            # a settle copy at the new code and phase
             prev_ph, start = ph, start + n_bits
         if junction < QUIET_LAG_UI + QUIET_LEAD_UI + max(0.0, prev_ph - ph):

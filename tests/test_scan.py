@@ -63,19 +63,22 @@ def test_scan_block_longer_window_raises_or_grows():
 def test_scan_stream_six_phases_round_the_ui_at_code_32():
     bits, seg, idle = scan.scan_stream(scan.SEGMENTS)
     n, last = len(BLK["bits"]), BLK["edges"][-1]
-    lead = 8                      # the copy's tail from bit 8: its last edge 16 - 2.5 UI in
+    lead = 0                      # a whole copy: its last edge 24 - 2.5 UI in
     assert [s[4] for s in seg] == [32] * 6
     assert [s[3] for s in seg] == pytest.approx([1 / 12 + k / 6 for k in range(6)])
-    # a lead, then one copy a segment
-    assert [s[0] for s in seg] == [n - lead + n * j for j in range(6)]
+    # a lead, then one copy a segment; the first segment's phase from the start
+    assert [s[0] for s in seg] == [0] + [n - lead + n * j for j in range(1, 6)]
     for j, (k0, x1, x2, ph, code, ne) in enumerate(seg):
         prev_ph = seg[j - 1][3] if j else ph
-        assert x1 == pytest.approx(k0 - n + last + prev_ph + scan.QUIET_LAG_UI)
-        assert x2 == pytest.approx(k0 + last + ph + scan.QUIET_LAG_UI)
+        c0 = k0 if j else n - lead                     # the segment's own copy
+        assert x1 == pytest.approx(c0 - n + last + prev_ph + scan.QUIET_LAG_UI)
+        assert x2 == pytest.approx(c0 + last + ph + scan.QUIET_LAG_UI)
         assert ne == BLK["n"]
         if j:
             assert x1 == seg[j - 1][2]                        # back to back
-    assert seg[0][1] >= CS
+    assert seg[0][1] >= scan.START_SETTLE_BITS
+    # the lead sends edges (the loop nodes settle on them), at the first phase
+    assert any(bits[k] != bits[k - 1] for k in range(1, 4))
     # the copies' bits, then the data held from the last edge on
     k_last = seg[-1][0] + last
     assert bits[:k_last] == (BLK["bits"] * 7)[lead:lead + k_last]
@@ -100,12 +103,13 @@ def test_scan_stream_code_change_gets_a_settle_copy_both_orders():
     n = len(BLK["bits"])
     _, a, _ = scan.scan_stream([(0.05, 32), (0.95, 32), (0.95, 0)])
     _, b, _ = scan.scan_stream([(0.05, 32), (0.95, 0), (0.05, 0)])
-    m = n - 8                                         # the lead
-    assert [s[0] for s in a] == [m, m + n, m + 2 * n]
-    assert [s[0] for s in b] == [m, m + n, m + 3 * n]
+    m = n                                             # the lead: a whole copy
+    assert [s[0] for s in a] == [0, m + n, m + 2 * n]
+    assert [s[0] for s in b] == [0, m + n, m + 3 * n]
     # after the code step (at k0) the window waits for the settle copy
     assert a[2][1] - a[2][0] > n and a[2][1] - a[2][0] - n >= 0
     assert b[1][1] >= b[1][0] + CS and b[1][1] > b[1][0] + n - 1
+    assert a[0][1] >= scan.START_SETTLE_BITS
     assert b[2][1] == b[1][2]
     assert a[1][1] == a[0][2] and a[2][1] > a[1][2]
 
