@@ -24,7 +24,7 @@ fixed seeds 1..SEEDS:
   idle + (64/127)(width/edges)(window - idle)) is the PRBS7 period's mean
   current: the detector and pump's averaged current, every idle current
   included. The idle current is read after the last window with the data
-  held (4 to 10 UI after the last edge). This reads
+  held (8 to 14 UI after the last edge). This reads
   the 127-bit means of the earlier form to a few nA
   (docs/notes/scan-cost.md; --rereduce DIR gives both on an earlier run).
 - the DAC deck: the lane's cpdac and PLL pump (enabled, inputs idle; the
@@ -139,9 +139,10 @@ CODE_SETTLE_BITS = 16      # after a code step (the DAC and the pump's common mo
 START_SETTLE_BITS = 24     # before the first window: the loop nodes' common mode, at vdd/2
                            # from the start, settles to the pump's own over some 20 bits
                            # after the first data edge (0.350 to 0.327 V at tt, seed 2)
-IDLE_FROM_UI = 4.0         # the data held after the last window: the idle current from 4 to
-IDLE_TO_UI = 10.0          # 10 UI after the last edge (the pulses end 2.5 UI after it; the
-                           # detector bench's idle from 8 to 20 UI read the same to 0.05 nA)
+IDLE_FROM_UI = 8.0         # the data held after the last window: the idle current from 8 to
+IDLE_TO_UI = 14.0          # 14 UI after the last edge (the detector bench's from 8; at fast,
+                           # seed 1, a latch near the jump gave a pulse of 110 nA 5 to 7 UI
+                           # after the last edge, which a window from 4 UI read as idle)
 CODE_EDGE_S = 30e-12
 SEEDS = 4                  # seeds 1..4: the lane's seed and three more
 SCAN_BITS = 1e7            # bits a code of the margin scan (the bathtub's stated count)

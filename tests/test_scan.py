@@ -84,7 +84,7 @@ def test_scan_stream_six_phases_round_the_ui_at_code_32():
     assert bits[:k_last] == (BLK["bits"] * 7)[lead:lead + k_last]
     assert set(bits[k_last:]) == {bits[k_last]} and bits[k_last] != bits[k_last - 1]
     e = k_last + seg[-1][3]
-    assert idle == pytest.approx((e + 4.0, e + 10.0))
+    assert idle == pytest.approx((e + 8.0, e + 14.0))
     assert len(bits) >= idle[1] + 1
     # every window quiet at both ends: no data edge within 2.5 UI before or 0.3 UI after
     ph_of = np.empty(len(bits))
