@@ -1,7 +1,10 @@
 """The margin scan's reductions (benches/scan.py) on synthetic inputs with
-known answers: the segments of the scan stream and their settles, the code
-drivers' PWL, the phase unwrapped about the set phase, each segment's
-measured phase and mean current from a synthetic clock and data, the zero
+known answers: the PRBS7 stretch each segment sends, the segments of the
+scan stream, their quiet windows and settles, the code drivers' PWL, the
+window's mean scaled to the period's, the phase unwrapped about the set
+phase, each segment's measured phase and mean current from a synthetic
+clock and data, both reductions on a transient of the earlier form, the
+bathtub's loop and its map against model/budget.py margin_scan, the zero
 of a code's current, the two reaches and their signs, the zeros moved by
 the DAC's steps, the trimmed offset code, the map's CSV and the DAC deck's
 text (built, never run). Garbled or missing inputs raise."""
@@ -19,7 +22,7 @@ from benches.common import BenchError
 
 UI = scan.UI
 P = scan.PRBS7_PERIOD            # 127
-CS = scan.CODE_SETTLE_BITS       # 16: before the first window, and after a code step
+CS = scan.CODE_SETTLE_BITS       # 16: after a code step
 BLK = scan.scan_block()
 
 
