@@ -93,8 +93,9 @@ import os
 import sys
 from pathlib import Path
 
-# the bathtub's arithmetic on one thread: numpy's BLAS threads doubled its CPU
-# seconds (28 against 51 s for the 64 offset codes at tt) for no time gained
+# the bathtub's arithmetic on one thread when run on its own (the sign-off sets
+# these itself): numpy's BLAS threads doubled its CPU seconds in a plain run
+# (51 against 28 s for margin_scan's 64 offset codes on the committed tt record)
 for _v in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
     os.environ.setdefault(_v, "1")
 
