@@ -20,9 +20,7 @@ voltage); the fd curve, the hold drift and most of the pump curves went
 unread, and the detector bench measured again what the lane seed's scan
 transient holds. Each scan transient averaged every phase over a whole
 PRBS7 period (127 bits): 6 x 129 + 16 bits, and 2 x 129 + 16 more for the
-two gap points when an end code had no zero (seeds 1 and 2 at tt). The
-bathtub's numpy ran several BLAS threads: 51 CPU s for its 64 offset codes
-against 28 s on one thread (the committed tt record).
+two gap points when an end code had no zero (seeds 1 and 2 at tt).
 
 Fix (benches/scan.py):
 - Only the parts the bathtub reads, at the lane's draw: ring_record,
@@ -41,9 +39,11 @@ Fix (benches/scan.py):
   after its own last edge (the edges' err and ref pulses whole inside it,
   no edge within 0.3 UI after either end), and its mean is scaled to the
   period's density: idle + (64/127)(width/14)(window - idle), the idle
-  current read with the data held 4 to 10 UI after the last edge. 179 bits
-  a transient, 84 for the gap points.
-- The bathtub's arithmetic on one BLAS thread.
+  current read with the data held 8 to 14 UI after the last edge. 183 bits
+  a transient, 88 for the gap points (the old form: 791 and 275).
+- The bathtub's arithmetic on one BLAS thread when the bench runs on its
+  own (the sign-off sets this itself): margin_scan's 64 offset codes on the
+  committed tt record took 51 CPU s in a plain run, 28 s on one thread.
 
 Why the window reads the period's mean: over whole pulses the detector
 and pump's charge is a charge a transition, independent of the pattern
@@ -77,20 +77,69 @@ Every point on the falling branches within 10 nA; the zeros within
 points stay as they were (docs/notes/scan-branch.md): the branch's ends
 decide whether an end code has a zero, and fewer phases would move them.
 
-A first form of the new stream held the data for the lead (its edges came
-from the first segment's bit on): the loop nodes' common mode, started at
-vdd/2, then settled to the pump's own (0.350 to 0.327 V at seed 2) inside
-the first window, -70 nA at 0.083 UI. The lead now sends its edges and the
-first window starts 24 UI in.
+Two slips of the first forms, each seen at one seed: a lead that held
+the data (its edges came from the first segment's bit on) let the loop
+nodes' common mode, started at vdd/2, settle to the pump's own (0.350 to
+0.327 V at tt, seed 2) inside the first window, -70 nA at 0.083 UI; the
+lead now sends its edges and the first window starts 24 UI in (tt, seed
+1: +17 nA at 0.083 UI against the 127-bit mean, the zero of code 0 0.0027
+UI later). An idle window from 4 UI after the last edge read +37 nA at
+fast, seed 1: near the jump a latch resolved late and gave a pulse of 110
+nA 5 to 7 UI after the last edge; the window is now 8 to 14 UI after it
+(the detector bench's from 8). Such a late pulse also spills past a
+window's end where a phase sits at the jump; those points lie on the
+rising flank, outside the branch.
 
 Measured after (schematic, `USLOCK_JOBS=1 python3 -m benches.scan --corner
-C`, commit 4883a80, one corner at a time except slow beside tt and fast
-alone): see the table in the README's update of this run; at tt
-RESULTS_TT.
+C`, commit fb37d01, two runs at once on the loaded machine), against the
+sign-off's run of main above (tt) and the README's CI run (slow, fast):
+
+| figure | tt before / after | slow before / after | fast before / after |
+|---|---|---|---|
+| phase_reach_neg_ui | 0 / 0 (seed 2) | 0 / 0 (seed 2) | 0 / 0 (seed 2) |
+| phase_reach_pos_ui | 0.2816 / 0.2818 (seed 4) | 0.314 / 0.3147 (seed 4) | 0 / 0 (seed 1) |
+| bathtub_width_ui | 0.7831 / 0.7798 | 0.753 / 0.7516 | 0.782 / 0.7804 |
+| error-free cs codes | 1..61 / 2..62 | 3..59 / 5..61 | 2..60 / 2..60 |
+| drawn_sigma_mv | 10.91 / 10.91 | - / 10.91 | - / 10.91 |
+| cpu_s | 1711.4 / 532.4 | 1865 / 561.3 | 1775 / 530.0 |
+
+(slow and a second tt run, 519.9 CPU s with the same figures, ran side by
+side at a load of 6 to 7; the bathtub's error-free run at slow moved from
+3..59 to 5..61 with the lock phase, below.)
+
+Per seed (reach -neg / +pos, UI; "none": no lock point at that end code),
+after: tt nominal -0.3354 / +0.3165, seed 1 -0.4037 / +0.4135, seed 2 none
+/ +0.3753, seed 3 -0.3276 / +0.3336, seed 4 -0.3084 / +0.2818; fast
+nominal -0.3361 / +0.3109, seed 1 -0.4222 / none, seed 2 none / +0.4275,
+seed 3 -0.3275 / +0.3269, seed 4 -0.3080 / +0.2837; slow nominal -0.3703 /
++0.3483, seed 1 -0.4187 / +0.4315, seed 2 none / +0.4151, seed 3 -0.3786 /
++0.3639, seed 4 -0.3453 / +0.3147. Against the README's table every reach
+lies within 0.003 UI, and every end code with no lock point there has none
+here.
+
+Cost by part at tt (CPU s, after): ring 90.8, front end 14.6, filter 1.8,
+offset table 30.6, pump currents 1.7, scans 53.3 / 82.2 / 103.7 / 64.8 /
+63.6 (nominal, seeds 1 to 4; seeds 1 and 2 with the gap points), bathtub
+25.1. The machine's load moves it: the same code with the idle window 4 UI
+shorter took 459.8 CPU s at tt and 484.6 at slow an hour earlier (a load
+of about 5), its ring 57.7 / 51.1 s; at a load of 6 to 7 the bench runs
+520 to 560 CPU s, over the 500 s aim. The largest fixed parts are the
+ring's band table (49 s of wall time of the ring's 91 s in that run) and
+the bathtub's 64 tracking-error runs.
 
 The bathtub moved with its detector table: the lock phase is now the zero
-of the lane seed's six-phase branch (0.4891 UI at tt, where code 32's
+of the lane seed's six-phase branch (0.4892 UI at tt, where code 32's
 zero lies), where the detector bench's two ends, 0.05 and 0.95 UI, gave a
 line through +2.43 / -2.45 uA; the sampling instant moved 0.015 UI
-(2.7568 to 2.7718 UI), the error-free run from cs codes 1..61 to 2..62 and
-its width from 0.7831 to 0.7855 UI at tt.
+(2.7568 to 2.7717 UI at tt), the error-free run from cs codes 1..61 to
+2..62 (tt) and 3..59 to 5..61 (slow; lock phase 0.4767 UI). Kpd at the
+lock phase is the branch's local slope, 5.46 uA/UI at tt.
+
+What would cut it further, outside this bench's file: the ring's band
+table (one 13.6 ns transient, the largest fixed part) is read only for its
+tune band and that band's running state; a characterize.ring_record that
+skips kcm (two of its four lock-point runs, unread here) would save about
+6 s; the detector bench's lines start the loop nodes at vdd/2 where the
+pump holds them near 0.33 V, which costs the scan its 24-UI lead;
+model/budget.py tracking_error_ui runs a Python loop of about 40,000
+substeps for each of the 64 offset codes (25 to 41 s here).
