@@ -571,9 +571,10 @@ def test_run_fd_retries_only_a_failed_operating_point(monkeypatch, tmp_path):
         if len(calls) == 1:
             raise BenchError("ngspice fd failed (exit 0) in x: Error: The operating point could "
                              "not be simulated successfully.")
-        return "log"
-    monkeypatch.setattr(fdm.cm, "run_ngspice", fake)
-    assert fdm.run_fd(c, _fake_start(), 3.0, 1e-9, tmp_path / "a", 8e9) == "log"
+        return "log", 2.5
+    # the first try's CPU seconds are not known to the fake: only the second's come back
+    monkeypatch.setattr(fdm, "run_deck", fake)
+    assert fdm.run_fd(c, _fake_start(), 3.0, 1e-9, tmp_path / "a", 8e9) == ("log", 2.5)
     assert calls == [True, False]                 # source stepping, then ngspice's default
 
     calls.clear()
@@ -581,13 +582,13 @@ def test_run_fd_retries_only_a_failed_operating_point(monkeypatch, tmp_path):
     def broken(deck, folder, name, timeout_s=0):
         calls.append(1)
         raise BenchError("ngspice fd failed (exit 1) in x: Error: unknown subckt: cp")
-    monkeypatch.setattr(fdm.cm, "run_ngspice", broken)
+    monkeypatch.setattr(fdm, "run_deck", broken)
     with pytest.raises(BenchError, match="unknown subckt"):
         fdm.run_fd(c, _fake_start(), 3.0, 1e-9, tmp_path / "b", 8e9)
     assert calls == [1]                           # any other failure: no retry
 
     def never(deck, folder, name, timeout_s=0):
         raise BenchError("Error: Transient op failed, timestep too small")
-    monkeypatch.setattr(fdm.cm, "run_ngspice", never)
+    monkeypatch.setattr(fdm, "run_deck", never)
     with pytest.raises(BenchError, match="both ways"):
         fdm.run_fd(c, _fake_start(), 3.0, 1e-9, tmp_path / "c", 8e9)
