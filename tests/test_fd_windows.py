@@ -258,3 +258,22 @@ def test_knowledge_inconsistent_samples_are_not_known():
     k.add("s1", [0.1, 0.6], [True, False])
     b = k.brackets("s1")
     assert b is not None and b[0][0] == pytest.approx(0.1 - fd.PSI_WIDEN)
+
+
+def test_pause_reports_and_real_errors():
+    from benches.fd import is_pause_report
+    ok = ["16: condition met: stop  when time > 7e-10",
+          "doAnalyses: Too many iterations without convergence", "",
+          "tran simulation interrupted"]
+    assert is_pause_report(ok, 1)
+    ok2 = ["17: condition met: stop  when time > 9e-10", "doAnalyses: pause requested", "",
+           "simulation interrupted"]
+    assert is_pause_report(ok2, 1)
+    # the same message without a stop condition before it is a real failure
+    bad = ["Note: Source stepping completed", "doAnalyses: Too many iterations without convergence",
+           "", "tran simulation interrupted"]
+    assert not is_pause_report(bad, 1)
+    bad2 = ["16: condition met: stop  when time > 7e-10", "doAnalyses: Timestep too small", "",
+            "run simulation(s) aborted"]
+    assert not is_pause_report(bad2, 1)
+    assert not is_pause_report(["Error: unknown subckt"], 0)
