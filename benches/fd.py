@@ -13,18 +13,33 @@ current into the held filter as well):
   twice the ring, whose right answer is up), the average of v(up_p) -
   v(dn_p) over the window, the count of up and of down pulses in it, and
   the FLL pump's average current into its filter. A point is wrong when the
-  average or the current is zero or has the wrong sign.
+  average or the current is zero or has the wrong sign, or when its window
+  holds fewer than MIN_NET_PULSES = 2 net pulses in the right direction
+  (its sign then rests on fewer than two decisions: decided_wrong_count).
 
-Windows are sized by counting beats: the doubled ring phase beats at
-x * 8 GHz, and fd_logic gives one pulse at each of the sampled phasor's four
-quadrant crossings, four a beat. A window of N_BEATS = 0.6 beats holds 2.4
-crossings, so two or more at any start phase; above 3.85 % the longest
-PRBS7 gaps between rising edges (13 UI) step the doubled phase by more than
-half a turn and some steps read backwards, so there no window is shorter
-than T_MIN_S
-(the ideal-sampling model of `python3 -m benches.fd --model` gives the net
-crossings at every start phase for these windows). The ring's start phase
-(its .ic from one snapshot) differs from point to point.
+Windows (docs/notes/fd-adaptive-windows.md): the doubled ring phase beats
+at x * 8 GHz, and fd_logic gives one pulse at each of the sampled phasor's
+four quadrant crossings, four a beat; two consecutive crossings are one of
+each sampler (I and Q) a quadrant apart.
+- Below 3.85 % (no PRBS7 gap steps the phase by half a turn): the window
+  ends by the deck's stop rule (stop_lines) once two pulses, up or down
+  alike, have started after T_SETTLE_S (plus STOP_TAIL_S), and at
+  N_BEATS = 0.6 beats at the latest (the previous fixed window, which holds
+  two crossings at any start phase). The ring's start phase is placed
+  (place_start) so that, for every placement of the samplers' transitions
+  within what the earlier runs showed of them (PhaseKnowledge: every
+  sample of every run, the doubled phase at each rising data edge against
+  the sampler's value after it), the first crossing comes just after
+  T_SETTLE_S and the first two are single changes at two edges. The points
+  run from 2 % down to 0.2 %, so that each one's samples place the next.
+- Above 3.85 % (aliasing): a fixed window from the ideal count of
+  fd_logic's rule on the samples predicted from the learnt transitions, at
+  the point's own start phase (start_phases, not chosen for the window):
+  the shortest at whose end, and for ALIAS_HOLD_S more, it nets two or more
+  under every placement (alias_window_s); T_MIN_S = 8 ns when the model
+  gives none.
+The calibration deck (the ring's frequency in the fd deck) runs its data
+at CAL_OFFSET_PCT, so that its samples are the first knowledge.
 
 Prints (figure = value): wrong_sign_points, points, min_offset_pct (the
 larger of the two sides' smallest |x|), max_offset_pct (the smaller of the
@@ -33,7 +48,9 @@ pulse count, in the right direction); for information band, vctrl_v,
 f_cal_hz, and per point (tag p0p2, m8p0, ...) updn_mv_<tag>, duty_<tag>
 (average up minus down duty), up_pulses_<tag>, dn_pulses_<tag>,
 net_pulses_<tag>, fll_current_na_<tag>, f_ring_<tag>_hz,
-offset_meas_pct_<tag>; data_delay_ps (the fd's internal data delay d to dd,
+offset_meas_pct_<tag>, window_ns_<tag> (the window, after T_SETTLE_S) and
+cpu_s_<tag> (the CPU seconds of that point's ngspice run); windows_ns (their
+sum), cpu_s_points, cpu_s_cal, cpu_s_ring_start; data_delay_ps (the fd's internal data delay d to dd,
 mean over the points) with its min and max, pulse_width_ps (median width of
 the up and dn pulses at vdd/2) and bench_time_s; benches/common.py adds
 cpu_s (CPU seconds of the bench and of every ngspice run) at exit. Every
@@ -43,7 +60,7 @@ Bench circuit (every fd deck):
 - ring: band and vctrl found here (ring_start): two probe bands swept over
   the ring bench's vctrl points, the band whose tuning range is best
   balanced about 4 GHz estimated from them, vctrl searched in that band on
-  the ring bench's deck to within 0.1 % of 4 GHz; the last search run is the
+  the ring bench's deck to within 0.5 % of 4 GHz; the last search run is the
   snapshot whose .ic starts every fd deck (the ring running, no start-up).
   vc_p/vc_n from bench sources through 1 kohm with the loop filter's
   capacitance (as the ring bench); band bits CMOS levels through 1 kohm;
@@ -304,19 +321,19 @@ def rising_times(t, y) -> np.ndarray:
     return t[k] - y[k] * (t[k + 1] - t[k]) / (y[k + 1] - y[k])
 
 
-def edge_delay_s(t, a, b, t_from: float) -> float:
+def edge_delay_s(t, a, b, t_from: float, min_edges: int = 4) -> float:
     """Mean delay (s) from each rising zero crossing of A after T_FROM to the
     next rising crossing of B: the fd's data delay with A = v(d_p) - v(d_n)
     and B = v(xfd.dd_p) - v(xfd.dd_n). Raises on garbled input, on fewer
-    than 4 edges, or when a B edge is missing (more than half of A's
+    than MIN_EDGES (2 or more) edges, or when a B edge is missing (more than half of A's
     smallest spacing late)."""
     t, a, b = _waveform(t, a, b, what="edge_delay_s")
     ta = rising_times(t, a)
     tb = rising_times(t, b)
     ta = ta[(ta >= t_from) & (ta < (tb[-1] if tb.size else -np.inf))]
-    if ta.size < 4:
+    if min_edges < 2 or ta.size < min_edges:
         raise cm.BenchError(f"edge_delay_s: {ta.size} rising edges of a after {t_from:g} s "
-                            "with a following edge of b (4 needed)")
+                            f"with a following edge of b ({max(min_edges, 2)} needed)")
     nxt = tb[np.searchsorted(tb, ta, side="right")]
     dl = nxt - ta
     gap = np.min(np.diff(ta))
@@ -1367,13 +1384,20 @@ def run_point(c: dict, start: dict, x_pct: float, folder: Path, f_base_hz: float
     widths = np.concatenate([pulse_widths(t[sel], up[sel], vdd / 2),
                              pulse_widths(t[sel], dn[sel], vdd / 2)])
     t_win = t_end - T_SETTLE_S
+    te = source_rising_edges(x_pct, f_base_hz, t_end)
+    c0, c1 = edge_changes(t, w["v(xfd.s0_p)"] - w["v(xfd.s0_n)"],
+                          w["v(xfd.s1_p)"] - w["v(xfd.s1_n)"], te)
+    starts = np.concatenate([pulse_starts(t, y, 0.3 * vdd, 0.7 * vdd, T_SETTLE_S, t_end)
+                             for y in (up, dn)])
+    unmatched, which = pulse_decisions(starts, te, c0, c1)
     return {"x_pct": x_pct, "tag": tag, **fig, "f_ring_hz": f_ring,
+            "unmatched": unmatched, "samplers": len(which),
             "x_meas_pct": offset_meas_pct(f_base_hz * (1 + x_pct / 100), f_ring),
             "net": net_pulses(x_pct, fig["n_up"], fig["n_dn"]),
             "widths_s": widths, "t_avg_s": t_win, "beats": t_win / beat_s(x_pct),
             "phase": phase, "delay_s": edge_delay_s(t, w["v(d_p)"] - w["v(d_n)"],
                                                     w["v(xfd.dd_p)"] - w["v(xfd.dd_n)"],
-                                                    T_SETTLE_S),
+                                                    0.0, min_edges=2),
             "wall_s": time.time() - t0, "cpu_s": cpu, "adaptive": adaptive, "wave": w}
 
 
@@ -1482,6 +1506,71 @@ def run_points(c, start, folder, f_cal: float, know: PhaseKnowledge, jobs: int, 
     return res
 
 
+def edge_changes(t, s0_diff, s1_diff, te) -> tuple[np.ndarray, np.ndarray]:
+    """Per rising data edge TE (source times; the first has no change):
+    whether sampler s0 (S0_DIFF) and s1 (S1_DIFF) read, SAMPLE_READ_S
+    after it (at the run's end when that comes first: a pulse of that edge
+    starts after both samplers have settled), otherwise than after the
+    edge before. Raises on garbled input or an edge outside the run."""
+    t, s0_diff, s1_diff = _waveform(t, s0_diff, s1_diff, what="edge_changes")
+    te = np.asarray(te, float)
+    if te.size and (te.min() < t[0] or te.max() > t[-1]):
+        raise cm.BenchError("edge_changes: an edge outside the run")
+    tr = np.minimum(te + SAMPLE_READ_S, t[-1])
+    v0 = np.interp(tr, t, s0_diff) > 0
+    v1 = np.interp(tr, t, s1_diff) > 0
+    c0 = np.concatenate([[False], v0[1:] != v0[:-1]])
+    c1 = np.concatenate([[False], v1[1:] != v1[:-1]])
+    return c0, c1
+
+
+PULSE_MIN_LAG_S = 0.05e-9    # a pulse starts no sooner than this after its data edge
+
+
+def pulse_starts(t, y, lo: float, hi: float, t_from: float, t_to: float) -> np.ndarray:
+    """Start times (s) of the pulses pulse_count counts: the first sample
+    above HI after Y was last below LO, starting in [T_FROM, T_TO]."""
+    t, y = _waveform(t, y, what="pulse_starts")
+    m = _window(t, t_from, t_to, "pulse_starts")
+    out, state = [], None
+    for tk, v in zip(t[m], y[m]):
+        if v < lo:
+            state = False
+        elif v > hi:
+            if state is False:
+                out.append(tk)
+            state = True
+    return np.asarray(out)
+
+
+def pulse_decisions(starts, te, c0, c1) -> tuple[int, set]:
+    """For pulse start times STARTS: (count of pulses that follow no
+    sampler change, the samplers {'s0', 's1'} whose change the others
+    follow). A pulse follows the latest rising edge TE at least
+    PULSE_MIN_LAG_S before it when it starts within PULSE_LAG_S of it and
+    a sampler changed there (C0, C1 of edge_changes)."""
+    te = np.asarray(te, float)
+    unmatched, which = 0, set()
+    for ts in np.asarray(starts, float):
+        k = int(np.searchsorted(te, ts - PULSE_MIN_LAG_S, side="right")) - 1
+        if k < 0 or ts - te[k] > PULSE_LAG_S or not (c0[k] or c1[k]):
+            unmatched += 1
+            continue
+        which |= ({"s0"} if c0[k] else set()) | ({"s1"} if c1[k] else set())
+    return unmatched, which
+
+
+def decisions_wrong(unmatched: int, samplers: int, adaptive: bool) -> bool:
+    """True when a point's pulses are not all the detector's decisions: a
+    pulse in its window follows no sampler change (UNMATCHED > 0), or, for
+    an adaptive point, its pulses do not come from both samplers (SAMPLERS
+    < 2: the window did not cross one I and one Q boundary)."""
+    for n in (unmatched, samplers):
+        if isinstance(n, bool) or not isinstance(n, (int, np.integer)) or n < 0:
+            raise cm.BenchError(f"decisions_wrong: count {n!r}")
+    return unmatched > 0 or (bool(adaptive) and samplers < 2)
+
+
 def decided_wrong_count(points) -> int:
     """Count of points (x_pct, n_up, n_dn, value, [value, ...]) that are
     wrong: a value with the wrong sign or zero (sign_right), or fewer than
@@ -1562,7 +1651,7 @@ def current_curve(c: dict, folder: Path, offsets_pct, *, start: dict | None = No
     'f_hz'}), or None for a ring start of this bench's own (ring_start,
     about 2 CPU minutes). No calibration deck: each point's offset is read
     in its own run. Cost: about 12 to 15 CPU seconds per simulated ns
-    (beats plus 0.6 ns) and 1.5 s for the operating point, a deck.
+    (beats plus T_SETTLE_S, 0.5 ns) and 1.5 s for the operating point, a deck.
 
     Returns {'offset_pct' (measured), 'offset_nominal_pct', 'duty',
     'current_a', 'beats', 'window_s', 'f_ring_hz', 'sigma_v' (the draw read
@@ -1672,6 +1761,8 @@ def main(argv=None) -> int:
             cm.figure(f"offset_meas_pct_{tag}", r["x_meas_pct"], "{:.4f}")
             cm.figure(f"window_ns_{tag}", r["t_avg_s"] * 1e9, "{:.3f}")
             cm.figure(f"cpu_s_{tag}", r["cpu_s"], "{:.1f}")
+            cm.figure(f"unmatched_pulses_{tag}", r["unmatched"], "{:d}")
+            cm.figure(f"samplers_{tag}", r["samplers"], "{:d}")
         delays = [r["delay_s"] * 1e12 for r in rows]
         cm.figure("data_delay_ps", float(np.mean(delays)), "{:.2f}")
         cm.figure("data_delay_min_ps", min(delays), "{:.2f}")
@@ -1686,9 +1777,16 @@ def main(argv=None) -> int:
         lo, hi = offset_span(xs)
         x_worst, n_worst = min_net_pulses([(r["x_pct"], r["n_up"], r["n_dn"]) for r in rows])
         print(f"# worst net margin: {n_worst} pulses at {x_worst:+g} %", flush=True)
-        cm.figure("wrong_sign_points",
-                  decided_wrong_count([(r["x_pct"], r["n_up"], r["n_dn"], r["avg_v"],
-                                        r["current_a"]) for r in rows]), "{:d}")
+        bad_dec = [r["tag"] for r in rows
+                   if decisions_wrong(r["unmatched"], r["samplers"], r["adaptive"])]
+        if bad_dec:
+            print("# points whose pulses are not all decisions of both samplers: "
+                  + ", ".join(bad_dec), flush=True)
+        wrong = decided_wrong_count([(r["x_pct"], r["n_up"], r["n_dn"], r["avg_v"],
+                                      r["current_a"]) for r in rows
+                                     if r["tag"] not in bad_dec]) if len(bad_dec) < len(rows) else 0
+        cm.figure("wrong_sign_points", wrong + len(bad_dec), "{:d}")
+        cm.figure("unmatched_pulses", sum(r["unmatched"] for r in rows), "{:d}")
         cm.figure("windows_ns", sum(r["t_avg_s"] for r in rows) * 1e9, "{:.3f}")
         cm.figure("cpu_s_points", sum(r["cpu_s"] for r in rows), "{:.1f}")
         cm.figure("cpu_s_cal", cpu_cal, "{:.1f}")

@@ -592,3 +592,14 @@ def test_run_fd_retries_only_a_failed_operating_point(monkeypatch, tmp_path):
     monkeypatch.setattr(fdm, "run_deck", never)
     with pytest.raises(BenchError, match="both ways"):
         fdm.run_fd(c, _fake_start(), 3.0, 1e-9, tmp_path / "c", 8e9)
+
+
+def test_edge_delay_two_edges_when_asked():
+    t = np.arange(0, 1.2e-9, 1e-12)
+    a = np.sin(2 * np.pi * 2e9 * t)                  # rising at 0, 0.5, 1.0 ns
+    b = np.sin(2 * np.pi * 2e9 * (t - 30e-12))
+    assert edge_delay_s(t, a, b, 0.2e-9, min_edges=1 + 1) == pytest.approx(30e-12, abs=2e-14)
+    with pytest.raises(BenchError):
+        edge_delay_s(t, a, b, 0.2e-9)                # four wanted by default
+    with pytest.raises(BenchError):
+        edge_delay_s(t, a, b, 0.0, min_edges=1)

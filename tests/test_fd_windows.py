@@ -277,3 +277,41 @@ def test_pause_reports_and_real_errors():
             "run simulation(s) aborted"]
     assert not is_pause_report(bad2, 1)
     assert not is_pause_report(["Error: unknown subckt"], 0)
+
+
+def test_plan_point_falls_back_to_the_spread_phase_and_the_cap():
+    from benches.fd import plan_point
+    empty = PhaseKnowledge()
+    p = plan_point(0.5, FB, F, empty, 0.3, {})
+    assert p["adaptive"] and p["phase"] == 0.3 and p["pred"] is None
+    assert p["cap"] == pytest.approx(fd.t_window_s(0.5))
+    q = plan_point(-8.0, FB, F, empty, 0.7, {})
+    assert not q["adaptive"] and q["phase"] == 0.7 and q["cap"] == pytest.approx(fd.T_MIN_S)
+    know, _, _ = _ideal_knowledge()
+    r = plan_point(8.0, FB, F, know, 0.1, {})
+    assert not r["adaptive"] and r["phase"] == 0.1 and r["cap"] < fd.T_MIN_S
+    s = plan_point(1.0, FB, F, know, 0.1, {})
+    assert s["adaptive"] and s["pred"] is not None and s["first"].startswith(("s0", "s1"))
+
+
+def test_pulse_decisions_match_pulses_to_sampler_changes():
+    from benches.fd import decisions_wrong, edge_changes, pulse_decisions, pulse_starts
+    t = np.arange(0, 3e-9, 1e-12)
+    te = np.array([0.2e-9, 1.0e-9, 2.0e-9])
+    s0 = np.where(t < 1.03e-9, 0.3, -0.3)             # s0 changes at the second edge
+    s1 = np.where(t < 2.06e-9, -0.3, 0.3)             # s1 at the third
+    c0, c1 = edge_changes(t, s0, s1, te)
+    assert list(c0) == [False, True, False] and list(c1) == [False, False, True]
+    up = np.where(((t > 1.16e-9) & (t < 1.23e-9)) | ((t > 2.17e-9) & (t < 2.24e-9)), 0.7, 0.0)
+    st = pulse_starts(t, up, 0.21, 0.49, 0.5e-9, 3e-9 - 1e-12)
+    assert np.allclose(st, [1.161e-9, 2.171e-9], atol=2e-12)
+    assert pulse_decisions(st, te, c0, c1) == (0, {"s0", "s1"})
+    # a pulse with no change before it, and one too late after its edge
+    assert pulse_decisions(np.array([0.35e-9, 1.45e-9]), te, c0, c1) == (2, set())
+    assert pulse_decisions(st[:1], te, c0, c1) == (0, {"s0"})
+    assert not decisions_wrong(0, 2, True) and decisions_wrong(0, 1, True)
+    assert not decisions_wrong(0, 1, False) and decisions_wrong(1, 2, False)
+    with pytest.raises(BenchError):
+        decisions_wrong(-1, 2, True)
+    with pytest.raises(BenchError):
+        edge_changes(t, s0, s1, np.array([3.5e-9]))
