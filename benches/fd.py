@@ -735,9 +735,10 @@ def place_start(x_pct: float, f_base_hz: float, f_ring_hz: float, know: PhaseKno
     within STRADDLE_S before T_SETTLE_S; of the P_GRID phases that qualify,
     the one whose second crossing comes soonest at the latest (within 20 ps,
     the first crossing at the transition USED least: {id: count}). Returns
-    (phase, t_first_early, t_second_late, first_id), first_id 's0:0' ..
-    's1:1' (sampler, bracket) or '?' when the placements differ; None when
-    a sampler's transitions are not known or no phase qualifies."""
+    (phase, t_first_early, t_second_late, first_id, t_second_early),
+    first_id 's0:0' .. 's1:1' (sampler, bracket) or '?' when the
+    placements differ; None when a sampler's transitions are not known or
+    no phase qualifies. The times are data edges (source), absolute."""
     b0, b1 = know.brackets("s0"), know.brackets("s1")
     if b0 is None or b1 is None:
         return None
@@ -752,6 +753,7 @@ def place_start(x_pct: float, f_base_hz: float, f_ring_hz: float, know: PhaseKno
     ok = np.ones(P_GRID, bool)
     t1 = np.full(P_GRID, np.inf)
     t2 = np.full(P_GRID, -np.inf)
+    t2e = np.full(P_GRID, np.inf)
     ids = [set() for _ in range(P_GRID)]
     rows = np.arange(P_GRID)
     rising = x_pct < 0
@@ -771,6 +773,7 @@ def place_start(x_pct: float, f_base_hz: float, f_ring_hz: float, know: PhaseKno
         ok &= ~(c0[rows, k1] & c1[rows, k1]) & ~(c0[rows, k2] & c1[rows, k2])
         t1 = np.minimum(t1, np.where(has2, tk[k1], np.inf))
         t2 = np.maximum(t2, np.where(has2, tk[k2], np.inf))
+        t2e = np.minimum(t2e, np.where(has2, tk[k2], np.inf))
         for r in np.nonzero(ok)[0]:
             j = k1[r]
             if c0[r, j]:
@@ -785,7 +788,7 @@ def place_start(x_pct: float, f_base_hz: float, f_ring_hz: float, know: PhaseKno
         fid = next(iter(ids[r])) if len(ids[r]) == 1 else "?"
         key = (round(t2[r] * 1e12 / 20.0), used.get(fid, 0), t2[r])
         if best is None or key < best[0]:
-            best = (key, float(ps[r]), float(t1[r]), float(t2[r]), fid)
+            best = (key, float(ps[r]), float(t1[r]), float(t2[r]), fid, float(t2e[r]))
     return best[1:]
 
 
@@ -1028,7 +1031,7 @@ def tap_load(name: str, node_p: str, node_n: str, fins: int) -> list[str]:
 def fd_deck(c: dict, start: dict, x_pct: float, t_stop: float, wfile: str,
             f_base_hz: float, phase: float = 0.0, pre: str = "",
             source_stepping: bool = True, vcf_cm: float | None = None,
-            stop_pulses: int = 0) -> str:
+            stop_pulses: int = 0, first_check: float | None = None) -> str:
     """The fd deck (the module docstring's bench circuit) at offset X_PCT
     from F_BASE_HZ, run to T_STOP, the ring started from START's snapshot
     at PHASE. PRE: .control lines before the transient (a draw's alter and
@@ -1038,7 +1041,8 @@ def fd_deck(c: dict, start: dict, x_pct: float, t_stop: float, wfile: str,
     VCF_CM: the common mode (V) the FLL pump's filter starts at (default
     vdd/2; its differential starts at 0). STOP_PULSES > 0: the run ends
     early (stop_lines) once that many up or dn pulses have started after
-    T_SETTLE_S, the last STOP_TAIL_S before; T_STOP is then its cap."""
+    T_SETTLE_S, the last STOP_TAIL_S before (looking from FIRST_CHECK on);
+    T_STOP is then its cap."""
     vdd = c["vdd"]
     vcm = vdd / 2
     vc = start["vctrl"]
@@ -1100,7 +1104,7 @@ def fd_deck(c: dict, start: dict, x_pct: float, t_stop: float, wfile: str,
     lines += [ln for ln in pre.splitlines() if ln.strip()]
     lines += [f"save {' '.join(VECS)}"]
     if stop_pulses:
-        lines += stop_lines(t_stop, vdd, stop_pulses)
+        lines += stop_lines(t_stop, vdd, stop_pulses, first_check)
     else:
         lines += [f"tran {TSTEP_S:g} {t_stop:.6g} 0 {TSTEP_S:g}"]
     lines += ["set wr_singlescale",
@@ -1110,9 +1114,11 @@ def fd_deck(c: dict, start: dict, x_pct: float, t_stop: float, wfile: str,
     return "\n".join(lines)
 
 
-def stop_lines(t_cap: float, vdd: float, n_pulses: int) -> list[str]:
+def stop_lines(t_cap: float, vdd: float, n_pulses: int,
+               first_check: float | None = None) -> list[str]:
     """.control lines of the in-deck stop rule: the transient to T_CAP,
-    paused every STOP_CHUNK_S from T_SETTLE_S on; at each pause the rising
+    paused every STOP_CHUNK_S from FIRST_CHECK (T_SETTLE_S + STOP_CHUNK_S
+    when None or sooner; each pause costs ngspice about three time points); at each pause the rising
     crossings of v(up_p) and of v(dn_p) through vdd/2 after T_SETTLE_S and
     at least STOP_TAIL_S before the pause are counted, and the run ends
     once they reach N_PULSES (up and dn alike: the rule does not look at
@@ -1122,7 +1128,12 @@ def stop_lines(t_cap: float, vdd: float, n_pulses: int) -> list[str]:
     if not t_cap > T_SETTLE_S + STOP_CHUNK_S:
         raise cm.BenchError(f"stop_lines: cap {t_cap!r} s not after the settle")
     thr = vdd / 2
-    return [f"let fd_tchk = {T_SETTLE_S + STOP_CHUNK_S:.6g}",
+    t1 = T_SETTLE_S + STOP_CHUNK_S
+    if first_check is not None:
+        t1 = max(t1, _finite(first_check, "stop_lines first check"))
+    if not t1 < t_cap:
+        raise cm.BenchError(f"stop_lines: first look {t1:g} s not before the cap {t_cap:g} s")
+    return [f"let fd_tchk = {t1:.6g}",
             "stop when time > $&fd_tchk",
             f"tran {TSTEP_S:g} {t_cap:.6g} 0 {TSTEP_S:g}",
             "let fd_done = 0",
@@ -1236,7 +1247,7 @@ OP_FAILED = ("operating point could not be simulated", "initial timepoint", "op 
 
 def run_fd(c: dict, start: dict, x_pct: float, t_stop: float, sub: Path, f_base_hz: float,
            phase: float = 0.0, pre: str = "", vcf_cm: float | None = None,
-           stop_pulses: int = 0) -> tuple[str, float]:
+           stop_pulses: int = 0, first_check: float | None = None) -> tuple[str, float]:
     """Run one fd deck in SUB (its waveform fd.txt; STOP_PULSES: fd_deck's
     stop rule) and return (log, CPU seconds of its ngspice runs): the t = 0
     operating point by source stepping, and once more with ngspice's
@@ -1248,7 +1259,8 @@ def run_fd(c: dict, start: dict, x_pct: float, t_stop: float, sub: Path, f_base_
         try:
             log, s = run_deck(fd_deck(c, start, x_pct, t_stop, "fd.txt", f_base_hz, phase, pre,
                                       source_stepping=fast, vcf_cm=vcf_cm,
-                                      stop_pulses=stop_pulses), sub, "fd")
+                                      stop_pulses=stop_pulses, first_check=first_check),
+                              sub, "fd")
             return log, cpu + s
         except cm.BenchError as exc:
             if not any(m in str(exc).lower() for m in OP_FAILED):
@@ -1348,9 +1360,10 @@ def window_figures(t, up, dn, vcz, vfp, vfn, caps: dict, vdd: float, t_from: flo
 
 
 def _run_point_waves(c, start, x_pct, folder, f_base_hz, t_stop, phase, tag, pre,
-                     vcf_cm=None, stop_pulses=0):
+                     vcf_cm=None, stop_pulses=0, first_check=None):
     sub = folder / tag
-    log, cpu = run_fd(c, start, x_pct, t_stop, sub, f_base_hz, phase, pre, vcf_cm, stop_pulses)
+    log, cpu = run_fd(c, start, x_pct, t_stop, sub, f_base_hz, phase, pre, vcf_cm, stop_pulses,
+                      first_check)
     d = _read_run(sub / "fd.txt")
     caps = {k: cm.meas(log, f"@c.xlf.{k}[capacitance]") for k in LPF_CAPS}
     caps["ccm_p"] += ringb.C_VC_F                  # the bench's lumped loads on the nodes
@@ -1360,7 +1373,7 @@ def _run_point_waves(c, start, x_pct, folder, f_base_hz, t_stop, phase, tag, pre
 
 def run_point(c: dict, start: dict, x_pct: float, folder: Path, f_base_hz: float,
               t_cap: float, phase: float, name: str | None = None,
-              adaptive: bool = False) -> dict:
+              adaptive: bool = False, first_check: float | None = None) -> dict:
     """One fd deck at offset X_PCT, ring start PHASE: a window of T_CAP after
     T_SETTLE_S, or (ADAPTIVE) one that ends by the stop rule once
     MIN_NET_PULSES pulses have come (stop_lines), T_CAP at the most; its
@@ -1370,7 +1383,8 @@ def run_point(c: dict, start: dict, x_pct: float, folder: Path, f_base_hz: float
     t_stop = T_SETTLE_S + t_cap
     t0 = time.time()
     log, d, caps, cpu = _run_point_waves(c, start, x_pct, folder, f_base_hz, t_stop, phase, tag,
-                                         "", stop_pulses=MIN_NET_PULSES if adaptive else 0)
+                                         "", stop_pulses=MIN_NET_PULSES if adaptive else 0,
+                                         first_check=first_check)
     w = _cols(d)
     t = w["t"]
     t_end = float(t[-1]) if adaptive else t_stop
@@ -1454,11 +1468,30 @@ def plan_point(x_pct: float, f_base_hz: float, f_cal: float, know: PhaseKnowledg
         if pl is None:
             return {"phase": spread_phase, "cap": cap, "adaptive": True, "pred": None,
                     "first": "-"}
-        return {"phase": pl[0], "cap": cap, "adaptive": True, "pred": (pl[1], pl[2]),
+        return {"phase": pl[0], "cap": cap, "adaptive": True, "pred": (pl[1], pl[2], pl[4]),
                 "first": pl[3]}
     win = alias_window_s(x_pct, f_base_hz, f_cal, know, spread_phase, cap)
     return {"phase": spread_phase, "cap": cap if win is None else win, "adaptive": False,
             "pred": None, "first": "model" if win is not None else "cap"}
+
+
+FIRST_CHECK_MARGIN = 0.1     # the stop rule's first look comes this fraction of the time from
+                             # the settle to the predicted earliest second crossing before it
+
+
+def first_check_s(pred) -> float | None:
+    """When the stop rule first looks at the pulses (absolute, s), from a
+    placement's prediction PRED (t_first_early, t_second_late,
+    t_second_early): FIRST_CHECK_MARGIN of the way from T_SETTLE_S to the
+    earliest second crossing before it; None (from the settle on) without a
+    prediction. A second crossing that comes sooner ends the run late, never
+    early."""
+    if pred is None:
+        return None
+    t2e = _finite(pred[2], "first_check_s")
+    if not t2e > T_SETTLE_S:
+        return None
+    return T_SETTLE_S + (1.0 - FIRST_CHECK_MARGIN) * (t2e - T_SETTLE_S)
 
 
 def run_points(c, start, folder, f_cal: float, know: PhaseKnowledge, jobs: int, xs) -> dict:
@@ -1478,7 +1511,8 @@ def run_points(c, start, folder, f_cal: float, know: PhaseKnowledge, jobs: int, 
             used[plans[x]["first"]] = used.get(plans[x]["first"], 0) + 1
         with ThreadPoolExecutor(max_workers=max(1, min(jobs, len(group)))) as ex:
             futs = {x: ex.submit(run_point, c, start, x, folder, f_base, plans[x]["cap"],
-                                 plans[x]["phase"], point_tag(x), plans[x]["adaptive"])
+                                 plans[x]["phase"], point_tag(x), plans[x]["adaptive"],
+                                 first_check_s(plans[x]["pred"]))
                     for x in group}
             for x in group:
                 try:

@@ -157,7 +157,7 @@ def _events(x, phase, phi, tau_turns, t_stop):
 def test_place_start_puts_two_single_crossings_right_after_the_settle(x):
     know, phi, tau = _ideal_knowledge()
     cap = fd.T_SETTLE_S + fd.t_window_s(x)
-    ph, t1, t2, fid = place_start(x, FB, F, know, cap)
+    ph, t1, t2, fid, t2e = place_start(x, FB, F, know, cap)
     te, s0, s1 = _events(x, ph, phi, tau, cap)
     c0 = s0[1:] != s0[:-1]
     c1 = s1[1:] != s1[:-1]
@@ -165,7 +165,7 @@ def test_place_start_puts_two_single_crossings_right_after_the_settle(x):
     k = np.nonzero((c0 | c1) & (tk >= fd.T_SETTLE_S))[0]
     assert k.size >= 2 and not (c0[k[0]] and c1[k[0]]) and not (c0[k[1]] and c1[k[1]])
     assert not np.any((c0 | c1) & (tk >= fd.T_SETTLE_S - fd.STRADDLE_S) & (tk < fd.T_SETTLE_S))
-    assert t1 <= tk[k[0]] and tk[k[1]] <= t2
+    assert t1 <= tk[k[0]] and t2e <= tk[k[1]] <= t2
     beat = fd.beat_s(x)
     # the second crossing comes about a quadrant after the settle, not half a beat
     assert t2 - fd.T_SETTLE_S < 0.25 * beat * 1.05 + 0.2 * beat
@@ -315,3 +315,16 @@ def test_pulse_decisions_match_pulses_to_sampler_changes():
         decisions_wrong(-1, 2, True)
     with pytest.raises(BenchError):
         edge_changes(t, s0, s1, np.array([3.5e-9]))
+
+
+def test_first_check_and_stop_lines_start():
+    from benches.fd import first_check_s
+    assert first_check_s(None) is None
+    t = first_check_s((1e-9, 8e-9, 7e-9))
+    assert t == pytest.approx(fd.T_SETTLE_S + 0.9 * (7e-9 - fd.T_SETTLE_S))
+    assert "let fd_tchk = 6.35e-09" in "\n".join(stop_lines(20e-9, 0.7, 2, t))
+    # never before the settle plus one chunk
+    assert f"let fd_tchk = {fd.T_SETTLE_S + fd.STOP_CHUNK_S:.6g}" in "\n".join(
+        stop_lines(20e-9, 0.7, 2, 0.1e-9))
+    with pytest.raises(BenchError):
+        stop_lines(5e-9, 0.7, 2, 6e-9)                # the first look after the cap
