@@ -49,8 +49,12 @@ f_cal_hz, and per point (tag p0p2, m8p0, ...) updn_mv_<tag>, duty_<tag>
 (average up minus down duty), up_pulses_<tag>, dn_pulses_<tag>,
 net_pulses_<tag>, fll_current_na_<tag>, f_ring_<tag>_hz,
 offset_meas_pct_<tag>, window_ns_<tag> (the window, after T_SETTLE_S) and
-cpu_s_<tag> (the CPU seconds of that point's ngspice run); windows_ns (their
-sum), cpu_s_points, cpu_s_cal, cpu_s_ring_start; data_delay_ps (the fd's internal data delay d to dd,
+cpu_s_<tag> (the CPU seconds of that point's ngspice run),
+unmatched_pulses_<tag> (pulses in the window that follow no sampler change:
+0, else the point is wrong) and samplers_<tag> (how many of the two
+samplers the window's pulses follow: 2 at an adaptive point, else it is
+wrong); windows_ns (their sum), unmatched_pulses, cpu_s_points, cpu_s_cal,
+cpu_s_ring_start; data_delay_ps (the fd's internal data delay d to dd,
 mean over the points) with its min and max, pulse_width_ps (median width of
 the up and dn pulses at vdd/2) and bench_time_s; benches/common.py adds
 cpu_s (CPU seconds of the bench and of every ngspice run) at exit. Every

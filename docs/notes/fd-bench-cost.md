@@ -59,3 +59,12 @@ proposal stands): the ring's 45 and 135 degree taps as ports would give
 the detector's second phase from a second cml_xor at the same data edge,
 without the seven-stage delay chain (49 devices less, about an eighth of
 the deck).
+
+Since (the note "fd: windows that end after two crossings"): the windows
+below 3.85 % end by a stop rule in the deck once two pulses have come, the
+ring's start phase placed from the samples of the runs before so that the
+first crossing comes just after the settle, and the aliasing points'
+windows come from the ideal count at their own start phase; every window
+still holds two net decisions, one of each sampler. The point is no longer
+"not done": 1300.5 CPU s at tt before (this session's baseline of main)
+against the figures of that note after.
