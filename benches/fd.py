@@ -141,6 +141,11 @@ T_SETTLE_S = 0.5e-9          # left out of every window: the first rising edge (
 N_BEATS = 0.6                # sign-check window in beats of the doubled phase
 T_MIN_S = 8e-9               # and never shorter where steps alias (above 3.85 %)
 T_MIN_CURVE_S = 4e-9         # current_curve: whole beats, at least this long
+CURVE_T_DATA_S = 0.1e-9      # current_curve's data start and settle, as before the sign
+CURVE_T_SETTLE_S = 0.6e-9    # check's were shortened: its one-beat windows hold four or five
+                             # pulses by where they start against the data (at tt, +3 %: 4 up
+                             # from 0.05 / 0.5 ns against 5 up from 0.1 / 0.6 ns), so the
+                             # model's curve keeps the deck it was read from
 CURVE_SHIFT_PCT = 0.25       # current_curve: the offset measured in a point's run may lie this
                              # far from its nominal (the ring bench's snapshot runs 0.10 to
                              # 0.13 % faster than the ring in the fd deck)
@@ -381,7 +386,7 @@ def t_curve_s(x_pct: float) -> float:
 
 
 def curve_run_s(x_pct: float) -> float:
-    """The run after T_SETTLE_S of a current_curve point: curve_beats(X_PCT)
+    """The run after CURVE_T_SETTLE_S of a current_curve point: curve_beats(X_PCT)
     beats at the slowest beat within CURVE_SHIFT_PCT of X_PCT (|x| less
     CURVE_SHIFT_PCT), so that the whole beats of the offset measured in the
     run fit in it. Raises when |X_PCT| is not above CURVE_SHIFT_PCT."""
@@ -428,21 +433,26 @@ def data_bits(n: int) -> list[int]:
     return prbs7(n + PRBS_SKIP, PRBS_SEED)[PRBS_SKIP:]
 
 
-def first_rise_s(ui_s: float) -> float:
-    """Time of the data's first rising edge (at the source) for a UI of UI_S."""
+def first_rise_s(ui_s: float, t_data: float = T_DATA_S) -> float:
+    """Time of the data's first rising edge (at the source) for a UI of UI_S,
+    the data starting at T_DATA."""
     bits = data_bits(200)
     for k in range(1, len(bits)):
         if bits[k] and not bits[k - 1]:
-            return T_DATA_S + k * ui_s
+            return t_data + k * ui_s
     raise cm.BenchError("first_rise_s: no rising edge in 200 bits")
 
 
-def check_settle(x_pct: float, f_base_hz: float) -> None:
-    """Raise unless T_SETTLE_S leaves 0.3 ns after the first rising edge at
-    X_PCT (its possible start-state pulse, through fd_logic, is over)."""
-    t1 = first_rise_s(1.0 / (f_base_hz * (1 + x_pct / 100.0)))
-    if T_SETTLE_S < t1 + 0.3e-9:
-        raise cm.BenchError(f"T_SETTLE_S {T_SETTLE_S:g} s is under 0.3 ns after the first "
+def check_settle(x_pct: float, f_base_hz: float, t_data: float | None = None,
+                 t_settle: float | None = None) -> None:
+    """Raise unless T_SETTLE (T_SETTLE_S) leaves 0.3 ns after the first
+    rising edge at X_PCT, the data starting at T_DATA (T_DATA_S) (its
+    possible start-state pulse, through fd_logic, is over)."""
+    t_data = T_DATA_S if t_data is None else t_data
+    t_settle = T_SETTLE_S if t_settle is None else t_settle
+    t1 = first_rise_s(1.0 / (f_base_hz * (1 + x_pct / 100.0)), t_data)
+    if t_settle < t1 + 0.3e-9:
+        raise cm.BenchError(f"the settle {t_settle:g} s is under 0.3 ns after the first "
                             f"rising edge at {t1:g} s")
 
 
@@ -1008,13 +1018,15 @@ def data_levels(vdd: float) -> tuple[float, float]:
     return hi, hi - D_SWING_V
 
 
-def data_pwl(x_pct: float, t_stop: float, f_base_hz: float, vdd: float) -> tuple[str, str]:
-    """PWL bodies of d_p and d_n: PRBS7 at F_BASE_HZ (1 + x), CML levels."""
+def data_pwl(x_pct: float, t_stop: float, f_base_hz: float, vdd: float,
+             t_data: float = T_DATA_S) -> tuple[str, str]:
+    """PWL bodies of d_p and d_n: PRBS7 at F_BASE_HZ (1 + x) from T_DATA,
+    CML levels."""
     ui = 1.0 / (f_base_hz * (1 + x_pct / 100.0))
     n = int(np.ceil(t_stop / ui)) + 2
     bits = data_bits(n)
     hi, lo = data_levels(vdd)
-    t0 = T_DATA_S
+    t0 = t_data
     pp = pwl_points(bits, t0, ui, D_EDGE_S, lo, hi)
     pn = pwl_points(bits, t0, ui, D_EDGE_S, hi, lo)
 
@@ -1035,7 +1047,8 @@ def tap_load(name: str, node_p: str, node_n: str, fins: int) -> list[str]:
 def fd_deck(c: dict, start: dict, x_pct: float, t_stop: float, wfile: str,
             f_base_hz: float, phase: float = 0.0, pre: str = "",
             source_stepping: bool = True, vcf_cm: float | None = None,
-            stop_pulses: int = 0, first_check: float | None = None) -> str:
+            stop_pulses: int = 0, first_check: float | None = None,
+            t_data: float = T_DATA_S) -> str:
     """The fd deck (the module docstring's bench circuit) at offset X_PCT
     from F_BASE_HZ, run to T_STOP, the ring started from START's snapshot
     at PHASE. PRE: .control lines before the transient (a draw's alter and
@@ -1046,7 +1059,7 @@ def fd_deck(c: dict, start: dict, x_pct: float, t_stop: float, wfile: str,
     vdd/2; its differential starts at 0). STOP_PULSES > 0: the run ends
     early (stop_lines) once that many up or dn pulses have started after
     T_SETTLE_S, the last STOP_TAIL_S before (looking from FIRST_CHECK on);
-    T_STOP is then its cap."""
+    T_STOP is then its cap. T_DATA: the data's start."""
     vdd = c["vdd"]
     vcm = vdd / 2
     vc = start["vctrl"]
@@ -1076,7 +1089,7 @@ def fd_deck(c: dict, start: dict, x_pct: float, t_stop: float, wfile: str,
         lines += tap_load(tap, f"{tap}_p", f"{tap}_n", LOAD_FINS - XOR_IN_FINS)
     for n in ("i_p", "i_n", "q_p", "q_n"):
         lines.append(f"Cw_{n} {n} 0 {{cwire*wscale}}")
-    pp, pn = data_pwl(x_pct, t_stop, f_base_hz, vdd)
+    pp, pn = data_pwl(x_pct, t_stop, f_base_hz, vdd, t_data)
     lines += [f"* data: PRBS7 seed {PRBS_SEED:#x}, {lo:.4g}/{hi:.4g} V, "
               f"{D_EDGE_S * 1e12:g} ps edges, {R_DATA_OHM:g} ohm a leg",
               f"Vdat_p dsrc_p 0 PWL({pp})", f"Vdat_n dsrc_n 0 PWL({pn})",
@@ -1251,7 +1264,8 @@ OP_FAILED = ("operating point could not be simulated", "initial timepoint", "op 
 
 def run_fd(c: dict, start: dict, x_pct: float, t_stop: float, sub: Path, f_base_hz: float,
            phase: float = 0.0, pre: str = "", vcf_cm: float | None = None,
-           stop_pulses: int = 0, first_check: float | None = None) -> tuple[str, float]:
+           stop_pulses: int = 0, first_check: float | None = None,
+           t_data: float = T_DATA_S) -> tuple[str, float]:
     """Run one fd deck in SUB (its waveform fd.txt; STOP_PULSES: fd_deck's
     stop rule) and return (log, CPU seconds of its ngspice runs): the t = 0
     operating point by source stepping, and once more with ngspice's
@@ -1263,8 +1277,8 @@ def run_fd(c: dict, start: dict, x_pct: float, t_stop: float, sub: Path, f_base_
         try:
             log, s = run_deck(fd_deck(c, start, x_pct, t_stop, "fd.txt", f_base_hz, phase, pre,
                                       source_stepping=fast, vcf_cm=vcf_cm,
-                                      stop_pulses=stop_pulses, first_check=first_check),
-                              sub, "fd")
+                                      stop_pulses=stop_pulses, first_check=first_check,
+                                      t_data=t_data), sub, "fd")
             return log, cpu + s
         except cm.BenchError as exc:
             if not any(m in str(exc).lower() for m in OP_FAILED):
@@ -1364,10 +1378,10 @@ def window_figures(t, up, dn, vcz, vfp, vfn, caps: dict, vdd: float, t_from: flo
 
 
 def _run_point_waves(c, start, x_pct, folder, f_base_hz, t_stop, phase, tag, pre,
-                     vcf_cm=None, stop_pulses=0, first_check=None):
+                     vcf_cm=None, stop_pulses=0, first_check=None, t_data=T_DATA_S):
     sub = folder / tag
     log, cpu = run_fd(c, start, x_pct, t_stop, sub, f_base_hz, phase, pre, vcf_cm, stop_pulses,
-                      first_check)
+                      first_check, t_data)
     d = _read_run(sub / "fd.txt")
     caps = {k: cm.meas(log, f"@c.xlf.{k}[capacitance]") for k in LPF_CAPS}
     caps["ccm_p"] += ringb.C_VC_F                  # the bench's lumped loads on the nodes
@@ -1423,20 +1437,20 @@ def curve_point(c: dict, start: dict, x_pct: float, folder: Path, f_base_hz: flo
                 phase: float, pre: str = "", name: str | None = None,
                 vcf_cm: float | None = None) -> dict:
     """One current_curve point: an fd deck at X_PCT from F_BASE_HZ, long
-    enough for curve_beats(X_PCT) whole beats after T_SETTLE_S at any
+    enough for curve_beats(X_PCT) whole beats after CURVE_T_SETTLE_S at any
     offset within CURVE_SHIFT_PCT of X_PCT; the offset then read in the run
     itself (offset_meas_pct, the ring's frequency over the run) and the
     figures taken over exactly those beats of it (beats_window_s). Raises
     when the ring is over 1 % from 4 GHz or the measured offset is more
     than CURVE_SHIFT_PCT from X_PCT."""
     tag = name or "curve_" + point_tag(x_pct)
-    check_settle(x_pct, f_base_hz)
+    check_settle(x_pct, f_base_hz, CURVE_T_DATA_S, CURVE_T_SETTLE_S)
     n = curve_beats(x_pct)
-    t_stop = T_SETTLE_S + curve_run_s(x_pct)
+    t_stop = CURVE_T_SETTLE_S + curve_run_s(x_pct)
     log, d, caps, _ = _run_point_waves(c, start, x_pct, folder, f_base_hz, t_stop, phase, tag,
-                                       pre, vcf_cm)
+                                       pre, vcf_cm, t_data=CURVE_T_DATA_S)
     t, up, dn, ip, inn, vzc, vfp, vfn = (d[:, k] for k in range(8))
-    f_ring = ringb.frequency_hz(t, ip - inn, T_SETTLE_S)
+    f_ring = ringb.frequency_hz(t, ip - inn, CURVE_T_SETTLE_S)
     check_ring_hz(f_ring)
     f_data = f_base_hz * (1 + x_pct / 100)
     x_meas = offset_meas_pct(f_data, f_ring)
@@ -1444,8 +1458,8 @@ def curve_point(c: dict, start: dict, x_pct: float, folder: Path, f_base_hz: flo
         raise cm.BenchError(f"{tag}: the offset measured in the run is {x_meas:+.3f} %, over "
                             f"{CURVE_SHIFT_PCT} % from its nominal {x_pct:+g} %")
     t_win = beats_window_s(f_data, f_ring, n)
-    w = window_figures(t, up, dn, vzc - vfn, vfp, vfn, caps, c["vdd"], T_SETTLE_S,
-                       T_SETTLE_S + t_win)
+    w = window_figures(t, up, dn, vzc - vfn, vfp, vfn, caps, c["vdd"], CURVE_T_SETTLE_S,
+                       CURVE_T_SETTLE_S + t_win)
     return {"x_pct": x_pct, "x_meas_pct": x_meas, "f_ring_hz": f_ring, "beats": n,
             "t_avg_s": t_win, "tag": tag, "log": log, **w}
 
@@ -1689,7 +1703,7 @@ def current_curve(c: dict, folder: Path, offsets_pct, *, start: dict | None = No
     'f_hz'}), or None for a ring start of this bench's own (ring_start,
     about 2 CPU minutes). No calibration deck: each point's offset is read
     in its own run. Cost: about 12 to 15 CPU seconds per simulated ns
-    (beats plus T_SETTLE_S, 0.5 ns) and 1.5 s for the operating point, a deck.
+    (beats plus CURVE_T_SETTLE_S, 0.6 ns) and 1.5 s for the operating point, a deck.
 
     Returns {'offset_pct' (measured), 'offset_nominal_pct', 'duty',
     'current_a', 'beats', 'window_s', 'f_ring_hz', 'sigma_v' (the draw read

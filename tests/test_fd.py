@@ -603,3 +603,10 @@ def test_edge_delay_two_edges_when_asked():
         edge_delay_s(t, a, b, 0.2e-9)                # four wanted by default
     with pytest.raises(BenchError):
         edge_delay_s(t, a, b, 0.0, min_edges=1)
+
+
+def test_check_settle_of_the_curve():
+    import benches.fd as fdm
+    fdm.check_settle(-8.0, 8e9, fdm.CURVE_T_DATA_S, fdm.CURVE_T_SETTLE_S)
+    with pytest.raises(BenchError):                 # the curve's data start, the check's settle
+        fdm.check_settle(-8.0, 8e9, fdm.CURVE_T_DATA_S, 0.5e-9)
