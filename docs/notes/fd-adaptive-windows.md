@@ -98,20 +98,100 @@ when time > T" and before "simulation interrupted" (is_pause_report), and
 returns the run's CPU seconds.
 
 Figures (schematic, transistors; `SIGNOFF_DIR=... USLOCK_JOBS=1 python3 -m
-benches.fd --corner C`, commit 91e6891, one corner at a time at tt, slow
-and fast side by side; PRBS7, 1 ps steps, the machine shared with four
-other workers' runs). Window (ns, after the settle), up/down pulses, CPU s
-of the point's run:
+benches.fd --corner C`, commit 91e6891; slow and fast side by side, tt
+after them beside a current_curve run; PRBS7, 1 ps steps, the machine shared with four other workers'
+runs, load 5 to 7). Window (ns, after the settle), up/down pulses, CPU s of
+the point's ngspice run; then the average of v(up_p) - v(dn_p) (mV), the
+FLL pump's current into its held filter (nA) and the offset measured in
+the run:
 
-RESULTS_TABLE
+| offset | tt: window ns, up/dn, CPU s | slow | fast |
+|---|---|---|---|
+| -8 % | 5.85, 5/8, 52.3 | 8.00, 6/11, 65.5 | 5.20, 4/7, 41.9 |
+| -4 % | 3.65, 0/4, 33.5 | 2.35, 1/3, 22.8 | 4.95, 2/4, 46.5 |
+| -2 % | 1.88, 0/2, 17.0 | 1.69, 0/2, 23.9 | 3.10, 0/2, 34.5 |
+| -1 % | 3.68, 0/2, 31.4 | 3.26, 0/2, 25.0 | 3.54, 0/2, 26.6 |
+| -0.5 % | 6.83, 0/2, 55.9 | 6.39, 0/2, 77.9 | 6.18, 0/2, 70.6 |
+| -0.2 % | 17.49, 0/2, 133.1 | 16.19, 0/2, 120.2 | 16.75, 0/2, 138.8 |
+| +0.2 % | 15.93, 2/0, 123.4 | 13.17, 2/0, 109.5 | 14.06, 2/0, 112.9 |
+| +0.5 % | 6.78, 2/0, 68.2 | 6.22, 2/0, 52.2 | 6.17, 2/0, 58.0 |
+| +1 % | 3.52, 2/0, 27.1 | 3.09, 2/0, 32.6 | 3.02, 2/0, 24.4 |
+| +2 % | 3.00, 2/0, 30.2 | 3.10, 2/0, 31.2 | 2.30, 2/0, 29.0 |
+| +4 % | 2.15, 3/0, 23.6 | 2.15, 3/0, 27.4 | 1.70, 2/0, 19.2 |
+| +8 % | 1.60, 3/1, 18.5 | 2.80, 5/3, 26.8 | 1.60, 3/1, 18.5 |
+| windows_ns | 72.369 | 68.422 | 68.563 |
+| cpu_s_points | 614.1 | 615.1 | 620.9 |
+| cpu_s_cal | 21.8 | 19.8 | 18.5 |
+| cpu_s_ring_start | 37.9 | 35.9 | 52.8 |
+| cpu_s | 677.3 | 674.4 | 695.7 |
+| wrong_sign_points | 0 | 0 | 0 |
+| points | 12 | 12 | 12 |
+| min_offset_pct | 0.200 | 0.200 | 0.200 |
+| max_offset_pct | 8.000 | 8.000 | 8.000 |
+| min_net_pulses | 2 | 2 | 2 |
+| unmatched_pulses | 0 | 0 | 0 |
+
+| offset | tt: mV, nA, offset meas % | slow | fast |
+|---|---|---|---|
+| -8 % | -20.15, -712, -7.993 | -49.74, -1634, -7.986 | -14.96, -549, -7.999 |
+| -4 % | -52.91, -2404, -3.995 | -43.55, -1444, -3.995 | -14.88, -639, -3.999 |
+| -2 % | -51.23, -2256, -2.000 | -118.31, -4888, -1.998 | -15.49, -640, -2.001 |
+| -1 % | -26.22, -1153, -0.995 | -61.16, -2483, -0.992 | -18.63, -942, -1.000 |
+| -0.5 % | -14.12, -622, -0.492 | -31.21, -1241, -0.486 | -10.68, -540, -0.500 |
+| -0.2 % | -5.52, -241, -0.189 | -12.30, -490, -0.180 | -3.94, -200, -0.199 |
+| +0.2 % | +6.09, +264, +0.211 | +13.09, +505, +0.219 | +3.41, +146, +0.201 |
+| +0.5 % | +14.31, +627, +0.508 | +27.65, +1087, +0.514 | +7.77, +332, +0.500 |
+| +1 % | +27.58, +1206, +1.004 | +55.50, +2183, +1.007 | +15.90, +683, +0.999 |
+| +2 % | +29.34, +1131, +2.003 | +53.98, +1925, +2.007 | +20.88, +865, +1.998 |
+| +4 % | +69.58, +3297, +4.002 | +104.21, +5038, +4.004 | +38.81, +1976, +3.999 |
+| +8 % | +69.42, +2753, +7.999 | +74.83, +2348, +8.007 | +40.04, +1759, +8.000 |
+| f_cal_hz | 4.009650e+09 | 3.981656e+09 | 3.992487e+09 |
+| band | 7 | 10 | 4 |
+| vctrl_v | 0.07294 | 0.06997 | 0.10089 |
+| data_delay_ps | 30.74 | 35.83 | 25.44 |
+| pulse_width_ps | 66.5 | 120.6 | 42.7 |
+
+Every point has the right sign at every corner, from two net pulses or
+more, every pulse a sampler's change (unmatched_pulses 0), both samplers
+at every adaptive point. Against the baseline at tt (the same machine,
+commit bf66887): 1300.5 CPU s, 160 ns of windows, the same four row
+figures (0, 12, 0.200, 8.000) and min_net_pulses 2; slow and fast were not
+rerun from main in this session (2400.1 and 1900.9 CPU s in the note "fd
+bench: its cost against the 20 CPU-minute aim"). An earlier tt run of the
+same design (commit e19ca7f, the stop rule looking from the settle on; load
+about 5) took 587.7 CPU s, 540.0 of it in the points, 73.7 ns of windows;
+the CPU seconds a simulated ns moved with the machine's load from 6.8 to
+7.8 between the two tt runs. The ring start fell from 53 s to 32 to 53 s
+(one search run at tt and slow, two at fast), the calibration from 18 to
+12 to 22 s.
+
+The -8 % point at slow got no model window (the ideal count did not hold
+two net for 0.5 ns under every placement within 8 ns at its start phase):
+it ran the previous 8 ns. The +-2 % points run first, placed from the
+calibration's five samples or not placed (then at their spread start
+phase, the window up to half a beat). The measured offsets at +-0.2 % are
++0.211 / -0.189 % at tt (+0.210 / -0.190 % in the baseline): over a long
+run the ring runs about 0.01 % faster than in the calibration's first
+nanoseconds; fd_offset_smallest reads the nominal offsets.
+
+current_curve (the model bench's fd record) keeps its own data start and
+settle (CURVE_T_DATA_S 0.1 ns, CURVE_T_SETTLE_S 0.6 ns): with the sign
+check's 0.05 / 0.5 ns its +3 % point held 4 up pulses in its beat instead
+of 5 (+2033.9 against +2472.1 nA at tt, start from ring_start), since a
+window of one beat holds four or five crossings by where it starts. With
+its own values it gives the same figures as main's (+2472.1 / -1861.2 nA,
+duty +0.08429 / -0.06385, measured +3.1387 / -2.8697 %; 76.6 against 86.6
+CPU s for the pair, the machine's load); no cheaper form was found that
+keeps whole beats and its figures.
 
 What is left, and why the 500 CPU s a corner were not reached: the two
 crossings of a point are a quadrant apart, so its window is at least a
 quarter beat: 15.6 ns at +-0.2 %, 6.25 ns at +-0.5 %, 3.1 ns at +-1 %,
-1.6 ns at +-2 %, 53 ns for the eight; at about 6.8 CPU s a simulated ns
-(392 BSIM-CMG devices) that alone is 360 CPU s, and the settles (0.5 ns and
-an operating point a deck, about 60 s), the aliasing points, the
-calibration and the ring start (about 45 s) come on top. Below that, only a
+1.6 ns at +-2 %, 53 ns for the eight; at 6.8 to 7.8 CPU s a simulated ns
+(392 BSIM-CMG devices, the machine's load) that alone is 360 to 410 CPU s,
+and the settles (0.5 ns and an operating point a deck, about 60 s), the
+aliasing points (9 to 15 ns), the calibration and the ring start (50 to
+75 s) come on top. Below that, only a
 weaker check: one decision a point (one net pulse), or the FLL pump left
 out of the deck (67 of the 392 devices; it is the fd's next stage and its
 current is judged).
