@@ -19,7 +19,9 @@ ideal model, not at the point's own phase.
 Fix (benches/fd.py; docstring "Windows"):
 - Below 3.85 % the window ends by a stop rule in the deck (stop_lines:
   `stop when time > T`, `resume`, ngspice's control language): the run
-  pauses every 0.1 ns and ends once two pulses, up or down alike, have
+  pauses every 0.1 ns (from 90 % of the way to the placement's earliest
+  second crossing; each pause costs about three time points) and ends once
+  two pulses, up or down alike, have
   started after the settle and the second 0.2 ns before the pause; at
   0.6 beats (the previous window) at the latest.
 - The ring's start phase is placed (place_start) so that the first
@@ -81,9 +83,11 @@ window):
    from the ideal count at that phase and is judged on the schematic's own
    count; a model window that is too short shows fewer than two net and
    the point is wrong, it cannot pass.
-5. The pauses do not move the transient: the +2 % deck of a tt run
-   (/tmp/runs/fd/smoke2, 16 pauses) against the same deck run through
-   without them to its end (3.7 ns): v(up_p) within 0.075 mV, v(i_p)
+5. The pauses do not move the transient: the +2 % deck of a tt run of
+   this bench while it was built (commit 29a0e27, 0.2 ns between pauses,
+   16 pauses) against the same deck run through without them to its end
+   (3.7 ns, ngspice -b on the deck with the stop lines replaced by one
+   tran): v(up_p) within 0.075 mV, v(i_p)
    within 0.08 mV, the samplers' outputs within 0.17 mV, 46 more time
    points (3833 against 3787).
 
