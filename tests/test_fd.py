@@ -571,9 +571,10 @@ def test_run_fd_retries_only_a_failed_operating_point(monkeypatch, tmp_path):
         if len(calls) == 1:
             raise BenchError("ngspice fd failed (exit 0) in x: Error: The operating point could "
                              "not be simulated successfully.")
-        return "log"
-    monkeypatch.setattr(fdm.cm, "run_ngspice", fake)
-    assert fdm.run_fd(c, _fake_start(), 3.0, 1e-9, tmp_path / "a", 8e9) == "log"
+        return "log", 2.5
+    # the first try's CPU seconds are not known to the fake: only the second's come back
+    monkeypatch.setattr(fdm, "run_deck", fake)
+    assert fdm.run_fd(c, _fake_start(), 3.0, 1e-9, tmp_path / "a", 8e9) == ("log", 2.5)
     assert calls == [True, False]                 # source stepping, then ngspice's default
 
     calls.clear()
@@ -581,13 +582,31 @@ def test_run_fd_retries_only_a_failed_operating_point(monkeypatch, tmp_path):
     def broken(deck, folder, name, timeout_s=0):
         calls.append(1)
         raise BenchError("ngspice fd failed (exit 1) in x: Error: unknown subckt: cp")
-    monkeypatch.setattr(fdm.cm, "run_ngspice", broken)
+    monkeypatch.setattr(fdm, "run_deck", broken)
     with pytest.raises(BenchError, match="unknown subckt"):
         fdm.run_fd(c, _fake_start(), 3.0, 1e-9, tmp_path / "b", 8e9)
     assert calls == [1]                           # any other failure: no retry
 
     def never(deck, folder, name, timeout_s=0):
         raise BenchError("Error: Transient op failed, timestep too small")
-    monkeypatch.setattr(fdm.cm, "run_ngspice", never)
+    monkeypatch.setattr(fdm, "run_deck", never)
     with pytest.raises(BenchError, match="both ways"):
         fdm.run_fd(c, _fake_start(), 3.0, 1e-9, tmp_path / "c", 8e9)
+
+
+def test_edge_delay_two_edges_when_asked():
+    t = np.arange(0, 1.2e-9, 1e-12)
+    a = np.sin(2 * np.pi * 2e9 * t)                  # rising at 0, 0.5, 1.0 ns
+    b = np.sin(2 * np.pi * 2e9 * (t - 30e-12))
+    assert edge_delay_s(t, a, b, 0.2e-9, min_edges=1 + 1) == pytest.approx(30e-12, abs=2e-14)
+    with pytest.raises(BenchError):
+        edge_delay_s(t, a, b, 0.2e-9)                # four wanted by default
+    with pytest.raises(BenchError):
+        edge_delay_s(t, a, b, 0.0, min_edges=1)
+
+
+def test_check_settle_of_the_curve():
+    import benches.fd as fdm
+    fdm.check_settle(-8.0, 8e9, fdm.CURVE_T_DATA_S, fdm.CURVE_T_SETTLE_S)
+    with pytest.raises(BenchError):                 # the curve's data start, the check's settle
+        fdm.check_settle(-8.0, 8e9, fdm.CURVE_T_DATA_S, 0.5e-9)
