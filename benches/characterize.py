@@ -52,6 +52,7 @@ Run on its own (designing): python3 -m benches.characterize --corner tt
 from __future__ import annotations
 
 import argparse
+import contextlib
 import importlib
 import math
 import os
@@ -879,11 +880,21 @@ def data_pwl(bits, seg, t0_s: float, edge_s: float, lo: float, hi: float) -> str
     return " ".join(f"{t:.6g} {v:.6g}" for t, v in pts)
 
 
-def pd_deck(c: dict, snap: dict, vctrl: float, la: dict, phases_ui, draw: dict | None):
-    """The detector bench deck and its stream. Returns (deck, bits, seg, t0)."""
+def pd_deck(c: dict, snap: dict, vctrl: float, la: dict, phases_ui, draw: dict | None,
+            phbuf_wire_factor: float = 1.0):
+    """The detector bench deck and its stream; PHBUF_WIRE_FACTOR (not 1):
+    the I buffer's wire loads that many times the corner's
+    (phbuf_wires_cell), the rest of the deck at the corner's. Returns
+    (deck, bits, seg, idle, t0)."""
     bits, seg, idle = pd_stream(phases_ui)
     t0 = PD_START_PERIODS * 2 * UI
-    lines = pd_bench_lines(c, snap, vctrl, la, bits, seg, t0)
+    if float(phbuf_wire_factor) == 1.0:
+        lines = pd_bench_lines(c, snap, vctrl, la, bits, seg, t0)
+    else:
+        name, cell = phbuf_wires_cell(phbuf_wire_factor)
+        lines = ([f"* the I buffer: phbuf with its wire loads {float(phbuf_wire_factor):g} times "
+                  "the corner's", cell]
+                 + _pd_bench_lines(c, snap, vctrl, la, bits, seg, t0, name))
     alter = ""
     if draw is not None:
         d, g = draw_subset(draw, ("xpd.", "xcp_pll.", "xbias."))
@@ -904,6 +915,35 @@ def pd_bench_lines(c: dict, snap: dict, vctrl: float, la: dict, bits, seg, t0: f
     SEG from T0, the detector (the lane's xpd) under the deser's data
     pairs, the PLL pump enabled, the filter held at VCTRL by a floating
     source (Vhold) through R_HOLD a leg. The scan bench adds to it."""
+    return _pd_bench_lines(c, snap, vctrl, la, bits, seg, t0, "phbuf")
+
+
+def phbuf_wires_cell(factor: float, leaf_text: str | None = None) -> tuple[str, str]:
+    """(name, .subckt text) of the leaf cells' phbuf with every wire load
+    FACTOR times the corner's (each {.. * wscale} of the cell read as
+    {.. * (FACTOR*wscale)}), nothing else changed: the detector bench's
+    clock buffer at another wire scale than the rest of its deck. Raises
+    when the cells hold no single phbuf or it has no wire load."""
+    f = float(factor)
+    if not (math.isfinite(f) and f > 0):
+        raise cm.BenchError(f"phbuf_wires_cell: factor {factor!r}")
+    text = leaf_text if leaf_text is not None else cm.leaf_netlist_text()
+    hits = re.findall(r"^\.subckt\s+phbuf\b.*?^\.ends\b[^\n]*$", text, re.M | re.I | re.S)
+    if len(hits) != 1:
+        raise cm.BenchError(f"the leaf cells hold {len(hits)} .subckt phbuf")
+    name = f"phbuf_wires{f:g}".replace(".", "p")
+    body = re.sub(r"^(\.subckt\s+)phbuf\b", rf"\g<1>{name}", hits[0], count=1, flags=re.M | re.I)
+    body = re.sub(r"^(\.ends)\s+phbuf\b", rf"\g<1> {name}", body, count=1, flags=re.M | re.I)
+    body, n = re.subn(r"\bwscale\b", f"({f:g}*wscale)", body)
+    if n == 0:
+        raise cm.BenchError("phbuf has no wire load (no wscale) to scale")
+    return name, body
+
+
+def _pd_bench_lines(c: dict, snap: dict, vctrl: float, la: dict, bits, seg, t0: float,
+                    buf_cell: str) -> list:
+    """pd_bench_lines with the I buffer an instance of BUF_CELL (phbuf, or
+    phbuf_wires_cell's copy, whose .subckt the caller adds)."""
     vdd = c["vdd"]
     edge = max(la["la_edge_2080_s"] / 0.6, 5e-12)
     period = 2 * UI
@@ -915,7 +955,7 @@ def pd_bench_lines(c: dict, snap: dict, vctrl: float, la: dict, bits, seg, t0: f
              ck_source("s0n", "s0_src_n", snap, "s0_n", period),
              f"Rs0_p s0_src_p s0_p {R_CK_SRC:g}", f"Rs0_n s0_src_n s0_n {R_CK_SRC:g}",
              "* the I buffer with the lane's I route load (circuits/lane.sp xring cwi)",
-             f"xbuf_i s0_p s0_n ck_p ck_n vbn vdd 0 phbuf cwout={ringb.lane_wire_loads()['cwi']}",
+             f"xbuf_i s0_p s0_n ck_p ck_n vbn vdd 0 {buf_cell} cwout={ringb.lane_wire_loads()['cwi']}",
              "* the rest of the lane's I load, lumped: div 2 and deser 2 latch clock pairs",
              "* (32 fins a side), the fd's xor input (14): 46 fins a side, 12.5 uA a fin",
              "Vddl vddl 0 {vdd}",
@@ -978,13 +1018,22 @@ def pd_reduce(t, ck, d, i_hold, seg, t0_s: float) -> tuple[list[float], list[flo
 
 def pd_record(c: dict, folder: Path, snap: dict, vctrl: float, la: dict,
               draw: dict | None, phases_ui=PD_PHASES_UI) -> tuple[dict, dict]:
+    """pd_record_wires with the whole deck at the corner's wire loads."""
+    return pd_record_wires(c, folder, snap, vctrl, la, draw, phases_ui, 1.0)
+
+
+def pd_record_wires(c: dict, folder: Path, snap: dict, vctrl: float, la: dict,
+                    draw: dict | None, phases_ui=PD_PHASES_UI,
+                    phbuf_wire_factor: float = 1.0) -> tuple[dict, dict]:
     """pll.pd_phase_ui, pd_current_a (the pump's mean current with the
     detector running, less its idle current at the held loop voltage,
     measured in the same run with the data held), pd_zero_ui (the zero of
     that pulse part); and, for the lane's start, pd_zero_total_ui (the zero
     of the whole current, idle included: where the lane's PLL settles at
-    this loop voltage), the gain at the zero and the draw's sigma read back."""
-    deck, bits, seg, idle, t0 = pd_deck(c, snap, vctrl, la, phases_ui, draw)
+    this loop voltage), the gain at the zero and the draw's sigma read back.
+    PHBUF_WIRE_FACTOR: the clock's I buffer at that many times the corner's
+    wire loads (pd_deck), the rest of the deck at the corner's."""
+    deck, bits, seg, idle, t0 = pd_deck(c, snap, vctrl, la, phases_ui, draw, phbuf_wire_factor)
     sub = folder / "pd"
     log = cm.run_ngspice(deck, sub, "pd")
     sigma = None
@@ -1135,6 +1184,40 @@ def filter_record(c: dict, folder: Path, vctrl: float, ccm_ring_f: float,
             {"ccm_filter_f": 0.5 * (val("ccm_p") + val("ccm_n")) + cw, **extra})
 
 
+# ----------------------------------------------------------------- wire scale
+@contextlib.contextmanager
+def at_wire_scale(c: dict, wscale: float, folder: Path):
+    """Within it, decks written for the corner dict it yields (C with its
+    wscale set to WSCALE) carry that wire scale: under signoff, whose
+    header (SIGNOFF_HEADER) sets the run's own wscale, SIGNOFF_HEADER names
+    a copy of it in FOLDER with its `.param wscale` line set to WSCALE (and
+    is given back after); otherwise the header is written from the corner
+    dict (benches/common.py header_text). Raises when signoff's header has
+    no single `.param wscale` line."""
+    w = float(wscale)
+    if not (math.isfinite(w) and w > 0):
+        raise cm.BenchError(f"at_wire_scale: wscale {wscale!r}")
+    cw = {**c, "wscale": w}
+    hdr = os.environ.get("SIGNOFF_HEADER")
+    if not (hdr and os.environ.get("SIGNOFF_CORNER") == c["name"]):
+        yield cw
+        return
+    text = Path(hdr).read_text()
+    new, n = re.subn(r"^\.param\s+wscale\s*=\s*\S+[ \t]*$", f".param wscale={w:g}", text,
+                     flags=re.M | re.I)
+    if n != 1:
+        raise cm.BenchError(f"{hdr}: {n} '.param wscale' lines, one expected")
+    new = re.sub(r"^(\*.*?)\bwscale=\S+", rf"\g<1>wscale={w:g}", new, count=1)
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    path = Path(folder) / f"header_wscale{w:g}.spice"
+    path.write_text(new)
+    os.environ["SIGNOFF_HEADER"] = str(path)
+    try:
+        yield cw
+    finally:
+        os.environ["SIGNOFF_HEADER"] = hdr
+
+
 # ----------------------------------------------------------------- the record
 def fll_start_pct(band_hz, f_bit_hz: float = F_BIT_HZ) -> tuple[float, float]:
     """The FLL's start offsets (model.acquire.fd_offset_pct: the data rate
@@ -1257,8 +1340,10 @@ def others(c: dict, folder: Path, seed: int, ring_rec: dict, ring_x: dict,
     end's set at SEED itself (the same values, lane_draw)."""
     out = {}
     pump = _find("curves", ("benches.pump",))
+    pump_mod = importlib.import_module("benches.pump")
     with Part("pump curves", cost):
-        p = pump(c, folder / "pump", seed, draws=draw["draws"] if draw is not None else None)
+        p = pump(c, folder / "pump", seed, draws=draw["draws"] if draw is not None else None,
+                 plan=pump_mod.RECORD_PLAN)
     for sec in ("pll", "fll"):
         for key in ("up_a", "dn_a", "idle_a", "hold_a"):
             if sec not in p or key not in p[sec]:
@@ -1326,7 +1411,7 @@ def record_for(c: dict, folder: Path, seed: int, run: str, cost: dict | None = N
         "frontend": {**fe_rec, "offset_code_v": o["offset_code_v"]},
     }
     return params.validate(rec), {"ring": ring_x, "frontend": fe_x, "pd": pd_x, "filter": filt_x,
-                                  "fd": o["fd"]}
+                                  "fd": o["fd"], "pump": p}
 
 
 RECORD_HEADER = """block record of corner {corner}, mismatch seed {seed}, written by {run}

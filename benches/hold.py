@@ -183,11 +183,15 @@ def op_deck(c: dict, weights: dict, rest_v: float, points, draws: dict | None,
                 lines.append(alters)
         lines += [f"alter vtp dc = {vm + v / 2:.6g}", f"alter vtn dc = {vm - v / 2:.6g}",
                   "alter @iac_dm[acmag] = 0", "alter @iac_cp[acmag] = 0", "alter @iac_cn[acmag] = 0",
-                  "op", f"echo POINT {k}",
+                  "option noopiter=1", "op", f"echo POINT {k}",
                   "print v(vc_p) v(vc_n) v(h_p) v(h_n)"]
         if not ac:
             continue
-        lines += ["alter @iac_dm[acmag] = 1",
+        # each ac runs its own operating point first: from the op just
+        # solved, Newton's first try (noopiter off) lands on the same point
+        # (the capacitances agreed to 7 digits at tt, seed 1) at a third of
+        # the cost of gmin stepping again (docs/notes/model-record-cost.md)
+        lines += ["option noopiter=0", "alter @iac_dm[acmag] = 1",
                   f"ac lin 1 {F_AC_HZ:g} {F_AC_HZ:g}",
                   "let ydm = 1/(v(vc_p) - v(vc_n))", "let cdm = imag(ydm)/(2*pi*frequency)",
                   f"echo POINT {k}", "print cdm",

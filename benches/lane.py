@@ -480,7 +480,10 @@ def model_part(c: dict, folder: Path, seed: int, run: str, cost: dict) -> dict:
             raise cm.BenchError(f"closed_loop gave no {key}")
     with ch.Part("static offset over seeds", cost):
         from benches import pump
-        seeds = pump.lock_offsets(c, folder / "pump_seeds", range(pump.SEEDS), draw["draws"])
+        # the lane's own estimate from the record's PLL pump curves (the same
+        # draw, read back), the seeds' from three operating points each
+        seeds = pump.lock_offsets(c, folder / "pump_seeds", range(pump.SEEDS), draw["draws"],
+                                  lane_pll=extras["pump"]["pll_detail"])
     with ch.Part("model", cost):
         from model import budget, jtol, pda
         e = pda.eye(rec)
@@ -488,6 +491,96 @@ def model_part(c: dict, folder: Path, seed: int, run: str, cost: dict) -> dict:
         j = jtol.jtol_uipp(rec, float(m["margin_ui"]), MODEL_JTOL_F_HZ)
     return {"record": rec, "extras": extras, "loop": loop, "eye": e, "margin": m, "jtol": j,
             "draw": draw}
+
+
+def margin_part(c: dict, folder: Path, seed: int, run: str, cost: dict) -> dict:
+    """The timing margin with the ring and its phase buffers at the run's
+    wire scale (C['wscale'], not 1) and the rest at wire scale 1, measured
+    in this run: at C's wire scale the ring record (benches/characterize.py
+    ring_record: every ring deck, the ring, its four phase buffers and the
+    bias cell) and, in the detector deck, the clock's I phase buffer
+    (pd_record_wires); at wire scale 1 (at_wire_scale) the rest of the
+    detector deck (detector, pump, loads), the front end, the filter, the
+    pumps' curves that the margin reads (benches/pump.py MARGIN_PLAN), the
+    offset table and the static offsets over the seeds. No closed loop: the
+    offset code is the rule of rtl/offset_cal.sv on the measured table
+    (model.acquire.expected_offset_code: the code it settles on without
+    noise). The record holds what the eye and the margin read
+    (model/params.py MARGIN_KEYS). Returns {'record', 'eye', 'margin',
+    'os_code', 'scales' (part: wire scale)}."""
+    from benches import pump
+    from model import acquire, budget, params, pda
+    w = float(c["wscale"])
+    scales = {}
+    with ch.Part("mismatch draw", cost):
+        draw = ch.lane_draw(c, seed)
+    with ch.Part("ring", cost):
+        ring_rec, ring_x = ch.ring_record(c, folder, draw)
+    scales["ring (ring, phase buffers, bias cell)"] = w
+    with ch.at_wire_scale(c, 1.0, folder) as c1:
+        f1 = folder / "wscale1"
+        with ch.Part("frontend", cost):
+            fe_rec, fe_x = ch.frontend_record(c1, f1, draw)
+        scales["frontend"] = 1.0
+        with ch.Part("pd", cost):
+            pd_rec, pd_x = ch.pd_record_wires(c1, folder, ring_x["snap"], ring_rec["lock_vctrl_v"],
+                                              fe_x, draw, phbuf_wire_factor=w)
+        scales["pd: its clock's I phase buffer"] = w
+        scales["pd: detector, pump, loads"] = 1.0
+        with ch.Part("filter", cost):
+            filt, _ = ch.filter_record(c1, f1, ring_rec["lock_vctrl_v"], ring_x["ccm_ring_f"], draw)
+        scales["filter (the ring's loop-node capacitance from the ring record)"] = 1.0
+        with ch.Part("pump curves", cost):
+            p = pump.curves(c1, f1 / "pump", seed, draws=draw["draws"], plan=pump.MARGIN_PLAN)
+        scales["pump curves"] = 1.0
+        with ch.Part("offset table", cost):
+            table = ch._find("offset_table", ("benches.offset_cal", "benches.offdac"))(
+                c1, f1 / "offdac", seed)
+        if len(table) != 64:
+            raise cm.BenchError(f"offset_table gave {len(table)} codes, not 64")
+        scales["offset table"] = 1.0
+        with ch.Part("static offset over seeds", cost):
+            seeds = pump.lock_offsets(c1, f1 / "pump_seeds", range(pump.SEEDS), draw["draws"],
+                                      lane_pll=p["pll_detail"])
+        scales["static offset over seeds"] = 1.0
+    os_code = acquire.expected_offset_code(offset_code_v=[float(x) for x in table])
+    if os_code is None:
+        raise cm.BenchError("the measured offset table has no code where the offset changes "
+                            "sign: the offset calibration's rule gives no code")
+    pll_up, pll_dn = ch.pump_magnitudes(p["pll"], "PLL")
+    rec = {"meta": {"corner": c["name"], "source": "schematic", "run": run, "seed": int(seed),
+                    "temp_c": float(c["temp"])},
+           "ring": ring_rec, "filter": filt,
+           "pll": {"up_a": pll_up, "dn_a": pll_dn,
+                   "idle_vctrl_v": [float(x) for x in p["idle_vctrl_v"]],
+                   "idle_a": [float(x) for x in p["pll"]["idle_a"]], **pd_rec},
+           "fll": {"hold_a": [float(x) for x in p["fll"]["hold_a"]]},
+           "frontend": {**fe_rec, "offset_code_v": [float(x) for x in table]}}
+    rec = params.validate_part(rec, params.MARGIN_KEYS)
+    with ch.Part("model", cost):
+        e = pda.eye(rec)
+        m = budget.timing_margin(rec, e, int(os_code), seeds)
+    return {"record": rec, "eye": e, "margin": m, "os_code": int(os_code), "scales": scales,
+            "pd": pd_x}
+
+
+def print_margin(mp: dict) -> None:
+    for part, w in mp["scales"].items():
+        print(f"# wire scale {w:g}: {part}", flush=True)
+    print("# not run here: the fd curve, the hold drift, the logic's closed loop (relock, cold "
+          "acquisition) and the jitter tolerance (the margin reads none of them)", flush=True)
+    m = mp["margin"]
+    cm.figure("timing_margin_ui", float(m["margin_ui"]), "{:.4f}")
+    cm.figure("os_code_by_rule", mp["os_code"], "{:d}")
+    cm.figure("model_eye_height_mv", float(mp["eye"]["height_v"]) * 1e3, "{:.1f}")
+    r = mp["record"]["ring"]
+    cm.figure("ring_lock_vctrl_v", float(r["lock_vctrl_v"]), "{:.5f}")
+    cm.figure("ring_kvco_hz_per_v", float(r["kvco_hz_per_v"]))
+    cm.figure("pd_zero_ui", float(mp["record"]["pll"]["pd_zero_ui"]), "{:.4f}")
+    for k, v in sorted(m.items()):
+        if k != "margin_ui" and isinstance(v, (int, float)) and not isinstance(v, bool) \
+                and math.isfinite(float(v)):
+            cm.figure(f"timing_{k}", float(v))
 
 
 def pump_hold_figures(rec: dict) -> dict:
@@ -711,6 +804,14 @@ def main(argv=None) -> int:
               f"os code {os_code} ({'given' if args.os_code is not None else 'untrimmed 32'}), "
               "no model", flush=True)
         model_eye_v = None
+    elif args.bench == "model" and float(c["wscale"]) != 1.0:
+        print(f"# wire scale {float(c['wscale']):g}: the timing margin only, the ring and its "
+              "phase buffers at this wire scale, the rest at wire scale 1", flush=True)
+        mp = margin_part(c, folder, seed, run, cost)
+        print_margin(mp)
+        for k, v in cost.items():
+            cm.figure(f"cpu_{k.replace(' ', '_')}_s", v, "{:.1f}")
+        return 0
     else:
         mp = model_part(c, folder, seed, run, cost)
         print_model(mp)

@@ -281,19 +281,54 @@ def parse_states(log: str, states, n_points: int) -> dict:
     return out
 
 
-def reduce_pump(points: dict, vctrls) -> dict:
+def full_plan(vctrls=VCTRL_POINTS_V) -> dict:
+    """Every state at every loop voltage of VCTRLS: {state: vctrls}."""
+    return {state: tuple(float(v) for v in vctrls) for state in STATES}
+
+
+def check_plan(plan: dict, vctrls) -> dict:
+    """PLAN ({state: loop voltages}) as floats, after checking that each
+    state is known, has one point or more, each among VCTRLS, rising, and
+    that up and dn (when planned) hold vctrl = 0 (up_a and dn_a are read
+    there). Raises otherwise."""
+    vs = [float(v) for v in vctrls]
+    if not isinstance(plan, dict) or not plan:
+        raise cm.BenchError(f"pump plan {plan!r}: one state or more expected")
+    out = {}
+    for state, pts in plan.items():
+        if state not in STATES:
+            raise cm.BenchError(f"pump plan: unknown state {state!r}")
+        try:
+            p = tuple(float(v) for v in pts)
+        except (TypeError, ValueError) as exc:
+            raise cm.BenchError(f"pump plan: {state} points {pts!r} are not numbers") from exc
+        if not p or any(v not in vs for v in p) or any(b <= a for a, b in zip(p, p[1:])):
+            raise cm.BenchError(f"pump plan: {state} at {p}, not rising points of {vs}")
+        if state in ("up", "dn") and 0.0 not in p:
+            raise cm.BenchError(f"pump plan: {state} must hold vctrl = 0 (its current is read there)")
+        out[state] = p
+    return out
+
+
+def reduce_pump(points: dict, vctrls, plan: dict | None = None) -> dict:
     """One pump's curves from parse_states(): idle_a, hold_a, up_a_curve,
-    dn_a_curve (lists over VCTRLS), up_a and dn_a (at vctrl = 0), the loop
-    voltages actually held (vctrl_held_v) and the common mode of each state
-    (cm_<state>_v). Raises when the servo did not hold a point within 5 mV
-    or vctrl = 0 is not among the points."""
+    dn_a_curve (lists over each state's loop voltages of PLAN, default
+    every state at every one of VCTRLS; points keyed (state, index in its
+    list)), up_a and dn_a (at vctrl = 0), the loop voltages actually held
+    (vctrl_held_v), each state's loop voltages (vctrl_<state>_v) and common
+    mode (cm_<state>_v); a state left out of PLAN has no keys. Raises when
+    the servo did not hold a point within 5 mV, vctrl = 0 is not among
+    VCTRLS, or on a wrong sign of up_a or dn_a."""
     vctrls = [float(v) for v in vctrls]
     if 0.0 not in vctrls:
         raise cm.BenchError("reduce_pump: vctrl = 0 must be one of the points")
+    plan = check_plan(full_plan(vctrls) if plan is None else plan, vctrls)
     out = {}
     for state in STATES:
+        if state not in plan:
+            continue
         cur, cmv = [], []
-        for k, v in enumerate(vctrls):
+        for k, v in enumerate(plan[state]):
             p = points[(state, k)]
             held = p["vp_v"] - p["vn_v"]
             if abs(held - v) > 5e-3:
@@ -303,11 +338,14 @@ def reduce_pump(points: dict, vctrls) -> dict:
         key = {"idle": "idle_a", "hold": "hold_a", "up": "up_a_curve", "dn": "dn_a_curve"}[state]
         out[key] = cur
         out[f"cm_{state}_v"] = cmv
-    k0 = vctrls.index(0.0)
-    out["up_a"] = out["up_a_curve"][k0]
-    out["dn_a"] = out["dn_a_curve"][k0]
-    if not out["up_a"] > 0 or not out["dn_a"] < 0:
-        raise cm.BenchError(f"reduce_pump: wrong signs, up {out['up_a']:.3g} A, dn {out['dn_a']:.3g} A")
+        out[f"vctrl_{state}_v"] = list(plan[state])
+    for state in ("up", "dn"):
+        if state in plan:
+            out[f"{state}_a"] = out[f"{state}_a_curve"][plan[state].index(0.0)]
+    if "up_a" in out and not out["up_a"] > 0:
+        raise cm.BenchError(f"reduce_pump: wrong sign, up {out['up_a']:.3g} A")
+    if "dn_a" in out and not out["dn_a"] < 0:
+        raise cm.BenchError(f"reduce_pump: wrong sign, dn {out['dn_a']:.3g} A")
     return out
 
 
@@ -403,21 +441,27 @@ def run_with_retry(deck: str, folder: Path, name: str,
 
 def run_pump(c: dict, pump: str, weights: tuple, folder: Path, seed: int | None,
              draws: dict | None, groups: dict | None, vctrls=VCTRL_POINTS_V,
-             name: str | None = None) -> dict:
-    """Every (state, vctrl) of one pump as its own deck (a fresh operating
-    point each); one that does not converge is run again with shunts
-    (run_with_retry) and, last, as a continuation from vctrl = 0. The
-    retries are listed in the result ("retried") and printed. NAME (its
-    folder and printed tag) defaults to the pump and the seed."""
+             name: str | None = None, plan: dict | None = None) -> dict:
+    """Every (state, vctrl) of one pump in PLAN ({state: loop voltages},
+    each among VCTRLS; default every state at every one of VCTRLS) as its
+    own deck (a fresh operating point each); one that does not converge is
+    run again with shunts (run_with_retry) and, last, as a continuation
+    from vctrl = 0. The retries are listed in the result ("retried") and
+    printed. NAME (its folder and printed tag) defaults to the pump and the
+    seed. A deck's folder is named by its state and its loop voltage's
+    index in VCTRLS."""
     if name is None:
         name = f"{pump}_nominal" if seed is None else f"{pump}_seed{seed:02d}"
+    vctrls = [float(v) for v in vctrls]
+    plan = check_plan(full_plan(vctrls) if plan is None else plan, vctrls)
     sub_draws = subset(draws, (INSTANCE[pump] + ".", "xbias.")) if draws else None
     points, retried, logs = {}, [], []
     for state in STATES:
-        for k, v in enumerate(vctrls):
+        for k, v in enumerate(plan.get(state, ())):
+            kf = vctrls.index(v)
             deck = pump_deck(c, pump, weights, (v,), (state,), sub_draws, groups)
             try:
-                log, shunt = run_with_retry(deck, folder / name / f"{state}{k}", "pump")
+                log, shunt = run_with_retry(deck, folder / name / f"{state}{kf}", "pump")
                 points[(state, k)] = parse_states(log, (state,), 1)[(state, 0)]
                 if shunt is not None:
                     retried.append(f"{state}@{v:+.2f}(rshunt {shunt:g})")
@@ -426,7 +470,7 @@ def run_pump(c: dict, pump: str, weights: tuple, folder: Path, seed: int | None,
                 steps = tuple(float(x) for x in np.linspace(0.0, v, CONT_STEPS)) if v else (0.0,)
                 cdeck = pump_deck(c, pump, weights, steps, (state,), sub_draws, groups, fresh=False)
                 try:
-                    log = cm.run_ngspice(cdeck, folder / name / f"{state}{k}_cont", "pump")
+                    log = cm.run_ngspice(cdeck, folder / name / f"{state}{kf}_cont", "pump")
                 except cm.BenchError as exc2:
                     raise cm.BenchError(f"{name} {state} at {v:+.2f} V: {exc}; continuation: "
                                         f"{exc2}") from exc2
@@ -435,7 +479,7 @@ def run_pump(c: dict, pump: str, weights: tuple, folder: Path, seed: int | None,
                 retried.append(f"{state}@{v:+.2f}(continuation)")
             logs.append(log)
     log = logs[0]
-    res = reduce_pump(points, vctrls)
+    res = reduce_pump(points, vctrls, plan)
     res["retried"] = retried
     if retried:
         print(f"# {name}: points retried: {', '.join(retried)}", flush=True)
@@ -452,14 +496,36 @@ def run_pump(c: dict, pump: str, weights: tuple, folder: Path, seed: int | None,
     return res
 
 
-def curves(c: dict, folder: Path, seed: int | None, draws: dict | None = None) -> dict:
+# What the block record reads of the pump curves (benches/characterize.py
+# record_for): each pump's idle and hold currents over the loop voltages
+# (the model interpolates them), its up and dn currents at vctrl = 0 only
+# (up_a, dn_a), and the FLL pump's common mode in its up and dn states at
+# vctrl = 0 (pulse_cm_of). The up and dn curves over the other loop voltages
+# are this bench's own figures: the record does not read them.
+RECORD_PLAN = {p: {"idle": VCTRL_POINTS_V, "hold": VCTRL_POINTS_V, "up": (0.0,), "dn": (0.0,)}
+               for p in PUMPS}
+# What the timing margin reads (model.budget.timing_margin): the PLL pump's
+# up and dn at vctrl = 0 and its idle current, and the FLL pump's hold
+# current, over the loop voltages (the static current at each).
+MARGIN_PLAN = {"pll": {"idle": VCTRL_POINTS_V, "up": (0.0,), "dn": (0.0,)},
+               "fll": {"hold": VCTRL_POINTS_V}}
+# The static phase offset's estimate (lock_offset_est_ui) reads the PLL
+# pump's up, dn and idle currents at vctrl = 0.
+LOCK_PLAN = {"idle": (0.0,), "up": (0.0,), "dn": (0.0,)}
+
+
+def curves(c: dict, folder: Path, seed: int | None, draws: dict | None = None,
+           plan: dict | None = None) -> dict:
     """Both pumps' curves at corner C for the model bench (units of
     model/params.py): idle_vctrl_v and, for "pll" and "fll", up_a, dn_a
     (at vctrl = 0, dn_a < 0), idle_a and hold_a (at idle_vctrl_v). SEED
     None: no mismatch; else one draw per logical device of both pumps at
     SEED (benches/mismatch.py), unless DRAWS (the lane's own draw, keys
     "xcp_pll.<device>", "xcp_fll.<device>") is given, whose pump devices are
-    used as they are. Raises on any failure."""
+    used as they are. PLAN ({pump: {state: loop voltages}}, e.g.
+    RECORD_PLAN or MARGIN_PLAN; default every state of both pumps at every
+    loop voltage): only those points are run, and a pump or a state left
+    out has no keys. Raises on any failure."""
     folder = Path(folder)
     weights = read_lane_weights()
     groups = loop_groups(cm.leaf_netlist_text(), weights)
@@ -469,24 +535,35 @@ def curves(c: dict, folder: Path, seed: int | None, draws: dict | None = None) -
             raise cm.BenchError("curves: the draws hold no pump device")
     elif seed is not None:
         draws = loop_draws(c, int(seed), groups)
+    if plan is not None and (not isinstance(plan, dict) or not plan or set(plan) - set(PUMPS)):
+        raise cm.BenchError(f"curves: plan {plan!r} is not {{pump: {{state: vctrls}}}}")
     out = {"idle_vctrl_v": [float(v) for v in VCTRL_POINTS_V]}
     for pump in PUMPS:
-        r = run_pump(c, pump, weights[pump], folder, seed, draws, groups)
-        out[pump] = {"up_a": r["up_a"], "dn_a": r["dn_a"], "idle_a": r["idle_a"],
-                     "hold_a": r["hold_a"]}
+        if plan is not None and pump not in plan:
+            continue
+        r = run_pump(c, pump, weights[pump], folder, seed, draws, groups,
+                     plan=None if plan is None else plan[pump])
+        out[pump] = {k: r[k] for k in ("up_a", "dn_a", "idle_a", "hold_a") if k in r}
         out[pump + "_detail"] = r
     return out
 
 
 # ----------------------------------------------------------------- lock residual
-def lock_offsets(c: dict, folder: Path, seeds, lane_draws: dict) -> dict:
+def lock_offsets(c: dict, folder: Path, seeds, lane_draws: dict,
+                 lane_pll: dict | None = None) -> dict:
     """For the model bench's timing budget: the PLL pump's static lock-point
     offset estimate (lock_offset_est_ui from its up, dn and idle currents at
-    vctrl = 0, each one operating point) at the lane's own draw LANE_DRAWS
-    (keys "xcp_pll.<device>", as benches.characterize lane_draw gives) and
-    at each of SEEDS (this bench's own draws, loop_draws). Returns
-    {"lane_ui": ..., "seeds_ui": {seed: ...}} (the form of model.budget
-    timing_margin's seed_offsets). Raises on any failure or an empty SEEDS."""
+    vctrl = 0, each one operating point, LOCK_PLAN) at the lane's own draw
+    LANE_DRAWS (keys "xcp_pll.<device>", as benches.characterize lane_draw
+    gives) and at each of SEEDS (this bench's own draws, loop_draws).
+    LANE_PLL, when given, is run_pump's result for the PLL pump at the
+    lane's draw in this run (curves' "pll_detail", with "drawn", the
+    offsets read back, and up_a, dn_a, idle_a at vctrl_idle_v): the lane's
+    estimate is taken from it instead of three more operating points, once
+    its read-back offsets are found equal to LANE_DRAWS' PLL pump and bias
+    devices. Returns {"lane_ui": ..., "seeds_ui": {seed: ...}} (the form
+    of model.budget timing_margin's seed_offsets). Raises on any failure,
+    an empty SEEDS or a LANE_PLL of another draw."""
     folder = Path(folder)
     seeds = [int(s) for s in seeds]
     if not seeds:
@@ -499,10 +576,26 @@ def lock_offsets(c: dict, folder: Path, seeds, lane_draws: dict) -> dict:
 
     def est(name, draws):
         r = run_pump(c, "pll", weights["pll"], folder, None, draws, groups, vctrls=(0.0,),
-                     name=name)
+                     name=name, plan=LOCK_PLAN)
         return lock_offset_est_ui(r["up_a"], r["dn_a"], r["idle_a"][0])
 
-    out = {"lane_ui": est("pll_lane_draw", lane), "seeds_ui": {}}
+    if lane_pll is None:
+        lane_ui = est("pll_lane_draw", lane)
+    else:
+        want = subset(lane, (INSTANCE["pll"] + ".", "xbias."))
+        back = lane_pll.get("drawn") if isinstance(lane_pll, dict) else None
+        if not isinstance(back, dict) or set(back) != set(want) \
+                or any(abs(float(back[k]) - want[k]) > 1e-6 for k in want):
+            raise cm.BenchError("lock_offsets: the PLL pump's curves given are not of the "
+                                "lane's draw (their offsets read back differ)")
+        try:
+            k0 = [float(v) for v in lane_pll["vctrl_idle_v"]].index(0.0)
+            lane_ui = lock_offset_est_ui(lane_pll["up_a"], lane_pll["dn_a"],
+                                         lane_pll["idle_a"][k0])
+        except (KeyError, ValueError, IndexError, TypeError) as exc:
+            raise cm.BenchError(f"lock_offsets: the PLL pump's curves given lack up, dn or "
+                                f"idle at vctrl = 0: {exc!r}") from exc
+    out = {"lane_ui": lane_ui, "seeds_ui": {}}
     for s in seeds:
         out["seeds_ui"][s] = est(f"pll_seed{s:02d}", loop_draws(c, s, groups))
     return out

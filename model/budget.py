@@ -349,9 +349,9 @@ def timing_margin(record: dict, eye_result: dict, os_code: int,
     the worst over the record's loop voltages), the ring's jitter (kappa,
     eta, V_char, period jitter, tracked rms), the noise's jitter each side,
     the tracking error and the loop's figures."""
-    from model.params import ParamsError, validate
+    from model.params import MARGIN_KEYS, ParamsError, validate_part
     try:
-        rec = validate(record)
+        rec = validate_part(record, MARGIN_KEYS)
     except ParamsError as exc:
         raise ModelError(f"block record: {exc}") from exc
     for key in ("time_ui", "wc1_in_v", "wc0_in_v", "best_index", "prbs_in_v", "height_in_v"):

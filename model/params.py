@@ -166,6 +166,80 @@ def validate(rec: dict) -> dict:
     return out
 
 
+# What the eye (model/pda.py eye) and the timing margin (model/budget.py
+# timing_margin, with model/loop.py record_loop) read of a record: a record
+# that holds these keys (validate_part) is enough for them; the model
+# bench's run at doubled wire loads measures only these.
+MARGIN_KEYS: dict[str, tuple[str, ...]] = {
+    "meta": ("corner", "source", "run", "seed", "temp_c"),
+    "ring": ("lock_vctrl_v", "kvco_hz_per_v", "stages", "stage_tail_a", "load_ohm", "swing_v",
+             "slew_v_per_s", "pair_noise_a2_per_hz"),
+    "filter": ("rz_ohm", "cz_f", "c2_f", "ccm_f"),
+    "pll": ("up_a", "dn_a", "idle_vctrl_v", "idle_a", "pd_phase_ui", "pd_current_a",
+            "pd_zero_ui"),
+    "fll": ("hold_a",),
+    "frontend": ("pulse_dt_s", "pulse_v", "la_vin_v", "la_vout_v", "offset_code_v",
+                 "noise_vrms", "gain_dc", "noise_la_in_vrms"),
+}
+
+
+def validate_part(rec: dict, keys: dict) -> dict:
+    """Like validate, for a record that need hold only KEYS ({section: key
+    names}, e.g. MARGIN_KEYS): every section and key of KEYS must be there
+    and is checked; any other key of the schema that is there is checked as
+    well; a section or key the schema does not know is refused. The checks
+    between keys (equal lengths, rising tables) run where both keys are
+    there. Returns the sections of REC, checked (lists as floats)."""
+    if not isinstance(rec, dict):
+        raise ParamsError("a record is a table of sections")
+    if not isinstance(keys, dict) or not keys:
+        raise ParamsError(f"validate_part: keys {keys!r} is not {{section: key names}}")
+    for section, names in keys.items():
+        if section not in SCHEMA or any(k not in SCHEMA[section] for k in names):
+            raise ParamsError(f"validate_part: [{section}] {names!r} is not in the schema")
+    unknown = set(rec) - set(SCHEMA)
+    if unknown:
+        raise ParamsError(f"unknown sections {sorted(unknown)}")
+    out = {}
+    for section, names in keys.items():
+        if section not in rec or not isinstance(rec[section], dict):
+            raise ParamsError(f"missing section [{section}]")
+    for section, body in rec.items():
+        if not isinstance(body, dict):
+            raise ParamsError(f"[{section}] is not a table")
+        extra = set(body) - set(SCHEMA[section])
+        if extra:
+            raise ParamsError(f"[{section}]: unknown keys {sorted(extra)}")
+        for key in keys.get(section, ()):
+            if key not in body:
+                raise ParamsError(f"[{section}]: missing {key}")
+        out[section] = {key: _check(section, key, SCHEMA[section][key][0], v)
+                        for key, v in body.items()}
+    if "source" in out.get("meta", {}) and out["meta"]["source"] not in ("schematic", "case"):
+        raise ParamsError(f"[meta] source must be schematic or case, got {out['meta']['source']!r}")
+
+    def has(sec, key):
+        return key in out.get(sec, {})
+    for sec, a, b in (("ring", "tune_vctrl_v", "tune_f_hz"), ("pll", "idle_vctrl_v", "idle_a"),
+                      ("pll", "idle_vctrl_v", "hold_a"), ("pll", "pd_phase_ui", "pd_current_a"),
+                      ("fll", "fd_offset_pct", "fd_current_a"),
+                      ("frontend", "la_vin_v", "la_vout_v")):
+        if has(sec, a) and has(sec, b) and len(out[sec][a]) != len(out[sec][b]):
+            raise ParamsError(f"[{sec}] {a} and {b} differ in length")
+    for sec, key in (("fll", "idle_a"), ("fll", "hold_a")):
+        if has(sec, key) and has("pll", "idle_vctrl_v") \
+                and len(out[sec][key]) != len(out["pll"]["idle_vctrl_v"]):
+            raise ParamsError(f"[{sec}] {key}: one value per pll.idle_vctrl_v expected")
+        if has(sec, key) and not has("pll", "idle_vctrl_v"):
+            raise ParamsError(f"[{sec}] {key} without pll.idle_vctrl_v")
+    for sec, a in (("ring", "tune_vctrl_v"), ("pll", "idle_vctrl_v"), ("pll", "pd_phase_ui"),
+                   ("fll", "fd_offset_pct"), ("frontend", "la_vin_v")):
+        xs = out.get(sec, {}).get(a)
+        if xs is not None and any(x2 <= x1 for x1, x2 in zip(xs, xs[1:])):
+            raise ParamsError(f"[{sec}] {a} must rise")
+    return out
+
+
 def load(path) -> dict:
     """Read and validate the record at PATH."""
     p = Path(path)

@@ -385,9 +385,9 @@ def eye(record: dict) -> dict:
     the data phase over the project's PRBS7 period (benches/prbs.py, the
     seed of config [tx]). See eye_at for what it returns."""
     from benches.prbs import prbs7
-    from model.params import ParamsError, validate
+    from model.params import MARGIN_KEYS, ParamsError, validate_part
     try:
-        rec = validate(record)
+        rec = validate_part(record, MARGIN_KEYS)
     except ParamsError as exc:
         raise ModelError(f"block record: {exc}") from exc
     with open(ROOT / "config" / "system.toml", "rb") as fh:

@@ -268,8 +268,9 @@ def test_lock_offsets_estimates_each_draw(monkeypatch):
     dev = next(k for k in groups if k.startswith("xcp_pll."))
     seen = []
 
-    def fake(c_, pump, w, folder, seed, draws, grp, vctrls, name):
+    def fake(c_, pump, w, folder, seed, draws, grp, vctrls, name, plan):
         seen.append((pump, name, tuple(vctrls)))
+        assert plan == {"idle": (0.0,), "up": (0.0,), "dn": (0.0,)}     # no hold state
         up = {"pll_lane_draw": 2e-6, "pll_seed00": 1.8e-6, "pll_seed01": 2.2e-6}[name]
         return {"up_a": up, "dn_a": -1e-6, "idle_a": [0.0]}
     monkeypatch.setattr(pb, "run_pump", fake)
@@ -279,3 +280,54 @@ def test_lock_offsets_estimates_each_draw(monkeypatch):
     assert out["seeds_ui"][1] == pytest.approx(1 / 2.2 - 0.5)
     assert [s[1] for s in seen] == ["pll_lane_draw", "pll_seed00", "pll_seed01"]
     assert all(s[0] == "pll" and s[2] == (0.0,) for s in seen)
+
+
+def test_lock_offsets_takes_the_lane_estimate_from_its_curves(monkeypatch):
+    """With the lane's PLL pump curves given (their offsets read back equal
+    to the lane's draw), the lane's estimate is theirs, at vctrl = 0, and
+    only the seeds are run; curves of another draw, or without vctrl = 0,
+    are refused."""
+    c = cm.corner("tt")
+    weights = pb.read_lane_weights()
+    groups = pb.loop_groups(cm.leaf_netlist_text(), weights)
+    dev = next(k for k in groups if k.startswith("xcp_pll."))
+    seen = []
+
+    def fake(c_, pump, w, folder, seed, draws, grp, vctrls, name, plan):
+        seen.append(name)
+        return {"up_a": 2e-6, "dn_a": -1e-6, "idle_a": [0.0]}
+    monkeypatch.setattr(pb, "run_pump", fake)
+    lane = {"drawn": {dev: 0.01}, "vctrl_idle_v": [-0.2, 0.0, 0.2], "idle_a": [9.0, 1e-7, 9.0],
+            "up_a": 2e-6, "dn_a": -1.2e-6}
+    out = pb.lock_offsets(c, Path("/nonexistent"), [0], {dev: 0.01}, lane_pll=lane)
+    # -dn/up - 0.5 - idle/(0.5 up) at vctrl = 0 (the middle value, not an end)
+    assert out["lane_ui"] == pytest.approx(0.6 - 0.5 - 1e-7 / 1e-6)
+    assert seen == ["pll_seed00"]
+    for bad in ({**lane, "drawn": {dev: 0.02}}, {**lane, "drawn": {}},
+                {**lane, "vctrl_idle_v": [-0.2, 0.1, 0.2]}, {k: v for k, v in lane.items() if k != "up_a"}):
+        with pytest.raises(cm.BenchError):
+            pb.lock_offsets(c, Path("/nonexistent"), [0], {dev: 0.01}, lane_pll=bad)
+
+
+def test_reduce_pump_plan_reads_up_and_dn_at_zero():
+    """A plan with up and dn at vctrl = 0 alone: up_a and dn_a from those
+    points (index 0 of their own lists), the other states over all points;
+    a plan without vctrl = 0 for up, or an unknown state, is refused."""
+    plan = {"idle": VCT, "hold": VCT, "up": (0.0,), "dn": (0.0,)}
+    vals = _vals()
+    pts = pb.parse_states(_log(vals), pb.STATES, len(VCT))
+    k0 = VCT.index(0.0)
+    lean = {("idle", k): pts[("idle", k)] for k in range(len(VCT))}
+    lean.update({("hold", k): pts[("hold", k)] for k in range(len(VCT))})
+    lean[("up", 0)] = pts[("up", k0)]
+    lean[("dn", 0)] = pts[("dn", k0)]
+    full = pb.reduce_pump(pts, VCT)
+    got = pb.reduce_pump(lean, VCT, plan)
+    assert got["up_a"] == full["up_a"] and got["dn_a"] == full["dn_a"]
+    assert got["idle_a"] == full["idle_a"] and got["hold_a"] == full["hold_a"]
+    assert got["vctrl_up_v"] == [0.0] and len(got["up_a_curve"]) == 1
+    no_hold = pb.reduce_pump(lean, VCT, {"idle": VCT, "up": (0.0,), "dn": (0.0,)})
+    assert "hold_a" not in no_hold and "idle_a" in no_hold
+    for bad in ({"up": (0.1,)}, {"sleep": (0.0,)}, {"idle": (0.1, -0.1)}, {}):
+        with pytest.raises(cm.BenchError):
+            pb.reduce_pump(lean, VCT, bad)
