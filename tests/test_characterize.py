@@ -4,11 +4,14 @@ orders, the pulse response and its settling, the noise band and integral,
 the detector bench's phases and currents, the lane's lines and the filter's
 values read from the file; garbled input raises."""
 import math
+import os
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from benches import characterize as ch
+from benches import common as cm
 from benches.common import BenchError
 from benches.prbs import prbs7
 
@@ -305,3 +308,65 @@ def test_pulse_cm_of_the_pump_bench_states():
                  "fll_detail": {"cm_up_v": [float("nan")] * 5, "cm_dn_v": [0.4] * 5}}):
         with pytest.raises(BenchError):
             ch.pulse_cm_of(bad)
+
+
+def test_phbuf_wires_cell_scales_every_wire_load_and_nothing_else():
+    text = (".subckt other a b\nCw a 0 {cwire*wscale}\n.ends other\n"
+            ".subckt phbuf in_p in_n out_p out_n vbn vdd vss cwout={cwire}\n"
+            "Rl_p vdd out_p {rl*rscale}\nCw_out_p out_p vss {cwout*wscale}\n"
+            "Cw_tail tail vss {cwire*wscale}\n.ends phbuf\n")
+    name, cell = ch.phbuf_wires_cell(2.0, text)
+    assert name == "phbuf_wires2"
+    assert cell.startswith(".subckt phbuf_wires2 in_p in_n out_p out_n vbn vdd vss cwout={cwire}")
+    assert cell.rstrip().endswith(".ends phbuf_wires2")
+    assert "{cwout*(2*wscale)}" in cell and "{cwire*(2*wscale)}" in cell
+    assert "{rl*rscale}" in cell and "other" not in cell        # the other cell is left alone
+    assert ch.phbuf_wires_cell(0.5, text)[0] == "phbuf_wires0p5"
+    for bad_text in (text.replace("phbuf", "phbuz"), text + text[text.index(".subckt phbuf"):],
+                     text.replace("wscale", "wsc")):
+        with pytest.raises(BenchError):
+            ch.phbuf_wires_cell(2.0, bad_text)
+    for bad in (0.0, -1.0, float("nan")):
+        with pytest.raises(BenchError):
+            ch.phbuf_wires_cell(bad, text)
+    # the real cell: its three wire loads
+    name, cell = ch.phbuf_wires_cell(2.0)
+    assert cell.count("(2*wscale)") == 3
+
+
+def test_at_wire_scale_rewrites_signoff_header_and_gives_it_back(tmp_path, monkeypatch):
+    hdr = tmp_path / "header.spice"
+    hdr.write_text("* tt wscale=2.0\n.include x.pm\n.param vdd=0.7\n.param wscale=2.0\n"
+                   ".param cwire=1.5e-16\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(hdr))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    c = {"name": "tt", "wscale": 2.0, "process": "tt"}
+    with ch.at_wire_scale(c, 1.0, tmp_path / "w1") as c1:
+        assert c1["wscale"] == 1.0 and c["wscale"] == 2.0
+        got = cm.header_text(c1)
+        assert ".param wscale=1\n" in got and "wscale=2" not in got
+        assert ".param cwire=1.5e-16" in got and got.startswith("* tt wscale=1\n")
+    assert os.environ["SIGNOFF_HEADER"] == str(hdr)
+    assert ".param wscale=2.0" in cm.header_text(c)
+    # an exception inside gives the header back too
+    with pytest.raises(RuntimeError):
+        with ch.at_wire_scale(c, 1.0, tmp_path / "w1"):
+            raise RuntimeError("inside")
+    assert os.environ["SIGNOFF_HEADER"] == str(hdr)
+    for bad in ("* tt\n.param vdd=0.7\n", "* tt\n.param wscale=2\n.param wscale=2\n"):
+        hdr.write_text(bad)
+        with pytest.raises(BenchError):
+            with ch.at_wire_scale(c, 1.0, tmp_path / "w1"):
+                pass
+    with pytest.raises(BenchError):
+        with ch.at_wire_scale(c, 0.0, tmp_path / "w1"):
+            pass
+
+
+def test_at_wire_scale_without_signoff_sets_the_corner_only(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    c = cm.corner("tt")
+    c2 = {**c, "wscale": 2.0}
+    with ch.at_wire_scale(c2, 1.0, Path("/nonexistent")) as c1:
+        assert ".param wscale=1\n" in cm.header_text(c1)

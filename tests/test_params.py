@@ -209,3 +209,55 @@ def test_validate_does_not_change_its_input():
     validate(rec)
     assert rec == before
     assert params.SCHEMA["ring"]["stages"][0] == "int"
+
+
+def margin_part_of(rec: dict) -> dict:
+    """REC cut to MARGIN_KEYS."""
+    return {sec: {k: copy.deepcopy(rec[sec][k]) for k in keys}
+            for sec, keys in params.MARGIN_KEYS.items()}
+
+
+def test_validate_part_takes_the_margin_keys_and_a_whole_record():
+    rec = synthetic_record()
+    part = margin_part_of(rec)
+    got = params.validate_part(part, params.MARGIN_KEYS)
+    assert set(got) == set(params.MARGIN_KEYS) and "hold" not in got
+    assert got["fll"] == {"hold_a": [0.1e-9] * 5}
+    whole = params.validate_part(rec, params.MARGIN_KEYS)
+    assert whole == validate(rec)                       # every key there is checked alike
+    # the eye and the margin read the same from the part as from the whole record
+    from model import budget, pda
+    e_part, e_whole = pda.eye(part), pda.eye(rec)
+    assert e_part["height_v"] == e_whole["height_v"]
+    m_part = budget.timing_margin(part, e_part, 32, None)
+    m_whole = budget.timing_margin(rec, e_whole, 32, None)
+    assert m_part["margin_ui"] == m_whole["margin_ui"]
+
+
+@pytest.mark.parametrize("sec,key", [("ring", "kvco_hz_per_v"), ("pll", "pd_current_a"),
+                                     ("fll", "hold_a"), ("frontend", "offset_code_v"),
+                                     ("meta", "temp_c")])
+def test_validate_part_refuses_a_missing_margin_key(sec, key):
+    part = margin_part_of(synthetic_record())
+    del part[sec][key]
+    with pytest.raises(ParamsError, match=key):
+        params.validate_part(part, params.MARGIN_KEYS)
+
+
+def test_validate_part_refuses_garbled_input():
+    rec = synthetic_record()
+    for mutate in (lambda p: p["ring"].update(kvco_typo=1.0),        # unknown key
+                   lambda p: p.update(extra={}),                      # unknown section
+                   lambda p: p["pll"].update(idle_a=[1e-9] * 4),     # length against idle_vctrl_v
+                   lambda p: p["fll"].update(hold_a=[1e-9] * 4),
+                   lambda p: p["pll"].update(pd_phase_ui=[0.9, 0.7, 0.5, 0.3, 0.1]),  # falling
+                   lambda p: p["ring"].update(swing_v=math.nan),
+                   lambda p: p["meta"].update(source="guess"),
+                   lambda p: p.pop("filter")):
+        part = margin_part_of(rec)
+        mutate(part)
+        with pytest.raises(ParamsError):
+            params.validate_part(part, params.MARGIN_KEYS)
+    for keys in ({}, {"ring": ("no_such_key",)}, {"nosection": ()}):
+        with pytest.raises(ParamsError):
+            params.validate_part(margin_part_of(rec), keys)
