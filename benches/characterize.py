@@ -1295,10 +1295,16 @@ def pulse_cm_of(pump: dict) -> tuple[float, float]:
     dn states at vctrl = 0 (benches.pump.curves' fll_detail), where its
     pulses leave the filter's common mode where it is. Raises when missing."""
     try:
-        vs = [float(v) for v in pump["idle_vctrl_v"]]
         det = pump["fll_detail"]
-        k0 = vs.index(0.0)
-        out = (float(det["cm_up_v"][k0]), float(det["cm_dn_v"][k0]))
+        out = []
+        for state in ("up", "dn"):
+            # each state's own loop voltages (benches.pump reduce_pump), else the curves'
+            vs = [float(v) for v in det.get(f"vctrl_{state}_v", pump["idle_vctrl_v"])]
+            cmv = det[f"cm_{state}_v"]
+            if len(cmv) != len(vs):
+                raise ValueError(f"{len(cmv)} common modes for {len(vs)} loop voltages")
+            out.append(float(cmv[vs.index(0.0)]))
+        out = tuple(out)
     except (KeyError, ValueError, IndexError, TypeError) as exc:
         raise cm.BenchError(f"benches.pump.curves gave no FLL common mode at vctrl 0: {exc!r}") from exc
     if not all(math.isfinite(v) and v > 0 for v in out):

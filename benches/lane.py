@@ -14,6 +14,17 @@ model: the blocks measured at the corner (benches/characterize.py:
   tolerance (model.jtol). Prints relock_ns, cold_acquisition_us,
   timing_margin_ui, jtol_1mhz_uipp and, for information, the codes, the
   relock after each idle, the lock criterion and every assumed jitter.
+model at a wire scale other than 1 (signoff's timing_margin_2x row,
+  SIGNOFF_WSCALE=2; USLOCK_WSCALE=2 by hand): the timing margin alone
+  (margin_part). At the run's wire scale: the ring record (every ring deck:
+  the ring, its four phase buffers, the bias cell) and the detector deck's
+  clock phase buffer; at wire scale 1, in the same run: the rest of the
+  detector deck, the front end, the filter, the pump currents the margin
+  reads, the offset table and the seeds' static offsets. The offset code
+  is the offset calibration's rule on the measured table
+  (model.acquire.expected_offset_code); no fd curve, hold drift, closed
+  loop or jitter tolerance. Prints timing_margin_ui, os_code_by_rule, its
+  terms and a line naming each part's wire scale.
 lane: the same, then the whole transistor lane with those codes. Its start:
   the loop voltage bisected on the ring bench to within 0.02 % of 4 GHz in
   the band the logic chose (the record's bisection when that is the

@@ -302,6 +302,15 @@ def test_pulse_cm_of_the_pump_bench_states():
             "fll_detail": {"cm_up_v": [0.3, 0.35, 0.4254, 0.45, 0.5],
                            "cm_dn_v": [0.31, 0.36, 0.4291, 0.46, 0.51]}}
     assert ch.pulse_cm_of(pump) == (0.4254, 0.4291)          # up first, at vctrl = 0
+    # the record's plan: up and dn at vctrl = 0 alone, named by their own loop voltages
+    lean = {"idle_vctrl_v": pump["idle_vctrl_v"],
+            "fll_detail": {"cm_up_v": [0.4254], "vctrl_up_v": [0.0],
+                           "cm_dn_v": [0.41, 0.4291], "vctrl_dn_v": [-0.1, 0.0]}}
+    assert ch.pulse_cm_of(lean) == (0.4254, 0.4291)
+    with pytest.raises(BenchError):
+        ch.pulse_cm_of({**lean, "fll_detail": {**lean["fll_detail"], "vctrl_up_v": [0.1]}})
+    with pytest.raises(BenchError):
+        ch.pulse_cm_of({**lean, "fll_detail": {**lean["fll_detail"], "vctrl_dn_v": [0.0]}})
     for bad in ({}, {"idle_vctrl_v": [-0.2, 0.2], "fll_detail": pump["fll_detail"]},
                 {"idle_vctrl_v": pump["idle_vctrl_v"], "fll_detail": {"cm_up_v": [0.4] * 5}},
                 {"idle_vctrl_v": pump["idle_vctrl_v"],

@@ -293,3 +293,15 @@ clock's rising edge at its clock input. Read as well: the pulse and the la
 curve, `offset_code_v`, `pll.up_a`, `dn_a`, `idle_vctrl_v`, `idle_a`,
 `fll.hold_a`, `ring.lock_vctrl_v`, `kvco_hz_per_v`, `tune_vctrl_v`,
 `tune_f_hz` and `[filter]`.
+
+What the eye and the timing margin read, and nothing more, is
+`model/params.py` MARGIN_KEYS: `pda.eye` and `budget.timing_margin` check a
+record against it (`validate_part`: those keys must be there, any other
+key of the schema that is there is checked too). The model bench at a wire
+scale other than 1 (the timing_margin_2x row) measures only those: the ring
+record and the detector deck's clock phase buffer at the run's wire scale,
+the rest at wire scale 1 in the same run, and the offset code from the
+offset calibration's rule on the measured table
+(`model.acquire.expected_offset_code`), since the margin reads no closed
+loop (benches/lane.py margin_part; docs/notes/model-record-cost.md).
+
