@@ -255,3 +255,46 @@ def test_window_figure_value_or_window_as_lower_bound():
                 {"relock_ns": 71.0, "relock_window_ns": 0.0}):
         with pytest.raises(Exception):
             lb.window_figure(bad, "relock_ns", "relock_window_ns")
+
+
+def _fake_margin(margin_ui=0.43):
+    return {"margin": {"margin_ui": margin_ui, "q": 7.03, "eye_width_ui": 0.95},
+            "os_code": 36, "eye": {"height_v": 0.65},
+            "record": {"ring": {"lock_vctrl_v": -0.01, "kvco_hz_per_v": 3.2e9},
+                       "pll": {"pd_zero_ui": 0.499}},
+            "scales": {"ring (ring, phase buffers, bias cell)": 2.0, "frontend": 1.0}}
+
+
+def test_model_bench_at_doubled_wires_runs_the_margin_alone(monkeypatch, tmp_path):
+    """At a wire scale other than 1 the model bench runs margin_part (no
+    model_part: no closed loop) and prints the margin, the rule's code and
+    each part's wire scale; at wire scale 1 it runs model_part."""
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    called = []
+    monkeypatch.setattr(lane, "margin_part", lambda *a: called.append("margin") or _fake_margin())
+
+    def no_model(*a):
+        called.append("model")
+        raise BenchError("model_part stands in here")
+    monkeypatch.setattr(lane, "model_part", no_model)
+    monkeypatch.setenv("USLOCK_WSCALE", "2")
+    out = io.StringIO()
+    with redirect_stdout(out):
+        assert lane.main(["--bench", "model", "--corner", "tt"]) == 0
+    text = out.getvalue()
+    assert called == ["margin"]
+    assert "timing_margin_ui = 0.4300" in text and "os_code_by_rule = 36" in text
+    assert "# wire scale 2: ring (ring, phase buffers, bias cell)" in text
+    assert "# wire scale 1: frontend" in text and "relock_ns" not in text
+    monkeypatch.delenv("USLOCK_WSCALE")
+    with pytest.raises(BenchError, match="stands in"):
+        lane.main(["--bench", "model", "--corner", "tt"])
+    assert called == ["margin", "model"]
+
+
+def test_print_margin_refuses_a_margin_that_is_not_finite():
+    for bad in (math.nan, math.inf):
+        with pytest.raises(BenchError):
+            with redirect_stdout(io.StringIO()):
+                lane.print_margin(_fake_margin(bad))
