@@ -137,3 +137,6 @@ detector 148.2, filter 1.4, pump curves 21.8, hold drift 22.7, fd curve
 32.6, logic 96.4, model 1.3; relock 71.0 ns and cold acquisition 4.688 us
 (model). The slow corner was not run before the change in this session;
 the 1605 s above is the earlier run's. Fast was not run.
+
+The record's parts after this, and the model bench's run at doubled wire
+loads (the timing margin alone): docs/notes/model-record-cost.md.

@@ -75,10 +75,12 @@ the detector at wire scale 1: pd_zero_ui 0.4990 against a lock phase of
 those of the 1x run exactly.
 
 Not cut, and why: the detector's deck (79 s: two PRBS7 periods at 1 ps,
-36.6k steps; a 63- or 96-bit average moved its zero by 0.003 to 0.01 UI,
-read from the baseline's own waveform, and KLU saved 4 %), the fd curve
+36.6k steps; averaged over 48 to 96 bits of the same run instead of
+the 127-bit period, read from the baseline's own waveform, its zero moved
+by 0.002 to 0.010 UI from 0.5041 and its gain by up to 12 %; KLU saved 4 %), the fd curve
 (benches/fd.py, two beats at +-3 %), the offset table (benches/offset_cal.py),
 the logic's closed loop (benches/logic_tb/logic_cases.py: its 100 us idle
-at 8 phases is simulated in full), the ring's band table (band 0's one
-whole period needs the 0.8 ns hold at slow). The 250 CPU s target a corner
+at 8 phases is simulated in full), the ring's band table (each
+0.8 ns hold holds one whole period of band 0 after its settle: 2.39 GHz
+at slow, wire scale 2). The 250 CPU s target a corner
 at wire scale 1, and 150 at 2, are not met by this change.
