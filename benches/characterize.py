@@ -1245,14 +1245,19 @@ def fll_start_pct(band_hz, f_bit_hz: float = F_BIT_HZ) -> tuple[float, float]:
 def fd_curve_offsets(band_hz) -> tuple[float, ...]:
     """The nominal offsets (%) of the fd curve the model's FLL reads
     (model.acquire interpolates the current linearly between them and
-    stops outside them): +-FD_CURVE_INNER_PCT, and, when FD_START_MARGIN
-    times the FLL's worst start offset (fll_start_pct, either band) lies
-    beyond it, +- that reach rounded up to FD_CURVE_STEP_PCT as well (the
-    inner pair keeps the near-linear part when the ends bend)."""
-    worst = max(abs(x) for x in fll_start_pct(band_hz))
-    reach = math.ceil(FD_START_MARGIN * worst / FD_CURVE_STEP_PCT - 1e-9) * FD_CURVE_STEP_PCT
-    xs = [FD_CURVE_INNER_PCT] + ([reach] if reach > FD_CURVE_INNER_PCT else [])
-    return tuple(sorted([-x for x in xs] + xs))
+    stops outside them): +-FD_CURVE_INNER_PCT, and on each side whose
+    FLL start offset (fll_start_pct: the band search may end in either
+    band) times FD_START_MARGIN lies beyond it, that side's reach rounded
+    up to FD_CURVE_STEP_PCT as well (the inner pair keeps the near-linear
+    part when the ends bend). A side whose start lies inside the inner pair
+    gets no outer point: the FLL moves from its start towards zero."""
+    x_pos, x_neg = fll_start_pct(band_hz)
+    xs = [-FD_CURVE_INNER_PCT, FD_CURVE_INNER_PCT]
+    for sign, x in ((1.0, x_pos), (-1.0, x_neg)):
+        reach = math.ceil(FD_START_MARGIN * abs(x) / FD_CURVE_STEP_PCT - 1e-9) * FD_CURVE_STEP_PCT
+        if reach > FD_CURVE_INNER_PCT:
+            xs.append(sign * reach)
+    return tuple(sorted(xs))
 
 
 def fd_start_of(ring_rec: dict, ring_x: dict) -> dict:

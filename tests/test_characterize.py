@@ -264,12 +264,19 @@ def test_fll_start_offsets_garbled_or_outside_raises(table):
 def test_fd_curve_offsets_from_the_worst_start():
     # tt: worst start +1.97 %, times 1.25 = 2.47 %: inside the inner pair, two points
     assert ch.fd_curve_offsets([f * 1e9 for f in BANDS_TT]) == (-3.0, 3.0)
-    # a band 3.1 % slow (and one 1 % fast): reach 3.9 -> 4.0 %, the inner pair kept
+    # a band 3.1 % slow (and one 1 % fast): reach 3.9 -> 4.0 % on that side alone,
+    # the inner pair kept (the -1 % start lies inside it)
     t = [3.6e9, 4.0e9 / 1.031, 4.0e9 / 0.99, 4.6e9]
-    assert ch.fd_curve_offsets(t) == (-4.0, -3.0, 3.0, 4.0)
-    # the same worst start on the other side (a band 3.1 % fast) gives the same reach
+    assert ch.fd_curve_offsets(t) == (-3.0, 3.0, 4.0)
+    # the same start on the other side (a band 3.1 % fast) gives the reach there
     t = [3.6e9, 4.0e9 / 1.01, 4.0e9 / 0.969, 4.6e9]
-    assert ch.fd_curve_offsets(t) == (-4.0, -3.0, 3.0, 4.0)
+    assert ch.fd_curve_offsets(t) == (-4.0, -3.0, 3.0)
+    # both starts beyond: each side its own reach (3.1 % -> 4.0, 2.6 % -> 3.5)
+    t = [3.6e9, 4.0e9 / 1.031, 4.0e9 / 0.974, 4.6e9]
+    assert ch.fd_curve_offsets(t) == (-3.5, -3.0, 3.0, 4.0)
+    # fast at this session's run: bands 3.8755 and 4.0496 GHz, starts +3.21 / -1.22 %
+    t = [3.7176e9, 3.8755e9, 4.0496e9, 4.1688e9]
+    assert ch.fd_curve_offsets(t) == (-3.0, 3.0, 4.5)
     with pytest.raises(BenchError):
         ch.fd_curve_offsets([4.1e9, 4.2e9])
 
