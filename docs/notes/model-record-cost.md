@@ -104,8 +104,8 @@ The 2x run, CPU s and timing_margin_ui:
 | corner | before | after | margin before | margin after |
 |---|---|---|---|---|
 | tt | 475.1 | 237.8 | 0.4505 | 0.4394 |
-| slow | SLOW2B | 220.5 | SLOW2M | 0.4696 |
-| fast | FAST2B | 231.1 | FAST2M | 0.3252 |
+| slow | 556.1 | 220.5 | 0.4785 | 0.4696 |
+| fast | 526.0 | 231.1 | 0.3286 | 0.3252 |
 
 (after at tt: ring 70.9, front end 11.5, pd 96.3, filter 1.2, pump curves
 4.3, offset table 22.2, seeds 29.4; fast was run under signoff's
@@ -115,7 +115,9 @@ the detector's latches, the pumps and the front end too; after, the ring
 and its phase buffers, as the row defines it. The difference is the
 detector at wire scale 1 (tt: pd_zero_ui 0.4990 after, lock phase 0.5048
 UI before); the seeds' deviations (+0.156111 / -0.0163195 UI at tt) are
-the 1x run's exactly.
+the 1x run's exactly. Before, the closed loop chose os code 37 at fast
+on the 2x offset table; after, the rule on the 1x table gives 36 (the 1x
+closed loop's code).
 
 The planted fault tests/faults/lpf-ccm-unit.patch on a copy of the tree,
 model bench: relock 707.9 / 984.9 / 613.0 ns at tt / slow / fast (bd7b1f0;
