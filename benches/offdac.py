@@ -38,8 +38,9 @@ Figures (the specification's rows, bench `offdac`):
   Also printed (no row): dac_span_neg_mv, dac_span_pos_mv (the DAC alone,
   smallest over seeds), lsb_mv (mean step), offset_rms_mv (off at the
   code midway, 31.5, over the seeds: the front end's own offset,
-  pad-referred), latch_shift_rms_mv, search_failures, ngspice_cpu_s (ngspice's own
-  CPU seconds, all decks), run_time_s.
+  pad-referred), latch_shift_rms_mv, search_failures, cpu_table_s, cpu_search_s,
+  cpu_threshold_s (and with --validate cpu_validate_*_s: ngspice's own CPU
+  seconds of each part, all seeds), ngspice_cpu_s (all decks), run_time_s.
 
 --validate N: for the first N seeds also measure the latch's threshold at
 codes 0 and 63 and print how far its shift there lies from the shift at the
@@ -146,6 +147,31 @@ def drawn_sigma_mv(sigmas_v, corner_sigma_v: float) -> float:
     return low * 1e3
 
 
+def part_cpu_s(results) -> dict:
+    """ngspice CPU seconds of each part, summed over the seeds: the table
+    deck, and each phase of the latch deck (the search, with the
+    transient's operating point; the threshold at the chosen code, with its
+    fallback when it ran; the validation's thresholds and band). A seed
+    without its table's or its phases' times, or whose parts do not add up
+    to its total, raises."""
+    out = {"table": 0.0}
+    for r in results:
+        ph = dict(getattr(r.latch, "phase_cpu_s", None) or {})
+        if not ph or not np.isfinite(r.table_cpu_s) or r.table_cpu_s < 0:
+            raise cm.BenchError(f"seed {r.seed}: no CPU time of its table or of its latch "
+                                "deck's phases")
+        if any(not np.isfinite(v) or v < 0 for v in ph.values()):
+            raise cm.BenchError(f"seed {r.seed}: a phase's CPU time is not a time: {ph}")
+        if abs(r.table_cpu_s + sum(ph.values()) - r.cpu_s) > 0.05 + 1e-3 * r.cpu_s:
+            raise cm.BenchError(f"seed {r.seed}: parts {r.table_cpu_s:.2f} + {ph} s do not add "
+                                f"up to its {r.cpu_s:.2f} s")
+        out["table"] += r.table_cpu_s
+        for name, v in ph.items():
+            key = {"search": "search", "threshold_t0": "threshold"}.get(name, f"validate_{name}")
+            out[key] = out.get(key, 0.0) + v
+    return out
+
+
 # ------------------------------------------------------------- bench
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
@@ -220,6 +246,9 @@ def main(argv=None) -> int:
         cm.figure("latch_shift_spread_max_mv",
                   max(max(abs(r.shift_v(k) - r.shift_v()) for k in (0, 63)) * 1e3 for r in val),
                   "{:.3f}")
+    parts = part_cpu_s(results)
+    for name, sec in parts.items():
+        cm.figure(f"cpu_{name}_s", sec, "{:.1f}")
     cm.figure("ngspice_cpu_s", sum(r.cpu_s for r in results), "{:.1f}")
     cm.figure("run_time_s", time.time() - t_start, "{:.1f}")
     return 0

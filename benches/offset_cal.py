@@ -91,6 +91,7 @@ BLOCKS = (("xbias", "bias"), ("xctle", "ctle"), ("xdac", "offdac"), ("xla", "la"
 DRAW_PREFIXES = ("xbias.", "xctle.", "xdac.", "xla.", "xpd.xl1.", "xpd.xl2.")
 COMPOSITES = ("la", "hogge_pd")
 NEEDED_LEAVES = ("term", "ctle", "offdac", "la_stage", "bias", "cml_latch", "cml_xor", "phbuf")
+LEFT_OUT = ("xref",)       # hogge_pd's cells the latch deck leaves out (hogge_pd_text)
 TABLE_PREFIXES = ("xbias.", "xctle.", "xdac.", "xla.")     # what the table deck holds
 
 # ---- instruments
@@ -132,6 +133,7 @@ RAMP_START_PERIODS = 4     # settling at a ramp's start
 COARSE_EMF_V = (-0.36, 0.36, 4e-3)     # code 32: sweep of the servo EMF (from, to, step)
 LIN_LIMIT_V = 20e-3        # |la output| at a predicted null within which pad - la/gain holds
 MAX_NEWTON = 3             # further operating points at a code beyond that
+TABLE_GMIN_FACTOR = 100    # the table's ops: gmin stepped down by this factor a step
 
 
 class CalError(cm.BenchError):
@@ -584,14 +586,37 @@ def latch_script(sysc: dict, plan: Plan, alters: str, readback: str) -> str:
     return "\n".join(s)
 
 
+def hogge_pd_text() -> str:
+    """circuits/hogge_pd.sp as the latch deck holds it: every cell but
+    LEFT_OUT (the ref XOR: its inputs are xl3's and xl4's outputs, its
+    outputs go nowhere here; no terminal of it is on a net of the deciding
+    latch xl1, of the la output or of the clock). The rest, and the
+    instance names, are the lane's."""
+    p = cm.ROOT / "circuits" / "hogge_pd.sp"
+    if not p.exists():
+        raise CalError("missing composite circuits/hogge_pd.sp")
+    lines = p.read_text().splitlines()
+    out, dropped = [], []
+    for ln in lines:
+        f = ln.split()
+        if f and f[0].lower() in LEFT_OUT:
+            dropped.append(f[0].lower())
+            continue
+        out.append(ln)
+    if sorted(dropped) != sorted(LEFT_OUT):
+        raise CalError(f"hogge_pd: expected to leave out {LEFT_OUT}, found {dropped}")
+    return "\n".join(out) + "\n"
+
+
 def latch_deck(c: dict, sysc: dict, plan: Plan, draws: dict | None, groups: dict) -> str:
     """The latch deck: corner header, cells, bench circuit, control script."""
     _check_cells()
     alters = mm.alter_lines(draws, groups) if draws else ""
     readback = mm.readback_lines(groups) if draws else ""
     return (cm.deck_head("offset calibration: search and threshold through the deciding "
-                         "latch (offset_cal)", c, list(COMPOSITES))
-            + latch_circuit(c, sysc, plan) + ".options klu\n"
+                         "latch (offset_cal)", c, ["la"])
+            + "* hogge_pd as in the lane but its ref XOR (offset_cal.hogge_pd_text)\n"
+            + hogge_pd_text() + latch_circuit(c, sysc, plan) + ".options klu\n"
             + latch_script(sysc, plan, alters, readback))
 
 
@@ -714,8 +739,12 @@ def table_deck(c: dict, sysc: dict, draws: dict | None, groups: dict,
     alters = mm.alter_lines(d, held) if d else ""
     readback = mm.readback_lines(held) if d else ""
     # a short first Newton attempt (itl1) before ngspice's gmin stepping: the
-    # operating point from scratch needs the stepping at most codes anyway
+    # operating point from scratch needs the stepping at every code anyway; the
+    # stepping in factors of 100 of gmin (ngspice's default 10) and KLU take
+    # ~25 % fewer Newton iterations, the nulls the same to 1 nV (schematic,
+    # seed 0, tt: docs/notes/offdac-bench-cost.md)
     opts = ".options itl1=20\n" if noopiter else ""
+    opts += f".options gminfactor={TABLE_GMIN_FACTOR:g}\n.options klu\n"
     return (cm.deck_head("offset calibration: la null at every code, DC (offset_cal)", c,
                          ["la"])
             + table_circuit(c, sysc) + opts + table_script(alters, readback))
@@ -853,6 +882,7 @@ class LatchResult:
     metastable: int = 0
     ngspice_cpu_s: float = float("nan")
     band: tuple | None = None          # (falling, rising) edge of the hysteresis band (pad V)
+    phase_cpu_s: dict = field(default_factory=dict)  # phase -> ngspice CPU s (phase_cpu_seconds)
 
 
 def reduce_latch_log(log: str, plan: Plan) -> LatchResult:
@@ -895,6 +925,9 @@ def reduce_latch_log(log: str, plan: Plan) -> LatchResult:
     if len(f) != 1 or f[0]["fail"]:
         raise CalError("the transient did not stop at the instants the procedure set")
     r.ngspice_cpu_s = cpu_seconds(log)
+    # the phases' CPU seconds are a cost, not a figure: a log without them
+    # (a stand-in) gives none, and the offdac bench raises on a seed without
+    r.phase_cpu_s = phase_cpu_seconds(log) if "OFFCAL_PHASE" in log else {}
     return r
 
 
@@ -915,6 +948,25 @@ def reduce_table_log(log: str) -> tuple[np.ndarray, np.ndarray, int]:
         raise CalError(f"table: la gain {gain:.4g} or pad/EMF {ratio:.4g} outside what the "
                        "circuit can give")
     return null, emf, int(f[0]["newton"])
+
+
+def phase_cpu_seconds(log: str) -> dict:
+    """{phase: ngspice CPU seconds spent in it} of a latch deck's log: each
+    OFFCAL_PHASE line is followed by the simulated time and ngspice's
+    cumulative analysis time; a phase's part is the difference to the one
+    before (the first phase includes the transient's operating point)."""
+    pat = re.compile(rf"^OFFCAL_PHASE (\S+)\s*\n(?:.*\n){{0,3}}?"
+                     rf"Total analysis time \(seconds\) = ({_NUM})", re.M)
+    out, last = {}, 0.0
+    for m in pat.finditer(log):
+        name, t = m.group(1), float(m.group(2))
+        if name in out or t < last:
+            raise CalError(f"phase {name}: repeated, or its CPU time {t} below the last {last}")
+        out[name] = t - last
+        last = t
+    if not out:
+        raise CalError("no OFFCAL_PHASE lines with CPU times in the log")
+    return out
 
 
 def cpu_seconds(log: str) -> float:
@@ -976,6 +1028,7 @@ class SeedResult:
     widened: int
     sigma_v: float | None              # drawn sigma, read back (whole set)
     cpu_s: float                       # ngspice's own CPU seconds, both decks
+    table_cpu_s: float = float("nan")  # ... of them the table deck's
 
     @property
     def code(self) -> int:
@@ -1040,7 +1093,7 @@ def run_seed(c: dict, folder: Path, seed: int | None, validate: bool = False,
         _read_back(tlog, draws, _held(groups, TABLE_PREFIXES))
         sigma = _read_back(llog, draws, groups)
     return SeedResult(seed=seed, latch=latch, null_v=null, null_emf_v=emf, widened=wide,
-                      sigma_v=sigma, cpu_s=cpu_t + latch.ngspice_cpu_s)
+                      sigma_v=sigma, cpu_s=cpu_t + latch.ngspice_cpu_s, table_cpu_s=cpu_t)
 
 
 def offset_table(c: dict, folder: Path, seed: int) -> list[float]:

@@ -34,9 +34,10 @@ def seed_result(seed, os_mv, lsb_mv, s_mv, sigma_v=0.012):
     code, failed = oc.expected_code(off)
     assert not failed
     latch = oc.LatchResult(code=code, thresholds={code: float(null[code] + s)},
-                           ngspice_cpu_s=10.0)
+                           ngspice_cpu_s=6.0 + seed,
+                           phase_cpu_s={"search": 4.0 + seed, "threshold_t0": 2.0})
     return oc.SeedResult(seed=seed, latch=latch, null_v=null, null_emf_v=2 * null, widened=0,
-                         sigma_v=sigma_v, cpu_s=10.0)
+                         sigma_v=sigma_v, cpu_s=10.0 + seed, table_cpu_s=4.0)
 
 
 def _figures(text: str) -> dict:
@@ -91,6 +92,53 @@ def test_offdac_main_figures_known_answer(monkeypatch, tmp_path, capsys, order):
     assert f["search_failures"] == 0
     table = np.loadtxt(tmp_path / "offdac" / "tt" / "offdac_table_mv.txt")
     assert table.shape == (2, 64) and np.all(np.diff(table, axis=1) > 0)
+    # each part's CPU seconds, summed over the seeds (seed j's search takes 4 + j s)
+    assert f["cpu_table_s"] == pytest.approx(8.0)
+    assert f["cpu_search_s"] == pytest.approx(9.0)
+    assert f["cpu_threshold_s"] == pytest.approx(4.0)
+    assert f["ngspice_cpu_s"] == pytest.approx(21.0)
+
+
+def test_part_cpu_known_answer_and_failures():
+    a, b = seed_result(0, 15.3, 2.0, 1.0), seed_result(3, -20.0, 2.5, -0.5)
+    b.latch.phase_cpu_s = {"search": 5.0, "threshold_t0": 1.5, "threshold_t0r": 0.5}
+    with pytest.raises(cm.BenchError):                       # b's parts: 4 + 7 != 13
+        offdac.part_cpu_s([a, b])
+    b.cpu_s = 11.0
+    for order in ([a, b], [b, a]):
+        parts = offdac.part_cpu_s(order)
+        assert parts == pytest.approx({"table": 8.0, "search": 9.0, "threshold": 3.5,
+                                       "validate_threshold_t0r": 0.5})
+    a.latch.phase_cpu_s = {}                                 # no phases: refused
+    with pytest.raises(cm.BenchError):
+        offdac.part_cpu_s([a, b])
+    a.latch.phase_cpu_s = {"search": 4.0, "threshold_t0": 2.0}
+    a.table_cpu_s = float("nan")                             # no table time: refused
+    with pytest.raises(cm.BenchError):
+        offdac.part_cpu_s([b, a])
+
+
+def test_phase_cpu_seconds_from_a_log():
+    log = ("OFFCAL_SEARCH chosen 40 fail 0 meta 0\nOFFCAL_PHASE search\ntph = 7.7e-09\n"
+           "Total analysis time (seconds) = 15.5\nOFFCAL_THRESHOLD index 0 code 40 fail 0\n"
+           "OFFCAL_PHASE threshold_t0\ntph = 1.17e-08\nTotal analysis time (seconds) = 23.0\n")
+    assert oc.phase_cpu_seconds(log) == pytest.approx({"search": 15.5, "threshold_t0": 7.5})
+    with pytest.raises(cm.BenchError):                       # times going backwards
+        oc.phase_cpu_seconds(log.replace("= 23.0", "= 12.0"))
+    with pytest.raises(cm.BenchError):                       # no time after the phases
+        oc.phase_cpu_seconds(log.replace("Total analysis time", "Total time"))
+    with pytest.raises(cm.BenchError):                       # a phase twice
+        oc.phase_cpu_seconds(log.replace("threshold_t0\n", "search\n"))
+
+
+def test_latch_deck_leaves_out_only_the_ref_xor():
+    text = oc.hogge_pd_text()
+    names = [ln.split()[0].lower() for ln in text.splitlines()
+             if ln.strip() and not ln.startswith(("*", "."))]
+    assert sorted(names) == ["xerr", "xl1", "xl2", "xl3", "xl4"]
+    deck = oc.latch_deck(cm.corner("tt"), cm.system(), oc.Plan(), None, {})
+    assert "hogge_pd.sp" not in deck and deck.count(".subckt hogge_pd ") == 1
+    assert re.search(r"^xpd la_p la_n ck_p ck_n .* hogge_pd$", deck, re.M)
 
 
 def test_offdac_main_refuses_a_short_draw(monkeypatch, tmp_path, capsys):
