@@ -133,7 +133,6 @@ RAMP_START_PERIODS = 4     # settling at a ramp's start
 COARSE_EMF_V = (-0.36, 0.36, 4e-3)     # code 32: sweep of the servo EMF (from, to, step)
 LIN_LIMIT_V = 20e-3        # |la output| at a predicted null within which pad - la/gain holds
 MAX_NEWTON = 3             # further operating points at a code beyond that
-TABLE_GMIN_FACTOR = 100    # the table's ops: gmin stepped down by this factor a step
 
 
 class CalError(cm.BenchError):
@@ -739,12 +738,8 @@ def table_deck(c: dict, sysc: dict, draws: dict | None, groups: dict,
     alters = mm.alter_lines(d, held) if d else ""
     readback = mm.readback_lines(held) if d else ""
     # a short first Newton attempt (itl1) before ngspice's gmin stepping: the
-    # operating point from scratch needs the stepping at every code anyway; the
-    # stepping in factors of 100 of gmin (ngspice's default 10) and KLU take
-    # ~25 % fewer Newton iterations, the nulls the same to 1 nV (schematic,
-    # seed 0, tt: docs/notes/offdac-bench-cost.md)
+    # operating point from scratch needs the stepping at most codes anyway
     opts = ".options itl1=20\n" if noopiter else ""
-    opts += f".options gminfactor={TABLE_GMIN_FACTOR:g}\n.options klu\n"
     return (cm.deck_head("offset calibration: la null at every code, DC (offset_cal)", c,
                          ["la"])
             + table_circuit(c, sysc) + opts + table_script(alters, readback))
