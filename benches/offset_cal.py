@@ -73,6 +73,7 @@ import argparse
 import math
 import re
 import sys
+import threading
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -93,6 +94,12 @@ COMPOSITES = ("la", "hogge_pd")
 NEEDED_LEAVES = ("term", "ctle", "offdac", "la_stage", "bias", "cml_latch", "cml_xor", "phbuf")
 LEFT_OUT = ("xref",)       # hogge_pd's cells the latch deck leaves out (hogge_pd_text)
 TABLE_PREFIXES = ("xbias.", "xctle.", "xdac.", "xla.")     # what the table deck holds
+NODESET_PREFIXES = ("xdac.",)       # copies: nodes started from the nominal solution ...
+NODESET_NODES = ("ctle_sp", "ctle_sn", "xctle.tail", "vbn", "iref")  # ... and these (_front's)
+COPIES_PER_DECK = 4        # copies in one deck (ngspice's nodesets cost grows with the square
+                           # of the circuit: 4 copies 0.12 s, 16 copies 0.8 s, tt)
+COPIES_LA_LIMIT_V = 2e-3   # copies: a code whose la output is beyond this is solved again at
+                           # the corrected EMF (null = pad - la / gain then holds to ~1 uV)
 
 # ---- instruments
 CK_SWING_V = 0.28          # the ring tap's single-ended swing (phbuf's input), high at vdd
@@ -620,7 +627,7 @@ def latch_deck(c: dict, sysc: dict, plan: Plan, draws: dict | None, groups: dict
 
 
 # ------------------------------------------------------------- table script
-def table_script(alters: str, readback: str) -> str:
+def table_script(alters: str, readback: str, dump: bool = False) -> str:
     """Code 32 swept over COARSE_EMF_V: its null (the rising zero of
     v(la_p) - v(la_n), interpolated between the two points that bracket it),
     the la's gain there (la volts per pad volt) and the pads' volts per EMF
@@ -629,8 +636,13 @@ def table_script(alters: str, readback: str) -> str:
     one and the design's step): null = pad - la / gain. A code whose la
     output is beyond LIN_LIMIT_V gets a further operating point at the
     corrected EMF (up to MAX_NEWTON; tb_newton counts them, tb_miss the
-    codes still beyond). tb_null (pad V) and tb_emf (EMF V) per code."""
+    codes still beyond). tb_null (pad V) and tb_emf (EMF V) per code. With
+    DUMP every operating point also prints all node voltages after an
+    OFFCAL_NODES line (nominal_table: the copies deck's starting points)."""
     lo, hi, st = COARSE_EMF_V
+    dump_text = ('    echo "OFFCAL_NODES $&kc"\n    print all\n' if dump else "")
+    dump32 = ('alter vset dc = $&e32\nop\necho "OFFCAL_NODES 32"\nprint all\nsetplot const\n'
+              if dump else "")
 
     def op_block() -> str:
         # one code kc at EMF pe; sets const.fz_* from the operating point
@@ -639,7 +651,7 @@ def table_script(alters: str, readback: str) -> str:
   while (okc eq 0) and (nnw le {MAX_NEWTON})
     alter vset dc = $&pe
     op
-    let const.fz_la = v(la_p) - v(la_n)
+{dump_text}    let const.fz_la = v(la_p) - v(la_n)
     let const.fz_pad = v(pad_p) - v(pad_n)
     setplot const
     let fz_null = fz_pad - fz_la/tb_gain
@@ -703,7 +715,7 @@ end
 let tb_null[32] = fz_pad
 let tb_emf[32] = fz_la
 let e32 = fz_la
-* codes 33..63: the null falls by a step a code
+{dump32}* codes 33..63: the null falls by a step a code
 let em2 = e32 + {lsb_emf:.6g}
 let em1 = e32
 let kc = 33
@@ -730,7 +742,7 @@ echo USLOCK_DONE
 
 
 def table_deck(c: dict, sysc: dict, draws: dict | None, groups: dict,
-               noopiter: bool = True) -> str:
+               noopiter: bool = True, dump: bool = False) -> str:
     """The table deck (DC): the front end only."""
     _check_cells()
     held = _held(groups, TABLE_PREFIXES)
@@ -742,7 +754,7 @@ def table_deck(c: dict, sysc: dict, draws: dict | None, groups: dict,
     opts = ".options itl1=20\n" if noopiter else ""
     return (cm.deck_head("offset calibration: la null at every code, DC (offset_cal)", c,
                          ["la"])
-            + table_circuit(c, sysc) + opts + table_script(alters, readback))
+            + table_circuit(c, sysc) + opts + table_script(alters, readback, dump))
 
 
 def _subckt_default(text: str, cell: str, param: str) -> float:
@@ -1044,6 +1056,18 @@ class SeedResult:
 
 
 def run_table(c: dict, folder: Path, seed: int | None, groups: dict, tag: str):
+    """The la nulls at SEED; (null, emf, widened, cpu_s, read-back log):
+    through copies (run_table_copies); when that fails in any way, the
+    table deck (an operating point from scratch at each code)."""
+    try:
+        return run_table_copies(c, folder, seed, groups, tag)
+    except cm.BenchError as exc:
+        print(f"# table {tag}: the copies failed ({str(exc)[:160]}); the table deck instead",
+              flush=True)
+        return run_table_ops(c, folder, seed, groups, tag)
+
+
+def run_table_ops(c: dict, folder: Path, seed: int | None, groups: dict, tag: str):
     """The table deck for SEED; (null, emf, widened, cpu_s, read-back log)."""
     sysc = cm.system()
     draws = seed_draws(c, seed, groups)
@@ -1059,6 +1083,237 @@ def run_table(c: dict, folder: Path, seed: int | None, groups: dict, tag: str):
                        f"offcal_table_{tag}_retry")
     null, emf, wide = reduce_table_log(log)
     return null, emf, wide, cpu_seconds(log), log
+
+
+# ------------------------------------------------------------- table from copies
+_NOMINAL: dict = {}
+_NOMINAL_LOCK = threading.Lock()
+
+
+def reduce_node_dumps(log: str) -> dict:
+    """{code: {node: V}} from a dump table deck's log (the last operating
+    point at each code); a code missing or a garbled value raises."""
+    out = {}
+    parts = re.split(r"^OFFCAL_NODES\s+", log, flags=re.M)
+    for part in parts[1:]:
+        head, _, rest = part.partition("\n")
+        try:
+            k = int(float(head.split()[0]))
+        except (ValueError, IndexError) as exc:
+            raise CalError(f"garbled OFFCAL_NODES line {head!r}") from exc
+        nodes = {}
+        for m in re.finditer(rf"^([\w.]+) = ({_NUM})\s*$", rest, re.M):
+            nodes[m.group(1).lower()] = float(m.group(2))
+        nodes = {n: v for n, v in nodes.items() if n not in ("vdd",) and "#" not in n}
+        if not nodes:
+            raise CalError(f"OFFCAL_NODES {k}: no node voltages")
+        out[k] = nodes
+    if sorted(out) != list(range(N_CODES)):
+        raise CalError(f"node dumps for codes {sorted(out)[:6]}.., need all {N_CODES}")
+    return out
+
+
+def nominal_table(c: dict, folder: Path) -> dict:
+    """The front end without mismatch at this corner, once a process: the
+    table deck (an operating point from scratch at each code) with every
+    node's voltage dumped. {'emf': 64 EMF nulls, 'nodes': {code: {node: V}},
+    'cpu_s': its ngspice CPU s}. Its node voltages are the starting points
+    (.nodeset) of the copies deck at every seed, where each code's operating
+    point then converges in a few Newton iterations without gmin stepping."""
+    key = (c["name"], cm.leaf_netlist_text(), cm.header_text(c))
+    with _NOMINAL_LOCK:
+        if key in _NOMINAL:
+            return _NOMINAL[key]
+        sysc = cm.system()
+        folder = Path(folder)
+        log = run_deck(table_deck(c, sysc, None, {}, noopiter=True, dump=True), folder,
+                       f"offcal_nominal_{c['name']}")
+        null, emf, _ = reduce_table_log(log)
+        rec = {"emf": emf, "null": null, "nodes": reduce_node_dumps(log),
+               "cpu_s": cpu_seconds(log)}
+        _NOMINAL[key] = rec
+        return rec
+
+
+def nominal_cpu_s() -> float:
+    """ngspice CPU seconds of the nominal tables run in this process."""
+    return float(sum(r["cpu_s"] for r in _NOMINAL.values()))
+
+
+def _nodesets(nodes: dict, prefix: str = "") -> str:
+    """.nodeset lines for the nodes of NODES that start a copy's operating
+    point: the offdac's (its decoder's stacked gates and its switches: with
+    these from the nominal solution at the copy's code, `op` converges by
+    Newton alone; without them it needs gmin stepping) and the bench's own
+    (_front's .nodeset). ngspice loads each nodeset at a cost that grows with
+    the circuit's size, so no more than these."""
+    keep = {n: v for n, v in nodes.items() if n.startswith(NODESET_PREFIXES) or n in NODESET_NODES}
+    if not any(n.startswith("xdac.") for n in keep):
+        raise CalError("copies: the nominal solution holds no node of the offdac")
+    items = [f"v({prefix}{n})={v:.9g}" for n, v in sorted(keep.items())]
+    return "".join(".nodeset " + " ".join(items[i:i + 8]) + "\n" for i in range(0, len(items), 8))
+
+
+def sweep32_deck(c: dict, sysc: dict, draws: dict | None, groups: dict) -> str:
+    """Code 32 alone, the servo EMF swept over COARSE_EMF_V (`dc`): its null,
+    the la's gain (la V per pad V) and the pads' V per EMF V there, as the
+    table deck's first part (the sweep is started from scratch: nominal
+    .nodesets cost a sweep more iterations than they save)."""
+    _check_cells()
+    held = _held(groups, TABLE_PREFIXES)
+    d = {k: v for k, v in draws.items() if k in held} if draws else None
+    alters = mm.alter_lines(d, held) if d else ""
+    readback = mm.readback_lines(held) if d else ""
+    body = table_circuit(c, sysc)
+    lo, hi, st = COARSE_EMF_V
+    return (cm.deck_head("offset calibration: code 32's la null, DC sweep (offset_cal)", c,
+                         ["la"]) + body + "\n" + ".options itl1=20\n"
+            + f"""* ---- code 32: the servo EMF swept
+.control
+set numdgt=12
+set height=100000
+set width=200
+{alters}{readback}{_set_code_const(32)}dc vset {lo:g} {hi:g} {st:g}
+let yla = v(la_p) - v(la_n)
+let ypd = v(pad_p) - v(pad_n)
+let yem = v(vset)
+let nn = length(yla)
+let jj = 0
+let sw_ok = 0
+let sw_pad = 0
+let sw_emf = 0
+let sw_gain = 0
+let sw_ratio = 0
+while (jj lt nn - 1) and (sw_ok eq 0)
+  if (yla[jj] le 0) and (yla[jj+1] gt 0)
+    let fr = (0 - yla[jj])/(yla[jj+1] - yla[jj])
+    let sw_pad = ypd[jj] + fr*(ypd[jj+1] - ypd[jj])
+    let sw_emf = yem[jj] + fr*(yem[jj+1] - yem[jj])
+    let sw_gain = (yla[jj+1] - yla[jj])/(ypd[jj+1] - ypd[jj])
+    let sw_ratio = (ypd[jj+1] - ypd[jj])/(yem[jj+1] - yem[jj])
+    let sw_ok = 1
+  end
+  let jj = jj + 1
+end
+echo "OFFCAL_SWEEP ok $&sw_ok"
+print sw_pad sw_emf sw_gain sw_ratio
+rusage time
+echo USLOCK_DONE
+.endc
+.end
+""")
+
+
+def _set_code_const(k: int) -> str:
+    return "".join(f"alter vos{b}b dc = {(k >> b) & 1}\n" for b in range(5, -1, -1))
+
+
+def copies_deck(c: dict, sysc: dict, draws: dict | None, groups: dict, emf_by_code: dict,
+                nodes: dict) -> str:
+    """One copy of the table deck's circuit (front end and instruments, each
+    copy its own supply source, reference and TX) for each code of
+    EMF_BY_CODE, its bits fixed, its servo EMF at the given value, every
+    copy drawn the seed's mismatch (the same devices, the same offsets),
+    each started from the nominal operating point at its code (NODES,
+    .nodeset); one `op` solves them all (they share only the ground). The
+    la output and the pad differential of each copy are printed (cla, cpd)."""
+    _check_cells()
+    held = _held(groups, TABLE_PREFIXES)
+    d = {k: v for k, v in draws.items() if k in held} if draws else None
+    body = "\n".join(ln for ln in table_circuit(c, sysc).splitlines()
+                     if not ln.startswith(".nodeset"))
+    for b in range(6):
+        body, n = re.subn(rf"^Vos{b}b os{b}b 0 \S+$", f"Vos{b}b os{b}b 0 {{b{b}}}", body,
+                          flags=re.M)
+        if n != 1:
+            raise CalError(f"copies deck: bit source vos{b}b not found once in the circuit")
+    codes = sorted(int(k) for k in emf_by_code)
+    sub = (".subckt fecopy " + " ".join(f"b{b}=0" for b in range(5, -1, -1)) + "\n" + body
+           + "\n.ends fecopy\n")
+    inst = "".join(f"xk{k} fecopy " + " ".join(f"b{b}={(k >> b) & 1}" for b in range(5, -1, -1))
+                   + "\n" for k in codes)
+    ns = "".join(_nodesets(nodes[k], f"xk{k}.") for k in codes)
+    ctl = [".control", "set numdgt=12", "set height=100000", "set width=200"]
+    for k in codes:
+        if d:
+            ctl.append(mm.alter_lines(d, held, prefix=f"xk{k}.").rstrip())
+            ctl.append(mm.readback_lines(held, prefix=f"xk{k}.").rstrip())
+        ctl.append(f"alter v.xk{k}.vset dc = {float(emf_by_code[k]):.12g}")
+    ctl += ["op", f"let cla = vector({len(codes)})*0", f"let cpd = vector({len(codes)})*0"]
+    for i, k in enumerate(codes):
+        ctl.append(f"let cla[{i}] = v(xk{k}.la_p) - v(xk{k}.la_n)")
+        ctl.append(f"let cpd[{i}] = v(xk{k}.pad_p) - v(xk{k}.pad_n)")
+    ctl += [f'echo "OFFCAL_COPIES n {len(codes)}"', "print cla cpd", "rusage time",
+            "echo USLOCK_DONE", ".endc", ".end", ""]
+    return (cm.deck_head("offset calibration: la nulls, one copy a code, DC (offset_cal)", c,
+                         ["la"]) + sub + inst + ns + ".options itl1=20\n" + "\n".join(ctl))
+
+
+def run_table_copies(c: dict, folder: Path, seed: int | None, groups: dict, tag: str):
+    """The table through copies: the nominal table (once a process), code
+    32's sweep at SEED (its null's EMF, the la gain, the pads' V per EMF V),
+    then the copies deck with every code's EMF at the nominal null moved by
+    the seed's shift at code 32; a code whose la output lies beyond
+    LIN_LIMIT_V gets the corrected EMF in a further copies deck of those
+    codes (up to MAX_NEWTON). null = pad - la / gain per code. Returns (null,
+    emf, further operating points, cpu_s, the sweep's log)."""
+    sysc = cm.system()
+    folder = Path(folder)
+    draws = seed_draws(c, seed, groups)
+    nom = nominal_table(c, folder)
+    slog = run_deck(sweep32_deck(c, sysc, draws, groups), folder,
+                    f"offcal_sweep_{tag}")
+    f = _tag_fields(slog, "OFFCAL_SWEEP")
+    if len(f) != 1 or not f[0]["ok"]:
+        raise CalError("sweep at code 32: the la output did not cross zero")
+    e32, gain, ratio = (_scalar(slog, "sw_emf"), _scalar(slog, "sw_gain"),
+                        _scalar(slog, "sw_ratio"))
+    if not (gain > 1.0 and 0.2 < ratio < 0.8):
+        raise CalError(f"sweep: la gain {gain:.4g} or pad/EMF {ratio:.4g} outside what the "
+                       "circuit can give")
+    cpu = cpu_seconds(slog)
+    emf = {k: float(nom["emf"][k] - nom["emf"][32] + e32) for k in range(N_CODES)}
+    null_out, emf_out = np.full(N_CODES, np.nan), np.full(N_CODES, np.nan)
+    todo, further, first = list(range(N_CODES)), 0, True
+    held = _held(groups, TABLE_PREFIXES)
+    for rnd in range(MAX_NEWTON + 1):
+        again = []
+        for j in range(0, len(todo), COPIES_PER_DECK):
+            batch = todo[j:j + COPIES_PER_DECK]
+            name = f"offcal_copies_{tag}_r{rnd}_{batch[0]:02d}"
+            log = run_deck(copies_deck(c, sysc, draws, groups, {k: emf[k] for k in batch},
+                                       nom["nodes"]), folder, name)
+            cpu += cpu_seconds(log)
+            if draws is not None and first:
+                for k in batch:
+                    mm.check_applied(mm.read_back(log, held, prefix=f"xk{k}."),
+                                     {n: draws[n] for n in held})
+            nf = _tag_fields(log, "OFFCAL_COPIES")
+            if len(nf) != 1 or int(nf[0]["n"]) != len(batch):
+                raise CalError(f"copies deck {name}: {nf} copies, expected {len(batch)}")
+            if len(batch) == 1:            # ngspice prints a one-point vector as a scalar
+                cols = {"cla": [_scalar(log, "cla")], "cpd": [_scalar(log, "cpd")]}
+            else:
+                cols = _columns(log, ["cla", "cpd"], len(batch))
+            for i, k in enumerate(batch):
+                la, pad = float(cols["cla"][i]), float(cols["cpd"][i])
+                if not (np.isfinite(la) and np.isfinite(pad)):
+                    raise CalError(f"copies deck {name}: code {k} la {la!r} pad {pad!r}")
+                null_out[k] = pad - la / gain
+                emf_out[k] = emf[k] - (la / gain) / ratio
+                if abs(la) >= COPIES_LA_LIMIT_V:
+                    emf[k] = emf_out[k]
+                    again.append(k)
+        first = False
+        todo = again
+        if not todo:
+            break
+        further += len(todo)
+    if todo:
+        raise CalError(f"table: the la null was not found at {len(todo)} codes ({todo[:5]})")
+    if np.any(np.diff(null_out) == 0) or not np.all(np.isfinite(null_out)):
+        raise CalError("table: repeated or non-finite nulls (a code not measured)")
+    return null_out, emf_out, further, cpu, slog
 
 
 def run_latch(c: dict, folder: Path, seed: int | None, groups: dict, plan: Plan, tag: str):
