@@ -8,8 +8,11 @@ prefixes() (bias mirror, ctle with its calibration switches, offdac, la, the
 sampling latches xpd.xl1/xpd.xl2), one draw per logical device as the lane
 draws it, reads the draw back from ngspice, and runs two decks
 (offset_cal's docstring has the circuits and the procedures):
-  table deck (DC): the la null at each code 0..63, pad-referred (the only
-    instrument is a servo EMF in series with the transmitter's 50 ohm legs);
+  table (DC): the la null at each code 0..63, pad-referred (the only
+    instrument is a servo EMF in series with the transmitter's 50 ohm legs):
+    code 32's sweep, then one copy of the front end a code, each started at
+    the nominal operating point of its code (offset_cal.run_table_copies;
+    the table deck of an operating point a code when that fails);
   latch deck (transient, 1 ps steps, 4 GHz clock into a phbuf): the logic's
     search (rtl/offset_cal.sv's algorithm) with cal = 1 and PRBS7 on the
     pads, on the decisions of the deciding latch xpd.xl1; then, with cal =
@@ -247,9 +250,10 @@ def main(argv=None) -> int:
                   max(max(abs(r.shift_v(k) - r.shift_v()) for k in (0, 63)) * 1e3 for r in val),
                   "{:.3f}")
     parts = part_cpu_s(results)
+    parts["nominal"] = oc.nominal_cpu_s()
     for name, sec in parts.items():
         cm.figure(f"cpu_{name}_s", sec, "{:.1f}")
-    cm.figure("ngspice_cpu_s", sum(r.cpu_s for r in results), "{:.1f}")
+    cm.figure("ngspice_cpu_s", sum(r.cpu_s for r in results) + parts["nominal"], "{:.1f}")
     cm.figure("run_time_s", time.time() - t_start, "{:.1f}")
     return 0
 

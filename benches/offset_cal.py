@@ -47,7 +47,9 @@ Two plain decks a seed, each with its procedure in its own control script
       a step), the bracket checked at both ends and widened when needed;
       the threshold is the mean of the pad differentials v(pad_p) -
       v(pad_n) read at the last two points, which bracket it.
-  table deck (DC operating points): the la null at every code 0..63: the
+  table (DC operating points; run_table_copies, with this deck as its
+  fallback and as the nominal table that starts it): the la null at every
+  code 0..63: the
     pad differential at which v(la_p) - v(la_n) = 0 (cal = 0, TX idle, the
     servo EMF swept). Code 32 first over the whole range, then every code
     over a window around the null predicted from the last two; the null is
@@ -55,6 +57,14 @@ Two plain decks a seed, each with its procedure in its own control script
     output is linear there, +-20 mV). The latch side (hogge_pd, fd dummy,
     clock) is left out of this deck: it takes no DC current from the la
     output, and its latches are bistable at DC.
+  The copies: code 32's sweep at the seed, then 4 copies of this circuit
+  to a deck, one a code, each with the seed's draw, its bits, its servo EMF
+  at the nominal null moved by the seed's shift at code 32, and the
+  nominal operating point of its code (no mismatch, once a corner) as its
+  .nodeset for the offdac's nodes: `op` converges by Newton alone (an op
+  from scratch needs gmin stepping, ~370 iterations); a copy whose la
+  output is beyond 2 mV is solved again at the corrected EMF
+  (docs/notes/offdac-table-copies.md).
 The pad-referred offset at code k through the latch is
   off(k) = -(null(k) + s),  s = threshold(k_t) - null(k_t)
 with k_t the code where the latch's threshold was measured (the trimmed
