@@ -132,6 +132,11 @@ SEARCH_SETTLE_PERIODS = (1, 5, 5, 4, 4, 3, 3, 3)  # search: the same for each of
                            # start's own code, settled by the operating point; a code step settles
                            # with the ctle's source network, ~90 ps at tt, ~130 ps at slow:
                            # docs/notes/offdac-search-settle.md)
+# the same settling error at every corner: a code step's error at the pads decays by ~5.5
+# a clock period at slow, ~14 at tt, ~55 at fast (schematic, no mismatch, cal = 1, steps of
+# 16, 8, 4, 2, 1 codes: docs/notes/offdac-table-copies.md); SEARCH_SETTLE_PERIODS leave at
+# most 0.07 mV at slow, these at most 0.03 mV at tt and fast. Any other corner: the slow's.
+SEARCH_SETTLE_BY_CORNER = {"tt": (1, 4, 4, 3, 3, 3, 3, 3), "fast": (1, 3, 3, 2, 2, 2, 2, 2)}
 BIS_SETTLE_PERIODS = (4, 3, 3, 2, 2)  # threshold: the same for each halving (the pad
                            # step's overshoot through the ctle's peaking settles likewise); five
                            # halvings of the searched code's bracket leave ~0.2 mV at the pads,
@@ -210,6 +215,7 @@ class Plan:
     decisions: int = DECISIONS
     prbs_in_cal: bool = True
     band: bool = False                 # also the hysteresis band's edges at the first threshold
+    search_settle: tuple = SEARCH_SETTLE_PERIODS   # periods before each search measurement's read
 
     def check(self):
         if not self.search and not self.thresholds:
@@ -228,6 +234,12 @@ class Plan:
         return 32 if self.search else int(self.thresholds[0][0])
 
 
+def search_settle(c: dict) -> tuple:
+    """The search's settling periods at corner C (SEARCH_SETTLE_BY_CORNER,
+    else the slow corner's SEARCH_SETTLE_PERIODS)."""
+    return tuple(SEARCH_SETTLE_BY_CORNER.get(c["name"], SEARCH_SETTLE_PERIODS))
+
+
 def clock_period_s(sysc: dict) -> float:
     return 1.0 / float(sysc["link"]["clock_hz"])
 
@@ -235,10 +247,11 @@ def clock_period_s(sysc: dict) -> float:
 def schedule(sysc: dict, plan: Plan) -> dict:
     """Fixed instants of the latch transient (s)."""
     per = clock_period_s(sysc)
-    if len(SEARCH_SETTLE_PERIODS) != 8:
-        raise CalError("the search makes eight measurements: eight settling times")
+    if len(plan.search_settle) != 8 or any(int(n) != n or n < 1 for n in plan.search_settle):
+        raise CalError("the search makes eight measurements: eight settling times of whole "
+                       f"periods, at least one each (got {plan.search_settle!r})")
     t_first_change = T_START_PERIODS * per + READ_PHASE * per
-    t_search = sum(n + plan.decisions - 1 for n in SEARCH_SETTLE_PERIODS) * per
+    t_search = sum(n + plan.decisions - 1 for n in plan.search_settle) * per
     t_search_end = t_first_change + (t_search if plan.search else 0.0)
     return {"period": per, "t_first_change": t_first_change, "t_search_end": t_search_end}
 
@@ -491,7 +504,7 @@ let ms = 0
 let sr_trial = vector(8)
 let sr_ones = vector(8)
 let sr_settle = vector(8)
-{"".join(f"let sr_settle[{i}] = {n}" + chr(10) for i, n in enumerate(SEARCH_SETTLE_PERIODS))}
+{"".join(f"let sr_settle[{i}] = {int(n)}" + chr(10) for i, n in enumerate(plan.search_settle))}
 let srm = 0
 let lo = 0
 let hi = 0
@@ -1346,7 +1359,8 @@ def run_seed(c: dict, folder: Path, seed: int | None, validate: bool = False,
     if validate:
         thr += [(0, float(emf[0])), (63, float(emf[63]))]
     latch, llog = run_latch(c, folder, seed, groups,
-                            Plan(search=True, thresholds=tuple(thr), band=validate), tag)
+                            Plan(search=True, thresholds=tuple(thr), band=validate,
+                                 search_settle=search_settle(c)), tag)
     sigma = None
     if seed is not None:
         draws = seed_draws(c, seed, groups)

@@ -140,3 +140,31 @@ def test_table_falls_back_to_the_table_deck(monkeypatch, tmp_path):
     monkeypatch.setattr(oc, "run_table_copies", boom)
     monkeypatch.setattr(oc, "run_table_ops", lambda c, f, s, g, t: ("ops", t))
     assert oc.run_table(cm.corner("tt"), tmp_path, None, {}, "s01") == ("ops", "s01")
+
+
+# ------------------------------------------------------------- the search's settling by corner
+def test_search_settle_by_corner_known_answer():
+    assert oc.search_settle(cm.corner("slow")) == (1, 5, 5, 4, 4, 3, 3, 3)
+    assert oc.search_settle(cm.corner("tt")) == (1, 4, 4, 3, 3, 3, 3, 3)
+    assert oc.search_settle(cm.corner("fast")) == (1, 3, 3, 2, 2, 2, 2, 2)
+    assert oc.search_settle({"name": "other"}) == oc.SEARCH_SETTLE_PERIODS   # the longest
+
+
+def test_search_settle_reaches_the_script_and_the_schedule():
+    sysc = cm.system()
+    per = oc.clock_period_s(sysc)
+    for settle in ((1, 4, 4, 3, 3, 3, 3, 3), (1, 3, 3, 2, 2, 2, 2, 2)):
+        plan = oc.Plan(prbs_in_cal=False, search_settle=settle)
+        sch = oc.schedule(sysc, plan)
+        assert sch["t_search_end"] - sch["t_first_change"] == pytest.approx(sum(settle) * per)
+        script = oc.latch_script(sysc, plan, "", "")
+        got = [int(v) for _, v in sorted(re.findall(r"^let sr_settle\[(\d)\] = (\d+)$",
+                                                    script, re.M))]
+        assert got == list(settle)
+
+
+@pytest.mark.parametrize("bad", [(1, 4, 4, 3, 3, 3, 3), (0, 4, 4, 3, 3, 3, 3, 3),
+                                 (1, 4, 4, 3, 3, 3, 3, 2.5)])
+def test_search_settle_garbled_raises(bad):
+    with pytest.raises(cm.BenchError):
+        oc.schedule(cm.system(), oc.Plan(search_settle=bad))
