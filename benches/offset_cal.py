@@ -104,8 +104,10 @@ COMPOSITES = ("la", "hogge_pd")
 NEEDED_LEAVES = ("term", "ctle", "offdac", "la_stage", "bias", "cml_latch", "cml_xor", "phbuf")
 LEFT_OUT = ("xref",)       # hogge_pd's cells the latch deck leaves out (hogge_pd_text)
 TABLE_PREFIXES = ("xbias.", "xctle.", "xdac.", "xla.")     # what the table deck holds
-NODESET_PREFIXES = ("xdac.",)       # copies: nodes started from the nominal solution ...
-NODESET_NODES = ("ctle_sp", "ctle_sn", "xctle.tail", "vbn", "iref")  # ... and these (_front's)
+NODESET_PREFIXES = ("",)   # copies: every node started from the nominal solution (with the
+                           # offdac's nodes alone, seed 2 at tt needed gmin stepping at some
+                           # codes; with all, 5 Newton iterations)
+NODESET_NODES = ()
 COPIES_PER_DECK = 4        # copies in one deck (ngspice's nodesets cost grows with the square
                            # of the circuit: 4 copies 0.12 s, 16 copies 0.8 s, tt)
 COPIES_LA_LIMIT_V = 2e-3   # copies: a code whose la output is beyond this is solved again at
@@ -1165,11 +1167,10 @@ def nominal_cpu_s() -> float:
 
 def _nodesets(nodes: dict, prefix: str = "") -> str:
     """.nodeset lines for the nodes of NODES that start a copy's operating
-    point: the offdac's (its decoder's stacked gates and its switches: with
-    these from the nominal solution at the copy's code, `op` converges by
-    Newton alone; without them it needs gmin stepping) and the bench's own
-    (_front's .nodeset). ngspice loads each nodeset at a cost that grows with
-    the circuit's size, so no more than these."""
+    point (NODESET_PREFIXES, NODESET_NODES: every node). The offdac's nodes
+    must be among them (its decoder's stacked gates and its switches: without
+    them `op` needs gmin stepping at every code). ngspice loads each nodeset
+    at a cost that grows with the circuit's size (COPIES_PER_DECK)."""
     keep = {n: v for n, v in nodes.items() if n.startswith(NODESET_PREFIXES) or n in NODESET_NODES}
     if not any(n.startswith("xdac.") for n in keep):
         raise CalError("copies: the nominal solution holds no node of the offdac")

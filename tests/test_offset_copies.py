@@ -47,11 +47,11 @@ def test_node_dumps_garbled_raise(garble):
         oc.reduce_node_dumps(_dump_log(garble=garble))
 
 
-def test_nodesets_hold_the_dac_and_the_bench_nodes_only():
+def test_nodesets_hold_every_node_with_the_copys_prefix():
     nodes = {"xdac.t1": 0.7, "xdac.k_b0_p": 0.1, "la_p": 0.5, "iref": 0.4, "ctle_sp": 0.27}
     text = oc._nodesets(nodes, "xk5.")
-    got = set(re.findall(r"v\((\S+?)\)=", text))
-    assert got == {"xk5.xdac.t1", "xk5.xdac.k_b0_p", "xk5.iref", "xk5.ctle_sp"}
+    got = dict(re.findall(r"v\((\S+?)\)=(\S+)", text))
+    assert {k: float(v) for k, v in got.items()} == {f"xk5.{k}": v for k, v in nodes.items()}
     assert all(ln.startswith(".nodeset ") for ln in text.splitlines())
     with pytest.raises(cm.BenchError):                  # no node of the DAC: refused
         oc._nodesets({"la_p": 0.5, "iref": 0.4})
