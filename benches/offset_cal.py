@@ -137,7 +137,8 @@ SEARCH_SETTLE_PERIODS = (1, 5, 5, 4, 4, 3, 3, 3)  # search: the same for each of
 # the same settling error at every corner: a code step's error at the pads decays by ~5.5
 # a clock period at slow, ~14 at tt, ~55 at fast (schematic, no mismatch, cal = 1, steps of
 # 16, 8, 4, 2, 1 codes: docs/notes/offdac-table-copies.md); SEARCH_SETTLE_PERIODS leave at
-# most 0.07 mV at slow, these at most 0.03 mV at tt and fast. Any other corner: the slow's.
+# most 0.07 mV at slow, these at most 0.024 mV at tt, 0.044 mV at fast. Any other corner:
+# the slow's.
 SEARCH_SETTLE_BY_CORNER = {"tt": (1, 4, 4, 3, 3, 3, 3, 3), "fast": (1, 3, 3, 2, 2, 2, 2, 2)}
 BIS_SETTLE_PERIODS = (4, 3, 3, 2, 2)  # threshold: the same for each halving (the pad
                            # step's overshoot through the ctle's peaking settles likewise); five

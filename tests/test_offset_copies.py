@@ -18,7 +18,8 @@ RATIO, GAIN = 0.5, 14.0                      # pad V per EMF V, la V per pad V
 def _dump_log(codes=range(64), garble=None):
     out = []
     for k in codes:
-        out.append(f"OFFCAL_NODES {k}\nxdac.t1 = {0.7 * (k >= 48):.6e}\nxdac.k_b0_p = {k * 1e-3:.6e}\n"
+        out.append(f"OFFCAL_NODES {k}\nxdac.t1 = {0.7 * (k >= 48):.6e}\n"
+                   f"xdac.k_b0_p = {k * 1e-3:.6e}\n"
                    f"la_p = 0.5\nvdd = 0.7\nvset#branch = 1.0e-12\nvbn = 0.4\n")
     s = "".join(out)
     return garble(s) if garble else s
