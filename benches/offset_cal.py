@@ -102,7 +102,11 @@ BLOCKS = (("xbias", "bias"), ("xctle", "ctle"), ("xdac", "offdac"), ("xla", "la"
 DRAW_PREFIXES = ("xbias.", "xctle.", "xdac.", "xla.", "xpd.xl1.", "xpd.xl2.")
 COMPOSITES = ("la", "hogge_pd")
 NEEDED_LEAVES = ("term", "ctle", "offdac", "la_stage", "bias", "cml_latch", "cml_xor", "phbuf")
-LEFT_OUT = ("xref",)       # hogge_pd's cells the latch deck leaves out (hogge_pd_text)
+LEFT_OUT = ()               # hogge_pd's cells the latch deck leaves out (hogge_pd_text): none.
+                           # Without the ref XOR (no terminal on a net of xl1, the la output
+                           # or the clock) seed 17 at slow decided its trial of code 40 (off
+                           # -0.33 mV, reached from 48) the other way and found no split
+                           # (docs/notes/offdac-table-copies.md)
 TABLE_PREFIXES = ("xbias.", "xctle.", "xdac.", "xla.")     # what the table deck holds
 NODESET_PREFIXES = ("",)   # copies: every node started from the nominal solution (with the
                            # offdac's nodes alone, seed 2 at tt needed gmin stepping at some
@@ -647,7 +651,7 @@ def latch_deck(c: dict, sysc: dict, plan: Plan, draws: dict | None, groups: dict
     readback = mm.readback_lines(groups) if draws else ""
     return (cm.deck_head("offset calibration: search and threshold through the deciding "
                          "latch (offset_cal)", c, ["la"])
-            + "* hogge_pd as in the lane but its ref XOR (offset_cal.hogge_pd_text)\n"
+            + f"* hogge_pd as in the lane, less {list(LEFT_OUT)} (offset_cal.hogge_pd_text)\n"
             + hogge_pd_text() + latch_circuit(c, sysc, plan) + ".options klu\n"
             + latch_script(sysc, plan, alters, readback))
 

@@ -131,11 +131,11 @@ def test_phase_cpu_seconds_from_a_log():
         oc.phase_cpu_seconds(log.replace("threshold_t0\n", "search\n"))
 
 
-def test_latch_deck_leaves_out_only_the_ref_xor():
+def test_latch_deck_holds_every_cell_of_hogge_pd():
     text = oc.hogge_pd_text()
     names = [ln.split()[0].lower() for ln in text.splitlines()
              if ln.strip() and not ln.startswith(("*", "."))]
-    assert sorted(names) == ["xerr", "xl1", "xl2", "xl3", "xl4"]
+    assert sorted(names) == ["xerr", "xl1", "xl2", "xl3", "xl4", "xref"]
     deck = oc.latch_deck(cm.corner("tt"), cm.system(), oc.Plan(), None, {})
     assert "hogge_pd.sp" not in deck and deck.count(".subckt hogge_pd ") == 1
     assert re.search(r"^xpd la_p la_n ck_p ck_n .* hogge_pd$", deck, re.M)
