@@ -47,7 +47,9 @@ Two plain decks a seed, each with its procedure in its own control script
       a step), the bracket checked at both ends and widened when needed;
       the threshold is the mean of the pad differentials v(pad_p) -
       v(pad_n) read at the last two points, which bracket it.
-  table deck (DC operating points): the la null at every code 0..63: the
+  table (DC operating points; run_table_copies, with this deck as its
+  fallback and as the nominal table that starts it): the la null at every
+  code 0..63: the
     pad differential at which v(la_p) - v(la_n) = 0 (cal = 0, TX idle, the
     servo EMF swept). Code 32 first over the whole range, then every code
     over a window around the null predicted from the last two; the null is
@@ -55,6 +57,14 @@ Two plain decks a seed, each with its procedure in its own control script
     output is linear there, +-20 mV). The latch side (hogge_pd, fd dummy,
     clock) is left out of this deck: it takes no DC current from the la
     output, and its latches are bistable at DC.
+  The copies: code 32's sweep at the seed, then 4 copies of this circuit
+  to a deck, one a code, each with the seed's draw, its bits, its servo EMF
+  at the nominal null moved by the seed's shift at code 32, and the
+  nominal operating point of its code (no mismatch, once a corner) as its
+  .nodeset for the offdac's nodes: `op` converges by Newton alone (an op
+  from scratch needs gmin stepping, ~370 iterations); a copy whose la
+  output is beyond 2 mV is solved again at the corrected EMF
+  (docs/notes/offdac-table-copies.md).
 The pad-referred offset at code k through the latch is
   off(k) = -(null(k) + s),  s = threshold(k_t) - null(k_t)
 with k_t the code where the latch's threshold was measured (the trimmed
@@ -73,6 +83,7 @@ import argparse
 import math
 import re
 import sys
+import threading
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -91,7 +102,20 @@ BLOCKS = (("xbias", "bias"), ("xctle", "ctle"), ("xdac", "offdac"), ("xla", "la"
 DRAW_PREFIXES = ("xbias.", "xctle.", "xdac.", "xla.", "xpd.xl1.", "xpd.xl2.")
 COMPOSITES = ("la", "hogge_pd")
 NEEDED_LEAVES = ("term", "ctle", "offdac", "la_stage", "bias", "cml_latch", "cml_xor", "phbuf")
+LEFT_OUT = ()               # hogge_pd's cells the latch deck leaves out (hogge_pd_text): none.
+                           # Without the ref XOR (no terminal on a net of xl1, the la output
+                           # or the clock) seed 17 at slow decided its trial of code 40 (off
+                           # -0.33 mV, reached from 48) the other way and found no split
+                           # (docs/notes/offdac-table-copies.md)
 TABLE_PREFIXES = ("xbias.", "xctle.", "xdac.", "xla.")     # what the table deck holds
+NODESET_PREFIXES = ("",)   # copies: every node started from the nominal solution (with the
+                           # offdac's nodes alone, seed 2 at tt needed gmin stepping at some
+                           # codes; with all, 5 Newton iterations)
+NODESET_NODES = ()
+COPIES_PER_DECK = 4        # copies in one deck (ngspice's nodesets cost grows with the square
+                           # of the circuit: 4 copies 0.12 s, 16 copies 0.8 s, tt)
+COPIES_LA_LIMIT_V = 2e-3   # copies: a code whose la output is beyond this is solved again at
+                           # the corrected EMF (null = pad - la / gain then holds to ~1 uV)
 
 # ---- instruments
 CK_SWING_V = 0.28          # the ring tap's single-ended swing (phbuf's input), high at vdd
@@ -114,6 +138,12 @@ SEARCH_SETTLE_PERIODS = (1, 5, 5, 4, 4, 3, 3, 3)  # search: the same for each of
                            # start's own code, settled by the operating point; a code step settles
                            # with the ctle's source network, ~90 ps at tt, ~130 ps at slow:
                            # docs/notes/offdac-search-settle.md)
+# the same settling error at every corner: a code step's error at the pads decays by ~5.5
+# a clock period at slow, ~14 at tt, ~55 at fast (schematic, no mismatch, cal = 1, steps of
+# 16, 8, 4, 2, 1 codes: docs/notes/offdac-table-copies.md); SEARCH_SETTLE_PERIODS leave at
+# most 0.07 mV at slow, these at most 0.024 mV at tt, 0.044 mV at fast. Any other corner:
+# the slow's.
+SEARCH_SETTLE_BY_CORNER = {"tt": (1, 4, 4, 3, 3, 3, 3, 3), "fast": (1, 3, 3, 2, 2, 2, 2, 2)}
 BIS_SETTLE_PERIODS = (4, 3, 3, 2, 2)  # threshold: the same for each halving (the pad
                            # step's overshoot through the ctle's peaking settles likewise); five
                            # halvings of the searched code's bracket leave ~0.2 mV at the pads,
@@ -192,6 +222,7 @@ class Plan:
     decisions: int = DECISIONS
     prbs_in_cal: bool = True
     band: bool = False                 # also the hysteresis band's edges at the first threshold
+    search_settle: tuple = SEARCH_SETTLE_PERIODS   # periods before each search measurement's read
 
     def check(self):
         if not self.search and not self.thresholds:
@@ -210,6 +241,12 @@ class Plan:
         return 32 if self.search else int(self.thresholds[0][0])
 
 
+def search_settle(c: dict) -> tuple:
+    """The search's settling periods at corner C (SEARCH_SETTLE_BY_CORNER,
+    else the slow corner's SEARCH_SETTLE_PERIODS)."""
+    return tuple(SEARCH_SETTLE_BY_CORNER.get(c["name"], SEARCH_SETTLE_PERIODS))
+
+
 def clock_period_s(sysc: dict) -> float:
     return 1.0 / float(sysc["link"]["clock_hz"])
 
@@ -217,10 +254,11 @@ def clock_period_s(sysc: dict) -> float:
 def schedule(sysc: dict, plan: Plan) -> dict:
     """Fixed instants of the latch transient (s)."""
     per = clock_period_s(sysc)
-    if len(SEARCH_SETTLE_PERIODS) != 8:
-        raise CalError("the search makes eight measurements: eight settling times")
+    if len(plan.search_settle) != 8 or any(int(n) != n or n < 1 for n in plan.search_settle):
+        raise CalError("the search makes eight measurements: eight settling times of whole "
+                       f"periods, at least one each (got {plan.search_settle!r})")
     t_first_change = T_START_PERIODS * per + READ_PHASE * per
-    t_search = sum(n + plan.decisions - 1 for n in SEARCH_SETTLE_PERIODS) * per
+    t_search = sum(n + plan.decisions - 1 for n in plan.search_settle) * per
     t_search_end = t_first_change + (t_search if plan.search else 0.0)
     return {"period": per, "t_first_change": t_first_change, "t_search_end": t_search_end}
 
@@ -473,7 +511,7 @@ let ms = 0
 let sr_trial = vector(8)
 let sr_ones = vector(8)
 let sr_settle = vector(8)
-{"".join(f"let sr_settle[{i}] = {n}" + chr(10) for i, n in enumerate(SEARCH_SETTLE_PERIODS))}
+{"".join(f"let sr_settle[{i}] = {int(n)}" + chr(10) for i, n in enumerate(plan.search_settle))}
 let srm = 0
 let lo = 0
 let hi = 0
@@ -584,19 +622,42 @@ def latch_script(sysc: dict, plan: Plan, alters: str, readback: str) -> str:
     return "\n".join(s)
 
 
+def hogge_pd_text() -> str:
+    """circuits/hogge_pd.sp as the latch deck holds it: every cell but
+    LEFT_OUT (the ref XOR: its inputs are xl3's and xl4's outputs, its
+    outputs go nowhere here; no terminal of it is on a net of the deciding
+    latch xl1, of the la output or of the clock). The rest, and the
+    instance names, are the lane's."""
+    p = cm.ROOT / "circuits" / "hogge_pd.sp"
+    if not p.exists():
+        raise CalError("missing composite circuits/hogge_pd.sp")
+    lines = p.read_text().splitlines()
+    out, dropped = [], []
+    for ln in lines:
+        f = ln.split()
+        if f and f[0].lower() in LEFT_OUT:
+            dropped.append(f[0].lower())
+            continue
+        out.append(ln)
+    if sorted(dropped) != sorted(LEFT_OUT):
+        raise CalError(f"hogge_pd: expected to leave out {LEFT_OUT}, found {dropped}")
+    return "\n".join(out) + "\n"
+
+
 def latch_deck(c: dict, sysc: dict, plan: Plan, draws: dict | None, groups: dict) -> str:
     """The latch deck: corner header, cells, bench circuit, control script."""
     _check_cells()
     alters = mm.alter_lines(draws, groups) if draws else ""
     readback = mm.readback_lines(groups) if draws else ""
     return (cm.deck_head("offset calibration: search and threshold through the deciding "
-                         "latch (offset_cal)", c, list(COMPOSITES))
-            + latch_circuit(c, sysc, plan) + ".options klu\n"
+                         "latch (offset_cal)", c, ["la"])
+            + f"* hogge_pd as in the lane, less {list(LEFT_OUT)} (offset_cal.hogge_pd_text)\n"
+            + hogge_pd_text() + latch_circuit(c, sysc, plan) + ".options klu\n"
             + latch_script(sysc, plan, alters, readback))
 
 
 # ------------------------------------------------------------- table script
-def table_script(alters: str, readback: str) -> str:
+def table_script(alters: str, readback: str, dump: bool = False) -> str:
     """Code 32 swept over COARSE_EMF_V: its null (the rising zero of
     v(la_p) - v(la_n), interpolated between the two points that bracket it),
     the la's gain there (la volts per pad volt) and the pads' volts per EMF
@@ -605,8 +666,13 @@ def table_script(alters: str, readback: str) -> str:
     one and the design's step): null = pad - la / gain. A code whose la
     output is beyond LIN_LIMIT_V gets a further operating point at the
     corrected EMF (up to MAX_NEWTON; tb_newton counts them, tb_miss the
-    codes still beyond). tb_null (pad V) and tb_emf (EMF V) per code."""
+    codes still beyond). tb_null (pad V) and tb_emf (EMF V) per code. With
+    DUMP every operating point also prints all node voltages after an
+    OFFCAL_NODES line (nominal_table: the copies deck's starting points)."""
     lo, hi, st = COARSE_EMF_V
+    dump_text = ('    echo "OFFCAL_NODES $&kc"\n    print all\n' if dump else "")
+    dump32 = ('alter vset dc = $&e32\nop\necho "OFFCAL_NODES 32"\nprint all\nsetplot const\n'
+              if dump else "")
 
     def op_block() -> str:
         # one code kc at EMF pe; sets const.fz_* from the operating point
@@ -615,7 +681,7 @@ def table_script(alters: str, readback: str) -> str:
   while (okc eq 0) and (nnw le {MAX_NEWTON})
     alter vset dc = $&pe
     op
-    let const.fz_la = v(la_p) - v(la_n)
+{dump_text}    let const.fz_la = v(la_p) - v(la_n)
     let const.fz_pad = v(pad_p) - v(pad_n)
     setplot const
     let fz_null = fz_pad - fz_la/tb_gain
@@ -679,7 +745,7 @@ end
 let tb_null[32] = fz_pad
 let tb_emf[32] = fz_la
 let e32 = fz_la
-* codes 33..63: the null falls by a step a code
+{dump32}* codes 33..63: the null falls by a step a code
 let em2 = e32 + {lsb_emf:.6g}
 let em1 = e32
 let kc = 33
@@ -706,7 +772,7 @@ echo USLOCK_DONE
 
 
 def table_deck(c: dict, sysc: dict, draws: dict | None, groups: dict,
-               noopiter: bool = True) -> str:
+               noopiter: bool = True, dump: bool = False) -> str:
     """The table deck (DC): the front end only."""
     _check_cells()
     held = _held(groups, TABLE_PREFIXES)
@@ -718,7 +784,7 @@ def table_deck(c: dict, sysc: dict, draws: dict | None, groups: dict,
     opts = ".options itl1=20\n" if noopiter else ""
     return (cm.deck_head("offset calibration: la null at every code, DC (offset_cal)", c,
                          ["la"])
-            + table_circuit(c, sysc) + opts + table_script(alters, readback))
+            + table_circuit(c, sysc) + opts + table_script(alters, readback, dump))
 
 
 def _subckt_default(text: str, cell: str, param: str) -> float:
@@ -853,6 +919,7 @@ class LatchResult:
     metastable: int = 0
     ngspice_cpu_s: float = float("nan")
     band: tuple | None = None          # (falling, rising) edge of the hysteresis band (pad V)
+    phase_cpu_s: dict = field(default_factory=dict)  # phase -> ngspice CPU s (phase_cpu_seconds)
 
 
 def reduce_latch_log(log: str, plan: Plan) -> LatchResult:
@@ -895,6 +962,9 @@ def reduce_latch_log(log: str, plan: Plan) -> LatchResult:
     if len(f) != 1 or f[0]["fail"]:
         raise CalError("the transient did not stop at the instants the procedure set")
     r.ngspice_cpu_s = cpu_seconds(log)
+    # the phases' CPU seconds are a cost, not a figure: a log without them
+    # (a stand-in) gives none, and the offdac bench raises on a seed without
+    r.phase_cpu_s = phase_cpu_seconds(log) if "OFFCAL_PHASE" in log else {}
     return r
 
 
@@ -915,6 +985,25 @@ def reduce_table_log(log: str) -> tuple[np.ndarray, np.ndarray, int]:
         raise CalError(f"table: la gain {gain:.4g} or pad/EMF {ratio:.4g} outside what the "
                        "circuit can give")
     return null, emf, int(f[0]["newton"])
+
+
+def phase_cpu_seconds(log: str) -> dict:
+    """{phase: ngspice CPU seconds spent in it} of a latch deck's log: each
+    OFFCAL_PHASE line is followed by the simulated time and ngspice's
+    cumulative analysis time; a phase's part is the difference to the one
+    before (the first phase includes the transient's operating point)."""
+    pat = re.compile(rf"^OFFCAL_PHASE (\S+)\s*\n(?:.*\n){{0,3}}?"
+                     rf"Total analysis time \(seconds\) = ({_NUM})", re.M)
+    out, last = {}, 0.0
+    for m in pat.finditer(log):
+        name, t = m.group(1), float(m.group(2))
+        if name in out or t < last:
+            raise CalError(f"phase {name}: repeated, or its CPU time {t} below the last {last}")
+        out[name] = t - last
+        last = t
+    if not out:
+        raise CalError("no OFFCAL_PHASE lines with CPU times in the log")
+    return out
 
 
 def cpu_seconds(log: str) -> float:
@@ -976,6 +1065,7 @@ class SeedResult:
     widened: int
     sigma_v: float | None              # drawn sigma, read back (whole set)
     cpu_s: float                       # ngspice's own CPU seconds, both decks
+    table_cpu_s: float = float("nan")  # ... of them the table deck's
 
     @property
     def code(self) -> int:
@@ -996,6 +1086,18 @@ class SeedResult:
 
 
 def run_table(c: dict, folder: Path, seed: int | None, groups: dict, tag: str):
+    """The la nulls at SEED; (null, emf, widened, cpu_s, read-back log):
+    through copies (run_table_copies); when that fails in any way, the
+    table deck (an operating point from scratch at each code)."""
+    try:
+        return run_table_copies(c, folder, seed, groups, tag)
+    except cm.BenchError as exc:
+        print(f"# table {tag}: the copies failed ({str(exc)[:160]}); the table deck instead",
+              flush=True)
+        return run_table_ops(c, folder, seed, groups, tag)
+
+
+def run_table_ops(c: dict, folder: Path, seed: int | None, groups: dict, tag: str):
     """The table deck for SEED; (null, emf, widened, cpu_s, read-back log)."""
     sysc = cm.system()
     draws = seed_draws(c, seed, groups)
@@ -1011,6 +1113,236 @@ def run_table(c: dict, folder: Path, seed: int | None, groups: dict, tag: str):
                        f"offcal_table_{tag}_retry")
     null, emf, wide = reduce_table_log(log)
     return null, emf, wide, cpu_seconds(log), log
+
+
+# ------------------------------------------------------------- table from copies
+_NOMINAL: dict = {}
+_NOMINAL_LOCK = threading.Lock()
+
+
+def reduce_node_dumps(log: str) -> dict:
+    """{code: {node: V}} from a dump table deck's log (the last operating
+    point at each code); a code missing or a garbled value raises."""
+    out = {}
+    parts = re.split(r"^OFFCAL_NODES\s+", log, flags=re.M)
+    for part in parts[1:]:
+        head, _, rest = part.partition("\n")
+        try:
+            k = int(float(head.split()[0]))
+        except (ValueError, IndexError) as exc:
+            raise CalError(f"garbled OFFCAL_NODES line {head!r}") from exc
+        nodes = {}
+        for m in re.finditer(rf"^([\w.]+) = ({_NUM})\s*$", rest, re.M):
+            nodes[m.group(1).lower()] = float(m.group(2))
+        nodes = {n: v for n, v in nodes.items() if n not in ("vdd",) and "#" not in n}
+        if not nodes:
+            raise CalError(f"OFFCAL_NODES {k}: no node voltages")
+        out[k] = nodes
+    if sorted(out) != list(range(N_CODES)):
+        raise CalError(f"node dumps for codes {sorted(out)[:6]}.., need all {N_CODES}")
+    return out
+
+
+def nominal_table(c: dict, folder: Path) -> dict:
+    """The front end without mismatch at this corner, once a process: the
+    table deck (an operating point from scratch at each code) with every
+    node's voltage dumped. {'emf': 64 EMF nulls, 'nodes': {code: {node: V}},
+    'cpu_s': its ngspice CPU s}. Its node voltages are the starting points
+    (.nodeset) of the copies deck at every seed, where each code's operating
+    point then converges in a few Newton iterations without gmin stepping."""
+    key = (c["name"], cm.leaf_netlist_text(), cm.header_text(c))
+    with _NOMINAL_LOCK:
+        if key in _NOMINAL:
+            return _NOMINAL[key]
+        sysc = cm.system()
+        folder = Path(folder)
+        log = run_deck(table_deck(c, sysc, None, {}, noopiter=True, dump=True), folder,
+                       f"offcal_nominal_{c['name']}")
+        null, emf, _ = reduce_table_log(log)
+        rec = {"emf": emf, "null": null, "nodes": reduce_node_dumps(log),
+               "cpu_s": cpu_seconds(log)}
+        _NOMINAL[key] = rec
+        return rec
+
+
+def nominal_cpu_s() -> float:
+    """ngspice CPU seconds of the nominal tables run in this process."""
+    return float(sum(r["cpu_s"] for r in _NOMINAL.values()))
+
+
+def _nodesets(nodes: dict, prefix: str = "") -> str:
+    """.nodeset lines for the nodes of NODES that start a copy's operating
+    point (NODESET_PREFIXES, NODESET_NODES: every node). The offdac's nodes
+    must be among them (its decoder's stacked gates and its switches: without
+    them `op` needs gmin stepping at every code). ngspice loads each nodeset
+    at a cost that grows with the circuit's size (COPIES_PER_DECK)."""
+    keep = {n: v for n, v in nodes.items() if n.startswith(NODESET_PREFIXES) or n in NODESET_NODES}
+    if not any(n.startswith("xdac.") for n in keep):
+        raise CalError("copies: the nominal solution holds no node of the offdac")
+    items = [f"v({prefix}{n})={v:.9g}" for n, v in sorted(keep.items())]
+    return "".join(".nodeset " + " ".join(items[i:i + 8]) + "\n" for i in range(0, len(items), 8))
+
+
+def sweep32_deck(c: dict, sysc: dict, draws: dict | None, groups: dict) -> str:
+    """Code 32 alone, the servo EMF swept over COARSE_EMF_V (`dc`): its null,
+    the la's gain (la V per pad V) and the pads' V per EMF V there, as the
+    table deck's first part (the sweep is started from scratch: nominal
+    .nodesets cost a sweep more iterations than they save)."""
+    _check_cells()
+    held = _held(groups, TABLE_PREFIXES)
+    d = {k: v for k, v in draws.items() if k in held} if draws else None
+    alters = mm.alter_lines(d, held) if d else ""
+    readback = mm.readback_lines(held) if d else ""
+    body = table_circuit(c, sysc)
+    lo, hi, st = COARSE_EMF_V
+    return (cm.deck_head("offset calibration: code 32's la null, DC sweep (offset_cal)", c,
+                         ["la"]) + body + "\n" + ".options itl1=20\n"
+            + f"""* ---- code 32: the servo EMF swept
+.control
+set numdgt=12
+set height=100000
+set width=200
+{alters}{readback}{_set_code_const(32)}dc vset {lo:g} {hi:g} {st:g}
+let yla = v(la_p) - v(la_n)
+let ypd = v(pad_p) - v(pad_n)
+let yem = v(vset)
+let nn = length(yla)
+let jj = 0
+let sw_ok = 0
+let sw_pad = 0
+let sw_emf = 0
+let sw_gain = 0
+let sw_ratio = 0
+while (jj lt nn - 1) and (sw_ok eq 0)
+  if (yla[jj] le 0) and (yla[jj+1] gt 0)
+    let fr = (0 - yla[jj])/(yla[jj+1] - yla[jj])
+    let sw_pad = ypd[jj] + fr*(ypd[jj+1] - ypd[jj])
+    let sw_emf = yem[jj] + fr*(yem[jj+1] - yem[jj])
+    let sw_gain = (yla[jj+1] - yla[jj])/(ypd[jj+1] - ypd[jj])
+    let sw_ratio = (ypd[jj+1] - ypd[jj])/(yem[jj+1] - yem[jj])
+    let sw_ok = 1
+  end
+  let jj = jj + 1
+end
+echo "OFFCAL_SWEEP ok $&sw_ok"
+print sw_pad sw_emf sw_gain sw_ratio
+rusage time
+echo USLOCK_DONE
+.endc
+.end
+""")
+
+
+def _set_code_const(k: int) -> str:
+    return "".join(f"alter vos{b}b dc = {(k >> b) & 1}\n" for b in range(5, -1, -1))
+
+
+def copies_deck(c: dict, sysc: dict, draws: dict | None, groups: dict, emf_by_code: dict,
+                nodes: dict) -> str:
+    """One copy of the table deck's circuit (front end and instruments, each
+    copy its own supply source, reference and TX) for each code of
+    EMF_BY_CODE, its bits fixed, its servo EMF at the given value, every
+    copy drawn the seed's mismatch (the same devices, the same offsets),
+    each started from the nominal operating point at its code (NODES,
+    .nodeset); one `op` solves them all (they share only the ground). The
+    la output and the pad differential of each copy are printed (cla, cpd)."""
+    _check_cells()
+    held = _held(groups, TABLE_PREFIXES)
+    d = {k: v for k, v in draws.items() if k in held} if draws else None
+    body = "\n".join(ln for ln in table_circuit(c, sysc).splitlines()
+                     if not ln.startswith(".nodeset"))
+    for b in range(6):
+        body, n = re.subn(rf"^Vos{b}b os{b}b 0 \S+$", f"Vos{b}b os{b}b 0 {{b{b}}}", body,
+                          flags=re.M)
+        if n != 1:
+            raise CalError(f"copies deck: bit source vos{b}b not found once in the circuit")
+    codes = sorted(int(k) for k in emf_by_code)
+    sub = (".subckt fecopy " + " ".join(f"b{b}=0" for b in range(5, -1, -1)) + "\n" + body
+           + "\n.ends fecopy\n")
+    inst = "".join(f"xk{k} fecopy " + " ".join(f"b{b}={(k >> b) & 1}" for b in range(5, -1, -1))
+                   + "\n" for k in codes)
+    ns = "".join(_nodesets(nodes[k], f"xk{k}.") for k in codes)
+    ctl = [".control", "set numdgt=12", "set height=100000", "set width=200"]
+    for k in codes:
+        if d:
+            ctl.append(mm.alter_lines(d, held, prefix=f"xk{k}.").rstrip())
+            ctl.append(mm.readback_lines(held, prefix=f"xk{k}.").rstrip())
+        ctl.append(f"alter v.xk{k}.vset dc = {float(emf_by_code[k]):.12g}")
+    ctl += ["op", f"let cla = vector({len(codes)})*0", f"let cpd = vector({len(codes)})*0"]
+    for i, k in enumerate(codes):
+        ctl.append(f"let cla[{i}] = v(xk{k}.la_p) - v(xk{k}.la_n)")
+        ctl.append(f"let cpd[{i}] = v(xk{k}.pad_p) - v(xk{k}.pad_n)")
+    ctl += [f'echo "OFFCAL_COPIES n {len(codes)}"', "print cla cpd", "rusage time",
+            "echo USLOCK_DONE", ".endc", ".end", ""]
+    return (cm.deck_head("offset calibration: la nulls, one copy a code, DC (offset_cal)", c,
+                         ["la"]) + sub + inst + ns + ".options itl1=20\n" + "\n".join(ctl))
+
+
+def run_table_copies(c: dict, folder: Path, seed: int | None, groups: dict, tag: str):
+    """The table through copies: the nominal table (once a process), code
+    32's sweep at SEED (its null's EMF, the la gain, the pads' V per EMF V),
+    then the copies deck with every code's EMF at the nominal null moved by
+    the seed's shift at code 32; a code whose la output lies beyond
+    LIN_LIMIT_V gets the corrected EMF in a further copies deck of those
+    codes (up to MAX_NEWTON). null = pad - la / gain per code. Returns (null,
+    emf, further operating points, cpu_s, the sweep's log)."""
+    sysc = cm.system()
+    folder = Path(folder)
+    draws = seed_draws(c, seed, groups)
+    nom = nominal_table(c, folder)
+    slog = run_deck(sweep32_deck(c, sysc, draws, groups), folder,
+                    f"offcal_sweep_{tag}")
+    f = _tag_fields(slog, "OFFCAL_SWEEP")
+    if len(f) != 1 or not f[0]["ok"]:
+        raise CalError("sweep at code 32: the la output did not cross zero")
+    e32, gain, ratio = (_scalar(slog, "sw_emf"), _scalar(slog, "sw_gain"),
+                        _scalar(slog, "sw_ratio"))
+    if not (gain > 1.0 and 0.2 < ratio < 0.8):
+        raise CalError(f"sweep: la gain {gain:.4g} or pad/EMF {ratio:.4g} outside what the "
+                       "circuit can give")
+    cpu = cpu_seconds(slog)
+    emf = {k: float(nom["emf"][k] - nom["emf"][32] + e32) for k in range(N_CODES)}
+    null_out, emf_out = np.full(N_CODES, np.nan), np.full(N_CODES, np.nan)
+    todo, further, first = list(range(N_CODES)), 0, True
+    held = _held(groups, TABLE_PREFIXES)
+    for rnd in range(MAX_NEWTON + 1):
+        again = []
+        for j in range(0, len(todo), COPIES_PER_DECK):
+            batch = todo[j:j + COPIES_PER_DECK]
+            name = f"offcal_copies_{tag}_r{rnd}_{batch[0]:02d}"
+            log = run_deck(copies_deck(c, sysc, draws, groups, {k: emf[k] for k in batch},
+                                       nom["nodes"]), folder, name)
+            cpu += cpu_seconds(log)
+            if draws is not None and first:
+                for k in batch:
+                    mm.check_applied(mm.read_back(log, held, prefix=f"xk{k}."),
+                                     {n: draws[n] for n in held})
+            nf = _tag_fields(log, "OFFCAL_COPIES")
+            if len(nf) != 1 or int(nf[0]["n"]) != len(batch):
+                raise CalError(f"copies deck {name}: {nf} copies, expected {len(batch)}")
+            if len(batch) == 1:            # ngspice prints a one-point vector as a scalar
+                cols = {"cla": [_scalar(log, "cla")], "cpd": [_scalar(log, "cpd")]}
+            else:
+                cols = _columns(log, ["cla", "cpd"], len(batch))
+            for i, k in enumerate(batch):
+                la, pad = float(cols["cla"][i]), float(cols["cpd"][i])
+                if not (np.isfinite(la) and np.isfinite(pad)):
+                    raise CalError(f"copies deck {name}: code {k} la {la!r} pad {pad!r}")
+                null_out[k] = pad - la / gain
+                emf_out[k] = emf[k] - (la / gain) / ratio
+                if abs(la) >= COPIES_LA_LIMIT_V:
+                    emf[k] = emf_out[k]
+                    again.append(k)
+        first = False
+        todo = again
+        if not todo:
+            break
+        further += len(todo)
+    if todo:
+        raise CalError(f"table: the la null was not found at {len(todo)} codes ({todo[:5]})")
+    if np.any(np.diff(null_out) == 0) or not np.all(np.isfinite(null_out)):
+        raise CalError("table: repeated or non-finite nulls (a code not measured)")
+    return null_out, emf_out, further, cpu, slog
 
 
 def run_latch(c: dict, folder: Path, seed: int | None, groups: dict, plan: Plan, tag: str):
@@ -1033,14 +1365,15 @@ def run_seed(c: dict, folder: Path, seed: int | None, validate: bool = False,
     if validate:
         thr += [(0, float(emf[0])), (63, float(emf[63]))]
     latch, llog = run_latch(c, folder, seed, groups,
-                            Plan(search=True, thresholds=tuple(thr), band=validate), tag)
+                            Plan(search=True, thresholds=tuple(thr), band=validate,
+                                 search_settle=search_settle(c)), tag)
     sigma = None
     if seed is not None:
         draws = seed_draws(c, seed, groups)
         _read_back(tlog, draws, _held(groups, TABLE_PREFIXES))
         sigma = _read_back(llog, draws, groups)
     return SeedResult(seed=seed, latch=latch, null_v=null, null_emf_v=emf, widened=wide,
-                      sigma_v=sigma, cpu_s=cpu_t + latch.ngspice_cpu_s)
+                      sigma_v=sigma, cpu_s=cpu_t + latch.ngspice_cpu_s, table_cpu_s=cpu_t)
 
 
 def offset_table(c: dict, folder: Path, seed: int) -> list[float]:
