@@ -232,6 +232,16 @@ codes around 32 at the os code nearest zero offset; where that run reaches
 an end code the width is the scan's span on that side, not the eye's, and
 the bench says so (bathtub_wall_*_reached).
 
+The scan bench measures only the parts of the record that these terms
+read (the ring, the front end, the filter, the offset table and the pump
+currents at the lock voltage; benches/scan.py), and takes the detector's
+table, its idle current and so s_lock from the lane seed's own scan
+transient: s_lock is the zero of the six-point code-32 branch there, not
+the detector bench's two-point line of the model bench's record (0.4892 UI
+against about 0.50 UI at tt; docs/notes/scan-cost.md). benches/scan.py
+bathtub_map is margin_scan's arithmetic on those parts; tests/test_scan.py
+checks that the two give the same map on the committed tt record.
+
 ## 5. The loop (`model/loop.py`)
 
     i = Kpd (theta_data - theta_clock),  vctrl = Z(s) i,  s theta_clock = Kvco vctrl / (f_clk UI)
