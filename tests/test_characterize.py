@@ -274,7 +274,7 @@ def test_fd_curve_offsets_from_the_worst_start():
     # both starts beyond: each side its own reach (3.1 % -> 4.0, 2.6 % -> 3.5)
     t = [3.6e9, 4.0e9 / 1.031, 4.0e9 / 0.974, 4.6e9]
     assert ch.fd_curve_offsets(t) == (-3.5, -3.0, 3.0, 4.0)
-    # fast at this session's run: bands 3.8755 and 4.0496 GHz, starts +3.21 / -1.22 %
+    # fast, in the model bench's run of that change: bands 3.8755 and 4.0496 GHz, starts +3.21 / -1.22 %
     t = [3.7176e9, 3.8755e9, 4.0496e9, 4.1688e9]
     assert ch.fd_curve_offsets(t) == (-3.0, 3.0, 4.5)
     with pytest.raises(BenchError):

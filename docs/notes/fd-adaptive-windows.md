@@ -2,7 +2,7 @@
 
 Seen: the fd bench (`python3 -m benches.fd --corner C`, rows fd_wrong_sign,
 fd_points, fd_offset_smallest, fd_offset_largest) took 1300.5 CPU s at tt
-in this session's baseline (`signoff sim` of main, commit bf66887,
+in the baseline run (`signoff sim` of main, commit bf66887,
 build/signoff/uslock.sim.fd/spec/fd/tt/command.log; schematic), 1290 to
 2400 CPU s a corner in the runs of the notes "fd bench: its cost against
 the 20 CPU-minute aim" and "fd: four crossings a beat". Of that, 160 ns of
@@ -160,7 +160,7 @@ more, every pulse a sampler's change (unmatched_pulses 0), both samplers
 at every adaptive point. Against the baseline at tt (the same machine,
 commit bf66887): 1300.5 CPU s, 160 ns of windows, the same four row
 figures (0, 12, 0.200, 8.000) and min_net_pulses 2; slow and fast were not
-rerun from main in this session (2400.1 and 1900.9 CPU s in the note "fd
+rerun from main for this change (2400.1 and 1900.9 CPU s in the note "fd
 bench: its cost against the 20 CPU-minute aim"). An earlier tt run of the
 same design (commit e19ca7f, the stop rule looking from the settle on; load
 about 5) took 587.7 CPU s, 540.0 of it in the points, 73.7 ns of windows;

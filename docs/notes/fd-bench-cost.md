@@ -66,5 +66,5 @@ ring's start phase placed from the samples of the runs before so that the
 first crossing comes just after the settle, and the aliasing points'
 windows come from the ideal count at their own start phase; every window
 still holds two net decisions, one of each sampler. The point is no longer
-"not done": 1300.5 CPU s at tt before (this session's baseline of main)
+"not done": 1300.5 CPU s at tt before (the `signoff sim` baseline of commit bf66887)
 against the figures of that note after.

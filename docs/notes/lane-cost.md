@@ -135,7 +135,7 @@ detector 148.2, filter 1.4, pump curves 21.8, hold drift 22.7, fd curve
 128.6 (-2204.5 nA at -2.979 %, +2050.0 nA at +3.022 %; the FLL's starts
 +1.55 % in band 12 and -1.82 % in band 13, so +-3 % alone), offset table
 32.6, logic 96.4, model 1.3; relock 71.0 ns and cold acquisition 4.688 us
-(model). The slow corner was not run before the change in this session;
+(model). The slow corner was not run before that change;
 the 1605 s above is the earlier run's. Fast was not run.
 
 The record's parts after this, and the model bench's run at doubled wire

@@ -1,7 +1,7 @@
 # model bench: the block record's cost, and the margin run at doubled wires
 
 Seen: the model bench (`python3 -m benches.lane --bench model --corner tt`,
-schematic, seed 1, one ngspice thread, commit bf66887, the session's
+schematic, seed 1, one ngspice thread, commit bf66887, the
 baseline run under signoff) cost 397.8 CPU s at tt: ring 63.4, front end
 9.4, detector (pd) 78.9, filter 1.5, pump curves 31.5, hold drift 31.2, fd
 current curve 62.3, offset table 22.8, logic 50.1, static offset over seeds
@@ -56,7 +56,7 @@ Fix:
 - benches/characterize.py fd_curve_offsets: +-3 % and, on each side whose
   FLL start times 1.25 lies beyond 3 %, that side's reach (fast: -3, +3,
   +4.5 %). The closed loop (benches/logic.py, RTL in Icarus) on the fast
-  record of this session with its -4.5 % point taken out gave the same
+  record of the run before (bf66887) with its -4.5 % point taken out gave the same
   figures: cold acquisition 4.688 us, relock 79.0 ns (71.0 / 70.9 / 79.0 /
   70.9 ns after 0.1 / 1 / 10 / 100 us), band 7, os code 36; and on the lpf
   fault's fast record 8.505 us and 613.0 ns (608.9 / 613.9 / 613.0 /
@@ -64,7 +64,7 @@ Fix:
 
 Measured after (schematic, seed 1, `USLOCK_JOBS=1 python3 -m benches.lane
 --bench model --corner C`, and with USLOCK_WSCALE=2 for the 2x run; before:
-the same commands on bf66887 (tt: the session's sign-off baseline), after:
+the same commands on bf66887 (tt: the sign-off's `signoff sim` baseline), after:
 bd7b1f0 (tt, slow, and every 2x run) and d14c265 (fast 1x, the fd change);
 the machine at a load of 3 to 6 from other runs, so the parts left alone
 moved by up to 30 % between runs). CPU s:

@@ -75,7 +75,7 @@ Fix (benches/offset_cal.py, run_table_copies):
 Result (schematic, python3 -m benches.offdac --corner C, 20 seeds, one
 ngspice at a time but for slow beside tt and then beside fast, on
 commit e6dd93e, the machine loaded by other runs at 6-7.5; CPU s of the
-bench and its ngspice children; before: tt from this session's signoff sim
+bench and its ngspice children; before: tt from a `signoff sim` of commit bf66887
 of main, slow and fast from the README's CI run):
 
 | corner | reach neg / pos mV | non-monotonic | step mV | residual mV | CPU s before | CPU s after (table / search / threshold / nominal) |
