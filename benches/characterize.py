@@ -65,8 +65,10 @@ import numpy as np
 
 from benches import common as cm
 from benches import mismatch as mm
+from benches import pdwindow as pw
 from benches import ring as ringb
 from benches.measure import circular_phase_ui, crossings
+from benches.pdwindow import mean_between  # noqa: F401  (shared with benches/scan.py)
 from benches.prbs import prbs7
 from benches.tx import pwl_points
 
@@ -86,11 +88,8 @@ PD_PHASES_UI = (0.05, 0.95)  # the model reads a table from <= 0.1 to >= 0.9 UI 
                              # them: at tt (the lane's draw, seed 1) a third phase at 0.507 UI
                              # lay 0.08 uA off the line through +-2.43 uA at the ends (1.6 % of
                              # the span), its zero 0.014 UI from the line's
-PD_SETTLE_BITS = 2         # after each phase step, before the 127-bit average
-PD_IDLE_BITS = 20          # then the data held: the pump's idle current at the held vctrl ...
-PD_IDLE_FROM_BIT = 8       # ... averaged from this bit of the hold to its end
 PD_START_PERIODS = 4       # clock periods before the first data bit
-PRBS7_PERIOD = 127
+PRBS7_PERIOD = pw.PRBS7_PERIOD
 F_BIT_HZ = float(SYS["link"]["bit_rate_hz"])
 FD_CURVE_INNER_PCT = 3.0   # the fd curve's inner pair: inside the detector's near-linear range
                            # (fd_curve_offsets), and the largest offset whose one beat lasts
@@ -845,18 +844,21 @@ def ck_source(name: str, node: str, snap: dict, which: str, period_s: float) -> 
     return "\n".join(lines)
 
 
-def pd_stream(phases_ui) -> tuple[list[int], list[tuple[int, int, float]], tuple[int, int]]:
-    """PRBS7 bits for the detector bench, its segments ((first bit, first
-    averaged bit, phase) each: PD_SETTLE_BITS then one PRBS7 period a
-    phase) and the idle window (first, stop bit) of the data held at its
-    last level after them."""
-    seg, k = [], 0
-    for ph in phases_ui:
-        seg.append((k, k + PD_SETTLE_BITS, float(ph)))
-        k += PD_SETTLE_BITS + PRBS7_PERIOD
-    bits = list(prbs7(k + 1, SEED_PRBS))
-    bits += [bits[-1]] * PD_IDLE_BITS
-    return bits, seg, (k + 1 + PD_IDLE_FROM_BIT, k + 1 + PD_IDLE_BITS)
+def pd_stream(phases_ui):
+    """The detector bench's stream (benches/pdwindow.py block_stream): a
+    lead, then one copy of the balanced PRBS7 stretch a phase, then the
+    data held. Returns (bits, seg, idle): segment j (k0, x1, x2, phase, 0,
+    n): its phase from bit boundary k0 on, its window from x1 to x2 (UI
+    from the first bit, between quiet points, holding n whole pulses); the
+    idle window (a, b) in UI, IDLE_FROM_UI to IDLE_TO_UI after the last
+    edge. Raises on no phases, a garbled one or a step back larger than the
+    block's quiet run allows."""
+    return pw.block_stream([(ph, 0) for ph in phases_ui], what="pd_stream")
+
+
+def _pwl_seg(seg):
+    """block_stream's segments as data_pwl reads them: (k0, x1, phase)."""
+    return [(s[0], s[1], s[3]) for s in seg]
 
 
 def data_pwl(bits, seg, t0_s: float, edge_s: float, lo: float, hi: float) -> str:
@@ -889,17 +891,17 @@ def pd_deck(c: dict, snap: dict, vctrl: float, la: dict, phases_ui, draw: dict |
     bits, seg, idle = pd_stream(phases_ui)
     t0 = PD_START_PERIODS * 2 * UI
     if float(phbuf_wire_factor) == 1.0:
-        lines = pd_bench_lines(c, snap, vctrl, la, bits, seg, t0)
+        lines = pd_bench_lines(c, snap, vctrl, la, bits, _pwl_seg(seg), t0)
     else:
         name, cell = phbuf_wires_cell(phbuf_wire_factor)
         lines = ([f"* the I buffer: phbuf with its wire loads {float(phbuf_wire_factor):g} times "
                   "the corner's", cell]
-                 + _pd_bench_lines(c, snap, vctrl, la, bits, seg, t0, name))
+                 + _pd_bench_lines(c, snap, vctrl, la, bits, _pwl_seg(seg), t0, name))
     alter = ""
     if draw is not None:
         d, g = draw_subset(draw, ("xpd.", "xcp_pll.", "xbias."))
         alter = mm.alter_lines(d, g) + mm.readback_lines(g)
-    tstop = t0 + idle[1] * UI
+    tstop = t0 + (idle[1] + 1) * UI
     vecs = ["v(ck_p)", "v(ck_n)", "v(la_p)", "v(la_n)", "i(vhold)"]
     body = (alter + f"save {' '.join(vecs)}\ntran {TSTEP:g} {tstop:.6g} 0 {TSTEP:g}\n"
             f"set wr_singlescale\nwrdata pd.txt {' '.join(vecs)}")
@@ -987,33 +989,16 @@ def _pd_bench_lines(c: dict, snap: dict, vctrl: float, la: dict, bits, seg, t0: 
     return lines
 
 
-def mean_between(t, y, a: float, b: float) -> float:
-    """Time average of y(t) over [A, B] (trapezoids on the samples inside)."""
-    sel = (t >= a) & (t <= b)
-    if sel.sum() < 3:
-        raise cm.BenchError(f"mean_between: fewer than 3 samples in {a:g}..{b:g} s")
-    tt, yy = t[sel], y[sel]
-    return float(np.sum(0.5 * (yy[1:] + yy[:-1]) * np.diff(tt)) / (tt[-1] - tt[0]))
-
-
-def pd_reduce(t, ck, d, i_hold, seg, t0_s: float) -> tuple[list[float], list[float]]:
+def pd_reduce(t, ck, d, i_hold, seg, t0_s: float, idle_a: float
+              ) -> tuple[list[float], list[float]]:
     """Each segment's data phase (data crossings at the detector's pins
-    against the clock's rising crossings there, modulo 1 UI, circular mean)
-    and mean pump current over its PRBS7 period. Returns (phase_ui,
-    current_a) in segment order."""
-    tr = crossings(t, ck, 0.0, +1)
-    td = crossings(t, d)
-    ph, cur = [], []
-    for k0, ka, _ in seg:
-        a, b = t0_s + ka * UI, t0_s + (ka + PRBS7_PERIOD) * UI
-        r = tr[(tr >= a) & (tr < b)]
-        x = td[(td >= a) & (td < b)]
-        if r.size < 8 or x.size < 16:
-            raise cm.BenchError(f"pd segment at bit {k0}: {r.size} clock edges, {x.size} data edges")
-        r0 = circular_phase_ui(r, 2 * UI, 0.0) * 2 * UI
-        ph.append(circular_phase_ui(x, UI, r0))
-        cur.append(mean_between(t, i_hold, a, b))
-    return ph, cur
+    against the clock's rising crossings there over its window, modulo
+    1 UI, circular mean) and the PRBS7 period's mean pump current from its
+    window's (benches/pdwindow.py period_mean, with IDLE_A, the idle
+    current). Returns (phase_ui, current_a) in segment order. Raises when a
+    window holds fewer than 8 clock edges or not its copy's data edges."""
+    out = pw.window_means(t, ck, d, i_hold, seg, t0_s, idle_a, "pd segment")
+    return [p for p, _ in out], [m for _, m in out]
 
 
 def pd_record(c: dict, folder: Path, snap: dict, vctrl: float, la: dict,
@@ -1040,25 +1025,123 @@ def pd_record_wires(c: dict, folder: Path, snap: dict, vctrl: float, la: dict,
     if draw is not None:
         _, g = draw_subset(draw, ("xpd.", "xcp_pll.", "xbias."))
         sigma = mm.drawn_sigma_v(mm.read_back(log, g))
-    w = np.loadtxt(sub / "pd.txt", ndmin=2)            # wr_singlescale: t, then each vector
+    rec, x = pd_from_wave(sub / "pd.txt", seg, idle, t0)
+    x["pd_sigma_v"] = sigma
+    return rec, x
+
+
+def pd_wave(path: Path) -> np.ndarray:
+    """The detector bench's waveform (wrdata, wr_singlescale: t, ck_p,
+    ck_n, la_p, la_n, i(vhold)). Raises when it is missing or garbled."""
+    try:
+        w = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as e:
+        raise cm.BenchError(f"{path}: {e}") from None
     if w.shape[1] != 6 or len(w) < 1000 or not np.all(np.isfinite(w)):
-        raise cm.BenchError(f"{sub / 'pd.txt'}: shape {w.shape}, 6 finite columns expected")
+        raise cm.BenchError(f"{path}: shape {w.shape}, 6 finite columns expected")
+    return w
+
+
+def pd_from_wave(path: Path, seg, idle, t0: float) -> tuple[dict, dict]:
+    """pd_record_wires's figures from its waveform PATH (pd_stream's SEG and
+    IDLE, the data from T0): the idle current over IDLE, each window's
+    phase and period mean (pd_reduce), then pd_figures."""
+    w = pd_wave(path)
     t = w[:, 0]
-    ph, total = pd_reduce(t, w[:, 1] - w[:, 2], w[:, 3] - w[:, 4], w[:, 5], seg, t0)
     i_idle = mean_between(t, w[:, 5], t0 + idle[0] * UI, t0 + idle[1] * UI)
+    ph, total = pd_reduce(t, w[:, 1] - w[:, 2], w[:, 3] - w[:, 4], w[:, 5], seg, t0, i_idle)
+    return pd_figures(ph, total, i_idle)
+
+
+def pd_figures(ph, total, i_idle: float) -> tuple[dict, dict]:
+    """The detector's record from its measured points: PH (phases, UI, any
+    order), TOTAL (the period's mean current at each, idle included) and
+    I_IDLE (the idle current, the data held). pd_current_a = total - idle
+    (the pulse part) at the phases sorted; pd_zero_ui its falling zero,
+    pd_zero_total_ui the whole current's, pd_gain_a_per_ui the pulse
+    part's slope over the interval holding the zero. Raises on a garbled or
+    missing input, two points at one phase or a current that does not fall
+    through zero."""
+    if len(ph) != len(total) or len(ph) < 2:
+        raise cm.BenchError(f"pd: {len(ph)} phases, {len(total)} currents (two or more each)")
+    vals = [*ph, *total, i_idle]
+    if any(isinstance(v, bool) or not isinstance(v, (int, float, np.floating))
+           or not math.isfinite(v) for v in vals):
+        raise cm.BenchError(f"pd: a phase or current is not a finite number: {vals}")
     order = np.argsort(ph)
     ph = [float(ph[k]) for k in order]
     total = [float(total[k]) for k in order]
     if any(b <= a for a, b in zip(ph, ph[1:])):
         raise cm.BenchError(f"pd phases do not rise: {ph}")
-    pulse = [x - i_idle for x in total]
+    pulse = [x - float(i_idle) for x in total]
     z = falling_zero(ph, pulse)
     z_total = falling_zero(ph, total)
     j = max(k for k in range(len(ph) - 1) if ph[k] <= z)
     gain = (pulse[j + 1] - pulse[j]) / (ph[j + 1] - ph[j])
     return ({"pd_phase_ui": ph, "pd_current_a": pulse, "pd_zero_ui": z},
-            {"pd_gain_a_per_ui": gain, "pd_sigma_v": sigma, "pd_idle_a": i_idle,
+            {"pd_gain_a_per_ui": gain, "pd_sigma_v": None, "pd_idle_a": float(i_idle),
              "pd_zero_total_ui": z_total, "pd_total_a": total})
+
+
+# the earlier form of the detector bench (before docs/notes/pd-record-window.md):
+# after each phase step 2 bits, then one PRBS7 period (127 bits) averaged; then
+# 20 bits held, the idle current from the 8th
+OLD_PD_SETTLE_BITS, OLD_PD_IDLE_BITS, OLD_PD_IDLE_FROM_BIT = 2, 20, 8
+
+
+def old_pd_stream(phases_ui):
+    """The earlier form's (bits, segments (k0, first averaged bit, phase),
+    idle window (first, stop bit))."""
+    seg, k = [], 0
+    for ph in phases_ui:
+        seg.append((k, k + OLD_PD_SETTLE_BITS, float(ph)))
+        k += OLD_PD_SETTLE_BITS + PRBS7_PERIOD
+    bits = list(prbs7(k + 1, SEED_PRBS))
+    bits += [bits[-1]] * OLD_PD_IDLE_BITS
+    return bits, seg, (k + 1 + OLD_PD_IDLE_FROM_BIT, k + 1 + OLD_PD_IDLE_BITS)
+
+
+def pd_rereduce_points(w: np.ndarray, phases_ui=PD_PHASES_UI, t0: float | None = None):
+    """Both reductions on one waveform W (pd_wave) of the earlier form
+    (old_pd_stream): {'idle_a', 'old': (phases, 127-bit means), 'new':
+    (phases, window estimates)}, the window estimates from the block's
+    stretch inside each 127-bit period (pdwindow.block_window_in, period_mean
+    with the same idle current). Raises when a period holds no such window."""
+    t0 = PD_START_PERIODS * 2 * UI if t0 is None else t0
+    bits, seg, idle = old_pd_stream(phases_ui)
+    t, ck, d, i = w[:, 0], w[:, 1] - w[:, 2], w[:, 3] - w[:, 4], w[:, 5]
+    i_idle = mean_between(t, i, t0 + idle[0] * UI, t0 + idle[1] * UI)
+    tr, td = crossings(t, ck, 0.0, +1), crossings(t, d)
+    trans = [k for k in range(1, len(bits)) if bits[k] != bits[k - 1]]
+    blk = pw.scan_block()
+    old, new = ([], []), ([], [])
+    for k0, ka, ph in seg:
+        a, b = t0 + ka * UI, t0 + (ka + PRBS7_PERIOD) * UI
+        n = sum(1 for k in trans if a < t0 + (k + ph) * UI < b)
+        p, m = pw.window_reading(t, tr, td, i, a, b, n, f"pd period at bit {ka}")
+        old[0].append(p)
+        old[1].append(m)
+        x1, x2, nb = pw.block_window_in(trans, ka, ph, blk, "pd_rereduce")
+        p, m = pw.window_reading(t, tr, td, i, t0 + x1 * UI, t0 + x2 * UI, nb,
+                                 f"pd window at bit {ka}")
+        new[0].append(p)
+        new[1].append(pw.period_mean(m, i_idle, x2 - x1, nb))
+    return {"idle_a": i_idle, "old": old, "new": new}
+
+
+def pd_rereduce(folder: Path) -> None:
+    """Prints both reductions' figures (pd_figures) on the detector bench's
+    waveform FOLDER/pd.txt of the earlier form (designing:
+    docs/notes/pd-record-window.md)."""
+    r = pd_rereduce_points(pd_wave(Path(folder) / "pd.txt"))
+    for name in ("old", "new"):
+        rec, x = pd_figures(*r[name], r["idle_a"])
+        what = "127-bit means" if name == "old" else "block windows"
+        print(f"{what}: phases " + " ".join(f"{p:.4f}" for p in rec["pd_phase_ui"])
+              + " UI; pd_current_a " + " ".join(f"{v * 1e6:+.4f}" for v in rec["pd_current_a"])
+              + f" uA; pd_zero_ui {rec['pd_zero_ui']:.4f}; pd_zero_total_ui "
+              f"{x['pd_zero_total_ui']:.4f}; pd_gain_a_per_ui {x['pd_gain_a_per_ui'] * 1e6:.4f} u;"
+              f" pd_idle_a {x['pd_idle_a'] * 1e9:+.3f} n", flush=True)
 
 
 # ----------------------------------------------------------------- [filter]

@@ -104,12 +104,16 @@ import numpy as np  # noqa: E402
 from benches import characterize as ch  # noqa: E402
 from benches import common as cm  # noqa: E402
 from benches import mismatch as mm  # noqa: E402
+from benches import pdwindow as pw  # noqa: E402
 from benches.measure import circular_phase_ui, crossings  # noqa: E402
+from benches.pdwindow import (IDLE_FROM_UI, IDLE_TO_UI, PRBS7_TRANSITIONS,  # noqa: E402,F401
+                              QUIET_LAG_UI, QUIET_LEAD_UI, START_SETTLE_BITS,
+                              WINDOW_MIN_BITS, WINDOW_MIN_EDGES, balanced_edges,
+                              period_mean, quiet_points, scan_block)
 
 UI = ch.UI
 TSTEP = ch.TSTEP
 PRBS7_PERIOD = ch.PRBS7_PERIOD
-PRBS7_TRANSITIONS = 64     # data transitions in one PRBS7 period (its 127 bit boundaries, cyclic)
 CODE_MID, CODE_NEG, CODE_POS = 32, 0, 63
 PHASES_UI = tuple(1 / 12 + k / 6 for k in range(6))   # six phases round the UI, 1/6 apart:
 # the characteristic is a falling sawtooth whose jump moves with mismatch
@@ -122,28 +126,10 @@ VALIDATE_PHASES_UI = (0.05, 0.5, 0.95)
 VALIDATE_SEGMENTS = (tuple((p, CODE_MID) for p in VALIDATE_PHASES_UI)
                      + tuple((p, CODE_POS) for p in VALIDATE_PHASES_UI[::-1])
                      + tuple((p, CODE_NEG) for p in VALIDATE_PHASES_UI))
-# Each segment's window (docs/notes/scan-cost.md): one copy of the stretch
-# of the PRBS7 period that scan_block picks (at least WINDOW_MIN_BITS bits
-# and WINDOW_MIN_EDGES edges, balanced between even and odd boundaries),
-# from a quiet point to a quiet point: QUIET_LAG_UI after a data edge (its
-# err pulse, up to the next sampling edge, and its ref pulse, one UI, are
-# over) and QUIET_LEAD_UI before the next (its ramp has not begun), so the
-# window holds its edges' whole pulses. Its mean current scaled to the
-# PRBS7 period's transition density (period_mean) is the period's mean to
-# a few nA (at tt on the 127-bit form's waveforms: nominal and seed 1
-# within 10 nA at every phase on the characteristic's falling branch).
-WINDOW_MIN_BITS = 24
-WINDOW_MIN_EDGES = 12      # and at least this many data edges (the measured phase's mean)
-QUIET_LAG_UI = 2.5
-QUIET_LEAD_UI = 0.3
+# Each segment's window: benches/pdwindow.py (the stretch scan_block picks,
+# its quiet points, the lead, the idle window and period_mean), shared
+# with the block record's detector bench (docs/notes/scan-cost.md).
 CODE_SETTLE_BITS = 16      # after a code step (the DAC and the pump's common mode)
-START_SETTLE_BITS = 24     # before the first window: the loop nodes' common mode, at vdd/2
-                           # from the start, settles to the pump's own over some 20 bits
-                           # after the first data edge (0.350 to 0.327 V at tt, seed 2)
-IDLE_FROM_UI = 8.0         # the data held after the last window: the idle current from 8 to
-IDLE_TO_UI = 14.0          # 14 UI after the last edge (the detector bench's from 8; at fast,
-                           # seed 1, a latch near the jump gave a pulse of 110 nA 5 to 7 UI
-                           # after the last edge, which a window from 4 UI read as idle)
 CODE_EDGE_S = 30e-12
 SEEDS = 4                  # seeds 1..4: the lane's seed and three more
 SCAN_BITS = 1e7            # bits a code of the margin scan (the bathtub's stated count)
@@ -154,71 +140,6 @@ def _check_code(code) -> int:
     if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < 64:
         raise cm.BenchError(f"scan: code {code!r} outside 0..63")
     return int(code)
-
-
-def quiet_points(trans, ph: float, k_from: int, x_from: float, run_ui: float):
-    """The quiet points x = k1 + PH + QUIET_LAG_UI (UI) of the transitions
-    k1 >= K_FROM in TRANS (boundaries k, bit k differing from bit k - 1,
-    rising) whose next transition k2 lies at least RUN_UI later, with
-    x >= X_FROM: [(x, k1, k2)] in order."""
-    out = []
-    for k1, k2 in zip(trans[:-1], trans[1:]):
-        if k1 < k_from or k2 - k1 < run_ui:
-            continue
-        x = k1 + ph + QUIET_LAG_UI
-        if x >= x_from:
-            out.append((x, int(k1), int(k2)))
-    return out
-
-
-def balanced_edges(trans, ph: float, k_from: int, x1: float, x2: float):
-    """The number of data edges (transitions k >= K_FROM of TRANS at k + PH)
-    inside (X1, X2) when they are at least WINDOW_MIN_EDGES and as many at
-    even boundaries as at odd ones (the half-rate detector's two latches:
-    over two PRBS7 periods, as the lane runs, every transition comes once
-    at each; near the characteristic's jump the two differ), else None."""
-    ks = [k for k in trans if k >= k_from and x1 < k + ph < x2]
-    n_even = sum(1 for k in ks if k % 2 == 0)
-    if len(ks) < WINDOW_MIN_EDGES or 2 * n_even != len(ks):
-        return None
-    return len(ks)
-
-
-def scan_block(seed_bits: int = ch.SEED_PRBS, min_bits: int = WINDOW_MIN_BITS) -> dict:
-    """The stretch of the PRBS7 period that each scan segment sends: the
-    shortest (then the one whose transition density lies nearest the
-    period's) of an even number of bits, at least MIN_BITS, that starts and
-    ends inside runs of one level (so that copies of it join without a
-    transition), holds at least WINDOW_MIN_EDGES transitions, as many at
-    even as at odd boundaries (balanced_edges), and whose last run and
-    first run together last at least QUIET_LAG_UI + QUIET_LEAD_UI + 1 UI
-    (a quiet point between copies at any phase step up to 1 UI back).
-    Returns {'start' (its first bit in the period), 'bits', 'edges' (its
-    transitions' boundaries, from its first bit), 'n'}. Raises when none."""
-    b = list(ch.prbs7(PRBS7_PERIOD, seed_bits))
-    at = lambda i: b[i % PRBS7_PERIOD]  # noqa: E731
-    best = None
-    for start in range(PRBS7_PERIOD):
-        if at(start - 1) != at(start):
-            continue
-        for n_bits in range(min_bits + (min_bits % 2), PRBS7_PERIOD, 2):
-            end = start + n_bits
-            if at(end - 1) != at(end) or at(start) != at(end - 1):
-                continue
-            edges = [i for i in range(1, n_bits) if at(start + i) != at(start + i - 1)]
-            if len(edges) < WINDOW_MIN_EDGES or 2 * sum(1 for i in edges if i % 2 == 0) \
-                    != len(edges):
-                continue
-            if edges[0] + n_bits - edges[-1] < QUIET_LAG_UI + QUIET_LEAD_UI + 1.0:
-                continue
-            key = (n_bits, abs(len(edges) / n_bits - PRBS7_TRANSITIONS / PRBS7_PERIOD), start)
-            if best is None or key < best[0]:
-                best = (key, {"start": start, "bits": [at(start + i) for i in range(n_bits)],
-                              "edges": edges, "n": len(edges)})
-            break
-    if best is None:
-        raise cm.BenchError("scan_block: no stretch of the PRBS7 period fits")
-    return best[1]
 
 
 def scan_stream(segments, seed_bits: int = ch.SEED_PRBS, min_bits: int = WINDOW_MIN_BITS):
@@ -236,33 +157,7 @@ def scan_stream(segments, seed_bits: int = ch.SEED_PRBS, min_bits: int = WINDOW_
     IDLE_TO_UI after the last edge. Raises on a code outside 0..63 or a
     phase step back by more than the block's quiet run allows."""
     segments = [(float(ph), _check_code(code)) for ph, code in segments]
-    if not segments:
-        raise cm.BenchError("scan_stream: no segments")
-    blk = scan_block(seed_bits, min_bits)
-    n_bits, first, last = len(blk["bits"]), blk["edges"][0], blk["edges"][-1]
-    junction = first + n_bits - last
-    if CODE_SETTLE_BITS > last + QUIET_LAG_UI:
-        raise cm.BenchError("scan_stream: a copy is shorter than the code settle")
-    # the lead: the copy's tail from the bit that leaves START_SETTLE_BITS to the first window
-    lead = max(0, min(n_bits - 1, int(math.floor(last + QUIET_LAG_UI - START_SETTLE_BITS))))
-    seg, start, prev_ph, prev_code = [], n_bits - lead, segments[0][0], segments[0][1]
-    for ph, code in segments:
-        k0 = start if seg else 0          # the lead sends the first segment's phase and code
-        if code != prev_code:            # a settle copy at the new code and phase
-            prev_ph, start = ph, start + n_bits
-        if junction < QUIET_LAG_UI + QUIET_LEAD_UI + max(0.0, prev_ph - ph):
-            raise cm.BenchError(f"scan_stream: a phase step from {prev_ph:.3f} to {ph:.3f} UI "
-                                "back is more than the copies' quiet run allows")
-        x1 = start - n_bits + last + prev_ph + QUIET_LAG_UI
-        x2 = start + last + ph + QUIET_LAG_UI
-        seg.append((k0, x1, x2, ph, code, blk["n"]))
-        prev_ph, prev_code, start = ph, code, start + n_bits
-    bits = blk["bits"][lead:] + blk["bits"] * ((start - (n_bits - lead)) // n_bits)
-    k_last = start - n_bits + last           # the last edge's boundary
-    edge = k_last + seg[-1][3]
-    idle = (edge + IDLE_FROM_UI, edge + IDLE_TO_UI)
-    bits = bits[:k_last + 1] + [bits[k_last]] * (int(math.ceil(idle[1])) + 2 - (k_last + 1))
-    return bits, seg, idle
+    return pw.block_stream(segments, CODE_SETTLE_BITS, seed_bits, min_bits, "scan_stream")
 
 
 def code_pwl(seg, bit: int, t0_s: float, vdd: float, edge_s: float = CODE_EDGE_S) -> str:
@@ -320,44 +215,15 @@ def unwrap_about(measured_ui: float, set_ui: float) -> float:
     return float(set_ui + ((measured_ui - set_ui + 0.5) % 1.0) - 0.5)
 
 
-def period_mean(window_a: float, idle_a: float, width_ui: float, n_edges: int) -> float:
-    """The PRBS7 period's mean current from a window's: WINDOW_A (mean over
-    a window of WIDTH_UI holding N_EDGES whole pulses) less the idle current
-    IDLE_A, scaled to the period's transition density (PRBS7_TRANSITIONS in
-    PRBS7_PERIOD bits), plus IDLE_A again:
-        idle + (64 / 127) (width / n) (window - idle).
-    Raises on a garbled input."""
-    for name, v in (("window_a", window_a), ("idle_a", idle_a), ("width_ui", width_ui)):
-        if isinstance(v, bool) or not isinstance(v, (int, float, np.floating)) \
-                or not math.isfinite(v):
-            raise cm.BenchError(f"period_mean: {name} {v!r} is not a finite number")
-    if isinstance(n_edges, bool) or not isinstance(n_edges, (int, np.integer)) or n_edges < 1 \
-            or not width_ui >= n_edges:
-        raise cm.BenchError(f"period_mean: {n_edges!r} edges in {width_ui!r} UI")
-    dens = PRBS7_TRANSITIONS / PRBS7_PERIOD
-    return float(idle_a + dens * (width_ui / n_edges) * (window_a - idle_a))
-
-
 def segment_means(t, ck, d, i_hold, seg, t0_s: float, idle_a: float):
     """[(set phase, code, measured phase, mean current)] of each segment
     (scan_stream's): the data crossings' phase against the clock's rising
     crossings over its window, and the PRBS7 period's mean current into the
     hold from the window's (period_mean, with IDLE_A). Raises when a window
     holds fewer than 8 clock edges or not the stream's count of data edges."""
-    tr = crossings(t, ck, 0.0, +1)
-    td = crossings(t, d)
-    out = []
-    for k0, x1, x2, ph, code, n in seg:
-        a, b = t0_s + x1 * UI, t0_s + x2 * UI
-        r = tr[(tr >= a) & (tr < b)]
-        x = td[(td >= a) & (td < b)]
-        if r.size < 8 or x.size != n:
-            raise cm.BenchError(f"scan segment at bit {k0}: {r.size} clock edges, "
-                                f"{x.size} data edges ({n} in the stream)")
-        r0 = circular_phase_ui(r, 2 * UI, 0.0) * 2 * UI
-        out.append((ph, code, unwrap_about(circular_phase_ui(x, UI, r0), ph),
-                    period_mean(ch.mean_between(t, i_hold, a, b), idle_a, x2 - x1, n)))
-    return out
+    means = pw.window_means(t, ck, d, i_hold, seg, t0_s, idle_a, "scan segment")
+    return [(ph, code, unwrap_about(p, ph), m)
+            for (_, _, _, ph, code, _), (p, m) in zip(seg, means)]
 
 
 def zero_phase(points, code: int) -> float:
@@ -633,21 +499,13 @@ def rereduce_points(t, ck, d, i_hold, bits, seg, t0_s: float, min_bits: int = WI
     only term it leaves out). Raises when a period holds no such window."""
     trans = [k for k in range(1, len(bits)) if bits[k] != bits[k - 1]]
     blk = scan_block(min_bits=min_bits)
-    first, last = blk["edges"][0], blk["edges"][-1]
     tr = crossings(t, ck, 0.0, +1)
     td = crossings(t, d)
     out = []
     for k0, ka, ph in seg:
         end = ka + PRBS7_PERIOD
         # the block's stretch inside this period, between quiet points
-        i = ka + (blk["start"] - ka) % PRBS7_PERIOD
-        before = [k for k in trans if k < i + first]
-        after = [k for k in trans if k > i + last]
-        if i + len(blk["bits"]) > end or not before or not after \
-                or i + first - before[-1] < QUIET_LAG_UI + QUIET_LEAD_UI \
-                or after[0] - (i + last) < QUIET_LAG_UI + QUIET_LEAD_UI:
-            raise cm.BenchError(f"rereduce: the block has no quiet ends in the period at bit {ka}")
-        win = (before[-1] + ph + QUIET_LAG_UI, i + last + ph + QUIET_LAG_UI, blk["n"])
+        win = pw.block_window_in(trans, ka, ph, blk)
         a, b = t0_s + ka * UI, t0_s + end * UI
         r = tr[(tr >= a) & (tr < b)]
         r0 = circular_phase_ui(r, 2 * UI, 0.0) * 2 * UI
