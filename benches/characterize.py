@@ -25,8 +25,12 @@ Measured here (each section a function, each deck a plain ngspice deck):
   detector driving the PLL pump (the xcp_pll line of circuits/lane.sp) into
   the filter held at the lock loop voltage by a floating bench source; data
   PRBS7 at the la output's levels and edges; one transient whose data phase
-  steps through PD_PHASES_UI, the pump current averaged over one PRBS7
-  period (127 bits) at each.
+  steps through PD_PHASES_UI, each phase one copy of the balanced 24-bit
+  stretch of the PRBS7 period (benches/pdwindow.py, shared with the scan
+  bench), its window's mean current between quiet points scaled to the
+  period's transition density (the PRBS7 period's mean), the idle current
+  read with the data held 8 to 14 UI after the last edge
+  (docs/notes/pd-record-window.md).
 - [filter] filter_record: circuits/lpf.sp's values read from the file times
   the corner's rscale/cscale; ccm_f adds the loop nodes' capacitance to vss
   measured by `.ac` at the ring's and at the pumps' and cpdac's own ports.

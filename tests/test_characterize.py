@@ -97,48 +97,62 @@ def test_band_edge_and_noise_integral():
         ch.integrate_noise_vrms(f, d, 1e12)
 
 
-def _pd_waves(seg, t0, currents, idle_a=-1e-7):
+def _pd_waves(seg, bits, t0, charges, idle_a=-1e-7):
     """A clock rising through zero at 0 mod 2 UI (a sine), data crossing
-    zero exactly at each segment's phase (tanh edges), the pump current
-    constant in each segment."""
-    t = np.arange(0.0, t0 + (seg[-1][0] + 140) * UI, 0.5e-12)
+    zero exactly at each boundary's segment phase (tanh edges), and the
+    pump current IDLE_A plus, at each data edge of segment j, a pulse of
+    CHARGES[j] (C) over one UI from 0.2 UI after the edge (a raised cosine)."""
+    t = np.arange(0.0, t0 + (len(bits) + 1) * UI, 0.5e-12)
     ck = np.sin(2 * np.pi * t / (2 * UI))
-    bits, _, _ = ch.pd_stream([s[2] for s in seg])
     i = np.full_like(t, idle_a)
     d = np.full_like(t, 1.0 if bits[0] else -1.0)
-    for j, (k0, _, ph) in enumerate(seg):
-        k1 = seg[j + 1][0] if j + 1 < len(seg) else k0 + ch.PD_SETTLE_BITS + ch.PRBS7_PERIOD
+    for j, s in enumerate(seg):
+        k0, ph = s[0], s[3]
+        k1 = seg[j + 1][0] if j + 1 < len(seg) else len(bits)
         for k in range(max(k0, 1), k1):
             if bits[k] != bits[k - 1]:
                 e = t0 + (k + ph) * UI
                 w = np.abs(t - e) < UI / 2
                 d[t >= e + UI / 2] = 1.0 if bits[k] else -1.0
                 d[w] = (1.0 if bits[k] else -1.0) * np.tanh((t[w] - e) / 5e-12)
-        sel = (t >= t0 + k0 * UI) & (t < t0 + k1 * UI)
-        i[sel] = currents[j]
+                m = (t >= e + 0.2 * UI) & (t < e + 1.2 * UI)
+                i[m] += charges[j] / UI * (1 - np.cos(2 * np.pi * (t[m] - e - 0.2 * UI) / UI))
     return t, ck, d, i
 
 
 def test_pd_reduce_phases_and_currents():
     phases = (0.1, 0.3, 0.5, 0.7, 0.9)
-    _, seg, _ = ch.pd_stream(phases)
+    bits, seg, _ = ch.pd_stream(phases)
     t0 = 4 * 2 * UI
-    cur = [4e-6, 2e-6, 0.0, -2e-6, -4e-6]
-    t, ck, d, i = _pd_waves(seg, t0, cur)
-    ph, c = ch.pd_reduce(t, ck, d, i, seg, t0)
+    q = [4e-6 * UI, 2e-6 * UI, 0.0, -2e-6 * UI, -4e-6 * UI]    # a pulse's charge an edge
+    t, ck, d, i = _pd_waves(seg, bits, t0, q)
+    ph, c = ch.pd_reduce(t, ck, d, i, seg, t0, -1e-7)
     assert ph == pytest.approx(list(phases), abs=2e-3)
-    assert c == pytest.approx(cur, abs=1e-9)
+    # the period's mean: idle + (64 transitions / 127 bits) x charge an edge / UI
+    want = [-1e-7 + (64 / 127) * x / UI for x in q]
+    assert c == pytest.approx(want, abs=2e-9)
+    assert c[0] == pytest.approx(-1e-7 + 2.0157e-6, abs=2e-9)
     # the zero of the current against the phase, from the reduced points
-    assert ch.falling_zero(ph, c) == pytest.approx(0.5, abs=2e-3)
+    assert ch.falling_zero(ph, c) == pytest.approx(0.5 - 0.2 * 1e-7 / 1.0079e-6, abs=2e-3)
+    # a window that lost an edge fails
+    with pytest.raises(BenchError):
+        ch.pd_reduce(t, ck, d, i, [s[:5] + (s[5] + 1,) for s in seg], t0, -1e-7)
 
 
 def test_pd_stream_and_data_pwl_edges():
     bits, seg, idle = ch.pd_stream((0.2, 0.6))
-    assert [s[2] for s in seg] == [0.2, 0.6]
-    assert seg[1][0] == ch.PD_SETTLE_BITS + ch.PRBS7_PERIOD
-    assert idle[1] - idle[0] == ch.PD_IDLE_BITS - ch.PD_IDLE_FROM_BIT
-    assert len(set(bits[-ch.PD_IDLE_BITS:])) == 1            # the data held at the end
-    txt = ch.data_pwl(bits, seg, 1e-9, 20e-12, 0.35, 0.7)
+    assert [s[3] for s in seg] == [0.2, 0.6]
+    # a lead of one copy (24 bits), then one copy of the 24-bit block a phase
+    assert [s[0] for s in seg] == [0, 48]
+    # the block's last edge 22 bits in: windows from 2.5 UI after one copy's to its own
+    assert [s[1:3] for s in seg] == [pytest.approx((22 + 2.5 + 0.2, 46 + 2.5 + 0.2)),
+                                     pytest.approx((46 + 2.5 + 0.2, 70 + 2.5 + 0.6))]
+    assert idle == pytest.approx((seg[1][2] - 2.5 + 8.0, seg[1][2] - 2.5 + 14.0))
+    k_last = 48 + 22
+    assert len(set(bits[k_last:])) == 1 and bits[k_last] != bits[k_last - 1]   # the data held
+    assert len(bits) >= idle[1] + 1
+    pseg = ch._pwl_seg(seg)
+    txt = ch.data_pwl(bits, pseg, 1e-9, 20e-12, 0.35, 0.7)
     pts = np.array([float(x) for x in txt.split()]).reshape(-1, 2)
     assert np.all(np.diff(pts[:, 0]) > 0)
     # the first edge of the second segment sits at t0 + (k + 0.6) UI
@@ -147,6 +161,57 @@ def test_pd_stream_and_data_pwl_edges():
     assert np.min(np.abs(mids - (1e-9 + (k + 0.6) * UI))) < 1e-15
     with pytest.raises(BenchError):                         # edges that overlap
         ch.data_pwl([0, 1, 0, 1, 0, 1], [(0, 0, 0.0), (3, 3, -0.9)], 1e-9, 30e-12, 0.35, 0.7)
+    for bad in ((), ("x", 0.5), (float("nan"),)):
+        with pytest.raises(BenchError):
+            ch.pd_stream(bad)
+
+
+def test_pd_figures_known_answer_both_orders():
+    ph, total, idle = [0.05, 0.95], [2.4e-6 + 1e-8, -2.6e-6 + 1e-8], 1e-8
+    rec, x = ch.pd_figures(ph, total, idle)
+    assert rec["pd_phase_ui"] == [0.05, 0.95]
+    assert rec["pd_current_a"] == pytest.approx([2.4e-6, -2.6e-6])
+    assert rec["pd_zero_ui"] == pytest.approx(0.05 + 0.9 * 2.4 / 5.0)
+    assert x["pd_gain_a_per_ui"] == pytest.approx(-5e-6 / 0.9)
+    assert x["pd_idle_a"] == 1e-8
+    assert x["pd_zero_total_ui"] == pytest.approx(0.05 + 0.9 * 2.41 / 5.0)
+    # the same points in the other order give the same record
+    rec2, x2 = ch.pd_figures(ph[::-1], total[::-1], idle)
+    assert rec2 == rec and x2 == x
+    # a swapped sign (a current that rises through zero) has no falling zero
+    with pytest.raises(BenchError):
+        ch.pd_figures(ph, total[::-1], idle)
+    for bad in (([0.05], [1e-6], 0.0), ([0.05, 0.05], [1e-6, -1e-6], 0.0),
+                ([0.05, 0.95], [1e-6], 0.0), ([0.05, 0.95], [1e-6, float("nan")], 0.0),
+                ([0.05, 0.95], [1e-6, -1e-6], None)):
+        with pytest.raises(BenchError):
+            ch.pd_figures(*bad)
+
+
+def test_pd_wave_missing_or_garbled(tmp_path):
+    with pytest.raises(BenchError):
+        ch.pd_wave(tmp_path / "none.txt")
+    (tmp_path / "g.txt").write_text("1 2 3\n4 5 6\n")
+    with pytest.raises(BenchError):
+        ch.pd_wave(tmp_path / "g.txt")
+    (tmp_path / "h.txt").write_text("1 2 x 4 5 6\n")
+    with pytest.raises(BenchError):
+        ch.pd_wave(tmp_path / "h.txt")
+
+
+def test_pd_rereduce_points_on_the_earlier_form():
+    bits, seg, idle = ch.old_pd_stream((0.05, 0.95))
+    assert [s[:2] for s in seg] == [(0, 2), (129, 131)] and idle == (267, 279)
+    t0 = 4 * 2 * UI
+    q = [2e-6 * UI, -3e-6 * UI]
+    t, ck, d, i = _pd_waves([(k0, ka, ka, ph) for k0, ka, ph in seg], bits, t0, q, idle_a=5e-8)
+    w = np.column_stack([t, ck, -ck, d, -d, i])
+    r = ch.pd_rereduce_points(w, (0.05, 0.95), t0)
+    assert r["idle_a"] == pytest.approx(5e-8, abs=1e-12)
+    # both reductions read the period's mean: idle + (64/127) q / UI
+    for name in ("old", "new"):
+        assert r[name][0] == pytest.approx([0.05, 0.95], abs=2e-3)
+        assert r[name][1] == pytest.approx([5e-8 + (64 / 127) * x / UI for x in q], abs=3e-9)
 
 
 LANE_TXT = """* a lane
