@@ -1135,12 +1135,27 @@ def pd_rereduce_points(w: np.ndarray, phases_ui=PD_PHASES_UI, t0: float | None =
 
 def pd_rereduce(folder: Path) -> None:
     """Prints both reductions' figures (pd_figures) on the detector bench's
-    waveform FOLDER/pd.txt of the earlier form (designing:
-    docs/notes/pd-record-window.md)."""
-    r = pd_rereduce_points(pd_wave(Path(folder) / "pd.txt"))
-    for name in ("old", "new"):
-        rec, x = pd_figures(*r[name], r["idle_a"])
-        what = "127-bit means" if name == "old" else "block windows"
+    waveform FOLDER/pd.txt of the earlier form at PD_PHASES_UI, or this
+    form's figures on one of this form (told apart by the waveform's end)
+    (designing: docs/notes/pd-record-window.md)."""
+    w = pd_wave(Path(folder) / "pd.txt")
+    t0 = PD_START_PERIODS * 2 * UI
+    _, _, idle_old = old_pd_stream(PD_PHASES_UI)
+    _, seg, idle = pd_stream(PD_PHASES_UI)
+    t_end = float(w[-1, 0])
+    if abs(t_end - (t0 + idle_old[1] * UI)) < 0.5 * UI:
+        r = pd_rereduce_points(w)
+        runs = [("127-bit means", r["old"], r["idle_a"]), ("block windows", r["new"], r["idle_a"])]
+    elif abs(t_end - (t0 + (idle[1] + 1) * UI)) < 0.5 * UI:
+        i_idle = mean_between(w[:, 0], w[:, 5], t0 + idle[0] * UI, t0 + idle[1] * UI)
+        runs = [("block windows (this form)",
+                 pd_reduce(w[:, 0], w[:, 1] - w[:, 2], w[:, 3] - w[:, 4], w[:, 5], seg, t0,
+                           i_idle), i_idle)]
+    else:
+        raise cm.BenchError(f"{folder}/pd.txt ends at {t_end:.4g} s: neither form's stream "
+                            f"at phases {PD_PHASES_UI}")
+    for what, pts, i_idle in runs:
+        rec, x = pd_figures(*pts, i_idle)
         print(f"{what}: phases " + " ".join(f"{p:.4f}" for p in rec["pd_phase_ui"])
               + " UI; pd_current_a " + " ".join(f"{v * 1e6:+.4f}" for v in rec["pd_current_a"])
               + f" uA; pd_zero_ui {rec['pd_zero_ui']:.4f}; pd_zero_total_ui "
@@ -1541,7 +1556,13 @@ def main(argv=None) -> int:
     ap.add_argument("--only", default="ring,frontend,pd,filter")
     ap.add_argument("--seed", type=int, default=None,
                     help="the lane's mismatch draw at this seed (default: nominal)")
+    ap.add_argument("--pd-rereduce", metavar="DIR", default=None,
+                    help="print both reductions' detector figures on DIR/pd.txt of the "
+                         "earlier 127-bit form, or this form's on one of this form (no run)")
     a = ap.parse_args(argv)
+    if a.pd_rereduce is not None:
+        pd_rereduce(Path(a.pd_rereduce))
+        return 0
     c = cm.corner(a.corner)
     folder = cm.run_dir(f"characterize/{c['name']}")
     parts = {p.strip() for p in a.only.split(",") if p.strip()}
