@@ -128,6 +128,18 @@ So the row still fails through the loop, but this form's table under the
 slip drives the closed loop into its fail state, which the harness does
 not report as a relock.
 
+The same patch on a copy of b7258cf at slow and fast (model bench, one
+ngspice each, the two at once): relock_ns 2000.0 at both, the closed loop's
+window printed as a lower bound (slow: no relock within the window after
+the 0.1 and 10 us idles, 944.0 / 945.9 ns after 1 and 100 us; cold
+acquisition 4.766 us. fast: no lock within 20 us, state fail, cause 6,
+path reset, band, offset, fll, pll, fail; cold acquisition 20.000 us as a
+lower bound); 378.2 / 357.3 CPU s, pd 25.4 / 25.9. Their detector tables:
+slow zero 0.5398 UI (total 0.5229), gain -4.57 uA/UI, idle -77.7 nA;
+fast zero 0.5137 (total 0.6048), gain -4.11 uA/UI, idle +374.1 nA. So the
+slip fails relock at slow and fast; at tt the harness's assertion ends the
+bench first.
+
 Not done here: the 2x margin run (its detector at phbuf wires 2x on the
-baseline's waveform: zero 0.5048 to 0.5063 UI, above); the fault at slow
-and fast; the lane bench at slow and fast.
+baseline's waveform: zero 0.5048 to 0.5063 UI, above); the lane bench at
+slow and fast.
