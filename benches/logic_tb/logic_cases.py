@@ -618,7 +618,8 @@ async def loss_of_lock(dut):
 async def idle_then_relock(b: Bench, idle_s: float, phase_ui: float, window_s: float) -> dict:
     """Idle (data off, idle_i high) for idle_s, then the data again at
     phase_ui; returns the first edge, lock and settle times and the trace
-    of the window."""
+    of the window. When the logic is in its fail state already, there is
+    no idle: relock_s is inf and failed_before_idle is set."""
     dut = b.dut
 
     def go_idle():
@@ -628,6 +629,13 @@ async def idle_then_relock(b: Bench, idle_s: float, phase_ui: float, window_s: f
     b.step_s = IDLE_STEP_S
     off = await b.wait_until(lambda c: c["fll_en"] == 0 and c["pll_en"] == 0
                              and c["state"] == S_IDLE, 200e-9)
+    if not off and b.read_ctl()["state"] == S_FAIL:
+        # the logic had already failed (its own time-outs after a lost lock),
+        # so there is no idle to leave and no relock from it: a measured
+        # outcome, no relock within the window, not a crash of the harness
+        return {"t_edge": None, "t_lock": None, "t_settle": None, "relock_s": math.inf,
+                "final_ui": None, "phase_ui": phase_ui, "ring_hz_wake": None,
+                "failed_before_idle": True}
     assert off, "pumps not off in idle"
     codes_in = b.read_ctl()
     t_end = b.plant.t + idle_s
@@ -785,6 +793,8 @@ async def closed_loop(dut):
         for ph in phases:
             r = await idle_then_relock(b, idle_us * 1e-6, ph, CL_RELOCK_WINDOW_S)
             res.append({"phase_ui": ph, "relock_s": r["relock_s"]})
+            if r.get("failed_before_idle"):
+                break             # the logic failed: no idle, the idles stop here
             if r["t_lock"] is None or b.read_ctl()["state"] != S_LOCKED:
                 ok = await b.wait_until(lambda c: c["state"] == S_LOCKED, 30e-6)
                 if not ok:
