@@ -99,6 +99,31 @@ carry the long nets' route loads and the RTL registers the word) the
 sign-off printed "caught by spec:relock: 980.9 ns (at most 300) at slow;
 3 values from 606 to 980.9, 3 outside".
 
+## With the detector bench's short window
+
+The record's detector bench now averages one balanced 24-bit PRBS7
+stretch a phase after a 24-UI lead (docs/notes/pd-record-window.md). With
+the slip its loop nodes are still settling onto 2 x 25 pF from vdd/2
+there: at tt its table's zero read 0.528 UI (the clean table 0.5048), gain
+-4.50 uA/UI, idle -36.8 nA. The closed loop on that record locked, lost
+lock and ran Relock, Fll, Pll into the logic's fail state (at 21.5 us),
+and the closed loop's harness then stopped on its idle's assertion (the
+bench exited non-zero, no relock printed: no catch). The harness now
+counts a logic already failed before an idle as no relock within the
+window (benches/logic_tb/logic_cases.py idle_then_relock: relock inf, the
+idles stop there). Measured after (model bench with the patch applied,
+`USLOCK_JOBS=1 python3 -m benches.lane --bench model --corner tt` on a
+clone of commit ce2567a, which holds the short window and the harness
+change): relock
+printed as its window, 2000 ns, a lower bound ("no relock from idle at
+some data phase"), cold acquisition 20 us (lower bound: the phase still
+moving at the window's end), exit 0, 324.1 CPU s. At slow and fast on the
+short window (before the harness change, which those runs do not reach):
+relock 2000 ns at both, lower bounds (cold acquisition 4.766 us at slow;
+20 us and no lock at fast). With the clean detector table put into the
+slip's tt record (closed loop only, a scratch script, not kept) relock is
+711.9 ns: the loop alone still fails the row.
+
 ## Other slips tried, and why not used
 
 - **A leaking hold in cp** (the held loop voltage drifting in idle): the
