@@ -130,7 +130,8 @@ over 262 bits compared, settle_bits 0, la_eye_height_mv 706.6,
 la_eye_width_ui 0.899, energy_pj_per_bit 0.631, eye_height_error_pct 7.77,
 band 9, os code 36; 1033.1 CPU s, the lane's transient 657.7 of it.
 
-Not cut, and why: the detector's deck (79 s: two PRBS7 periods at 1 ps,
+Not cut here, and why (the detector's deck was cut later with a balanced
+short window: docs/notes/pd-record-window.md): the detector's deck (79 s: two PRBS7 periods at 1 ps,
 36.6k steps; averaged over 48 to 96 bits of the same run instead of
 the 127-bit period, read from the baseline's own waveform, its zero moved
 by 0.002 to 0.010 UI from 0.5041 and its gain by up to 12 %; KLU saved 4 %), the fd curve's
