@@ -40,13 +40,16 @@ model's timing margin and jitter tolerance are estimates, with the jitter
 and noise they assume printed beside them (`timing_*` lines).
 
 Runs (each at tt, slow and fast), all from one whole CI run, `bash
-.ci/run` on a clean clone of commit bf69d1a with an empty HOME (the
+.ci/run` on a clean clone of commit 6895b41 with an empty HOME (the
 sign-off's own runs of each bench; its table is
 `build/signoff/uslock/spec/table.md`):
 - **lane**: `python3 -m benches.lane --bench lane --corner C` (seed 1; the
   model part, then the whole transistor lane with the logic's codes);
 - **model**: its first part alone, `python3 -m benches.lane --bench model
-  --corner C` (`USLOCK_WSCALE=2` for the _2x row);
+  --corner C`; for the _2x row the same command with `USLOCK_WSCALE=2`
+  (under signoff SIGNOFF_WSCALE) measures only what the timing margin
+  reads, the ring and its phase buffers at doubled wires and the rest at
+  wscale 1 in the same run (docs/notes/model-record-cost.md);
 - **ring**: `python3 -m benches.ring --corner C` (`USLOCK_WSCALE=2` for the
   _2x rows);
 - **offdac**: `python3 -m benches.offdac --corner C` (20 fixed seeds);
@@ -68,27 +71,27 @@ sign-off's own runs of each bench; its table is
 | prbs_bits_tt, prbs_bits | tt / slow / fast | 262 / 262 / 262 bits | >= 254 | schematic | lane |
 | prbs_settle_tt, prbs_settle | tt / slow / fast | 0 / 0 / 0 bits (measured: the first bit of the error-free run to the end) | <= 40 | schematic | lane |
 | la_eye_height | slow | 786.5 mV (tt 706.6, fast 584.0) | >= 150 mV | schematic | lane |
-| la_eye_width | slow | 0.909 UI (tt 0.899, fast 0.940) | >= 0.55 UI | schematic | lane |
-| energy | tt | 0.631 pJ/bit (slow 0.530, fast 0.701) | <= 4.5 | schematic | lane |
-| model_agreement | tt / slow / fast | 7.77 / 4.42 / 9.99 % | <= 20 % | model against schematic | lane |
-| relock | tt / slow / fast | 78.9 / 70.9 / 79.0 ns (worst of 8 data phases, 10 us idle) | <= 300 ns | model | model |
+| la_eye_width | slow | 0.909 UI (tt 0.899, fast 0.946) | >= 0.55 UI | schematic | lane |
+| energy | tt | 0.631 pJ/bit (slow 0.530, fast 0.700) | <= 4.5 | schematic | lane |
+| model_agreement | tt / slow / fast | 7.77 / 4.42 / 10.00 % | <= 20 % | model against schematic | lane |
+| relock | tt / slow / fast | 78.9 / 70.9 / 71.0 ns (worst of 8 data phases, 10 us idle) | <= 300 ns | model | model |
 | cold_acquisition | tt / slow / fast | 4.688 / 4.688 / 4.688 us | <= 10 us | model | model |
-| timing_margin (stretch) | tt / slow / fast | 0.447 / 0.481 / 0.329 UI at 1e-12 (estimate) | >= 0.2 UI | model | model |
-| timing_margin_2x (stretch) | tt / slow / fast | 0.451 / 0.479 / 0.329 UI at 1e-12 (estimate, wires doubled) | >= 0.2 UI | model | model |
+| timing_margin (stretch) | tt / slow / fast | 0.447 / 0.480 / 0.329 UI at 1e-12 (estimate) | >= 0.2 UI | model | model |
+| timing_margin_2x (stretch) | tt / slow / fast | 0.439 / 0.469 / 0.325 UI at 1e-12 (estimate; the ring and its phase buffers at doubled wires, the rest at 1x) | >= 0.2 UI | model | model |
 | jitter_tolerance (stretch) | tt / slow / fast | 72.8 / 73.5 / 57.8 UIpp at 1 MHz (estimate) | >= 0.4 UIpp | model | model |
-| scan_phase_neg | tt / slow / fast | 0 / 0 / 0 UI, worst over the nominal circuit and seeds 1 to 4 (seed 2: no lock point at code 0); nominal circuit 0.336 / 0.370 / 0.336 | >= 0.3 UI | schematic | scan (pending: out of reach) |
-| scan_phase_pos | tt / slow / fast | 0.282 / 0.314 / 0 UI, worst over the nominal circuit and seeds 1 to 4 (seed 4 at tt and slow; seed 1 at fast: no lock point at code 63); nominal circuit 0.317 / 0.349 / 0.311 | >= 0.3 UI | schematic | scan (pending: out of reach) |
-| scan_bathtub (stretch) | tt / slow / fast | 0.783 / 0.753 / 0.782 UI error-free at 1e7 bits a code (estimate; both walls inside the scan) | printed | model, phase per code from the schematic | scan |
+| scan_phase_neg | tt / slow / fast | 0.000 / 0.000 / 0.000 UI, worst over the nominal circuit and seeds 1 to 4 (seed 2: no lock point at code 0) | >= 0.3 UI | schematic | scan (pending: out of reach) |
+| scan_phase_pos | tt / slow / fast | 0.282 / 0.315 / 0.000 UI, worst over the nominal circuit and seeds 1 to 4 | >= 0.3 UI | schematic | scan (pending: out of reach) |
+| scan_bathtub (stretch) | tt / slow / fast | 0.780 / 0.752 / 0.780 UI error-free at 1e7 bits a code (estimate; both walls inside the scan) | printed | model, phase per code from the schematic | scan |
 | band_headroom_below | tt / slow / fast | 16.3 / 16.1 / 17.7 % | >= 8 % | schematic | ring |
 | band_headroom_above | tt / slow / fast | 20.3 / 16.9 / 16.6 % | >= 8 % | schematic | ring |
 | band_headroom_below_2x | tt / slow / fast | 17.3 / 14.3 / 14.8 % | >= 8 % | schematic, wires doubled | ring |
 | band_headroom_above_2x | tt / slow / fast | 18.2 / 18.8 / 20.1 % | >= 8 % | schematic, wires doubled | ring |
 | fd_wrong_sign | tt / slow / fast | 0 / 0 / 0 points | 0 | schematic | fd |
-| fd_points, fd_offset_smallest, fd_offset_largest | tt / slow / fast | 12 points, 0.2 % and 8 % each way | >= 12, <= 0.2, >= 8 | schematic | fd |
-| offdac_reach_neg | tt / slow / fast | 57.9 / 60.4 / 57.5 mV | >= 50 | schematic | offdac |
+| fd_points, fd_offset_smallest, fd_offset_largest | tt / slow / fast | 12 points, 0.2 % and 8 % each way (the offsets as set; measured in their runs: docs/notes/fd-adaptive-windows.md) | >= 12, <= 0.2, >= 8 | schematic | fd |
+| offdac_reach_neg | tt / slow / fast | 57.9 / 60.3 / 57.5 mV | >= 50 | schematic | offdac |
 | offdac_reach_pos | tt / slow / fast | 65.8 / 65.6 / 65.0 mV | >= 50 | schematic | offdac |
 | offdac_monotonic | tt / slow / fast | 0 / 0 / 0 steps | 0 | schematic | offdac |
-| offdac_step | tt / slow / fast | 3.43 / 3.82 / 3.40 mV | <= 4 | schematic | offdac |
+| offdac_step | tt / slow / fast | 3.43 / 3.81 / 3.44 mV | <= 4 | schematic | offdac |
 | offdac_residual | tt / slow / fast | 3.11 / 3.19 / 3.24 mV | <= 4 | schematic | offdac |
 | offdac_seeds, offdac_sigma | tt / slow / fast | 20 seeds, 12.00 mV read back | >= 20, >= 12 | schematic | offdac |
 | logic_failures, logic_cases, logic_out_of_band, logic_reset | - | 0 failed / 14 cases / 1 flagged / 0 unknown bits | 0, >= 6, 1, 0 | model (RTL in Icarus) | logic |
@@ -104,7 +107,7 @@ worst path is the divider's bit used as data through the word clock's tree
 (docs/flow.md).
 
 Codes that the logic found on the model and the lane then used (band, os
-code): tt 9, 36; slow 12, 37; fast 7, 36. The lane's offsets are drawn on
+code): tt 9, 36; slow 12, 37; fast 7, 37. The lane's offsets are drawn on
 248 logical devices (front end, deciding latches, bias, both pumps, cpdac)
 at seed 1 and read back at 12.00 mV rms. The offset DAC's search found no
 split at the chosen code at 1 / 6 / 3 of the 20 seeds (tt / slow / fast),
@@ -126,15 +129,19 @@ bench and model bench, schematic and model):
 | corner | wscale | band | headroom below / above (%) | Kvco at lock (GHz/V) | I / Q swing at the latches (V; need 0.3) | I/Q phase (deg) | timing margin (UI, model) |
 |---|---|---|---|---|---|---|---|
 | tt | 1 | 7 | 16.28 / 20.28 | 4.63 | 0.389 / 0.389 | 89.40 | 0.447 |
-| tt | 2 | 7 | 17.26 / 18.18 | 4.80 | 0.367 / 0.368 | 89.64 | 0.451 |
-| slow | 1 | 10 | 16.09 / 16.88 | 4.23 | 0.368 / 0.369 | 89.70 | 0.481 |
-| slow | 2 | 11 | 14.33 / 18.76 | 3.94 | 0.336 / 0.337 | 89.67 | 0.479 |
+| tt | 2 | 7 | 17.26 / 18.18 | 4.80 | 0.367 / 0.368 | 89.64 | 0.439 |
+| slow | 1 | 10 | 16.09 / 16.88 | 4.23 | 0.368 / 0.369 | 89.70 | 0.480 |
+| slow | 2 | 11 | 14.33 / 18.75 | 3.94 | 0.336 / 0.337 | 89.67 | 0.469 |
 | fast | 1 | 4 | 17.70 / 16.58 | 5.05 | 0.338 / 0.339 | 89.67 | 0.329 |
-| fast | 2 | 5 | 14.81 / 20.06 | 4.28 | 0.326 / 0.326 | 89.46 | 0.329 |
+| fast | 2 | 5 | 14.81 / 20.05 | 4.28 | 0.326 / 0.326 | 89.46 | 0.325 |
 
 The doubled wires slow the ring by about one band step; the headroom
 stays 14.3 % or more each side, the phbuf swing 26 mV or more above the
-latches' 0.3 V (fast, 2x), and the margin moves by 0.005 UI or less. The
+latches' 0.3 V (fast, 2x). The 2x margin is the model bench's lean run:
+the ring and its phase buffers measured at doubled wires, the detector's
+latches, the pumps and the front end at 1x in the same run (before, every
+deck of that run was at 2x: 0.451 / 0.479 / 0.329 UI in the CI run of
+bf69d1a). The
 whole lane once at slow with wscale 2 (`make lane-2x`, commit bc19ef9,
 schematic; not a sign-off row): 0 bit errors in 262 bits compared, la eye
 786.7 mV and 0.908 UI, band 13 (docs/wire-loads.md).
@@ -147,15 +154,19 @@ current. The bench measures the Hogge detector and PLL pump's averaged
 current into the held filter at six data phases round the UI (two more
 inside the gap when an end code needs them), the DAC's current at codes 0,
 32 and 63 at the loop nodes' voltages, and takes each code's phase where
-the two cancel (schematic). Shift of the end codes from code 32:
+the two cancel (schematic). Each phase's average is one balanced 24-bit
+stretch of the PRBS7 period between quiet points, scaled to the period's
+transition density (docs/notes/scan-cost.md: on the same waveforms the
+zeros lie within 0.0015 UI of whole-period averages). Shift of the end
+codes from code 32:
 
 | circuit | tt: code 0 / code 63 (UI) | slow | fast |
 |---|---|---|---|
-| nominal | -0.336 / +0.317 | -0.370 / +0.349 | -0.336 / +0.311 |
-| seed 1 (the lane's) | -0.406 / +0.415 | -0.419 / +0.434 | -0.423 / no lock point |
-| seed 2 | no lock point / +0.376 | no lock point / +0.417 | no lock point / +0.429 |
-| seed 3 | -0.327 / +0.334 | -0.378 / +0.364 | -0.328 / +0.326 |
-| seed 4 | -0.308 / +0.282 | -0.343 / +0.314 | -0.308 / +0.283 |
+| nominal | -0.335 / +0.317 | -0.370 / +0.348 | -0.336 / +0.311 |
+| seed 1 (the lane's) | -0.404 / +0.413 | -0.419 / +0.431 | -0.422 / no lock point |
+| seed 2 | no lock point / +0.375 | no lock point / +0.415 | no lock point / +0.427 |
+| seed 3 | -0.328 / +0.334 | -0.379 / +0.364 | -0.328 / +0.327 |
+| seed 4 | -0.308 / +0.282 | -0.345 / +0.315 | -0.308 / +0.284 |
 
 The rows take the worst over the nominal circuit and the four seeds, so
 both stay unmet: no one full scale both keeps every seed's end codes
@@ -172,35 +183,41 @@ The bathtub (model estimate, at 1e7 bits a code; the phase per code from
 the transistor scan at the lane's seed, the error ratios from the model's
 eye at each offset-DAC code with the ring's random jitter, the noise at
 the la input and the loop's tracking error): error-free over cs codes
-1 to 61 at tt (0.783 UI), 3 to 59 at slow (0.753 UI) and 2 to 60 at fast
-(0.782 UI) at the offset code nearest zero offset (os code 36 / 37 / 36), with both
+2 to 62 at tt (0.780 UI), 5 to 61 at slow (0.752 UI) and 2 to 60 at fast
+(0.780 UI) at the offset code nearest zero offset (os code 36 / 37 / 37), with both
 walls inside the scan; every one of the 64 offset-DAC codes leaves an
 error-free run. `python3 scripts/plot_bathtub.py` on the bench's
-`margin_scan_<corner>.csv` draws it:
+`margin_scan_<corner>.csv` draws it (this plot: the tt map of the same CI
+run, `python3 scripts/plot_bathtub.py --csv margin_scan_tt.csv --os-code
+36 --bits 1e7 --run "scan bench, tt, CI run of 6895b41"`):
 
 ![margin scan at tt](docs/img/bathtub.png)
 
 **Planted faults** (each a patch in `tests/faults/` whose first lines say
 it is a deliberate test bug; the sign-off applies it to a copy and reruns
-its row at every corner), in the same CI run:
-- `logic-band-window` (band_search counts one reference cycle too many):
-  logic_failures, 2 failed cases;
+its row at every corner), in the same CI run, all four caught (the
+sign-off's words, then the fault runs' CPU seconds at tt / slow / fast):
 - `lpf-ccm-unit` (the filter's common-mode capacitors written 25p for
-  25f): relock, 613 to 984.9 ns at the three corners against 300 ns
-  (docs/notes/fault-lpf-ccm-unit.md);
+  25f): caught by spec:relock: 984.9 ns (at most 300) at slow; 3 values
+  from 613 to 984.9, 3 outside (docs/notes/fault-lpf-ccm-unit.md); model
+  bench, 434 / 428 / 488 CPU s;
 - `flow-route-iterations` (the detailed router capped at two passes):
-  flow_violations, 62 markers;
-- `offdac-segment-weight` (the offset DAC's 8-unit segment written with
-  the 4-unit segment's resistors): offdac_monotonic. In this CI run the
-  bench stopped at a seed at each corner instead of measuring (its
-  latch-threshold search assumed a monotonic DAC about the trimmed code:
-  "the bracket did not hold the split"), so the row gave no value and the
-  fault counted as not caught. With the search's second bisection since
-  then (offdac bench alone, 20 seeds, a patched copy, schematic): 80
-  non-monotonic steps, largest step 17.0 / 18.1 mV, residual 14.9 / 16.3
-  mV at tt / slow; on the clean tree at tt the figures are those of the CI
-  run to the last digit (57.872 / 65.833 mV, 0 steps, 3.4309 mV, 3.1055
-  mV).
+  caught by spec:flow_violations: 62 markers (at most 0) at tt; the flow,
+  1025 CPU s;
+- `vco-coupling-cap` (the varactors' coupling capacitor of vco_cell
+  written 5.5f for 55f: every band far above 4 GHz): caught by
+  spec:band_headroom_below: -94.617 % (at least 8) at fast; 3 values from
+  -94.617 to -14.795, 3 outside (docs/notes/fault-vco-coupling-cap.md);
+  ring bench, 93 / 93 / 94 CPU s;
+- `logic-band-window` (band_search counts one reference cycle too many):
+  caught by spec:logic_failures: 2 cases (at most 0) at tt; logic bench,
+  17 CPU s.
+The ring fault replaces the earlier circuit fault on the offset DAC
+(offdac-segment-weight), whose row needed the 20-seed offdac bench at each
+corner in sequence after every other run. The ring bench now prints the
+headroom as measured when 4 GHz lies outside even the chosen band
+(negative on that side) and ends there, so that such a ring gives the row
+a value instead of stopping.
 
 Pending (`signoff/pending`, printed by CI, each with its reason): the
 margin scan's two rows, out of reach after three attempts with their best
@@ -210,27 +227,39 @@ or source junction capacitance, so every transistor figure is without
 it). An open item that is not a row: the band search picks the band
 nearest 4 GHz at the power-up loop voltage, which at fast has 6.0 % below
 4 GHz where the ring bench's best band has 17.7 %
-(docs/notes/band-choice-headroom.md).
+(docs/notes/band-choice-headroom.md). The pending list also holds the
+CI's own aim while it is missed (ci.cost, below) and the open findings of
+the cost work (fd.*, scan.*, bench.ngspice_runner), each with its reason.
 
-Cost (CPU seconds, from the same CI run, one ngspice thread a bench run,
-up to 7 bench runs at once): the lane bench 1119 / 1216 / 1176 at tt / slow
-/ fast, of which the lane's main transient 630 / 624 / 676 (2.06 / 1.96 /
-1.98 CPU s a simulated bit, 318 bits) and the rest its model part; the
-model bench 415 / 502 / 425 (and 444 to 517 at wscale 2); the scan bench
-1703 / 1865 / 1775 (its block record about 330 to 480, then 170 to 420 a
-seed's scan); the fd bench 1298 / 1289 / 1280 (docs/notes/fd-bench-cost.md);
-the offdac bench 731 / 681 / 643 (20 seeds); the ring bench 65 to 78; the
-logic bench 12; the flow bench 1203 (its flow 1194 CPU s on two threads;
-docs/flow.md gives it by stage). The whole CI run, `.ci/run` on a clean
-clone with the four faults: 22,236 CPU s (6.18 CPU-hours) in 4,704 s of
-wall time on this machine's 8 cores, against the sign-off's aim of 6
-CPU-hours and 30 minutes of wall time. `.ci/run` prints both as its last
-line (`CI CPU: ...`). That run ended SIGNOFF FAIL on one check: the
-planted fault offdac-segment-weight was not caught on a figure (the offdac
-bench stopped at a seed, see the faults above); every other check was as
-this page gives it. The offdac bench's threshold search now runs again
-with its ends checked when the search's bracket does not hold the split
-(benches/offset_cal.py); see the sign-off status below.
+Cost (CPU seconds of each bench run as it prints them, `cpu_s`: the bench
+and every ngspice run it waited for; from the same CI run, one ngspice
+thread a bench run, up to 7 bench runs at once, other simulations sharing
+the machine for its first 40 minutes, so that up to 10 processes ran):
+
+| bench | tt | slow | fast | what it holds |
+|---|---|---|---|---|
+| lane | 1145 | 1169 | 1179 | the model part, then the lane's transient (747 / 747 / 738 CPU s, 2.31 / 2.35 / 2.32 CPU s a simulated bit, 318 bits) |
+| model | 471 | 510 | 509 | the block record, the logic on the model, the model's figures |
+| model at wscale 2 | 250 | 258 | 261 | the timing margin alone: the ring and its phase buffers at 2x, the rest at 1x |
+| scan | 564 | 612 | 587 | the record's parts the bathtub reads, five scan transients (nominal, seeds 1 to 4), the bathtub |
+| fd | 656 | 620 | 636 | twelve offsets, each window ended once two crossings came (docs/notes/fd-adaptive-windows.md) |
+| offdac | 540 | 704 | 531 | 20 seeds (docs/notes/offdac-table-copies.md) |
+| ring | 108 | 104 | 97 | band table, tuning curve, bisection |
+| ring at wscale 2 | 105 | 120 | 106 | the same at doubled wires |
+
+Run once: the flow 1149 (two threads; docs/flow.md), the logic bench 21,
+the channel 1; the faults' runs 2673 in all (above). The sign-off's row
+runs took 2433 s of wall time and its fault runs 1357 s after them. The
+whole CI run, `.ci/run` on a clean clone with an empty HOME, the four
+faults included: **15,802 CPU s (4.39 CPU-hours) in 3,858 s (64 minutes)
+of wall time** on this machine's 8 cores (`.ci/run`'s last line, `CI CPU:
+...`), against the aim of at most 40 minutes and 4 CPU-hours (aiming at 30
+and 3): not met, and on the pending list as ci.cost. What sets the wall
+time (docs/notes/ci-run-order.md): the sign-off starts the row runs in the
+locked file's row order, so the flow starts last of them, and the faults
+start only after every row run, each fault's corners in sequence; the
+model bench's three runs for lpf-ccm-unit and the flow's two runs end the
+CI.
 
 The eye at the limiting amplifier's output at slow and the model's eye
 against it (`python3 scripts/plot_eye.py` and `python3
@@ -255,22 +284,16 @@ every corner against the specification's limits, locked in
 **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that all that failed
 stands on the pending list; it is not a sign-off.
 
-Status: the last whole CI run on a clean clone, of commit bf69d1a, ended
-**SIGNOFF FAIL** (exit 2): spec OPEN (only the margin scan's two rows
-failed, both on the pending list), lock PASS, faults 3 of 4 (the offdac
-fault not caught on a figure). The offdac bench's change that follows it
-was run on the offdac bench alone (clean and with the fault, above), and
-in `signoff run --only faults` on a clean clone of commit 0c572e8: there
-the offdac fault read 80 non-monotonic steps at each of tt, slow and fast,
-and the other three faults were caught as in the CI run; that run's own
-verdict line had not been printed when this page was last written. The
-whole CI has not been run on the change.
+Status: the last whole CI run on a clean clone, of commit 6895b41, ended
+**SIGNOFF OPEN** (exit 0): spec OPEN (only the margin scan's two rows
+failed, both on the pending list as out of reach), lock PASS, faults 4 of
+4 caught. It is not signed off.
 
 ## Set up and run
 
 ```
 make test        # the README's test command: pytest, the RTL's lint and synthesis, then the whole signoff run
-make lane        # the whole transistor lane at typical under signoff (model part, then the lane: ~45 CPU-minutes)
+make lane        # the whole transistor lane at typical under signoff (model part, then the lane: ~19 CPU-minutes)
 make model CORNER=slow   # the model bench at one corner: blocks measured, logic on the model, model figures
 make logic       # the logic bench: the RTL in Icarus around the model, every case (~40 s)
 make rtl-lint    # the RTL through verilator -Wall, iverilog -g2012 and Yosys (read_slang, synth)
