@@ -40,7 +40,7 @@ model's timing margin and jitter tolerance are estimates, with the jitter
 and noise they assume printed beside them (`timing_*` lines).
 
 Runs (each at tt, slow and fast), all from one whole CI run, `bash
-.ci/run` on a clean clone of commit 6895b41 with an empty HOME (the
+.ci/run` on a clean clone of commit 6ed9507 with an empty HOME (the
 sign-off's own runs of each bench; its table is
 `build/signoff/uslock/spec/table.md`):
 - **lane**: `python3 -m benches.lane --bench lane --corner C` (seed 1; the
@@ -73,12 +73,12 @@ sign-off's own runs of each bench; its table is
 | la_eye_height | slow | 786.5 mV (tt 706.6, fast 584.0) | >= 150 mV | schematic | lane |
 | la_eye_width | slow | 0.909 UI (tt 0.899, fast 0.946) | >= 0.55 UI | schematic | lane |
 | energy | tt | 0.631 pJ/bit (slow 0.530, fast 0.700) | <= 4.5 | schematic | lane |
-| model_agreement | tt / slow / fast | 7.77 / 4.42 / 10.00 % | <= 20 % | model against schematic | lane |
+| model_agreement | tt / slow / fast | 7.77 / 4.42 / 9.99 % | <= 20 % | model against schematic | lane |
 | relock | tt / slow / fast | 78.9 / 70.9 / 71.0 ns (worst of 8 data phases, 10 us idle) | <= 300 ns | model | model |
 | cold_acquisition | tt / slow / fast | 4.688 / 4.688 / 4.688 us | <= 10 us | model | model |
-| timing_margin (stretch) | tt / slow / fast | 0.447 / 0.480 / 0.329 UI at 1e-12 (estimate) | >= 0.2 UI | model | model |
-| timing_margin_2x (stretch) | tt / slow / fast | 0.439 / 0.469 / 0.325 UI at 1e-12 (estimate; the ring and its phase buffers at doubled wires, the rest at 1x) | >= 0.2 UI | model | model |
-| jitter_tolerance (stretch) | tt / slow / fast | 72.8 / 73.5 / 57.8 UIpp at 1 MHz (estimate) | >= 0.4 UIpp | model | model |
+| timing_margin (stretch) | tt / slow / fast | 0.448 / 0.482 / 0.331 UI at 1e-12 (estimate) | >= 0.2 UI | model | model |
+| timing_margin_2x (stretch) | tt / slow / fast | 0.443 / 0.474 / 0.323 UI at 1e-12 (estimate; the ring and its phase buffers at doubled wires, the rest at 1x) | >= 0.2 UI | model | model |
+| jitter_tolerance (stretch) | tt / slow / fast | 73.5 / 74.2 / 58.3 UIpp at 1 MHz (estimate) | >= 0.4 UIpp | model | model |
 | scan_phase_neg | tt / slow / fast | 0.000 / 0.000 / 0.000 UI, worst over the nominal circuit and seeds 1 to 4 (seed 2: no lock point at code 0) | >= 0.3 UI | schematic | scan (pending: out of reach) |
 | scan_phase_pos | tt / slow / fast | 0.282 / 0.315 / 0.000 UI, worst over the nominal circuit and seeds 1 to 4 | >= 0.3 UI | schematic | scan (pending: out of reach) |
 | scan_bathtub (stretch) | tt / slow / fast | 0.780 / 0.752 / 0.780 UI error-free at 1e7 bits a code (estimate; both walls inside the scan) | printed | model, phase per code from the schematic | scan |
@@ -128,12 +128,12 @@ bench and model bench, schematic and model):
 
 | corner | wscale | band | headroom below / above (%) | Kvco at lock (GHz/V) | I / Q swing at the latches (V; need 0.3) | I/Q phase (deg) | timing margin (UI, model) |
 |---|---|---|---|---|---|---|---|
-| tt | 1 | 7 | 16.28 / 20.28 | 4.63 | 0.389 / 0.389 | 89.40 | 0.447 |
-| tt | 2 | 7 | 17.26 / 18.18 | 4.80 | 0.367 / 0.368 | 89.64 | 0.439 |
-| slow | 1 | 10 | 16.09 / 16.88 | 4.23 | 0.368 / 0.369 | 89.70 | 0.480 |
-| slow | 2 | 11 | 14.33 / 18.75 | 3.94 | 0.336 / 0.337 | 89.67 | 0.469 |
-| fast | 1 | 4 | 17.70 / 16.58 | 5.05 | 0.338 / 0.339 | 89.67 | 0.329 |
-| fast | 2 | 5 | 14.81 / 20.05 | 4.28 | 0.326 / 0.326 | 89.46 | 0.325 |
+| tt | 1 | 7 | 16.28 / 20.28 | 4.63 | 0.389 / 0.389 | 89.40 | 0.448 |
+| tt | 2 | 7 | 17.26 / 18.18 | 4.80 | 0.367 / 0.368 | 89.64 | 0.443 |
+| slow | 1 | 10 | 16.09 / 16.88 | 4.23 | 0.368 / 0.369 | 89.70 | 0.482 |
+| slow | 2 | 11 | 14.33 / 18.75 | 3.94 | 0.336 / 0.337 | 89.67 | 0.474 |
+| fast | 1 | 4 | 17.70 / 16.58 | 5.05 | 0.338 / 0.339 | 89.67 | 0.331 |
+| fast | 2 | 5 | 14.81 / 20.05 | 4.28 | 0.326 / 0.326 | 89.46 | 0.323 |
 
 The doubled wires slow the ring by about one band step; the headroom
 stays 14.3 % or more each side, the phbuf swing 26 mV or more above the
@@ -189,7 +189,7 @@ walls inside the scan; every one of the 64 offset-DAC codes leaves an
 error-free run. `python3 scripts/plot_bathtub.py` on the bench's
 `margin_scan_<corner>.csv` draws it (this plot: the tt map of the same CI
 run, `python3 scripts/plot_bathtub.py --csv margin_scan_tt.csv --os-code
-36 --bits 1e7 --run "scan bench, tt, CI run of 6895b41"`):
+36 --bits 1e7 --run "scan bench, tt, CI run of 6ed9507"`):
 
 ![margin scan at tt](docs/img/bathtub.png)
 
@@ -198,20 +198,21 @@ it is a deliberate test bug; the sign-off applies it to a copy and reruns
 its row at every corner), in the same CI run, all four caught (the
 sign-off's words, then the fault runs' CPU seconds at tt / slow / fast):
 - `lpf-ccm-unit` (the filter's common-mode capacitors written 25p for
-  25f): caught by spec:relock: 984.9 ns (at most 300) at slow; 3 values
-  from 613 to 984.9, 3 outside (docs/notes/fault-lpf-ccm-unit.md); model
-  bench, 434 / 428 / 488 CPU s;
+  25f): caught by spec:relock: 2000 ns (at most 300) at tt; 3 values from
+  2000 to 2000, 3 outside (2000 ns is the closed loop's window, printed as
+  a lower bound: no relock within it; docs/notes/fault-lpf-ccm-unit.md); model bench,
+  347 / 365 / 408 CPU s;
 - `flow-route-iterations` (the detailed router capped at two passes):
   caught by spec:flow_violations: 62 markers (at most 0) at tt; the flow,
-  1025 CPU s;
+  1020 CPU s;
 - `vco-coupling-cap` (the varactors' coupling capacitor of vco_cell
   written 5.5f for 55f: every band far above 4 GHz): caught by
   spec:band_headroom_below: -94.617 % (at least 8) at fast; 3 values from
   -94.617 to -14.795, 3 outside (docs/notes/fault-vco-coupling-cap.md);
-  ring bench, 93 / 93 / 94 CPU s;
+  ring bench, 83 / 108 / 76 CPU s;
 - `logic-band-window` (band_search counts one reference cycle too many):
   caught by spec:logic_failures: 2 cases (at most 0) at tt; logic bench,
-  17 CPU s.
+  21 CPU s.
 The ring fault replaces the earlier circuit fault on the offset DAC
 (offdac-segment-weight), whose row needed the 20-seed offdac bench at each
 corner in sequence after every other run. The ring bench now prints the
@@ -233,33 +234,33 @@ the cost work (fd.*, scan.*, bench.ngspice_runner), each with its reason.
 
 Cost (CPU seconds of each bench run as it prints them, `cpu_s`: the bench
 and every ngspice run it waited for; from the same CI run, one ngspice
-thread a bench run, up to 7 bench runs at once, other simulations sharing
-the machine for its first 40 minutes, so that up to 10 processes ran):
+thread a bench run, up to 7 bench runs at once, nothing else running on
+the machine):
 
 | bench | tt | slow | fast | what it holds |
 |---|---|---|---|---|
-| lane | 1145 | 1169 | 1179 | the model part, then the lane's transient (747 / 747 / 738 CPU s, 2.31 / 2.35 / 2.32 CPU s a simulated bit, 318 bits) |
-| model | 471 | 510 | 509 | the block record, the logic on the model, the model's figures |
-| model at wscale 2 | 250 | 258 | 261 | the timing margin alone: the ring and its phase buffers at 2x, the rest at 1x |
-| scan | 564 | 612 | 587 | the record's parts the bathtub reads, five scan transients (nominal, seeds 1 to 4), the bathtub |
-| fd | 656 | 620 | 636 | twelve offsets, each window ended once two crossings came (docs/notes/fd-adaptive-windows.md) |
-| offdac | 540 | 704 | 531 | 20 seeds (docs/notes/offdac-table-copies.md) |
-| ring | 108 | 104 | 97 | band table, tuning curve, bisection |
-| ring at wscale 2 | 105 | 120 | 106 | the same at doubled wires |
+| lane | 927 | 935 | 943 | the model part, then the lane's transient (611 / 596 / 582 CPU s, 1.88 / 1.88 / 1.83 CPU s a simulated bit, 318 bits) |
+| model | 333 | 366 | 366 | the block record, the logic on the model, the model's figures |
+| model at wscale 2 | 159 | 164 | 173 | the timing margin alone: the ring and its phase buffers at 2x, the rest at 1x |
+| scan | 453 | 479 | 487 | the record's parts the bathtub reads, five scan transients (nominal, seeds 1 to 4), the bathtub |
+| fd | 614 | 595 | 591 | twelve offsets, each window ended once two crossings came (docs/notes/fd-adaptive-windows.md) |
+| offdac | 545 | 533 | 407 | 20 seeds (docs/notes/offdac-table-copies.md) |
+| ring | 98 | 102 | 97 | band table, tuning curve, bisection |
+| ring at wscale 2 | 98 | 91 | 82 | the same at doubled wires |
 
-Run once: the flow 1149 (two threads; docs/flow.md), the logic bench 21,
-the channel 1; the faults' runs 2673 in all (above). The sign-off's row
-runs took 2433 s of wall time and its fault runs 1357 s after them. The
+Run once: the flow 1108 (two threads; docs/flow.md), the logic bench 19,
+the channel 1; the faults' runs 2430 in all (above). The sign-off's row
+runs took 1946 s of wall time and its fault runs 1128 s after them. The
 whole CI run, `.ci/run` on a clean clone with an empty HOME, the four
-faults included: **15,802 CPU s (4.39 CPU-hours) in 3,858 s (64 minutes)
+faults included: **13,308 CPU s (3.70 CPU-hours) in 3,142 s (52 minutes)
 of wall time** on this machine's 8 cores (`.ci/run`'s last line, `CI CPU:
 ...`), against the aim of at most 40 minutes and 4 CPU-hours (aiming at 30
-and 3): not met, and on the pending list as ci.cost. What sets the wall
-time (docs/notes/ci-run-order.md): the sign-off starts the row runs in the
-locked file's row order, so the flow starts last of them, and the faults
-start only after every row run, each fault's corners in sequence; the
-model bench's three runs for lpf-ccm-unit and the flow's two runs end the
-CI.
+and 3): the CPU-hours met, the wall time not, and on the pending list as
+ci.cost. What sets the wall time (docs/notes/ci-run-order.md): the
+sign-off starts the row runs in the locked file's row order, so the flow
+starts last of them, and the faults start only after every row run, each
+fault's corners in sequence; the model bench's three runs for lpf-ccm-unit
+and the flow's two runs end the CI.
 
 The eye at the limiting amplifier's output at slow and the model's eye
 against it (`python3 scripts/plot_eye.py` and `python3
@@ -284,7 +285,7 @@ every corner against the specification's limits, locked in
 **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that all that failed
 stands on the pending list; it is not a sign-off.
 
-Status: the last whole CI run on a clean clone, of commit 6895b41, ended
+Status: the last whole CI run on a clean clone, of commit 6ed9507, ended
 **SIGNOFF OPEN** (exit 0): spec OPEN (only the margin scan's two rows
 failed, both on the pending list as out of reach), lock PASS, faults 4 of
 4 caught. It is not signed off.
@@ -293,7 +294,7 @@ failed, both on the pending list as out of reach), lock PASS, faults 4 of
 
 ```
 make test        # the README's test command: pytest, the RTL's lint and synthesis, then the whole signoff run
-make lane        # the whole transistor lane at typical under signoff (model part, then the lane: ~19 CPU-minutes)
+make lane        # the whole transistor lane at typical under signoff (model part, then the lane: ~15 CPU-minutes)
 make model CORNER=slow   # the model bench at one corner: blocks measured, logic on the model, model figures
 make logic       # the logic bench: the RTL in Icarus around the model, every case (~40 s)
 make rtl-lint    # the RTL through verilator -Wall, iverilog -g2012 and Yosys (read_slang, synth)

@@ -7,7 +7,7 @@ layout (the stock OpenROAD flow).
 
 **Where the figures come from.** Unless a line says otherwise, every
 measured figure on this page is from one whole CI run: `bash .ci/run` on a clean clone of
-commit 6895b41 with an empty HOME, which ran `make test` and in it
+commit 6ed9507 with an empty HOME, which ran `make test` and in it
 `signoff run signoff/uslock.toml` (each bench at tt, slow and fast; its
 table is `build/signoff/uslock/spec/table.md` in that clone). Each figure
 is marked with its source:
@@ -210,7 +210,7 @@ carry their routes' estimate x wscale (docs/wire-loads.md):
 ## 4. Electrical characteristics
 
 All rows of the specification (the locked limits file), with the figures
-of the whole CI run of commit 6895b41 as the README's results tables give
+of the whole CI run of commit 6ed9507 as the README's results tables give
 them. "Bench" is the sign-off bench that made the figure. Where a row is
 judged at one corner, the other corners' figures are in parentheses, for
 information.
@@ -228,7 +228,7 @@ information.
 | la_eye_height | binding | >= 150 mV, slow | (706.6) | 786.5 | (584.0) | schematic | lane |
 | la_eye_width | binding | >= 0.55 UI, slow | (0.899) | 0.909 | (0.946) | schematic | lane |
 | energy | binding | <= 4.5 pJ/bit, tt | 0.631 | (0.530) | (0.700) | schematic | lane |
-| model_agreement | binding | <= 20 % | 7.77 | 4.42 | 10.00 | model against schematic | lane |
+| model_agreement | binding | <= 20 % | 7.77 | 4.42 | 9.99 | model against schematic | lane |
 | band_headroom_below | binding | >= 8 % | 16.3 | 16.1 | 17.7 | schematic | ring |
 | band_headroom_above | binding | >= 8 % | 20.3 | 16.9 | 16.6 | schematic | ring |
 | band_headroom_below_2x | binding | >= 8 % | 17.3 | 14.3 | 14.8 | schematic, wires doubled | ring |
@@ -248,9 +248,9 @@ information.
 | scan_phase_pos | binding | >= 0.3 UI | 0.282 (unmet, out of reach: section 6) | 0.315 | 0 | schematic | scan |
 | relock | binding | <= 300 ns | 78.9 | 70.9 | 71.0 | model | model |
 | cold_acquisition | binding | <= 10 us | 4.688 | 4.688 | 4.688 | model | model |
-| timing_margin | stretch | >= 0.2 UI at 1e-12 | 0.447 | 0.480 | 0.329 | model (estimate) | model |
-| timing_margin_2x | stretch | >= 0.2 UI at 1e-12 | 0.439 | 0.469 | 0.325 | model (estimate; the ring and its phase buffers at doubled wires, the rest at 1x) | model |
-| jitter_tolerance | stretch | >= 0.4 UIpp at 1 MHz | 72.8 | 73.5 | 57.8 | model (estimate) | model |
+| timing_margin | stretch | >= 0.2 UI at 1e-12 | 0.448 | 0.482 | 0.331 | model (estimate) | model |
+| timing_margin_2x | stretch | >= 0.2 UI at 1e-12 | 0.443 | 0.474 | 0.323 | model (estimate; the ring and its phase buffers at doubled wires, the rest at 1x) | model |
+| jitter_tolerance | stretch | >= 0.4 UIpp at 1 MHz | 73.5 | 74.2 | 58.3 | model (estimate) | model |
 | scan_bathtub | stretch | none (printed, gates nothing) | 0.780 | 0.752 | 0.780 | model (estimate at 1e7 bits a code; phase per code from the schematic) | scan |
 
 Units: bits, mV, UI, pJ/bit, %, points, steps, seeds, ns, us, UIpp as in
@@ -296,12 +296,12 @@ at doubled wires and the rest at 1x):
 
 | corner | wscale | band | headroom below / above (%) | Kvco at lock (GHz/V) | I / Q swing at the latches (V; need 0.3) | I/Q phase (deg) | timing margin (UI, model) |
 |---|---|---|---|---|---|---|---|
-| tt | 1 | 7 | 16.28 / 20.28 | 4.63 | 0.389 / 0.389 | 89.40 | 0.447 |
-| tt | 2 | 7 | 17.26 / 18.18 | 4.80 | 0.367 / 0.368 | 89.64 | 0.439 |
-| slow | 1 | 10 | 16.09 / 16.88 | 4.23 | 0.368 / 0.369 | 89.70 | 0.480 |
-| slow | 2 | 11 | 14.33 / 18.75 | 3.94 | 0.336 / 0.337 | 89.67 | 0.469 |
-| fast | 1 | 4 | 17.70 / 16.58 | 5.05 | 0.338 / 0.339 | 89.67 | 0.329 |
-| fast | 2 | 5 | 14.81 / 20.05 | 4.28 | 0.326 / 0.326 | 89.46 | 0.325 |
+| tt | 1 | 7 | 16.28 / 20.28 | 4.63 | 0.389 / 0.389 | 89.40 | 0.448 |
+| tt | 2 | 7 | 17.26 / 18.18 | 4.80 | 0.367 / 0.368 | 89.64 | 0.443 |
+| slow | 1 | 10 | 16.09 / 16.88 | 4.23 | 0.368 / 0.369 | 89.70 | 0.482 |
+| slow | 2 | 11 | 14.33 / 18.75 | 3.94 | 0.336 / 0.337 | 89.67 | 0.474 |
+| fast | 1 | 4 | 17.70 / 16.58 | 5.05 | 0.338 / 0.339 | 89.67 | 0.331 |
+| fast | 2 | 5 | 14.81 / 20.05 | 4.28 | 0.326 / 0.326 | 89.46 | 0.323 |
 
 The band of the headroom rows is the ring bench's own choice: the band
 that holds 4 GHz best over vctrl -0.2 .. +0.2 V. The band search chooses
@@ -317,13 +317,13 @@ Model assumptions of the estimates (model bench, `timing_*` lines):
 | figure | tt | slow | fast |
 |---|---|---|---|
 | BER, Q (Gaussian tails) | 1e-12, 7.03 | 1e-12, 7.03 | 1e-12, 7.03 |
-| ring random jitter in the loop (ps rms; UI rms) | 1.62; 0.0130 | 1.74; 0.0139 | 1.92; 0.0153 |
+| ring random jitter in the loop (ps rms; UI rms) | 1.62; 0.0130 | 1.73; 0.0139 | 1.91; 0.0153 |
 | noise at the data edges, left / right (UI rms) | 0.00150 / 0.00144 | 0.00189 / 0.00184 | 0.00154 / 0.00147 |
 | noise at the la input (mV rms) | 1.94 | 2.17 | 1.79 |
 | ISI (UI) | 0.0513 | 0.0760 | 0.0336 |
-| sampling instant's largest distance from the eye's centre (static phase offset), over the loop voltage's range and the pump seeds' deviations (UI) | 0.152 | 0.114 | 0.205 |
+| sampling instant's largest distance from the eye's centre (static phase offset), over the loop voltage's range and the pump seeds' deviations (UI) | 0.151 | 0.114 | 0.204 |
 | tracking error (UI) | 0.00739 | 0.00890 | 0.00561 |
-| one-sided margins at the worst point, left / right (UI) | 0.527 / 0.223 | 0.469 / 0.240 | 0.574 / 0.164 |
+| one-sided margins at the worst point, left / right (UI) | 0.526 / 0.224 | 0.468 / 0.241 | 0.573 / 0.166 |
 
 The ring's jitter is the white-noise floor of the ring's own measured
 currents, swings and delays ("Jitter and phase noise in ring oscillators",
@@ -335,12 +335,12 @@ The PLL as a linear loop on each corner's record (model bench, model):
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| natural frequency fn (MHz) | 12.7 | 12.0 | 13.4 |
-| damping zeta | 2.00 | 2.72 | 1.35 |
-| open-loop crossover (MHz) | 44.5 | 52.1 | 33.9 |
-| phase margin (deg) | 60.4 | 52.7 | 66.0 |
-| jitter transfer -3 dB (MHz) | 71.6 | 85.1 | 51.3 |
-| jitter transfer peaking (dB) | 0.59 | 1.18 | 0.98 |
+| natural frequency fn (MHz) | 12.8 | 12.1 | 13.5 |
+| damping zeta | 2.00 | 2.73 | 1.35 |
+| open-loop crossover (MHz) | 44.7 | 52.3 | 33.9 |
+| phase margin (deg) | 60.3 | 52.6 | 66.0 |
+| jitter transfer -3 dB (MHz) | 72.0 | 85.6 | 51.3 |
+| jitter transfer peaking (dB) | 0.59 | 1.20 | 0.98 |
 
 ## 5. Start-up and training sequence
 
@@ -460,7 +460,7 @@ at the loop nodes' voltages, and takes each code's phase where the two
 cancel; each phase's average is one balanced 24-bit stretch of the PRBS7
 period between quiet points, scaled to the period's transition density
 (docs/notes/scan-cost.md). Shift of the end codes from code 32 (UI; whole
-CI run of commit 6895b41):
+CI run of commit 6ed9507):
 
 | circuit | tt: code 0 / code 63 | slow | fast |
 |---|---|---|---|
@@ -517,7 +517,7 @@ not close the eye at the la input. The map over both DACs is written to
 
 Supply energy from the pads to the 1:4 outputs, clock path included: the
 lane's vdd current over the compared bits (schematic, lane bench, whole CI
-run of commit 6895b41):
+run of commit 6ed9507):
 
 | corner | energy (pJ/bit) | limit |
 |---|---|---|
@@ -542,9 +542,10 @@ holds.
   a better-matched detector and pump) changes the pump and is not built.
   On the pending list; the sign-off stays OPEN.
 - **Planted faults**: all four caught in that run. lpf-ccm-unit: caught by
-  spec:relock: 984.9 ns (at most 300) at slow; 3 values from 613 to 984.9,
-  3 outside; vco-coupling-cap: caught by spec:band_headroom_below: -94.617
-  % (at least 8) at fast; 3 values from -94.617 to -14.795, 3 outside;
+  spec:relock: 2000 ns (at most 300) at tt; 3 values from 2000 to 2000, 3
+  outside (the closed loop's window, printed as a lower bound);
+  vco-coupling-cap: caught by spec:band_headroom_below: -94.617 % (at
+  least 8) at fast; 3 values from -94.617 to -14.795, 3 outside;
   flow-route-iterations: caught by spec:flow_violations: 62 markers (at
   most 0) at tt; logic-band-window: caught by spec:logic_failures: 2 cases
   (at most 0) at tt. The circuit fault on the offset DAC
@@ -561,13 +562,13 @@ holds.
   capacitance; every transistor figure is without it. No block or lane
   bench has been run with junction areas, so how far the figures would move
   is not known (docs/junctions.md). On the pending list.
-- **CI cost**: the whole CI run took 3,858 s of wall time and
-  15,802 CPU s (4.39 CPU-hours) on this machine's 8 cores, against the
-  aim of at most 40 minutes and 4 CPU-hours (aiming at 30 minutes and 3
-  CPU-hours): not met (pending, ci.cost). The sign-off starts its row
-  runs in the locked file's order, so the flow starts last, and the
-  faults only after every row run with each fault's corners in sequence:
-  the model bench's three runs for lpf-ccm-unit end the CI
+- **CI cost**: the whole CI run took 3,142 s of wall time and 13,308 CPU s
+  (3.70 CPU-hours) on this machine's 8 cores, against the aim of at most
+  40 minutes and 4 CPU-hours (aiming at 30 minutes and 3 CPU-hours): the
+  CPU-hours met, the wall time not (pending, ci.cost). The sign-off starts
+  its row runs in the locked file's order, so the flow starts last, and
+  the faults only after every row run with each fault's corners in
+  sequence: the model bench's three runs for lpf-ccm-unit end the CI
   (docs/notes/ci-run-order.md).
 - **Thin setup slack at slow**: flow_setup_slow is +0.027 ns (routed
   layout, OpenSTA, 5 % derate); its worst path is the divider's bit used as
@@ -592,8 +593,8 @@ holds.
   ngspice's devices are silent in transient: no noise is simulated there.
 - **Model rates are estimates**: the timing margin at 1e-12 and the jitter
   tolerance come from the model with the jitter and noise of section 4.4
-  (Gaussian tails, Q 7.03; the ring's tracked random jitter 1.62 / 1.74 /
-  1.92 ps rms at tt / slow / fast). The static phase offset over mismatch
+  (Gaussian tails, Q 7.03; the ring's tracked random jitter 1.62 / 1.73 /
+  1.91 ps rms at tt / slow / fast). The static phase offset over mismatch
   seeds uses static pump currents, which overstate what pulse trains give
   (docs/notes/cp-tail-mismatch.md).
 - **Model coverage**: the loop model's frequency-detector table covers
