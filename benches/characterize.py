@@ -850,7 +850,7 @@ def ck_source(name: str, node: str, snap: dict, which: str, period_s: float) -> 
 
 def pd_stream(phases_ui):
     """The detector bench's stream (benches/pdwindow.py block_stream): a
-    lead, then one copy of the balanced PRBS7 stretch a phase, then the
+    run-in, then one copy of the balanced PRBS7 stretch a phase, then the
     data held. Returns (bits, seg, idle): segment j (k0, x1, x2, phase, 0,
     n): its phase from bit boundary k0 on, its window from x1 to x2 (UI
     from the first bit, between quiet points, holding n whole pulses); the

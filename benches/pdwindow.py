@@ -14,7 +14,7 @@ after its own last edge, so every err and ref pulse of its edges falls
 whole inside it; over whole pulses the detector and pump's charge is a
 charge a transition, so the window's mean, scaled to the period's density
 (period_mean), is the period's mean current (docs/notes/scan-cost.md,
-docs/notes/pd-record-window.md). A lead of START_SETTLE_BITS before the
+docs/notes/pd-record-window.md). A run-in of START_SETTLE_BITS before the
 first window lets the loop nodes' common mode settle; the idle current is
 read with the data held IDLE_FROM_UI to IDLE_TO_UI after the last edge.
 """
@@ -134,7 +134,7 @@ def scan_block(seed_bits: int = SEED_PRBS, min_bits: int = WINDOW_MIN_BITS) -> d
 def block_stream(segments, settle_bits: int = 0, seed_bits: int = SEED_PRBS,
                  min_bits: int = WINDOW_MIN_BITS, what: str = "block_stream"):
     """The stream for SEGMENTS [(phase, key)]: copies of the PRBS7 stretch
-    scan_block gives, one a segment (after a lead, the copy's tail from
+    scan_block gives, one a segment (after a run-in, the copy's tail from
     START_SETTLE_BITS before the first window, at the first segment's phase
     and key, and a settle copy before a segment whose key differs from the
     one before: the scan's DAC code), then the data held at its last level.
@@ -160,11 +160,11 @@ def block_stream(segments, settle_bits: int = 0, seed_bits: int = SEED_PRBS,
     junction = first + n_bits - last
     if settle_bits > last + QUIET_LAG_UI:
         raise cm.BenchError(f"{what}: a copy is shorter than the code settle")
-    # the lead: the copy's tail from the bit that leaves START_SETTLE_BITS to the first window
-    lead = max(0, min(n_bits - 1, int(math.floor(last + QUIET_LAG_UI - START_SETTLE_BITS))))
-    seg, start, prev_ph, prev_key = [], n_bits - lead, segs[0][0], segs[0][1]
+    # the run-in: the copy's tail from the bit that leaves START_SETTLE_BITS to the first window
+    run_in = max(0, min(n_bits - 1, int(math.floor(last + QUIET_LAG_UI - START_SETTLE_BITS))))
+    seg, start, prev_ph, prev_key = [], n_bits - run_in, segs[0][0], segs[0][1]
     for ph, key in segs:
-        k0 = start if seg else 0          # the lead sends the first segment's phase and key
+        k0 = start if seg else 0          # the run-in sends the first segment's phase and key
         if key != prev_key:              # a settle copy at the new key and phase
             prev_ph, start = ph, start + n_bits
         if junction < QUIET_LAG_UI + QUIET_LEAD_UI + max(0.0, prev_ph - ph):
@@ -174,7 +174,7 @@ def block_stream(segments, settle_bits: int = 0, seed_bits: int = SEED_PRBS,
         x2 = start + last + ph + QUIET_LAG_UI
         seg.append((k0, x1, x2, ph, key, blk["n"]))
         prev_ph, prev_key, start = ph, key, start + n_bits
-    bits = blk["bits"][lead:] + blk["bits"] * ((start - (n_bits - lead)) // n_bits)
+    bits = blk["bits"][run_in:] + blk["bits"] * ((start - (n_bits - run_in)) // n_bits)
     k_last = start - n_bits + last           # the last edge's boundary
     edge = k_last + seg[-1][3]
     idle = (edge + IDLE_FROM_UI, edge + IDLE_TO_UI)

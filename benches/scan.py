@@ -17,7 +17,7 @@ fixed seeds 1..SEEDS:
   Each phase sends one copy of a 24-bit stretch of the PRBS7 period
   (scan_block: 14 transitions, as many at even as at odd bit boundaries,
   so both of the half-rate detector's latches count alike, as over the two
-  periods the lane runs), after a lead; the window runs from the
+  periods the lane runs), after a run-in; the window runs from the
   quiet point 2.5 UI after the last edge of the copy before to the one
   after its own last edge (the pulses of its edges whole inside it), and
   its mean current scaled to the period's transition density (period_mean:
@@ -127,7 +127,7 @@ VALIDATE_SEGMENTS = (tuple((p, CODE_MID) for p in VALIDATE_PHASES_UI)
                      + tuple((p, CODE_POS) for p in VALIDATE_PHASES_UI[::-1])
                      + tuple((p, CODE_NEG) for p in VALIDATE_PHASES_UI))
 # Each segment's window: benches/pdwindow.py (the stretch scan_block picks,
-# its quiet points, the lead, the idle window and period_mean), shared
+# its quiet points, the run-in, the idle window and period_mean), shared
 # with the block record's detector bench (docs/notes/scan-cost.md).
 CODE_SETTLE_BITS = 16      # after a code step (the DAC and the pump's common mode)
 CODE_EDGE_S = 30e-12
@@ -144,7 +144,7 @@ def _check_code(code) -> int:
 
 def scan_stream(segments, seed_bits: int = ch.SEED_PRBS, min_bits: int = WINDOW_MIN_BITS):
     """The scan stream for SEGMENTS [(phase, code)]: copies of the PRBS7
-    stretch scan_block gives, one a segment (after a lead, the copy's tail
+    stretch scan_block gives, one a segment (after a run-in, the copy's tail
     from START_SETTLE_BITS before the first window, at the first segment's
     phase and code, and a settle copy before a segment whose code
     differs from the one before), then the data held at its last level.

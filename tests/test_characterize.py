@@ -142,7 +142,7 @@ def test_pd_reduce_phases_and_currents():
 def test_pd_stream_and_data_pwl_edges():
     bits, seg, idle = ch.pd_stream((0.2, 0.6))
     assert [s[3] for s in seg] == [0.2, 0.6]
-    # a lead of one copy (24 bits), then one copy of the 24-bit block a phase
+    # a run-in of one copy (24 bits), then one copy of the 24-bit block a phase
     assert [s[0] for s in seg] == [0, 48]
     # the block's last edge 22 bits in: windows from 2.5 UI after one copy's to its own
     assert [s[1:3] for s in seg] == [pytest.approx((22 + 2.5 + 0.2, 46 + 2.5 + 0.2)),

@@ -66,25 +66,25 @@ def test_scan_block_longer_window_raises_or_grows():
 def test_scan_stream_six_phases_round_the_ui_at_code_32():
     bits, seg, idle = scan.scan_stream(scan.SEGMENTS)
     n, last = len(BLK["bits"]), BLK["edges"][-1]
-    lead = 0                      # a whole copy: its last edge 24 - 2.5 UI in
+    run_in = 0                      # a whole copy: its last edge 24 - 2.5 UI in
     assert [s[4] for s in seg] == [32] * 6
     assert [s[3] for s in seg] == pytest.approx([1 / 12 + k / 6 for k in range(6)])
-    # a lead, then one copy a segment; the first segment's phase from the start
-    assert [s[0] for s in seg] == [0] + [n - lead + n * j for j in range(1, 6)]
+    # a run-in, then one copy a segment; the first segment's phase from the start
+    assert [s[0] for s in seg] == [0] + [n - run_in + n * j for j in range(1, 6)]
     for j, (k0, x1, x2, ph, code, ne) in enumerate(seg):
         prev_ph = seg[j - 1][3] if j else ph
-        c0 = k0 if j else n - lead                     # the segment's own copy
+        c0 = k0 if j else n - run_in                     # the segment's own copy
         assert x1 == pytest.approx(c0 - n + last + prev_ph + scan.QUIET_LAG_UI)
         assert x2 == pytest.approx(c0 + last + ph + scan.QUIET_LAG_UI)
         assert ne == BLK["n"]
         if j:
             assert x1 == seg[j - 1][2]                        # back to back
     assert seg[0][1] >= scan.START_SETTLE_BITS
-    # the lead sends edges (the loop nodes settle on them), at the first phase
+    # the run-in sends edges (the loop nodes settle on them), at the first phase
     assert any(bits[k] != bits[k - 1] for k in range(1, 4))
     # the copies' bits, then the data held from the last edge on
     k_last = seg[-1][0] + last
-    assert bits[:k_last] == (BLK["bits"] * 7)[lead:lead + k_last]
+    assert bits[:k_last] == (BLK["bits"] * 7)[run_in:run_in + k_last]
     assert set(bits[k_last:]) == {bits[k_last]} and bits[k_last] != bits[k_last - 1]
     e = k_last + seg[-1][3]
     assert idle == pytest.approx((e + 8.0, e + 14.0))
@@ -106,7 +106,7 @@ def test_scan_stream_code_change_gets_a_settle_copy_both_orders():
     n = len(BLK["bits"])
     _, a, _ = scan.scan_stream([(0.05, 32), (0.95, 32), (0.95, 0)])
     _, b, _ = scan.scan_stream([(0.05, 32), (0.95, 0), (0.05, 0)])
-    m = n                                             # the lead: a whole copy
+    m = n                                             # the run-in: a whole copy
     assert [s[0] for s in a] == [0, m + n, m + 2 * n]
     assert [s[0] for s in b] == [0, m + n, m + 3 * n]
     # after the code step (at k0) the window waits for the settle copy

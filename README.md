@@ -252,8 +252,8 @@ Run once: the flow 1108 (two threads; docs/flow.md), the logic bench 19,
 the channel 1; the faults' runs 2430 in all (above). The sign-off's row
 runs took 1946 s of wall time and its fault runs 1128 s after them. The
 whole CI run, `.ci/run` on a clean clone with an empty HOME, the four
-faults included: **13,308 CPU s (3.70 CPU-hours) in 3,142 s (52 minutes)
-of wall time** on this machine's 8 cores (`.ci/run`'s last line, `CI CPU:
+faults included: **13,308 CPU s (3.70 CPU-hours) in 3,142 s of wall time
+(52 minutes)** on this machine's 8 cores (`.ci/run`'s last line, `CI CPU:
 ...`), against the aim of at most 40 minutes and 4 CPU-hours (aiming at 30
 and 3): the CPU-hours met, the wall time not, and on the pending list as
 ci.cost. What sets the wall time (docs/notes/ci-run-order.md): the

@@ -102,7 +102,7 @@ sign-off printed "caught by spec:relock: 980.9 ns (at most 300) at slow;
 ## With the detector bench's short window
 
 The record's detector bench now averages one balanced 24-bit PRBS7
-stretch a phase after a 24-UI lead (docs/notes/pd-record-window.md). With
+stretch a phase after a 24-UI run-in (docs/notes/pd-record-window.md). With
 the slip its loop nodes are still settling onto 2 x 25 pF from vdd/2
 there: at tt its table's zero read 0.528 UI (the clean table 0.5048), gain
 -4.50 uA/UI, idle -36.8 nA. The closed loop on that record locked, lost

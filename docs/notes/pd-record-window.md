@@ -22,13 +22,13 @@ scan-cost.md, where the scan bench's transients showed it).
 Fix (benches/pdwindow.py, new; benches/characterize.py pd_stream, pd_deck,
 pd_reduce, pd_record_wires):
 - The stream, window and scaling pieces that the scan bench had
-  (scan_block, the quiet points, the lead, the idle window, period_mean,
+  (scan_block, the quiet points, the run-in, the idle window, period_mean,
   each window's phase and mean) now live in benches/pdwindow.py;
   benches/scan.py imports them (scan_stream is block_stream with its code
   checks; its figures and tests unchanged) and the record uses the same.
 - Each phase sends one copy of scan_block's stretch (bits 61 to 84 of the
   period at the project's seed: 14 transitions, 7 at even and 7 at odd
-  boundaries) after a lead of 24 UI (the loop nodes' common mode, started
+  boundaries) after a run-in of 24 UI (the loop nodes' common mode, started
   at vdd/2, settles to the pump's own); the window runs from 2.5 UI after
   the last edge of the copy before to 2.5 UI after its own last edge (24.55
   to 48.55 UI and 48.55 to 73.45 UI at 0.05 and 0.95 UI), and its mean is

@@ -34,7 +34,7 @@ Fix (benches/scan.py):
   (tests/test_scan.py).
 - Each phase sends one 24-bit stretch of the PRBS7 period (scan_block: bits
   61 to 84 of the period at the project's seed, 14 transitions, seven at
-  even and seven at odd bit boundaries), after a lead of one copy; the
+  even and seven at odd bit boundaries), after a run-in of one copy; the
   window runs from 2.5 UI after the last edge of the copy before to 2.5 UI
   after its own last edge (the edges' err and ref pulses whole inside it,
   no edge within 0.3 UI after either end), and its mean is scaled to the
@@ -77,11 +77,11 @@ Every point on the falling branches within 10 nA; the zeros within
 points stay as they were (docs/notes/scan-branch.md): the branch's ends
 decide whether an end code has a zero, and fewer phases would move them.
 
-Two slips of the first forms, each seen at one seed: a lead that held
+Two slips of the first forms, each seen at one seed: a run-in that held
 the data (its edges came from the first segment's bit on) let the loop
 nodes' common mode, started at vdd/2, settle to the pump's own (0.350 to
 0.327 V at tt, seed 2) inside the first window, -70 nA at 0.083 UI; the
-lead now sends its edges and the first window starts 24 UI in (tt, seed
+run-in now sends its edges and the first window starts 24 UI in (tt, seed
 1: +17 nA at 0.083 UI against the 127-bit mean, the zero of code 0 0.0027
 UI later). An idle window from 4 UI after the last edge read +37 nA at
 fast, seed 1: near the jump a latch resolved late and gave a pulse of 110
@@ -140,6 +140,6 @@ table (one 13.6 ns transient, the largest fixed part) is read only for its
 tune band and that band's running state; a characterize.ring_record that
 skips kcm (two of its four lock-point runs, unread here) would save about
 6 s; the detector bench's lines start the loop nodes at vdd/2 where the
-pump holds them near 0.33 V, which costs the scan its 24-UI lead;
+pump holds them near 0.33 V, which costs the scan its 24-UI run-in;
 model/budget.py tracking_error_ui runs a Python loop of about 40,000
 substeps for each of the 64 offset codes (25 to 41 s here).
