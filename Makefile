@@ -41,8 +41,8 @@ scan: venv       ## the margin-scan bench at one corner: phase reach over seeds 
 pytest: venv     ## the project's own tests of its measurement code
 	$(PY) -m pytest -q tests
 
-signoff: venv    ## the whole sign-off run (all benches, all corners; one ngspice process a bench run, the flow two threads: -j 7 keeps it to 8 processes)
-	USLOCK_JOBS=1 signoff run -j 7 $(CONFIG)
+signoff: venv    ## the whole sign-off run (all benches, all corners): every run starts at once (-j 32), and the machine's simulator slots (benches/slots.py) hold it to 8 simulator processes
+	USLOCK_JOBS=8 signoff run -j 32 $(CONFIG)
 
 flow: venv       ## the logic through the stock OpenROAD flow (asap7), then OpenSTA at slow and fast (two threads; docs/flow.md)
 	$(PY) -m benches.flow

@@ -62,6 +62,7 @@ import math
 import os
 import re
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -119,23 +120,53 @@ OWN_MISMATCH_PREFIXES = ("xbias.", "xpd.xl1.", "xpd.xl2.", "xcp_pll.", "xcp_fll.
 
 
 class Part:
-    """CPU seconds of a part of the characterisation (ngspice children and
-    this process), for the bench's cost lines."""
+    """CPU seconds of a part of the characterisation, for the bench's cost
+    lines: the calling thread's own and every simulator it waited for,
+    with the workers of any pool it ran (common.thread_cpu_seconds), so
+    that parts side by side (in_parallel) are each counted alone."""
 
     def __init__(self, name: str, log: dict | None = None):
         self.name, self.log = name, log
 
     def __enter__(self):
-        self.t0 = cm.cpu_seconds()
+        self.t0 = cm.thread_cpu_seconds()
         return self
 
     def __exit__(self, *exc):
-        dt = cm.cpu_seconds() - self.t0
+        dt = cm.thread_cpu_seconds() - self.t0
         if self.log is not None:
-            self.log[self.name] = self.log.get(self.name, 0.0) + dt
+            with _PART_LOCK:
+                self.log[self.name] = self.log.get(self.name, 0.0) + dt
         if exc[0] is None:
             print(f"# cpu {self.name}: {dt:.1f} s", flush=True)
         return False
+
+
+_PART_LOCK = threading.Lock()
+
+
+def in_parallel(parts: dict, cost: dict | None = None) -> dict:
+    """Run PARTS ({name: callable of no argument}) side by side, each in a
+    thread of its own under Part(name, COST); the simulators they start
+    wait for the machine's slots (benches/slots.py). Returns {name: result}
+    in PARTS' order. Every part runs to its end; when any raised, the first
+    failure in PARTS' order is raised, naming its part."""
+    def one(name, fn):
+        with Part(name, cost):
+            return fn()
+    with cm.Pool(len(parts)) as ex:
+        futs = {k: ex.submit(one, k, fn) for k, fn in parts.items()}
+        out, errors = {}, []
+        for k, fu in futs.items():
+            try:
+                out[k] = fu.result()
+            except Exception as exc:          # every part's failure is kept, the first raised
+                errors.append((k, exc))
+    if errors:
+        k, exc = errors[0]
+        more = f" ({len(errors) - 1} more part(s) failed too)" if len(errors) > 1 else ""
+        raise cm.BenchError(f"{k}: {exc}{more}") from exc
+    return out
 
 
 # ----------------------------------------------------------------- the lane's lines
@@ -1291,11 +1322,13 @@ def filter_record(c: dict, folder: Path, vctrl: float, ccm_ring_f: float,
 def at_wire_scale(c: dict, wscale: float, folder: Path):
     """Within it, decks written for the corner dict it yields (C with its
     wscale set to WSCALE) carry that wire scale: under signoff, whose
-    header (SIGNOFF_HEADER) sets the run's own wscale, SIGNOFF_HEADER names
-    a copy of it in FOLDER with its `.param wscale` line set to WSCALE (and
-    is given back after); otherwise the header is written from the corner
-    dict (benches/common.py header_text). Raises when signoff's header has
-    no single `.param wscale` line."""
+    header (SIGNOFF_HEADER) sets the run's own wscale, the dict's
+    'header_file' names a copy of it in FOLDER with its `.param wscale`
+    line set to WSCALE (benches/common.py header_text reads it; the
+    process's environment is left as it is, so that parts at other wire
+    scales can run beside it); otherwise the header is written from the
+    corner dict. Raises when signoff's header has no single `.param
+    wscale` line."""
     w = float(wscale)
     if not (math.isfinite(w) and w > 0):
         raise cm.BenchError(f"at_wire_scale: wscale {wscale!r}")
@@ -1313,11 +1346,8 @@ def at_wire_scale(c: dict, wscale: float, folder: Path):
     Path(folder).mkdir(parents=True, exist_ok=True)
     path = Path(folder) / f"header_wscale{w:g}.spice"
     path.write_text(new)
-    os.environ["SIGNOFF_HEADER"] = str(path)
-    try:
-        yield cw
-    finally:
-        os.environ["SIGNOFF_HEADER"] = hdr
+    cw["header_file"] = str(path)
+    yield cw
 
 
 # ----------------------------------------------------------------- the record
@@ -1444,37 +1474,28 @@ def fd_record(c: dict, folder: Path, ring_rec: dict, ring_x: dict,
             "sigma_v": r.get("sigma_v"), "pulse_cm_v": pulse_cm_v}
 
 
-def others(c: dict, folder: Path, seed: int, ring_rec: dict, ring_x: dict,
-           draw: dict | None = None, cost: dict | None = None) -> dict:
-    """The parts the other benches measure, through their functions; any
-    one missing raises, naming it. The pump curves and the hold drift take
-    the lane's DRAW (the hold at the record's lock loop voltage); the fd
-    curve the record's ring (fd_record); the offset table draws the front
-    end's set at SEED itself (the same values, lane_draw)."""
-    out = {}
+def pump_part(c: dict, folder: Path, seed: int, draw: dict | None = None) -> dict:
+    """The pump curves of the record (benches.pump.curves, RECORD_PLAN) with
+    the lane's DRAW; a section or key missing raises, naming it."""
     pump = _find("curves", ("benches.pump",))
     pump_mod = importlib.import_module("benches.pump")
-    with Part("pump curves", cost):
-        p = pump(c, folder / "pump", seed, draws=draw["draws"] if draw is not None else None,
-                 plan=pump_mod.RECORD_PLAN)
+    p = pump(c, folder / "pump", seed, draws=draw["draws"] if draw is not None else None,
+             plan=pump_mod.RECORD_PLAN)
     for sec in ("pll", "fll"):
         for key in ("up_a", "dn_a", "idle_a", "hold_a"):
             if sec not in p or key not in p[sec]:
                 raise cm.BenchError(f"benches.pump.curves gave no {sec}.{key}")
-    out["pump"] = p
-    dd = draw["draws"] if draw is not None else None
-    drift = _find("drift", ("benches.hold",))
-    with Part("hold drift", cost):
-        out["hold"] = drift(c, folder / "hold", seed, vctrl_v=ring_rec["lock_vctrl_v"], draws=dd)
-    with Part("fd current curve", cost):
-        out["fd"] = fd_record(c, folder, ring_rec, ring_x, draw, pulse_cm_of(p))
+    return p
+
+
+def offset_table_part(c: dict, folder: Path, seed: int) -> list[float]:
+    """The front end's offset per os code (benches.offset_cal.offset_table,
+    its own draw at SEED: the lane_draw's values); not 64 codes raises."""
     offset_table = _find("offset_table", ("benches.offset_cal", "benches.offdac"))
-    with Part("offset table", cost):
-        table = offset_table(c, folder / "offdac", seed)
+    table = offset_table(c, folder / "offdac", seed)
     if len(table) != 64:
         raise cm.BenchError(f"offset_table gave {len(table)} codes, not 64")
-    out["offset_code_v"] = [float(x) for x in table]
-    return out
+    return [float(x) for x in table]
 
 
 def pump_magnitudes(sec: dict, name: str) -> tuple[float, float]:
@@ -1490,20 +1511,39 @@ def pump_magnitudes(sec: dict, name: str) -> tuple[float, float]:
 
 
 def record_for(c: dict, folder: Path, seed: int, run: str, cost: dict | None = None,
-               draw: dict | None = None) -> tuple[dict, dict]:
+               draw: dict | None = None, seeds: bool = False) -> tuple[dict, dict]:
     """The whole block record at corner C and SEED (validated), and the
-    extras the lane bench needs ('ring', 'frontend', 'pd', 'filter')."""
+    extras the lane bench needs ('ring', 'frontend', 'pd', 'filter', 'fd',
+    'pump'; with SEEDS also 'seeds': benches.pump.lock_offsets over the
+    fixed seeds, for the timing budget). Its parts run side by side
+    (in_parallel) in two steps: what needs nothing else (the ring, the
+    front end, the pump curves, the offset table), then what needs the
+    ring's lock point or the pump's curves (the detector, the filter, the
+    hold drift at the lock point, the fd curve, which also takes the pump's
+    pulse common mode, and the seeds' static offsets)."""
     from model import params
-    with Part("ring", cost):
-        ring_rec, ring_x = ring_record(c, folder, draw)
-    with Part("frontend", cost):
-        fe_rec, fe_x = frontend_record(c, folder, draw)
-    with Part("pd", cost):
-        pd_rec, pd_x = pd_record(c, folder, ring_x["snap"], ring_rec["lock_vctrl_v"], fe_x, draw)
-    with Part("filter", cost):
-        filt, filt_x = filter_record(c, folder, ring_rec["lock_vctrl_v"], ring_x["ccm_ring_f"], draw)
-    o = others(c, folder, seed, ring_rec, ring_x, draw, cost)
-    p = o["pump"]
+    dd = draw["draws"] if draw is not None else None
+    s1 = in_parallel({
+        "ring": lambda: ring_record(c, folder, draw),
+        "frontend": lambda: frontend_record(c, folder, draw),
+        "pump curves": lambda: pump_part(c, folder, seed, draw),
+        "offset table": lambda: offset_table_part(c, folder, seed)}, cost)
+    (ring_rec, ring_x), (fe_rec, fe_x) = s1["ring"], s1["frontend"]
+    p = s1["pump curves"]
+    drift = _find("drift", ("benches.hold",))
+    s2 = in_parallel({
+        "fd current curve": lambda: fd_record(c, folder, ring_rec, ring_x, draw, pulse_cm_of(p)),
+        "pd": lambda: pd_record(c, folder, ring_x["snap"], ring_rec["lock_vctrl_v"], fe_x, draw),
+        "hold drift": lambda: drift(c, folder / "hold", seed, vctrl_v=ring_rec["lock_vctrl_v"],
+                                    draws=dd),
+        "filter": lambda: filter_record(c, folder, ring_rec["lock_vctrl_v"], ring_x["ccm_ring_f"],
+                                        draw)}
+        | ({"static offset over seeds": lambda: seed_offsets(c, folder, draw, p)} if seeds else {}),
+        cost)
+    pd_rec, pd_x = s2["pd"]
+    filt, filt_x = s2["filter"]
+    o = {"pump": p, "hold": s2["hold drift"], "fd": s2["fd current curve"],
+         "offset_code_v": s1["offset table"]}
     pll_up, pll_dn = pump_magnitudes(p["pll"], "PLL")
     fll_up, fll_dn = pump_magnitudes(p["fll"], "FLL")
     rec = {
@@ -1523,8 +1563,19 @@ def record_for(c: dict, folder: Path, seed: int, run: str, cost: dict | None = N
                  "dvcm_v_per_s": float(o["hold"]["dvcm_v_per_s"])},
         "frontend": {**fe_rec, "offset_code_v": o["offset_code_v"]},
     }
-    return params.validate(rec), {"ring": ring_x, "frontend": fe_x, "pd": pd_x, "filter": filt_x,
-                                  "fd": o["fd"], "pump": p}
+    ex = {"ring": ring_x, "frontend": fe_x, "pd": pd_x, "filter": filt_x, "fd": o["fd"], "pump": p}
+    if seeds:
+        ex["seeds"] = s2["static offset over seeds"]
+    return params.validate(rec), ex
+
+
+def seed_offsets(c: dict, folder: Path, draw: dict, p: dict) -> dict:
+    """benches.pump.lock_offsets over its fixed seeds: the lane's own
+    estimate from the record's PLL pump curves P (the same DRAW, read back),
+    the seeds' from three operating points each."""
+    pump = importlib.import_module("benches.pump")
+    return pump.lock_offsets(c, folder / "pump_seeds", range(pump.SEEDS), draw["draws"],
+                             lane_pll=p["pll_detail"])
 
 
 RECORD_HEADER = """block record of corner {corner}, mismatch seed {seed}, written by {run}

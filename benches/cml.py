@@ -387,11 +387,11 @@ def pd_characteristic(c: dict, folder: Path, phases_ui, jobs: int = 1) -> dict:
       v_avg      time average of v(err) - v(ref)/2, differential volts
       d_err, d_ref, de_delay_ps, do_delay_ps (ck fall to de, ck rise to do).
     Runs up to JOBS ngspice at once (at most 2 in this project)."""
-    from concurrent.futures import ThreadPoolExecutor
+    from benches.common import Pool
     phases = [float(p) for p in phases_ui]
     if not phases:
         raise BenchError("pd_characteristic: no phases")
-    with ThreadPoolExecutor(max_workers=max(1, min(jobs, 2))) as ex:
+    with Pool(max(1, min(jobs, 2))) as ex:
         pts = list(ex.map(lambda a: _pd_point(c, folder, a[1], a[0]), enumerate(phases)))
     out = {"phase_ui": np.array(phases)}
     out["d_err"] = np.array([p["d_e"] for p in pts])

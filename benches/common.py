@@ -23,7 +23,11 @@ import os
 import re
 import subprocess
 import sys
+import threading
+import time
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
@@ -121,8 +125,11 @@ def corner(name: str | None = None) -> dict:
 
 
 def header_text(c: dict) -> str:
-    """The corner's header: signoff's own file when it gave one, else the
-    same lines written from the corner."""
+    """The corner's header: C's own 'header_file' when it has one (a copy
+    at another wire scale), else signoff's own file when it gave one, else
+    the same lines written from the corner."""
+    if c.get("header_file"):                  # characterize.at_wire_scale's copy
+        return Path(c["header_file"]).read_text()
     hdr = os.environ.get("SIGNOFF_HEADER")
     if hdr and os.environ.get("SIGNOFF_CORNER") == c["name"]:
         return Path(hdr).read_text()
@@ -175,35 +182,163 @@ _ERR = re.compile(r"(^|\n)\s*(error|fatal)\b|timestep too small|singular matrix|
                   r"is not (defined|a valid)", re.IGNORECASE)
 
 
-def run_ngspice(deck: str, folder: Path, name: str, timeout_s: float = 3600.0) -> str:
-    """Write DECK as folder/name.sp, run ngspice in batch there with one
-    thread, and return its log. Raises BenchError when the run failed in any
-    way ngspice reports (ngspice may exit 0 after an abort)."""
-    folder.mkdir(parents=True, exist_ok=True)
+_TL = threading.local()
+
+
+def thread_cpu_seconds() -> float:
+    """CPU seconds of the calling thread and of every simulator run it
+    waited for (run_ngspice's own wait4 figure, add_child_cpu's): a part's
+    cost when parts run side by side in threads, where the process's
+    children's total (cpu_seconds) mixes them."""
+    return time.thread_time() + getattr(_TL, "child_s", 0.0)
+
+
+def add_child_cpu(seconds: float) -> None:
+    """Count SECONDS of a child process that this thread waited for."""
+    _TL.child_s = getattr(_TL, "child_s", 0.0) + float(seconds)
+
+
+@contextmanager
+def priority(p: int):
+    """Run the body's simulators at slot priority P (benches/slots.py:
+    higher first); nests, and holds for the calling thread only."""
+    old = getattr(_TL, "prio", None)
+    _TL.prio = int(p)
+    try:
+        yield
+    finally:
+        _TL.prio = old
+
+
+def sim_priority() -> int:
+    """The calling thread's slot priority: priority()'s, else BENCH_PRIORITY."""
+    p = getattr(_TL, "prio", None)
+    return BENCH_PRIORITY if p is None else p
+
+
+BENCH_PRIORITY = 0          # a bench's main may raise it for every simulator it starts
+
+
+class Pool(ThreadPoolExecutor):
+    """A thread pool for a bench's runs side by side. Each task runs at the
+    submitting thread's slot priority, and the tasks' CPU (their threads'
+    own and their simulators', thread_cpu_seconds) is counted to the
+    submitting thread when the pool shuts down (the end of its `with`), so
+    that a part's cost (benches/characterize.py Part) holds its workers'."""
+
+    def __init__(self, max_workers: int):
+        super().__init__(max_workers=max(1, int(max_workers)))
+        self._acc, self._acc_lock, self._prio = 0.0, threading.Lock(), sim_priority()
+
+    def submit(self, fn, /, *args, **kwargs):
+        def task():
+            t0 = thread_cpu_seconds()
+            try:
+                with priority(self._prio):
+                    return fn(*args, **kwargs)
+            finally:
+                with self._acc_lock:
+                    self._acc += thread_cpu_seconds() - t0
+        return super().submit(task)
+
+    def shutdown(self, wait: bool = True, **kwargs):
+        super().shutdown(wait, **kwargs)
+        if wait:
+            with self._acc_lock:
+                acc, self._acc = self._acc, 0.0
+            add_child_cpu(acc)
+
+
+def jobs(default: int = 1) -> int:
+    """A bench's runs side by side: $USLOCK_JOBS, else DEFAULT. The slots
+    (benches/slots.py) still hold the machine's simulators to their count.
+    A garbled or non-positive value raises."""
+    v = os.environ.get("USLOCK_JOBS")
+    if v is None or not v.strip():
+        return default
+    try:
+        n = int(v)
+    except ValueError as exc:
+        raise BenchError(f"USLOCK_JOBS={v!r} is not a whole number") from exc
+    if n < 1:
+        raise BenchError(f"USLOCK_JOBS={v!r}: at least 1")
+    return n
+
+
+def write_spiceinit(folder: Path) -> None:
+    """ngspice's .spiceinit in FOLDER (the kit's OSDI model, one thread),
+    written whole by a rename, so that runs side by side in one folder
+    never read it half written."""
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         raise BenchError("PDK_ROOT is not set")
-    (folder / ".spiceinit").write_text(
-        f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\nset num_threads=1\nset ngbehavior=hsa\n")
+    text = (f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\nset num_threads=1\n"
+            "set ngbehavior=hsa\n")
+    p = folder / ".spiceinit"
+    if p.exists() and p.read_text() == text:
+        return
+    tmp = folder / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+    tmp.write_text(text)
+    os.replace(tmp, p)
+
+
+def run_ngspice_cpu(deck: str, folder: Path, name: str, timeout_s: float = 3600.0,
+                    allowed=None) -> tuple[str, float]:
+    """Write DECK as folder/name.sp and run ngspice in batch there with one
+    thread, inside a simulator slot (benches/slots.py, at sim_priority()).
+    Returns (log, the run's own CPU seconds: user plus system, from wait4).
+    Raises BenchError when the run failed in any way ngspice reports (it may
+    exit 0 after an abort): a non-zero exit, an error line, or no closing
+    echo USLOCK_DONE. ALLOWED(lines, k) -> bool, when given, names the log
+    lines that are not errors although they look like one (a paused
+    transient's own reports)."""
+    from benches import slots
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
     deck_path = folder / f"{name}.sp"
     deck_path.write_text(deck)
+    out_path, err_path = folder / f"{name}.stdout", folder / f"{name}.stderr"
     log_path = folder / f"{name}.log"
-    try:
-        proc = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder,
-                              capture_output=True, text=True, timeout=timeout_s)
-    except subprocess.TimeoutExpired as exc:
-        raise BenchError(f"ngspice {name}: time-out after {timeout_s:g} s") from exc
-    log = proc.stdout + "\n" + proc.stderr
+    with slots.held(1, sim_priority()):
+        with open(out_path, "w") as fo, open(err_path, "w") as fe:
+            proc = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder, stdout=fo,
+                                    stderr=fe, stdin=subprocess.DEVNULL)
+            t0 = time.time()
+            while True:
+                pid, status, ru = os.wait4(proc.pid, os.WNOHANG)
+                if pid:
+                    break
+                if time.time() - t0 > timeout_s:
+                    proc.kill()
+                    _, _, ru = os.wait4(proc.pid, 0)
+                    proc.returncode = -9
+                    add_child_cpu(ru.ru_utime + ru.ru_stime)
+                    raise BenchError(f"ngspice {name}: time-out after {timeout_s:g} s")
+                time.sleep(0.05)
+    proc.returncode = os.waitstatus_to_exitcode(status)
+    cpu = float(ru.ru_utime + ru.ru_stime)
+    add_child_cpu(cpu)
+    log = out_path.read_text() + "\n" + err_path.read_text()
+    out_path.unlink()
+    err_path.unlink()
     log_path.write_text(log)
-    bad = [ln for ln in log.splitlines() if _ERR.search("\n" + ln)
-           and "warning" not in ln.lower()]
+    lines = log.splitlines()
+    bad = [ln for k, ln in enumerate(lines) if _ERR.search("\n" + ln)
+           and "warning" not in ln.lower() and not (allowed is not None and allowed(lines, k))]
     if proc.returncode != 0 or bad:
         raise BenchError(f"ngspice {name} failed (exit {proc.returncode}) in {folder}: "
                          + "; ".join(bad[:5]))
     if "USLOCK_DONE" not in log:
         raise BenchError(f"ngspice {name}: the deck's closing echo USLOCK_DONE is missing "
                          f"(run did not finish), see {log_path}")
-    return log
+    return log, cpu
+
+
+def run_ngspice(deck: str, folder: Path, name: str, timeout_s: float = 3600.0,
+                allowed=None) -> str:
+    """run_ngspice_cpu's log alone."""
+    return run_ngspice_cpu(deck, folder, name, timeout_s, allowed)[0]
 
 
 def meas(log: str, key: str) -> float:

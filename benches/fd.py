@@ -88,7 +88,8 @@ Bench circuit (every fd deck):
 
 Run: python3 -m benches.fd [--corner tt|slow|fast]
      python3 -m benches.fd --model   (the ideal-sampling count, no ngspice)
-  USLOCK_JOBS: ngspice processes at once (default 2).
+  USLOCK_JOBS: ngspice processes at once in the ring's start (default 2, at most 2);
+  the points run one at a time.
 Under signoff the corner comes from SIGNOFF_* and the leaf cells from
 $SIGNOFF_NETLIST (benches/common.py). Exits non-zero on any failure.
 
@@ -111,7 +112,6 @@ import re
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -922,7 +922,7 @@ def ring_start(c: dict, folder: Path, jobs: int) -> dict:
                                 PROBE_TSTOP_S, ringb.TSETTLE_S)
         return {"band": band, "f_hz": [p["f_hz"] for p in pts]}
 
-    with ThreadPoolExecutor(max_workers=min(jobs, 2)) as ex:
+    with cm.Pool(min(jobs, 2)) as ex:
         rows = list(ex.map(sweep, PROBE_BANDS))
     j0 = ringb.VCTRL_POINTS_V.index(0.0)
     f0 = [r["f_hz"][j0] for r in rows]
@@ -1204,50 +1204,10 @@ def is_pause_report(lines, k: int) -> bool:
 
 
 def run_deck(deck: str, folder: Path, name: str, timeout_s: float = 4 * 3600) -> tuple[str, float]:
-    """benches/common.py run_ngspice's run (the same .spiceinit, one thread,
-    the same error scan and closing echo), with two differences: the lines
-    a paused transient prints (is_pause_report: the stop rule's pauses) are
-    not taken for errors, and the run's own CPU seconds (user + system, from
-    wait4) come back with its log: (log, cpu_s)."""
-    folder.mkdir(parents=True, exist_ok=True)
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise cm.BenchError("PDK_ROOT is not set")
-    (folder / ".spiceinit").write_text(
-        f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\nset num_threads=1\nset ngbehavior=hsa\n")
-    deck_path = folder / f"{name}.sp"
-    deck_path.write_text(deck)
-    out_path, err_path = folder / f"{name}.stdout", folder / f"{name}.stderr"
-    with open(out_path, "w") as fo, open(err_path, "w") as fe:
-        proc = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder, stdout=fo,
-                                stderr=fe, stdin=subprocess.DEVNULL)
-        t0 = time.time()
-        while True:
-            pid, status, ru = os.wait4(proc.pid, os.WNOHANG)
-            if pid:
-                break
-            if time.time() - t0 > timeout_s:
-                proc.kill()
-                os.wait4(proc.pid, 0)
-                proc.returncode = -9
-                raise cm.BenchError(f"ngspice {name}: time-out after {timeout_s:g} s")
-            time.sleep(0.1)
-    proc.returncode = os.waitstatus_to_exitcode(status)
-    log = out_path.read_text() + "\n" + err_path.read_text()
-    out_path.unlink()
-    err_path.unlink()
-    log_path = folder / f"{name}.log"
-    log_path.write_text(log)
-    lines = log.splitlines()
-    bad = [ln for k, ln in enumerate(lines) if cm._ERR.search("\n" + ln)
-           and "warning" not in ln.lower() and not is_pause_report(lines, k)]
-    if proc.returncode != 0 or bad:
-        raise cm.BenchError(f"ngspice {name} failed (exit {proc.returncode}) in {folder}: "
-                            + "; ".join(bad[:5]))
-    if "USLOCK_DONE" not in log:
-        raise cm.BenchError(f"ngspice {name}: the deck's closing echo USLOCK_DONE is missing "
-                            f"(run did not finish), see {log_path}")
-    return log, float(ru.ru_utime + ru.ru_stime)
+    """benches/common.py run_ngspice_cpu with the lines a paused transient
+    prints (is_pause_report: the stop rule's pauses) not taken for errors:
+    (log, the run's own CPU seconds)."""
+    return cm.run_ngspice_cpu(deck, folder, name, timeout_s, allowed=is_pause_report)
 
 
 def _read_run(path: Path) -> np.ndarray:
@@ -1527,7 +1487,7 @@ def run_points(c, start, folder, f_cal: float, know: PhaseKnowledge, jobs: int, 
         for x in group:
             plans[x] = plan_point(x, f_base, f_cal, know, spread[x], used)
             used[plans[x]["first"]] = used.get(plans[x]["first"], 0) + 1
-        with ThreadPoolExecutor(max_workers=max(1, min(jobs, len(group)))) as ex:
+        with cm.Pool(max(1, min(jobs, len(group)))) as ex:
             futs = {x: ex.submit(run_point, c, start, x, folder, f_base, plans[x]["cap"],
                                  plans[x]["phase"], point_tag(x), plans[x]["adaptive"],
                                  first_check_s(plans[x]["pred"]))
@@ -1641,8 +1601,11 @@ def decided_wrong_count(points) -> int:
     return wrong
 
 
+FD_PRIORITY = 20           # slot priority of the fd bench's runs (benches/lane.py has the scale)
+
+
 def _jobs() -> int:
-    return max(1, int(os.environ.get("USLOCK_JOBS", "2")))
+    return cm.jobs(2)
 
 
 def draw_pre(draw) -> str:
@@ -1734,9 +1697,15 @@ def current_curve(c: dict, folder: Path, offsets_pct, *, start: dict | None = No
     out = {k: [] for k in ("offset_pct", "offset_nominal_pct", "duty", "current_a", "beats",
                            "window_s", "f_ring_hz")}
     sigma = None
-    for k, x in enumerate(xs):
+    def point(k, x):
         cm0 = None if pulse_cm_v is None else float(pulse_cm_v[0] if x > 0 else pulse_cm_v[1])
-        r = curve_point(c, start, x, folder, 2 * float(start["f_hz"]), ph[k], pre, vcf_cm=cm0)
+        return curve_point(c, start, x, folder, 2 * float(start["f_hz"]), ph[k], pre, vcf_cm=cm0)
+    # the points need nothing of each other (each its own deck and start
+    # phase): side by side, reduced in their order
+    with cm.Pool(len(xs)) as ex:
+        futs = [ex.submit(point, k, x) for k, x in enumerate(xs)]
+        runs = [f.result() for f in futs]
+    for x, r in zip(xs, runs):
         if draw is not None:
             sigma = check_draw_read_back(r["log"], draw)
         print(f"# fd curve {x:+g} %: measured {r['x_meas_pct']:+.4f} %, {r['beats']} beat(s) "
@@ -1773,6 +1742,9 @@ def main(argv=None) -> int:
     t_start = time.time()
     try:
         jobs = _jobs()
+        # the points run one after another, about 600 CPU s in all: ahead of
+        # the shorter benches' runs in the simulator slots (benches/slots.py)
+        cm.BENCH_PRIORITY = FD_PRIORITY
         c = cm.corner(args.corner)
         folder = cm.run_dir(f"fd/{c['name']}_w{c['wscale']:g}")
         print(f"corner = {c['name']} process {c['process']} vdd {c['vdd']:g} temp {c['temp']:g} "
@@ -1791,7 +1763,10 @@ def main(argv=None) -> int:
             xs = sorted(float(s) for s in args.offsets.split(","))
         else:
             xs = sorted(s * x for x in OFFSETS_PCT for s in (1, -1))
-        res = run_points(c, start, folder, f_cal, know, jobs, xs)
+        # one point at a time whatever the jobs: each point is placed from
+        # what the runs before it showed (run_points), so grouping would
+        # change the windows
+        res = run_points(c, start, folder, f_cal, know, 1, xs)
         rows = [res[x] for x in xs]
         print("points (schematic): offset %, average v(up_p)-v(dn_p) mV, up/dn pulses, net, "
               "FLL current nA, ring GHz in the run, offset against it %, window ns (beats), "

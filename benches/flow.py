@@ -57,6 +57,7 @@ import sys
 import time
 from pathlib import Path
 
+from benches import slots
 from benches.common import ROOT, BenchError, cpu_report_at_exit, cpu_seconds, figure, run_dir
 
 FLOW_DIR = ROOT / "flow"
@@ -75,6 +76,11 @@ CLOCKS = ("ck2g", "word", "ref")
 # wall time on 2 threads (docs/flow.md)
 FLOW_TIMEOUT_S = 3600
 STA_TIMEOUT_S = 900
+# the machine's simulator slots (benches/slots.py) the flow takes: its
+# threads (flow/config.mk NUM_CORES), OpenSTA one; first of every bench's
+# requests, since the flow is one of the sign-off's longest runs
+FLOW_SLOTS = 2
+FLOW_PRIORITY = 50
 # check_setup's lines that void a timing run: registers without a clock,
 # combinational loops, generated clocks it cannot trace, several clocks on
 # one register pin
@@ -319,7 +325,8 @@ def run_flow(work: Path) -> dict:
     work.mkdir(parents=True)
     c0 = cpu_seconds()
     t0 = time.time()
-    _run(["bash", str(RUN_SH), str(work)], work, work / "flow.log", FLOW_TIMEOUT_S)
+    with slots.held(FLOW_SLOTS, FLOW_PRIORITY):
+        _run(["bash", str(RUN_SH), str(work)], work, work / "flow.log", FLOW_TIMEOUT_S)
     return {"wall_s": time.time() - t0, "cpu_s": cpu_seconds() - c0}
 
 
@@ -381,8 +388,9 @@ def run_sta(folder: Path, corner: str, libs, paths: dict) -> dict:
     sdc_out = folder / f"sta_{corner}_applied.sdc"
     tcl.write_text(sta_script(libs=libs, netlist=paths["netlist"], spef=paths["spef"], sdc=SDC,
                               derate_pct=DERATE_PCT, sdc_out=sdc_out))
-    text = _run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], folder,
-                folder / f"sta_{corner}.log", STA_TIMEOUT_S)
+    with slots.held(1, FLOW_PRIORITY):
+        text = _run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], folder,
+                    folder / f"sta_{corner}.log", STA_TIMEOUT_S)
     errors = [ln for ln in text.splitlines() if re.match(r"^\s*(Error|\[ERROR)", ln)]
     if errors or "@@done" not in text:
         raise BenchError(f"OpenSTA at {corner}: " + ("; ".join(errors[:3]) or "did not finish"))

@@ -3,7 +3,8 @@
 Run: python3 -m benches.lane --bench model|lane [--corner tt|slow|fast]
 Under signoff the corner comes from SIGNOFF_* and the leaf cells from
 $SIGNOFF_NETLIST (benches/common.py); the composites are .included from
-circuits/. Each bench runs one ngspice process at a time.
+circuits/. Each ngspice run has one thread; a bench's parts that need nothing of
+each other run side by side, in the machine's simulator slots (benches/slots.py).
 
 model: the blocks measured at the corner (benches/characterize.py:
   record_for; the pumps, hold, fd and offset table through the other
@@ -71,6 +72,7 @@ from benches import characterize as ch
 from benches import common as cm
 from benches import lock
 from benches import mismatch as mm
+from benches import slots
 from benches.measure import compare_bits, energy, eye, iq_phase_deg, la_alignment
 from benches.tx import transmitter
 
@@ -97,9 +99,13 @@ MISMATCH_SEED = 1        # the lane's fixed seed, the same at every corner (one 
 MODEL_JTOL_F_HZ = 1e6
 
 
-def jobs() -> int:
-    """ngspice processes at once: $USLOCK_JOBS, default 1, at most 2."""
-    return max(1, min(2, int(os.environ.get("USLOCK_JOBS", "1"))))
+# Simulator slot priorities (benches/slots.py: higher first). The lane
+# bench's chain is the longest of the sign-off's ngspice runs (its record's
+# longest part, the closed loop, then a transient of about 600 CPU s), so
+# its runs go before the other benches' and its transient before its own
+# record's; the flow (benches/flow.py) goes first of all.
+LANE_PRIORITY = 30
+LANE_TRAN_PRIORITY = 40
 
 
 def lane_seed(c: dict) -> int:
@@ -332,10 +338,9 @@ def run_lane(c, folder, standins, name, n_bits, tstop, band, os_code, pll_en, ic
     deck = (f"* uslock lane bench: {name}, corner {c['name']}, standins "
             f"{','.join(sorted(standins)) or 'none'}\n" + netlist(c, standins) + tx.deck
             + bench_sources(band, os_code, pll_en) + control(tstop, VECS, f"{name}.txt", ic, pre))
-    cpu0 = cm.cpu_seconds()
     t_wall = time.time()
-    log = cm.run_ngspice(deck, folder, name, timeout_s=4 * 3600)
-    cpu = cm.cpu_seconds() - cpu0
+    with cm.priority(LANE_TRAN_PRIORITY):
+        log, cpu = cm.run_ngspice_cpu(deck, folder, name, timeout_s=4 * 3600)
     path = folder / f"{name}.txt"
     if not path.exists():
         raise cm.BenchError(f"missing waveform file {path}")
@@ -480,7 +485,8 @@ def model_part(c: dict, folder: Path, seed: int, run: str, cost: dict) -> dict:
     from model import params
     with ch.Part("mismatch draw", cost):
         draw = ch.lane_draw(c, seed)
-    rec, extras = ch.record_for(c, folder, seed, run, cost, draw)
+    rec, extras = ch.record_for(c, folder, seed, run, cost, draw, seeds=True)
+    seeds = extras["seeds"]
     path = folder / f"record_{c['name']}.toml"
     params.dump(rec, path, header=ch.RECORD_HEADER.format(corner=c["name"], seed=seed, run=run))
     print(f"# block record: {path}", flush=True)
@@ -489,12 +495,6 @@ def model_part(c: dict, folder: Path, seed: int, run: str, cost: dict) -> dict:
     for key in ("band", "os_code", "cold_acquisition_us", "relock_ns"):
         if key not in loop:
             raise cm.BenchError(f"closed_loop gave no {key}")
-    with ch.Part("static offset over seeds", cost):
-        from benches import pump
-        # the lane's own estimate from the record's PLL pump curves (the same
-        # draw, read back), the seeds' from three operating points each
-        seeds = pump.lock_offsets(c, folder / "pump_seeds", range(pump.SEEDS), draw["draws"],
-                                  lane_pll=extras["pump"]["pll_detail"])
     with ch.Part("model", cost):
         from model import budget, jtol, pda
         e = pda.eye(rec)
@@ -525,35 +525,39 @@ def margin_part(c: dict, folder: Path, seed: int, run: str, cost: dict) -> dict:
     scales = {}
     with ch.Part("mismatch draw", cost):
         draw = ch.lane_draw(c, seed)
-    with ch.Part("ring", cost):
-        ring_rec, ring_x = ch.ring_record(c, folder, draw)
-    scales["ring (ring, phase buffers, bias cell)"] = w
     with ch.at_wire_scale(c, 1.0, folder) as c1:
         f1 = folder / "wscale1"
-        with ch.Part("frontend", cost):
-            fe_rec, fe_x = ch.frontend_record(c1, f1, draw)
-        scales["frontend"] = 1.0
-        with ch.Part("pd", cost):
-            pd_rec, pd_x = ch.pd_record_wires(c1, folder, ring_x["snap"], ring_rec["lock_vctrl_v"],
-                                              fe_x, draw, phbuf_wire_factor=w)
-        scales["pd: its clock's I phase buffer"] = w
-        scales["pd: detector, pump, loads"] = 1.0
-        with ch.Part("filter", cost):
-            filt, _ = ch.filter_record(c1, f1, ring_rec["lock_vctrl_v"], ring_x["ccm_ring_f"], draw)
-        scales["filter (the ring's loop-node capacitance from the ring record)"] = 1.0
-        with ch.Part("pump curves", cost):
-            p = pump.curves(c1, f1 / "pump", seed, draws=draw["draws"], plan=pump.MARGIN_PLAN)
-        scales["pump curves"] = 1.0
-        with ch.Part("offset table", cost):
-            table = ch._find("offset_table", ("benches.offset_cal", "benches.offdac"))(
-                c1, f1 / "offdac", seed)
+        offset_table = ch._find("offset_table", ("benches.offset_cal", "benches.offdac"))
+        # first what needs nothing else, side by side: the ring at the run's
+        # wire scale, the rest at 1
+        s1 = ch.in_parallel({
+            "ring": lambda: ch.ring_record(c, folder, draw),
+            "frontend": lambda: ch.frontend_record(c1, f1, draw),
+            "pump curves": lambda: pump.curves(c1, f1 / "pump", seed, draws=draw["draws"],
+                                               plan=pump.MARGIN_PLAN),
+            "offset table": lambda: offset_table(c1, f1 / "offdac", seed)}, cost)
+        (ring_rec, ring_x), (fe_rec, fe_x) = s1["ring"], s1["frontend"]
+        p, table = s1["pump curves"], s1["offset table"]
         if len(table) != 64:
             raise cm.BenchError(f"offset_table gave {len(table)} codes, not 64")
-        scales["offset table"] = 1.0
-        with ch.Part("static offset over seeds", cost):
-            seeds = pump.lock_offsets(c1, f1 / "pump_seeds", range(pump.SEEDS), draw["draws"],
-                                      lane_pll=p["pll_detail"])
-        scales["static offset over seeds"] = 1.0
+        # then what needs the ring's lock point or the pump's curves
+        s2 = ch.in_parallel({
+            "pd": lambda: ch.pd_record_wires(c1, folder, ring_x["snap"], ring_rec["lock_vctrl_v"],
+                                             fe_x, draw, phbuf_wire_factor=w),
+            "filter": lambda: ch.filter_record(c1, f1, ring_rec["lock_vctrl_v"],
+                                               ring_x["ccm_ring_f"], draw),
+            "static offset over seeds": lambda: ch.seed_offsets(c1, f1, draw, p)}, cost)
+        pd_rec, pd_x = s2["pd"]
+        filt, _ = s2["filter"]
+        seeds = s2["static offset over seeds"]
+    scales["ring (ring, phase buffers, bias cell)"] = w
+    scales["frontend"] = 1.0
+    scales["pd: its clock's I phase buffer"] = w
+    scales["pd: detector, pump, loads"] = 1.0
+    scales["filter (the ring's loop-node capacitance from the ring record)"] = 1.0
+    scales["pump curves"] = 1.0
+    scales["offset table"] = 1.0
+    scales["static offset over seeds"] = 1.0
     os_code = acquire.expected_offset_code(offset_code_v=[float(x) for x in table])
     if os_code is None:
         raise cm.BenchError("the measured offset table has no code where the offset changes "
@@ -801,12 +805,14 @@ def main(argv=None) -> int:
     if args.no_model and args.bench != "lane":
         raise cm.BenchError("--no-model runs the lane only")
     c = cm.corner(args.corner)
+    if args.bench == "lane":
+        cm.BENCH_PRIORITY = LANE_PRIORITY
     seed = lane_seed(c)
     folder = cm.run_dir(f"{args.bench}/{c['name']}{args.tag}")
     run = f"python3 -m benches.lane --bench {args.bench} --corner {c['name']}"
     cost: dict = {}
-    print(f"# {args.bench} bench at {c['name']}, mismatch seed {seed}, one ngspice process at a "
-          f"time", flush=True)
+    print(f"# {args.bench} bench at {c['name']}, mismatch seed {seed}, one ngspice thread a "
+          f"run, parts side by side in up to {slots.size()} simulator slots", flush=True)
     if args.no_model:
         parts, draw = designing_parts(c, folder, seed, cost)
         band = int(args.band) if args.band is not None else int(parts[0]["tune_band"])

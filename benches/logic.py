@@ -41,6 +41,8 @@ import time
 import xml.etree.ElementTree as ET
 from pathlib import Path
 
+from benches import common as cm
+from benches import slots
 from benches.common import ROOT, BenchError, figure, run_dir, system
 from model import params
 
@@ -534,10 +536,18 @@ def build(r, folder: Path) -> Path:
 def run_tests(folder: Path, testcase: str | None, extra_env: dict) -> Path:
     """Run the cocotb module in Icarus; returns its results file."""
     r = _runner()
+    # Icarus's compile and its vvp run each in a simulator slot
+    # (benches/slots.py); their CPU (the process's children's, which no
+    # other thread's child joins while they run: the closed loop runs alone)
+    # counted to this thread (benches/common.py add_child_cpu)
+    c0 = _children_cpu_s()
     try:
-        build_dir = build(r, folder)
+        with slots.held(1, cm.sim_priority()):
+            build_dir = build(r, folder)
     except RuntimeError as exc:
         raise BenchError(f"the Icarus build failed: {exc} (see {folder / 'build.log'})") from exc
+    finally:
+        cm.add_child_cpu(_children_cpu_s() - c0)
     results = folder / "results.xml"
     if results.exists():
         results.unlink()
@@ -547,14 +557,23 @@ def run_tests(folder: Path, testcase: str | None, extra_env: dict) -> Path:
             sys.path.insert(0, p)
     env = {"USLOCK_LOGIC_OUT": str(folder), "USLOCK_CASES_DIR": str(CASES_DIR)}
     env.update(extra_env)
+    c0 = _children_cpu_s()
     try:
-        r.test(test_module=TEST_MODULE, hdl_toplevel=TOPLEVEL, hdl_toplevel_lang="verilog",
-               build_dir=build_dir,
-               test_dir=folder, results_xml=str(results), extra_env=env, testcase=testcase,
-               timescale=("1ps", "1fs"), log_file=folder / "sim.log")
+        with slots.held(1, cm.sim_priority()):
+            r.test(test_module=TEST_MODULE, hdl_toplevel=TOPLEVEL, hdl_toplevel_lang="verilog",
+                   build_dir=build_dir,
+                   test_dir=folder, results_xml=str(results), extra_env=env, testcase=testcase,
+                   timescale=("1ps", "1fs"), log_file=folder / "sim.log")
     except RuntimeError as exc:
         raise BenchError(f"the simulation failed: {exc} (see {folder / 'sim.log'})") from exc
+    finally:
+        cm.add_child_cpu(_children_cpu_s() - c0)
     return results
+
+
+def _children_cpu_s() -> float:
+    b = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return b.ru_utime + b.ru_stime
 
 
 def read_results(path: Path) -> dict:

@@ -25,7 +25,6 @@ from __future__ import annotations
 
 import argparse
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -131,7 +130,7 @@ def main(argv=None):
         name, deck = item
         return name, C.run_ngspice(deck, rd / name, name)
 
-    with ThreadPoolExecutor(max_workers=2) as ex:
+    with C.Pool(2) as ex:
         logs = dict(ex.map(run, jobs.items()))
 
     # the PLL pump's detector gain (A per UI): density x up current (pump bench)

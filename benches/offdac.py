@@ -61,7 +61,6 @@ import argparse
 import os
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -188,9 +187,7 @@ def main(argv=None) -> int:
     c = cm.corner(a.corner)
     if a.seeds < 1:
         raise cm.BenchError("need at least one seed")
-    jobs = int(os.environ.get("USLOCK_JOBS", "2"))
-    if jobs < 1:
-        raise cm.BenchError("USLOCK_JOBS must be at least 1")
+    jobs = cm.jobs(2)
     base = cm.run_dir(f"offdac/{c['name']}")
     groups = oc.mismatch_groups()
     print(f"corner = {c['name']} (vdd {c['vdd']:g} V, {c['temp']:g} C, process {c['process']})")
@@ -201,7 +198,7 @@ def main(argv=None) -> int:
         return oc.run_seed(c, base / f"seed{seed:02d}", seed, validate=seed < a.validate,
                            groups=groups)
 
-    with ThreadPoolExecutor(max_workers=jobs) as ex:
+    with cm.Pool(jobs) as ex:
         results = list(ex.map(one, range(a.seeds)))
     fails = [r.seed for r in results if r.latch.search_failed]
     table = check_table([r.offsets_v() * 1e3 for r in results])

@@ -1025,29 +1025,25 @@ def offsets_v(null_v, thr_code: int, thr_v: float) -> np.ndarray:
 
 
 # ------------------------------------------------------------- runs
-_PAUSE = re.compile(r"^doAnalyses: .*\n\s*\n?(tran )?simulation interrupted\s*$", re.M)
+def is_pause_line(lines, k: int) -> bool:
+    """True when LINES[K] is ngspice's report of a pause (stop ... resume):
+    a 'doAnalyses: ' line whose next non-blank line is '(tran) simulation
+    interrupted'."""
+    if not lines[k].startswith("doAnalyses: "):
+        return False
+    nxt = [x for x in lines[k + 1:k + 3] if x.strip()][:1]
+    return bool(nxt) and nxt[0].strip() in ("tran simulation interrupted",
+                                            "simulation interrupted")
 
 
 def run_deck(deck: str, folder: Path, name: str) -> str:
     """benches.common.run_ngspice for a deck that pauses (stop ... resume):
     ngspice reports each pause as a doAnalyses line followed by "simulation
-    interrupted", which run_ngspice counts as an error. Those pairs alone
-    are allowed here; every other check of run_ngspice still holds, and the
-    deck itself checks that each pause came at the instant it asked for
-    (OFFCAL_TIME)."""
-    try:
-        return cm.run_ngspice(deck, folder, name)
-    except cm.BenchError as exc:
-        log_path = Path(folder) / f"{name}.log"
-        if not log_path.exists() or "(exit 0)" not in str(exc):
-            raise
-        log = log_path.read_text()
-        rest = _PAUSE.sub("", log)
-        bad = [ln for ln in rest.splitlines() if cm._ERR.search("\n" + ln)
-               and "warning" not in ln.lower()]
-        if bad or "USLOCK_DONE" not in log:
-            raise
-        return log
+    interrupted", which run_ngspice counts as an error. Those lines alone
+    are allowed here (is_pause_line); every other check of run_ngspice
+    still holds, and the deck itself checks that each pause came at the
+    instant it asked for (OFFCAL_TIME)."""
+    return cm.run_ngspice(deck, folder, name, allowed=is_pause_line)
 
 
 def _read_back(log: str, draws: dict, groups: dict) -> float:

@@ -72,14 +72,14 @@ import os
 import re
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from benches.common import (ROOT, BenchError, composite_includes, corner, cpu_seconds, figure,
+from benches.common import (ROOT, BenchError, Pool, composite_includes, corner, cpu_seconds, figure,
                             header_text, leaf_netlist_text, meas, run_dir, run_ngspice,
                             system)
+from benches.common import jobs as cm_jobs
 
 F_TARGET_HZ = system()["link"]["clock_hz"]
 BANDS = int(system()["link"]["bands"])
@@ -554,7 +554,7 @@ def sweep_bands(c: dict, folder: Path, jobs: int | None = None) -> list[dict]:
     list indexed by band of {'band', 'vctrl_v': [...], 'f_hz': [...],
     'points': [per-point dicts], 'fmin_hz', 'fmax_hz'}. Raises BenchError
     when any simulation or measurement fails."""
-    jobs = jobs or max(1, int(os.environ.get("USLOCK_JOBS", "1")))
+    jobs = jobs or cm_jobs(1)
     rest_level(c, folder)
 
     def one(band):
@@ -564,7 +564,7 @@ def sweep_bands(c: dict, folder: Path, jobs: int | None = None) -> list[dict]:
         return {"band": band, "vctrl_v": list(VCTRL_POINTS_V), "f_hz": f, "points": pts,
                 "fmin_hz": min(f), "fmax_hz": max(f)}
 
-    with ThreadPoolExecutor(max_workers=jobs) as ex:
+    with Pool(jobs) as ex:
         futs = [ex.submit(one, b) for b in range(BANDS)]
         rows, errors = [], []
         for fu in futs:

@@ -746,28 +746,37 @@ def main(argv=None) -> int:
     cost: dict = {}
     seed_lane = lane_seed(c)
     draw_lane = ch.lane_draw(c, seed_lane)
-    # the parts of the block record that the scan and its bathtub read, at the lane's draw
-    with ch.Part("ring", cost):
-        ring_rec, ring_x = ch.ring_record(c, folder, draw_lane)
-    with ch.Part("frontend", cost):
-        fe_rec, la = ch.frontend_record(c, folder, draw_lane)
-    vctrl = ring_rec["lock_vctrl_v"]
-    with ch.Part("filter", cost):
-        filt, _ = ch.filter_record(c, folder, vctrl, ring_x["ccm_ring_f"], draw_lane)
+    # the parts of the block record that the scan and its bathtub read, at the
+    # lane's draw, side by side: first what needs nothing else
     offset_table = ch._find("offset_table", ("benches.offset_cal", "benches.offdac"))
-    with ch.Part("offset table", cost):
-        table = [float(x) for x in offset_table(c, folder / "offdac", seed_lane)]
+    s1 = ch.in_parallel({
+        "ring": lambda: ch.ring_record(c, folder, draw_lane),
+        "frontend": lambda: ch.frontend_record(c, folder, draw_lane),
+        "offset table": lambda: [float(x) for x in offset_table(c, folder / "offdac", seed_lane)]},
+        cost)
+    (ring_rec, ring_x), (fe_rec, la) = s1["ring"], s1["frontend"]
+    table = s1["offset table"]
     if len(table) != 64:
         raise cm.BenchError(f"offset_table gave {len(table)} codes, not 64")
-    with ch.Part("pump currents", cost):
-        pumps = loop_currents(c, folder / "pump", draw_lane, vctrl)
+    vctrl = ring_rec["lock_vctrl_v"]
     snap = ring_x["snap"]
     seeds = [None] + sorted(set(range(1, a.seeds + 1)) | {seed_lane})
+
+    def seed_part(seed):
+        segs = VALIDATE_SEGMENTS if (a.validate and seed is None) else SEGMENTS
+        return lambda: run_seed(c, folder, snap, vctrl, la, seed, segs)
+    # then what needs the ring's lock point: the filter, the pumps' currents
+    # and each seed's scan
+    s2 = ch.in_parallel({
+        "filter": lambda: ch.filter_record(c, folder, vctrl, ring_x["ccm_ring_f"], draw_lane),
+        "pump currents": lambda: loop_currents(c, folder / "pump", draw_lane, vctrl)}
+        | {"scan " + ("nominal" if seed is None else f"seed {seed}"): seed_part(seed)
+           for seed in seeds}, cost)
+    filt, _ = s2["filter"]
+    pumps = s2["pump currents"]
     results = {}
     for seed in seeds:
-        segs = VALIDATE_SEGMENTS if (a.validate and seed is None) else SEGMENTS
-        with ch.Part("scan " + ("nominal" if seed is None else f"seed {seed}"), cost):
-            r = run_seed(c, folder, snap, vctrl, la, seed, segs)
+        r = s2["scan " + ("nominal" if seed is None else f"seed {seed}")]
         for ph, code, p, i in r["points"]:
             print(f"# {r['tag']}: code {code:2d} set {ph:.2f} UI, measured {p:.4f} UI: "
                   f"{i * 1e6:+.4f} uA", flush=True)

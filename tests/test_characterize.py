@@ -415,7 +415,7 @@ def test_phbuf_wires_cell_scales_every_wire_load_and_nothing_else():
     assert cell.count("(2*wscale)") == 3
 
 
-def test_at_wire_scale_rewrites_signoff_header_and_gives_it_back(tmp_path, monkeypatch):
+def test_at_wire_scale_rewrites_signoff_header_for_its_corner_only(tmp_path, monkeypatch):
     hdr = tmp_path / "header.spice"
     hdr.write_text("* tt wscale=2.0\n.include x.pm\n.param vdd=0.7\n.param wscale=2.0\n"
                    ".param cwire=1.5e-16\n")
@@ -427,6 +427,10 @@ def test_at_wire_scale_rewrites_signoff_header_and_gives_it_back(tmp_path, monke
         got = cm.header_text(c1)
         assert ".param wscale=1\n" in got and "wscale=2" not in got
         assert ".param cwire=1.5e-16" in got and got.startswith("* tt wscale=1\n")
+        # the process's header is left as it is: parts at 2x run beside it
+        assert os.environ["SIGNOFF_HEADER"] == str(hdr)
+        assert ".param wscale=2.0" in cm.header_text(c)
+        assert ".param wscale=1\n" in cm.header_text({**c1, "extra": 1})   # copies keep it
     assert os.environ["SIGNOFF_HEADER"] == str(hdr)
     assert ".param wscale=2.0" in cm.header_text(c)
     # an exception inside gives the header back too

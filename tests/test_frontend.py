@@ -8,6 +8,7 @@ circuits with a known answer. Three tests apply a deliberate slip to a
 copy of offset_cal.py and check that the known-answer test catches it.
 """
 import importlib.util
+import os
 import re
 import subprocess
 import sys
@@ -208,10 +209,36 @@ def test_reduce_table_log_garbled_raises():
 
 
 def test_pause_lines_alone_are_allowed():
-    log = ("1 : condition met: stop  when time = 2e-10\ndoAnalyses: pause requested\n\n"
-           "tran simulation interrupted\nError: something else\n")
-    rest = oc._PAUSE.sub("", log)
-    assert "doAnalyses" not in rest and "Error: something else" in rest
+    lines = ("1 : condition met: stop  when time = 2e-10\ndoAnalyses: pause requested\n\n"
+             "tran simulation interrupted\nError: something else\n").splitlines()
+    assert oc.is_pause_line(lines, 1)
+    assert not any(oc.is_pause_line(lines, k) for k in (0, 2, 3, 4))
+    # a doAnalyses line that is not followed by the interruption is an error
+    assert not oc.is_pause_line(["doAnalyses: bad", "Error: x"], 0)
+    assert not oc.is_pause_line(["doAnalyses: bad"], 0)
+
+
+def test_run_ngspice_allows_only_the_lines_it_is_told(tmp_path, monkeypatch):
+    """run_ngspice_cpu with a stand-in ngspice: the pause report passes only
+    with the rule, another error line never; the run's CPU comes back."""
+    fake = tmp_path / "bin"
+    fake.mkdir()
+    (fake / "ngspice").write_text("#!/bin/sh\nprintf 'doAnalyses: pause requested\\n\\n"
+                                  "tran simulation interrupted\\nUSLOCK_DONE\\n'\n")
+    (fake / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake}:{os.environ['PATH']}")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.setenv("USLOCK_SLOTS_DIR", str(tmp_path / "slots"))
+    with pytest.raises(BenchError, match="doAnalyses"):
+        cm.run_ngspice("* x\n", tmp_path / "r", "a")
+    log, cpu = cm.run_ngspice_cpu("* x\n", tmp_path / "r", "b", allowed=oc.is_pause_line)
+    assert "USLOCK_DONE" in log and 0 <= cpu < 5
+    (fake / "ngspice").write_text("#!/bin/sh\nprintf 'Error: unknown subckt\\nUSLOCK_DONE\\n'\n")
+    with pytest.raises(BenchError, match="unknown subckt"):
+        cm.run_ngspice("* x\n", tmp_path / "r", "c", allowed=oc.is_pause_line)
+    (fake / "ngspice").write_text("#!/bin/sh\necho half\n")
+    with pytest.raises(BenchError, match="USLOCK_DONE"):
+        cm.run_ngspice("* x\n", tmp_path / "r", "d")
 
 
 # ------------------------------------------------------------- draw and decks

@@ -334,6 +334,10 @@ def test_lane_bench_applies_its_draw_and_reads_it_back(monkeypatch, tmp_path, dr
         return "\n".join(log + ["USLOCK_DONE"])
 
     monkeypatch.setattr(cm, "run_ngspice", ngspice)
+    # the lane's transient takes its own CPU back too (run_ngspice_cpu)
+    monkeypatch.setattr(cm, "run_ngspice_cpu",
+                        lambda deck, folder, name, timeout_s=3600.0, allowed=None:
+                        (ngspice(deck, folder, name, timeout_s), 0.0))
     start = ({"vctrl": 0.006, "f_hz": 4e9}, "test start", 0.3, 0.1)
     monkeypatch.setattr(lane, "lane_start", lambda c, folder, parts, band, d=None: start)
     monkeypatch.setattr(lane, "ring_ic", lambda rs, t_rise_s: {})

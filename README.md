@@ -313,10 +313,16 @@ numpy, scipy, matplotlib, scikit-rf, pytest, cocotb), checks that the
 machine's OpenROAD-flow-scripts ($FLOW_HOME with its asap7 platform),
 openroad, sta and klayout are there (they are not Debian packages), calls
 `make test`, and prints the whole run's CPU time (user plus system of every
-process) and its wall time as its last line. The sign-off runs each bench
-run with one ngspice process (`USLOCK_JOBS=1`) and the flow with two
-threads, and `make signoff` starts at most 7 bench runs at once
-(`signoff run -j 7`), so no more than 8 processes run.
+process) and its wall time as its last line. `make signoff` starts every
+bench run at once (`signoff run -j 32`; the sign-off would otherwise start
+them in the locked file's row order, the flow last), and each bench runs
+its independent decks side by side (`USLOCK_JOBS=8`). What holds the
+machine to 8 simulator processes is `benches/slots.py`: every ngspice run
+(one thread each), every Icarus compile and run and the flow (two slots,
+its two threads) first waits for a free slot in a folder that every bench
+on the machine shares (`/tmp/uslock-slots-<uid>`, `$USLOCK_SLOTS_DIR`),
+the flow's and the lane's requests first (docs/notes/ci-run-order.md).
+The same holds for any bench run by hand beside a sign-off run.
 
 ## Where things are
 

@@ -41,5 +41,6 @@ that it relies on. The numbers live in `config/system.toml`.
 
 ## Simulation
 - `set num_threads=1`, one ngspice a core, time step and its maximum 1 ps (config/system.toml tstep_s; docs/notes/lane-time-step.md), fixed seeds.
+- Every simulator process (ngspice, Icarus, the flow) starts inside a slot of `benches/slots.py`: at most 8 at once on the machine, whatever runs them. A bench's parts that need nothing of each other run side by side (`characterize.in_parallel`, `common.Pool`); each part's CPU is its own thread's and its simulators' (`common.thread_cpu_seconds`).
 - Corners, models and temperature come from signoff's header (or from
   `benches/common.py` when a bench runs on its own), never from a deck.

@@ -37,7 +37,49 @@ after it the longest fault is on the critical path, and a fault on the
 model bench costs three model runs end to end. So the wall time is set by
 (a) how soon the flow gets a slot, which is the sum of every earlier run's
 CPU over the slots left beside the lane, and (b) the longest fault's
-three runs. The fix is in the benches' own cost (each bench's record and
-windows), the faults on short benches, and the `[[fault]]` entries listed
-longest first; not in the configuration's order, which signoff does not
-take.
+three runs. A first fix was in the benches' own cost (each bench's record
+and windows), the faults on short benches, and the `[[fault]]` entries
+listed longest first; not in the configuration's order, which signoff does
+not take. With those the whole CI still took 52 minutes (commit 6ed9507:
+row runs 1,946 s, the flow started at about 23 minutes, fault runs
+1,128 s after them).
+
+## The fix: every run at once, the simulators held by slots
+
+Since the sign-off takes its row runs in the locked file's order and a
+`-j` batch of them at a time, the project holds the machine's simulators
+itself, and lets the sign-off start every run at once:
+
+- `make signoff` runs `signoff run -j 32` (the row phase has 27 runs), so
+  the flow and the last benches of the locked order start at the first
+  second, not after the others.
+- `benches/slots.py`: every simulator process (each ngspice run, one
+  thread; each Icarus compile and vvp run; the flow, two slots for its
+  two threads, and each OpenSTA session) first waits for free slots in a
+  folder that every bench on the machine shares (`/tmp/uslock-slots-<uid>`).
+  There are min(cores, 8) slots. The request of highest priority goes
+  first, then the earliest: the flow (50), the lane's transient (40), the
+  lane's other runs (30), the fd bench's points (20, one after another,
+  about 600 CPU s in all), every other run 0. A request that does not fit
+  yet holds back the ones after it, so that the flow's two slots come.
+  An entry whose process has ended is dropped, so a bench killed by a
+  time-out frees its slots.
+- A bench's parts that need nothing of each other run side by side
+  (`characterize.in_parallel`, `common.Pool`, `USLOCK_JOBS=8`): the block
+  record in two steps (ring, front end, pump curves and offset table;
+  then detector, filter, hold drift, fd curve and the seeds' static
+  offsets), the 2x margin's parts the same way, the scan's record parts
+  and its five seeds' transients, the fd curve's points. The fd bench's
+  twelve sign-check points stay one after another, since each is placed
+  from what the runs before it showed (run_points).
+- Each part's CPU is its own thread's and its simulators' (wait4 of each
+  ngspice run; the process's children's for Icarus, which runs alone),
+  so the printed part costs stay each part's own.
+
+The figures do not move: each deck is the same deck, run at another
+time. Measured (schematic, tt, one run each, `USLOCK_JOBS=8`, beside
+each other and a pytest run, commit of this note against the CI run of
+6ed9507): the model bench's 71 figures, the scan's, the ring's and the
+offdac's (every figure but their own times) equal to the last digit.
+The model bench took 193 s of wall time for 360 CPU s (about 350 s
+before: one deck at a time).
