@@ -99,11 +99,14 @@ MISMATCH_SEED = 1        # the lane's fixed seed, the same at every corner (one 
 MODEL_JTOL_F_HZ = 1e6
 
 
-# Simulator slot priorities (benches/slots.py: higher first). The lane
-# bench's chain is the longest of the sign-off's ngspice runs (its record's
-# longest part, the closed loop, then a transient of about 600 CPU s), so
-# its runs go before the other benches' and its transient before its own
-# record's; the flow (benches/flow.py) goes first of all.
+# Simulator slot priorities (benches/slots.py: higher first): the flow 50
+# (benches/flow.py, its two slots for about ten minutes); the ring and logic
+# benches 45 (short, with the sign-off's 15-minute time-outs: first, so the
+# long benches do not hold every slot past them); the lane's transient 40
+# and its other runs 30 (its chain is the longest of the ngspice runs: the
+# record's longest part, the closed loop, then a transient of about 600 CPU
+# s); the fd bench 20 (twelve points one after another, about 600 CPU s);
+# every other run 0, served in the order asked.
 LANE_PRIORITY = 30
 LANE_TRAN_PRIORITY = 40
 

@@ -676,7 +676,14 @@ def run_closed_loop(*, record: dict, folder: Path) -> dict:
     return data
 
 
+# Simulator slot priority (benches/slots.py; benches/lane.py has the scale):
+# the logic bench is short (about 20 CPU s) and the sign-off gives it 15
+# minutes: ahead of the long benches' runs.
+LOGIC_PRIORITY = 45
+
+
 def main(argv=None) -> int:
+    cm.BENCH_PRIORITY = LOGIC_PRIORITY
     ap = argparse.ArgumentParser(description="the logic bench (RTL in Icarus around the model)")
     ap.add_argument("--write-cases", action="store_true",
                     help="regenerate the case records in tests/cases/logic/ and stop")

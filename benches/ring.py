@@ -912,11 +912,20 @@ def ring_ic(c: dict, band: int, vctrl: float, folder: Path, phase: float = 0.0,
             for k in STAGE_NODES + OUT_NODES + VAR_NODES}
 
 
+# Simulator slot priority (benches/slots.py; benches/lane.py has the scale):
+# the ring bench is short (about 100 CPU s) and the sign-off gives it 15
+# minutes, so its runs go before the long benches' (lane, fd), which would
+# otherwise hold every slot for its first quarter of an hour.
+RING_PRIORITY = 45
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default=None, help="tt, slow or fast (default: SIGNOFF_* env, else tt)")
     args = ap.parse_args(argv)
     t_start = time.time()
+    import benches.common as cm
+    cm.BENCH_PRIORITY = RING_PRIORITY
     try:
         c = corner(args.corner)
         tag = f"{c['name']}_w{c['wscale']:g}"

@@ -321,7 +321,8 @@ machine to 8 simulator processes is `benches/slots.py`: every ngspice run
 (one thread each), every Icarus compile and run and the flow (two slots,
 its two threads) first waits for a free slot in a folder that every bench
 on the machine shares (`/tmp/uslock-slots-<uid>`, `$USLOCK_SLOTS_DIR`),
-the flow's and the lane's requests first (docs/notes/ci-run-order.md).
+the flow's first, then the short ring and logic benches', then the lane's
+(docs/notes/ci-run-order.md).
 The same holds for any bench run by hand beside a sign-off run.
 
 ## Where things are

@@ -58,10 +58,16 @@ itself, and lets the sign-off start every run at once:
   two threads, and each OpenSTA session) first waits for free slots in a
   folder that every bench on the machine shares (`/tmp/uslock-slots-<uid>`).
   There are min(cores, 8) slots. The request of highest priority goes
-  first, then the earliest: the flow (50), the lane's transient (40), the
-  lane's other runs (30), the fd bench's points (20, one after another,
-  about 600 CPU s in all), every other run 0. A request that does not fit
-  yet holds back the ones after it, so that the flow's two slots come.
+  first, then the earliest: the flow (50); the ring and logic benches (45:
+  short, and the sign-off gives them 15 minutes); the lane's transient
+  (40); the lane's other runs (30); the fd bench's points (20, one after
+  another, about 600 CPU s in all); every other run 0. A request that does
+  not fit yet holds back the ones after it, so that the flow's two slots
+  come.
+- A first try without the ring's and logic's priority (flow, lane and fd
+  first) was stopped after 11.5 minutes: the flow, the three lanes and the
+  three fd runs held all eight slots from the start, and the six ring runs
+  had not run a deck, against their 15-minute time-out.
   An entry whose process has ended is dropped, so a bench killed by a
   time-out frees its slots.
 - A bench's parts that need nothing of each other run side by side
