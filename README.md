@@ -40,9 +40,12 @@ model's timing margin and jitter tolerance are estimates, with the jitter
 and noise they assume printed beside them (`timing_*` lines).
 
 Runs (each at tt, slow and fast), all from one whole CI run, `bash
-.ci/run` on a clean clone of commit 6ed9507 with an empty HOME (the
+.ci/run` on a clean clone of commit 6155210 with an empty HOME (the
 sign-off's own runs of each bench; its table is
-`build/signoff/uslock/spec/table.md`):
+`build/signoff/uslock/spec/table.md`). Every figure of that run equals,
+to its last digit, the same run's figure on commit 6ed9507 (its costs
+aside): the decks are the same, run side by side instead of one after
+another (docs/notes/ci-run-order.md).
 - **lane**: `python3 -m benches.lane --bench lane --corner C` (seed 1; the
   model part, then the whole transistor lane with the logic's codes);
 - **model**: its first part alone, `python3 -m benches.lane --bench model
@@ -201,21 +204,21 @@ sign-off's words, then the fault runs' CPU seconds at tt / slow / fast):
   25f): caught by spec:relock: 2000 ns (at most 300) at tt; 3 values from
   2000 to 2000, 3 outside (2000 ns is the closed loop's window, printed as
   a lower bound: no relock within it; docs/notes/fault-lpf-ccm-unit.md); model bench,
-  347 / 365 / 408 CPU s;
+  287 / 374 / 334 CPU s;
 - `flow-route-iterations` (the detailed router capped at two passes):
   caught by spec:flow_violations: 62 markers (at most 0) at tt; the flow,
-  1020 CPU s;
+  981 CPU s;
 - `vco-coupling-cap` (the varactors' coupling capacitor of vco_cell
   written 5.5f for 55f: every band far above 4 GHz): caught by
   spec:band_headroom_below: -94.617 % (at least 8) at fast; 3 values from
   -94.617 to -14.795, 3 outside (docs/notes/fault-vco-coupling-cap.md);
-  ring bench, 83 / 108 / 76 CPU s;
+  ring bench, 75 / 72 / 80 CPU s;
 - `logic-band-window` (band_search counts one reference cycle too many):
   caught by spec:logic_failures: 2 cases (at most 0) at tt; logic bench,
-  21 CPU s.
+  15 CPU s.
 The ring fault replaces the earlier circuit fault on the offset DAC
 (offdac-segment-weight), whose row needed the 20-seed offdac bench at each
-corner in sequence after every other run. The ring bench now prints the
+corner after every other run. The ring bench now prints the
 headroom as measured when 4 GHz lies outside even the chosen band
 (negative on that side) and ends there, so that such a ring gives the row
 a value instead of stopping.
@@ -230,37 +233,57 @@ nearest 4 GHz at the power-up loop voltage, which at fast has 6.0 % below
 4 GHz where the ring bench's best band has 17.7 %
 (docs/notes/band-choice-headroom.md). The pending list also holds the
 CI's own aim while it is missed (ci.cost, below) and the open findings of
-the cost work (fd.*, scan.*, bench.ngspice_runner), each with its reason.
+the cost work (fd.*, scan.*), each with its reason.
 
-Cost (CPU seconds of each bench run as it prints them, `cpu_s`: the bench
-and every ngspice run it waited for; from the same CI run, one ngspice
-thread a bench run, up to 7 bench runs at once, nothing else running on
-the machine):
+Cost, from the same CI run: every bench run started at once, each
+ngspice run with one thread, at most 8 simulator processes on the
+machine at a time (benches/slots.py), nothing else running on it.
 
-| bench | tt | slow | fast | what it holds |
-|---|---|---|---|---|
-| lane | 927 | 935 | 943 | the model part, then the lane's transient (611 / 596 / 582 CPU s, 1.88 / 1.88 / 1.83 CPU s a simulated bit, 318 bits) |
-| model | 333 | 366 | 366 | the block record, the logic on the model, the model's figures |
-| model at wscale 2 | 159 | 164 | 173 | the timing margin alone: the ring and its phase buffers at 2x, the rest at 1x |
-| scan | 453 | 479 | 487 | the record's parts the bathtub reads, five scan transients (nominal, seeds 1 to 4), the bathtub |
-| fd | 614 | 595 | 591 | twelve offsets, each window ended once two crossings came (docs/notes/fd-adaptive-windows.md) |
-| offdac | 545 | 533 | 407 | 20 seeds (docs/notes/offdac-table-copies.md) |
-| ring | 98 | 102 | 97 | band table, tuning curve, bisection |
-| ring at wscale 2 | 98 | 91 | 82 | the same at doubled wires |
+<!-- generated: cost -->
+<!-- made by scripts/results_tables.py; do not edit by hand -->
+CPU seconds of each bench run (its `cpu_s` line: the bench and every simulator it waited for), CI run of 6155210:
 
-Run once: the flow 1108 (two threads; docs/flow.md), the logic bench 19,
-the channel 1; the faults' runs 2430 in all (above). The sign-off's row
-runs took 1946 s of wall time and its fault runs 1128 s after them. The
-whole CI run, `.ci/run` on a clean clone with an empty HOME, the four
-faults included: **13,308 CPU s (3.70 CPU-hours) in 3,142 s of wall time
-(52 minutes)** on this machine's 8 cores (`.ci/run`'s last line, `CI CPU:
-...`), against the aim of at most 40 minutes and 4 CPU-hours (aiming at 30
-and 3): the CPU-hours met, the wall time not, and on the pending list as
-ci.cost. What sets the wall time (docs/notes/ci-run-order.md): the
-sign-off starts the row runs in the locked file's row order, so the flow
-starts last of them, and the faults start only after every row run, each
-fault's corners in sequence; the model bench's three runs for lpf-ccm-unit
-and the flow's two runs end the CI.
+| bench | tt | slow | fast | tt_wscale_2.0 | slow_wscale_2.0 | fast_wscale_2.0 |
+|---|---|---|---|---|---|---|
+| channel | 6 | - | - | - | - | - |
+| fd | 612 | 580 | 595 | - | - | - |
+| flow | 1142 | - | - | - | - | - |
+| lane | 1002 | 1012 | 1012 | - | - | - |
+| logic | 23 | - | - | - | - | - |
+| model | 374 | 400 | 378 | 180 | 191 | 183 |
+| offdac | 576 | 621 | 494 | - | - | - |
+| ring | 127 | 121 | 112 | 118 | 147 | 129 |
+| scan | 466 | 609 | 437 | - | - | - |
+| fault flow-route-iterations (flow) | 981 | - | - | - | - | - |
+| fault logic-band-window (logic) | 15 | - | - | - | - | - |
+| fault lpf-ccm-unit (model) | 287 | 374 | 334 | - | - | - |
+| fault vco-coupling-cap (ring) | 75 | 72 | 80 | - | - | - |
+
+All row runs: 11649 CPU s; the faults' runs: 2219 CPU s.
+<!-- generated: end -->
+
+What each bench run holds: lane, the model part, then the lane's
+transient (631 / 632 / 622 CPU s, 318 bits); model, the block record, the
+logic on the model, the model's figures; model at wscale 2, the timing
+margin alone (the ring and its phase buffers at 2x, the rest at 1x);
+scan, the record's parts the bathtub reads, five scan transients
+(nominal, seeds 1 to 4), the bathtub; fd, twelve offsets, each window
+ended once two crossings came (docs/notes/fd-adaptive-windows.md);
+offdac, 20 seeds (docs/notes/offdac-table-copies.md); ring, band table,
+tuning curve, bisection.
+
+The sign-off's row runs took 1,548 s of wall time and its fault runs
+587 s after them (the faults' corners side by side). The whole CI run,
+`.ci/run` on a clean clone with an empty HOME, the four faults included:
+**13,981 CPU s (3.88 CPU-hours) in 2,199 s of wall time (37 minutes)** on
+this machine's 8 cores (`.ci/run`'s last line, `CI CPU: ...`), within the
+limit of 40 minutes and 4 CPU-hours; the aim of 30 minutes and 3
+CPU-hours is not met (ci.cost on the pending list). The earlier run of
+6ed9507, one bench run after another in the locked file's order (`-j 7`),
+took 3,142 s and 13,308 CPU s: the flow started last of the row runs and
+the faults' corners ran in sequence (docs/notes/ci-run-order.md). What
+ends the CI now: the row runs' last model benches (about 27 minutes in),
+then the layout fault's flow (about 10 minutes on two threads).
 
 The eye at the limiting amplifier's output at slow and the model's eye
 against it (`python3 scripts/plot_eye.py` and `python3
@@ -285,7 +308,7 @@ every corner against the specification's limits, locked in
 **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that all that failed
 stands on the pending list; it is not a sign-off.
 
-Status: the last whole CI run on a clean clone, of commit 6ed9507, ended
+Status: the last whole CI run on a clean clone, of commit 6155210, ended
 **SIGNOFF OPEN** (exit 0): spec OPEN (only the margin scan's two rows
 failed, both on the pending list as out of reach), lock PASS, faults 4 of
 4 caught. It is not signed off.

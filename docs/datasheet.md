@@ -7,10 +7,11 @@ layout (the stock OpenROAD flow).
 
 **Where the figures come from.** Unless a line says otherwise, every
 measured figure on this page is from one whole CI run: `bash .ci/run` on a clean clone of
-commit 6ed9507 with an empty HOME, which ran `make test` and in it
+commit 6155210 with an empty HOME, which ran `make test` and in it
 `signoff run signoff/uslock.toml` (each bench at tt, slow and fast; its
-table is `build/signoff/uslock/spec/table.md` in that clone). Each figure
-is marked with its source:
+table is `build/signoff/uslock/spec/table.md` in that clone; every figure
+of it equals the earlier run of 6ed9507's to the last digit, the costs
+aside). Each figure is marked with its source:
 - **schematic**: transistor level, ngspice 45, ASAP7 BSIM-CMG, 1 ps
   maximum step;
 - **model**: the Python model on the block record that the same run
@@ -210,7 +211,7 @@ carry their routes' estimate x wscale (docs/wire-loads.md):
 ## 4. Electrical characteristics
 
 All rows of the specification (the locked limits file), with the figures
-of the whole CI run of commit 6ed9507 as the README's results tables give
+of the whole CI run of commit 6155210 as the README's results tables give
 them. "Bench" is the sign-off bench that made the figure. Where a row is
 judged at one corner, the other corners' figures are in parentheses, for
 information.
@@ -460,7 +461,7 @@ at the loop nodes' voltages, and takes each code's phase where the two
 cancel; each phase's average is one balanced 24-bit stretch of the PRBS7
 period between quiet points, scaled to the period's transition density
 (docs/notes/scan-cost.md). Shift of the end codes from code 32 (UI; whole
-CI run of commit 6ed9507):
+CI run of commit 6155210):
 
 | circuit | tt: code 0 / code 63 | slow | fast |
 |---|---|---|---|
@@ -517,7 +518,7 @@ not close the eye at the la input. The map over both DACs is written to
 
 Supply energy from the pads to the 1:4 outputs, clock path included: the
 lane's vdd current over the compared bits (schematic, lane bench, whole CI
-run of commit 6ed9507):
+run of commit 6155210):
 
 | corner | energy (pJ/bit) | limit |
 |---|---|---|
@@ -562,14 +563,14 @@ holds.
   capacitance; every transistor figure is without it. No block or lane
   bench has been run with junction areas, so how far the figures would move
   is not known (docs/junctions.md). On the pending list.
-- **CI cost**: the whole CI run took 3,142 s of wall time and 13,308 CPU s
-  (3.70 CPU-hours) on this machine's 8 cores, against the aim of at most
-  40 minutes and 4 CPU-hours (aiming at 30 minutes and 3 CPU-hours): the
-  CPU-hours met, the wall time not (pending, ci.cost). The sign-off starts
-  its row runs in the locked file's order, so the flow starts last, and
-  the faults only after every row run with each fault's corners in
-  sequence: the model bench's three runs for lpf-ccm-unit end the CI
-  (docs/notes/ci-run-order.md).
+- **CI cost**: the whole CI run took 2,199 s of wall time and 13,981 CPU s
+  (3.88 CPU-hours) on this machine's 8 cores: within the limit of 40
+  minutes and 4 CPU-hours, not the aim of 30 minutes and 3 CPU-hours
+  (pending, ci.cost). Every bench run starts at once and the machine's
+  simulator slots (benches/slots.py) hold it to 8 simulator processes;
+  the row runs took 1,548 s and the faults 587 s after them
+  (docs/notes/ci-run-order.md; the README's cost table by bench and
+  corner).
 - **Thin setup slack at slow**: flow_setup_slow is +0.027 ns (routed
   layout, OpenSTA, 5 % derate); its worst path is the divider's bit used as
   data through the word clock's tree (docs/flow.md). The flow's LVS is not
