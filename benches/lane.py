@@ -26,7 +26,9 @@ model at a wire scale other than 1 (signoff's timing_margin_2x row,
   (model.acquire.expected_offset_code); no fd curve, hold drift, closed
   loop or jitter tolerance. Prints timing_margin_ui, os_code_by_rule, its
   terms and a line naming each part's wire scale.
-lane: the same, then the whole transistor lane with those codes. Its start:
+lane: the same without the seeds' static offsets, the timing margin and the
+  jitter tolerance (the model bench's; the lane reads none of them), then the
+  whole transistor lane with those codes. Its start:
   the loop voltage bisected on the ring bench to within 0.02 % of 4 GHz in
   the band the logic chose (the record's bisection when that is the
   record's tune_band; benches/characterize.py bisect_in_band otherwise);
@@ -482,14 +484,19 @@ def _call(fn_name, modules, *args):
     return fn(*args)
 
 
-def model_part(c: dict, folder: Path, seed: int, run: str, cost: dict) -> dict:
+def model_part(c: dict, folder: Path, seed: int, run: str, cost: dict,
+               for_lane: bool = False) -> dict:
     """The record, the logic closed around the model, and the model's
-    figures. Returns {'record', 'extras', 'loop', 'eye', 'margin', 'jtol', 'draw'}."""
+    figures. Returns {'record', 'extras', 'loop', 'eye', 'margin', 'jtol', 'draw'}.
+    FOR_LANE (the lane bench): without the seeds' static offsets, the timing
+    margin and the jitter tolerance ('margin' and 'jtol' None): the lane
+    reads the record, the logic's codes and the model's eye, and the model
+    bench prints those figures."""
     from model import params
     with ch.Part("mismatch draw", cost):
         draw = ch.lane_draw(c, seed)
-    rec, extras = ch.record_for(c, folder, seed, run, cost, draw, seeds=True)
-    seeds = extras["seeds"]
+    rec, extras = ch.record_for(c, folder, seed, run, cost, draw, seeds=not for_lane)
+    seeds = extras.get("seeds")
     path = folder / f"record_{c['name']}.toml"
     params.dump(rec, path, header=ch.RECORD_HEADER.format(corner=c["name"], seed=seed, run=run))
     print(f"# block record: {path}", flush=True)
@@ -501,8 +508,10 @@ def model_part(c: dict, folder: Path, seed: int, run: str, cost: dict) -> dict:
     with ch.Part("model", cost):
         from model import budget, jtol, pda
         e = pda.eye(rec)
-        m = budget.timing_margin(rec, e, int(loop["os_code"]), seeds)
-        j = jtol.jtol_uipp(rec, float(m["margin_ui"]), MODEL_JTOL_F_HZ)
+        m = j = None
+        if not for_lane:
+            m = budget.timing_margin(rec, e, int(loop["os_code"]), seeds)
+            j = jtol.jtol_uipp(rec, float(m["margin_ui"]), MODEL_JTOL_F_HZ)
     return {"record": rec, "extras": extras, "loop": loop, "eye": e, "margin": m, "jtol": j,
             "draw": draw}
 
@@ -656,8 +665,12 @@ def print_model(mp: dict) -> None:
             print(f"# {name}: not within the closed loop's window of {v:g} {unit} ({why}); "
                   "printed as that window, a lower bound", flush=True)
         cm.figure(name, v, fmt)
-    cm.figure("timing_margin_ui", float(m["margin_ui"]), "{:.4f}")
-    cm.figure("jtol_1mhz_uipp", float(j["jtol_uipp"]), "{:.4f}")
+    if m is not None:
+        cm.figure("timing_margin_ui", float(m["margin_ui"]), "{:.4f}")
+        cm.figure("jtol_1mhz_uipp", float(j["jtol_uipp"]), "{:.4f}")
+    else:
+        print("# not run here: the seeds' static offsets, the timing margin and the jitter "
+              "tolerance (the model bench's figures; the lane reads none of them)", flush=True)
     cm.figure("band", int(loop["band"]), "{:d}")
     cm.figure("os_code", int(loop["os_code"]), "{:d}")
     for idle, ns in sorted((loop.get("relock_ns_by_idle") or {}).items(), key=lambda kv: float(kv[0])):
@@ -671,7 +684,7 @@ def print_model(mp: dict) -> None:
     cm.figure("model_eye_height_mv", float(e["height_v"]) * 1e3, "{:.1f}")
     for k, v in pump_hold_figures(mp["record"]).items():
         cm.figure(k, v, "{:.4g}")
-    for k, v in sorted(m.items()):
+    for k, v in sorted((m or {}).items()):
         if k != "margin_ui" and isinstance(v, (int, float)) and not isinstance(v, bool) \
                 and math.isfinite(float(v)):
             cm.figure(f"timing_{k}", float(v))
@@ -833,7 +846,7 @@ def main(argv=None) -> int:
             cm.figure(f"cpu_{k.replace(' ', '_')}_s", v, "{:.1f}")
         return 0
     else:
-        mp = model_part(c, folder, seed, run, cost)
+        mp = model_part(c, folder, seed, run, cost, for_lane=args.bench == "lane")
         print_model(mp)
         if args.bench == "model":
             for k, v in cost.items():

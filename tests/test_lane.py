@@ -4,6 +4,7 @@ edges, bits compared from output bit 40 to the end, errors, settle measured
 (never printed from the configuration), the la eye labelled by the bits
 sent, energy, I/Q phase and the model comparison; garbled input raises."""
 import io
+from pathlib import Path
 from contextlib import redirect_stdout
 
 import numpy as np
@@ -274,7 +275,7 @@ def test_model_bench_at_doubled_wires_runs_the_margin_alone(monkeypatch, tmp_pat
     called = []
     monkeypatch.setattr(lane, "margin_part", lambda *a: called.append("margin") or _fake_margin())
 
-    def no_model(*a):
+    def no_model(*a, **kw):
         called.append("model")
         raise BenchError("model_part stands in here")
     monkeypatch.setattr(lane, "model_part", no_model)
@@ -298,3 +299,27 @@ def test_print_margin_refuses_a_margin_that_is_not_finite():
         with pytest.raises(BenchError):
             with redirect_stdout(io.StringIO()):
                 lane.print_margin(_fake_margin(bad))
+
+
+def test_lane_bench_leaves_the_margin_to_the_model_bench(monkeypatch, capsys):
+    """The lane bench's model part asks for no seeds' offsets and prints no
+    timing margin or jitter tolerance; the model bench prints both."""
+    seen = []
+
+    def fake_record(c, folder, seed, run, cost, draw, seeds=False):
+        seen.append(seeds)
+        raise BenchError("record stands in here")
+    monkeypatch.setattr(lane.ch, "lane_draw", lambda c, s: {"draws": {}, "groups": {}})
+    monkeypatch.setattr(lane.ch, "record_for", fake_record)
+    for for_lane, want in ((True, False), (False, True)):
+        with pytest.raises(BenchError, match="stands in"):
+            lane.model_part(lane.cm.corner("tt"), Path("/nonexistent"), 1, "run", {}, for_lane=for_lane)
+        assert seen[-1] is want
+    mp = {"loop": {"relock_ns": 70.0, "relock_window_ns": 2000.0, "cold_acquisition_us": 4.7,
+                   "cold_window_us": 20.0, "band": 9, "os_code": 36},
+          "margin": None, "jtol": None, "eye": {"height_v": 0.5}, "record": {}}
+    monkeypatch.setattr(lane, "pump_hold_figures", lambda rec: {})
+    lane.print_model(mp)
+    out = capsys.readouterr().out
+    assert "timing_margin_ui" not in out and "jtol_1mhz_uipp" not in out
+    assert "relock_ns = 70.0" in out and "the model bench's figures" in out
