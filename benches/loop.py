@@ -10,7 +10,9 @@
     loop (leakage, drift, power-up), with the common mode as the circuit
     sets it, which this bench's decks pinned or did not model.
 (b) cpdac: current per code (64 operating points, each relaxed by a short
-    transient: docs/notes/loop-cpdac-op.md), monotonic, full scale; the
+    transient: docs/notes/loop-cpdac-op.md), monotonic, full scale, the DNL
+    at the 31 -> 32 carry and the worst (benches/cpdac.py transfer; that
+    bench also runs the mismatch seeds); the
     sampling-phase shift of its end codes against the PLL pump's detector
     gain, density x up current (the PLL pump's up current from
     benches/pump.py at vctrl = 0, nominal).
@@ -32,6 +34,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import common as C  # noqa: E402
 from benches import pump as P  # noqa: E402
+from benches import cpdac as D  # noqa: E402
 
 EDGE = 15e-12
 
@@ -141,16 +144,20 @@ def main(argv=None):
 
     # (b) cpdac
     lg = logs["cpdac"]
-    ic = np.array([C.meas(lg, f"i{k}") for k in range(64)])
+    ic = np.array(D.currents_from_log(lg))
+    tr = D.transfer(ic)
     steps = np.diff(ic)
-    lsb = (ic[63] - ic[0]) / 63
+    lsb = tr["lsb"]
     fig("cpdac_lsb_na", lsb * 1e9)
     fig("cpdac_fs_pos_ua", ic[63] * 1e6)
     fig("cpdac_fs_neg_ua", ic[0] * 1e6)
     fig("cpdac_zero_pa", ic[32] * 1e12)
-    fig("cpdac_nonmonotonic_steps", float(np.sum(steps <= 0)))
+    fig("cpdac_nonmonotonic_steps", float(tr["nonmonotonic"]))
     fig("cpdac_max_step_lsb", float(steps.max() / lsb))
     fig("cpdac_min_step_lsb", float(steps.min() / lsb))
+    fig("cpdac_carry_dnl_lsb", tr["carry_dnl"])
+    fig("cpdac_worst_dnl_lsb", tr["worst_dnl"])
+    fig("cpdac_worst_dnl_step", float(tr["worst_step"]))
     # phase shift that the PLL settles to: the pump cancels the DAC current
     fig("cpdac_phase_pos_ui", -ic[63] / slope)
     fig("cpdac_phase_neg_ui", -ic[0] / slope)

@@ -55,15 +55,82 @@
 *   (vbt and rscale alike); rscale moves every resistor together.
 .subckt cpdac cs5 cs4 cs3 cs2 cs1 cs0 out_p out_n vbt vdd vss
 * ---- reference: one PLL-pump tail unit on vbt (nmos_lvt 1 fin, 16k: the pump's
-* rdeg), ~8 uA, into the degenerated PMOS diode, copied into the NMOS diode
+* rdeg) into the PMOS diode of 12 cells, copied by 12 PMOS cells into the
+* NMOS diode of 12 cells; every cell 8 fins with its own 150k resistor
 Ndac_t vgp vbt sdt vss nmos_lvt l=20n nfin=1
 Rdac_t sdt vss {16k*rscale}
-Ndio_p vgp vgp sdp vdd pmos_lvt l=20n nfin=100
-Rdio_p vdd sdp {12k*rscale}
-Ncpy_p vgn vgp scp vdd pmos_lvt l=20n nfin=100
-Rcpy_p vdd scp {12k*rscale}
-Ndio_n vgn vgn sdn vss nmos_lvt l=20n nfin=100
-Rdio_n sdn vss {12k*rscale}
+Ndio_p_c00 vgp vgp sdp_c00 vdd pmos_lvt l=20n nfin=8
+Rdio_p_c00 vdd sdp_c00 {150k*rscale}
+Ndio_p_c01 vgp vgp sdp_c01 vdd pmos_lvt l=20n nfin=8
+Rdio_p_c01 vdd sdp_c01 {150k*rscale}
+Ndio_p_c02 vgp vgp sdp_c02 vdd pmos_lvt l=20n nfin=8
+Rdio_p_c02 vdd sdp_c02 {150k*rscale}
+Ndio_p_c03 vgp vgp sdp_c03 vdd pmos_lvt l=20n nfin=8
+Rdio_p_c03 vdd sdp_c03 {150k*rscale}
+Ndio_p_c04 vgp vgp sdp_c04 vdd pmos_lvt l=20n nfin=8
+Rdio_p_c04 vdd sdp_c04 {150k*rscale}
+Ndio_p_c05 vgp vgp sdp_c05 vdd pmos_lvt l=20n nfin=8
+Rdio_p_c05 vdd sdp_c05 {150k*rscale}
+Ndio_p_c06 vgp vgp sdp_c06 vdd pmos_lvt l=20n nfin=8
+Rdio_p_c06 vdd sdp_c06 {150k*rscale}
+Ndio_p_c07 vgp vgp sdp_c07 vdd pmos_lvt l=20n nfin=8
+Rdio_p_c07 vdd sdp_c07 {150k*rscale}
+Ndio_p_c08 vgp vgp sdp_c08 vdd pmos_lvt l=20n nfin=8
+Rdio_p_c08 vdd sdp_c08 {150k*rscale}
+Ndio_p_c09 vgp vgp sdp_c09 vdd pmos_lvt l=20n nfin=8
+Rdio_p_c09 vdd sdp_c09 {150k*rscale}
+Ndio_p_c10 vgp vgp sdp_c10 vdd pmos_lvt l=20n nfin=8
+Rdio_p_c10 vdd sdp_c10 {150k*rscale}
+Ndio_p_c11 vgp vgp sdp_c11 vdd pmos_lvt l=20n nfin=8
+Rdio_p_c11 vdd sdp_c11 {150k*rscale}
+Ncpy_p_c00 vgn vgp scp_c00 vdd pmos_lvt l=20n nfin=8
+Rcpy_p_c00 vdd scp_c00 {150k*rscale}
+Ncpy_p_c01 vgn vgp scp_c01 vdd pmos_lvt l=20n nfin=8
+Rcpy_p_c01 vdd scp_c01 {150k*rscale}
+Ncpy_p_c02 vgn vgp scp_c02 vdd pmos_lvt l=20n nfin=8
+Rcpy_p_c02 vdd scp_c02 {150k*rscale}
+Ncpy_p_c03 vgn vgp scp_c03 vdd pmos_lvt l=20n nfin=8
+Rcpy_p_c03 vdd scp_c03 {150k*rscale}
+Ncpy_p_c04 vgn vgp scp_c04 vdd pmos_lvt l=20n nfin=8
+Rcpy_p_c04 vdd scp_c04 {150k*rscale}
+Ncpy_p_c05 vgn vgp scp_c05 vdd pmos_lvt l=20n nfin=8
+Rcpy_p_c05 vdd scp_c05 {150k*rscale}
+Ncpy_p_c06 vgn vgp scp_c06 vdd pmos_lvt l=20n nfin=8
+Rcpy_p_c06 vdd scp_c06 {150k*rscale}
+Ncpy_p_c07 vgn vgp scp_c07 vdd pmos_lvt l=20n nfin=8
+Rcpy_p_c07 vdd scp_c07 {150k*rscale}
+Ncpy_p_c08 vgn vgp scp_c08 vdd pmos_lvt l=20n nfin=8
+Rcpy_p_c08 vdd scp_c08 {150k*rscale}
+Ncpy_p_c09 vgn vgp scp_c09 vdd pmos_lvt l=20n nfin=8
+Rcpy_p_c09 vdd scp_c09 {150k*rscale}
+Ncpy_p_c10 vgn vgp scp_c10 vdd pmos_lvt l=20n nfin=8
+Rcpy_p_c10 vdd scp_c10 {150k*rscale}
+Ncpy_p_c11 vgn vgp scp_c11 vdd pmos_lvt l=20n nfin=8
+Rcpy_p_c11 vdd scp_c11 {150k*rscale}
+Ndio_n_c00 vgn vgn sdn_c00 vss nmos_lvt l=20n nfin=8
+Rdio_n_c00 sdn_c00 vss {150k*rscale}
+Ndio_n_c01 vgn vgn sdn_c01 vss nmos_lvt l=20n nfin=8
+Rdio_n_c01 sdn_c01 vss {150k*rscale}
+Ndio_n_c02 vgn vgn sdn_c02 vss nmos_lvt l=20n nfin=8
+Rdio_n_c02 sdn_c02 vss {150k*rscale}
+Ndio_n_c03 vgn vgn sdn_c03 vss nmos_lvt l=20n nfin=8
+Rdio_n_c03 sdn_c03 vss {150k*rscale}
+Ndio_n_c04 vgn vgn sdn_c04 vss nmos_lvt l=20n nfin=8
+Rdio_n_c04 sdn_c04 vss {150k*rscale}
+Ndio_n_c05 vgn vgn sdn_c05 vss nmos_lvt l=20n nfin=8
+Rdio_n_c05 sdn_c05 vss {150k*rscale}
+Ndio_n_c06 vgn vgn sdn_c06 vss nmos_lvt l=20n nfin=8
+Rdio_n_c06 sdn_c06 vss {150k*rscale}
+Ndio_n_c07 vgn vgn sdn_c07 vss nmos_lvt l=20n nfin=8
+Rdio_n_c07 sdn_c07 vss {150k*rscale}
+Ndio_n_c08 vgn vgn sdn_c08 vss nmos_lvt l=20n nfin=8
+Rdio_n_c08 sdn_c08 vss {150k*rscale}
+Ndio_n_c09 vgn vgn sdn_c09 vss nmos_lvt l=20n nfin=8
+Rdio_n_c09 sdn_c09 vss {150k*rscale}
+Ndio_n_c10 vgn vgn sdn_c10 vss nmos_lvt l=20n nfin=8
+Rdio_n_c10 sdn_c10 vss {150k*rscale}
+Ndio_n_c11 vgn vgn sdn_c11 vss nmos_lvt l=20n nfin=8
+Rdio_n_c11 sdn_c11 vss {150k*rscale}
 * ---- complements of the code bits
 Ninvp_0 csb0 cs0 vdd vdd pmos_lvt l=20n nfin=1
 Ninvn_0 csb0 cs0 vss vss nmos_lvt l=20n nfin=1
@@ -77,67 +144,328 @@ Ninvp_4 csb4 cs4 vdd vdd pmos_lvt l=20n nfin=1
 Ninvn_4 csb4 cs4 vss vss nmos_lvt l=20n nfin=1
 Ninvp_5 csb5 cs5 vdd vdd pmos_lvt l=20n nfin=1
 Ninvn_5 csb5 cs5 vss vss nmos_lvt l=20n nfin=1
-* ---- bit 0: +2^0 u (source into out_p, sink from out_n while cs0 = 1)
-Rp_0 vdd sp0 {1.2meg*rscale}
-Nsrc_0 xp0 vgp sp0 vdd pmos_lvt l=20n nfin=1
+* ---- bit 0: +2^0 u, 1 unit cell(s) a side (source into out_p, sink from out_n while cs0 = 1)
+Rsrc_b0c00 vdd sp_b0c00 {1.16meg*rscale}
+Nsrc_b0c00 xp0 vgp sp_b0c00 vdd pmos_lvt l=20n nfin=1
 Npo_0 out_p csb0 xp0 vdd pmos_lvt l=20n nfin=1
 Npd_0 vss cs0 xp0 vdd pmos_lvt l=20n nfin=1
 Nno_0 out_n cs0 xn0 vss nmos_lvt l=20n nfin=1
 Nnd_0 vdd csb0 xn0 vss nmos_lvt l=20n nfin=1
-Nsnk_0 xn0 vgn sn0 vss nmos_lvt l=20n nfin=1
-Rn_0 sn0 vss {1.2meg*rscale}
-* ---- bit 1: +2^1 u
-Rp_1 vdd sp1 {600k*rscale}
-Nsrc_1 xp1 vgp sp1 vdd pmos_lvt l=20n nfin=2
+Nsnk_b0c00 xn0 vgn sn_b0c00 vss nmos_lvt l=20n nfin=1
+Rsnk_b0c00 sn_b0c00 vss {1.16meg*rscale}
+* ---- bit 1: +2^1 u, 2 unit cell(s) a side (source into out_p, sink from out_n while cs1 = 1)
+Rsrc_b1c00 vdd sp_b1c00 {1.16meg*rscale}
+Nsrc_b1c00 xp1 vgp sp_b1c00 vdd pmos_lvt l=20n nfin=1
+Rsrc_b1c01 vdd sp_b1c01 {1.16meg*rscale}
+Nsrc_b1c01 xp1 vgp sp_b1c01 vdd pmos_lvt l=20n nfin=1
 Npo_1 out_p csb1 xp1 vdd pmos_lvt l=20n nfin=1
 Npd_1 vss cs1 xp1 vdd pmos_lvt l=20n nfin=1
 Nno_1 out_n cs1 xn1 vss nmos_lvt l=20n nfin=1
 Nnd_1 vdd csb1 xn1 vss nmos_lvt l=20n nfin=1
-Nsnk_1 xn1 vgn sn1 vss nmos_lvt l=20n nfin=2
-Rn_1 sn1 vss {600k*rscale}
-* ---- bit 2: +2^2 u
-Rp_2 vdd sp2 {300k*rscale}
-Nsrc_2 xp2 vgp sp2 vdd pmos_lvt l=20n nfin=4
+Nsnk_b1c00 xn1 vgn sn_b1c00 vss nmos_lvt l=20n nfin=1
+Rsnk_b1c00 sn_b1c00 vss {1.16meg*rscale}
+Nsnk_b1c01 xn1 vgn sn_b1c01 vss nmos_lvt l=20n nfin=1
+Rsnk_b1c01 sn_b1c01 vss {1.16meg*rscale}
+* ---- bit 2: +2^2 u, 4 unit cell(s) a side (source into out_p, sink from out_n while cs2 = 1)
+Rsrc_b2c00 vdd sp_b2c00 {1.16meg*rscale}
+Nsrc_b2c00 xp2 vgp sp_b2c00 vdd pmos_lvt l=20n nfin=1
+Rsrc_b2c01 vdd sp_b2c01 {1.16meg*rscale}
+Nsrc_b2c01 xp2 vgp sp_b2c01 vdd pmos_lvt l=20n nfin=1
+Rsrc_b2c02 vdd sp_b2c02 {1.16meg*rscale}
+Nsrc_b2c02 xp2 vgp sp_b2c02 vdd pmos_lvt l=20n nfin=1
+Rsrc_b2c03 vdd sp_b2c03 {1.16meg*rscale}
+Nsrc_b2c03 xp2 vgp sp_b2c03 vdd pmos_lvt l=20n nfin=1
 Npo_2 out_p csb2 xp2 vdd pmos_lvt l=20n nfin=1
 Npd_2 vss cs2 xp2 vdd pmos_lvt l=20n nfin=1
 Nno_2 out_n cs2 xn2 vss nmos_lvt l=20n nfin=1
 Nnd_2 vdd csb2 xn2 vss nmos_lvt l=20n nfin=1
-Nsnk_2 xn2 vgn sn2 vss nmos_lvt l=20n nfin=4
-Rn_2 sn2 vss {300k*rscale}
-* ---- bit 3: +2^3 u
-Rp_3 vdd sp3 {150k*rscale}
-Nsrc_3 xp3 vgp sp3 vdd pmos_lvt l=20n nfin=8
-Npo_3 out_p csb3 xp3 vdd pmos_lvt l=20n nfin=1
-Npd_3 vss cs3 xp3 vdd pmos_lvt l=20n nfin=1
-Nno_3 out_n cs3 xn3 vss nmos_lvt l=20n nfin=1
-Nnd_3 vdd csb3 xn3 vss nmos_lvt l=20n nfin=1
-Nsnk_3 xn3 vgn sn3 vss nmos_lvt l=20n nfin=8
-Rn_3 sn3 vss {150k*rscale}
-* ---- bit 4: +2^4 u
-Rp_4 vdd sp4 {75k*rscale}
-Nsrc_4 xp4 vgp sp4 vdd pmos_lvt l=20n nfin=16
-Npo_4 out_p csb4 xp4 vdd pmos_lvt l=20n nfin=1
-Npd_4 vss cs4 xp4 vdd pmos_lvt l=20n nfin=1
-Nno_4 out_n cs4 xn4 vss nmos_lvt l=20n nfin=1
-Nnd_4 vdd csb4 xn4 vss nmos_lvt l=20n nfin=1
-Nsnk_4 xn4 vgn sn4 vss nmos_lvt l=20n nfin=16
-Rn_4 sn4 vss {75k*rscale}
-* ---- bit 5: -32 u (source into out_n, sink from out_p while cs5 = 0)
-Rp_5 vdd sp5 {37.5k*rscale}
-Nsrc_5 xp5 vgp sp5 vdd pmos_lvt l=20n nfin=32
-Npo_5 out_n cs5 xp5 vdd pmos_lvt l=20n nfin=1
-Npd_5 vss csb5 xp5 vdd pmos_lvt l=20n nfin=1
-Nno_5 out_p csb5 xn5 vss nmos_lvt l=20n nfin=1
-Nnd_5 vdd cs5 xn5 vss nmos_lvt l=20n nfin=1
-Nsnk_5 xn5 vgn sn5 vss nmos_lvt l=20n nfin=32
-Rn_5 sn5 vss {37.5k*rscale}
-* ---- local wire loads
+Nsnk_b2c00 xn2 vgn sn_b2c00 vss nmos_lvt l=20n nfin=1
+Rsnk_b2c00 sn_b2c00 vss {1.16meg*rscale}
+Nsnk_b2c01 xn2 vgn sn_b2c01 vss nmos_lvt l=20n nfin=1
+Rsnk_b2c01 sn_b2c01 vss {1.16meg*rscale}
+Nsnk_b2c02 xn2 vgn sn_b2c02 vss nmos_lvt l=20n nfin=1
+Rsnk_b2c02 sn_b2c02 vss {1.16meg*rscale}
+Nsnk_b2c03 xn2 vgn sn_b2c03 vss nmos_lvt l=20n nfin=1
+Rsnk_b2c03 sn_b2c03 vss {1.16meg*rscale}
+* ---- bit 3: +2^3 u, 8 unit cell(s) a side (source into out_p, sink from out_n while cs3 = 1)
+Rsrc_b3c00 vdd sp_b3c00 {1.16meg*rscale}
+Nsrc_b3c00 xp3 vgp sp_b3c00 vdd pmos_lvt l=20n nfin=1
+Rsrc_b3c01 vdd sp_b3c01 {1.16meg*rscale}
+Nsrc_b3c01 xp3 vgp sp_b3c01 vdd pmos_lvt l=20n nfin=1
+Rsrc_b3c02 vdd sp_b3c02 {1.16meg*rscale}
+Nsrc_b3c02 xp3 vgp sp_b3c02 vdd pmos_lvt l=20n nfin=1
+Rsrc_b3c03 vdd sp_b3c03 {1.16meg*rscale}
+Nsrc_b3c03 xp3 vgp sp_b3c03 vdd pmos_lvt l=20n nfin=1
+Rsrc_b3c04 vdd sp_b3c04 {1.16meg*rscale}
+Nsrc_b3c04 xp3 vgp sp_b3c04 vdd pmos_lvt l=20n nfin=1
+Rsrc_b3c05 vdd sp_b3c05 {1.16meg*rscale}
+Nsrc_b3c05 xp3 vgp sp_b3c05 vdd pmos_lvt l=20n nfin=1
+Rsrc_b3c06 vdd sp_b3c06 {1.16meg*rscale}
+Nsrc_b3c06 xp3 vgp sp_b3c06 vdd pmos_lvt l=20n nfin=1
+Rsrc_b3c07 vdd sp_b3c07 {1.16meg*rscale}
+Nsrc_b3c07 xp3 vgp sp_b3c07 vdd pmos_lvt l=20n nfin=1
+Npo_3 out_p csb3 xp3 vdd pmos_lvt l=20n nfin=2
+Npd_3 vss cs3 xp3 vdd pmos_lvt l=20n nfin=2
+Nno_3 out_n cs3 xn3 vss nmos_lvt l=20n nfin=2
+Nnd_3 vdd csb3 xn3 vss nmos_lvt l=20n nfin=2
+Nsnk_b3c00 xn3 vgn sn_b3c00 vss nmos_lvt l=20n nfin=1
+Rsnk_b3c00 sn_b3c00 vss {1.16meg*rscale}
+Nsnk_b3c01 xn3 vgn sn_b3c01 vss nmos_lvt l=20n nfin=1
+Rsnk_b3c01 sn_b3c01 vss {1.16meg*rscale}
+Nsnk_b3c02 xn3 vgn sn_b3c02 vss nmos_lvt l=20n nfin=1
+Rsnk_b3c02 sn_b3c02 vss {1.16meg*rscale}
+Nsnk_b3c03 xn3 vgn sn_b3c03 vss nmos_lvt l=20n nfin=1
+Rsnk_b3c03 sn_b3c03 vss {1.16meg*rscale}
+Nsnk_b3c04 xn3 vgn sn_b3c04 vss nmos_lvt l=20n nfin=1
+Rsnk_b3c04 sn_b3c04 vss {1.16meg*rscale}
+Nsnk_b3c05 xn3 vgn sn_b3c05 vss nmos_lvt l=20n nfin=1
+Rsnk_b3c05 sn_b3c05 vss {1.16meg*rscale}
+Nsnk_b3c06 xn3 vgn sn_b3c06 vss nmos_lvt l=20n nfin=1
+Rsnk_b3c06 sn_b3c06 vss {1.16meg*rscale}
+Nsnk_b3c07 xn3 vgn sn_b3c07 vss nmos_lvt l=20n nfin=1
+Rsnk_b3c07 sn_b3c07 vss {1.16meg*rscale}
+* ---- bit 4: +2^4 u, 16 unit cell(s) a side (source into out_p, sink from out_n while cs4 = 1)
+Rsrc_b4c00 vdd sp_b4c00 {1.16meg*rscale}
+Nsrc_b4c00 xp4 vgp sp_b4c00 vdd pmos_lvt l=20n nfin=1
+Rsrc_b4c01 vdd sp_b4c01 {1.16meg*rscale}
+Nsrc_b4c01 xp4 vgp sp_b4c01 vdd pmos_lvt l=20n nfin=1
+Rsrc_b4c02 vdd sp_b4c02 {1.16meg*rscale}
+Nsrc_b4c02 xp4 vgp sp_b4c02 vdd pmos_lvt l=20n nfin=1
+Rsrc_b4c03 vdd sp_b4c03 {1.16meg*rscale}
+Nsrc_b4c03 xp4 vgp sp_b4c03 vdd pmos_lvt l=20n nfin=1
+Rsrc_b4c04 vdd sp_b4c04 {1.16meg*rscale}
+Nsrc_b4c04 xp4 vgp sp_b4c04 vdd pmos_lvt l=20n nfin=1
+Rsrc_b4c05 vdd sp_b4c05 {1.16meg*rscale}
+Nsrc_b4c05 xp4 vgp sp_b4c05 vdd pmos_lvt l=20n nfin=1
+Rsrc_b4c06 vdd sp_b4c06 {1.16meg*rscale}
+Nsrc_b4c06 xp4 vgp sp_b4c06 vdd pmos_lvt l=20n nfin=1
+Rsrc_b4c07 vdd sp_b4c07 {1.16meg*rscale}
+Nsrc_b4c07 xp4 vgp sp_b4c07 vdd pmos_lvt l=20n nfin=1
+Rsrc_b4c08 vdd sp_b4c08 {1.16meg*rscale}
+Nsrc_b4c08 xp4 vgp sp_b4c08 vdd pmos_lvt l=20n nfin=1
+Rsrc_b4c09 vdd sp_b4c09 {1.16meg*rscale}
+Nsrc_b4c09 xp4 vgp sp_b4c09 vdd pmos_lvt l=20n nfin=1
+Rsrc_b4c10 vdd sp_b4c10 {1.16meg*rscale}
+Nsrc_b4c10 xp4 vgp sp_b4c10 vdd pmos_lvt l=20n nfin=1
+Rsrc_b4c11 vdd sp_b4c11 {1.16meg*rscale}
+Nsrc_b4c11 xp4 vgp sp_b4c11 vdd pmos_lvt l=20n nfin=1
+Rsrc_b4c12 vdd sp_b4c12 {1.16meg*rscale}
+Nsrc_b4c12 xp4 vgp sp_b4c12 vdd pmos_lvt l=20n nfin=1
+Rsrc_b4c13 vdd sp_b4c13 {1.16meg*rscale}
+Nsrc_b4c13 xp4 vgp sp_b4c13 vdd pmos_lvt l=20n nfin=1
+Rsrc_b4c14 vdd sp_b4c14 {1.16meg*rscale}
+Nsrc_b4c14 xp4 vgp sp_b4c14 vdd pmos_lvt l=20n nfin=1
+Rsrc_b4c15 vdd sp_b4c15 {1.16meg*rscale}
+Nsrc_b4c15 xp4 vgp sp_b4c15 vdd pmos_lvt l=20n nfin=1
+Npo_4 out_p csb4 xp4 vdd pmos_lvt l=20n nfin=4
+Npd_4 vss cs4 xp4 vdd pmos_lvt l=20n nfin=4
+Nno_4 out_n cs4 xn4 vss nmos_lvt l=20n nfin=4
+Nnd_4 vdd csb4 xn4 vss nmos_lvt l=20n nfin=4
+Nsnk_b4c00 xn4 vgn sn_b4c00 vss nmos_lvt l=20n nfin=1
+Rsnk_b4c00 sn_b4c00 vss {1.16meg*rscale}
+Nsnk_b4c01 xn4 vgn sn_b4c01 vss nmos_lvt l=20n nfin=1
+Rsnk_b4c01 sn_b4c01 vss {1.16meg*rscale}
+Nsnk_b4c02 xn4 vgn sn_b4c02 vss nmos_lvt l=20n nfin=1
+Rsnk_b4c02 sn_b4c02 vss {1.16meg*rscale}
+Nsnk_b4c03 xn4 vgn sn_b4c03 vss nmos_lvt l=20n nfin=1
+Rsnk_b4c03 sn_b4c03 vss {1.16meg*rscale}
+Nsnk_b4c04 xn4 vgn sn_b4c04 vss nmos_lvt l=20n nfin=1
+Rsnk_b4c04 sn_b4c04 vss {1.16meg*rscale}
+Nsnk_b4c05 xn4 vgn sn_b4c05 vss nmos_lvt l=20n nfin=1
+Rsnk_b4c05 sn_b4c05 vss {1.16meg*rscale}
+Nsnk_b4c06 xn4 vgn sn_b4c06 vss nmos_lvt l=20n nfin=1
+Rsnk_b4c06 sn_b4c06 vss {1.16meg*rscale}
+Nsnk_b4c07 xn4 vgn sn_b4c07 vss nmos_lvt l=20n nfin=1
+Rsnk_b4c07 sn_b4c07 vss {1.16meg*rscale}
+Nsnk_b4c08 xn4 vgn sn_b4c08 vss nmos_lvt l=20n nfin=1
+Rsnk_b4c08 sn_b4c08 vss {1.16meg*rscale}
+Nsnk_b4c09 xn4 vgn sn_b4c09 vss nmos_lvt l=20n nfin=1
+Rsnk_b4c09 sn_b4c09 vss {1.16meg*rscale}
+Nsnk_b4c10 xn4 vgn sn_b4c10 vss nmos_lvt l=20n nfin=1
+Rsnk_b4c10 sn_b4c10 vss {1.16meg*rscale}
+Nsnk_b4c11 xn4 vgn sn_b4c11 vss nmos_lvt l=20n nfin=1
+Rsnk_b4c11 sn_b4c11 vss {1.16meg*rscale}
+Nsnk_b4c12 xn4 vgn sn_b4c12 vss nmos_lvt l=20n nfin=1
+Rsnk_b4c12 sn_b4c12 vss {1.16meg*rscale}
+Nsnk_b4c13 xn4 vgn sn_b4c13 vss nmos_lvt l=20n nfin=1
+Rsnk_b4c13 sn_b4c13 vss {1.16meg*rscale}
+Nsnk_b4c14 xn4 vgn sn_b4c14 vss nmos_lvt l=20n nfin=1
+Rsnk_b4c14 sn_b4c14 vss {1.16meg*rscale}
+Nsnk_b4c15 xn4 vgn sn_b4c15 vss nmos_lvt l=20n nfin=1
+Rsnk_b4c15 sn_b4c15 vss {1.16meg*rscale}
+* ---- bit 5: -32 u, 32 unit cells a side (source into out_n, sink from out_p while cs5 = 0)
+Rsrc_b5c00 vdd sp_b5c00 {1.16meg*rscale}
+Nsrc_b5c00 xp5 vgp sp_b5c00 vdd pmos_lvt l=20n nfin=1
+Rsrc_b5c01 vdd sp_b5c01 {1.16meg*rscale}
+Nsrc_b5c01 xp5 vgp sp_b5c01 vdd pmos_lvt l=20n nfin=1
+Rsrc_b5c02 vdd sp_b5c02 {1.16meg*rscale}
+Nsrc_b5c02 xp5 vgp sp_b5c02 vdd pmos_lvt l=20n nfin=1
+Rsrc_b5c03 vdd sp_b5c03 {1.16meg*rscale}
+Nsrc_b5c03 xp5 vgp sp_b5c03 vdd pmos_lvt l=20n nfin=1
+Rsrc_b5c04 vdd sp_b5c04 {1.16meg*rscale}
+Nsrc_b5c04 xp5 vgp sp_b5c04 vdd pmos_lvt l=20n nfin=1
+Rsrc_b5c05 vdd sp_b5c05 {1.16meg*rscale}
+Nsrc_b5c05 xp5 vgp sp_b5c05 vdd pmos_lvt l=20n nfin=1
+Rsrc_b5c06 vdd sp_b5c06 {1.16meg*rscale}
+Nsrc_b5c06 xp5 vgp sp_b5c06 vdd pmos_lvt l=20n nfin=1
+Rsrc_b5c07 vdd sp_b5c07 {1.16meg*rscale}
+Nsrc_b5c07 xp5 vgp sp_b5c07 vdd pmos_lvt l=20n nfin=1
+Rsrc_b5c08 vdd sp_b5c08 {1.16meg*rscale}
+Nsrc_b5c08 xp5 vgp sp_b5c08 vdd pmos_lvt l=20n nfin=1
+Rsrc_b5c09 vdd sp_b5c09 {1.16meg*rscale}
+Nsrc_b5c09 xp5 vgp sp_b5c09 vdd pmos_lvt l=20n nfin=1
+Rsrc_b5c10 vdd sp_b5c10 {1.16meg*rscale}
+Nsrc_b5c10 xp5 vgp sp_b5c10 vdd pmos_lvt l=20n nfin=1
+Rsrc_b5c11 vdd sp_b5c11 {1.16meg*rscale}
+Nsrc_b5c11 xp5 vgp sp_b5c11 vdd pmos_lvt l=20n nfin=1
+Rsrc_b5c12 vdd sp_b5c12 {1.16meg*rscale}
+Nsrc_b5c12 xp5 vgp sp_b5c12 vdd pmos_lvt l=20n nfin=1
+Rsrc_b5c13 vdd sp_b5c13 {1.16meg*rscale}
+Nsrc_b5c13 xp5 vgp sp_b5c13 vdd pmos_lvt l=20n nfin=1
+Rsrc_b5c14 vdd sp_b5c14 {1.16meg*rscale}
+Nsrc_b5c14 xp5 vgp sp_b5c14 vdd pmos_lvt l=20n nfin=1
+Rsrc_b5c15 vdd sp_b5c15 {1.16meg*rscale}
+Nsrc_b5c15 xp5 vgp sp_b5c15 vdd pmos_lvt l=20n nfin=1
+Rsrc_b5c16 vdd sp_b5c16 {1.16meg*rscale}
+Nsrc_b5c16 xp5 vgp sp_b5c16 vdd pmos_lvt l=20n nfin=1
+Rsrc_b5c17 vdd sp_b5c17 {1.16meg*rscale}
+Nsrc_b5c17 xp5 vgp sp_b5c17 vdd pmos_lvt l=20n nfin=1
+Rsrc_b5c18 vdd sp_b5c18 {1.16meg*rscale}
+Nsrc_b5c18 xp5 vgp sp_b5c18 vdd pmos_lvt l=20n nfin=1
+Rsrc_b5c19 vdd sp_b5c19 {1.16meg*rscale}
+Nsrc_b5c19 xp5 vgp sp_b5c19 vdd pmos_lvt l=20n nfin=1
+Rsrc_b5c20 vdd sp_b5c20 {1.16meg*rscale}
+Nsrc_b5c20 xp5 vgp sp_b5c20 vdd pmos_lvt l=20n nfin=1
+Rsrc_b5c21 vdd sp_b5c21 {1.16meg*rscale}
+Nsrc_b5c21 xp5 vgp sp_b5c21 vdd pmos_lvt l=20n nfin=1
+Rsrc_b5c22 vdd sp_b5c22 {1.16meg*rscale}
+Nsrc_b5c22 xp5 vgp sp_b5c22 vdd pmos_lvt l=20n nfin=1
+Rsrc_b5c23 vdd sp_b5c23 {1.16meg*rscale}
+Nsrc_b5c23 xp5 vgp sp_b5c23 vdd pmos_lvt l=20n nfin=1
+Rsrc_b5c24 vdd sp_b5c24 {1.16meg*rscale}
+Nsrc_b5c24 xp5 vgp sp_b5c24 vdd pmos_lvt l=20n nfin=1
+Rsrc_b5c25 vdd sp_b5c25 {1.16meg*rscale}
+Nsrc_b5c25 xp5 vgp sp_b5c25 vdd pmos_lvt l=20n nfin=1
+Rsrc_b5c26 vdd sp_b5c26 {1.16meg*rscale}
+Nsrc_b5c26 xp5 vgp sp_b5c26 vdd pmos_lvt l=20n nfin=1
+Rsrc_b5c27 vdd sp_b5c27 {1.16meg*rscale}
+Nsrc_b5c27 xp5 vgp sp_b5c27 vdd pmos_lvt l=20n nfin=1
+Rsrc_b5c28 vdd sp_b5c28 {1.16meg*rscale}
+Nsrc_b5c28 xp5 vgp sp_b5c28 vdd pmos_lvt l=20n nfin=1
+Rsrc_b5c29 vdd sp_b5c29 {1.16meg*rscale}
+Nsrc_b5c29 xp5 vgp sp_b5c29 vdd pmos_lvt l=20n nfin=1
+Rsrc_b5c30 vdd sp_b5c30 {1.16meg*rscale}
+Nsrc_b5c30 xp5 vgp sp_b5c30 vdd pmos_lvt l=20n nfin=1
+Rsrc_b5c31 vdd sp_b5c31 {1.16meg*rscale}
+Nsrc_b5c31 xp5 vgp sp_b5c31 vdd pmos_lvt l=20n nfin=1
+Npo_5 out_n cs5 xp5 vdd pmos_lvt l=20n nfin=8
+Npd_5 vss csb5 xp5 vdd pmos_lvt l=20n nfin=8
+Nno_5 out_p csb5 xn5 vss nmos_lvt l=20n nfin=8
+Nnd_5 vdd cs5 xn5 vss nmos_lvt l=20n nfin=8
+Nsnk_b5c00 xn5 vgn sn_b5c00 vss nmos_lvt l=20n nfin=1
+Rsnk_b5c00 sn_b5c00 vss {1.16meg*rscale}
+Nsnk_b5c01 xn5 vgn sn_b5c01 vss nmos_lvt l=20n nfin=1
+Rsnk_b5c01 sn_b5c01 vss {1.16meg*rscale}
+Nsnk_b5c02 xn5 vgn sn_b5c02 vss nmos_lvt l=20n nfin=1
+Rsnk_b5c02 sn_b5c02 vss {1.16meg*rscale}
+Nsnk_b5c03 xn5 vgn sn_b5c03 vss nmos_lvt l=20n nfin=1
+Rsnk_b5c03 sn_b5c03 vss {1.16meg*rscale}
+Nsnk_b5c04 xn5 vgn sn_b5c04 vss nmos_lvt l=20n nfin=1
+Rsnk_b5c04 sn_b5c04 vss {1.16meg*rscale}
+Nsnk_b5c05 xn5 vgn sn_b5c05 vss nmos_lvt l=20n nfin=1
+Rsnk_b5c05 sn_b5c05 vss {1.16meg*rscale}
+Nsnk_b5c06 xn5 vgn sn_b5c06 vss nmos_lvt l=20n nfin=1
+Rsnk_b5c06 sn_b5c06 vss {1.16meg*rscale}
+Nsnk_b5c07 xn5 vgn sn_b5c07 vss nmos_lvt l=20n nfin=1
+Rsnk_b5c07 sn_b5c07 vss {1.16meg*rscale}
+Nsnk_b5c08 xn5 vgn sn_b5c08 vss nmos_lvt l=20n nfin=1
+Rsnk_b5c08 sn_b5c08 vss {1.16meg*rscale}
+Nsnk_b5c09 xn5 vgn sn_b5c09 vss nmos_lvt l=20n nfin=1
+Rsnk_b5c09 sn_b5c09 vss {1.16meg*rscale}
+Nsnk_b5c10 xn5 vgn sn_b5c10 vss nmos_lvt l=20n nfin=1
+Rsnk_b5c10 sn_b5c10 vss {1.16meg*rscale}
+Nsnk_b5c11 xn5 vgn sn_b5c11 vss nmos_lvt l=20n nfin=1
+Rsnk_b5c11 sn_b5c11 vss {1.16meg*rscale}
+Nsnk_b5c12 xn5 vgn sn_b5c12 vss nmos_lvt l=20n nfin=1
+Rsnk_b5c12 sn_b5c12 vss {1.16meg*rscale}
+Nsnk_b5c13 xn5 vgn sn_b5c13 vss nmos_lvt l=20n nfin=1
+Rsnk_b5c13 sn_b5c13 vss {1.16meg*rscale}
+Nsnk_b5c14 xn5 vgn sn_b5c14 vss nmos_lvt l=20n nfin=1
+Rsnk_b5c14 sn_b5c14 vss {1.16meg*rscale}
+Nsnk_b5c15 xn5 vgn sn_b5c15 vss nmos_lvt l=20n nfin=1
+Rsnk_b5c15 sn_b5c15 vss {1.16meg*rscale}
+Nsnk_b5c16 xn5 vgn sn_b5c16 vss nmos_lvt l=20n nfin=1
+Rsnk_b5c16 sn_b5c16 vss {1.16meg*rscale}
+Nsnk_b5c17 xn5 vgn sn_b5c17 vss nmos_lvt l=20n nfin=1
+Rsnk_b5c17 sn_b5c17 vss {1.16meg*rscale}
+Nsnk_b5c18 xn5 vgn sn_b5c18 vss nmos_lvt l=20n nfin=1
+Rsnk_b5c18 sn_b5c18 vss {1.16meg*rscale}
+Nsnk_b5c19 xn5 vgn sn_b5c19 vss nmos_lvt l=20n nfin=1
+Rsnk_b5c19 sn_b5c19 vss {1.16meg*rscale}
+Nsnk_b5c20 xn5 vgn sn_b5c20 vss nmos_lvt l=20n nfin=1
+Rsnk_b5c20 sn_b5c20 vss {1.16meg*rscale}
+Nsnk_b5c21 xn5 vgn sn_b5c21 vss nmos_lvt l=20n nfin=1
+Rsnk_b5c21 sn_b5c21 vss {1.16meg*rscale}
+Nsnk_b5c22 xn5 vgn sn_b5c22 vss nmos_lvt l=20n nfin=1
+Rsnk_b5c22 sn_b5c22 vss {1.16meg*rscale}
+Nsnk_b5c23 xn5 vgn sn_b5c23 vss nmos_lvt l=20n nfin=1
+Rsnk_b5c23 sn_b5c23 vss {1.16meg*rscale}
+Nsnk_b5c24 xn5 vgn sn_b5c24 vss nmos_lvt l=20n nfin=1
+Rsnk_b5c24 sn_b5c24 vss {1.16meg*rscale}
+Nsnk_b5c25 xn5 vgn sn_b5c25 vss nmos_lvt l=20n nfin=1
+Rsnk_b5c25 sn_b5c25 vss {1.16meg*rscale}
+Nsnk_b5c26 xn5 vgn sn_b5c26 vss nmos_lvt l=20n nfin=1
+Rsnk_b5c26 sn_b5c26 vss {1.16meg*rscale}
+Nsnk_b5c27 xn5 vgn sn_b5c27 vss nmos_lvt l=20n nfin=1
+Rsnk_b5c27 sn_b5c27 vss {1.16meg*rscale}
+Nsnk_b5c28 xn5 vgn sn_b5c28 vss nmos_lvt l=20n nfin=1
+Rsnk_b5c28 sn_b5c28 vss {1.16meg*rscale}
+Nsnk_b5c29 xn5 vgn sn_b5c29 vss nmos_lvt l=20n nfin=1
+Rsnk_b5c29 sn_b5c29 vss {1.16meg*rscale}
+Nsnk_b5c30 xn5 vgn sn_b5c30 vss nmos_lvt l=20n nfin=1
+Rsnk_b5c30 sn_b5c30 vss {1.16meg*rscale}
+Nsnk_b5c31 xn5 vgn sn_b5c31 vss nmos_lvt l=20n nfin=1
+Rsnk_b5c31 sn_b5c31 vss {1.16meg*rscale}
+* ---- local wire loads (every net of the cell)
 Cw_vgp vgp vss {cwire*wscale}
 Cw_sdt sdt vss {cwire*wscale}
 Cw_vgn vgn vss {cwire*wscale}
-Cw_sdp sdp vss {cwire*wscale}
-Cw_scp scp vss {cwire*wscale}
-Cw_sdn sdn vss {cwire*wscale}
+Cw_sdp_c00 sdp_c00 vss {cwire*wscale}
+Cw_sdp_c01 sdp_c01 vss {cwire*wscale}
+Cw_sdp_c02 sdp_c02 vss {cwire*wscale}
+Cw_sdp_c03 sdp_c03 vss {cwire*wscale}
+Cw_sdp_c04 sdp_c04 vss {cwire*wscale}
+Cw_sdp_c05 sdp_c05 vss {cwire*wscale}
+Cw_sdp_c06 sdp_c06 vss {cwire*wscale}
+Cw_sdp_c07 sdp_c07 vss {cwire*wscale}
+Cw_sdp_c08 sdp_c08 vss {cwire*wscale}
+Cw_sdp_c09 sdp_c09 vss {cwire*wscale}
+Cw_sdp_c10 sdp_c10 vss {cwire*wscale}
+Cw_sdp_c11 sdp_c11 vss {cwire*wscale}
+Cw_scp_c00 scp_c00 vss {cwire*wscale}
+Cw_scp_c01 scp_c01 vss {cwire*wscale}
+Cw_scp_c02 scp_c02 vss {cwire*wscale}
+Cw_scp_c03 scp_c03 vss {cwire*wscale}
+Cw_scp_c04 scp_c04 vss {cwire*wscale}
+Cw_scp_c05 scp_c05 vss {cwire*wscale}
+Cw_scp_c06 scp_c06 vss {cwire*wscale}
+Cw_scp_c07 scp_c07 vss {cwire*wscale}
+Cw_scp_c08 scp_c08 vss {cwire*wscale}
+Cw_scp_c09 scp_c09 vss {cwire*wscale}
+Cw_scp_c10 scp_c10 vss {cwire*wscale}
+Cw_scp_c11 scp_c11 vss {cwire*wscale}
+Cw_sdn_c00 sdn_c00 vss {cwire*wscale}
+Cw_sdn_c01 sdn_c01 vss {cwire*wscale}
+Cw_sdn_c02 sdn_c02 vss {cwire*wscale}
+Cw_sdn_c03 sdn_c03 vss {cwire*wscale}
+Cw_sdn_c04 sdn_c04 vss {cwire*wscale}
+Cw_sdn_c05 sdn_c05 vss {cwire*wscale}
+Cw_sdn_c06 sdn_c06 vss {cwire*wscale}
+Cw_sdn_c07 sdn_c07 vss {cwire*wscale}
+Cw_sdn_c08 sdn_c08 vss {cwire*wscale}
+Cw_sdn_c09 sdn_c09 vss {cwire*wscale}
+Cw_sdn_c10 sdn_c10 vss {cwire*wscale}
+Cw_sdn_c11 sdn_c11 vss {cwire*wscale}
 Cw_out_p out_p vss {cwire*wscale}
 Cw_out_n out_n vss {cwire*wscale}
 Cw_csb0 csb0 vss {cwire*wscale}
@@ -146,28 +474,142 @@ Cw_csb2 csb2 vss {cwire*wscale}
 Cw_csb3 csb3 vss {cwire*wscale}
 Cw_csb4 csb4 vss {cwire*wscale}
 Cw_csb5 csb5 vss {cwire*wscale}
-Cw_sp0 sp0 vss {cwire*wscale}
 Cw_xp0 xp0 vss {cwire*wscale}
 Cw_xn0 xn0 vss {cwire*wscale}
-Cw_sn0 sn0 vss {cwire*wscale}
-Cw_sp1 sp1 vss {cwire*wscale}
+Cw_sp_b0c00 sp_b0c00 vss {cwire*wscale}
+Cw_sn_b0c00 sn_b0c00 vss {cwire*wscale}
 Cw_xp1 xp1 vss {cwire*wscale}
 Cw_xn1 xn1 vss {cwire*wscale}
-Cw_sn1 sn1 vss {cwire*wscale}
-Cw_sp2 sp2 vss {cwire*wscale}
+Cw_sp_b1c00 sp_b1c00 vss {cwire*wscale}
+Cw_sp_b1c01 sp_b1c01 vss {cwire*wscale}
+Cw_sn_b1c00 sn_b1c00 vss {cwire*wscale}
+Cw_sn_b1c01 sn_b1c01 vss {cwire*wscale}
 Cw_xp2 xp2 vss {cwire*wscale}
 Cw_xn2 xn2 vss {cwire*wscale}
-Cw_sn2 sn2 vss {cwire*wscale}
-Cw_sp3 sp3 vss {cwire*wscale}
+Cw_sp_b2c00 sp_b2c00 vss {cwire*wscale}
+Cw_sp_b2c01 sp_b2c01 vss {cwire*wscale}
+Cw_sp_b2c02 sp_b2c02 vss {cwire*wscale}
+Cw_sp_b2c03 sp_b2c03 vss {cwire*wscale}
+Cw_sn_b2c00 sn_b2c00 vss {cwire*wscale}
+Cw_sn_b2c01 sn_b2c01 vss {cwire*wscale}
+Cw_sn_b2c02 sn_b2c02 vss {cwire*wscale}
+Cw_sn_b2c03 sn_b2c03 vss {cwire*wscale}
 Cw_xp3 xp3 vss {cwire*wscale}
 Cw_xn3 xn3 vss {cwire*wscale}
-Cw_sn3 sn3 vss {cwire*wscale}
-Cw_sp4 sp4 vss {cwire*wscale}
+Cw_sp_b3c00 sp_b3c00 vss {cwire*wscale}
+Cw_sp_b3c01 sp_b3c01 vss {cwire*wscale}
+Cw_sp_b3c02 sp_b3c02 vss {cwire*wscale}
+Cw_sp_b3c03 sp_b3c03 vss {cwire*wscale}
+Cw_sp_b3c04 sp_b3c04 vss {cwire*wscale}
+Cw_sp_b3c05 sp_b3c05 vss {cwire*wscale}
+Cw_sp_b3c06 sp_b3c06 vss {cwire*wscale}
+Cw_sp_b3c07 sp_b3c07 vss {cwire*wscale}
+Cw_sn_b3c00 sn_b3c00 vss {cwire*wscale}
+Cw_sn_b3c01 sn_b3c01 vss {cwire*wscale}
+Cw_sn_b3c02 sn_b3c02 vss {cwire*wscale}
+Cw_sn_b3c03 sn_b3c03 vss {cwire*wscale}
+Cw_sn_b3c04 sn_b3c04 vss {cwire*wscale}
+Cw_sn_b3c05 sn_b3c05 vss {cwire*wscale}
+Cw_sn_b3c06 sn_b3c06 vss {cwire*wscale}
+Cw_sn_b3c07 sn_b3c07 vss {cwire*wscale}
 Cw_xp4 xp4 vss {cwire*wscale}
 Cw_xn4 xn4 vss {cwire*wscale}
-Cw_sn4 sn4 vss {cwire*wscale}
-Cw_sp5 sp5 vss {cwire*wscale}
+Cw_sp_b4c00 sp_b4c00 vss {cwire*wscale}
+Cw_sp_b4c01 sp_b4c01 vss {cwire*wscale}
+Cw_sp_b4c02 sp_b4c02 vss {cwire*wscale}
+Cw_sp_b4c03 sp_b4c03 vss {cwire*wscale}
+Cw_sp_b4c04 sp_b4c04 vss {cwire*wscale}
+Cw_sp_b4c05 sp_b4c05 vss {cwire*wscale}
+Cw_sp_b4c06 sp_b4c06 vss {cwire*wscale}
+Cw_sp_b4c07 sp_b4c07 vss {cwire*wscale}
+Cw_sp_b4c08 sp_b4c08 vss {cwire*wscale}
+Cw_sp_b4c09 sp_b4c09 vss {cwire*wscale}
+Cw_sp_b4c10 sp_b4c10 vss {cwire*wscale}
+Cw_sp_b4c11 sp_b4c11 vss {cwire*wscale}
+Cw_sp_b4c12 sp_b4c12 vss {cwire*wscale}
+Cw_sp_b4c13 sp_b4c13 vss {cwire*wscale}
+Cw_sp_b4c14 sp_b4c14 vss {cwire*wscale}
+Cw_sp_b4c15 sp_b4c15 vss {cwire*wscale}
+Cw_sn_b4c00 sn_b4c00 vss {cwire*wscale}
+Cw_sn_b4c01 sn_b4c01 vss {cwire*wscale}
+Cw_sn_b4c02 sn_b4c02 vss {cwire*wscale}
+Cw_sn_b4c03 sn_b4c03 vss {cwire*wscale}
+Cw_sn_b4c04 sn_b4c04 vss {cwire*wscale}
+Cw_sn_b4c05 sn_b4c05 vss {cwire*wscale}
+Cw_sn_b4c06 sn_b4c06 vss {cwire*wscale}
+Cw_sn_b4c07 sn_b4c07 vss {cwire*wscale}
+Cw_sn_b4c08 sn_b4c08 vss {cwire*wscale}
+Cw_sn_b4c09 sn_b4c09 vss {cwire*wscale}
+Cw_sn_b4c10 sn_b4c10 vss {cwire*wscale}
+Cw_sn_b4c11 sn_b4c11 vss {cwire*wscale}
+Cw_sn_b4c12 sn_b4c12 vss {cwire*wscale}
+Cw_sn_b4c13 sn_b4c13 vss {cwire*wscale}
+Cw_sn_b4c14 sn_b4c14 vss {cwire*wscale}
+Cw_sn_b4c15 sn_b4c15 vss {cwire*wscale}
 Cw_xp5 xp5 vss {cwire*wscale}
 Cw_xn5 xn5 vss {cwire*wscale}
-Cw_sn5 sn5 vss {cwire*wscale}
+Cw_sp_b5c00 sp_b5c00 vss {cwire*wscale}
+Cw_sp_b5c01 sp_b5c01 vss {cwire*wscale}
+Cw_sp_b5c02 sp_b5c02 vss {cwire*wscale}
+Cw_sp_b5c03 sp_b5c03 vss {cwire*wscale}
+Cw_sp_b5c04 sp_b5c04 vss {cwire*wscale}
+Cw_sp_b5c05 sp_b5c05 vss {cwire*wscale}
+Cw_sp_b5c06 sp_b5c06 vss {cwire*wscale}
+Cw_sp_b5c07 sp_b5c07 vss {cwire*wscale}
+Cw_sp_b5c08 sp_b5c08 vss {cwire*wscale}
+Cw_sp_b5c09 sp_b5c09 vss {cwire*wscale}
+Cw_sp_b5c10 sp_b5c10 vss {cwire*wscale}
+Cw_sp_b5c11 sp_b5c11 vss {cwire*wscale}
+Cw_sp_b5c12 sp_b5c12 vss {cwire*wscale}
+Cw_sp_b5c13 sp_b5c13 vss {cwire*wscale}
+Cw_sp_b5c14 sp_b5c14 vss {cwire*wscale}
+Cw_sp_b5c15 sp_b5c15 vss {cwire*wscale}
+Cw_sp_b5c16 sp_b5c16 vss {cwire*wscale}
+Cw_sp_b5c17 sp_b5c17 vss {cwire*wscale}
+Cw_sp_b5c18 sp_b5c18 vss {cwire*wscale}
+Cw_sp_b5c19 sp_b5c19 vss {cwire*wscale}
+Cw_sp_b5c20 sp_b5c20 vss {cwire*wscale}
+Cw_sp_b5c21 sp_b5c21 vss {cwire*wscale}
+Cw_sp_b5c22 sp_b5c22 vss {cwire*wscale}
+Cw_sp_b5c23 sp_b5c23 vss {cwire*wscale}
+Cw_sp_b5c24 sp_b5c24 vss {cwire*wscale}
+Cw_sp_b5c25 sp_b5c25 vss {cwire*wscale}
+Cw_sp_b5c26 sp_b5c26 vss {cwire*wscale}
+Cw_sp_b5c27 sp_b5c27 vss {cwire*wscale}
+Cw_sp_b5c28 sp_b5c28 vss {cwire*wscale}
+Cw_sp_b5c29 sp_b5c29 vss {cwire*wscale}
+Cw_sp_b5c30 sp_b5c30 vss {cwire*wscale}
+Cw_sp_b5c31 sp_b5c31 vss {cwire*wscale}
+Cw_sn_b5c00 sn_b5c00 vss {cwire*wscale}
+Cw_sn_b5c01 sn_b5c01 vss {cwire*wscale}
+Cw_sn_b5c02 sn_b5c02 vss {cwire*wscale}
+Cw_sn_b5c03 sn_b5c03 vss {cwire*wscale}
+Cw_sn_b5c04 sn_b5c04 vss {cwire*wscale}
+Cw_sn_b5c05 sn_b5c05 vss {cwire*wscale}
+Cw_sn_b5c06 sn_b5c06 vss {cwire*wscale}
+Cw_sn_b5c07 sn_b5c07 vss {cwire*wscale}
+Cw_sn_b5c08 sn_b5c08 vss {cwire*wscale}
+Cw_sn_b5c09 sn_b5c09 vss {cwire*wscale}
+Cw_sn_b5c10 sn_b5c10 vss {cwire*wscale}
+Cw_sn_b5c11 sn_b5c11 vss {cwire*wscale}
+Cw_sn_b5c12 sn_b5c12 vss {cwire*wscale}
+Cw_sn_b5c13 sn_b5c13 vss {cwire*wscale}
+Cw_sn_b5c14 sn_b5c14 vss {cwire*wscale}
+Cw_sn_b5c15 sn_b5c15 vss {cwire*wscale}
+Cw_sn_b5c16 sn_b5c16 vss {cwire*wscale}
+Cw_sn_b5c17 sn_b5c17 vss {cwire*wscale}
+Cw_sn_b5c18 sn_b5c18 vss {cwire*wscale}
+Cw_sn_b5c19 sn_b5c19 vss {cwire*wscale}
+Cw_sn_b5c20 sn_b5c20 vss {cwire*wscale}
+Cw_sn_b5c21 sn_b5c21 vss {cwire*wscale}
+Cw_sn_b5c22 sn_b5c22 vss {cwire*wscale}
+Cw_sn_b5c23 sn_b5c23 vss {cwire*wscale}
+Cw_sn_b5c24 sn_b5c24 vss {cwire*wscale}
+Cw_sn_b5c25 sn_b5c25 vss {cwire*wscale}
+Cw_sn_b5c26 sn_b5c26 vss {cwire*wscale}
+Cw_sn_b5c27 sn_b5c27 vss {cwire*wscale}
+Cw_sn_b5c28 sn_b5c28 vss {cwire*wscale}
+Cw_sn_b5c29 sn_b5c29 vss {cwire*wscale}
+Cw_sn_b5c30 sn_b5c30 vss {cwire*wscale}
+Cw_sn_b5c31 sn_b5c31 vss {cwire*wscale}
 .ends cpdac
