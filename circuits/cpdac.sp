@@ -4,14 +4,22 @@
 * and sinks the same current from the other, so the DAC moves vctrl and
 * (to its P/N mismatch) not the common mode, which the pump's CMFB would
 * otherwise have to absorb by unbalancing its own pulse currents.
+* Unit cells: every weight 2^k is 2^k cells a side, each cell one device on
+* its own source node through its own resistor, so each is a logical device
+* of its own with its own mismatch draw and a weight's error averages over
+* its cells (docs/notes/cpdac-unit-cells.md). The body below the header is
+* written by `python3 -m benches.cpdac --write-netlist` (benches/cpdac.py
+* netlist_body; tests/test_cpdac.py checks the two agree).
 *
-*   reference: Ndac_t (on the PLL pump's vbt, 16k: one pump tail unit, ~8 uA)
-*              -> Ndio_p (PMOS diode, 100 fins, Rdio_p) = vgp;  Ncpy_p (copy of
-*              Ndio_p, Rcpy_p) -> Ndio_n (NMOS diode, 100 fins, Rdio_n) = vgn
-*   bit k (k = 0..4, weight 2^k u, on while cs_k = 1):
-*     vdd - Rp_k - Nsrc_k (vgp, 2^k fins) - xp_k -+- Npo_k (gate csb_k) --> out_p
-*                                                 +- Npd_k (gate cs_k)  --> vss (dump)
-*     out_n <-- Nno_k (gate cs_k)  -+- xn_k - Nsnk_k (vgn, 2^k fins) - Rn_k - vss
+*   reference: Ndac_t (on the PLL pump's vbt, 16k: one pump tail unit, ~8.5 uA)
+*              -> Ndio_p_c00..c11 (PMOS diode: 12 cells of 8 fins, each on its
+*              own 150k) = vgp;  Ncpy_p_c00..c11 (12 cells like Ndio_p's, on
+*              vgp) -> Ndio_n_c00..c11 (NMOS diode: 12 cells of 8 fins, each
+*              on its own 150k) = vgn
+*   bit k (k = 0..4, weight 2^k u, on while cs_k = 1), j = 0..2^k-1:
+*     vdd - Rsrc_bkcj - Nsrc_bkcj (vgp, 1 fin) -> xp_k -+- Npo_k (gate csb_k) --> out_p
+*                                                      +- Npd_k (gate cs_k)  --> vss (dump)
+*     out_n <-- Nno_k (gate cs_k)  -+- xn_k <- Nsnk_bkcj (vgn, 1 fin) - Rsnk_bkcj - vss
 *     vdd   <-- Nnd_k (gate csb_k) -+              (dump)
 *   bit 5 (weight 32 u, on while cs5 = 0): the same with out_p and out_n
 *     swapped and the gates' polarity reversed.
@@ -24,35 +32,58 @@
 *   u*(code - 32): bits 4..0 give +2^k u each, cs5 = 0 gives -32 u; code 63
 *   +31 u, code 0 -32 u, code 32 exactly zero (every source and sink dumped),
 *   so a held loop sees no DAC current.
-* full scale: u = one pump tail unit / 100 = ~80 nA at tt, so 32 u is ~0.17 of
-*   the pump's up current (2 units). The detector and PLL pump's averaged
-*   gain is ~0.52 of the up current per UI (benches/scan.py, nominal, tt:
-*   8.2 uA/UI at 15.9 uA), so the end codes move the zero ~0.33 UI each way
-*   on the nominal circuit. u follows the pump's own tail bias, so the
-*   ratio holds over the pump's replica and bias offsets and the corners to
-*   the DAC's and the tail's own mismatch (docs/notes/scan-cpdac-tracking.md).
-*   The full scale is a compromise that mismatch does not leave: an end code
-*   needs its current below the characteristic's peak on its side to have a
-*   lock point at all, and 0.3 UI of shift; over the seeds the two do not
-*   fit at once (docs/notes/scan-reach-spread.md). DC (benches/loop.py,
-*   outputs at vdd/2): +2.66 / -2.73 uA at tt, +2.28 / -2.34 slow,
-*   +3.01 / -3.09 fast.
-* sizes: every source and sink runs at the reference diodes' density (one
-*   fin a unit, ~0.09 uA a fin: weak inversion) with its resistor scaled as
-*   1/fins (Rp_k = Rn_k = 1.2 Mohm / 2^k, the diodes 12 kohm): each carries
-*   ~0.12 V, so the ratios are the resistors' (no mismatch) and a device's
-*   12 mV threshold offset moves its current by 12 / (120 + n Ut) ~ 8 %
-*   instead of the ~40 % that an undegenerated weak-inversion mirror gives
-*   (docs/notes/scan-cpdac-mismatch.md). The reference tail is degenerated
-*   like the pump's (rdeg 16k), so it matches a pump tail to ~4 % a device.
-*   Headroom: the PMOS side leaves out_p/out_n up to vdd - 0.12 V - ~0.1 V
-*   (0.445 V at slow), the NMOS side down to 0.22 V; the loop nodes sit at
-*   the pump's common mode (0.34..0.36 V) +- vctrl/2. Switches 1 fin
-*   (static codes, sub-uA currents); the dumps keep every source flowing.
+* full scale: u = one pump tail unit / 96 fins x ~1.03 (the unit's 1.16 Mohm
+*   against the reference's 1.2 Mohm a fin) = ~91 nA at tt, so the end codes
+*   are ~0.18 of the pump's up current (2 units). The detector and PLL pump's
+*   averaged gain is ~0.52 of the up current per UI (benches/scan.py, nominal,
+*   tt: 8.2 uA/UI at 15.9 uA), so the end codes move the zero ~0.35 UI each
+*   way on the nominal circuit (0.3 needed; the characteristic's falling
+*   branch ends some 0.42-0.45 UI each side, docs/notes/scan-reach-spread.md,
+*   so an end code's current has little room above it). u follows the pump's own tail
+*   bias, so the ratio holds over the pump's replica and bias offsets and the
+*   corners to the DAC's and the tail's own mismatch
+*   (docs/notes/scan-cpdac-tracking.md).
+* sizes: every cell runs at about the reference diodes' density (~91 nA a
+*   fin: weak inversion) on its resistor (units 1.16 Mohm, reference cells
+*   150k for 8 fins), ~0.106 V each, so the ratios are cell counts and
+*   resistors (no mismatch), and a cell's 12 mV threshold offset moves its
+*   current by 12 / (106 + n Ut) ~ 8.6 %. Averaged: a 32-cell weight 1.5 %
+*   a side, 1.1 % in the differential; the PMOS diode's 12 cells 2.5 % (both
+*   sides), the copy's and the NMOS diode's 2.5 % each on one side (1.25 % of
+*   the differential); the tail 4-5 % (one device, degenerated like the
+*   pump's rdeg 16k). Expected: full scale ~5 % rms over seeds (3.2 % without
+*   the tail), the 31 -> 32 carry (32 cells against 31, 63 a side)
+*   0.086 x sqrt(63) / sqrt(2) ~ 0.48 LSB sigma. More reference cells would
+*   buy little against the tail's 4-5 %, which no cell count moves.
+*   Switches: max(1, 2^k/4) fins (at most 4 units a fin), so every bit's
+*   xp_k / xn_k sits alike and its cells see the same drain voltage: with
+*   1-fin switches the 32-unit bit lost 0.5 % (nominal carry DNL -0.165 LSB
+*   at tt, measured; now -0.002). Headroom: the PMOS side leaves out_p/out_n
+*   up to vdd - 0.11 V - ~0.1 V, the NMOS side down to ~0.22 V; the loop
+*   nodes sit at the pump's common mode (0.34..0.36 V) +- vctrl/2. The
+*   dumps keep every cell flowing.
 *   Push-pull: what an end code leaves in the common mode is the P/N
 *   mismatch only (docs/notes/scan-cpdac-common-mode.md).
 * corners: the ratios are resistor ratios; the unit follows the pump's tail
 *   (vbt and rscale alike); rscale moves every resistor together.
+* measured (python3 -m benches.cpdac --corner C, schematic, outputs at vdd/2,
+*   the circuit of commit bb7c69d; before: the single-device chain of commit
+*   42e1e09, the same bench):
+*   full scale +i63 / i0:  tt +2.836 / -2.927 uA (was +2.656 / -2.727),
+*     slow +2.432 / -2.510 (was +2.280 / -2.339), fast +3.207 / -3.310
+*     (was +3.005 / -3.087); LSB 91.5 / 78.4 / 103.5 nA; monotonic at every
+*     corner; carry DNL -0.002 / -0.003 / -0.002 LSB (was -0.164 / -0.203 /
+*     -0.154), worst |DNL| 0.003 LSB.
+*   tt, seeds 0..19 of the pump bench's loop draw (benches/pump.py
+*   loop_groups: 199 cpdac devices, was 52), the cpdac's own devices drawn:
+*     full scale rms 4.1 % (i63) / 4.6 % (i0), worst +12.6 / +14.6 % (seed 5:
+*     its PMOS diode cells' mean -10.7 mV and the tail +14.4 mV); was
+*     11.4 / 13.2 %, worst -22.5 / -34.8 % (seed 16); carry DNL sigma
+*     0.43 LSB, worst +0.83 (was 2.41, worst -5.56); non-monotonic seeds
+*     0 of 20 (was 10). With the PLL pump's and bias cell's devices drawn too
+*     (as the scan's DAC deck): rms 12.5 / 12.6 %, carry sigma 0.41 LSB; that
+*     spread is mostly vbt's, which the pump's current carries as well.
+*   The DC deck (64 codes) costs ~150 CPU s at tt (was ~52).
 .subckt cpdac cs5 cs4 cs3 cs2 cs1 cs0 out_p out_n vbt vdd vss
 * ---- reference: one PLL-pump tail unit on vbt (nmos_lvt 1 fin, 16k: the pump's
 * rdeg) into the PMOS diode of 12 cells, copied by 12 PMOS cells into the
