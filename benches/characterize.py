@@ -44,10 +44,12 @@ Taken from the other benches' functions (record_for):
 
 Mismatch: lane_draw(c, seed) is the lane's one draw (benches/mismatch.py)
 over the devices it covers (the front end's prefixes from the front-end
-bench, the deciding latches xpd.xl1/xpd.xl2, xbias, xcp_pll, xcp_fll,
-xcpdac); a deck that holds some of those instances under the lane's names
-applies their part of the same draw (the detector bench: xpd, xcp_pll,
-xbias; the fd decks: xbias, xcp_fll). The ring, frontend pulse/DC/noise decks are nominal (no draw): the
+bench, with the deciding latches xpd.xl1/xpd.xl2; every other device of
+the Hogge detector xpd, the phbuf that clocks it (xring.xbuf_i:
+detector_clock_buffer), xbias, xcp_pll, xcp_fll, xcpdac: the loop's set);
+a deck that holds some of those instances applies their part of the same
+draw (the detector bench: xpd, the clock buffer as its top-level xbuf_i,
+xcp_pll, xbias: detector_deck_draw; the fd decks: xbias, xcp_fll). The ring, frontend pulse/DC/noise decks are nominal (no draw): the
 model takes the trimmed offset from offset_code_v.
 
 Run on its own (designing): python3 -m benches.characterize --corner tt
@@ -116,7 +118,10 @@ PRBS_BITS = 28
 PULSE_DT_DIV = 16          # pulse_dt_s = UI / 16
 PULSE_SETTLED = 0.02       # the pulse record ends where it is this share of its peak
 CDR_INSTANCES = ("xpd", "xfd", "xcp_pll", "xcp_fll", "xcpdac", "xlpf", "xring", "xdiv", "xdeser")
-OWN_MISMATCH_PREFIXES = ("xbias.", "xpd.xl1.", "xpd.xl2.", "xcp_pll.", "xcp_fll.", "xcpdac.")
+OWN_MISMATCH_PREFIXES = ("xbias.", "xpd.", "xcp_pll.", "xcp_fll.", "xcpdac.")
+# ... and the phbuf that clocks the detector (detector_clock_buffer: xring.xbuf_i.); the
+# ring's own cells (vco_cell) hold no clock of the detector and carry no draw
+DECK_CLOCK_BUFFER = "xbuf_i."   # that buffer's instance at the top of the detector bench's deck
 
 
 class Part:
@@ -248,26 +253,134 @@ def _find(fn_name: str, modules) -> object:
 
 def mismatch_prefixes() -> list[str]:
     """The lane instance prefixes whose devices carry the lane's draw: the
-    front end's (the front-end bench's frontend_mismatch_prefixes()), the
-    deciding latches, the bias mirror, both pumps and the cpdac."""
+    front end's (the front-end bench's frontend_mismatch_prefixes(), the
+    deciding latches among them), the whole Hogge detector, the phbuf that
+    clocks it (detector_clock_buffer), the bias mirror, both pumps and the
+    cpdac."""
     fe = _find("frontend_mismatch_prefixes",
                ("benches.offset_cal", "benches.offdac", "benches.frontend"))()
     if not fe or not all(isinstance(p, str) and p for p in fe):
         raise cm.BenchError(f"frontend_mismatch_prefixes() gave {fe!r}")
     out = []
-    for p in list(fe) + list(OWN_MISMATCH_PREFIXES):
+    for p in list(fe) + list(OWN_MISMATCH_PREFIXES) + [detector_clock_buffer()]:
         p = p.lower() if p.endswith(".") else p.lower() + "."
         if p not in out:
             out.append(p)
     return out
 
 
-def lane_groups(prefixes) -> dict:
-    """{logical device: [instance paths below the lane]} of the devices under
-    PREFIXES, from the leaf cells and composites as the lane uses them."""
-    text = mm.netlist_text(cm.leaf_netlist_text(), cm.ROOT / "circuits",
+def lane_netlist_text(leaf_text: str | None = None) -> str:
+    """The leaf cells (LEAF_TEXT, default the run's) and every composite
+    of circuits/, for flattening the lane."""
+    leaf = leaf_text if leaf_text is not None else cm.leaf_netlist_text()
+    return mm.netlist_text(leaf, cm.ROOT / "circuits",
                            [n for n in cm.COMPOSITES if (cm.ROOT / "circuits" / f"{n}.sp").exists()])
-    return mm.group(mm.flatten("lane", text), within=list(prefixes))
+
+
+def lane_nets(leaf_text: str | None = None) -> dict:
+    """{transistor path below the lane: (d, g, s, b) nets} (mismatch.flatten_nets)."""
+    try:
+        return mm.flatten_nets("lane", lane_netlist_text(leaf_text))
+    except mm.MismatchError as exc:
+        raise cm.BenchError(f"the lane's devices: {exc}") from exc
+
+
+def lane_groups(prefixes, leaf_text: str | None = None) -> dict:
+    """{logical device: [instance paths below the lane]} of the devices under
+    PREFIXES, from the leaf cells and composites as the lane uses them; one
+    device a set of parallel instances (mismatch.group_parallel)."""
+    try:
+        return mm.group_parallel(lane_nets(leaf_text), within=list(prefixes))
+    except mm.MismatchError as exc:
+        raise cm.BenchError(f"the lane's devices under {list(prefixes)}: {exc}") from exc
+
+
+def detector_clock_buffer(nets: dict | None = None, text: str | None = None) -> str:
+    """The lane path (with its trailing dot) of the instance that drives the
+    Hogge detector's clock: the nets on xpd's ck_p and ck_n pins (hogge_pd's
+    ports) are driven (drain or source) by the transistors of one instance
+    only, the ring's I phase buffer (xring.xbuf_i.). NETS: lane_nets();
+    TEXT: circuits/lane.sp. Raises when no instance or more than one drives
+    them."""
+    nets = nets if nets is not None else lane_nets()
+    subs = mm.subckts((cm.ROOT / "circuits" / "hogge_pd.sp").read_text())
+    if "hogge_pd" not in subs:
+        raise cm.BenchError("circuits/hogge_pd.sp has no .subckt hogge_pd")
+    ports = subs["hogge_pd"][0]
+    xpd = [t for t in lane_instance("xpd", text)[1:] if "=" not in t]
+    if len(xpd) - 1 != len(ports) or "ck_p" not in ports or "ck_n" not in ports:
+        raise cm.BenchError(f"circuits/lane.sp: xpd's nets do not match hogge_pd's ports {ports}")
+    ck = {xpd[ports.index("ck_p")].lower(), xpd[ports.index("ck_n")].lower()}
+    drivers = sorted({path.rpartition(".")[0] for path, (d, g, s_, b) in nets.items()
+                      if (d in ck or s_ in ck) and not path.startswith("xpd.")})
+    if len(drivers) != 1 or not drivers[0]:
+        raise cm.BenchError(f"the detector's clock nets {sorted(ck)} are driven by {drivers}, "
+                            "one instance expected")
+    return drivers[0] + "."
+
+
+def deck_draw(draw: dict, within, renames: dict | None = None) -> tuple[dict, dict]:
+    """(draws, groups) of the part of DRAW under the lane prefixes WITHIN
+    (draw_subset), each instance path moved to the deck's own names by
+    RENAMES ({lane prefix: deck prefix}, e.g. the ring's I buffer
+    "xring.xbuf_i." held at the deck's top as "xbuf_i."); the groups keep
+    the lane's device names, so read_back gives the draw's keys."""
+    d, g = draw_subset(draw, within)
+    ren = {k.lower(): v.lower() for k, v in (renames or {}).items()}
+
+    def moved(inst: str) -> str:
+        for a, b in ren.items():
+            if inst.startswith(a):
+                return b + inst[len(a):]
+        return inst
+    return d, {k: [moved(i) for i in insts] for k, insts in g.items()}
+
+
+def detector_deck_draw(draw: dict, extra=()) -> tuple[dict, dict, tuple]:
+    """deck_draw for the detector bench's circuit (pd_bench_lines, and the
+    scan's deck on it): the whole detector xpd, the phbuf that clocks it
+    (the lane's detector_clock_buffer, the deck's DECK_CLOCK_BUFFER), the
+    PLL pump and the bias cell, and the lane prefixes EXTRA (the scan's
+    cpdac). Returns (draws, groups in the deck's paths, the deck's
+    prefixes)."""
+    buf = detector_clock_buffer()
+    within = ("xpd.", buf, "xcp_pll.", "xbias.") + tuple(extra)
+    d, g = deck_draw(draw, within, {buf: DECK_CLOCK_BUFFER})
+    deck_prefixes = tuple(DECK_CLOCK_BUFFER if w == buf else w for w in within)
+    return d, g, deck_prefixes
+
+
+def deck_devices(lines, composites=(), prefixes=None, leaf_text: str | None = None) -> dict:
+    """{logical device: [paths]} of the transistors a deck holds: its
+    netlist LINES (instance and element lines at the deck's top level) on
+    the leaf cells and the composites COMPOSITES, under PREFIXES (the
+    deck's own names), one device a set of parallel instances."""
+    leaf = leaf_text if leaf_text is not None else cm.leaf_netlist_text()
+    text = mm.netlist_text(leaf, cm.ROOT / "circuits", list(composites))
+    top = ".subckt uslock_deck_top\n" + "\n".join(lines) + "\n.ends uslock_deck_top\n"
+    try:
+        nets = mm.flatten_nets("uslock_deck_top", text + "\n" + top)
+        return mm.group_parallel(nets, within=None if prefixes is None else list(prefixes))
+    except mm.MismatchError as exc:
+        raise cm.BenchError(f"the deck's devices: {exc}") from exc
+
+
+def check_deck_draw(lines, groups: dict, prefixes, composites=(),
+                    leaf_text: str | None = None) -> int:
+    """The count of drawn devices of a deck, after checking its draw GROUPS
+    (deck paths) against a flattening of what the deck holds (deck_devices
+    of LINES under PREFIXES): every transistor there must carry a draw and
+    every drawn instance must be there. Raises otherwise."""
+    held = deck_devices(lines, composites, prefixes, leaf_text)
+    held_i = {i for insts in held.values() for i in insts}
+    drawn_i = {i for insts in groups.values() for i in insts}
+    missing, extra = sorted(held_i - drawn_i), sorted(drawn_i - held_i)
+    if missing:
+        raise cm.BenchError(f"{len(missing)} device(s) of the deck under {list(prefixes)} carry "
+                            f"no draw: {missing[:6]}")
+    if extra:
+        raise cm.BenchError(f"{len(extra)} drawn device(s) are not in the deck: {extra[:6]}")
+    return len(groups)
 
 
 def lane_draw(c: dict, seed: int) -> dict:
@@ -275,10 +388,13 @@ def lane_draw(c: dict, seed: int) -> dict:
     so that each of them sees the lane's own offsets: the front end's set
     (the front-end bench: offset_cal.mismatch_groups and draw, one set over
     the bias mirror, ctle, offset DAC, la and the deciding latches) and the
-    loop's (the pump bench: pump.loop_groups and loop_draws, over both
-    pumps, the cpdac and the bias mirror), each scaled to the corner's sigma
-    over its own set; a device in both (the bias mirror) keeps the front
-    end's value. Every drawn device must be a device of the lane (its paths
+    loop's (the pump bench: pump.loop_groups and loop_draws, over the rest
+    of the Hogge detector, the phbuf that clocks it, both pumps, the cpdac
+    and the bias mirror), each scaled to the corner's sigma over its own
+    set; a device in both (the bias mirror) keeps the front end's value.
+    One draw per logical device: parallel instances share one, a unit cell
+    with its own degeneration resistor is a device of its own
+    (mismatch.group_parallel). Every drawn device must be a device of the lane (its paths
     checked against the lane's own flattening). Returns {'groups',
     'draws', 'prefixes', 'seed'}."""
     oc = importlib.import_module("benches.offset_cal")
@@ -934,7 +1050,7 @@ def pd_deck(c: dict, snap: dict, vctrl: float, la: dict, phases_ui, draw: dict |
                  + _pd_bench_lines(c, snap, vctrl, la, bits, _pwl_seg(seg), t0, name))
     alter = ""
     if draw is not None:
-        d, g = draw_subset(draw, ("xpd.", "xcp_pll.", "xbias."))
+        d, g, _ = detector_deck_draw(draw)
         alter = mm.alter_lines(d, g) + mm.readback_lines(g)
     tstop = t0 + (idle[1] + 1) * UI
     vecs = ["v(ck_p)", "v(ck_n)", "v(la_p)", "v(la_n)", "i(vhold)"]
@@ -1058,7 +1174,7 @@ def pd_record_wires(c: dict, folder: Path, snap: dict, vctrl: float, la: dict,
     log = cm.run_ngspice(deck, sub, "pd")
     sigma = None
     if draw is not None:
-        _, g = draw_subset(draw, ("xpd.", "xcp_pll.", "xbias."))
+        _, g, _ = detector_deck_draw(draw)
         sigma = mm.drawn_sigma_v(mm.read_back(log, g))
     rec, x = pd_from_wave(sub / "pd.txt", seg, idle, t0)
     x["pd_sigma_v"] = sigma

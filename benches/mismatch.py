@@ -6,7 +6,9 @@ designer draws it (a pair side, a tail, a switch, a mirror device) gets one
 threshold offset, whatever its fins. A device drawn as several parallel
 instances is one device: the instances share one draw. In circuits/ such
 instances are named NAME_00, NAME_01, ... (two-digit suffix); everything
-else is a device of its own.
+else is a device of its own. Instances so named that are not in parallel
+(a unit cell with its own degeneration resistor sits on its own source
+net) are devices of their own too (group_parallel, from flatten_nets).
 
 The draw of a logical device depends only on the seed and the device's path
 below the block that the bench holds (for instance "xla.xs1.nin_p"), so the
@@ -95,6 +97,74 @@ def flatten(top: str, text: str) -> list[str]:
     walk(top.lower(), "", 0)
     if not out:
         raise MismatchError(f".subckt {top} holds no transistor")
+    return out
+
+
+def flatten_nets(top: str, text: str) -> dict:
+    """{path: (drain, gate, source, bulk)} of every transistor inside
+    .subckt TOP (paths as flatten() gives them, in its order), each net
+    named as it is at TOP's level: TOP's own nets by their names, a net
+    inside an instance by its path ("x1.tail"), ground as "0". Raises on
+    a missing .subckt, an instance whose net count differs from its
+    .subckt's ports or a transistor line with fewer than four nets."""
+    subs = subckts(text)
+    if top.lower() not in subs:
+        raise MismatchError(f"no .subckt {top} in the netlist")
+    out: dict = {}
+
+    def walk(name: str, prefix: str, netmap: dict, depth: int) -> None:
+        if depth > 20:
+            raise MismatchError(f"subckt nesting too deep at {prefix!r}")
+
+        def net(n: str) -> str:
+            n = n.lower()
+            if n in ("0", "gnd"):
+                return "0"
+            return netmap.get(n, prefix + n)
+        for s in subs[name][1]:
+            tok = s.split()
+            kind = tok[0][0].lower()
+            if kind == "n":
+                if len(tok) < 6:
+                    raise MismatchError(f"{prefix}{tok[0]}: fewer than four nets")
+                out[prefix + tok[0].lower()] = tuple(net(t) for t in tok[1:5])
+            elif kind == "x":
+                pos = [t for t in tok[1:] if "=" not in t]
+                cell = pos[-1].lower()
+                if cell not in subs:
+                    raise MismatchError(f"{prefix}{tok[0]}: no .subckt {cell}")
+                ports = subs[cell][0]
+                if len(pos) - 1 != len(ports):
+                    raise MismatchError(f"{prefix}{tok[0]}: {len(pos) - 1} nets for the "
+                                        f"{len(ports)} ports of {cell}")
+                walk(cell, prefix + tok[0].lower() + ".",
+                     {p: net(n) for p, n in zip(ports, pos[:-1])}, depth + 1)
+
+    walk(top.lower(), "", {}, 0)
+    if not out:
+        raise MismatchError(f".subckt {top} holds no transistor")
+    return out
+
+
+def group_parallel(nets: dict, within=None) -> dict:
+    """group() of the paths of NETS (flatten_nets' {path: nets}), where the
+    instances NAME_NN of one name share a device only when they are in
+    parallel (all four terminals on the same nets). Instances of one name
+    on different nets (a unit cell with its own degeneration resistor, its
+    own source net) are devices of their own: each set of parallel ones is
+    named after its first instance's path. Devices of one instance, or
+    whose instances are all in parallel, are named as group() names them."""
+    g = group(list(nets), within)
+    out: dict = {}
+    for name, insts in g.items():
+        sets: dict = {}
+        for inst in insts:
+            sets.setdefault(nets[inst], []).append(inst)
+        if len(sets) == 1:
+            out[name] = insts
+        else:
+            for members in sets.values():
+                out[members[0]] = members
     return out
 
 

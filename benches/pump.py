@@ -25,8 +25,9 @@ printed.
 
 Mismatch: seed None is the nominal circuit; a seed draws one threshold
 offset per logical device of the loop set (both pumps, the offset-current
-DAC and the bias cell, the lane's paths; benches/mismatch.py, sigma = the
-corner's vtsigma); a pump's deck applies its pump's and the bias cell's
+DAC, the bias cell, the Hogge detector but its deciding latches and the
+phbuf that clocks it, the lane's paths: loop_groups; benches/mismatch.py,
+sigma = the corner's vtsigma); a pump's deck applies its pump's and the bias cell's
 offsets with `alter` and reads them back from ngspice.
 
 Prints (figure = value, for information; no row of the locked limits reads
@@ -126,25 +127,41 @@ def state_inputs(state: str, hi: float, lo: float) -> dict:
 
 
 # ----------------------------------------------------------------- mismatch
-LOOP_PREFIXES = ("xcp_pll.", "xcp_fll.", "xcpdac.", "xbias.")
+LOOP_PREFIXES = ("xcp_pll.", "xcp_fll.", "xcpdac.", "xbias.", "xpd.")
+# ... and the phbuf that clocks the detector (characterize.detector_clock_buffer); the
+# detector's deciding latches are the front end's set's (offset_cal), left out here
 
 
 def loop_groups(leaf_text: str, weights: dict) -> dict:
     """{logical device: [instance paths]} of the loop's devices that carry
-    mismatch (both pumps, the offset-current DAC and the bias cell), paths
-    as below the lane ("xcp_pll.ntail_up", "xbias.ndio", ...). The pump and
-    hold benches draw over this one set, so a device gets the same offset
-    in both."""
-    wrap = (".subckt uslock_loop a b vbn vdd vss\n"
-            + "".join(f"{INSTANCE[p]} a a a a a b b vbt_{p} vbn vdd vss cp nup={weights[p][0]} "
-                      f"ndn={weights[p][1]}\n" for p in PUMPS)
-            + "xcpdac a a a a a a b b vbt_pll vdd vss cpdac\nxbias a vbn vdd vss bias\n"
-            + ".ends uslock_loop\n")
+    mismatch, paths as below the lane ("xcp_pll.ntail_up", "xbias.ndio",
+    "xpd.xerr.nloa_p", "xring.xbuf_i.ntail", ...): both pumps, the
+    offset-current DAC, the bias cell, the Hogge detector but its deciding
+    latches (the front end's set holds them: offset_cal's
+    frontend_mismatch_prefixes) and the phbuf that clocks it
+    (characterize.detector_clock_buffer), from the lane's own flattening on
+    the leaf cells LEAF_TEXT (one device a set of parallel instances: a unit
+    cell with its own degeneration resistor is a device of its own). The
+    pump, hold, scan and lane benches draw over this one set, so a device
+    gets the same offset in each. WEIGHTS must be the lane's pump weights
+    (the devices are the lane's). Raises otherwise."""
+    from benches import characterize as ch
+    from benches import offset_cal as oc
     try:
-        paths = mm.flatten("uslock_loop", leaf_text + "\n" + wrap)
-        return mm.group(paths, within=list(LOOP_PREFIXES))
+        lane_w = lane_weights((cm.ROOT / "circuits" / "lane.sp").read_text())
+    except OSError as exc:
+        raise cm.BenchError(f"loop devices: {exc}") from exc
+    if {k: tuple(v) for k, v in dict(weights).items()} != lane_w:
+        raise cm.BenchError(f"loop devices: weights {weights} are not the lane's {lane_w}")
+    nets = ch.lane_nets(leaf_text)
+    prefixes = LOOP_PREFIXES + (ch.detector_clock_buffer(nets),)
+    front = tuple(p.lower() for p in oc.frontend_mismatch_prefixes()
+                  if any(p.lower().startswith(q) and p.lower() != q for q in LOOP_PREFIXES))
+    try:
+        g = mm.group_parallel(nets, within=list(prefixes))
     except mm.MismatchError as exc:
         raise cm.BenchError(f"loop devices: {exc}") from exc
+    return {k: v for k, v in g.items() if not k.startswith(front)}
 
 
 def loop_draws(c: dict, seed: int, groups: dict) -> dict:

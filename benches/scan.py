@@ -4,7 +4,7 @@ transistors, and its bathtub from the model.
   python3 -m benches.scan --corner tt        (also slow, fast; --seeds N, --validate)
 
 Reach (transistors, schematic, open loop), for the nominal circuit and the
-fixed seeds 1..SEEDS:
+fixed seeds 1..SEEDS, each circuit in three steps:
 - the scan transient: the detector bench of benches/characterize.py (the
   ring's own tap waveform from the bisected ring at this corner through
   50 ohm into the I phbuf under the lane's I load, PRBS7 at the la output's
@@ -12,45 +12,65 @@ fixed seeds 1..SEEDS:
   the deser's data pairs, the PLL pump xcp_pll enabled, the filter xlpf
   held at the lock loop voltage by a floating source through 10 ohm a leg)
   (the lane's offset-current DAC xcpdac is left out of it at code 32, where
-  it carries no current: see scan_deck). The data phase steps
-  through PHASES_UI (six phases round the UI, docs/notes/scan-branch.md).
-  Each phase sends one copy of a 24-bit stretch of the PRBS7 period
-  (scan_block: 14 transitions, as many at even as at odd bit boundaries,
-  so both of the half-rate detector's latches count alike, as over the two
-  periods the lane runs), after a run-in; the window runs from the
-  quiet point 2.5 UI after the last edge of the copy before to the one
-  after its own last edge (the pulses of its edges whole inside it), and
-  its mean current scaled to the period's transition density (period_mean:
-  idle + (64/127)(width/edges)(window - idle)) is the PRBS7 period's mean
-  current: the detector and pump's averaged current, every idle current
-  included. The idle current is read after the last window with the data
-  held (8 to 14 UI after the last edge). This reads
-  the 127-bit means of the earlier form to a few nA
-  (docs/notes/scan-cost.md; --rereduce DIR gives both on an earlier run).
+  it carries no current: see scan_deck). Each phase is held for a window
+  of WINDOW_BITS = 254 bits (two PRBS7 periods, so that each transition
+  comes once at each of the half-rate detector's two clock parities, as
+  over the lane's long run) after a settle (a run-in of START_SETTLE_BITS
+  before the first window, PHASE_SETTLE_BITS after a phase step); over two
+  whole periods of a periodic stream the window's mean current is the
+  stream's mean: the detector and pump's averaged current, every idle
+  current included (scan_stream). The idle current is read after the last
+  window with the data held (8 to 14 UI after the last edge).
+  First one window at LOCK_GUESS_UI (0.5 UI: err twice ref, the Hogge
+  detector's lock point by design): its point near code 32's zero, and the
+  loop nodes' mean voltages.
 - the DAC deck: the lane's cpdac and PLL pump (enabled, inputs idle; the
   DAC's reference is a tail on the pump's vbt) on the loop nodes held at
-  the transient's mean voltages through 10 ohm; the current into the hold
-  at codes 0, 32 and 63 (each op relaxed by a 400 ps transient).
-- each code's zero: the phase at which the transient's averaged current
-  plus the DAC's step from code 32 falls through zero (linear between the
-  two phases): where the closed PLL settles with that code, the detector
-  and pump's averaged current cancelling the DAC's. The phase is the data
-  crossings' at the detector's pins against the clock's (the detector
-  bench's reduction), unwrapped about the set phase.
+  that window's mean voltages through 10 ohm: codes 0, 32 and 63 each an op
+  relaxed by a 400 ps transient, then every code from 63 down to 0 one op
+  each (each starting from the code before), checked against the three
+  relaxed ones;
+  then the pump's up and dn currents (its err or ref input held on, code
+  32). The current into the hold, i = (i(vc_p) - i(vc_n))/2.
+- the placement: from the first point and the gain the pump's up current
+  gives (the transition density times up: the Hogge detector's ideal
+  gain), each end code's predicted zero (code 32's plus its DAC step over
+  that gain); a second transient measures one window PLACE_MARGIN_UI
+  beyond each end code's predicted zero (within BRANCH_HALF_UI of code
+  32's): three points a circuit, the end codes' zeros between them.
+- each code's zero: the phase at which the characteristic (code_branch:
+  the points' run that falls at every step round the one nearest zero,
+  points past the characteristic's jump left out; between points the
+  quadratic through the interval's two points and its nearer neighbour,
+  or the line where that quadratic does not fall over the interval) plus
+  the DAC's measured step from code 32 falls through zero: where the
+  closed PLL settles with that code, the detector and pump's averaged
+  current cancelling the DAC's. The phase is the data crossings' at the
+  detector's pins against the clock's (the detector bench's reduction),
+  unwrapped about the set phase.
   phase_reach_neg_ui = min over nominal and seeds of phase(32) - phase(0)
   phase_reach_pos_ui = min over nominal and seeds of phase(63) - phase(32)
   (code 63 sources current into vc_p, which moves the zero to a later data
   phase; a seed whose end code moves the wrong way gives a negative reach;
-  a zero outside the two phases fails the bench: the detector's
-  characteristic is not measured there.)
-  --validate: the nominal run also holds codes 63 and 0 in place at three
-  phases each and prints their own zeros beside those from the DAC's
-  currents (designing; docs/notes/scan-cpdac-common-mode.md).
+  an end code whose zero lies outside the measured branch, between its
+  first and last points, has no lock point there and gives a reach of 0
+  at that seed: the characteristic is not measured beyond it.)
+  lock_point_<circuit>_ui: code 32's zero at each circuit (the lock
+  point); lock_point_spread_ui: their max - min over nominal and seeds.
+  --validate: then, at the nominal circuit and at the seeds of the worst
+  negative and positive reach, a transient with the DAC in place holds
+  codes 0 and 63 at two phases each round their zeros from the DAC's
+  currents, and prints their own zeros and the additivity residual (the
+  in-place current less the code-32 characteristic plus the DAC's step)
+  beside them (designing; docs/notes/scan-cpdac-common-mode.md).
 Mismatch: the lane's draw (benches/characterize.py lane_draw) at each seed
-on the devices the decks hold (xpd's deciding latches, xcp_pll, xcpdac,
-xbias), applied with alter and read back (drawn_sigma_mv: the smallest rms
-over the seeds of what the decks hold, a subset of the lane's draw, whose
-12 mV rms holds over its whole set).
+on the devices the decks hold (the whole detector xpd, the phbuf that
+clocks it, xcp_pll, xcpdac, xbias), applied with alter and read back
+(drawn_sigma_mv: the smallest rms over the seeds of what the decks hold, a
+subset of the lane's draw, whose 12 mV rms holds over each of its two
+sets); scan_drawn_devices: the devices drawn in the decks, each deck's
+draw checked against a flattening of what the deck holds (a device there
+with no draw fails).
 
 Bathtub (model, an estimate): at the lane's seed, the parts of the block
 record that model/budget.py margin_scan reads and no more (bathtub_map,
@@ -60,30 +80,31 @@ the scan transient its clock and loop voltage), the front end
 (frontend_record: the pulse response, la characteristic and noise; the
 la's levels and edges for the scan), the filter (filter_record), the
 offset table (the offset-DAC codes' thresholds: benches/offset_cal.py
-offset_table), the detector's table from the lane seed's scan branch
-(its idle current subtracted; the lock phase is where that branch plus
-the FLL pump's hold current falls through zero) and three pump operating
-points (the PLL pump's up and dn currents at vctrl 0, the FLL pump's hold
-current at the lock voltage: loop_currents); the model's eye
-(model/pda.py) and, at every offset-DAC code, the timing terms of
-model/budget.py timing_margin at that
-threshold; each cs code's shift from the lane seed's characteristic, with the DAC's
-step linear in the code between the three measured codes (code_zeros; a
-code whose current is not cancelled on the branch has no lock point and
-counts as erring); each code's error
-ratio from the eye's edges with the ring's random jitter, the noise at the
-la input over the eye's slope and the loop's tracking error
-(model/budget.py bathtub); errors expected in SCAN_BITS bits a code; a code
-is error-free when fewer than one is expected. bathtub_width_ui: the shift
-span of the error-free run of cs codes around 32 at the offset-DAC code
-whose offset lies nearest zero (bathtub_os_code); bathtub_wall_neg_reached
-/ _pos_reached: 0 when the run reaches the DAC's end code (the width is
-then the scan's span on that side, not the eye's). The whole map (os code,
-cs code, shift, error ratio, errors) goes to margin_scan_<corner>.csv in
-the run folder (scripts/plot_bathtub.py draws it).
+offset_table), the detector's table from the lane seed's branch
+(branch_table: the characteristic every 0.01 UI between its points, its
+idle current subtracted; the lock phase is where that table plus the FLL
+pump's hold current falls through zero) and three pump operating points
+(the PLL pump's up and dn currents at vctrl 0, the FLL pump's hold current
+at the lock voltage: loop_currents); the model's eye (model/pda.py) and,
+at every offset-DAC code, the timing terms of model/budget.py
+timing_margin at that threshold; each cs code's shift from the lane
+seed's characteristic with the DAC's measured current at that code (its
+DNL in it: code_zeros; a code whose current is not cancelled on the
+branch has no lock point and counts as erring); each code's error ratio
+from the eye's edges with the ring's random jitter, the noise at the la
+input over the eye's slope and the loop's tracking error (model/budget.py
+bathtub); errors expected in SCAN_BITS bits a code; a code is error-free
+when fewer than one is expected. bathtub_width_ui: the shift span of the
+error-free run of cs codes around 32 at the offset-DAC code whose offset
+lies nearest zero (bathtub_os_code); bathtub_wall_neg_reached /
+_pos_reached: 0 when the run reaches the DAC's end code (the width is then
+the scan's span on that side, not the eye's). The whole map (os code, cs
+code, shift, error ratio, errors) goes to margin_scan_<corner>.csv in the
+run folder (scripts/plot_bathtub.py draws it).
 
-Prints `name = number` (schematic for the reach, model for the bathtub;
-this corner). Exits non-zero on any failure.
+Prints `name = number` (schematic for the reach and the lock points, model
+for the bathtub; this corner) and each part's CPU seconds. Exits non-zero
+on any failure.
 """
 from __future__ import annotations
 
@@ -91,6 +112,7 @@ import argparse
 import math
 import os
 import sys
+import threading
 from pathlib import Path
 
 # the bathtub's arithmetic on one thread when run on its own (the sign-off sets
@@ -105,35 +127,37 @@ from benches import characterize as ch  # noqa: E402
 from benches import common as cm  # noqa: E402
 from benches import mismatch as mm  # noqa: E402
 from benches import pdwindow as pw  # noqa: E402
-from benches.measure import circular_phase_ui, crossings  # noqa: E402
 from benches.pdwindow import (IDLE_FROM_UI, IDLE_TO_UI, PRBS7_TRANSITIONS,  # noqa: E402,F401
-                              QUIET_LAG_UI, QUIET_LEAD_UI, START_SETTLE_BITS,
-                              WINDOW_MIN_BITS, WINDOW_MIN_EDGES, balanced_edges,
-                              period_mean, quiet_points, scan_block)
+                              QUIET_LAG_UI, QUIET_LEAD_UI, START_SETTLE_BITS, period_mean)
 
 UI = ch.UI
 TSTEP = ch.TSTEP
 PRBS7_PERIOD = ch.PRBS7_PERIOD
 CODE_MID, CODE_NEG, CODE_POS = 32, 0, 63
-PHASES_UI = tuple(1 / 12 + k / 6 for k in range(6))   # six phases round the UI, 1/6 apart:
-# the characteristic is a falling sawtooth whose jump moves with mismatch
-# (a seed at tt put the zero at 0.27 UI and the jump near 0.95 UI, where two
-# fixed ends at 0.05 and 0.95 UI read a wrong zero: docs/notes/scan-branch.md)
-SEGMENTS = tuple((p, CODE_MID) for p in PHASES_UI)
-# --validate: the end codes in place too, a snake through three phases (no
-# step larger than half a UI: data_pwl's edges)
-VALIDATE_PHASES_UI = (0.05, 0.5, 0.95)
-VALIDATE_SEGMENTS = (tuple((p, CODE_MID) for p in VALIDATE_PHASES_UI)
-                     + tuple((p, CODE_POS) for p in VALIDATE_PHASES_UI[::-1])
-                     + tuple((p, CODE_NEG) for p in VALIDATE_PHASES_UI))
-# Each segment's window: benches/pdwindow.py (the stretch scan_block picks,
-# its quiet points, the run-in, the idle window and period_mean), shared
-# with the block record's detector bench (docs/notes/scan-cost.md).
+WINDOW_BITS = 2 * PRBS7_PERIOD   # each phase's window: two PRBS7 periods (each transition
+                                 # once at each clock parity of the half-rate detector)
+PHASE_SETTLE_BITS = 4      # after a phase step: the pulses of the edges before it are over
+                           # (QUIET_LAG_UI after the last) and the window's first boundaries
+                           # have the new phase behind them
 CODE_SETTLE_BITS = 16      # after a code step (the DAC and the pump's common mode)
+WINDOW_LEAD_UI = QUIET_LEAD_UI   # a window starts this far before its first bit boundary
+MAX_STEP_BACK_UI = 0.15    # a phase step back larger than this brings the next segment's
+                           # first edge into the window before it
 CODE_EDGE_S = 30e-12
+LOCK_GUESS_UI = 0.5        # the first window's phase: the detector's lock point by design
+PLACE_MARGIN_UI = 0.08     # the second transient's windows: this far beyond each end code's
+                           # predicted zero (the gain from the up current is off by up to
+                           # about 20 % at a seed: docs/notes/scan-cpdac-tracking.md) ...
+BRANCH_HALF_UI = 0.46      # ... and no farther than this from code 32's (the characteristic's
+                           # jump lies about half a UI from its zero)
+MIN_SPACING_UI = 0.05      # the end windows at least this far from the first
 SEEDS = 4                  # seeds 1..4: the lane's seed and three more
 SCAN_BITS = 1e7            # bits a code of the margin scan (the bathtub's stated count)
-LOOP_PREFIXES = ("xpd.", "xcp_pll.", "xcpdac.", "xbias.")
+TABLE_STEP_UI = 0.01       # the bathtub's detector table: the branch every 0.01 UI
+VALIDATE_HALF_UI = 0.04    # --validate: the in-place codes' two phases, this far each side
+DAC_OP_TOL_A = 1e-9        # the every-code ops against the three relaxed codes
+DAC_STEP_MAX_LSB = 8.0     # a step between neighbouring codes beyond this many LSB: a
+                           # spurious operating point (docs/notes/loop-cpdac-op.md)
 
 
 def _check_code(code) -> int:
@@ -142,22 +166,51 @@ def _check_code(code) -> int:
     return int(code)
 
 
-def scan_stream(segments, seed_bits: int = ch.SEED_PRBS, min_bits: int = WINDOW_MIN_BITS):
-    """The scan stream for SEGMENTS [(phase, code)]: copies of the PRBS7
-    stretch scan_block gives, one a segment (after a run-in, the copy's tail
-    from START_SETTLE_BITS before the first window, at the first segment's
-    phase and code, and a settle copy before a segment whose code
-    differs from the one before), then the data held at its last level.
-    Returns (bits, seg, idle): segment j (k0, x1, x2, phase, code, n): its
-    phase and code from bit boundary k0 on (its first copy's first bit; the
-    first segment's from the start);
-    its window from x1 to x2 (UI from the first bit), quiet points
-    QUIET_LAG_UI after the last edge of the copy before it and of its own
-    copy, holding that copy's n edges; idle (a, b): IDLE_FROM_UI to
-    IDLE_TO_UI after the last edge. Raises on a code outside 0..63 or a
-    phase step back by more than the block's quiet run allows."""
-    segments = [(float(ph), _check_code(code)) for ph, code in segments]
-    return pw.block_stream(segments, CODE_SETTLE_BITS, seed_bits, min_bits, "scan_stream")
+def scan_stream(segments, seed_bits: int = ch.SEED_PRBS):
+    """The scan stream for SEGMENTS [(phase, code)]: the PRBS7 sequence from
+    its first bit, segment after segment, each its settle (START_SETTLE_BITS
+    for the first, CODE_SETTLE_BITS after a code step, else
+    PHASE_SETTLE_BITS) and its window of WINDOW_BITS bits, at its phase and
+    code; then the data held at its last level. Returns (bits, seg, idle):
+    segment j (k0, x1, x2, phase, code, n): its phase and code from bit
+    boundary k0 on (the first segment's from the start); its window from x1
+    to x2 = x1 + WINDOW_BITS (UI from the first bit), from WINDOW_LEAD_UI
+    before its first window boundary, holding the n data edges of its
+    WINDOW_BITS boundaries; idle (a, b): IDLE_FROM_UI to IDLE_TO_UI after
+    the last edge. Raises on no segments, a garbled phase, a code outside
+    0..63 or a phase step back by more than MAX_STEP_BACK_UI."""
+    segs = []
+    for ph, code in segments:
+        if isinstance(ph, bool) or not isinstance(ph, (int, float, np.floating)) \
+                or not math.isfinite(ph):
+            raise cm.BenchError(f"scan_stream: phase {ph!r} is not a finite number")
+        segs.append((float(ph), _check_code(code)))
+    if not segs:
+        raise cm.BenchError("scan_stream: no segments")
+    seg, k = [], 0
+    for j, (ph, code) in enumerate(segs):
+        if j == 0:
+            settle = START_SETTLE_BITS
+        else:
+            p_ph, p_code = segs[j - 1]
+            if ph < p_ph - MAX_STEP_BACK_UI:
+                raise cm.BenchError(f"scan_stream: a phase step from {p_ph:.3f} to {ph:.3f} UI "
+                                    f"back is more than {MAX_STEP_BACK_UI} UI")
+            settle = CODE_SETTLE_BITS if code != p_code else PHASE_SETTLE_BITS
+        ka = k + settle
+        x1 = ka + ph - WINDOW_LEAD_UI
+        seg.append([k, x1, x1 + WINDOW_BITS, ph, code, ka])
+        k = ka + WINDOW_BITS
+    bits = list(ch.prbs7(k, seed_bits))
+    trans = [b for b in range(1, k) if bits[b] != bits[b - 1]]
+    for sg in seg:
+        ka = sg[5]
+        sg[5] = sum(1 for b in trans if ka <= b < ka + WINDOW_BITS)
+    k_last = trans[-1]
+    edge = k_last + seg[-1][3]
+    idle = (edge + IDLE_FROM_UI, edge + IDLE_TO_UI)
+    bits = bits + [bits[-1]] * (int(math.ceil(idle[1])) + 2 - k)
+    return bits, [tuple(sg) for sg in seg], idle
 
 
 def code_pwl(seg, bit: int, t0_s: float, vdd: float, edge_s: float = CODE_EDGE_S) -> str:
@@ -172,14 +225,18 @@ def code_pwl(seg, bit: int, t0_s: float, vdd: float, edge_s: float = CODE_EDGE_S
     return " ".join(f"{t:.6g} {v:.6g}" for t, v in pts)
 
 
-def scan_deck(c: dict, snap: dict, vctrl: float, la: dict, segments, draw: dict | None):
+def scan_deck(c: dict, snap: dict, vctrl: float, la: dict, segments, draw: dict | None,
+              with_idle: bool = True):
     """The scan deck: the detector bench's circuit and, when a segment holds
     a code other than 32 (--validate), the lane's cpdac on the held filter
     with its code drivers. At code 32 alone the DAC is left out: every bit
     is dumped there (no current: the DAC deck measures it), the hold makes
     its loading of the loop nodes irrelevant, and it nearly doubled the
-    transient's cost (123 s against 70 s for two segments at tt).
-    Returns (deck, seg, idle, t0, tstop)."""
+    transient's cost (123 s against 70 s for two segments at tt). DRAW: the
+    lane's, on the devices the deck holds (characterize.detector_deck_draw),
+    checked against the deck's own flattening. WITH_IDLE: the run goes on
+    to the idle window's end, else to one bit after the last window.
+    Returns (deck, seg, idle, t0, tstop, drawn devices or None)."""
     bits, seg, idle = scan_stream(segments)
     t0 = ch.PD_START_PERIODS * 2 * UI
     lines = ch.pd_bench_lines(c, snap, vctrl, la, bits, [(s[0], s[1], s[3]) for s in seg], t0)
@@ -193,19 +250,19 @@ def scan_deck(c: dict, snap: dict, vctrl: float, la: dict, segments, draw: dict 
             b = 5 - j
             lines += [f"Vcs{b} cs{b}_src 0 PWL({code_pwl(seg, b, t0, c['vdd'])})",
                       f"Rcs{b} cs{b}_src {net} {ch.R_CODE:g}"]
-    alter = ""
+    alter, n_drawn = "", None
     if draw is not None:
-        d, g = ch.draw_subset(draw, LOOP_PREFIXES if with_dac else
-                              tuple(x for x in LOOP_PREFIXES if x != "xcpdac."))
+        d, g, pref = ch.detector_deck_draw(draw, ("xcpdac.",) if with_dac else ())
+        n_drawn = ch.check_deck_draw(lines, g, pref, ["hogge_pd"])
         alter = mm.alter_lines(d, g) + mm.readback_lines(g)
-    tstop = t0 + (idle[1] + 1) * UI
+    tstop = t0 + ((idle[1] if with_idle else seg[-1][2]) + 1) * UI
     vecs = ["v(ck_p)", "v(ck_n)", "v(la_p)", "v(la_n)", "i(vhold)", "v(vc_p)", "v(vc_n)"]
     body = (alter + f"save {' '.join(vecs)}\ntran {TSTEP:g} {tstop:.6g} 0 {TSTEP:g}\n"
             f"set wr_singlescale\nwrdata scan.txt {' '.join(vecs)}")
     deck = (cm.deck_head("margin scan: Hogge detector, PLL pump and offset-current DAC "
                          "into a held filter", c, ["hogge_pd"])
             + "\n".join(lines) + "\n" + ch._deck_control(body))
-    return deck, seg, idle, t0, tstop
+    return deck, seg, idle, t0, tstop, n_drawn
 
 
 def unwrap_about(measured_ui: float, set_ui: float) -> float:
@@ -218,65 +275,128 @@ def unwrap_about(measured_ui: float, set_ui: float) -> float:
 def segment_means(t, ck, d, i_hold, seg, t0_s: float, idle_a: float):
     """[(set phase, code, measured phase, mean current)] of each segment
     (scan_stream's): the data crossings' phase against the clock's rising
-    crossings over its window, and the PRBS7 period's mean current into the
-    hold from the window's (period_mean, with IDLE_A). Raises when a window
-    holds fewer than 8 clock edges or not the stream's count of data edges."""
+    crossings over its window, and its mean current into the hold (over two
+    whole PRBS7 periods: period_mean's scale is 1 and IDLE_A drops out).
+    Raises when a window holds fewer than 8 clock edges or not the stream's
+    count of data edges."""
     means = pw.window_means(t, ck, d, i_hold, seg, t0_s, idle_a, "scan segment")
     return [(ph, code, unwrap_about(p, ph), m)
             for (_, _, _, ph, code, _), (p, m) in zip(seg, means)]
 
 
-def zero_phase(points, code: int) -> float:
-    """The phase at which the mean current of CODE's segments falls through
-    zero (linear between its phases). Raises when CODE has fewer than two
-    segments or its current does not fall through zero over them."""
-    pts = sorted((p, i) for _, cd, p, i in points if cd == code)
-    if len(pts) < 2:
-        raise cm.BenchError(f"scan: code {code} has {len(pts)} segment(s), two or more needed")
-    ph = [p for p, _ in pts]
-    if any(b <= a for a, b in zip(ph, ph[1:])):
-        raise cm.BenchError(f"scan: code {code}'s measured phases do not rise: {ph}")
-    return ch.falling_zero(ph, [i for _, i in pts])
-
-
-def falling_branch(points) -> tuple[list, list]:
-    """The detector's characteristic as one falling branch: of the (phase,
-    current) POINTS of code 32 over one UI (phases modulo 1, any order),
-    the run round the UI from the largest current forward to the smallest
-    (the sawtooth's falling part; the points past the smallest lie on the
-    flank where it rises again, near where the data edge meets the sampling
-    edge, and are left out), the phases after the wrap moved up by one UI.
-    Returns (phases, currents), phases rising. Raises on fewer than three
-    points, two points at one phase, a run of fewer than three points or a
-    current that does not fall at every step of the run."""
-    pts = sorted(((float(p) % 1.0, float(i)) for p, i in points), key=lambda x: x[0])
-    if len(pts) < 3 or not all(np.isfinite(v) for q in pts for v in q):
-        raise cm.BenchError(f"scan: {len(pts)} points, three or more finite ones needed")
+# ----------------------------------------------------------------- the characteristic
+def code_branch(points) -> tuple[list, list]:
+    """The measured falling branch of the code-32 characteristic from its
+    (phase, current) POINTS (unwrapped phases, any order, spanning less
+    than a UI): sorted by phase, the run round the point of smallest
+    |current| that falls at every step; points past the characteristic's
+    jump (where the current rises again) are left out. Returns (phases,
+    currents), phases rising. Raises on fewer than two finite points, two
+    at one phase, a span of a UI or more, or a run of fewer than two."""
+    pts = sorted((float(p), float(i)) for p, i in points)
+    if len(pts) < 2 or not all(np.isfinite(v) for q in pts for v in q):
+        raise cm.BenchError(f"scan: {len(pts)} points, two or more finite ones needed")
     ph = [q[0] for q in pts]
-    if any(b - a < 1e-6 for a, b in zip(ph, ph[1:])) or ph[0] + 1.0 - ph[-1] < 1e-6:
+    if any(b - a < 1e-6 for a, b in zip(ph, ph[1:])):
         raise cm.BenchError(f"scan: two points at one phase: {ph}")
-    n = len(pts)
+    if ph[-1] - ph[0] >= 1.0:
+        raise cm.BenchError(f"scan: the points span {ph[-1] - ph[0]:.3f} UI, less than 1 needed")
     cur = [q[1] for q in pts]
-    j_max, j_min = int(np.argmax(cur)), int(np.argmin(cur))
-    order = [(j_max + k) % n for k in range((j_min - j_max) % n + 1)]
-    run = [cur[k] for k in order]
-    if len(order) < 3 or any(b >= a for a, b in zip(run, run[1:])):
-        raise cm.BenchError("scan: the characteristic has no falling run of three points or "
-                            "more from its largest to its smallest current: "
-                            + ", ".join(f"{p:.3f} {i * 1e6:+.3f} uA" for p, i in pts))
-    # unwrap: a point whose index lies below the run's first lies past the wrap
-    phases = [pts[k][0] + (1.0 if k < j_max else 0.0) for k in order]
-    return phases, run
+    j = int(np.argmin(np.abs(cur)))
+    lo, hi = j, j
+    while lo > 0 and cur[lo - 1] > cur[lo]:
+        lo -= 1
+    while hi < len(cur) - 1 and cur[hi + 1] < cur[hi]:
+        hi += 1
+    if hi - lo < 1:
+        raise cm.BenchError("scan: the characteristic falls at no step round its point nearest "
+                            "zero: " + ", ".join(f"{p:.3f} {i * 1e6:+.3f} uA" for p, i in pts))
+    return ph[lo:hi + 1], cur[lo:hi + 1]
+
+
+def _check_branch(phases, currents) -> tuple[np.ndarray, np.ndarray]:
+    ph = np.asarray(phases, dtype=float)
+    cur = np.asarray(currents, dtype=float)
+    if ph.ndim != 1 or ph.shape != cur.shape or ph.size < 2 or not (
+            np.all(np.isfinite(ph)) and np.all(np.isfinite(cur))):
+        raise cm.BenchError("scan: a branch of two or more finite points needed")
+    if np.any(np.diff(ph) <= 0) or np.any(np.diff(cur) >= 0):
+        raise cm.BenchError("scan: a branch's phases must rise and its currents fall")
+    return ph, cur
+
+
+def segment_poly(phases, currents, k: int) -> np.poly1d:
+    """The characteristic between branch points K and K + 1: the quadratic
+    through them and the nearer (in phase) of their neighbours, or the line
+    through them when the branch has two points or that quadratic does not
+    fall over the whole interval."""
+    ph, cur = _check_branch(phases, currents)
+    n = ph.size
+    if not 0 <= k < n - 1:
+        raise cm.BenchError(f"scan: interval {k} outside the branch's {n - 1}")
+    line = np.poly1d(np.polyfit(ph[k:k + 2], cur[k:k + 2], 1))
+    cands = []
+    if k >= 1:
+        cands.append((ph[k] - ph[k - 1], k - 1))
+    if k + 2 < n:
+        cands.append((ph[k + 2] - ph[k + 1], k))
+    if not cands:
+        return line
+    j = min(cands)[1]
+    q = np.poly1d(np.polyfit(ph[j:j + 3], cur[j:j + 3], 2))
+    dq = q.deriv()
+    if not (dq(ph[k]) < 0 and dq(ph[k + 1]) < 0):
+        return line
+    return q
+
+
+def branch_current(phases, currents, x: float) -> float:
+    """The characteristic at phase X on the branch (segment_poly); raises
+    outside its first and last points."""
+    ph, _ = _check_branch(phases, currents)
+    if not ph[0] <= x <= ph[-1]:
+        raise cm.BenchError(f"scan: phase {x!r} outside the branch {ph[0]:.4f}..{ph[-1]:.4f}")
+    k = min(int(np.searchsorted(ph, x, side="right")) - 1, ph.size - 2)
+    return float(segment_poly(phases, currents, max(k, 0))(x))
 
 
 def branch_zero(phases, currents, step_a: float = 0.0):
-    """Where CURRENTS + STEP_A falls through zero on the branch (linear
-    between its points), or None when it does not inside the branch (the
-    DAC's current is not cancelled on the measured characteristic)."""
-    y = [i + step_a for i in currents]
+    """Where the characteristic (segment_poly between the branch's points)
+    plus STEP_A falls through zero, or None when it does not between the
+    branch's first and last points (the DAC's current is not cancelled on
+    the measured characteristic)."""
+    ph, cur = _check_branch(phases, currents)
+    if not math.isfinite(step_a):
+        raise cm.BenchError(f"scan: DAC step {step_a!r}")
+    y = cur + step_a
     if y[0] <= 0 or y[-1] > 0:
         return None
-    return ch.falling_zero(phases, y)
+    k = next(j for j in range(ph.size - 1) if y[j] > 0 >= y[j + 1])
+    if y[k + 1] == 0:
+        return float(ph[k + 1])
+    poly = segment_poly(ph, cur, k) + step_a
+    roots = [r.real for r in np.atleast_1d(poly.roots) if abs(r.imag) < 1e-12
+             and ph[k] - 1e-12 <= r.real <= ph[k + 1] + 1e-12]
+    if len(roots) != 1:
+        raise cm.BenchError(f"scan: {len(roots)} zeros between {ph[k]:.4f} and {ph[k + 1]:.4f}")
+    return float(min(max(roots[0], ph[k]), ph[k + 1]))
+
+
+def branch_table(phases, currents, step_ui: float = TABLE_STEP_UI) -> tuple[list, list]:
+    """The characteristic as a table for the model (linear between its
+    entries): every point of the branch and the phases every STEP_UI
+    between, the current there (branch_current)."""
+    ph, _ = _check_branch(phases, currents)
+    if not (math.isfinite(step_ui) and step_ui > 0):
+        raise cm.BenchError(f"scan: table step {step_ui!r}")
+    xs = set(float(p) for p in ph)
+    x = math.ceil(ph[0] / step_ui) * step_ui
+    while x < ph[-1]:
+        if all(abs(x - p) > 1e-9 for p in xs):
+            xs.add(float(x))
+        x += step_ui
+    grid = sorted(xs)
+    return grid, [branch_current(phases, currents, v) for v in grid]
 
 
 def reach_of(zeros: dict) -> tuple[float, float]:
@@ -298,159 +418,324 @@ def reach_of(zeros: dict) -> tuple[float, float]:
     return neg, pos
 
 
+def code_zeros(phases, currents, dac_a: dict, codes=range(64)) -> dict:
+    """{code: phase or None} for every code in CODES: where the branch plus
+    the DAC's measured step from code 32 (dac_a[code] - dac_a[32], its DNL
+    in it) falls through zero (branch_zero). Raises on a code outside 0..63
+    or with no finite DAC current, or no finite current for code 32."""
+    if CODE_MID not in dac_a or not np.isfinite(dac_a[CODE_MID]):
+        raise cm.BenchError("scan: no DAC current for code 32")
+    out = {}
+    for k in codes:
+        k = _check_code(k)
+        if k not in dac_a or not np.isfinite(dac_a[k]):
+            raise cm.BenchError(f"scan: no DAC current for code {k}")
+        out[k] = branch_zero(phases, currents, float(dac_a[k]) - float(dac_a[CODE_MID]))
+    return out
+
+
+def lock_points(results: dict) -> tuple[dict, float]:
+    """({circuit tag: code 32's zero}, their max - min) over RESULTS ({seed
+    or None: run_seed's result}). Raises on fewer than one result or a
+    missing or non-finite zero."""
+    pts = {}
+    for r in results.values():
+        z = r["zeros"].get(CODE_MID) if isinstance(r.get("zeros"), dict) else None
+        if z is None or not math.isfinite(z):
+            raise cm.BenchError(f"scan: {r.get('tag')} has no lock point")
+        pts[r["tag"]] = float(z)
+    if not pts:
+        raise cm.BenchError("scan: no lock points")
+    return pts, max(pts.values()) - min(pts.values())
+
+
+def worst_seeds(results: dict) -> list:
+    """The drawn seeds (not None) of the smallest negative and of the
+    smallest positive reach among RESULTS ({seed: result}), the first on a
+    tie, sorted, one or two. Raises when RESULTS hold no drawn seed."""
+    drawn = {s: r for s, r in results.items() if s is not None}
+    if not drawn:
+        raise cm.BenchError("scan: no drawn seed")
+    order = sorted(drawn)
+    neg = min(order, key=lambda s: drawn[s]["neg"])
+    pos = min(order, key=lambda s: drawn[s]["pos"])
+    return sorted({neg, pos})
+
+
+# ----------------------------------------------------------------- the DAC
 DAC_CODES = (CODE_NEG, CODE_MID, CODE_POS)
 DAC_PREFIXES = ("xcpdac.", "xcp_pll.", "xbias.")
 DAC_RELAX_S = 400e-12     # each code's op relaxed by a short transient (docs/notes/loop-cpdac-op.md)
+DENSITY = PRBS7_TRANSITIONS / PRBS7_PERIOD
 
 
-def dac_deck(c: dict, vcp: float, vcn: float, draw: dict | None, codes=DAC_CODES) -> str:
-    """The lane's cpdac with its reference on the lane's PLL pump's vbt (the
-    pump enabled, its inputs at the detector's idle CML levels through
-    500 ohm), both on the loop nodes held at the scan transient's mean
-    voltages (VCP, VCN) through R_HOLD each (bench sources at the blocks'
-    own ports), the bias cell fed as in the scan deck, the code inputs at
-    CMOS levels through 1 kohm; for each code an op and a short transient,
-    then i<code> = (i(vc_p) - i(vc_n))/2 into the hold. The pump's idle
-    current is in every code's figure alike and drops out of the steps."""
+def _dac_lines(c: dict, vcp: float, vcn: float) -> list:
+    """The DAC deck's circuit (dac_deck)."""
     from benches import pump as pb
     vdd = c["vdd"]
     xdac = ch.lane_instance("xcpdac")
     xcp = ch.lane_instance("xcp_pll")
     hi, lo = pb.input_levels("pll", vdd)
     lines = ["Vdd vdd 0 {vdd}", f"Iref vdd iref {ch.IREF:g}", f"Rref vdd iref {ch.R_REF:g}",
-             "Vhi chi 0 {vdd}", ch._top_level(ch.lane_instance("xbias")),
-             f"Vil il 0 {lo:g}", f"Vih ih 0 {hi:g}"]
-    for net, lvl in zip(xcp[1:5], ("il", "ih", "il", "ih")):     # up_p up_n dn_p dn_n
-        lines.append(f"Rin_{net} {lvl} {net} {pb.R_IN_OHM:g}")
+             "Vhi chi 0 {vdd}", ch._top_level(ch.lane_instance("xbias"))]
+    for net, lvl in zip(xcp[1:5], (lo, hi, lo, hi)):     # up_p up_n dn_p dn_n: idle
+        lines += [f"Vin_{net} in_{net} 0 {lvl:g}", f"Rin_{net} in_{net} {net} {pb.R_IN_OHM:g}"]
     lines += [f"Rc_en chi {xcp[5]} {ch.R_CODE:g}", ch._top_level(xcp), ch._top_level(xdac),
               f"Vhp hp 0 {vcp:.6g}", f"Vhn hn 0 {vcn:.6g}",
               f"Rhp hp {xdac[7]} {ch.R_HOLD:g}", f"Rhn hn {xdac[8]} {ch.R_HOLD:g}"]
     for j, net in enumerate(xdac[1:7]):
         lines += [f"Vcs{5 - j} cs{5 - j}_src 0 0", f"Rcs{5 - j} cs{5 - j}_src {net} {ch.R_CODE:g}"]
+    return lines
+
+
+def _code_alters(code: int, vdd: float) -> str:
+    return "".join(f"alter vcs{b} dc = {vdd if (code >> b) & 1 else 0:g}\n" for b in range(6))
+
+
+def dac_deck(c: dict, vcp: float, vcn: float, draw: dict | None, codes=DAC_CODES,
+             sweep: bool = False) -> str:
+    """The lane's cpdac with its reference on the lane's PLL pump's vbt (the
+    pump enabled, its inputs at the detector's idle CML levels through
+    500 ohm), both on the loop nodes held at the scan transient's mean
+    voltages (VCP, VCN) through R_HOLD each (bench sources at the blocks'
+    own ports), the bias cell fed as in the scan deck, the code inputs at
+    CMOS levels through 1 kohm; for each of CODES an op and a short
+    transient, then i<code> = (i(vc_p) - i(vc_n))/2 into the hold. SWEEP:
+    then every code from 63 down to 0 one op each, each from the code
+    before's solution (o<code>), and at code 32 the pump's err input held on (iup) and its
+    ref input held on (idn). The pump's idle current is in every code's
+    figure alike and drops out of the steps."""
+    vdd = c["vdd"]
+    xcp = ch.lane_instance("xcp_pll")
+    from benches import pump as pb
+    hi, lo = pb.input_levels("pll", vdd)
     body = ""
     if draw is not None:
         d, g = ch.draw_subset(draw, DAC_PREFIXES)
         body += mm.alter_lines(d, g) + mm.readback_lines(g)
     for code in codes:
-        for b in range(6):
-            body += f"alter vcs{b} dc = {vdd if (code >> b) & 1 else 0:g}\n"
         # what flows into vc_p goes on through Rhp into Vhp's + terminal
-        body += (f"tran 1p {DAC_RELAX_S:g}\nlet nl = length(vhp#branch) - 1\n"
+        body += (_code_alters(code, vdd) + f"tran 1p {DAC_RELAX_S:g}\n"
+                 f"let nl = length(vhp#branch) - 1\n"
                  f"let i{code} = (vhp#branch[nl] - vhn#branch[nl])/2\nprint i{code}\n")
+    if sweep:
+        # from code 63 (the last relaxed code's state) down, each op one code step
+        for code in range(63, -1, -1):
+            body += (_code_alters(code, vdd) + "op\n"
+                     f"let o{code} = (vhp#branch - vhn#branch)/2\nprint o{code}\n")
+        body += _code_alters(CODE_MID, vdd)
+        up_p, up_n, dn_p, dn_n = xcp[1:5]
+        for name, on in (("iup", (up_p, up_n)), ("idn", (dn_p, dn_n))):
+            body += (f"alter vin_{on[0]} dc = {hi:g}\nalter vin_{on[1]} dc = {lo:g}\nop\n"
+                     f"let {name} = (vhp#branch - vhn#branch)/2\nprint {name}\n"
+                     f"alter vin_{on[0]} dc = {lo:g}\nalter vin_{on[1]} dc = {hi:g}\n")
     return (cm.deck_head("margin scan: the offset-current DAC's current at the held loop nodes", c)
-            + "\n".join(lines) + "\n" + ch._deck_control(body))
+            + "\n".join(_dac_lines(c, vcp, vcn)) + "\n" + ch._deck_control(body))
+
+
+def dac_check(relaxed: dict, ops: dict) -> dict:
+    """The every-code ops OPS ({code: A}, 0..63) checked against the relaxed
+    codes RELAXED ({code: A}): each within DAC_OP_TOL_A of its relaxed
+    value (else an op found another solution), and every step between
+    neighbouring codes within DAC_STEP_MAX_LSB of the mean LSB ((o63 -
+    o0)/63, which must be positive). Returns {'lsb_a', 'dnl_lsb' (code k:
+    step k-1 -> k in LSB less 1, codes 1..63), 'inl_lsb' (code k: against
+    the line through codes 0 and 63)}. Raises otherwise."""
+    if sorted(ops) != list(range(64)) or not all(np.isfinite(v) for v in ops.values()):
+        raise cm.BenchError("scan: the DAC deck gave no finite current for every code 0..63")
+    for k, v in relaxed.items():
+        if not np.isfinite(v) or abs(ops[k] - v) > DAC_OP_TOL_A:
+            raise cm.BenchError(f"scan: DAC code {k}: op {ops[k] * 1e9:+.3f} nA against the relaxed "
+                                f"{v * 1e9:+.3f} nA (another operating point)")
+    lsb = (ops[63] - ops[0]) / 63
+    if not lsb > 0:
+        raise cm.BenchError(f"scan: the DAC's mean step {lsb * 1e9:+.3f} nA is not positive")
+    dnl = {k: (ops[k] - ops[k - 1]) / lsb - 1.0 for k in range(1, 64)}
+    bad = {k: v for k, v in dnl.items() if abs(v + 1.0) > DAC_STEP_MAX_LSB}
+    if bad:
+        raise cm.BenchError("scan: DAC steps beyond the bound (a spurious operating point?): "
+                            + ", ".join(f"{k - 1}->{k} {v + 1:+.2f} LSB" for k, v in bad.items()))
+    inl = {k: (ops[k] - ops[0]) / lsb - k for k in range(64)}
+    return {"lsb_a": float(lsb), "dnl_lsb": dnl, "inl_lsb": inl}
 
 
 def dac_currents(c: dict, folder: Path, vcp: float, vcn: float,
                  draw: dict | None) -> tuple[dict, str]:
-    """({code: current into the filter (A)} of DAC_CODES, the log) (dac_deck)."""
-    log = cm.run_ngspice(dac_deck(c, vcp, vcn, draw), folder, "dac")
-    return {k: cm.meas(log, f"i{k}") for k in DAC_CODES}, log
+    """The DAC deck at VCP, VCN (dac_deck with SWEEP): {'dac_a' ({code: A},
+    every code, the ops), 'relaxed_a' (codes 0, 32, 63), 'up_a', 'dn_a' (the
+    pump's err and ref inputs held on, less code 32's current), 'lin'
+    (dac_check), 'drawn' (devices, or None)} and the log."""
+    deck = dac_deck(c, vcp, vcn, draw, sweep=True)
+    n_drawn = None
+    if draw is not None:
+        _, g = ch.draw_subset(draw, DAC_PREFIXES)
+        n_drawn = ch.check_deck_draw(_dac_lines(c, vcp, vcn), g, DAC_PREFIXES)
+    log = cm.run_ngspice(deck, folder, "dac")
+    relaxed = {k: cm.meas(log, f"i{k}") for k in DAC_CODES}
+    ops = {k: cm.meas(log, f"o{k}") for k in range(64)}
+    lin = dac_check(relaxed, ops)
+    up, dn = cm.meas(log, "iup") - ops[CODE_MID], cm.meas(log, "idn") - ops[CODE_MID]
+    if not (up > 0 > dn):
+        raise cm.BenchError(f"scan: the pump's up {up * 1e6:+.3f} uA and dn {dn * 1e6:+.3f} uA at "
+                            "the held nodes: up > 0 > dn expected")
+    return {"dac_a": ops, "relaxed_a": relaxed, "up_a": float(up), "dn_a": float(dn), "lin": lin,
+            "drawn": n_drawn}, log
 
 
-def zeros_from(points, dac_a: dict) -> dict:
-    """{code: phase or None} where the code-32 characteristic (its falling
-    branch round the UI, falling_branch) plus the DAC's current step
-    (dac_a[code] - dac_a[32]) falls through zero (branch_zero)."""
+def placement(first: tuple, dac_a: dict, up_a: float) -> dict:
+    """The second transient's set phases from the first window's point
+    FIRST (set phase, code 32, measured phase, current), the DAC's currents
+    DAC_A and the pump's up current UP_A: the gain K = DENSITY x UP_A (the
+    Hogge detector's ideal slope), code 32's zero predicted one Newton step
+    from the first point (measured phase + current / K), each end code's
+    its plus its DAC step / K; the windows PLACE_MARGIN_UI beyond each end
+    code's predicted zero, no farther than BRANCH_HALF_UI from code 32's and
+    at least MIN_SPACING_UI from the first point, moved from measured to set
+    phases by the first window's own offset. Returns {'gain_a_per_ui',
+    'zeros_ui' {0, 32, 63: predicted}, 'set_ui' (two set phases, rising),
+    'measured_ui' (where they are expected)}. Raises on a gain that is not
+    positive or a garbled input."""
+    ph_set, code, ph_meas, i_a = first
+    vals = [float(x) for x in (ph_set, ph_meas, i_a, up_a)]
+    if code != CODE_MID or not all(math.isfinite(v) for v in vals):
+        raise cm.BenchError(f"placement: first point {first!r}, up {up_a!r}")
     for k in DAC_CODES:
-        if k not in dac_a or not np.isfinite(dac_a[k]):
-            raise cm.BenchError(f"scan: no DAC current for code {k}")
-    ph, cur = falling_branch([(p, i) for _, cd, p, i in points if cd == CODE_MID])
-    return {k: branch_zero(ph, cur, dac_a[k] - dac_a[CODE_MID]) for k in DAC_CODES}
+        if k not in dac_a or not math.isfinite(dac_a[k]):
+            raise cm.BenchError(f"placement: no DAC current for code {k}")
+    k_gain = DENSITY * float(up_a)
+    if not k_gain > 0:
+        raise cm.BenchError(f"placement: gain {k_gain!r} from the up current is not positive")
+    z32 = float(ph_meas) + float(i_a) / k_gain
+    z = {k: z32 + (dac_a[k] - dac_a[CODE_MID]) / k_gain for k in DAC_CODES}
+    lo = max(min(z[CODE_NEG], z32) - PLACE_MARGIN_UI, z32 - BRANCH_HALF_UI)
+    hi = min(max(z[CODE_POS], z32) + PLACE_MARGIN_UI, z32 + BRANCH_HALF_UI)
+    lo = min(lo, float(ph_meas) - MIN_SPACING_UI)
+    hi = max(hi, float(ph_meas) + MIN_SPACING_UI)
+    off = float(ph_meas) - float(ph_set)
+    return {"gain_a_per_ui": k_gain, "zeros_ui": z, "measured_ui": (lo, hi),
+            "set_ui": (lo - off, hi - off)}
 
 
-def code_zeros(phases, currents, dac_a: dict, codes=range(64)) -> dict:
-    """{code: phase or None} for every code in CODES: the DAC's step from
-    code 32 linear in the code between the measured codes 0, 32 and 63
-    (the DAC is binary weighted, its steps within a few % of one LSB:
-    benches/loop.py), on the falling branch (branch_zero). Raises on a
-    missing DAC current or a code outside 0..63."""
-    for k in DAC_CODES:
-        if k not in dac_a or not np.isfinite(dac_a[k]):
-            raise cm.BenchError(f"scan: no DAC current for code {k}")
-    out = {}
-    for k in codes:
-        if isinstance(k, bool) or not isinstance(k, (int, np.integer)) or not 0 <= k < 64:
-            raise cm.BenchError(f"scan: code {k!r} outside 0..63")
-        step = float(np.interp(k, [0, 32, 63], [dac_a[CODE_NEG] - dac_a[CODE_MID], 0.0,
-                                                dac_a[CODE_POS] - dac_a[CODE_MID]]))
-        out[int(k)] = branch_zero(phases, currents, step)
-    return out
+# ----------------------------------------------------------------- one circuit
+class _Limit:
+    """At most N of a bench's parts at once (USLOCK_JOBS), the rest waiting."""
 
+    def __init__(self, n: int):
+        self.sem = threading.Semaphore(max(1, int(n)))
 
-def gap_phases(phases) -> tuple[float, float]:
-    """Two set phases inside the branch's unmeasured gap (from its last
-    point to its first one UI on, where the jump lies), at a third and two
-    thirds of it. Raises on fewer than two phases or a branch that spans a
-    whole UI or more."""
-    if len(phases) < 2:
-        raise cm.BenchError("gap_phases: two or more branch phases needed")
-    g = phases[0] + 1.0 - phases[-1]
-    if not 0 < g < 1:
-        raise cm.BenchError(f"gap_phases: the branch spans {1 - g:.3f} UI")
-    return phases[-1] + g / 3, phases[-1] + 2 * g / 3
+    def wrap(self, fn):
+        def run():
+            with self.sem:
+                return fn()
+        return run
 
 
 def transient_points(c: dict, sub: Path, name: str, snap: dict, vctrl: float, la: dict,
-                     segments, draw: dict | None) -> dict:
+                     segments, draw: dict | None, with_idle: bool = True) -> dict:
     """One scan transient: {'points' (segment_means), 'log', 'vc_v' (mean
-    v(vc_p), v(vc_n) from the first window on), 'idle_a' (the mean current
-    into the hold over the idle window, the data held)}."""
-    deck, seg, idle, t0, _ = scan_deck(c, snap, vctrl, la, segments, draw)
+    v(vc_p), v(vc_n) over the windows), 'idle_a' (the mean current into the
+    hold over the idle window, the data held; None without it), 'drawn'
+    (the deck's drawn devices, or None), 'seg'}."""
+    deck, seg, idle, t0, _, n_drawn = scan_deck(c, snap, vctrl, la, segments, draw, with_idle)
     log = cm.run_ngspice(deck, sub, name)
     w = np.loadtxt(sub / "scan.txt", ndmin=2)
     if w.shape[1] != 8 or len(w) < 1000 or not np.all(np.isfinite(w)):
         raise cm.BenchError(f"{sub / 'scan.txt'}: shape {w.shape}, 8 finite columns expected")
     t = w[:, 0]
-    i_idle = ch.mean_between(t, w[:, 5], t0 + idle[0] * UI, t0 + idle[1] * UI)
-    pts = segment_means(t, w[:, 1] - w[:, 2], w[:, 3] - w[:, 4], w[:, 5], seg, t0, i_idle)
-    a, b = t0 + seg[0][1] * UI, t[-1]
-    return {"points": pts, "log": log, "idle_a": i_idle,
+    i_idle = (ch.mean_between(t, w[:, 5], t0 + idle[0] * UI, t0 + idle[1] * UI)
+              if with_idle else None)
+    pts = segment_means(t, w[:, 1] - w[:, 2], w[:, 3] - w[:, 4], w[:, 5], seg, t0,
+                        i_idle if with_idle else 0.0)
+    a, b = t0 + seg[0][1] * UI, t0 + seg[-1][2] * UI
+    return {"points": pts, "log": log, "idle_a": i_idle, "drawn": n_drawn, "seg": seg,
             "vc_v": (ch.mean_between(t, w[:, 6], a, b), ch.mean_between(t, w[:, 7], a, b))}
 
 
-def run_seed(c: dict, folder: Path, snap: dict, vctrl: float, la: dict, seed: int | None,
-             segments=SEGMENTS) -> dict:
-    """One seed (None: nominal): the scan transient over SEGMENTS, the DAC's
-    currents at its loop nodes, the zeros and the two reaches. When an end
-    code's zero is not on the measured branch, a second transient measures
-    two phases inside the branch's gap (gap_phases) and the zeros are taken
-    again on the branch of all the points: the gap left is a third of the
-    first. Codes other than 32 among SEGMENTS (--validate) give their own
-    zeros in place, printed beside the ones from the DAC's currents."""
+def run_seed(c: dict, folder: Path, snap: dict, vctrl: float, la: dict,
+             seed: int | None) -> dict:
+    """One circuit (seed None: nominal): the first window at LOCK_GUESS_UI,
+    the DAC deck at its loop nodes, the two windows placed round the end
+    codes' predicted zeros, the branch, every code's zero and the two
+    reaches (the module docstring)."""
     draw = ch.lane_draw(c, seed) if seed is not None else None
     tag = "nominal" if seed is None else f"seed{seed}"
     sub = folder / tag
-    tr = transient_points(c, sub, "scan", snap, vctrl, la, segments, draw)
-    pts, log, (vcp, vcn) = tr["points"], tr["log"], tr["vc_v"]
-    idle = [tr["idle_a"]]
+    first = transient_points(c, sub / "first", "scan", snap, vctrl, la,
+                             ((LOCK_GUESS_UI, CODE_MID),), draw)
+    vcp, vcn = first["vc_v"]
     dac, dlog = dac_currents(c, sub, vcp, vcn, draw)
+    place = placement(first["points"][0], dac["dac_a"], dac["up_a"])
+    ends = transient_points(c, sub / "ends", "scan", snap, vctrl, la,
+                            tuple((p, CODE_MID) for p in place["set_ui"]), draw, with_idle=False)
+    pts = first["points"] + ends["points"]
     sigma = None
-    if draw is not None:              # the offsets ngspice holds, read back from both decks
-        with_dac = any(code != CODE_MID for _, code in segments)
-        _, g = ch.draw_subset(draw, LOOP_PREFIXES if with_dac else
-                              tuple(x for x in LOOP_PREFIXES if x != "xcpdac."))
-        back = mm.read_back(log, g)
-        _, gd = ch.draw_subset(draw, ("xcpdac.",))
-        back.update(mm.read_back(dlog, gd))
+    if draw is not None:              # the offsets ngspice holds, read back from every deck
+        _, g, _ = ch.detector_deck_draw(draw)
+        back = mm.read_back(first["log"], g)
+        if mm.read_back(ends["log"], g) != back:
+            raise cm.BenchError(f"{tag}: the two transients hold different offsets")
+        _, gd = ch.draw_subset(draw, DAC_PREFIXES)
+        back_d = mm.read_back(dlog, gd)
+        for k in set(back) & set(back_d):
+            if abs(back[k] - back_d[k]) > 1e-9:
+                raise cm.BenchError(f"{tag}: {k} differs between the decks")
+        back.update(back_d)
+        mm.check_applied(back, {k: draw["draws"][k] for k in back})
         sigma = mm.drawn_sigma_v(back)
-    zeros = zeros_from(pts, dac)
-    refined = False
-    if zeros[CODE_NEG] is None or zeros[CODE_POS] is None:
-        ph, _ = falling_branch([(p, i) for _, cd, p, i in pts if cd == CODE_MID])
-        gap = transient_points(c, folder / f"{tag}_gap", "scan", snap, vctrl, la,
-                               tuple((q, CODE_MID) for q in gap_phases(ph)), draw)
-        pts = pts + gap["points"]
-        idle.append(gap["idle_a"])
-        zeros = zeros_from(pts, dac)
-        refined = True
-    branch = falling_branch([(p, i) for _, cd, p, i in pts if cd == CODE_MID])
-    in_place = {code: zero_phase(pts, code) for code in sorted({p[1] for p in pts})
-                if code != CODE_MID and sum(1 for q in pts if q[1] == code) >= 2}
+    branch = code_branch([(p, i) for _, code, p, i in pts if code == CODE_MID])
+    zeros = code_zeros(*branch, dac["dac_a"])
     neg, pos = reach_of(zeros)
+    drawn = None
+    if draw is not None:
+        names = set(ch.detector_deck_draw(draw)[1]) | set(ch.draw_subset(draw, DAC_PREFIXES)[1])
+        drawn = {"scan": first["drawn"], "dac": dac["drawn"], "all": len(names)}
     return {"tag": tag, "points": pts, "zeros": zeros, "neg": neg, "pos": pos, "sigma": sigma,
-            "dac_a": dac, "vc_v": (vcp, vcn), "in_place": in_place, "branch": branch,
-            "refined": refined, "idle_a": idle}
+            "dac": dac, "dac_a": dac["dac_a"], "vc_v": (vcp, vcn), "branch": branch,
+            "place": place, "idle_a": first["idle_a"], "drawn": drawn, "draw": draw}
+
+
+def inplace_zero(p1: tuple, p2: tuple):
+    """The zero of the line through two in-place points (phase, current)
+    where it falls (extrapolated when it lies outside them), and whether
+    they bracket it; None when the current does not fall between them.
+    Raises on garbled points."""
+    (a, ia), (b, ib) = sorted((tuple(map(float, p1)), tuple(map(float, p2))))
+    if not all(math.isfinite(v) for v in (a, ia, b, ib)) or b - a < 1e-6:
+        raise cm.BenchError(f"inplace_zero: {p1!r}, {p2!r}")
+    if not ib < ia:
+        return None
+    z = a + (b - a) * ia / (ia - ib)
+    return z, bool(a <= z <= b)
+
+
+def validate_seed(c: dict, folder: Path, snap: dict, vctrl: float, la: dict, r: dict) -> dict:
+    """--validate at one circuit's result R: codes 0 and 63 held in place
+    (the DAC in the deck) at their zeros from the DAC's currents +-
+    VALIDATE_HALF_UI (set phases by the first window's offset; a code with
+    no zero there at its predicted one), one transient; each point's
+    additivity residual (its current less the branch's at its phase plus the
+    DAC's step; None off the branch) and each code's in-place zero.
+    Returns {'points', 'residual_a' {(code, phase): A or None}, 'zeros'
+    {code: (zero, bracketed) or None}}."""
+    off = r["points"][0][2] - r["points"][0][0]
+    segs = []
+    for code in (CODE_NEG, CODE_POS):
+        z = r["zeros"][code] if r["zeros"][code] is not None else r["place"]["zeros_ui"][code]
+        segs += [(z - VALIDATE_HALF_UI - off, code), (z + VALIDATE_HALF_UI - off, code)]
+    tr = transient_points(c, folder / r["tag"] / "validate", "scan", snap, vctrl, la, segs,
+                          r["draw"], with_idle=False)
+    ph, cur = r["branch"]
+    dac = r["dac_a"]
+    res, zeros = {}, {}
+    for code in (CODE_NEG, CODE_POS):
+        pp = [(p, i) for _, cd, p, i in tr["points"] if cd == code]
+        for p, i in pp:
+            try:
+                res[(code, p)] = i - (branch_current(ph, cur, p) + dac[code] - dac[CODE_MID])
+            except cm.BenchError:
+                res[(code, p)] = None
+        zeros[code] = inplace_zero(*pp)
+    return {"points": tr["points"], "residual_a": res, "zeros": zeros}
 
 
 def trimmed_code(offset_code_v) -> int:
@@ -472,88 +757,6 @@ def write_map(path: Path, scan: dict, shifts: dict) -> None:
             sh = "nan" if shifts[k] is None else f"{shifts[k]:.6f}"
             rows.append(f"{j},{k},{sh},{scan[j]['ber'][k]:.6e},{scan[j]['errors'][k]:.6e}")
     path.write_text("\n".join(rows) + "\n")
-
-
-# ----------------------------------------------------------------- the earlier reduction
-OLD_SETTLE_FIRST, OLD_SETTLE_STEP = 16, 2     # the 127-bit form's settles (code 32 only)
-
-
-def old_segments(segments, seed_bits: int = ch.SEED_PRBS):
-    """The bits and segments (k0, first averaged bit, phase) of the scan
-    stream's earlier form: 16 bits, then each phase's settle of 2 bits and
-    one PRBS7 period (127 bits) averaged."""
-    seg, k = [], 0
-    for j, (ph, _) in enumerate(segments):
-        st = OLD_SETTLE_FIRST if j == 0 else OLD_SETTLE_STEP
-        seg.append((k, k + st, float(ph)))
-        k += st + PRBS7_PERIOD
-    return list(ch.prbs7(k + 1, seed_bits)), seg
-
-
-def rereduce_points(t, ck, d, i_hold, bits, seg, t0_s: float, min_bits: int = WINDOW_MIN_BITS):
-    """Both reductions on one transient of the earlier form (old_segments):
-    [(phase, code 32, measured phase, 127-bit mean, window estimate)], the
-    window estimate from the scan block's stretch inside each 127-bit
-    period (scan_stream's window on it, the idle current taken as 0: the earlier
-    form holds no idle window; period_mean's (1 - scale) x idle is then the
-    only term it leaves out). Raises when a period holds no such window."""
-    trans = [k for k in range(1, len(bits)) if bits[k] != bits[k - 1]]
-    blk = scan_block(min_bits=min_bits)
-    tr = crossings(t, ck, 0.0, +1)
-    td = crossings(t, d)
-    out = []
-    for k0, ka, ph in seg:
-        end = ka + PRBS7_PERIOD
-        # the block's stretch inside this period, between quiet points
-        win = pw.block_window_in(trans, ka, ph, blk)
-        a, b = t0_s + ka * UI, t0_s + end * UI
-        r = tr[(tr >= a) & (tr < b)]
-        r0 = circular_phase_ui(r, 2 * UI, 0.0) * 2 * UI
-        x = td[(td >= a) & (td < b)]
-        p = unwrap_about(circular_phase_ui(x, UI, r0), ph)
-        wa, wb = t0_s + win[0] * UI, t0_s + win[1] * UI
-        est = period_mean(ch.mean_between(t, i_hold, wa, wb), 0.0, win[1] - win[0], win[2])
-        out.append((ph, CODE_MID, p, ch.mean_between(t, i_hold, a, b), est))
-    return out
-
-
-def rereduce(folder: Path) -> None:
-    """Prints, for each seed folder of an earlier run of this bench (the
-    127-bit form: FOLDER holds nominal/, seed<N>/ and seed<N>_gap/, each with
-    scan.txt, and dac.log beside the first), the zeros of codes 0, 32 and
-    63 and the two reaches from the 127-bit means and from the window
-    estimates of the same waveforms (designing: docs/notes/scan-cost.md)."""
-    folder = Path(folder)
-    tags = sorted(p.name for p in folder.iterdir() if p.is_dir() and (
-        p.name == "nominal" or (p.name.startswith("seed") and not p.name.endswith("_gap"))))
-    if not tags:
-        raise cm.BenchError(f"rereduce: no nominal/ or seed<N>/ folder in {folder}")
-    t0 = ch.PD_START_PERIODS * 2 * UI
-
-    def load(sub, segments):
-        w = np.loadtxt(sub / "scan.txt", ndmin=2)
-        if w.shape[1] != 8 or not np.all(np.isfinite(w)):
-            raise cm.BenchError(f"{sub / 'scan.txt'}: shape {w.shape}")
-        bits, seg = old_segments(segments)
-        return rereduce_points(w[:, 0], w[:, 1] - w[:, 2], w[:, 3] - w[:, 4], w[:, 5], bits,
-                               seg, t0)
-    for tag in tags:
-        log = (folder / tag / "dac.log").read_text()
-        dac = {k: cm.meas(log, f"i{k}") for k in DAC_CODES}
-        pts = load(folder / tag, SEGMENTS)
-        gap = folder / f"{tag}_gap"
-        if gap.is_dir():
-            ph, _ = falling_branch([(p, i) for _, _, p, i, _ in pts])
-            pts = pts + load(gap, tuple((q, CODE_MID) for q in gap_phases(ph)))
-        for j, name in ((3, "127-bit means"), (4, "window estimates")):
-            pp = [(q[0], q[1], q[2], q[j]) for q in pts]
-            z = zeros_from(pp, dac)
-            neg, pos = reach_of(z)
-            print(f"# {tag} {name}: " + ", ".join(f"{q[0]:.3f} UI {q[j] * 1e6:+.4f} uA"
-                                                   for q in pts), flush=True)
-            print(f"{tag}: {name}: zeros " + ", ".join(
-                f"code {k} " + ("none" if v is None else f"{v:.4f}") for k, v in sorted(z.items()))
-                + f"; reach -{neg:.4f} / +{pos:.4f} UI", flush=True)
 
 
 # ----------------------------------------------------------------- the bathtub's inputs
@@ -726,19 +929,50 @@ def eye_of(frontend: dict) -> dict:
                       prbs_bits=prbs7(127, ch.SEED_PRBS))
 
 
+def _tag(seed) -> str:
+    return "nominal" if seed is None else f"seed {seed}"
+
+
+def print_seed(r: dict) -> None:
+    """One circuit's lines: its points, idle, DAC, placement and zeros."""
+    for ph, code, p, i in r["points"]:
+        print(f"# {r['tag']}: code {code:2d} set {ph:.4f} UI, measured {p:.4f} UI: "
+              f"{i * 1e6:+.4f} uA", flush=True)
+    d, pl = r["dac"], r["place"]
+    lin = d["lin"]
+    k_dnl = max(lin["dnl_lsb"], key=lambda k: abs(lin["dnl_lsb"][k]))
+    k_inl = max(lin["inl_lsb"], key=lambda k: abs(lin["inl_lsb"][k]))
+    print(f"# {r['tag']}: idle {r['idle_a'] * 1e9:+.3f} nA; DAC " + ", ".join(
+        f"code {k} {d['dac_a'][k] * 1e6:+.4f} uA" for k in DAC_CODES)
+        + f" at vc_p/vc_n {r['vc_v'][0]:.4f}/{r['vc_v'][1]:.4f} V; LSB {lin['lsb_a'] * 1e9:.2f} nA, "
+        f"DNL worst {lin['dnl_lsb'][k_dnl]:+.2f} LSB at {k_dnl - 1}->{k_dnl}, INL worst "
+        f"{lin['inl_lsb'][k_inl]:+.2f} LSB at {k_inl}; pump up {d['up_a'] * 1e6:.3f} uA, "
+        f"dn {d['dn_a'] * 1e6:+.3f} uA", flush=True)
+    print(f"# {r['tag']}: placement (gain {pl['gain_a_per_ui'] * 1e6:.3f} uA/UI from the up "
+          "current): predicted zeros " + ", ".join(
+              f"code {k} {pl['zeros_ui'][k]:.4f}" for k in DAC_CODES)
+          + " UI; windows set at " + ", ".join(f"{p:.4f}" for p in pl["set_ui"]) + " UI",
+          flush=True)
+    b_ph, _ = r["branch"]
+    print(f"# {r['tag']}: branch {b_ph[0]:.4f}..{b_ph[-1]:.4f} UI ({len(b_ph)} points); zeros "
+          + ", ".join(f"code {k} " + ("none on the measured branch" if r["zeros"][k] is None
+                                      else f"{r['zeros'][k]:.4f} UI") for k in DAC_CODES)
+          + f"; reach -{r['neg']:.4f} / +{r['pos']:.4f} UI", flush=True)
+    if r["drawn"] is not None:
+        print(f"# {r['tag']}: drawn devices: scan deck {r['drawn']['scan']}, DAC deck "
+              f"{r['drawn']['dac']}, {r['drawn']['all']} in all (checked against each deck's "
+              "flattening)", flush=True)
+
+
 def main(argv=None) -> int:
     from benches.lane import lane_seed
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default=None)
     ap.add_argument("--seeds", type=int, default=SEEDS)
     ap.add_argument("--validate", action="store_true",
-                    help="the nominal run also holds codes 0 and 63 in place (designing)")
-    ap.add_argument("--rereduce", default=None, metavar="DIR",
-                    help="both reductions on an earlier run's 127-bit transients (designing)")
+                    help="then codes 0 and 63 in place at the nominal circuit and the worst "
+                         "seeds (designing)")
     a = ap.parse_args(argv)
-    if a.rereduce:
-        rereduce(Path(a.rereduce))
-        return 0
     if a.seeds < 1:
         raise cm.BenchError("--seeds: one or more (the lane's seed is among them)")
     c = cm.corner(a.corner)
@@ -761,53 +995,70 @@ def main(argv=None) -> int:
     vctrl = ring_rec["lock_vctrl_v"]
     snap = ring_x["snap"]
     seeds = [None] + sorted(set(range(1, a.seeds + 1)) | {seed_lane})
+    lim = _Limit(cm.jobs(len(seeds) + 2))
 
     def seed_part(seed):
-        segs = VALIDATE_SEGMENTS if (a.validate and seed is None) else SEGMENTS
-        return lambda: run_seed(c, folder, snap, vctrl, la, seed, segs)
+        return lim.wrap(lambda: run_seed(c, folder, snap, vctrl, la, seed))
     # then what needs the ring's lock point: the filter, the pumps' currents
     # and each seed's scan
     s2 = ch.in_parallel({
-        "filter": lambda: ch.filter_record(c, folder, vctrl, ring_x["ccm_ring_f"], draw_lane),
-        "pump currents": lambda: loop_currents(c, folder / "pump", draw_lane, vctrl)}
-        | {"scan " + ("nominal" if seed is None else f"seed {seed}"): seed_part(seed)
-           for seed in seeds}, cost)
+        "filter": lim.wrap(lambda: ch.filter_record(c, folder, vctrl, ring_x["ccm_ring_f"],
+                                                    draw_lane)),
+        "pump currents": lim.wrap(lambda: loop_currents(c, folder / "pump", draw_lane, vctrl))}
+        | {"scan " + _tag(seed): seed_part(seed) for seed in seeds}, cost)
     filt, _ = s2["filter"]
     pumps = s2["pump currents"]
     results = {}
     for seed in seeds:
-        r = s2["scan " + ("nominal" if seed is None else f"seed {seed}")]
-        for ph, code, p, i in r["points"]:
-            print(f"# {r['tag']}: code {code:2d} set {ph:.2f} UI, measured {p:.4f} UI: "
-                  f"{i * 1e6:+.4f} uA", flush=True)
-        print(f"# {r['tag']}: idle " + ", ".join(f"{v * 1e9:+.3f} nA" for v in r["idle_a"])
-              + "; DAC " + ", ".join(f"code {k} {v * 1e6:+.4f} uA" for k, v in
-                                     sorted(r["dac_a"].items()))
-              + f" at vc_p/vc_n {r['vc_v'][0]:.4f}/{r['vc_v'][1]:.4f} V", flush=True)
-        print(f"# {r['tag']}: zeros " + ", ".join(
-            f"code {k} " + ("none on the measured branch" if v is None else f"{v:.4f} UI")
-            for k, v in sorted(r["zeros"].items()))
-              + f"; reach -{r['neg']:.4f} / +{r['pos']:.4f} UI", flush=True)
-        for k, v in r["in_place"].items():
-            print(f"# {r['tag']}: code {k} in place: zero {v:.4f} UI (from the DAC's "
-                  f"current: {r['zeros'][k]})", flush=True)
+        r = s2["scan " + _tag(seed)]
+        print_seed(r)
         results[seed] = r
     worst_neg = min(results.values(), key=lambda r: r["neg"])
     worst_pos = min(results.values(), key=lambda r: r["pos"])
     cm.figure("phase_reach_neg_ui", worst_neg["neg"], "{:.4f}")
     cm.figure("phase_reach_pos_ui", worst_pos["pos"], "{:.4f}")
     print(f"# worst: negative reach at {worst_neg['tag']}, positive at {worst_pos['tag']}")
+    for seed in seeds:
+        r = results[seed]
+        cm.figure(f"reach_neg_{r['tag']}_ui", r["neg"], "{:.4f}")
+        cm.figure(f"reach_pos_{r['tag']}_ui", r["pos"], "{:.4f}")
     cm.figure("seeds", float(len(seeds) - 1), "{:.0f}")
+    lp, spread = lock_points(results)
+    for seed in seeds:
+        cm.figure(f"lock_point_{results[seed]['tag']}_ui", lp[results[seed]["tag"]], "{:.4f}")
+    cm.figure("lock_point_spread_ui", spread, "{:.4f}")
     sig = [r["sigma"] for r in results.values() if r["sigma"] is not None]
     # the rms of the offsets the decks hold, read back: a subset of the lane's draw,
-    # which is scaled to the corner's sigma over its whole set
+    # which is scaled to the corner's sigma over each of its two sets
     cm.figure("drawn_sigma_mv", min(sig) * 1e3, "{:.2f}")
+    counts = {r["drawn"]["all"] for r in results.values() if r["drawn"] is not None}
+    if len(counts) != 1:
+        raise cm.BenchError(f"scan: the seeds' decks hold different drawn devices: {counts}")
+    cm.figure("scan_drawn_devices", float(counts.pop()), "{:.0f}")
+    if a.validate:
+        targets = [None] + worst_seeds(results)
+        s3 = ch.in_parallel({"validate " + _tag(s): lim.wrap(
+            lambda s=s: validate_seed(c, folder, snap, vctrl, la, results[s])) for s in targets},
+            cost)
+        for s in targets:
+            v, r = s3["validate " + _tag(s)], results[s]
+            for ph, code, p, i in v["points"]:
+                res = v["residual_a"][(code, p)]
+                print(f"# {r['tag']}: code {code:2d} in place, set {ph:.4f} UI, measured {p:.4f} "
+                      f"UI: {i * 1e6:+.4f} uA; additivity residual "
+                      + ("off the branch" if res is None else f"{res * 1e9:+.2f} nA"), flush=True)
+            for code in (CODE_NEG, CODE_POS):
+                z = v["zeros"][code]
+                print(f"# {r['tag']}: code {code} in place: zero "
+                      + ("none (no falling current)" if z is None else
+                         f"{z[0]:.4f} UI{'' if z[1] else ' (extrapolated)'}")
+                      + f" (from the DAC's current: {r['zeros'][code]})", flush=True)
     # the bathtub (model): the lane's seed, its zeros, its detector table, the eye and jitter
     with ch.Part("bathtub", cost):
         lane_r = results[seed_lane]
         z_all = code_zeros(*lane_r["branch"], lane_r["dac_a"])
         shifts = {k: (None if v is None else v - z_all[CODE_MID]) for k, v in z_all.items()}
-        loop_in = bathtub_loop(lane_r["branch"], lane_r["idle_a"][0], pumps)
+        loop_in = bathtub_loop(branch_table(*lane_r["branch"]), lane_r["idle_a"], pumps)
         fe = {**fe_rec, "offset_code_v": table}
         scan, info = bathtub_map(frontend=fe, ring=ring_rec, temp_c=float(c["temp"]),
                                  filt=filt, loop_in=loop_in, eye_result=eye_of(fe),
@@ -815,10 +1066,12 @@ def main(argv=None) -> int:
         write_map(folder / f"margin_scan_{c['name']}.csv", scan, shifts)
     print(f"# bathtub loop (lane's seed {seed_lane}): up {loop_in['up_a'] * 1e6:.3f} uA, "
           f"dn {loop_in['dn_a'] * 1e6:.3f} uA, static {loop_in['static_a'] * 1e9:+.3f} nA "
-          f"(idle {lane_r['idle_a'][0] * 1e9:+.3f}, FLL hold {pumps['fll_hold_a'] * 1e9:+.3f}), "
+          f"(idle {lane_r['idle_a'] * 1e9:+.3f}, FLL hold {pumps['fll_hold_a'] * 1e9:+.3f}), "
           f"lock phase {info['lock_phase_ui']:.4f} UI, Kpd {info['kpd_a_per_ui'] * 1e6:.3f} "
           f"uA/UI, fn {info['fn_hz'] / 1e6:.2f} MHz, zeta {info['zeta']:.3f}, ring jitter "
           f"{info['ring_rj_rms_ui'] * 1e3:.3f} mUI rms", flush=True)
+    lin = lane_r["dac"]["lin"]
+    cm.figure("bathtub_dac_dnl_max_lsb", max(abs(v) for v in lin["dnl_lsb"].values()), "{:.3f}")
     os_trim = trimmed_code(table)
     bt = scan[os_trim]
     cm.figure("bathtub_width_ui", bt["width_ui"], "{:.4f}")
@@ -838,6 +1091,7 @@ def main(argv=None) -> int:
           f"{bt['lo_code']}..{bt['hi_code']}", flush=True)
     for k, v in cost.items():
         cm.figure(f"cpu_{k.replace(' ', '_')}_s", v, "{:.1f}")
+    cm.figure("cpu_s", sum(cost.values()), "{:.1f}")
     return 0
 
 

@@ -455,3 +455,44 @@ def test_at_wire_scale_without_signoff_sets_the_corner_only(monkeypatch):
     c2 = {**c, "wscale": 2.0}
     with ch.at_wire_scale(c2, 1.0, Path("/nonexistent")) as c1:
         assert ".param wscale=1\n" in cm.header_text(c1)
+
+
+# ------------------------------------------------------------------ the draw's devices
+def test_detector_clock_buffer_is_the_rings_i_phbuf():
+    assert ch.detector_clock_buffer() == "xring.xbuf_i."
+    nets = ch.lane_nets()
+    # its outputs are xpd's clock nets
+    assert nets["xring.xbuf_i.nin_p"][0] in ("i_p", "i_n")
+    # a second driver on the clock nets is refused
+    extra = dict(nets)
+    extra["xfd.nextra"] = ("i_p", "x", "0", "0")
+    with pytest.raises(cm.BenchError):
+        ch.detector_clock_buffer(extra)
+    with pytest.raises(cm.BenchError):
+        ch.detector_clock_buffer({k: v for k, v in nets.items()
+                                  if not k.startswith("xring.xbuf_i.")})
+
+
+def test_lane_draw_covers_the_detector_its_clock_buffer_pumps_dac_and_bias():
+    c = cm.corner("tt")
+    d = ch.lane_draw(c, 1)
+    lane = ch.lane_groups(["xpd.", "xring.", "xcp_pll.", "xcp_fll.", "xcpdac.", "xbias."])
+    drawn = set(d["groups"])
+    for pre in ("xpd.", "xring.xbuf_i.", "xcp_pll.", "xcp_fll.", "xcpdac.", "xbias."):
+        want = {k for k in lane if k.startswith(pre)}
+        assert want and want <= drawn, pre
+    assert sum(1 for k in drawn if k.startswith("xpd.")) == 56
+    # the ring's own cells and its other buffers carry none
+    assert not any(k.startswith("xring.") and not k.startswith("xring.xbuf_i.") for k in drawn)
+    assert "xring.xbuf_i." in d["prefixes"] and "xpd." in d["prefixes"]
+
+
+def test_deck_draw_moves_paths_and_keeps_names():
+    draw = {"groups": {"xring.xbuf_i.ntail": ["xring.xbuf_i.ntail"],
+                       "xpd.xl1.ntrk_p": ["xpd.xl1.ntrk_p"], "xla.n1": ["xla.n1"]},
+            "draws": {"xring.xbuf_i.ntail": 0.01, "xpd.xl1.ntrk_p": -0.02, "xla.n1": 0.03}}
+    d, g = ch.deck_draw(draw, ("xpd.", "xring.xbuf_i."), {"xring.xbuf_i.": "xbuf_i."})
+    assert d == {"xring.xbuf_i.ntail": 0.01, "xpd.xl1.ntrk_p": -0.02}
+    assert g == {"xring.xbuf_i.ntail": ["xbuf_i.ntail"], "xpd.xl1.ntrk_p": ["xpd.xl1.ntrk_p"]}
+    with pytest.raises(cm.BenchError):
+        ch.deck_draw(draw, ("xnothere.",))

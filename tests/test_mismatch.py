@@ -87,3 +87,51 @@ def test_check_applied_catches_a_missing_or_different_draw():
         mm.check_applied({"xa.n1": 0.0123, "xa.n2": 0.0081}, draws)   # sign slipped
     with pytest.raises(mm.MismatchError):
         mm.check_applied({"xa.n1": 0.0123}, draws)                    # missing
+
+
+UNITS = """
+* a cell of parallel instances, and unit cells named alike each with its own resistor
+.subckt cell out vg vss
+Npar_00 out vg s vss nmos_lvt l=20n nfin=2
+Npar_01 out vg s vss nmos_lvt l=20n nfin=2
+Rs s vss 1k
+Nu_00 out vg su0 vss nmos_lvt l=20n nfin=1
+Ru0 su0 vss 10k
+Nu_01 out vg su1 vss nmos_lvt l=20n nfin=1
+Ru1 su1 vss 10k
+Nu_02 out vg su1 vss nmos_lvt l=20n nfin=1
+.ends cell
+.subckt top a b vss
+xc a b vss cell
+xd b a 0 cell
+.ends top
+"""
+
+
+def test_flatten_nets_names_each_net_at_the_top():
+    nets = mm.flatten_nets("top", UNITS)
+    assert list(nets) == mm.flatten("top", UNITS)
+    assert nets["xc.npar_00"] == ("a", "b", "xc.s", "vss")
+    assert nets["xd.npar_00"] == ("b", "a", "xd.s", "0")          # ground as "0"
+    assert nets["xc.nu_01"] == ("a", "b", "xc.su1", "vss")
+    with pytest.raises(mm.MismatchError):                          # a net missing on x
+        mm.flatten_nets("top", UNITS.replace("xd b a 0 cell", "xd b a cell"))
+    with pytest.raises(mm.MismatchError):
+        mm.flatten_nets("nothere", UNITS)
+
+
+def test_group_parallel_keeps_parallel_instances_and_splits_unit_cells():
+    nets = mm.flatten_nets("top", UNITS)
+    g = mm.group_parallel(nets)
+    # parallel instances (all four nets alike): one device, as group() names it
+    assert g["xc.npar"] == ["xc.npar_00", "xc.npar_01"]
+    # unit cells named alike on their own source nets: a device each (the two on su1 one)
+    assert g["xc.nu_00"] == ["xc.nu_00"]
+    assert g["xc.nu_01"] == ["xc.nu_01", "xc.nu_02"]
+    assert "xc.nu" not in g
+    assert set(k for k in g if k.startswith("xd.")) == {"xd.npar", "xd.nu_00", "xd.nu_01"}
+    assert set(mm.group_parallel(nets, within=["xd."])) == {"xd.npar", "xd.nu_00", "xd.nu_01"}
+    # name-only grouping would have made the three unit cells one device
+    assert mm.group(list(nets))["xc.nu"] == ["xc.nu_00", "xc.nu_01", "xc.nu_02"]
+    with pytest.raises(mm.MismatchError):
+        mm.group_parallel(nets, within=["xnothere."])

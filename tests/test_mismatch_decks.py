@@ -242,6 +242,11 @@ def test_detector_record_deck_applies_the_draw(draw):
     la = {"la_edge_2080_s": 20e-12, "la_low_v": 0.35, "la_high_v": 0.7}
     deck, *_ = chz.pd_deck(C_TT, snap, 0.006, la, (0.0, 0.25), draw)
     assert_applied(deck, expected(draw["draws"], draw["groups"], ("xpd.", "xcp_pll.", "xbias.")))
+    # the phbuf that clocks the detector: the lane's xring.xbuf_i, the deck's top-level xbuf_i
+    buf = {k.replace("xring.xbuf_i.", "xbuf_i."): v for k, v in
+           expected(draw["draws"], draw["groups"], ("xring.xbuf_i.",)).items()}
+    assert len(buf) == 3
+    assert_applied(deck, buf)
 
 
 class _Deck(Exception):

@@ -185,6 +185,14 @@ def test_loop_groups_hold_the_lane_paths():
     assert any(k.startswith("xcpdac.") for k in g) and any(k.startswith("xbias.") for k in g)
     sub = pb.subset({k: 0.0 for k in g}, ("xcp_fll.",))
     assert sub and all(k.startswith("xcp_fll.") for k in sub)
+    # the detector but its deciding latches (the front end's set), and the phbuf that clocks it
+    assert "xpd.xerr.nloa_p" in g and "xpd.xl3.ntrk_p" in g and "xpd.xref.ntailb" in g
+    assert not any(k.startswith(("xpd.xl1.", "xpd.xl2.")) for k in g)
+    assert sum(1 for k in g if k.startswith("xpd.")) == 42
+    assert {k for k in g if k.startswith("xring.")} == {
+        "xring.xbuf_i.nin_p", "xring.xbuf_i.nin_n", "xring.xbuf_i.ntail"}
+    with pytest.raises(BenchError):                       # not the lane's weights
+        pb.loop_groups(leaf_netlist_text(), {"pll": (2, 2), "fll": (4, 4)})
 
 
 def test_pump_deck_carries_the_lane_instance_and_draws():

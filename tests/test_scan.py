@@ -1,13 +1,20 @@
 """The margin scan's reductions (benches/scan.py) on synthetic inputs with
-known answers: the PRBS7 stretch each segment sends, the segments of the
-scan stream, their quiet windows and settles, the code drivers' PWL, the
-window's mean scaled to the period's, the phase unwrapped about the set
-phase, each segment's measured phase and mean current from a synthetic
-clock and data, both reductions on a transient of the earlier form, the
-bathtub's loop and its map against model/budget.py margin_scan, the zero
-of a code's current, the two reaches and their signs, the zeros moved by
-the DAC's steps, the trimmed offset code, the map's CSV and the DAC deck's
-text (built, never run). Garbled or missing inputs raise."""
+known answers: the scan stream's 254-bit windows and settles, the code
+drivers' PWL, the phase unwrapped about the set phase, each segment's
+measured phase and mean current from a synthetic clock and data (a charge
+a data edge that differs between the clock's two parities read as their
+mean), the characteristic's branch and its interpolation, each code's zero
+with the DAC's measured steps, the two reaches and their signs, the lock
+points and their spread, the worst seeds, the DAC's every-code check, the
+second transient's placement, the in-place zeros, the bathtub's loop and
+its map against model/budget.py margin_scan, the trimmed offset code, the
+map's CSV, and the decks' text and draws (built, never run). Garbled or
+missing inputs raise.
+
+The earlier forms' tests (the 24-bit block stream, the six phases round
+the UI, the gap phases, the 127-bit rereduction, zeros_from and
+zero_phase) went with those forms: the bench no longer builds them
+(docs/notes/scan-windows.md)."""
 from __future__ import annotations
 
 import math
@@ -23,106 +30,10 @@ from benches.common import BenchError
 UI = scan.UI
 P = scan.PRBS7_PERIOD            # 127
 CS = scan.CODE_SETTLE_BITS       # 16: after a code step
-BLK = scan.scan_block()
-
-
-def test_settle_constants_are_the_documented_ones():
-    assert (P, CS, scan.PRBS7_TRANSITIONS) == (127, 16, 64)
-    assert (scan.CODE_NEG, scan.CODE_MID, scan.CODE_POS) == (0, 32, 63)
-    assert (scan.QUIET_LAG_UI, scan.QUIET_LEAD_UI) == (2.5, 0.3)
-    # PRBS7's period holds 64 transitions over its 127 boundaries (cyclic)
-    b = list(ch.prbs7(P, ch.SEED_PRBS))
-    assert sum(b[k] != b[k - 1] for k in range(P)) == 64
-
-
-# ------------------------------------------------------------------ scan_block
-def test_scan_block_is_a_balanced_stretch_of_the_period():
-    per = list(ch.prbs7(P, ch.SEED_PRBS))
-    n = len(BLK["bits"])
-    assert n % 2 == 0 and n >= scan.WINDOW_MIN_BITS
-    # a stretch of the PRBS7 period, cyclic
-    assert BLK["bits"] == [per[(BLK["start"] + i) % P] for i in range(n)]
-    assert BLK["bits"][0] == BLK["bits"][-1]                     # copies join without an edge
-    edges = [i for i in range(1, n) if BLK["bits"][i] != BLK["bits"][i - 1]]
-    assert edges == BLK["edges"] and BLK["n"] == len(edges) >= scan.WINDOW_MIN_EDGES
-    assert 2 * sum(1 for i in edges if i % 2 == 0) == len(edges)   # as many even as odd
-    assert edges[0] + n - edges[-1] >= scan.QUIET_LAG_UI + scan.QUIET_LEAD_UI + 1.0
-    # at the project's seed: 24 bits, 14 edges, from bit 61 of the period
-    assert (BLK["start"], n, BLK["n"]) == (61, 24, 14)
-    # another seed gives another stretch of its own period
-    b2 = scan.scan_block(seed_bits=5)
-    per5 = list(ch.prbs7(P, 5))
-    assert b2["bits"] == [per5[(b2["start"] + i) % P] for i in range(len(b2["bits"]))]
-
-
-def test_scan_block_longer_window_raises_or_grows():
-    b = scan.scan_block(min_bits=30)
-    assert len(b["bits"]) >= 30
-    with pytest.raises(BenchError):
-        scan.scan_block(min_bits=126)
+W = scan.WINDOW_BITS             # 254
 
 
 # ------------------------------------------------------------------ scan_stream
-def test_scan_stream_six_phases_round_the_ui_at_code_32():
-    bits, seg, idle = scan.scan_stream(scan.SEGMENTS)
-    n, last = len(BLK["bits"]), BLK["edges"][-1]
-    run_in = 0                      # a whole copy: its last edge 24 - 2.5 UI in
-    assert [s[4] for s in seg] == [32] * 6
-    assert [s[3] for s in seg] == pytest.approx([1 / 12 + k / 6 for k in range(6)])
-    # a run-in, then one copy a segment; the first segment's phase from the start
-    assert [s[0] for s in seg] == [0] + [n - run_in + n * j for j in range(1, 6)]
-    for j, (k0, x1, x2, ph, code, ne) in enumerate(seg):
-        prev_ph = seg[j - 1][3] if j else ph
-        c0 = k0 if j else n - run_in                     # the segment's own copy
-        assert x1 == pytest.approx(c0 - n + last + prev_ph + scan.QUIET_LAG_UI)
-        assert x2 == pytest.approx(c0 + last + ph + scan.QUIET_LAG_UI)
-        assert ne == BLK["n"]
-        if j:
-            assert x1 == seg[j - 1][2]                        # back to back
-    assert seg[0][1] >= scan.START_SETTLE_BITS
-    # the run-in sends edges (the loop nodes settle on them), at the first phase
-    assert any(bits[k] != bits[k - 1] for k in range(1, 4))
-    # the copies' bits, then the data held from the last edge on
-    k_last = seg[-1][0] + last
-    assert bits[:k_last] == (BLK["bits"] * 7)[run_in:run_in + k_last]
-    assert set(bits[k_last:]) == {bits[k_last]} and bits[k_last] != bits[k_last - 1]
-    e = k_last + seg[-1][3]
-    assert idle == pytest.approx((e + 8.0, e + 14.0))
-    assert len(bits) >= idle[1] + 1
-    # every window quiet at both ends: no data edge within 2.5 UI before or 0.3 UI after
-    ph_of = np.empty(len(bits))
-    ks = [s[0] for s in seg] + [len(bits)]
-    ph_of[:ks[0]] = seg[0][3]
-    for j in range(6):
-        ph_of[ks[j]:ks[j + 1]] = seg[j][3]
-    edge_t = [k + ph_of[k] for k in range(1, len(bits)) if bits[k] != bits[k - 1]]
-    for k0, x1, x2, ph, code, ne in seg:
-        for x in (x1, x2):
-            assert not any(x - 2.5 < t < x + 0.3 for t in edge_t), x
-        assert sum(1 for t in edge_t if x1 < t < x2) == ne
-
-
-def test_scan_stream_code_change_gets_a_settle_copy_both_orders():
-    n = len(BLK["bits"])
-    _, a, _ = scan.scan_stream([(0.05, 32), (0.95, 32), (0.95, 0)])
-    _, b, _ = scan.scan_stream([(0.05, 32), (0.95, 0), (0.05, 0)])
-    m = n                                             # the run-in: a whole copy
-    assert [s[0] for s in a] == [0, m + n, m + 2 * n]
-    assert [s[0] for s in b] == [0, m + n, m + 3 * n]
-    # after the code step (at k0) the window waits for the settle copy
-    assert a[2][1] - a[2][0] > n and a[2][1] - a[2][0] - n >= 0
-    assert b[1][1] >= b[1][0] + CS and b[1][1] > b[1][0] + n - 1
-    assert a[0][1] >= scan.START_SETTLE_BITS
-    assert b[2][1] == b[1][2]
-    assert a[1][1] == a[0][2] and a[2][1] > a[1][2]
-
-
-def test_scan_stream_step_back_too_far_raises():
-    scan.scan_stream([(0.95, 32), (0.05, 32)])          # 0.9 UI back: the quiet run holds it
-    with pytest.raises(BenchError):
-        scan.scan_stream([(1.95, 32), (0.05, 32)])
-
-
 @pytest.mark.parametrize("code", [64, -1, 32.0, "32", None, 100, True])
 def test_scan_stream_code_outside_range_raises(code):
     with pytest.raises(BenchError):
@@ -168,7 +79,7 @@ def _pairs(pwl: str):
 
 
 def test_code_pwl_levels_and_edges():
-    segs = [(0.05, 32), (0.95, 32), (0.95, 63), (0.5, 1), (0.05, 0)]
+    segs = [(0.05, 32), (0.2, 32), (0.3, 63), (0.5, 1), (0.55, 0)]
     _, seg, _ = scan.scan_stream(segs)
     t0, vdd, e = 1e-9, 0.7, scan.CODE_EDGE_S
     starts = [t0 + s[0] * UI for s in seg]
@@ -195,7 +106,7 @@ def test_code_pwl_levels_and_edges():
     assert p0[1][0] == pytest.approx(starts[2], rel=1e-5)
     assert p0[3][0] == pytest.approx(starts[4], rel=1e-5)
     # a code held throughout: one point per bit, no edge
-    _, seg32, _ = scan.scan_stream(scan.SEGMENTS)
+    _, seg32, _ = scan.scan_stream([(0.1, 32), (0.5, 32), (0.9, 32)])
     for bit in range(6):
         assert len(_pairs(scan.code_pwl(seg32, bit, t0, vdd))) == 1
 
@@ -266,17 +177,17 @@ def synthetic_scan(segs, true_phase, currents, t0=1e-9, dt=UI / 64, clock=True, 
 
 
 def test_segment_means_known_phases_and_means():
-    segs = [(0.05, 32), (0.95, 32), (0.5, 63)]
-    true_ph = [0.02, 0.93, 0.41]
-    cur = [2.5e-6, -1.25e-6, 0.4e-6]
+    segs = [(0.05, 32), (0.5, 63), (0.95, 32)]
+    true_ph = [0.02, 0.41, 0.93]
+    cur = [2.5e-6, 0.4e-6, -1.25e-6]
     t, ck, d, i, seg, t0 = synthetic_scan(segs, true_ph, cur)
     out = scan.segment_means(t, ck, d, i, seg, t0, 0.0)
     assert len(out) == 3
     for (ph, code, p, m), (ph_set, code_set), pw, cw, sg in zip(out, segs, true_ph, cur, seg):
         assert (ph, code) == (ph_set, code_set)
         assert p == pytest.approx(pw, abs=2e-3)
-        r = (64 / 127) * (sg[2] - sg[1]) / sg[5]
-        assert m == pytest.approx(cw * r, rel=1e-3)
+        assert (sg[2] - sg[1], sg[5]) == (pytest.approx(W), 128)     # two whole periods
+        assert m == pytest.approx(cw, rel=1e-3)                      # read as it is
 
 
 def test_segment_means_per_edge_charge_gives_the_period_mean():
@@ -288,10 +199,9 @@ def test_segment_means_per_edge_charge_gives_the_period_mean():
     out = scan.segment_means(t, ck, d, i, seg, t0, 4e-8)
     for (_, _, _, m), qq in zip(out, q):
         assert m == pytest.approx(4e-8 + 64 / 127 * qq, rel=2e-3)
-    # the idle current left out: the answer moves by (1 - scale) idle, not by idle
+    # over two whole periods the scale is 1: the idle current given drops out
     out0 = scan.segment_means(t, ck, d, i, seg, t0, 0.0)
-    r = (64 / 127) * (seg[0][2] - seg[0][1]) / seg[0][5]
-    assert out0[0][3] - out[0][3] == pytest.approx(4e-8 * (r - 1), rel=2e-2, abs=1e-12)
+    assert [o[3] for o in out0] == pytest.approx([o[3] for o in out], rel=1e-9, abs=1e-15)
 
 
 def test_segment_means_reads_the_clocks_rising_edges():
@@ -327,39 +237,6 @@ def test_segment_means_too_few_edges_raises():
         scan.segment_means(t, ck, d, i, seg, t0, math.nan)
 
 
-# ------------------------------------------------------------------ zero_phase
-def test_zero_phase_known_answers_both_orders():
-    # (set, code, measured, current): +1 uA at 0.1, -3 uA at 0.9: zero at 0.3
-    pts = [(0.05, 32, 0.1, 1e-6), (0.95, 32, 0.9, -3e-6)]
-    assert scan.zero_phase(pts, 32) == pytest.approx(0.3, abs=1e-12)
-    assert scan.zero_phase(pts[::-1], 32) == pytest.approx(0.3, abs=1e-12)
-    # the mirror: -1 uA at 0.9, +3 uA at 0.1: zero at 0.7
-    pts2 = [(0.05, 32, 0.1, 3e-6), (0.95, 32, 0.9, -1e-6)]
-    assert scan.zero_phase(pts2, 32) == pytest.approx(0.7, abs=1e-12)
-    # other codes' segments are left out
-    mixed = pts + [(0.5, 63, 0.5, 5e-6), (0.95, 63, 0.95, 4e-6), (0.05, 0, 0.2, -2e-6)]
-    assert scan.zero_phase(mixed, 32) == pytest.approx(0.3, abs=1e-12)
-    # three segments: the falling crossing between the middle and the last
-    pts3 = [(0.05, 0, 0.05, 2e-6), (0.5, 0, 0.5, 1e-6), (0.95, 0, 0.95, -1e-6)]
-    assert scan.zero_phase(pts3[::-1], 0) == pytest.approx(0.725, abs=1e-12)
-
-
-def test_zero_phase_raises():
-    pts = [(0.05, 32, 0.1, 1e-6), (0.95, 32, 0.9, -3e-6)]
-    with pytest.raises(BenchError):                      # one segment of the code
-        scan.zero_phase(pts[:1], 32)
-    with pytest.raises(BenchError):                      # none
-        scan.zero_phase(pts, 63)
-    with pytest.raises(BenchError):                      # phases do not rise
-        scan.zero_phase([(0.05, 32, 0.5, 1e-6), (0.95, 32, 0.5, -1e-6)], 32)
-    with pytest.raises(BenchError):                      # a rising current: no falling zero
-        scan.zero_phase([(0.05, 32, 0.1, -1e-6), (0.95, 32, 0.9, 3e-6)], 32)
-    with pytest.raises(BenchError):                      # no crossing at all
-        scan.zero_phase([(0.05, 32, 0.1, 1e-6), (0.95, 32, 0.9, 3e-6)], 32)
-    with pytest.raises(BenchError):                      # a non-finite current
-        scan.zero_phase([(0.05, 32, 0.1, 1e-6), (0.95, 32, 0.9, math.nan)], 32)
-
-
 # ------------------------------------------------------------------ reach_of
 def test_reach_of_known_answers_and_signs():
     neg, pos = scan.reach_of({0: 0.30, 32: 0.50, 63: 0.85})
@@ -386,91 +263,13 @@ def test_reach_of_missing_code_raises(zeros):
         scan.reach_of(zeros)
 
 
-# ------------------------------------------------------------------ zeros_from
-def test_zeros_from_dac_steps_move_the_zero_the_right_way():
-    idle = 7e-6                                      # in every code's figure alike
-    pts = [(0.05, 32, 0.05, 2e-6), (0.5, 32, 0.5, 0.0), (0.95, 32, 0.95, -2e-6)]
-    z = scan.zeros_from(pts, {0: idle - 0.5e-6, 32: idle, 63: idle + 1e-6})
-    assert z[32] == pytest.approx(0.5, abs=1e-12)
-    assert z[63] == pytest.approx(0.05 + 0.9 * 3 / 4, abs=1e-12)      # 0.725: later
-    assert z[0] == pytest.approx(0.05 + 0.9 * 1.5 / 4, abs=1e-12)     # 0.3875: earlier
-    # the unequal steps the other way round
-    z = scan.zeros_from(pts, {0: idle - 1e-6, 32: idle, 63: idle + 0.5e-6})
-    assert z[63] == pytest.approx(0.05 + 0.9 * 2.5 / 4, abs=1e-12)    # 0.6125
-    assert z[0] == pytest.approx(0.05 + 0.9 * 1 / 4, abs=1e-12)       # 0.275
-    assert set(z) == {0, 32, 63}
-    # a positive step at code 63 gives a later zero than code 32's, a reach > 0
-    neg, pos = scan.reach_of(z)
-    assert neg == pytest.approx(0.225) and pos == pytest.approx(0.1125)
-
-
-def test_zeros_from_reads_only_code_32s_segments():
-    pts = [(0.05, 32, 0.05, 2e-6), (0.5, 32, 0.5, 0.0), (0.95, 32, 0.95, -2e-6),
-           (0.95, 63, 0.95, 9e-6), (0.05, 63, 0.05, 8e-6), (0.05, 0, 0.5, -5e-6)]
-    z = scan.zeros_from(pts, {0: -1e-6, 32: 0.0, 63: 1e-6})
-    assert z[32] == pytest.approx(0.5) and z[63] == pytest.approx(0.725)
-    assert z[0] == pytest.approx(0.275)
-
-
-def test_zeros_from_raises():
-    pts = [(0.05, 32, 0.05, 2e-6), (0.5, 32, 0.5, 0.0), (0.95, 32, 0.95, -2e-6)]
-    for dac in ({0: 0.0, 32: 0.0}, {32: 0.0, 63: 1e-6}, {0: 0.0, 32: math.nan, 63: 1e-6}, {}):
-        with pytest.raises(BenchError):
-            scan.zeros_from(pts, dac)
-    # a step that pushes the zero off the branch: no zero (None), not a guess
-    assert scan.zeros_from(pts, {0: -3e-6, 32: 0.0, 63: 1e-6})[0] is None
-    assert scan.zeros_from(pts, {0: -1e-6, 32: 0.0, 63: 3e-6})[63] is None
-    with pytest.raises(BenchError):           # no code-32 segments
-        scan.zeros_from([(0.05, 63, 0.05, 2e-6), (0.95, 63, 0.95, -2e-6)],
-                        {0: -1e-6, 32: 0.0, 63: 1e-6})
-
-
-# ------------------------------------------------------------------ falling_branch
-def _saw(p, zero, jump, slope=-7.5e-6):
-    """A falling sawtooth with its zero at ZERO and its jump at JUMP (mod 1)."""
-    lo = jump - 1.0 if zero < jump else jump       # the branch runs from lo to lo + 1
-    x = lo + ((p - lo) % 1.0)
-    return slope * (x - zero)
-
-
-@pytest.mark.parametrize("zero,jump", [(0.49, 0.99), (0.27, 0.95), (0.7, 0.3), (0.2, 0.55)])
-def test_falling_branch_orders_from_the_jump_and_finds_the_zero(zero, jump):
-    ph = [1 / 12 + k / 6 for k in range(6)]
-    pts = [(p, _saw(p, zero, jump)) for p in ph]
-    for order in (pts, pts[::-1], pts[2:] + pts[:2]):
-        b_ph, b_i = scan.falling_branch(order)
-        assert all(b > a for a, b in zip(b_ph, b_ph[1:]))
-        assert all(b < a for a, b in zip(b_i, b_i[1:]))
-        assert b_ph[-1] - b_ph[0] == pytest.approx(5 / 6)
-        z = scan.branch_zero(b_ph, b_i)
-        assert z % 1.0 == pytest.approx(zero % 1.0, abs=1e-9)
-        # a positive DAC step moves the zero later, a negative one earlier, by step / slope
-        zp = scan.branch_zero(b_ph, b_i, 0.75e-6)
-        zn = scan.branch_zero(b_ph, b_i, -0.75e-6)
-        if zp is not None:
-            assert zp - z == pytest.approx(0.1, abs=1e-9)
-        if zn is not None:
-            assert z - zn == pytest.approx(0.1, abs=1e-9)
-
-
+# ------------------------------------------------------------------ the branch
 def test_branch_zero_none_off_the_branch():
     ph, cur = [0.1, 0.5, 0.9], [3e-6, 0.0, -3e-6]
     assert scan.branch_zero(ph, cur, 3.5e-6) is None
     assert scan.branch_zero(ph, cur, -3.5e-6) is None
     assert scan.branch_zero(ph, cur, 1.5e-6) == pytest.approx(0.7)
     assert scan.branch_zero(ph, cur, -1.5e-6) == pytest.approx(0.3)
-
-
-@pytest.mark.parametrize("pts", [
-    [(0.1, 1e-6), (0.5, 0.0)],                                       # too few points
-    [(0.1, 1e-6), (0.1, 0.0), (0.9, -1e-6)],                          # two at one phase
-    [(0.1, 1e-6), (0.5, 2e-6), (0.7, 3e-6), (0.9, -1e-6)],            # a run of two points only
-    [(0.1, 3e-6), (0.3, 1e-6), (0.5, 2e-6), (0.7, 0.0), (0.9, -1e-6)],  # rises inside the run
-    [(0.1, 1e-6), (0.5, math.nan), (0.9, -1e-6)],
-])
-def test_falling_branch_raises(pts):
-    with pytest.raises(BenchError):
-        scan.falling_branch(pts)
 
 
 # ------------------------------------------------------------------ trimmed_code
@@ -584,96 +383,6 @@ def test_dac_deck_other_codes():
     assert "alter vcs0 dc = 0" in tail40 and "alter vcs4 dc = 0" in tail40
 
 
-# ------------------------------------------------------------------ code_zeros
-def test_code_zeros_linear_dac_steps_on_the_branch():
-    ph, cur = [0.1, 0.5, 0.9], [3.2e-6, 0.0, -3.2e-6]          # 8 uA/UI, zero at 0.5
-    dac = {0: 7e-9 - 1.6e-6, 32: 7e-9, 63: 7e-9 + 3.3e-6}         # a common idle current drops out
-    z = scan.code_zeros(ph, cur, dac)
-    assert sorted(z) == list(range(64))
-    assert z[32] == pytest.approx(0.5)
-    assert z[0] == pytest.approx(0.5 - 0.2)                       # -1.6 uA / 8 uA/UI: earlier
-    assert z[16] == pytest.approx(0.5 - 0.1)                      # half the step
-    assert z[63] is None                                          # +3.3 uA: 0.4125 UI, past the branch
-    assert z[48] == pytest.approx(0.5 + 3.3e-6 * 16 / 31 / 8e-6)  # 16 of the 31 steps up: later
-    # the unequal steps the other way round
-    z2 = scan.code_zeros(ph, cur, {0: -3.3e-6, 32: 0.0, 63: 1.6e-6})
-    assert z2[0] is None and z2[63] == pytest.approx(0.7)
-
-
-@pytest.mark.parametrize("dac,codes", [({0: 0.0, 32: 0.0}, range(64)),
-                                       ({0: 0.0, 32: math.nan, 63: 0.0}, range(64)),
-                                       ({0: 0.0, 32: 0.0, 63: 0.0}, [64]),
-                                       ({0: 0.0, 32: 0.0, 63: 0.0}, [True])])
-def test_code_zeros_raises(dac, codes):
-    with pytest.raises(BenchError):
-        scan.code_zeros([0.1, 0.5, 0.9], [1e-6, 0.0, -1e-6], dac, codes)
-
-
-# ------------------------------------------------------------------ gap_phases
-def test_gap_phases_thirds_of_the_gap_both_places():
-    ph = [1 / 12 + k / 6 for k in range(6)]
-    a, b = scan.gap_phases(ph)                         # gap 0.9167 .. 1.0833
-    assert (a, b) == (pytest.approx(0.9167 + 0.1667 / 3, abs=1e-3),
-                      pytest.approx(0.9167 + 2 * 0.1667 / 3, abs=1e-3))
-    a, b = scan.gap_phases([0.4, 0.6, 0.8, 1.0, 1.2])  # gap 1.2 .. 1.4
-    assert (a, b) == (pytest.approx(1.2 + 0.2 / 3), pytest.approx(1.2 + 0.4 / 3))
-    for bad in ([0.5], [0.1, 1.2]):
-        with pytest.raises(BenchError):
-            scan.gap_phases(bad)
-
-
-def test_falling_branch_leaves_out_the_rising_flank():
-    # slow, nominal circuit, with the two gap points: the flank before the jump rises
-    pts = [(0.037, 2.722e-6), (0.088, 2.404e-6), (0.255, 1.369e-6), (0.421, 0.305e-6),
-           (0.588, -0.777e-6), (0.755, -1.900e-6), (0.921, -2.905e-6), (0.981, -2.582e-6)]
-    ph, cur = scan.falling_branch(pts[3:] + pts[:3])
-    assert ph == pytest.approx([0.037, 0.088, 0.255, 0.421, 0.588, 0.755, 0.921])
-    z = scan.branch_zero(ph, cur, -2.616e-6)
-    assert 0.037 < z < 0.088
-    # the same shape moved round the UI: the run unwraps past 1
-    moved = [((p + 0.5) % 1.0, i) for p, i in pts]
-    ph2, cur2 = scan.falling_branch(moved)
-    assert ph2[0] == pytest.approx(0.537) and ph2[-1] == pytest.approx(1.421)
-    assert cur2 == cur
-
-
-# ------------------------------------------------------------------ the earlier form
-def test_old_segments_layout():
-    bits, seg = scan.old_segments(scan.SEGMENTS)
-    assert [s[:2] for s in seg] == [(0, 16), (143, 145), (272, 274), (401, 403), (530, 532),
-                                    (659, 661)]
-    assert len(bits) == 661 + 127 + 1 and bits == list(ch.prbs7(len(bits), ch.SEED_PRBS))
-
-
-def test_rereduce_points_per_edge_charge_both_reductions_agree():
-    """An earlier-form transient with a charge Q a data edge over whole
-    pulses: the 127-bit means and the block's window estimates agree."""
-    segs = [(0.25, 32), (0.75, 32)]
-    bits, seg = scan.old_segments(segs)
-    t0, dt = 1e-9, UI / 32
-    t = np.arange(0.0, t0 + (len(bits) + 1) * UI, dt)
-    tc = t0 + TC_UI * UI
-    ck = np.sin(2 * np.pi * (t - tc) / (2 * UI)) + CK_BIAS
-    t_rise = tc - math.asin(CK_BIAS) / (2 * np.pi) * 2 * UI
-    q = {0.25: 3e-6, 0.75: -2e-6}
-    ph_bit = np.full(len(bits), 0.25)
-    ph_bit[seg[1][0]:] = 0.75
-    kt, kv = [], []
-    i = np.zeros(t.size)
-    for n, b in enumerate(bits):
-        bn = t_rise + (n + ph_bit[n]) * UI
-        kt += [bn + 0.1 * UI, bn + 0.9 * UI]
-        kv += [1.0 if b else -1.0] * 2
-        if n and b != bits[n - 1]:          # one pulse: Q over the 1 UI after the edge
-            i[(t >= bn) & (t < bn + UI)] += q[ph_bit[n]] / 1.0
-    d = np.interp(t, kt, kv)
-    out = scan.rereduce_points(t, ck, d, i, bits, seg, t0)
-    for ph, code, p, m127, est in out:
-        assert code == 32 and p == pytest.approx(ph, abs=2e-3)
-        assert est == pytest.approx(64 / 127 * q[ph], rel=2e-2)
-        assert m127 == pytest.approx(64 / 127 * q[ph], rel=2e-2)
-
-
 # ------------------------------------------------------------------ the bathtub's loop
 def test_bathtub_loop_known_answer():
     pumps = {"up_a": 16e-6, "dn_a": 8e-6, "fll_hold_a": -3e-9}
@@ -737,3 +446,421 @@ def test_bathtub_map_is_margin_scan_on_a_records_parts():
         scan.bathtub_map(frontend=rec["frontend"], ring=ring, temp_c=rec["meta"]["temp_c"],
                          filt=rec["filter"], loop_in=loop_in, eye_result={}, os_codes=[36],
                          shifts_ui=sh, n_bits=1e7)
+
+
+# ------------------------------------------------------------------ scan_stream (254-bit windows)
+def _edges(bits):
+    return [k for k in range(1, len(bits)) if bits[k] != bits[k - 1]]
+
+
+def test_scan_stream_two_period_windows_settles_and_idle():
+    segs = [(0.1, 32), (0.45, 32), (0.9, 32)]
+    bits, seg, idle = scan.scan_stream(segs)
+    assert (W, scan.START_SETTLE_BITS, scan.PHASE_SETTLE_BITS) == (254, 24, 4)
+    # the PRBS7 sequence from its first bit, then held
+    n_send = seg[-1][0] + 4 + W
+    assert bits[:n_send] == list(ch.prbs7(n_send, ch.SEED_PRBS))
+    assert set(bits[n_send - 1:]) == {bits[n_send - 1]}
+    # segment j: k0, its window from 0.3 UI before its first window boundary, 254 UI long
+    want_k0 = [0, 24 + W, 24 + W + 4 + W]
+    assert [s[0] for s in seg] == want_k0
+    for (k0, x1, x2, ph, code, n), settle in zip(seg, (24, 4, 4)):
+        assert x1 == pytest.approx(k0 + settle + ph - 0.3)
+        assert x2 - x1 == pytest.approx(W)
+        assert code == 32 and n == 128                   # 64 transitions a period, twice
+        ks = [k for k in _edges(bits) if k0 + settle <= k < k0 + settle + W]
+        assert len(ks) == n
+        # each transition once at each parity of the half-rate clock
+        assert sum(1 for k in ks if k % 2 == 0) == 64
+    # the windows follow each other; no boundary of another segment falls inside one
+    for a, b in zip(seg, seg[1:]):
+        assert b[1] > a[2] and b[0] + b[3] > a[2]
+    e = _edges(bits)[-1] + seg[-1][3]
+    assert idle == pytest.approx((e + 8.0, e + 14.0))
+    assert len(bits) >= idle[1] + 1
+
+
+def test_scan_stream_code_step_settles_longer():
+    _, seg, _ = scan.scan_stream([(0.1, 32), (0.2, 0), (0.3, 0)])
+    assert [s[1] - s[0] - s[3] + 0.3 for s in seg] == pytest.approx([24, CS, 4])
+    # both orders of a code step: the settle follows the code change, not its direction
+    _, seg2, _ = scan.scan_stream([(0.1, 0), (0.2, 32), (0.3, 63)])
+    assert [s[1] - s[0] - s[3] + 0.3 for s in seg2] == pytest.approx([24, CS, CS])
+
+
+def test_scan_stream_step_back_too_far_raises():
+    scan.scan_stream([(0.5, 32), (0.4, 32)])            # 0.1 UI back: no edge in the window
+    with pytest.raises(BenchError):
+        scan.scan_stream([(0.5, 32), (0.3, 32)])
+    for bad in ([(math.nan, 32)], [(0.5, 32), (math.inf, 32)], [("0.5", 32)], [(True, 32)]):
+        with pytest.raises(BenchError):
+            scan.scan_stream(bad)
+
+
+def _parity_scan(segs, q_even, q_odd, idle, t0=1e-9, dt=UI / 64):
+    """The scan stream's clock and data (synthetic_scan's), and a hold
+    current: IDLE plus, after every data edge at boundary k, a pulse of 1 UI
+    carrying Q_EVEN (k even) or Q_ODD (A UI)."""
+    bits, seg, idle_w = scan.scan_stream(segs)
+    t = np.arange(0.0, t0 + (idle_w[1] + 1) * UI + dt, dt)
+    tc = t0 + TC_UI * UI
+    ck = np.sin(2 * np.pi * (t - tc) / (2 * UI)) + CK_BIAS
+    t_rise = tc - math.asin(CK_BIAS) / (2 * np.pi) * 2 * UI
+    ph_bit = np.full(len(bits), seg[0][3])
+    for j, sg in enumerate(seg):
+        ph_bit[sg[0]:] = sg[3]
+    bn = t_rise + (np.arange(len(bits)) + ph_bit) * UI
+    kt, kv = [], []
+    for n, b in enumerate(bits):
+        kt += [bn[n] + 0.1 * UI, bn[n] + 0.9 * UI]
+        kv += [1.0 if b else -1.0] * 2
+    d = np.interp(t, kt, kv)
+    i = np.full(t.size, float(idle))
+    for k in _edges(bits):
+        i[(t >= bn[k]) & (t < bn[k] + UI)] += q_even if k % 2 == 0 else q_odd
+    return t, ck, d, i, seg, t0
+
+
+def test_segment_means_read_both_parities_alike():
+    """A charge a data edge that differs between the clock's two parities
+    (the half-rate detector's two latches): each 254-bit window reads their
+    mean at the period's density, pulses cut at its ends included."""
+    qe, qo, idle = 5e-6, 1e-6, 3e-8
+    t, ck, d, i, seg, t0 = _parity_scan([(0.2, 32), (0.6, 32)], qe, qo, idle)
+    out = scan.segment_means(t, ck, d, i, seg, t0, idle)
+    for _, _, p, m in out:
+        assert m == pytest.approx(idle + 64 / 127 * (qe + qo) / 2, rel=2e-3)
+    # the parities' charges swapped: the same mean
+    t, ck, d, i, seg, t0 = _parity_scan([(0.2, 32), (0.6, 32)], qo, qe, idle)
+    out2 = scan.segment_means(t, ck, d, i, seg, t0, idle)
+    assert [o[3] for o in out2] == pytest.approx([o[3] for o in out], rel=2e-3)
+    # twice the charge a transition: twice the pulse part
+    t, ck, d, i, seg, t0 = _parity_scan([(0.2, 32), (0.6, 32)], 2 * qe, 2 * qo, idle)
+    out3 = scan.segment_means(t, ck, d, i, seg, t0, idle)
+    assert out3[0][3] - idle == pytest.approx(2 * (out[0][3] - idle), rel=2e-3)
+
+
+# ------------------------------------------------------------------ code_branch
+def _saw(p, zero, jump, slope=-7.5e-6):
+    """A falling sawtooth with its zero at ZERO and its jump at JUMP (mod 1)."""
+    lo = jump - 1.0 if zero < jump else jump       # the branch runs from lo to lo + 1
+    x = lo + ((p - lo) % 1.0)
+    return slope * (x - zero)
+
+
+def test_code_branch_leaves_out_points_past_the_jump_both_ends():
+    # zero 0.5, jump at 0.95: a point at 0.97 lies past it (reads +3.5 uA)
+    pts = [(0.1, _saw(0.1, 0.5, 0.95)), (0.48, _saw(0.48, 0.5, 0.95)),
+           (0.97, _saw(0.97, 0.5, 0.95))]
+    for order in (pts, pts[::-1], pts[1:] + pts[:1]):
+        ph, cur = scan.code_branch(order)
+        assert ph == [0.1, 0.48] and cur[0] > cur[1]
+    # the jump at 0.05 instead: the point at 0.03 lies before it (reads -3.5 uA), left out
+    pts = [(0.03, _saw(0.03, 0.52, 0.05)), (0.5, _saw(0.5, 0.52, 0.05)),
+           (0.9, _saw(0.9, 0.52, 0.05))]
+    for order in (pts, pts[::-1]):
+        assert scan.code_branch(order)[0] == [0.5, 0.9]
+    # all three on the branch
+    pts = [(0.1, 3e-6), (0.5, 0.1e-6), (0.9, -2.9e-6)]
+    assert scan.code_branch(pts[::-1]) == ([0.1, 0.5, 0.9], [3e-6, 0.1e-6, -2.9e-6])
+
+
+@pytest.mark.parametrize("pts", [
+    [(0.5, 1e-6)],                                          # one point
+    [(0.1, 1e-6), (0.1, 0.0), (0.9, -1e-6)],                # two at one phase
+    [(0.1, 1e-6), (0.5, 0.0), (1.15, -1e-6)],               # a span of a UI or more
+    [(0.1, -1e-6), (0.5, 0.0), (0.9, 1e-6)],                # nowhere falling
+    [(0.1, 1e-6), (0.5, math.nan), (0.9, -1e-6)],
+])
+def test_code_branch_raises(pts):
+    with pytest.raises(BenchError):
+        scan.code_branch(pts)
+
+
+# ------------------------------------------------------------------ interpolation
+def test_branch_zero_is_exact_on_a_quadratic_characteristic():
+    """Three points of a curved characteristic i = -8 uA/UI (x - 0.5) +
+    3 uA/UI^2 (x - 0.5)^2: the zeros of every step are the quadratic's, to
+    1e-9 UI; the line through the points would be off by up to 0.01 UI."""
+    f = lambda x: -8e-6 * (x - 0.5) + 3e-6 * (x - 0.5) ** 2  # noqa: E731
+    ph = [0.1, 0.5, 0.9]
+    cur = [f(x) for x in ph]
+    for step in (-2.5e-6, -1e-6, 0.0, 1e-6, 2.5e-6):
+        # f(x) + step = 0: 3 u^2 - 8 u + step/1e-6 = 0, u = x - 0.5 = (8 - sqrt(64 - 12 s)) / 6
+        want = 0.5 + (8 - math.sqrt(64 - 12 * step / 1e-6)) / 6
+        assert scan.branch_zero(ph, cur, step) == pytest.approx(want, abs=1e-9)
+    # a factor of 2 in the step moves the zero by about twice as much
+    z1 = scan.branch_zero(ph, cur, 1e-6) - 0.5
+    z2 = scan.branch_zero(ph, cur, 2e-6) - 0.5
+    assert 1.8 < z2 / z1 < 2.2
+    # the positive step moves the zero later, the negative one earlier
+    assert scan.branch_zero(ph, cur, 1e-6) > 0.5 > scan.branch_zero(ph, cur, -1e-6)
+    for x in (0.1, 0.3, 0.77, 0.9):
+        assert scan.branch_current(ph, cur, x) == pytest.approx(f(x), abs=1e-15)
+    with pytest.raises(BenchError):
+        scan.branch_current(ph, cur, 0.95)
+
+
+def test_branch_interpolation_falls_back_to_the_line_where_the_quadratic_turns():
+    # slopes -6 and -1 uA/UI: the quadratic through the three turns up before 1.0
+    ph, cur = [0.0, 0.5, 1.0], [3e-6, 0.0, -0.5e-6]
+    q = scan.segment_poly(ph, cur, 1)
+    assert q.order == 1                                   # the line on the last interval
+    assert scan.branch_zero(ph, cur, 0.25e-6) == pytest.approx(0.75, abs=1e-12)
+    assert scan.segment_poly(ph, cur, 0).order == 2      # the quadratic falls over the first
+    # two points: the line
+    assert scan.branch_zero([0.2, 0.8], [2e-6, -4e-6], 1e-6) == pytest.approx(0.5, abs=1e-12)
+    with pytest.raises(BenchError):
+        scan.segment_poly(ph, cur, 2)
+    with pytest.raises(BenchError):
+        scan.branch_zero([0.2, 0.8], [2e-6, 4e-6])          # not falling
+    with pytest.raises(BenchError):
+        scan.branch_zero([0.2, 0.8], [2e-6, -4e-6], math.nan)
+
+
+def test_branch_table_holds_the_points_and_the_interpolant():
+    f = lambda x: -8e-6 * (x - 0.5) + 3e-6 * (x - 0.5) ** 2  # noqa: E731
+    ph = [0.123, 0.5, 0.871]
+    cur = [f(x) for x in ph]
+    xs, ys = scan.branch_table(ph, cur)
+    assert xs[0] == 0.123 and xs[-1] == 0.871 and 0.5 in xs
+    assert all(b > a for a, b in zip(xs, xs[1:]))
+    assert all(b - a <= 0.01 + 1e-9 for a, b in zip(xs, xs[1:]))
+    assert ys == pytest.approx([f(x) for x in xs], abs=1e-15)
+    with pytest.raises(BenchError):
+        scan.branch_table(ph, cur, 0.0)
+
+
+# ------------------------------------------------------------------ code_zeros (the DAC's DNL)
+def test_code_zeros_take_the_measured_steps():
+    ph, cur = [0.1, 0.5, 0.9], [3.2e-6, 0.0, -3.2e-6]          # 8 uA/UI, zero at 0.5
+    lsb = 0.05e-6
+    dac = {k: 7e-9 + (k - 32) * lsb for k in range(64)}        # a common idle current drops out
+    dac[32] += 0.4e-6                                           # a carry that jumps 8 LSB at 31->32
+    z = scan.code_zeros(ph, cur, dac)
+    assert sorted(z) == list(range(64))
+    assert z[32] == pytest.approx(0.5)
+    # code 31 lies 9 LSB below 32 (not 1): its zero 0.45 / 8 UI earlier
+    assert z[31] == pytest.approx(0.5 - (lsb + 0.4e-6) / 8e-6)
+    assert z[33] == pytest.approx(0.5 + (lsb - 0.4e-6) / 8e-6)      # below code 32's zero
+    assert z[0] == pytest.approx(0.5 - (32 * lsb + 0.4e-6) / 8e-6)
+    assert z[63] == pytest.approx(0.5 + (31 * lsb - 0.4e-6) / 8e-6)
+    # a step past the branch's end: no zero
+    dac2 = dict(dac)
+    dac2[63] = dac2[32] + 3.5e-6
+    assert scan.code_zeros(ph, cur, dac2)[63] is None
+
+
+@pytest.mark.parametrize("dac,codes", [({0: 0.0, 32: 0.0}, range(64)),
+                                       ({k: 0.0 for k in range(64)} | {32: math.nan}, range(64)),
+                                       ({k: 0.0 for k in range(64)} | {5: math.inf}, range(64)),
+                                       ({k: 0.0 for k in range(64)}, [64]),
+                                       ({k: 0.0 for k in range(64)}, [True])])
+def test_code_zeros_raises(dac, codes):
+    with pytest.raises(BenchError):
+        scan.code_zeros([0.1, 0.5, 0.9], [1e-6, 0.0, -1e-6], dac, codes)
+
+
+# ------------------------------------------------------------------ dac_check
+def _ops(lsb=85e-9, off=-2.7e-6):
+    return {k: off + k * lsb for k in range(64)}
+
+
+def test_dac_check_known_dnl_and_inl():
+    ops = _ops()
+    ops[32] += 2 * 85e-9 * 63 / 63                        # code 32 two LSB high
+    got = scan.dac_check({0: ops[0], 32: ops[32], 63: ops[63]}, ops)
+    lsb = (ops[63] - ops[0]) / 63
+    assert got["lsb_a"] == pytest.approx(lsb)
+    assert got["dnl_lsb"][32] == pytest.approx(2 * 85e-9 / lsb)           # 31 -> 32: +2
+    assert got["dnl_lsb"][33] == pytest.approx(-2 * 85e-9 / lsb)          # 32 -> 33: -2
+    assert got["dnl_lsb"][5] == pytest.approx(0.0, abs=1e-9)
+    assert got["inl_lsb"][32] == pytest.approx(2 * 85e-9 / lsb)
+    assert got["inl_lsb"][0] == pytest.approx(0.0) and got["inl_lsb"][63] == pytest.approx(0.0)
+
+
+def test_dac_check_refuses_a_spurious_op_or_a_garbled_sweep():
+    ops = _ops()
+    relaxed = {0: ops[0], 32: ops[32], 63: ops[63]}
+    bad = dict(ops)
+    bad[25] = -41e-6                                      # docs/notes/loop-cpdac-op.md
+    with pytest.raises(BenchError):
+        scan.dac_check(relaxed, bad)
+    with pytest.raises(BenchError):                       # an op off its relaxed value
+        scan.dac_check({**relaxed, 32: ops[32] + 5e-9}, ops)
+    with pytest.raises(BenchError):                       # a code missing
+        scan.dac_check(relaxed, {k: v for k, v in ops.items() if k != 7})
+    with pytest.raises(BenchError):
+        scan.dac_check(relaxed, {**ops, 9: math.nan})
+    rev = {k: -v for k, v in ops.items()}                 # a falling DAC: the sign slipped
+    with pytest.raises(BenchError):
+        scan.dac_check({0: rev[0], 32: rev[32], 63: rev[63]}, rev)
+
+
+# ------------------------------------------------------------------ placement
+def test_placement_known_answer_and_clips():
+    up = 16e-6
+    k = 64 / 127 * up                                      # 8.06 uA/UI
+    dac = {0: -2.4e-6, 32: 0.0, 63: 2.2e-6}
+    # set 0.5, measured 0.55 (the deck's offset 0.05), +0.4 uA: code 32's zero 0.55 + 0.4/k
+    pl = scan.placement((0.5, 32, 0.55, 0.4e-6), dac, up)
+    z32 = 0.55 + 0.4e-6 / k
+    assert pl["gain_a_per_ui"] == pytest.approx(k)
+    assert pl["zeros_ui"][32] == pytest.approx(z32)
+    assert pl["zeros_ui"][0] == pytest.approx(z32 - 2.4e-6 / k)     # earlier
+    assert pl["zeros_ui"][63] == pytest.approx(z32 + 2.2e-6 / k)    # later
+    lo, hi = z32 - 2.4e-6 / k - 0.08, z32 + 2.2e-6 / k + 0.08
+    assert pl["measured_ui"] == pytest.approx((lo, hi))
+    assert pl["set_ui"] == pytest.approx((lo - 0.05, hi - 0.05))
+    # a full scale beyond the branch: the windows held within 0.46 UI of code 32's zero
+    pl2 = scan.placement((0.5, 32, 0.5, 0.0), {0: -5e-6, 32: 0.0, 63: 5e-6}, up)
+    assert pl2["measured_ui"] == pytest.approx((0.5 - 0.46, 0.5 + 0.46))
+    # a DAC that moves the wrong way still gets windows either side of the first point
+    pl3 = scan.placement((0.5, 32, 0.5, 0.0), {0: 1e-6, 32: 0.0, 63: -1e-6}, up)
+    lo3, hi3 = pl3["measured_ui"]
+    assert lo3 <= 0.5 - 0.05 and hi3 >= 0.5 + 0.05
+
+
+@pytest.mark.parametrize("first,dac,up", [
+    ((0.5, 32, 0.5, 0.0), {0: -1e-6, 32: 0.0, 63: 1e-6}, -16e-6),     # gain of the wrong sign
+    ((0.5, 32, 0.5, 0.0), {0: -1e-6, 32: 0.0, 63: 1e-6}, 0.0),
+    ((0.5, 32, 0.5, math.nan), {0: -1e-6, 32: 0.0, 63: 1e-6}, 16e-6),
+    ((0.5, 63, 0.5, 0.0), {0: -1e-6, 32: 0.0, 63: 1e-6}, 16e-6),      # not a code-32 point
+    ((0.5, 32, 0.5, 0.0), {0: -1e-6, 32: 0.0}, 16e-6),
+])
+def test_placement_raises(first, dac, up):
+    with pytest.raises(BenchError):
+        scan.placement(first, dac, up)
+
+
+# ------------------------------------------------------------------ lock points, worst seeds
+def _res(tag, z32, neg=0.3, pos=0.3):
+    return {"tag": tag, "zeros": {0: z32 - neg, 32: z32, 63: z32 + pos}, "neg": neg, "pos": pos}
+
+
+def test_lock_points_and_spread_both_orders():
+    r = {None: _res("nominal", 0.48), 1: _res("seed1", 0.41), 2: _res("seed2", 0.53)}
+    pts, spread = scan.lock_points(r)
+    assert pts == {"nominal": 0.48, "seed1": 0.41, "seed2": 0.53}
+    assert spread == pytest.approx(0.12)
+    r2 = {2: r[2], 1: r[1], None: r[None]}
+    assert scan.lock_points(r2)[1] == pytest.approx(0.12)
+    assert scan.lock_points({None: r[None]})[1] == 0.0
+    for bad in ({}, {1: {**_res("seed1", 0.4), "zeros": {0: 0.1, 63: 0.8}}},
+                {1: {**_res("seed1", 0.4), "zeros": {0: 0.1, 32: math.nan, 63: 0.8}}}):
+        with pytest.raises(BenchError):
+            scan.lock_points(bad)
+
+
+def test_worst_seeds_both_orders():
+    r = {None: _res("nominal", 0.5, 0.1, 0.1), 1: _res("seed1", 0.5, 0.35, 0.28),
+         2: _res("seed2", 0.5, 0.0, 0.4), 3: _res("seed3", 0.5, 0.33, 0.33)}
+    assert scan.worst_seeds(r) == [1, 2]                   # pos worst at 1, neg at 2
+    r[1], r[2] = _res("seed1", 0.5, 0.0, 0.4), _res("seed2", 0.5, 0.35, 0.28)
+    assert scan.worst_seeds(r) == [1, 2]
+    r[2] = _res("seed2", 0.5, 0.35, 0.45)
+    r[3] = _res("seed3", 0.5, 0.33, 0.2)
+    assert scan.worst_seeds(r) == [1, 3]
+    assert scan.worst_seeds({4: _res("seed4", 0.5, 0.2, 0.2)}) == [4]    # one seed, both
+    with pytest.raises(BenchError):
+        scan.worst_seeds({None: r[None]})
+
+
+# ------------------------------------------------------------------ inplace_zero
+def test_inplace_zero_known_answers():
+    z, inside = scan.inplace_zero((0.3, 1e-6), (0.4, -3e-6))
+    assert z == pytest.approx(0.325) and inside
+    z, inside = scan.inplace_zero((0.4, -3e-6), (0.3, 1e-6))              # either order
+    assert z == pytest.approx(0.325) and inside
+    z, inside = scan.inplace_zero((0.3, 3e-6), (0.4, 1e-6))               # beyond them
+    assert z == pytest.approx(0.45) and not inside
+    assert scan.inplace_zero((0.3, -1e-6), (0.4, 1e-6)) is None          # rising
+    for bad in (((0.3, math.nan), (0.4, 1e-6)), ((0.3, 1e-6), (0.3, -1e-6))):
+        with pytest.raises(BenchError):
+            scan.inplace_zero(*bad)
+
+
+# ------------------------------------------------------------------ the decks' draws (text only)
+def test_dac_deck_sweep_every_code_and_the_pumps_states():
+    c = cm.corner("tt")
+    deck = scan.dac_deck(c, 0.34, 0.33, None, sweep=True)
+    lines = deck.splitlines()
+    prints = [ln for ln in lines if ln.startswith("print ")]
+    assert prints == (["print i0", "print i32", "print i63"]
+                      + [f"print o{k}" for k in range(63, -1, -1)] + ["print iup", "print idn"])
+    assert deck.count("\ntran ") == 3 and deck.count("\nop\n") == 66
+    vdd = c["vdd"]
+    # each op after its code's six drivers; no reset between them (each from the code before)
+    body = deck.split("print i63")[1]
+    assert "reset" not in body
+    for k in (5, 40, 0):
+        blk = body.split(f"print o{k + 1}\n")[1].split(f"print o{k}\n")[0]
+        seen = {int(ln.split()[1][3:]): float(ln.split("=")[1]) for ln in blk.splitlines()
+                if ln.startswith("alter vcs")}
+        assert seen == {b: (vdd if (k >> b) & 1 else 0.0) for b in range(6)}, k
+    # up: the err pair's + input high and - input low, back after; dn: the ref pair's
+    xcp = ch.lane_instance("xcp_pll")
+    up_blk = body.split("print o0\n")[1].split("print iup")[0]
+    assert f"alter vin_{xcp[1]} dc = {vdd:g}" in up_blk
+    assert f"alter vin_{xcp[2]} dc = {vdd - 0.35:g}" in up_blk
+    dn_blk = body.split("print iup")[1].split("print idn")[0]
+    assert f"alter vin_{xcp[3]} dc = {vdd:g}" in dn_blk and f"alter vin_{xcp[1]} dc" in dn_blk
+
+
+@pytest.fixture(scope="module")
+def lane_draw_tt():
+    from benches import lane
+    return ch.lane_draw(cm.corner("tt"), lane.MISMATCH_SEED)
+
+
+def _snap_la():
+    ph = np.linspace(0.0, 1.0, 129)
+    snap = {"phase": ph, "s0_p": 0.56 + 0.14 * np.sin(2 * np.pi * ph),
+            "s0_n": 0.56 - 0.14 * np.sin(2 * np.pi * ph)}
+    return snap, {"la_edge_2080_s": 20e-12, "la_low_v": 0.35, "la_high_v": 0.7}
+
+
+def _altered(deck):
+    out = {}
+    for ln in deck.splitlines():
+        if ln.startswith("alter n."):
+            path, v = ln[len("alter n."):].split(" delvtrand=")
+            out[path] = float(v)
+    return out
+
+
+def test_scan_deck_draws_every_device_of_the_detector_its_clock_buffer_pump_and_bias(lane_draw_tt):
+    c = cm.corner("tt")
+    snap, la = _snap_la()
+    deck, _, _, _, _, n = scan.scan_deck(c, snap, 0.006, la, [(0.5, 32)], lane_draw_tt)
+    alt = _altered(deck)
+    g = lane_draw_tt["groups"]
+    for name, insts in g.items():
+        for inst in insts:
+            if inst.startswith(("xpd.", "xcp_pll.", "xbias.")):
+                assert alt[inst] == pytest.approx(lane_draw_tt["draws"][name], rel=1e-5)
+            elif inst.startswith("xring.xbuf_i."):            # the deck's top-level xbuf_i
+                assert alt["xbuf_i." + inst[len("xring.xbuf_i."):]] == pytest.approx(
+                    lane_draw_tt["draws"][name], rel=1e-5)
+    n_pd = sum(1 for k in g if k.startswith("xpd."))
+    assert n_pd == 56                                         # 4 latches x 7, 2 XORs x 14
+    assert sum(1 for k in alt if k.startswith("xbuf_i.")) == 3
+    assert n == len(alt) == n_pd + 3 + sum(1 for k in g if k.startswith(("xcp_pll.", "xbias.")))
+    assert not any(k.startswith("xcpdac.") for k in alt)      # code 32 alone: no DAC in the deck
+    deck2, *_, n2 = scan.scan_deck(c, snap, 0.006, la, [(0.3, 0), (0.7, 63)], lane_draw_tt,
+                                   with_idle=False)
+    assert n2 == n + sum(1 for k in g if k.startswith("xcpdac."))
+    assert sum(1 for k in _altered(deck2) if k.startswith("xcpdac.")) >= 52
+
+
+def test_check_deck_draw_refuses_a_device_with_no_draw(lane_draw_tt):
+    c = cm.corner("tt")
+    lines = scan._dac_lines(c, 0.34, 0.33)
+    d, g = ch.draw_subset(lane_draw_tt, scan.DAC_PREFIXES)
+    assert ch.check_deck_draw(lines, g, scan.DAC_PREFIXES) == len(g)
+    one = next(k for k in g if k.startswith("xcpdac."))
+    with pytest.raises(BenchError):                           # a device of the deck undrawn
+        ch.check_deck_draw(lines, {k: v for k, v in g.items() if k != one}, scan.DAC_PREFIXES)
+    with pytest.raises(BenchError):                           # a drawn device not in the deck
+        ch.check_deck_draw(lines, {**g, "xpd.xl1.ntrk_p": ["xpd.xl1.ntrk_p"]},
+                           scan.DAC_PREFIXES + ("xpd.",))

@@ -11,6 +11,17 @@ that it relies on. The numbers live in `config/system.toml`.
   A leaf loads its outputs with that wire cap; inputs get theirs from the
   driver. Composites only instantiate.
 - Nothing but transistors, R and C inside `circuits/`.
+- Mismatch: one threshold offset a logical device, 12 mV sigma
+  (`benches/mismatch.py`). Parallel instances of one device (`NAME_00`,
+  `NAME_01`, ... on the same four nets) share one draw; a cell with its own
+  degeneration resistor (its own source net) is a device of its own, named
+  alike or not (`mismatch.group_parallel`). The lane's draw covers every
+  device that sets the lock point: the whole Hogge detector (latches and
+  XORs), the phbuf that clocks it (`xring.xbuf_i`, found as the one driver
+  of xpd's clock nets), both pumps, the cpdac, the bias cell, and the
+  front end; the ring's own cells carry none. A bench that draws prints how
+  many devices its decks hold a draw on, checked against the deck's own
+  flattening (a device there with no draw fails).
 
 ## Bias
 - One `bias` cell in the lane mirrors `iref` (100 uA, from outside the IP)
