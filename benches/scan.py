@@ -36,14 +36,18 @@ fixed seeds 1..SEEDS, each circuit in three steps:
   gives (the transition density times up: the Hogge detector's ideal
   gain), each end code's predicted zero (code 32's plus its DAC step over
   that gain); a second transient measures one window PLACE_MARGIN_UI
-  beyond each end code's predicted zero (within BRANCH_HALF_UI of code
-  32's): three points a circuit, the end codes' zeros between them.
+  beyond each end code's predicted zero, inside BRANCH_UI (0.09 to 0.92 UI
+  of measured phase: the characteristic's jump lies where the data edge
+  meets a clock edge, near 1 UI, and its flank rises from about 0.93 UI):
+  three points a circuit (docs/notes/scan-windows.md).
 - each code's zero: the phase at which the characteristic (code_branch:
   the points' run that falls at every step round the one nearest zero,
   points past the characteristic's jump left out; between points the
   quadratic through the interval's two points and its nearer neighbour,
   or the line where that quadratic does not fall over the interval) plus
-  the DAC's measured step from code 32 falls through zero: where the
+  the DAC's measured step from code 32 falls through zero (up to
+  EXTRAP_MAX_UI beyond the branch's end points, the end interval's curve
+  continued: the placement's error): where the
   closed PLL settles with that code, the detector and pump's averaged
   current cancelling the DAC's. The phase is the data crossings' at the
   detector's pins against the clock's (the detector bench's reduction),
@@ -52,9 +56,9 @@ fixed seeds 1..SEEDS, each circuit in three steps:
   phase_reach_pos_ui = min over nominal and seeds of phase(63) - phase(32)
   (code 63 sources current into vc_p, which moves the zero to a later data
   phase; a seed whose end code moves the wrong way gives a negative reach;
-  an end code whose zero lies outside the measured branch, between its
-  first and last points, has no lock point there and gives a reach of 0
-  at that seed: the characteristic is not measured beyond it.)
+  an end code whose zero lies farther than EXTRAP_MAX_UI beyond the
+  measured branch's first or last point has no lock point there and gives
+  a reach of 0 at that seed: the characteristic is not measured beyond.)
   lock_point_<circuit>_ui: code 32's zero at each circuit (the lock
   point); lock_point_spread_ui: their max - min over nominal and seeds.
   --validate: then, at the nominal circuit and at the seeds of the worst
@@ -145,11 +149,16 @@ MAX_STEP_BACK_UI = 0.15    # a phase step back larger than this brings the next 
                            # first edge into the window before it
 CODE_EDGE_S = 30e-12
 LOCK_GUESS_UI = 0.5        # the first window's phase: the detector's lock point by design
-PLACE_MARGIN_UI = 0.08     # the second transient's windows: this far beyond each end code's
-                           # predicted zero (the gain from the up current is off by up to
-                           # about 20 % at a seed: docs/notes/scan-cpdac-tracking.md) ...
-BRANCH_HALF_UI = 0.46      # ... and no farther than this from code 32's (the characteristic's
-                           # jump lies about half a UI from its zero)
+PLACE_MARGIN_UI = 0.03     # the second transient's windows: at each end code's predicted
+                           # zero (a window beyond it near the branch's end lands on the
+                           # flank where the current rises again: docs/notes/scan-windows.md) ...
+BRANCH_UI = (0.09, 0.92)   # ... and inside this span of measured phase: the characteristic's
+                           # jump lies where the data edge meets a clock edge, at 0.95 to 1.05
+                           # UI whatever the lock point (the six phases from 0.09 to 0.92 of
+                           # the earlier form lay on the falling branch at every seed and
+                           # corner; its flank rises from about 0.93 to the top near 1.05)
+EXTRAP_MAX_UI = 0.04       # a zero at most this far beyond the branch's end points counts, by
+                           # the end interval's curve continued (the prediction's error)
 MIN_SPACING_UI = 0.05      # the end windows at least this far from the first
 SEEDS = 4                  # seeds 1..4: the lane's seed and three more
 SCAN_BITS = 1e7            # bits a code of the margin scan (the bathtub's stated count)
@@ -360,26 +369,43 @@ def branch_current(phases, currents, x: float) -> float:
     return float(segment_poly(phases, currents, max(k, 0))(x))
 
 
-def branch_zero(phases, currents, step_a: float = 0.0):
+def branch_zero(phases, currents, step_a: float = 0.0, extrap_ui: float = EXTRAP_MAX_UI):
     """Where the characteristic (segment_poly between the branch's points)
-    plus STEP_A falls through zero, or None when it does not between the
-    branch's first and last points (the DAC's current is not cancelled on
-    the measured characteristic)."""
+    plus STEP_A falls through zero; beyond the branch's first or last point
+    by at most EXTRAP_UI, the end interval's curve continued (its line
+    where that curve does not fall over the whole stretch); None when the
+    zero lies farther out (the DAC's current is not cancelled on the
+    measured characteristic, or not near enough to it to say)."""
     ph, cur = _check_branch(phases, currents)
-    if not math.isfinite(step_a):
-        raise cm.BenchError(f"scan: DAC step {step_a!r}")
+    if not math.isfinite(step_a) or not (math.isfinite(extrap_ui) and extrap_ui >= 0):
+        raise cm.BenchError(f"scan: DAC step {step_a!r}, extrapolation {extrap_ui!r}")
     y = cur + step_a
     if y[0] <= 0 or y[-1] > 0:
-        return None
-    k = next(j for j in range(ph.size - 1) if y[j] > 0 >= y[j + 1])
-    if y[k + 1] == 0:
-        return float(ph[k + 1])
-    poly = segment_poly(ph, cur, k) + step_a
+        if y[0] <= 0:
+            k, a, b = 0, ph[0] - extrap_ui, ph[0]
+        else:
+            k, a, b = ph.size - 2, ph[-1], ph[-1] + extrap_ui
+        if b <= a:
+            return None
+        poly = segment_poly(ph, cur, k)
+        d = poly.deriv()
+        if not (d(a) < 0 and d(b) < 0):
+            poly = np.poly1d(np.polyfit(ph[k:k + 2], cur[k:k + 2], 1))
+        poly = poly + step_a
+        if poly(a) * poly(b) > 0:
+            return None
+        lo, hi = a, b
+    else:
+        k = next(j for j in range(ph.size - 1) if y[j] > 0 >= y[j + 1])
+        if y[k + 1] == 0:
+            return float(ph[k + 1])
+        poly = segment_poly(ph, cur, k) + step_a
+        lo, hi = ph[k], ph[k + 1]
     roots = [r.real for r in np.atleast_1d(poly.roots) if abs(r.imag) < 1e-12
-             and ph[k] - 1e-12 <= r.real <= ph[k + 1] + 1e-12]
+             and lo - 1e-12 <= r.real <= hi + 1e-12]
     if len(roots) != 1:
-        raise cm.BenchError(f"scan: {len(roots)} zeros between {ph[k]:.4f} and {ph[k + 1]:.4f}")
-    return float(min(max(roots[0], ph[k]), ph[k + 1]))
+        raise cm.BenchError(f"scan: {len(roots)} zeros between {lo:.4f} and {hi:.4f}")
+    return float(min(max(roots[0], lo), hi))
 
 
 def branch_table(phases, currents, step_ui: float = TABLE_STEP_UI) -> tuple[list, list]:
@@ -589,9 +615,9 @@ def placement(first: tuple, dac_a: dict, up_a: float) -> dict:
     Hogge detector's ideal slope), code 32's zero predicted one Newton step
     from the first point (measured phase + current / K), each end code's
     its plus its DAC step / K; the windows PLACE_MARGIN_UI beyond each end
-    code's predicted zero, no farther than BRANCH_HALF_UI from code 32's and
-    at least MIN_SPACING_UI from the first point, moved from measured to set
-    phases by the first window's own offset. Returns {'gain_a_per_ui',
+    code's predicted zero, inside BRANCH_UI (measured phase) and at least
+    MIN_SPACING_UI from the first point, moved from measured to set phases
+    by the first window's own offset. Returns {'gain_a_per_ui',
     'zeros_ui' {0, 32, 63: predicted}, 'set_ui' (two set phases, rising),
     'measured_ui' (where they are expected)}. Raises on a gain that is not
     positive or a garbled input."""
@@ -607,8 +633,8 @@ def placement(first: tuple, dac_a: dict, up_a: float) -> dict:
         raise cm.BenchError(f"placement: gain {k_gain!r} from the up current is not positive")
     z32 = float(ph_meas) + float(i_a) / k_gain
     z = {k: z32 + (dac_a[k] - dac_a[CODE_MID]) / k_gain for k in DAC_CODES}
-    lo = max(min(z[CODE_NEG], z32) - PLACE_MARGIN_UI, z32 - BRANCH_HALF_UI)
-    hi = min(max(z[CODE_POS], z32) + PLACE_MARGIN_UI, z32 + BRANCH_HALF_UI)
+    lo = max(min(z[CODE_NEG], z32) - PLACE_MARGIN_UI, BRANCH_UI[0])
+    hi = min(max(z[CODE_POS], z32) + PLACE_MARGIN_UI, BRANCH_UI[1])
     lo = min(lo, float(ph_meas) - MIN_SPACING_UI)
     hi = max(hi, float(ph_meas) + MIN_SPACING_UI)
     off = float(ph_meas) - float(ph_set)

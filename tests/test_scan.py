@@ -647,8 +647,10 @@ def test_code_zeros_take_the_measured_steps():
     assert z[63] == pytest.approx(0.5 + (31 * lsb - 0.4e-6) / 8e-6)
     # a step past the branch's end: no zero
     dac2 = dict(dac)
-    dac2[63] = dac2[32] + 3.5e-6
+    dac2[63] = dac2[32] + 3.9e-6                               # 0.0875 UI past the last point
     assert scan.code_zeros(ph, cur, dac2)[63] is None
+    dac2[63] = dac2[32] + 3.4e-6                               # 0.025 UI past it: continued
+    assert scan.code_zeros(ph, cur, dac2)[63] == pytest.approx(0.925)
 
 
 @pytest.mark.parametrize("dac,codes", [({0: 0.0, 32: 0.0}, range(64)),
@@ -709,12 +711,15 @@ def test_placement_known_answer_and_clips():
     assert pl["zeros_ui"][32] == pytest.approx(z32)
     assert pl["zeros_ui"][0] == pytest.approx(z32 - 2.4e-6 / k)     # earlier
     assert pl["zeros_ui"][63] == pytest.approx(z32 + 2.2e-6 / k)    # later
-    lo, hi = z32 - 2.4e-6 / k - 0.08, z32 + 2.2e-6 / k + 0.08
+    lo, hi = z32 - 2.4e-6 / k - 0.03, z32 + 2.2e-6 / k + 0.03
     assert pl["measured_ui"] == pytest.approx((lo, hi))
     assert pl["set_ui"] == pytest.approx((lo - 0.05, hi - 0.05))
-    # a full scale beyond the branch: the windows held within 0.46 UI of code 32's zero
+    # a full scale beyond the branch: the windows held inside it (0.09 to 0.92 UI measured),
+    # wherever code 32's zero lies
     pl2 = scan.placement((0.5, 32, 0.5, 0.0), {0: -5e-6, 32: 0.0, 63: 5e-6}, up)
-    assert pl2["measured_ui"] == pytest.approx((0.5 - 0.46, 0.5 + 0.46))
+    assert pl2["measured_ui"] == pytest.approx((0.09, 0.92))
+    pl2 = scan.placement((0.3, 32, 0.3, 0.0), {0: -5e-6, 32: 0.0, 63: 5e-6}, up)
+    assert pl2["measured_ui"] == pytest.approx((0.09, 0.92))
     # a DAC that moves the wrong way still gets windows either side of the first point
     pl3 = scan.placement((0.5, 32, 0.5, 0.0), {0: 1e-6, 32: 0.0, 63: -1e-6}, up)
     lo3, hi3 = pl3["measured_ui"]
@@ -864,3 +869,20 @@ def test_check_deck_draw_refuses_a_device_with_no_draw(lane_draw_tt):
     with pytest.raises(BenchError):                           # a drawn device not in the deck
         ch.check_deck_draw(lines, {**g, "xpd.xl1.ntrk_p": ["xpd.xl1.ntrk_p"]},
                            scan.DAC_PREFIXES + ("xpd.",))
+
+
+def test_branch_zero_continues_the_end_intervals_a_little_both_ends():
+    ph, cur = [0.1, 0.5, 0.9], [3e-6, 0.0, -3e-6]              # 7.5 uA/UI
+    assert scan.EXTRAP_MAX_UI == 0.04
+    assert scan.branch_zero(ph, cur, 3.15e-6) == pytest.approx(0.92)         # 0.02 past the end
+    assert scan.branch_zero(ph, cur, -3.15e-6) == pytest.approx(0.08)        # 0.02 before it
+    assert scan.branch_zero(ph, cur, 3.45e-6) is None                        # 0.06 past
+    assert scan.branch_zero(ph, cur, -3.45e-6) is None
+    assert scan.branch_zero(ph, cur, 3.15e-6, extrap_ui=0.0) is None
+    # a curved branch: its end quadratic continued, to 1e-9 UI
+    f = lambda x: -8e-6 * (x - 0.5) + 3e-6 * (x - 0.5) ** 2  # noqa: E731
+    cq = [f(x) for x in ph]
+    step = -f(0.93)
+    assert scan.branch_zero(ph, cq, step) == pytest.approx(0.93, abs=1e-9)
+    with pytest.raises(BenchError):
+        scan.branch_zero(ph, cur, 0.0, extrap_ui=-0.01)
