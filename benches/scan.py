@@ -980,9 +980,14 @@ def print_seed(r: dict) -> None:
           + " UI; windows set at " + ", ".join(f"{p:.4f}" for p in pl["set_ui"]) + " UI",
           flush=True)
     b_ph, _ = r["branch"]
+
+    def zero_text(z):
+        if z is None:
+            return "none on the measured branch"
+        past = max(b_ph[0] - z, z - b_ph[-1])
+        return f"{z:.4f} UI" + (f" ({past:.4f} UI past the branch's end)" if past > 0 else "")
     print(f"# {r['tag']}: branch {b_ph[0]:.4f}..{b_ph[-1]:.4f} UI ({len(b_ph)} points); zeros "
-          + ", ".join(f"code {k} " + ("none on the measured branch" if r["zeros"][k] is None
-                                      else f"{r['zeros'][k]:.4f} UI") for k in DAC_CODES)
+          + ", ".join(f"code {k} " + zero_text(r["zeros"][k]) for k in DAC_CODES)
           + f"; reach -{r['neg']:.4f} / +{r['pos']:.4f} UI", flush=True)
     if r["drawn"] is not None:
         print(f"# {r['tag']}: drawn devices: scan deck {r['drawn']['scan']}, DAC deck "
@@ -1117,7 +1122,6 @@ def main(argv=None) -> int:
           f"{bt['lo_code']}..{bt['hi_code']}", flush=True)
     for k, v in cost.items():
         cm.figure(f"cpu_{k.replace(' ', '_')}_s", v, "{:.1f}")
-    cm.figure("cpu_s", sum(cost.values()), "{:.1f}")
     return 0
 
 

@@ -18,11 +18,13 @@ T0 = 4 * 2 * UI
 
 
 def test_shared_pieces_are_one_code():
-    # the scan bench and the block record use the same functions and constants
-    for name in ("scan_block", "period_mean", "quiet_points", "balanced_edges",
-                 "WINDOW_MIN_BITS", "WINDOW_MIN_EDGES", "QUIET_LAG_UI", "QUIET_LEAD_UI",
+    # the scan bench and the block record use the same functions and constants (the scan's
+    # own 254-bit windows need no 24-bit block, quiet points or edge balance of its own:
+    # docs/notes/scan-windows.md)
+    for name in ("period_mean", "QUIET_LAG_UI", "QUIET_LEAD_UI",
                  "START_SETTLE_BITS", "IDLE_FROM_UI", "IDLE_TO_UI", "PRBS7_TRANSITIONS"):
         assert getattr(scan, name) is getattr(pw, name)
+    assert scan.pw is pw
     assert ch.mean_between is pw.mean_between
     assert (pw.PRBS7_PERIOD, pw.PRBS7_TRANSITIONS) == (127, 64)
     assert (pw.IDLE_FROM_UI, pw.IDLE_TO_UI, pw.START_SETTLE_BITS) == (8.0, 14.0, 24)
