@@ -149,7 +149,7 @@ MAX_STEP_BACK_UI = 0.15    # a phase step back larger than this brings the next 
                            # first edge into the window before it
 CODE_EDGE_S = 30e-12
 LOCK_GUESS_UI = 0.5        # the first window's phase: the detector's lock point by design
-PLACE_MARGIN_UI = 0.03     # the second transient's windows: at each end code's predicted
+PLACE_MARGIN_UI = 0.08     # the second transient's windows: at each end code's predicted
                            # zero (a window beyond it near the branch's end lands on the
                            # flank where the current rises again: docs/notes/scan-windows.md) ...
 BRANCH_UI = (0.09, 0.92)   # ... and inside this span of measured phase: the characteristic's
