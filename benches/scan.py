@@ -149,9 +149,9 @@ MAX_STEP_BACK_UI = 0.15    # a phase step back larger than this brings the next 
                            # first edge into the window before it
 CODE_EDGE_S = 30e-12
 LOCK_GUESS_UI = 0.5        # the first window's phase: the detector's lock point by design
-PLACE_MARGIN_UI = 0.08     # the second transient's windows: at each end code's predicted
-                           # zero (a window beyond it near the branch's end lands on the
-                           # flank where the current rises again: docs/notes/scan-windows.md) ...
+PLACE_MARGIN_UI = 0.03     # the second transient's windows: this far beyond each end code's
+                           # predicted zero (0.08 put the zeros 0.007 UI off at tt, nominal:
+                           # one quadratic over a wider span; docs/notes/scan-windows.md) ...
 BRANCH_UI = (0.09, 0.92)   # ... and inside this span of measured phase: the characteristic's
                            # jump lies where the data edge meets a clock edge, at 0.95 to 1.05
                            # UI whatever the lock point (the six phases from 0.09 to 0.92 of
