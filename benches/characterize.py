@@ -1515,12 +1515,12 @@ def record_for(c: dict, folder: Path, seed: int, run: str, cost: dict | None = N
     """The whole block record at corner C and SEED (validated), and the
     extras the lane bench needs ('ring', 'frontend', 'pd', 'filter', 'fd',
     'pump'; with SEEDS also 'seeds': benches.pump.lock_offsets over the
-    fixed seeds, for the timing budget). Its parts run side by side
+    fixed seeds, from pulse trains, for the timing budget). Its parts run side by side
     (in_parallel) in two steps: what needs nothing else (the ring, the
     front end, the pump curves, the offset table), then what needs the
     ring's lock point or the pump's curves (the detector, the filter, the
     hold drift at the lock point, the fd curve, which also takes the pump's
-    pulse common mode, and the seeds' static offsets)."""
+    pulse common mode, and the seeds' lock points from pulse trains)."""
     from model import params
     dd = draw["draws"] if draw is not None else None
     s1 = in_parallel({
@@ -1570,12 +1570,17 @@ def record_for(c: dict, folder: Path, seed: int, run: str, cost: dict | None = N
 
 
 def seed_offsets(c: dict, folder: Path, draw: dict, p: dict) -> dict:
-    """benches.pump.lock_offsets over its fixed seeds: the lane's own
-    estimate from the record's PLL pump curves P (the same DRAW, read back),
-    the seeds' from three operating points each."""
+    """benches.pump.lock_offsets over its fixed seeds: each seed's lock point
+    and the lane's own (DRAW) from pulse trains, one copy of the PLL pump
+    each; the lane's copy's offsets are checked against those that the
+    record's PLL pump curves P read back (the same draw in both)."""
     pump = importlib.import_module("benches.pump")
+    try:
+        drawn = p["pll_detail"]["drawn"]
+    except (KeyError, TypeError) as exc:
+        raise cm.BenchError("seed_offsets: the PLL pump curves carry no read-back draw") from exc
     return pump.lock_offsets(c, folder / "pump_seeds", range(pump.SEEDS), draw["draws"],
-                             lane_pll=p["pll_detail"])
+                             lane_pll_drawn=drawn)
 
 
 RECORD_HEADER = """block record of corner {corner}, mismatch seed {seed}, written by {run}

@@ -509,9 +509,6 @@ RECORD_PLAN = {p: {"idle": VCTRL_POINTS_V, "hold": VCTRL_POINTS_V, "up": (0.0,),
 # current, over the loop voltages (the static current at each).
 MARGIN_PLAN = {"pll": {"idle": VCTRL_POINTS_V, "up": (0.0,), "dn": (0.0,)},
                "fll": {"hold": VCTRL_POINTS_V}}
-# The static phase offset's estimate (lock_offset_est_ui) reads the PLL
-# pump's up, dn and idle currents at vctrl = 0.
-LOCK_PLAN = {"idle": (0.0,), "up": (0.0,), "dn": (0.0,)}
 
 
 def curves(c: dict, folder: Path, seed: int | None, draws: dict | None = None,
@@ -548,22 +545,253 @@ def curves(c: dict, folder: Path, seed: int | None, draws: dict | None = None,
     return out
 
 
-# ----------------------------------------------------------------- lock residual
+# ----------------------------------------------------------------- lock points from pulse trains
+LOCK_E_UI = (-0.25, 0.25)   # the copies' err widths, 0.5 UI + e: the two ends of lock_residual's
+COPIES_PER_DECK = 7         # copies of the PLL pump in one deck (a deck is one ngspice run)
+LOCK_T_STOP_S = 14e-9       # lock_deck's window: the average over whole periods from 6 ns
+LOCK_T_FROM_S = 6e-9
+
+
+def copy_tag(k: int) -> str:
+    """The name of copy K in a copies deck: its subcircuit instance is
+    x<tag> (the pump below it x<tag>.xcp_pll, the bias cell x<tag>.xbias)."""
+    if not isinstance(k, int) or isinstance(k, bool) or k < 0:
+        raise cm.BenchError(f"copy index {k!r}: a non-negative int expected")
+    return f"k{k:02d}"
+
+
+def copy_subckt(c: dict, weights: tuple, cp_params: str = "") -> str:
+    """.subckt lockcopy: what one copy of the lock deck holds of its own: the
+    bias cell fed 100 uA (1 Mohm Norton resistance), the PLL pump under its
+    lane name xcp_pll (so the lane's and the pump bench's draws apply to it
+    below the copy's prefix) and the 500 ohm input resistors from the shared
+    pulse sources. The filter and the servo are per copy at the top level.
+    CP_PARAMS: extra instance parameters of the pump (e.g. "kp=5 ncm=4")."""
+    nup, ndn = weights
+    pins = "".join(f"R{p} {p}_s {p} {R_IN_OHM:g}\n" for p in ("up_p", "up_n", "dn_p", "dn_n"))
+    return (".subckt lockcopy up_p_s up_n_s dn_p_s dn_n_s en vc_p vc_n vdd vddb\n"
+            "Iref vddb iref 100u\nRref vddb iref 1e6\n"
+            f"xbias iref vbn vddb 0 bias cwvbn={ringb.lane_wire_loads()['cwvbn']}\n" + pins
+            + f"xcp_pll up_p up_n dn_p dn_n en vc_p vc_n vbt vbn vdd 0 cp nup={nup} ndn={ndn}"
+            + (f" {cp_params}" if cp_params else "") + "\n.ends lockcopy\n")
+
+
+def copy_servo_lines(tag: str) -> str:
+    """The bench servo of copy TAG (servo_lines' circuit, vctrl held at 0):
+    linear sources referred to the floating node srv_cm_TAG, so it carries a
+    differential current only; its current out of vc_p_TAG is
+    e_srv_p_TAG#branch."""
+    g = SERVO_GAIN / 2
+    return (f"E_srv_p_{tag} srv_sp_{tag} srv_cm_{tag} vc_n_{tag} vc_p_{tag} {g:g}\n"
+            f"E_srv_n_{tag} srv_sn_{tag} srv_cm_{tag} vc_p_{tag} vc_n_{tag} {g:g}\n"
+            f"R_srv_p_{tag} srv_sp_{tag} vc_p_{tag} {R_SERVO_OHM:g}\n"
+            f"R_srv_n_{tag} srv_sn_{tag} vc_n_{tag} {R_SERVO_OHM:g}\n"
+            f"R_srv_cm_{tag} srv_cm_{tag} 0 1e12\n")
+
+
+def copies_deck(c: dict, weights: tuple, copies: list, e_ui: float, groups: dict,
+                cp_params: str = "", t_stop_s: float = LOCK_T_STOP_S,
+                t_from_s: float = LOCK_T_FROM_S) -> tuple[str, float, float]:
+    """One pulsed transient holding a copy of the PLL pump for each entry of
+    COPIES (a list of draws, {device: V} of the loop set or None for the
+    nominal circuit), each with its own bias cell, filter and servo (vctrl
+    held at 0), all driven by the same err (up) pulse 0.5 UI + E_UI and ref
+    (dn) pulse 1 UI wide every 2 UI (lock_deck's sources, CML through 500 ohm
+    with 15 ps edges). Each copy's draw (its PLL pump and bias devices) is
+    applied with alter below its prefix x<tag>. and read back. Prints per
+    copy iavg_<tag> (its mean current over whole periods) and cmavg_<tag>
+    (its mean common mode). Returns (deck, t_from, t_to)."""
+    if not copies:
+        raise cm.BenchError("copies_deck: no copy")
+    vdd = c["vdd"]
+    hi, lo = input_levels("pll", vdd)
+    per = 2 * UI
+    edge = 15e-12
+    n = math.floor((t_stop_s - t_from_s) / per)
+    if n < 1:
+        raise cm.BenchError("copies_deck: the window holds no whole period")
+    t_to = t_from_s + n * per
+
+    def src(name, width):
+        w = max(width - edge, 1e-12)
+        return (f"V{name}_p {name}_p_s 0 PULSE({lo:g} {hi:g} 50p {edge:g} {edge:g} {w:g} {per:g})\n"
+                f"V{name}_n {name}_n_s 0 PULSE({hi:g} {lo:g} 50p {edge:g} {edge:g} {w:g} {per:g})\n")
+    vcm = vdd / 2
+    cwvc = ringb.lane_loop_wire_load()
+    d = (cm.deck_head(f"pump bench: {len(copies)} copies of the PLL pump, pulse trains, "
+                      f"e = {e_ui:+.3f} UI", c)
+         + copy_subckt(c, weights, cp_params)
+         + f"Vsup vdd 0 {vdd:g}\nVsupb vddb 0 {vdd:g}\nVen en 0 {vdd:g}\n"
+         + src("up", (0.5 + e_ui) * UI) + src("dn", UI))
+    ics, ctl = [], []
+    for k, dr in enumerate(copies):
+        t = copy_tag(k)
+        d += (f"x{t} up_p_s up_n_s dn_p_s dn_n_s en vc_p_{t} vc_n_{t} vdd vddb lockcopy\n"
+              f"Xlpf_{t} vc_p_{t} vc_n_{t} 0 lpf cwvc={cwvc}\n" + copy_servo_lines(t))
+        ics += [f"v(vc_p_{t})={vcm:g}", f"v(vc_n_{t})={vcm:g}", f"v(xlpf_{t}.zc)={vcm:g}"]
+        if dr:
+            sub = subset(dr, (INSTANCE["pll"] + ".", "xbias."))
+            if not sub:
+                raise cm.BenchError(f"copies_deck: copy {k}'s draw holds no PLL pump or bias device")
+            g = {kk: v for kk, v in groups.items() if kk in sub}
+            try:
+                ctl.append(mm.alter_lines(sub, g, prefix=f"x{t}."))
+                ctl.append(mm.readback_lines(g, prefix=f"x{t}."))
+            except mm.MismatchError as exc:
+                raise cm.BenchError(f"copies_deck: copy {k}: {exc}") from exc
+    d += ".ic " + " ".join(ics) + "\n.control\n" + "".join(ctl)
+    d += f"tran {float(cm.system()['sim']['tstep_s']):g} {t_stop_s:g}\n"
+    for k in range(len(copies)):
+        t = copy_tag(k)
+        d += (f"let isrv_{t} = e_srv_p_{t}#branch\n"
+              f"let vcm_{t} = (v(vc_p_{t}) + v(vc_n_{t}))/2\n"
+              f"meas tran iavg_{t} avg isrv_{t} from={t_from_s:g} to={t_to:g}\n"
+              f"meas tran cmavg_{t} avg vcm_{t} from={t_from_s:g} to={t_to:g}\n")
+    d += "echo USLOCK_DONE\n.endc\n.end\n"
+    return d, t_from_s, t_to
+
+
+def lock_point_ui(i_by_e: dict) -> tuple[float, float]:
+    """(e0, slope): the err width over half a UI at which the mean current
+    of a copy's pulse trains is zero, from its mean currents I_BY_E {e: A}
+    at two err widths or more (a straight line through the two ends; the
+    current is linear in the err width, lock_residual), and the slope
+    (A/UI, the detector's gain). Raises on fewer than two widths, a
+    non-finite value or a slope that is not positive (more up must raise
+    the current)."""
+    if not isinstance(i_by_e, dict) or len(i_by_e) < 2:
+        raise cm.BenchError(f"lock_point_ui: two err widths or more expected, got {i_by_e!r}")
+    try:
+        pts = sorted((float(e), float(i)) for e, i in i_by_e.items())
+    except (TypeError, ValueError) as exc:
+        raise cm.BenchError(f"lock_point_ui: garbled point in {i_by_e!r}") from exc
+    if not all(math.isfinite(e) and math.isfinite(i) for e, i in pts):
+        raise cm.BenchError("lock_point_ui: non-finite point")
+    (e1, i1), (e2, i2) = pts[0], pts[-1]
+    if e2 - e1 <= 0:
+        raise cm.BenchError("lock_point_ui: the err widths are not distinct")
+    slope = (i2 - i1) / (e2 - e1)
+    if not slope > 0:
+        raise cm.BenchError(f"lock_point_ui: slope {slope:.3g} A/UI is not positive")
+    return e1 - i1 / slope, slope
+
+
+def parse_copies(log: str, n: int) -> dict:
+    """{k: (iavg_a, cmavg_v)} of the N copies of a copies deck's log; every
+    copy's two values must be there and finite, else it raises."""
+    out = {}
+    for k in range(n):
+        t = copy_tag(k)
+        i, v = cm.meas(log, f"iavg_{t}"), cm.meas(log, f"cmavg_{t}")
+        if not (math.isfinite(i) and math.isfinite(v)):
+            raise cm.BenchError(f"copies log: copy {k} has a non-finite value")
+        out[k] = (i, v)
+    return out
+
+
+def lock_points(c: dict, folder: Path, copies: dict, cp_params: str = "",
+                e_ui=LOCK_E_UI, per_deck: int = COPIES_PER_DECK) -> dict:
+    """Each copy's lock point from pulse trains: COPIES {name: draws or None}
+    (draws: offsets of the loop set, {device: V}; only the PLL pump's and the
+    bias cell's are applied) go PER_DECK to a copies deck, each deck run at
+    every err width of E_UI (one ngspice run each, up to cm.jobs() side by
+    side). Every copy's draw is read back and checked. Returns {"points":
+    {name: {"lock_ui", "kpd_a_per_ui", "cm_v", "i_by_e"}}, "cpu_s": the
+    ngspice CPU of its runs, "runs": their count}. Raises on any failure."""
+    if not isinstance(copies, dict) or not copies:
+        raise cm.BenchError("lock_points: no copy")
+    if per_deck < 1:
+        raise cm.BenchError(f"lock_points: {per_deck} copies a deck")
+    es = [float(e) for e in e_ui]
+    if len(set(es)) < 2:
+        raise cm.BenchError(f"lock_points: two err widths or more expected, got {e_ui!r}")
+    folder = Path(folder)
+    weights = read_lane_weights()
+    groups = loop_groups(cm.leaf_netlist_text(), weights)
+    names = list(copies)
+    draws = {}
+    for nm in names:
+        dr = copies[nm]
+        draws[nm] = None if not dr else {k: float(v) for k, v in dr.items()}
+        if draws[nm] is not None:
+            unknown = set(draws[nm]) - set(groups)
+            if unknown:
+                raise cm.BenchError(f"lock_points: {nm}: devices not in the loop set "
+                                    f"{sorted(unknown)[:4]}")
+    chunks = [names[i:i + per_deck] for i in range(0, len(names), per_deck)]
+    jobs = [(j, e) for j in range(len(chunks)) for e in es]
+
+    def run(job):
+        j, e = job
+        ch = chunks[j]
+        deck, _, _ = copies_deck(c, weights, [draws[nm] for nm in ch], e, groups, cp_params)
+        log, cpu = cm.run_ngspice_cpu(deck, folder / f"copies{j:02d}_e{e:+.3f}", "copies")
+        got = parse_copies(log, len(ch))
+        for k, nm in enumerate(ch):
+            if not draws[nm]:
+                continue
+            sub = subset(draws[nm], (INSTANCE["pll"] + ".", "xbias."))
+            g = {kk: v for kk, v in groups.items() if kk in sub}
+            try:
+                mm.check_applied(mm.read_back(log, g, prefix=f"x{copy_tag(k)}."), sub)
+            except mm.MismatchError as exc:
+                raise cm.BenchError(f"lock_points: {nm} (deck {j}, e {e:+.3f}): {exc}") from exc
+        return job, got, cpu
+
+    with cm.Pool(min(cm.jobs(), len(jobs))) as pool:
+        results = list(pool.map(run, jobs))
+    raw = {nm: {} for nm in names}
+    cms = {nm: {} for nm in names}
+    cpu = 0.0
+    for (j, e), got, c_s in results:
+        cpu += c_s
+        for k, nm in enumerate(chunks[j]):
+            raw[nm][e], cms[nm][e] = got[k]
+    pts = {}
+    for nm in names:
+        e0, slope = lock_point_ui(raw[nm])
+        pts[nm] = {"lock_ui": e0, "kpd_a_per_ui": slope,
+                   "cm_v": float(np.mean(list(cms[nm].values()))), "i_by_e": raw[nm]}
+    return {"points": pts, "cpu_s": cpu, "runs": len(jobs)}
+
+
+def seed_spread(lock_ui: dict, ref_ui: float) -> dict:
+    """The seeds' lock points LOCK_UI {seed: UI} against REF_UI (the
+    nominal's or the lane's): the most negative and the most positive
+    deviation (each with its seed), the largest magnitude (sign kept, with
+    its seed) and the rms deviation. Raises on no seed or a non-finite
+    value."""
+    if not isinstance(lock_ui, dict) or not lock_ui:
+        raise cm.BenchError("seed_spread: no seed")
+    ref = float(ref_ui)
+    dev = {}
+    for s, v in lock_ui.items():
+        if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+            raise cm.BenchError(f"seed_spread: seed {s!r}: {v!r} is not a finite number")
+        dev[s] = float(v) - ref
+    if not math.isfinite(ref):
+        raise cm.BenchError("seed_spread: the reference is not finite")
+    lo, hi = min(dev, key=dev.get), max(dev, key=dev.get)
+    wst = max(dev, key=lambda s: abs(dev[s]))
+    return {"dev_min_ui": dev[lo], "dev_min_seed": lo, "dev_max_ui": dev[hi],
+            "dev_max_seed": hi, "worst_ui": dev[wst], "worst_seed": wst,
+            "rms_ui": float(np.sqrt(np.mean(np.square(list(dev.values())))))}
+
+
 def lock_offsets(c: dict, folder: Path, seeds, lane_draws: dict,
-                 lane_pll: dict | None = None) -> dict:
-    """For the model bench's timing budget: the PLL pump's static lock-point
-    offset estimate (lock_offset_est_ui from its up, dn and idle currents at
-    vctrl = 0, each one operating point, LOCK_PLAN) at the lane's own draw
-    LANE_DRAWS (keys "xcp_pll.<device>", as benches.characterize lane_draw
-    gives) and at each of SEEDS (this bench's own draws, loop_draws).
-    LANE_PLL, when given, is run_pump's result for the PLL pump at the
-    lane's draw in this run (curves' "pll_detail", with "drawn", the
-    offsets read back, and up_a, dn_a, idle_a at vctrl_idle_v): the lane's
-    estimate is taken from it instead of three more operating points, once
-    its read-back offsets are found equal to LANE_DRAWS' PLL pump and bias
-    devices. Returns {"lane_ui": ..., "seeds_ui": {seed: ...}} (the form
-    of model.budget timing_margin's seed_offsets). Raises on any failure,
-    an empty SEEDS or a LANE_PLL of another draw."""
+                 lane_pll_drawn: dict | None = None) -> dict:
+    """For the model bench's timing budget: each seed's lock point from pulse
+    trains (lock_points: one copy of the PLL pump a seed, each with its
+    seed's draw, loop_draws, and the lane's own draw LANE_DRAWS, keys
+    "xcp_pll.<device>", as benches.characterize lane_draw gives, as one more
+    copy; err 0.5 UI + e and ref 1 UI every 2 UI, vctrl held at 0; the lock
+    point is the e where a copy's mean current is zero). LANE_PLL_DRAWN,
+    when given, is the lane's PLL pump and bias offsets as another deck
+    read them back (the record's pump curves, run_pump's "drawn"): they must
+    equal LANE_DRAWS' there. Returns {"lane_ui": ..., "seeds_ui": {seed:
+    ...}} (the form of model.budget timing_margin's seed_offsets; the
+    runs' CPU is printed). Raises on any failure, an empty SEEDS or a lane
+    draw with no PLL pump device."""
     folder = Path(folder)
     seeds = [int(s) for s in seeds]
     if not seeds:
@@ -573,32 +801,104 @@ def lock_offsets(c: dict, folder: Path, seeds, lane_draws: dict,
     lane = {k: float(v) for k, v in lane_draws.items() if k in groups}
     if not subset(lane, ("xcp_pll.",)):
         raise cm.BenchError("lock_offsets: the lane's draw holds no PLL pump device")
-
-    def est(name, draws):
-        r = run_pump(c, "pll", weights["pll"], folder, None, draws, groups, vctrls=(0.0,),
-                     name=name, plan=LOCK_PLAN)
-        return lock_offset_est_ui(r["up_a"], r["dn_a"], r["idle_a"][0])
-
-    if lane_pll is None:
-        lane_ui = est("pll_lane_draw", lane)
-    else:
+    if lane_pll_drawn is not None:
         want = subset(lane, (INSTANCE["pll"] + ".", "xbias."))
-        back = lane_pll.get("drawn") if isinstance(lane_pll, dict) else None
-        if not isinstance(back, dict) or set(back) != set(want) \
-                or any(abs(float(back[k]) - want[k]) > 1e-6 for k in want):
-            raise cm.BenchError("lock_offsets: the PLL pump's curves given are not of the "
-                                "lane's draw (their offsets read back differ)")
-        try:
-            k0 = [float(v) for v in lane_pll["vctrl_idle_v"]].index(0.0)
-            lane_ui = lock_offset_est_ui(lane_pll["up_a"], lane_pll["dn_a"],
-                                         lane_pll["idle_a"][k0])
-        except (KeyError, ValueError, IndexError, TypeError) as exc:
-            raise cm.BenchError(f"lock_offsets: the PLL pump's curves given lack up, dn or "
-                                f"idle at vctrl = 0: {exc!r}") from exc
-    out = {"lane_ui": lane_ui, "seeds_ui": {}}
+        if not isinstance(lane_pll_drawn, dict) or set(lane_pll_drawn) != set(want) \
+                or any(abs(float(lane_pll_drawn[k]) - want[k]) > 1e-6 for k in want):
+            raise cm.BenchError("lock_offsets: the PLL pump's offsets read back elsewhere are "
+                                "not the lane's draw")
+    copies = {"lane": lane}
     for s in seeds:
-        out["seeds_ui"][s] = est(f"pll_seed{s:02d}", loop_draws(c, s, groups))
+        copies[s] = loop_draws(c, s, groups)
+    r = lock_points(c, folder, copies)
+    print(f"# lock offsets from pulse trains: {len(copies)} copies, {r['runs']} ngspice runs, "
+          f"{r['cpu_s']:.1f} CPU s", flush=True)
+    return reduce_lock_offsets(r["points"], seeds)
+
+
+def reduce_lock_offsets(points: dict, seeds) -> dict:
+    """{"lane_ui", "seeds_ui": {seed: UI}} from lock_points' POINTS (keys
+    "lane" and every one of SEEDS, each with a finite lock_ui). A missing
+    key or a garbled value raises."""
+    out = {"seeds_ui": {}}
+    for key in ["lane"] + list(seeds):
+        p = points.get(key) if isinstance(points, dict) else None
+        v = p.get("lock_ui") if isinstance(p, dict) else None
+        if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+            raise cm.BenchError(f"lock offsets: copy {key!r} has no finite lock point ({p!r})")
+        if key == "lane":
+            out["lane_ui"] = float(v)
+        else:
+            out["seeds_ui"][key] = float(v)
     return out
+
+
+# the device groups of the lock point's sensitivity (sensitivity_groups): the
+# PLL pump's devices by the start of their names, then the bias cell
+SENS_GROUPS = (("P sources", ("nsrc_",)), ("NMOS tails", ("ntail_",)),
+               ("tail bias replica", ("nrep_",)),
+               ("switches", ("nsup_", "nsdn_", "nsnk_")),
+               ("CMFB and CM sense", ("ncm", "nfol_")),
+               ("keeper", ("nk",)), ("enable", ("nen_", "nvbt_")))
+
+
+def sensitivity_group(device: str) -> str:
+    """The group (SENS_GROUPS, or "bias cell") of a loop-set DEVICE of the
+    PLL pump ("xcp_pll.<name>") or the bias cell ("xbias.<name>"); raises
+    for any other or an unknown name."""
+    if not isinstance(device, str):
+        raise cm.BenchError(f"sensitivity_group: {device!r} is not a device path")
+    if device.startswith("xbias."):
+        return "bias cell"
+    head = INSTANCE["pll"] + "."
+    if not device.startswith(head):
+        raise cm.BenchError(f"sensitivity_group: {device!r} is not a PLL pump device")
+    name = device[len(head):]
+    for grp, starts in SENS_GROUPS:
+        if name.startswith(starts):
+            return grp
+    raise cm.BenchError(f"sensitivity_group: no group for {device!r}")
+
+
+def sensitivity_groups(shift_ui: dict) -> dict:
+    """{group: (rss, [(device, shift), ...] largest first)} of the lock
+    point's shift per sigma of each device SHIFT_UI {device: UI}: the
+    devices' draws are independent, so a group's shift per sigma of its
+    devices is the root sum of squares. Raises on an empty or garbled
+    table."""
+    if not isinstance(shift_ui, dict) or not shift_ui:
+        raise cm.BenchError("sensitivity_groups: no device")
+    out: dict = {}
+    for dev, v in shift_ui.items():
+        if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+            raise cm.BenchError(f"sensitivity_groups: {dev!r}: {v!r} is not a finite number")
+        out.setdefault(sensitivity_group(dev), []).append((dev, float(v)))
+    return {g: (math.sqrt(sum(x * x for _, x in lst)),
+                sorted(lst, key=lambda t: -abs(t[1]))) for g, lst in out.items()}
+
+
+def lock_sensitivity(c: dict, folder: Path, cp_params: str = "", devices=None) -> dict:
+    """The lock point's shift per sigma of each device of the PLL pump and
+    the bias cell (DEVICES, default all of the loop set's there): one copy
+    with +vtsigma on that device alone, beside a nominal copy, in pulse
+    trains (lock_points; CP_PARAMS as there). Returns {"nominal": lock
+    point UI, "shift_ui": {device: UI}, "kpd_a_per_ui", "cm_v", "cpu_s",
+    "runs"}."""
+    weights = read_lane_weights()
+    groups = loop_groups(cm.leaf_netlist_text(), weights)
+    devs = list(devices) if devices is not None else \
+        [k for k in groups if k.startswith((INSTANCE["pll"] + ".", "xbias."))]
+    for d in devs:
+        if d not in groups:
+            raise cm.BenchError(f"lock_sensitivity: {d!r} is not in the loop set")
+    sig = float(c["vtsigma"])
+    copies = {"nominal": None} | {d: {d: sig} for d in devs}
+    r = lock_points(c, folder, copies, cp_params)
+    nom = r["points"]["nominal"]
+    return {"nominal": nom["lock_ui"], "kpd_a_per_ui": nom["kpd_a_per_ui"], "cm_v": nom["cm_v"],
+            "shift_ui": {d: r["points"][d]["lock_ui"] - nom["lock_ui"] for d in devs},
+            "cm_by_device_v": {d: r["points"][d]["cm_v"] for d in devs},
+            "cpu_s": r["cpu_s"], "runs": r["runs"]}
 
 
 def lock_deck(c: dict, weights: tuple, e_ui: float, t_stop_s: float = 14e-9,
@@ -675,6 +975,12 @@ def main(argv=None) -> int:
     ap.add_argument("--corner", default=None)
     ap.add_argument("--seeds", type=int, default=SEEDS)
     ap.add_argument("--no-lock", action="store_true", help="skip the pulsed lock-point transients")
+    ap.add_argument("--sensitivity", action="store_true",
+                    help="only the lock point's shift per sigma of each PLL pump and bias device "
+                         "(pulse trains, one copy a device)")
+    ap.add_argument("--cp-params", default="",
+                    help="with --sensitivity: extra instance parameters of the PLL pump's copies, "
+                         "e.g. 'kp=5 ncm=4'")
     args = ap.parse_args(argv)
     t0 = time.time()
     try:
@@ -684,6 +990,27 @@ def main(argv=None) -> int:
         print(f"corner = {c['name']} process {c['process']} vdd {c['vdd']:g} temp {c['temp']:g}; "
               f"pll nup={weights['pll'][0]} ndn={weights['pll'][1]}, "
               f"fll nup={weights['fll'][0]} ndn={weights['fll'][1]}", flush=True)
+        if args.cp_params and not args.sensitivity:
+            raise cm.BenchError("--cp-params is for --sensitivity only")
+        if args.sensitivity:
+            if args.cp_params and not re.fullmatch(r"\s*(\w+=[\w.+-]+\s*)+", args.cp_params):
+                raise cm.BenchError(f"--cp-params {args.cp_params!r}: name=value pairs expected")
+            r = lock_sensitivity(c, folder / "sensitivity", args.cp_params.strip())
+            print(f"lock point's shift per sigma ({c['vtsigma'] * 1e3:g} mV, +delvtrand) of each "
+                  f"device, pulse trains (schematic), pump params {args.cp_params or 'as drawn'}:")
+            for d, v in sorted(r["shift_ui"].items(), key=lambda t: -abs(t[1])):
+                print(f"  {d:22s} {v:+.5f} UI  CM {r['cm_by_device_v'][d]:.4f} V")
+            for grp, (rss, lst) in sensitivity_groups(r["shift_ui"]).items():
+                key = re.sub(r"\W+", "_", grp.lower()).strip("_")
+                cm.figure(f"sens_{key}_ui", rss, "{:.5f}")
+                print(f"  {grp}: " + ", ".join(f"{d.split('.')[-1]} {v:+.4f}" for d, v in lst[:4]))
+            cm.figure("sens_all_ui", math.sqrt(sum(v * v for v in r["shift_ui"].values())), "{:.5f}")
+            cm.figure("lock_copy_nominal_ui", r["nominal"], "{:+.5f}")
+            cm.figure("pll_kpd_copy_ua_per_ui", r["kpd_a_per_ui"] * 1e6, "{:.4f}")
+            cm.figure("lock_cm_copy_v", r["cm_v"], "{:.4f}")
+            cm.figure("lock_copies_cpu_s", r["cpu_s"], "{:.1f}")
+            cm.figure("bench_time_s", time.time() - t0, "{:.0f}")
+            return 0
         nom = curves(c, folder, None)
         _print_curves("nominal", nom)
         k0 = VCTRL_POINTS_V.index(0.0)
@@ -728,25 +1055,39 @@ def main(argv=None) -> int:
             cm.figure("seeds", len(per_seed), "{:d}")
             cm.figure("vt_sigma_mv", sig * 1e3, "{:.3f}")
         if not args.no_lock:
-            runs = [("nominal", None)]
+            i_by_e, cms = {}, {}
+            for e in (-0.25, 0.0, 0.25):
+                deck, _, _ = lock_deck(c, weights["pll"], e)
+                log = cm.run_ngspice(deck, folder / f"lock_nominal_{e:+.2f}", "lock")
+                i_by_e[e] = cm.meas(log, "iavg")
+                cms[e] = cm.meas(log, "cmavg")
+            res, kpd = lock_residual(i_by_e)
+            cm.figure("pll_kpd_nominal_ua_per_ui", kpd * 1e6, "{:.4f}")
+            cm.figure("lock_residual_nominal_ui", res, "{:+.5f}")
+            cm.figure("lock_cm_nominal_v", cms[0.0], "{:.4f}")
             if per_seed:
-                runs.append(("worst", w["pll"]["lock_offset_est_ui"][1]))
-            for tag, s in runs:
-                d = None
-                if s is not None:
-                    d = subset(loop_draws(c, s, groups), ("xcp_pll.", "xbias."))
-                i_by_e, cms = {}, {}
-                for e in (-0.25, 0.0, 0.25):
-                    deck, _, _ = lock_deck(c, weights["pll"], e, draws=d, groups=groups)
-                    log = cm.run_ngspice(deck, folder / f"lock_{tag}_{e:+.2f}", "lock")
-                    i_by_e[e] = cm.meas(log, "iavg")
-                    cms[e] = cm.meas(log, "cmavg")
-                res, kpd = lock_residual(i_by_e)
-                cm.figure(f"pll_kpd_{tag}_ua_per_ui", kpd * 1e6, "{:.4f}")
-                cm.figure(f"lock_residual_{tag}_ui", res, "{:+.5f}")
-                cm.figure(f"lock_cm_{tag}_v", cms[0.0], "{:.4f}")
-                if s is not None:
-                    cm.figure("lock_residual_worst_seed", s, "{:d}")
+                copies = {"nominal": None}
+                copies.update({s: subset(loop_draws(c, s, groups), ("xcp_pll.", "xbias."))
+                               for s in per_seed})
+                r = lock_points(c, folder / "lock_copies", copies)
+                pts = r["points"]
+                print("lock points from pulse trains (schematic; copies of the PLL pump, err "
+                      "0.5 UI + e and ref 1 UI every 2 UI, vctrl 0): copy, lock UI, gain uA/UI, "
+                      "CM V")
+                for nm, q in pts.items():
+                    print(f"  {nm!s:8s} {q['lock_ui']:+.5f} {q['kpd_a_per_ui'] * 1e6:8.4f} "
+                          f"{q['cm_v']:.4f}")
+                sp = seed_spread({s: pts[s]["lock_ui"] for s in per_seed},
+                                 pts["nominal"]["lock_ui"])
+                cm.figure("lock_copy_nominal_ui", pts["nominal"]["lock_ui"], "{:+.5f}")
+                cm.figure("lock_seeds_dev_min_ui", sp["dev_min_ui"], "{:+.5f}")
+                cm.figure("lock_seeds_dev_min_seed", sp["dev_min_seed"], "{:d}")
+                cm.figure("lock_seeds_dev_max_ui", sp["dev_max_ui"], "{:+.5f}")
+                cm.figure("lock_seeds_dev_max_seed", sp["dev_max_seed"], "{:d}")
+                cm.figure("lock_seeds_worst_ui", sp["worst_ui"], "{:+.5f}")
+                cm.figure("lock_seeds_worst_seed", sp["worst_seed"], "{:d}")
+                cm.figure("lock_seeds_rms_ui", sp["rms_ui"], "{:.5f}")
+                cm.figure("lock_copies_cpu_s", r["cpu_s"], "{:.1f}")
         cm.figure("bench_time_s", time.time() - t0, "{:.0f}")
     except (cm.BenchError, mm.MismatchError, ValueError, OSError) as exc:
         print(f"pump bench failed: {exc}", file=sys.stderr)

@@ -251,62 +251,174 @@ def test_lock_deck_widths_and_draws():
 def test_lock_offsets_refuses_no_seed_or_no_pump_draw(monkeypatch):
     c = cm.corner("tt")
     called = []
-    monkeypatch.setattr(pb, "run_pump", lambda *a, **k: called.append(a) or {})
+    monkeypatch.setattr(pb, "lock_points", lambda *a, **k: called.append(a) or {})
     with pytest.raises(cm.BenchError, match="no seeds"):
-        pb.lock_offsets(c, Path("/nonexistent"), [], {"xcp_pll.nup_0": 0.01})
+        pb.lock_offsets(c, Path("/nonexistent"), [], {"xcp_pll.nsrc_up": 0.01})
     with pytest.raises(cm.BenchError, match="no PLL pump device"):
         pb.lock_offsets(c, Path("/nonexistent"), [0, 1], {"xbias.ndio": 0.01})
     assert not called
 
 
-def test_lock_offsets_estimates_each_draw(monkeypatch):
-    """Each draw's up, dn and idle go through lock_offset_est_ui: the lane's
-    draw and every seed's own, in seed order, named apart."""
+def test_lock_point_known_answer_both_orders_and_refused():
+    # 8 uA/UI; -1 uA at e = -0.25, +3 uA at +0.25: the zero at -0.125 UI
+    for pts in ({-0.25: -1e-6, 0.25: 3e-6}, {0.25: 3e-6, -0.25: -1e-6}):
+        e0, k = pb.lock_point_ui(pts)
+        assert e0 == pytest.approx(-0.125) and k == pytest.approx(8e-6)
+    e0, _ = pb.lock_point_ui({-0.25: -3e-6, 0.25: 1e-6})
+    assert e0 == pytest.approx(+0.125)                    # the sign follows the current
+    # three points: the line through the two ends
+    e0, k = pb.lock_point_ui({-0.25: -1e-6, 0.0: 5e-6, 0.25: 3e-6})
+    assert e0 == pytest.approx(-0.125) and k == pytest.approx(8e-6)
+    for bad in ({}, {0.25: 1e-6}, {-0.25: 3e-6, 0.25: -1e-6}, {-0.25: 1e-6, 0.25: 1e-6},
+                {-0.25: math.nan, 0.25: 1e-6}, {-0.25: "x", 0.25: 1e-6}, None):
+        with pytest.raises(BenchError):
+            pb.lock_point_ui(bad)
+
+
+def test_seed_spread_both_orders_and_refused():
+    a = {0: 0.02, 1: -0.05, 2: 0.11}
+    for table in (a, dict(reversed(list(a.items())))):
+        sp = pb.seed_spread(table, 0.01)
+        assert sp["dev_min_ui"] == pytest.approx(-0.06) and sp["dev_min_seed"] == 1
+        assert sp["dev_max_ui"] == pytest.approx(0.10) and sp["dev_max_seed"] == 2
+        assert sp["worst_ui"] == pytest.approx(0.10) and sp["worst_seed"] == 2
+        assert sp["rms_ui"] == pytest.approx(math.sqrt((0.01 ** 2 + 0.06 ** 2 + 0.1 ** 2) / 3))
+    sp = pb.seed_spread({3: -0.2, 4: 0.1}, 0.0)            # a negative worst keeps its sign
+    assert sp["worst_ui"] == pytest.approx(-0.2) and sp["worst_seed"] == 3
+    for bad in ({}, {0: math.nan}, {0: "0.1"}, {0: True}):
+        with pytest.raises(BenchError):
+            pb.seed_spread(bad, 0.0)
+    with pytest.raises(BenchError):
+        pb.seed_spread({0: 0.1}, math.nan)
+
+
+def test_reduce_lock_offsets_form_and_refused():
+    pts = {"lane": {"lock_ui": 0.01}, 0: {"lock_ui": 0.05}, 1: {"lock_ui": -0.03}}
+    out = pb.reduce_lock_offsets(pts, [0, 1])
+    assert out == {"lane_ui": 0.01, "seeds_ui": {0: 0.05, 1: -0.03}}
+    from model import budget
+    sd = budget.seed_deviations_ui(lane_ui=out["lane_ui"], seeds_ui=out["seeds_ui"])
+    assert sd["dev_min_ui"] == pytest.approx(-0.04) and sd["dev_min_seed"] == 1
+    assert sd["dev_max_ui"] == pytest.approx(0.04) and sd["dev_max_seed"] == 0
+    for bad in ({k: v for k, v in pts.items() if k != "lane"}, {**pts, 1: {}},
+                {**pts, 0: {"lock_ui": math.nan}}, {**pts, 0: {"lock_ui": "0.05"}}, None):
+        with pytest.raises(BenchError):
+            pb.reduce_lock_offsets(bad, [0, 1])
+
+
+def test_lock_offsets_runs_the_lane_and_every_seed_as_copies(monkeypatch):
+    """One copy for the lane's draw and one a seed (its own loop_draws), in
+    one lock_points call; the result has exactly the budget's form; a lane
+    draw that another deck read back otherwise is refused."""
     c = cm.corner("tt")
     weights = pb.read_lane_weights()
     groups = pb.loop_groups(cm.leaf_netlist_text(), weights)
-    dev = next(k for k in groups if k.startswith("xcp_pll."))
+    lane = {"xcp_pll.nsrc_up": 0.01, "xbias.ndio": -0.004, "xcp_fll.ntail_up": 0.02}
     seen = []
 
-    def fake(c_, pump, w, folder, seed, draws, grp, vctrls, name, plan):
-        seen.append((pump, name, tuple(vctrls)))
-        assert plan == {"idle": (0.0,), "up": (0.0,), "dn": (0.0,)}     # no hold state
-        up = {"pll_lane_draw": 2e-6, "pll_seed00": 1.8e-6, "pll_seed01": 2.2e-6}[name]
-        return {"up_a": up, "dn_a": -1e-6, "idle_a": [0.0]}
-    monkeypatch.setattr(pb, "run_pump", fake)
-    out = pb.lock_offsets(c, Path("/nonexistent"), [0, 1], {dev: 0.01})
-    assert out["lane_ui"] == pytest.approx(0.0, abs=1e-12)
-    assert out["seeds_ui"][0] == pytest.approx(1 / 1.8 - 0.5)
-    assert out["seeds_ui"][1] == pytest.approx(1 / 2.2 - 0.5)
-    assert [s[1] for s in seen] == ["pll_lane_draw", "pll_seed00", "pll_seed01"]
-    assert all(s[0] == "pll" and s[2] == (0.0,) for s in seen)
+    def fake(c_, folder, copies, cp_params="", **kw):
+        seen.append(copies)
+        return {"points": {k: {"lock_ui": 0.1 * i} for i, k in enumerate(copies)},
+                "cpu_s": 1.0, "runs": 2}
+    monkeypatch.setattr(pb, "lock_points", fake)
+    out = pb.lock_offsets(c, Path("/nonexistent"), [3, 1], lane,
+                          lane_pll_drawn={"xcp_pll.nsrc_up": 0.01, "xbias.ndio": -0.004})
+    assert set(out) == {"lane_ui", "seeds_ui"}
+    assert out["lane_ui"] == 0.0 and out["seeds_ui"] == {3: pytest.approx(0.1), 1: pytest.approx(0.2)}
+    assert list(seen[0]) == ["lane", 3, 1]
+    assert seen[0]["lane"] == lane
+    assert seen[0][3] == pb.loop_draws(c, 3, groups)
+    for bad in ({"xcp_pll.nsrc_up": 0.02, "xbias.ndio": -0.004}, {"xcp_pll.nsrc_up": 0.01}):
+        with pytest.raises(BenchError):
+            pb.lock_offsets(c, Path("/nonexistent"), [0], lane, lane_pll_drawn=bad)
 
 
-def test_lock_offsets_takes_the_lane_estimate_from_its_curves(monkeypatch):
-    """With the lane's PLL pump curves given (their offsets read back equal
-    to the lane's draw), the lane's estimate is theirs, at vctrl = 0, and
-    only the seeds are run; curves of another draw, or without vctrl = 0,
-    are refused."""
+def test_copies_deck_prefixes_and_widths():
     c = cm.corner("tt")
-    weights = pb.read_lane_weights()
-    groups = pb.loop_groups(cm.leaf_netlist_text(), weights)
-    dev = next(k for k in groups if k.startswith("xcp_pll."))
-    seen = []
+    g = pb.loop_groups(leaf_netlist_text(), {"pll": (2, 1), "fll": (4, 4)})
+    dr = {"xcp_pll.nsrc_up": 0.012, "xbias.ndio": 0.01, "xcp_fll.ntail_up": 0.03}
+    deck, t_from, t_to = pb.copies_deck(c, (2, 1), [None, dr], 0.25, g, cp_params="kp=5 ncm=4")
+    per = 2 * pb.UI
+    assert (t_to - t_from) / per == pytest.approx(round((t_to - t_from) / per))
+    assert f"{0.75 * pb.UI - 15e-12:g} {per:g})" in deck and f"{pb.UI - 15e-12:g} {per:g})" in deck
+    assert "cp nup=2 ndn=1 kp=5 ncm=4\n" in deck
+    assert "alter n.xk01.xcp_pll.nsrc_up delvtrand=0.012" in deck
+    assert "alter n.xk01.xbias.ndio delvtrand=0.01" in deck
+    assert "print @n.xk01.xcp_pll.nsrc_up[delvtrand]" in deck
+    assert "xk00." not in deck.split(".control")[1].split("tran")[0]     # the nominal: no alter
+    assert "ntail_up" not in deck.split(".control")[1]                   # the FLL pump is not here
+    assert deck.count(" vddb lockcopy\n") == 2 and "meas tran iavg_k01 avg isrv_k01" in deck
+    with pytest.raises(BenchError):
+        pb.copies_deck(c, (2, 1), [], 0.25, g)
+    with pytest.raises(BenchError):
+        pb.copies_deck(c, (2, 1), [{"xcp_fll.ntail_up": 0.01}], 0.25, g)
 
-    def fake(c_, pump, w, folder, seed, draws, grp, vctrls, name, plan):
-        seen.append(name)
-        return {"up_a": 2e-6, "dn_a": -1e-6, "idle_a": [0.0]}
-    monkeypatch.setattr(pb, "run_pump", fake)
-    lane = {"drawn": {dev: 0.01}, "vctrl_idle_v": [-0.2, 0.0, 0.2], "idle_a": [9.0, 1e-7, 9.0],
-            "up_a": 2e-6, "dn_a": -1.2e-6}
-    out = pb.lock_offsets(c, Path("/nonexistent"), [0], {dev: 0.01}, lane_pll=lane)
-    # -dn/up - 0.5 - idle/(0.5 up) at vctrl = 0 (the middle value, not an end)
-    assert out["lane_ui"] == pytest.approx(0.6 - 0.5 - 1e-7 / 1e-6)
-    assert seen == ["pll_seed00"]
-    for bad in ({**lane, "drawn": {dev: 0.02}}, {**lane, "drawn": {}},
-                {**lane, "vctrl_idle_v": [-0.2, 0.1, 0.2]}, {k: v for k, v in lane.items() if k != "up_a"}):
-        with pytest.raises(cm.BenchError):
-            pb.lock_offsets(c, Path("/nonexistent"), [0], {dev: 0.01}, lane_pll=bad)
+
+def test_parse_copies_missing_and_garbled():
+    log = "iavg_k00 = 1.5e-06\ncmavg_k00 = 3.4e-01\niavg_k01 = -2e-06\ncmavg_k01 = 0.35\n"
+    assert pb.parse_copies(log, 2) == {0: (1.5e-6, 0.34), 1: (-2e-6, 0.35)}
+    with pytest.raises(BenchError):
+        pb.parse_copies(log, 3)
+    with pytest.raises(BenchError):
+        pb.parse_copies(log.replace("iavg_k01 = -2e-06", "iavg_k01 = nan"), 2)
+
+
+def test_lock_points_reads_back_every_copy(monkeypatch, tmp_path):
+    """lock_points splits the copies into decks, runs each at both widths,
+    and checks every copy's offsets as ngspice printed them; a read-back
+    that differs from the draw fails."""
+    c = cm.corner("tt")
+
+    def fake_factory(corrupt=False):
+        def fake(deck, folder, name, *a, **k):
+            n = deck.count(" vddb lockcopy\n")
+            e = 0.25 if "PULSE(0.35 0.7 50p 1.5e-11 1.5e-11 7.875e-11" in deck else -0.25
+            out = []
+            for line in deck.splitlines():
+                if line.startswith("alter n."):
+                    path, v = line[len("alter n."):].split(" delvtrand=")
+                    if corrupt:
+                        v = str(float(v) + 1e-3)
+                    out.append(f"@n.{path}[delvtrand] = {v}")
+            for j in range(n):
+                # every copy 8 uA/UI; copy j's zero at e = 0.01 j
+                out.append(f"iavg_k{j:02d} = {8e-6 * (e - 0.01 * j):.6e}")
+                out.append(f"cmavg_k{j:02d} = 0.35")
+            return "\n".join(out) + "\nUSLOCK_DONE\n", 2.0
+        return fake
+    monkeypatch.setattr(pb.cm, "run_ngspice_cpu", fake_factory())
+    copies = {"nominal": None, "a": {"xcp_pll.nsrc_up": 0.012}, "b": {"xcp_pll.ntail_dn": -0.01}}
+    r = pb.lock_points(c, tmp_path, copies, per_deck=2)
+    assert r["runs"] == 4 and r["cpu_s"] == pytest.approx(8.0)
+    # decks of two: nominal k00, a k01 | b k00
+    assert r["points"]["nominal"]["lock_ui"] == pytest.approx(0.0, abs=1e-9)
+    assert r["points"]["a"]["lock_ui"] == pytest.approx(0.01)
+    assert r["points"]["b"]["lock_ui"] == pytest.approx(0.0, abs=1e-9)
+    assert r["points"]["a"]["kpd_a_per_ui"] == pytest.approx(8e-6)
+    monkeypatch.setattr(pb.cm, "run_ngspice_cpu", fake_factory(corrupt=True))
+    with pytest.raises(BenchError):
+        pb.lock_points(c, tmp_path, copies, per_deck=2)
+    with pytest.raises(BenchError):
+        pb.lock_points(c, tmp_path, {"x": {"xcp_pll.nosuch": 0.01}})
+    with pytest.raises(BenchError):
+        pb.lock_points(c, tmp_path, {})
+
+
+def test_sensitivity_groups_rss_and_refused():
+    sh = {"xcp_pll.nsrc_up": 0.03, "xcp_pll.nsrc_dn": -0.04, "xcp_pll.ntail_up": 0.01,
+          "xcp_pll.nsup_on": 0.002, "xbias.ndio": -0.001, "xcp_pll.ncmf_a": 0.0005,
+          "xcp_pll.nklo_d": 0.0}
+    g = pb.sensitivity_groups(sh)
+    assert g["P sources"][0] == pytest.approx(0.05)
+    assert [d for d, _ in g["P sources"][1]] == ["xcp_pll.nsrc_dn", "xcp_pll.nsrc_up"]
+    assert g["NMOS tails"][0] == pytest.approx(0.01) and g["switches"][0] == pytest.approx(0.002)
+    assert g["bias cell"][0] == pytest.approx(0.001)
+    assert g["CMFB and CM sense"][0] == pytest.approx(0.0005) and g["keeper"][0] == 0.0
+    for bad in ({}, {"xcp_fll.nsrc_up": 0.01}, {"xcp_pll.zzz": 0.01}, {"xcp_pll.nsrc_up": math.nan}):
+        with pytest.raises(BenchError):
+            pb.sensitivity_groups(bad)
+    assert pb.sensitivity_group("xcp_pll.nrep_d") == "tail bias replica"
+    assert pb.sensitivity_group("xcp_pll.nen_p") == "enable"
 
 
 def test_reduce_pump_plan_reads_up_and_dn_at_zero():
