@@ -548,8 +548,11 @@ def curves(c: dict, folder: Path, seed: int | None, draws: dict | None = None,
 # ----------------------------------------------------------------- lock points from pulse trains
 LOCK_E_UI = (-0.25, 0.25)   # the copies' err widths, 0.5 UI + e: the two ends of lock_residual's
 COPIES_PER_DECK = 7         # copies of the PLL pump in one deck (a deck is one ngspice run)
-LOCK_T_STOP_S = 14e-9       # lock_deck's window: the average over whole periods from 6 ns
-LOCK_T_FROM_S = 6e-9
+# the copies' window: the mean over the 8 whole periods from 4 ns. Measured (tt and slow, the
+# nominal copy and one with +12 mV on Nsrc_up, the per-period mean current over 14 ns): within
+# 2 nA of its end value (0.0003 UI) from 3 ns at both, the replica node vx settling last at slow
+LOCK_T_FROM_S = 4e-9
+LOCK_T_STOP_S = 6e-9
 
 
 def copy_tag(k: int) -> str:
@@ -724,7 +727,7 @@ def lock_points(c: dict, folder: Path, copies: dict, cp_params: str = "",
     def run(job):
         j, e = job
         ch = chunks[j]
-        deck, _, _ = copies_deck(c, weights, [draws[nm] for nm in ch], e, groups, cp_params)
+        deck, _, _ = copies_deck(c, weights["pll"], [draws[nm] for nm in ch], e, groups, cp_params)
         log, cpu = cm.run_ngspice_cpu(deck, folder / f"copies{j:02d}_e{e:+.3f}", "copies")
         got = parse_copies(log, len(ch))
         for k, nm in enumerate(ch):

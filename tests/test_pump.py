@@ -372,6 +372,8 @@ def test_lock_points_reads_back_every_copy(monkeypatch, tmp_path):
     def fake_factory(corrupt=False):
         def fake(deck, folder, name, *a, **k):
             n = deck.count(" vddb lockcopy\n")
+            w = pb.read_lane_weights()["pll"]
+            assert f" cp nup={w[0]} ndn={w[1]}\n" in deck            # the PLL pump's weights
             e = 0.25 if "PULSE(0.35 0.7 50p 1.5e-11 1.5e-11 7.875e-11" in deck else -0.25
             out = []
             for line in deck.splitlines():
