@@ -984,6 +984,9 @@ def main(argv=None) -> int:
     ap.add_argument("--cp-params", default="",
                     help="with --sensitivity: extra instance parameters of the PLL pump's copies, "
                          "e.g. 'kp=5 ncm=4'")
+    ap.add_argument("--devices", default="",
+                    help="with --sensitivity: only these devices (comma-separated loop-set paths, "
+                         "e.g. xcp_pll.nsrc_up,xcp_pll.nsrc_dn)")
     args = ap.parse_args(argv)
     t0 = time.time()
     try:
@@ -993,12 +996,13 @@ def main(argv=None) -> int:
         print(f"corner = {c['name']} process {c['process']} vdd {c['vdd']:g} temp {c['temp']:g}; "
               f"pll nup={weights['pll'][0]} ndn={weights['pll'][1]}, "
               f"fll nup={weights['fll'][0]} ndn={weights['fll'][1]}", flush=True)
-        if args.cp_params and not args.sensitivity:
-            raise cm.BenchError("--cp-params is for --sensitivity only")
+        if (args.cp_params or args.devices) and not args.sensitivity:
+            raise cm.BenchError("--cp-params and --devices are for --sensitivity only")
         if args.sensitivity:
             if args.cp_params and not re.fullmatch(r"\s*(\w+=[\w.+-]+\s*)+", args.cp_params):
                 raise cm.BenchError(f"--cp-params {args.cp_params!r}: name=value pairs expected")
-            r = lock_sensitivity(c, folder / "sensitivity", args.cp_params.strip())
+            devs = [d.strip() for d in args.devices.split(",") if d.strip()] or None
+            r = lock_sensitivity(c, folder / "sensitivity", args.cp_params.strip(), devs)
             print(f"lock point's shift per sigma ({c['vtsigma'] * 1e3:g} mV, +delvtrand) of each "
                   f"device, pulse trains (schematic), pump params {args.cp_params or 'as drawn'}:")
             for d, v in sorted(r["shift_ui"].items(), key=lambda t: -abs(t[1])):
