@@ -194,13 +194,14 @@ def anchor_current_a(vp_v: float, vn_v: float) -> float:
 
 def pump_deck(c: dict, pump: str, weights: tuple, vctrls=VCTRL_POINTS_V, states=STATES,
               draws: dict | None = None, groups: dict | None = None,
-              fresh: bool = True) -> str:
+              fresh: bool = True, cp_params: str = "") -> str:
     """One deck for PUMP: an `op` for every (state, vctrl), each preceded by
     `echo STATE <state> <k>` and followed by the servo current and the loop
     nodes. DRAWS (offsets of this pump's logical devices) are applied with
     alter and read back. FRESH: every point starts afresh (reset, offsets
     applied again); else each op starts from the previous point's solution
-    (a continuation)."""
+    (a continuation). CP_PARAMS: extra instance parameters of the pump
+    (e.g. "kp=5 ncm=4")."""
     vdd = c["vdd"]
     hi, lo = input_levels(pump, vdd)
     inst = INSTANCE[pump]
@@ -213,7 +214,8 @@ def pump_deck(c: dict, pump: str, weights: tuple, vctrls=VCTRL_POINTS_V, states=
              f"Ven en_s 0 {vdd:g}", "Ren en_s en 1k"]
     for pin in ("up_p", "up_n", "dn_p", "dn_n"):
         lines += [f"V{pin} {pin}_s 0 {lo:g}", f"R{pin} {pin}_s {pin} {R_IN_OHM:g}"]
-    lines += [f"{inst} up_p up_n dn_p dn_n en vc_p vc_n vbt vbn vdd 0 cp nup={nup} ndn={ndn}",
+    lines += [f"{inst} up_p up_n dn_p dn_n en vc_p vc_n vbt vbn vdd 0 cp nup={nup} ndn={ndn}"
+              + (f" {cp_params}" if cp_params else ""),
               f"Xlpf vc_p vc_n 0 lpf cwvc={ringb.lane_loop_wire_load()}", "Vtgt tgt 0 0",
               servo_lines("vc_p", "vc_n", "tgt"),
               anchor_lines("vc_p", "vc_n", vdd),
@@ -836,6 +838,49 @@ def reduce_lock_offsets(points: dict, seeds) -> dict:
     return out
 
 
+# the PLL pump's devices whose operating point source_op prints (the pulse path of up)
+SOURCE_OP_DEVICES = ("nsrc_up", "nsrc_dn", "nsup_on", "ntail_up", "nsnk_upon")
+SOURCE_OP_PARAMS = ("ids", "vdssat", "gm", "gds")
+
+
+def source_op(c: dict, folder: Path, cp_params: str = "") -> dict:
+    """The PLL pump's operating point with up held on at vctrl = 0 (the
+    pump bench's deck, nominal; CP_PARAMS as pump_deck's): for each of
+    SOURCE_OP_DEVICES its current, BSIM-CMG's vdssat, gm, gds and its
+    |Vds| from the node voltages; the P sources' Vsd = vdd - v(pup) (up:
+    conducting into vc_p) and vdd - v(pdn) (dn: dumping into vx). Returns
+    {device: {"ids", "vdssat", "gm", "gds", "vds"}} and "vcmg_v", "cm_v".
+    Raises on a missing or non-finite value."""
+    weights = read_lane_weights()["pll"]
+    deck = pump_deck(c, "pll", weights, (0.0,), ("up",), cp_params=cp_params)
+    inst = INSTANCE["pll"]
+    nodes = ("vcmg", "pup", "pdn", "sup", "sup_s")
+    pr = "".join(f"print @n.{inst}.{d}[{p}]\n" for d in SOURCE_OP_DEVICES for p in SOURCE_OP_PARAMS)
+    pr += "".join(f"print v({inst}.{n})\n" for n in nodes)
+    deck = deck.replace("echo USLOCK_DONE", pr + "echo USLOCK_DONE")
+    log, _ = run_with_retry(deck, Path(folder), "source_op")
+    p = parse_states(log, ("up",), 1)[("up", 0)]
+    v = {}
+    for n in nodes:
+        m = re.search(rf"^v\({inst}\.{n}\)\s*=\s*{_NUM}\s*$", log, re.M)
+        if not m:
+            raise cm.BenchError(f"source_op: no v({inst}.{n}) in the log")
+        v[n] = float(m.group(1))
+    vdd = c["vdd"]
+    vds = {"nsrc_up": vdd - v["pup"], "nsrc_dn": vdd - v["pdn"], "nsup_on": v["pup"] - p["vp_v"],
+           "ntail_up": v["sup"] - v["sup_s"], "nsnk_upon": p["vn_v"] - v["sup"]}
+    out = {"vcmg_v": v["vcmg"], "cm_v": 0.5 * (p["vp_v"] + p["vn_v"])}
+    for d in SOURCE_OP_DEVICES:
+        r = {"vds": vds[d]}
+        for q in SOURCE_OP_PARAMS:
+            m = re.search(rf"^@n\.{inst}\.{d}\[{q}\]\s*=\s*{_NUM}\s*$", log, re.M)
+            if not m or not math.isfinite(float(m.group(1))):
+                raise cm.BenchError(f"source_op: no {q} of {d} in the log")
+            r[q] = abs(float(m.group(1)))
+        out[d] = r
+    return out
+
+
 # the device groups of the lock point's sensitivity (sensitivity_groups): the
 # PLL pump's devices by the start of their names, then the bias cell
 SENS_GROUPS = (("P sources", ("nsrc_",)), ("NMOS tails", ("ntail_",)),
@@ -982,8 +1027,11 @@ def main(argv=None) -> int:
                     help="only the lock point's shift per sigma of each PLL pump and bias device "
                          "(pulse trains, one copy a device)")
     ap.add_argument("--cp-params", default="",
-                    help="with --sensitivity: extra instance parameters of the PLL pump's copies, "
-                         "e.g. 'kp=5 ncm=4'")
+                    help="with --sensitivity or --source-op: extra instance parameters of the "
+                         "PLL pump, e.g. 'kp=5 ncm=4'")
+    ap.add_argument("--source-op", action="store_true",
+                    help="only the PLL pump's operating point with up on (the P sources' Vsd, "
+                         "vdssat, gm/gds), nominal")
     ap.add_argument("--devices", default="",
                     help="with --sensitivity: only these devices (comma-separated loop-set paths, "
                          "e.g. xcp_pll.nsrc_up,xcp_pll.nsrc_dn)")
@@ -996,11 +1044,29 @@ def main(argv=None) -> int:
         print(f"corner = {c['name']} process {c['process']} vdd {c['vdd']:g} temp {c['temp']:g}; "
               f"pll nup={weights['pll'][0]} ndn={weights['pll'][1]}, "
               f"fll nup={weights['fll'][0]} ndn={weights['fll'][1]}", flush=True)
-        if (args.cp_params or args.devices) and not args.sensitivity:
-            raise cm.BenchError("--cp-params and --devices are for --sensitivity only")
+        if args.devices and not args.sensitivity:
+            raise cm.BenchError("--devices is for --sensitivity only")
+        if args.cp_params and not (args.sensitivity or args.source_op):
+            raise cm.BenchError("--cp-params is for --sensitivity and --source-op only")
+        if args.cp_params and not re.fullmatch(r"\s*(\w+=[\w.+-]+\s*)+", args.cp_params):
+            raise cm.BenchError(f"--cp-params {args.cp_params!r}: name=value pairs expected")
+        if args.source_op:
+            r = source_op(c, folder / "source_op", args.cp_params.strip())
+            print(f"PLL pump, up held on, vctrl 0 (schematic, nominal), pump params "
+                  f"{args.cp_params or 'as drawn'}: device, |Ids| uA, |Vds| V, vdssat V, gm/gds")
+            for d in SOURCE_OP_DEVICES:
+                q = r[d]
+                print(f"  {d:10s} {q['ids'] * 1e6:8.3f} {q['vds']:.4f} {q['vdssat']:.4f} "
+                      f"{q['gm'] / q['gds']:.2f}")
+            for d in ("nsrc_up", "nsrc_dn"):
+                cm.figure(f"{d}_vsd_v", r[d]["vds"], "{:.4f}")
+                cm.figure(f"{d}_vdssat_v", r[d]["vdssat"], "{:.4f}")
+                cm.figure(f"{d}_vsd_over_vdssat", r[d]["vds"] / r[d]["vdssat"], "{:.3f}")
+                cm.figure(f"{d}_gm_over_gds", r[d]["gm"] / r[d]["gds"], "{:.2f}")
+            cm.figure("vcmg_v", r["vcmg_v"], "{:.4f}")
+            cm.figure("cm_up_v", r["cm_v"], "{:.4f}")
+            return 0
         if args.sensitivity:
-            if args.cp_params and not re.fullmatch(r"\s*(\w+=[\w.+-]+\s*)+", args.cp_params):
-                raise cm.BenchError(f"--cp-params {args.cp_params!r}: name=value pairs expected")
             devs = [d.strip() for d in args.devices.split(",") if d.strip()] or None
             r = lock_sensitivity(c, folder / "sensitivity", args.cp_params.strip(), devs)
             print(f"lock point's shift per sigma ({c['vtsigma'] * 1e3:g} mV, +delvtrand) of each "

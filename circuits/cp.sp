@@ -17,9 +17,10 @@
 *     into cms; Nfol_r follows vref = vdd/2 into fr (the same shift)
 *   first stage (always on): Ncma_s (cms) / Ncma_r (fr), loads vdd-Rk_1-k_t-Rk_2-k
 *     (taps at 2/3 of the drop) on both sides: ka, ka_t, kb, kb_t
-*   main CMFB (en): Ncmf_a (ka) / Ncmf_b (kb) into the diode Ncm = vcmg, the
-*     gate of the pulsed PMOS sources: while the pump pulses, the pulses' P and
-*     N charges balance with the CM at the first stage's balance
+*   main CMFB (en): Ncmf_a (ka, 4 fins) / Ncmf_b (kb, 3 fins) into the diode
+*     Ncm = vcmg, the gate of the pulsed PMOS sources: while the pump pulses,
+*     the pulses' P and N charges balance with the CM near the centre of the
+*     keeper's window (the pair's 4:3 ratio sets where, see sizes)
 *   keeper (always on, en or not; only in an uneven pump, nup != ndn: the
 *     lane's PLL pump, so the loop has one): Nklo_* compares ka with kb_t:
 *     CM low enough that I(kb) > 1.5 I(ka) -> klo falls -> Nkup_p/n push
@@ -38,7 +39,10 @@
 *   currents. PLL pump nup=2 ndn=1 (err weighted twice ref); FLL pump
 *   nup=4 ndn=4 (circuits/lane.sp). An uneven pump (nup != ndn) carries the
 *   common-mode keeper's output stage, an even one does not (one keeper a
-*   loop, see below).
+*   loop, see below). kp = fins of Nsrc_up/Nsrc_dn per tail fin (2) and
+*   ncm = fins of the CMFB diode Ncm (2): the lane leaves both at these
+*   values; a bench may set others (benches/pump.py --sensitivity
+*   --cp-params 'kp=5 ncm=4', the density before; see sizes).
 * function: i = (i(out_p) - i(out_n))/2 into the floating filter is
 *   Iup*d_up - Idn*d_dn (d = duty of up, dn); up sources Iup into out_p and
 *   sinks it from out_n, so a pulse moves vctrl and not the CM (what P and N
@@ -97,7 +101,7 @@
 *     vctrl = +0.2 V); the on switch runs near saturation (Vgs ~0.42 V).
 *   PMOS steering switches pmos_slvt, 8 fins a tail fin: the lowest Vth, so
 *     a CML low turns them on with the source pup at ~0.55 V, which leaves
-*     the source Nsrc_x (pmos_lvt, 5 fins a tail fin) ~0.15 V; a CML high
+*     the source Nsrc_x (pmos_lvt, kp = 2 fins a tail fin) ~0.15 V; a CML high
 *     (vdd) turns them off (Vsg ~-0.15 V, ~1 nA at slow).
 *   CM followers pmos_slvt nfin=8 at ~1 uA (Nfol_bd 10-fin diode fed 10 uA,
 *     1-fin sources): Vsg ~0.15 V keeps each follower's current source
@@ -109,8 +113,28 @@
 *     taps put the keeper's edges where one side carries 1.5 times the
 *     other's current, a ratio of resistors, and the first stage's offset
 *     moves both edges and the CMFB's set point together.
-*   Main CMFB Ncmf_a/b nfin=4 on a 2-fin tail (20 uA), Ncm 4 fins: the
-*     sources at 5 fins a tail fin balance the tails near the set point.
+*   PMOS sources Nsrc_x: kp = 2 fins a tail fin (~4 uA a fin at tt), on the
+*     CMFB diode Ncm of ncm = 2 fins. The lock point's ratio is
+*     r = sqrt(N_dn P_dn / (N_up P_up)): the CMFB trims the P sources' common
+*     scale, not their ratio, so a source's threshold offset moves the lock
+*     point by its current error, ~ (gm/Id) dVth. At kp = 5 (1.6 uA a fin,
+*     gm/Id ~17.5 /V) one sigma on both sources moved it 0.060 UI (rss; pulse
+*     trains, tt), the largest term of the pump; at kp = 2 it is
+*     0.034 UI (docs/notes/cp-source-density.md). kp = 1 (Ncm 1 fin) gave
+*     0.019 UI but leaves the sources out of saturation: their Vsd is set by
+*     the slvt switch above them from a CML low (~0.15 V at tt, 0.18 V at
+*     slow) against a Vdsat of 0.23 / 0.27 V (BSIM-CMG vdssat, slow: gm/gds
+*     2.0), so the switches' offsets enter the current (switch sensitivity
+*     0.010 -> 0.015 UI); at kp = 2 the sources sit at Vdsat 0.16 / 0.20 V
+*     (gm/gds 4.3 tt, 5.0 slow; kp = 5: Vdsat 0.12 / 0.15 V, gm/gds 11 / 12).
+*   Main CMFB Ncmf_a 4 fins / Ncmf_b 3 fins on a 2-fin vbn tail (~16 uA),
+*     Ncm 2 fins: at kp = 2 the diode carries ~10 uA of the tail while
+*     pulsing (kp = 5 with Ncm 4 fins carried ~7 uA); with an even pair that
+*     left the pulsing CM 12 mV below vdd/2 at tt (-18 mV at fast), 7 mV
+*     under the keeper window's centre; the 4:3 pair balances there and puts
+*     it at -8 / +1 / -14 mV about vdd/2 (tt / slow / fast, pulse trains),
+*     within 3-6 mV of the window's centre at each corner. Ncmf_a's Vds
+*     (vcmg - cmf_t) is ~0.10 V at tt, at its Vdsat.
 *   Keeper caps: 1-fin copies of a 10 uA / 100-fin PMOS diode (~100 nA up)
 *     and of a 1-fin NMOS diode fed from it (~100 nA down); push and pull
 *     devices sram 1 fin (pA when off, gates at the rails).
@@ -121,8 +145,8 @@
 *   mirror) and rscale (rdeg); the CM set point and window follow vdd; the
 *   P switches' headroom is tightest at slow (vdd 0.665 V, CML low ~0.32 V);
 *   leakage grows at slow (100 C).
-.subckt cp up_p up_n dn_p dn_n en out_p out_n vbt vbn vdd vss nup=2 ndn=1
-.param rdeg=16k nsn=8 nsp=8 kp=5
+.subckt cp up_p up_n dn_p dn_n en out_p out_n vbt vbn vdd vss nup=2 ndn=1 kp=2 ncm=2
+.param rdeg=16k nsn=8 nsp=8
 * the keeper's output stage only in an uneven pump (the lane's PLL pump, 2:1), so the
 * loop has one keeper; m -> 1e-6 (no device) in an even pump: BSIM-CMG returns NaN at m = 0
 .param mk={(nup == ndn) ? 1e-6 : 1}
@@ -181,10 +205,10 @@ Rkb_1 vdd kb_t {26.7k*rscale}
 Rkb_2 kb_t kb {13.3k*rscale}
 * ---- main CMFB (en): second stage ka vs kb, the ka side's current sets vcmg
 Ncmf_a vcmg ka cmf_t vss nmos_lvt l=20n nfin=4
-Ncmf_b vdd kb cmf_t vss nmos_lvt l=20n nfin=4
+Ncmf_b vdd kb cmf_t vss nmos_lvt l=20n nfin=3
 Ncmf_t cmf_t vbn cmf_en vss nmos_lvt l=20n nfin=2
 Ncmf_en cmf_en en vss vss nmos_sram l=20n nfin=8
-Ncm vcmg vcmg vdd vdd pmos_lvt l=20n nfin=4
+Ncm vcmg vcmg vdd vdd pmos_lvt l=20n nfin={ncm}
 Ncm_dis vcmg en vdd vdd pmos_lvt l=20n nfin=1
 * ---- keeper, push comparator: klo falls (push) when I(kb) > 1.5 I(ka) (CM low)
 Nklo_d klo_d kb_t klo_t vss nmos_lvt l=20n nfin=2

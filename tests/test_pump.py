@@ -445,3 +445,34 @@ def test_reduce_pump_plan_reads_up_and_dn_at_zero():
     for bad in ({"up": (0.1,)}, {"sleep": (0.0,)}, {"idle": (0.1, -0.1)}, {}):
         with pytest.raises(cm.BenchError):
             pb.reduce_pump(lean, VCT, bad)
+
+
+def test_source_op_reads_each_device_and_refuses_a_missing_value(monkeypatch):
+    """source_op: Vsd of the P sources from vdd less their drain nodes, BSIM-CMG's
+    values as printed (magnitudes); a missing value fails."""
+    c = cm.corner("tt")
+    inst = pb.INSTANCE["pll"]
+
+    def fake_log(drop=None):
+        out = ["STATE up 0", "e_srv_p#branch = 1.6e-05", "v(vc_p) = 3.4e-01", "v(vc_n) = 3.4e-01"]
+        for d in pb.SOURCE_OP_DEVICES:
+            for q, val in (("ids", -1.6e-5), ("vdssat", 0.16), ("gm", 1.6e-4), ("gds", 4e-5)):
+                if (d, q) != drop:
+                    out.append(f"@n.{inst}.{d}[{q}] = {val:e}")
+        out += [f"v({inst}.vcmg) = 0.338", f"v({inst}.pup) = 0.556", f"v({inst}.pdn) = 0.5",
+                f"v({inst}.sup) = 0.27", f"v({inst}.sup_s) = 0.12"]
+        return "\n".join(out) + "\n"
+    decks = []
+    monkeypatch.setattr(pb, "run_with_retry", lambda deck, folder, name: (decks.append(deck) or fake_log(), None))
+    r = pb.source_op(c, Path("/nonexistent"), "kp=5 ncm=4")
+    assert r["nsrc_up"]["vds"] == pytest.approx(0.7 - 0.556)
+    assert r["nsrc_dn"]["vds"] == pytest.approx(0.7 - 0.5)
+    assert r["ntail_up"]["vds"] == pytest.approx(0.15)
+    assert r["nsup_on"]["vds"] == pytest.approx(0.556 - 0.34)
+    assert r["nsrc_up"]["ids"] == pytest.approx(1.6e-5) and r["nsrc_up"]["gm"] / r["nsrc_up"]["gds"] == pytest.approx(4.0)
+    assert r["vcmg_v"] == pytest.approx(0.338) and r["cm_v"] == pytest.approx(0.34)
+    assert " kp=5 ncm=4\n" in decks[0] and f"print @n.{inst}.nsrc_up[vdssat]" in decks[0]
+    monkeypatch.setattr(pb, "run_with_retry",
+                        lambda deck, folder, name: (fake_log(drop=("nsrc_dn", "vdssat")), None))
+    with pytest.raises(BenchError):
+        pb.source_op(c, Path("/nonexistent"))

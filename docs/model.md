@@ -129,18 +129,21 @@ it. The one-sided margins are printed beside it.
   printed too.
 - **Static phase offset over mismatch seeds** (`budget.seed_deviations_ui`):
   the record's detector and pumps carry the lane's own draw. The model
-  bench also measures the PLL pump's up, dn and idle currents at vctrl = 0
-  (one operating point each, `benches.pump.lock_offsets`) at the lane's
-  draw and at the pump bench's 20 fixed seeds, and takes each seed's
-  lock-point estimate (`lock_offset_est_ui`: err is 0.5 UI + e wide at
-  lock, e = -dn/up - 0.5 - idle/(0.5 up)) less the lane's. The most
-  negative and the most positive of these deviations move the lock phase
-  at every loop voltage of the record (a seed whose err pulse is d wider
-  samples d later), and the worst of all these rows sets the margin. The
-  deviations are printed as `timing_static_offset_seeds_min_ui` and
-  `_max_ui`; the static estimate is larger than what pulse trains give
-  (docs/notes/cp-tail-mismatch.md: 0.118 against 0.074 UI at tt), so this
-  errs on the safe side.
+  bench also finds the PLL pump's lock point from pulse trains
+  (`benches.pump.lock_offsets`, schematic): one deck holds a copy of the PLL
+  pump (with its own bias cell, filter and servo holding vctrl at 0) for
+  each of the pump bench's 20 fixed seeds and one for the lane's own draw,
+  each copy's offsets applied with `alter` and read back; all copies are
+  driven by the same err pulse, 0.5 UI + e wide, and ref pulse, 1 UI wide,
+  every 2 UI (the Hogge detector at a transition density of one half), at
+  e = -0.25 and +0.25 UI, and a copy's lock point is the e where its mean
+  current (over 8 whole periods after 4 ns) is zero. Each seed's lock point
+  less the lane's is its deviation. The most negative and the most positive
+  of these deviations move the lock phase at every loop voltage of the
+  record (a seed whose err pulse is d wider samples d later), and the worst
+  of all these rows sets the margin. The deviations are printed as
+  `timing_static_offset_seeds_min_ui` and `_max_ui`; the runs' CPU as the
+  part `static offset over seeds`. SEEDS_FIGURES
 - **Ring random jitter**: from "Jitter and phase noise in ring oscillators"
   (Hajimiri, Limotyrakis and Lee), section V-B on the differential ring,
   equations 31 to 35, with the accumulation of its equation 8:
