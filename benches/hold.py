@@ -226,6 +226,22 @@ def run_points(c: dict, weights: dict, rest_v: float, points, draws: dict | None
             out[k] = parse_points(log, 1, ac=ac)[0]
             if shunt is not None:
                 print(f"# {name} point {k} {p}: retried with rshunt {shunt:g}", flush=True)
+            elif suspect_point(out[k]):
+                # an op that needs more than the keeper can deliver at a node: at some
+                # seeds the 1e13 ohm shunt left a node nearly floating and the op's
+                # servo current followed gmin (docs/notes/hold-floating-op.md); the
+                # point is solved again with the retry's 1e11 ohm shunt, whatever it gives
+                i0 = node_currents(out[k])
+                r = pb.RETRY_SHUNTS_OHM[-1]
+                deck2 = deck.replace(f"rshunt={pb.RSHUNT_OHM:g}", f"rshunt={r:g}", 1)
+                if deck2 == deck:
+                    raise cm.BenchError(f"{name} point {k}: no rshunt option to replace")
+                log = cm.run_ngspice(deck2, sub, f"{name}_rshunt{r:.0e}")
+                out[k] = parse_points(log, 1, ac=ac)[0]
+                i1 = node_currents(out[k])
+                print(f"# {name} point {k} {p}: servo currents {i0[0] * 1e9:+.1f} / "
+                      f"{i0[1] * 1e9:+.1f} nA with rshunt {pb.RSHUNT_OHM:g}, solved again with "
+                      f"rshunt {r:g}: {i1[0] * 1e9:+.1f} / {i1[1] * 1e9:+.1f} nA", flush=True)
         except cm.BenchError as exc:
             steps = [(p[0] * f, vmid + (p[1] - vmid) * f)
                      for f in np.linspace(0.0, 1.0, CONT_STEPS)]
@@ -288,6 +304,26 @@ def drift_rates(vp: float, vn: float, hp: float, hn: float, cdm: float, ccm: flo
     return {"i_dm_a": idm, "i_cm_a": icm, "c_dm_f": cdm, "c_cm_f": ccm,
             "dvctrl_v_per_s": idm / cdm, "dvcm_v_per_s": icm / ccm,
             "vctrl_v": vp - vn, "vcm_v": (vp + vn) / 2}
+
+
+SUSPECT_A = 150e-9          # a held node's current above the keeper's ~100 nA cap
+
+
+def node_currents(point: dict) -> tuple[float, float]:
+    """(i_p, i_n): the currents the circuit draws from the servos at each
+    loop node of a parse_points point."""
+    vals = [float(point[k]) for k in ("vp", "vn", "hp", "hn")]
+    if not all(math.isfinite(x) for x in vals):
+        raise cm.BenchError("node_currents: non-finite point")
+    vp, vn, hp, hn = vals
+    return (hp - vp) / R_HOLD_SERVO_OHM, (hn - vn) / R_HOLD_SERVO_OHM
+
+
+def suspect_point(point: dict, limit_a: float = SUSPECT_A) -> bool:
+    """True when a held point's servo current at either loop node exceeds
+    LIMIT_A: more than the keeper (capped at ~100 nA a node) and leakage
+    can draw."""
+    return max(abs(x) for x in node_currents(point)) > limit_a
 
 
 def servo_currents(vp: float, vn: float, hp: float, hn: float,
