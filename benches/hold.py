@@ -227,7 +227,7 @@ def run_points(c: dict, weights: dict, rest_v: float, points, draws: dict | None
             if shunt is not None:
                 print(f"# {name} point {k} {p}: retried with rshunt {shunt:g}", flush=True)
             elif suspect_point(out[k]):
-                # an op that needs more than the keeper can deliver at a node: at some
+                # an op that needs about the keeper's cap or more at a node: at some
                 # seeds the 1e13 ohm shunt left a node nearly floating and the op's
                 # servo current followed gmin (docs/notes/hold-floating-op.md); the
                 # point is solved again with the retry's 1e11 ohm shunt, whatever it gives
@@ -306,7 +306,9 @@ def drift_rates(vp: float, vn: float, hp: float, hn: float, cdm: float, ccm: flo
             "vctrl_v": vp - vn, "vcm_v": (vp + vn) / 2}
 
 
-SUSPECT_A = 150e-9          # a held node's current above the keeper's ~100 nA cap
+# a held node's current at or above the keeper's cap (~157 nA at tt: a point at the cap
+# is solved twice and gives the same currents; one that followed gmin gave 0.34-6.5 uA)
+SUSPECT_A = 150e-9
 
 
 def node_currents(point: dict) -> tuple[float, float]:
@@ -321,8 +323,8 @@ def node_currents(point: dict) -> tuple[float, float]:
 
 def suspect_point(point: dict, limit_a: float = SUSPECT_A) -> bool:
     """True when a held point's servo current at either loop node exceeds
-    LIMIT_A: more than the keeper (capped at ~100 nA a node) and leakage
-    can draw."""
+    LIMIT_A: about what the keeper (capped at ~157 nA a node at tt) and
+    leakage can draw."""
     return max(abs(x) for x in node_currents(point)) > limit_a
 
 
