@@ -1,0 +1,62 @@
+# cp: the PMOS pulse sources' density and the lock point over mismatch
+
+Seen (python3 -m benches.pump --corner tt on the cp of commit 42e1e09, kp = 5
+fins of Nsrc_up/Nsrc_dn a tail fin, Ncm 4 fins; schematic; the bench's lock
+points from pulse trains: one copy of the PLL pump a seed, err 0.5 UI + e and
+ref 1 UI every 2 UI, e = -0.25 and +0.25 UI, vctrl held at 0): over the 20
+seeds the lock point moves by 0.0678 UI rms against the nominal copy's
+(+0.00908 UI), from -0.1178 UI (seed 18) to +0.2042 UI (seed 5). The static
+estimate from up, dn and idle currents, which the timing budget took until
+then, gives seed 5 +0.0064 UI and its worst +0.1261 UI at seed 10: it misses
+the P sources, whose current the CMFB sets in pulse trains only.
+
+Measured (python3 -m benches.pump --corner tt --sensitivity: the lock point's
+shift for +12 mV on one device at a time, one pulse-train copy a device beside
+a nominal copy; a group is the root sum of squares of its devices, whose draws
+are independent; UI per sigma):
+
+| group | kp = 5, Ncm 4 (42e1e09) | kp = 2, Ncm 2 (this cp) | kp = 1, Ncm 1 |
+|---|---|---|---|
+| P sources (Nsrc_dn, Nsrc_up) | 0.0603 (+0.0450, -0.0401) | 0.0337 (+0.0246, -0.0230) | 0.0190 (+0.0140, -0.0129) |
+| NMOS tails (Ntail_dn, Ntail_up) | 0.0151 (+0.0110, -0.0103) | 0.0150 (+0.0110, -0.0102) | 0.0147 (+0.0107, -0.0102) |
+| switches (Nsup_on, Nsdn_on, Nsnk_upon, Nsnk_dnon, dumps) | 0.0102 (-0.0070, +0.0046, -0.0042, +0.0030) | 0.0120 (-0.0085, +0.0066, -0.0040, +0.0030) | 0.0150 (-0.0103, +0.0095, -0.0039, +0.0027) |
+| tail bias replica (Nrep_*) | 0.0015 | 0.0017 | not run |
+| CMFB and CM sense | 0.0001 | 0.0000 | 0.0003 (Ncm, Ncmf_a/b, Ncma_s/r) |
+| keeper, enable | 0.0000 | 0.0000 | not run |
+| bias cell (Ndio) | 0.0008 | 0.0009 | not run |
+| all devices run | 0.0630 | 0.0388 | 0.0283 (17 devices) |
+| nominal lock point, gain, CM | +0.00908 UI, 8.05 uA/UI, 0.3504 V | +0.01234 UI, 8.10 uA/UI, 0.3419 V | +0.01302 UI, 7.93 uA/UI, 0.3206 V |
+
+Runs: kp = 5 on the cp of 42e1e09 (68 devices, 898 CPU s); kp = 2 on this cp
+(68 devices, 1,059 CPU s); kp = 1 on this cp with --cp-params 'kp=1 ncm=1'
+--devices (the 17 devices of the pulse path and the CMFB, 245 CPU s).
+
+Cause: the lock ratio is r = sqrt(N_dn P_dn / (N_up P_up)); the CMFB trims the
+sources' common scale, not their ratio, so each source's threshold offset
+moves the lock point by its current error, (gm/Id) dVth. At kp = 5 the
+sources ran at ~1.6 uA a fin (gm/Id ~17.5 /V), the largest term of the pump.
+The NMOS tails (degenerated, cp-tail-mismatch.md) do not depend on kp.
+
+Fix (circuits/cp.sp): kp = 2 (~4 uA a fin) on a 2-fin Ncm. Not kp = 1: the
+sources' Vsd is what the slvt switch above them leaves from a CML low, ~0.15 V
+at tt and 0.18 V at slow, whatever kp; at kp = 1 that is below their Vdsat
+(python3 -m benches.pump --corner C --source-op --cp-params 'kp=1 ncm=1':
+Vsd / vdssat 0.146 / 0.227 V at tt, 0.182 / 0.273 V at slow, gm/gds 1.6 and
+2.0), so the switches' offsets enter the current (their sensitivity rises
+from 0.010 to 0.015 UI) and the source no longer sets it. At kp = 2 (same
+command without --cp-params): 0.144 / 0.164 V at tt, 0.180 / 0.202 V at slow,
+0.137 / 0.141 V at fast, gm/gds 4.3 / 5.0 / 5.0; at kp = 5 0.144 / 0.119 V
+(tt), 0.178 / 0.149 V (slow), gm/gds 11.4 / 12.2. kp = 2 still sits at the
+knee (Vsd 0.88-0.97 of vdssat); more Vsd would need a lower switch drop
+(wider slvt switches, more charge at each edge) or a higher CML low.
+
+The main CMFB's set point moved with it: at kp = 2 the diode Ncm carries ~10
+of the second stage's ~16 uA while pulsing (~7 uA at kp = 5), so with the even
+pair (Ncmf_a, Ncmf_b 4 fins) the pulsing CM fell to -12.0 / -4.6 / -17.7 mV
+about vdd/2 at tt / slow / fast (design run, a copy of this cp with Ncmf_b 4
+fins, pulse trains at e = 0), 7 mV under the keeper window's centre at tt; at
+kp = 1 on Ncm 1 fin (11 uA, Ncmf_a in triode: Vds 0.04 V) it fell to -35 mV at
+tt, under the window's lower edge (-21 mV), and the keeper pushed while
+pulsing. Ncmf_b 3 fins (the pair 4:3) balances the second stage there.
+
+RESULT_TABLE
