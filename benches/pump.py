@@ -34,16 +34,30 @@ this bench): for the nominal circuit and each seed the curves, then the worst
 over the seeds: idle and hold currents (largest magnitude), the smallest
 and largest up and dn currents, the common mode range; the static phase
 offset that the PLL pump's currents alone give at the Hogge lock point
-(lock_offset_est_ui, see lock_offset_est_ui()); the drawn sigma; and the
+(lock_offset_est_ui, see lock_offset_est_ui(): it leaves out the P sources'
+share, which the CMFB sets in pulse trains only); the drawn sigma; the
 nominal PLL pump's lock-point residual from a pulsed transient (err 0.5 UI
-+ e and ref 1 UI every 2 UI, e = -0.25, 0, +0.25 UI), lock_residual_ui.
++ e and ref 1 UI every 2 UI, e = -0.25, 0, +0.25 UI), lock_residual_ui, and
+the detector gain; and each seed's lock point from pulse trains
+(lock_points: one copy of the PLL pump a seed beside a nominal copy in the
+same decks, e = -0.25 and +0.25 UI), their spread against the nominal copy
+(lock_seeds_dev_min_ui / _max_ui / _worst_ui / _rms_ui) and its CPU.
 Exits non-zero on any failure.
+
+  --sensitivity [--cp-params 'kp=5 ncm=4'] [--devices a,b]: only the lock
+      point's shift for +vtsigma on each PLL pump and bias device (one copy a
+      device), by device and by group (sensitivity_groups).
+  --source-op [--cp-params ...]: only the PLL pump's operating point with up
+      on: the P sources' Vsd, BSIM-CMG's vdssat and gm/gds (source_op).
 
 Functions for the model bench:
   curves(c, folder, seed, draws=None) -> {"idle_vctrl_v": [...],
       "pll": {"up_a", "dn_a", "idle_a": [...], "hold_a": [...]},
       "fll": {"up_a", "dn_a", "idle_a": [...], "hold_a": [...]}}
   (amperes; the keys and units of model/params.py [pll], [fll]).
+  lock_offsets(c, folder, seeds, lane_draws) -> {"lane_ui", "seeds_ui":
+      {seed: UI}}: each seed's and the lane's lock point from pulse trains
+      (model/budget.py timing_margin's seed_offsets).
 """
 from __future__ import annotations
 

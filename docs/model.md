@@ -128,22 +128,30 @@ it. The one-sided margins are printed beside it.
   may sit anywhere in its fine range. The offset at `ring.lock_vctrl_v` is
   printed too.
 - **Static phase offset over mismatch seeds** (`budget.seed_deviations_ui`):
-  the record's detector and pumps carry the lane's own draw. The model
-  bench also finds the PLL pump's lock point from pulse trains
+  the record's detector and pumps carry the lane's own draw. The model bench
+  also finds the PLL pump's lock point from pulse trains
   (`benches.pump.lock_offsets`, schematic): one deck holds a copy of the PLL
-  pump (with its own bias cell, filter and servo holding vctrl at 0) for
-  each of the pump bench's 20 fixed seeds and one for the lane's own draw,
-  each copy's offsets applied with `alter` and read back; all copies are
-  driven by the same err pulse, 0.5 UI + e wide, and ref pulse, 1 UI wide,
-  every 2 UI (the Hogge detector at a transition density of one half), at
-  e = -0.25 and +0.25 UI, and a copy's lock point is the e where its mean
-  current (over 8 whole periods after 4 ns) is zero. Each seed's lock point
-  less the lane's is its deviation. The most negative and the most positive
-  of these deviations move the lock phase at every loop voltage of the
-  record (a seed whose err pulse is d wider samples d later), and the worst
-  of all these rows sets the margin. The deviations are printed as
-  `timing_static_offset_seeds_min_ui` and `_max_ui`; the runs' CPU as the
-  part `static offset over seeds`. SEEDS_FIGURES
+  pump (with its own bias cell, filter and servo holding vctrl at 0) for each
+  of the pump bench's 20 fixed seeds and one for the lane's own draw, each
+  copy's offsets applied with `alter` and read back; all copies are driven by
+  the same err pulse, 0.5 UI + e wide, and ref pulse, 1 UI wide, every 2 UI
+  (the Hogge detector at a transition density of one half), at e = -0.25 and
+  +0.25 UI, and a copy's lock point is the e where its mean current (over 8
+  whole periods after 4 ns) is zero. Each seed's lock point less the lane's is
+  its deviation. The most negative and the most positive of these deviations
+  move the lock phase at every loop voltage of the record (a seed whose err
+  pulse is d wider samples d later), and the worst of all these rows sets the
+  margin. The deviations are printed as `timing_static_offset_seeds_min_ui`
+  and `_max_ui`; the runs' CPU as the part `static offset over seeds`.
+  Measured (python3 -m benches.lane --bench model --corner tt, USLOCK_JOBS=4,
+  on the cp with kp = 2 (docs/notes/cp-source-density.md), schematic):
+  deviations -0.0473 / +0.1284 UI over the 20 seeds against the lane's seed 1,
+  21 copies in 6 ngspice runs (3 decks of 7 copies at 2 err widths), 313 CPU s
+  of the model bench's 596; the static estimate this replaces gave -0.0163 /
+  +0.1561 UI in 27.6 CPU s on the cp of commit 42e1e09 (the CI run of that
+  commit), and missed the P sources' share: at seed 5 the pump bench's pulse
+  trains (kp = 5) put the lock point 0.204 UI from the nominal where the
+  static estimate gave 0.006 UI.
 - **Ring random jitter**: from "Jitter and phase noise in ring oscillators"
   (Hajimiri, Limotyrakis and Lee), section V-B on the differential ring,
   equations 31 to 35, with the accumulation of its equation 8:
