@@ -206,6 +206,34 @@ def anchor_current_a(vp_v: float, vn_v: float) -> float:
     return (vp_v - vn_v) / (2 * R_ANCHOR_OHM)
 
 
+def cp_variant(text: str, cp_params: str) -> str:
+    """TEXT with the cp subcircuit's own .param values (its first .param
+    line, e.g. kp, ncm) set as CP_PARAMS ("kp=5 ncm=4") gives them; the
+    lane's instances set only the weights, so a bench that measures another
+    density rewrites them in its own deck. "" leaves TEXT as it is. Raises
+    on a garbled CP_PARAMS, no cp subcircuit, or a name cp's .param line
+    does not hold."""
+    if not cp_params or not cp_params.strip():
+        return text
+    if not re.fullmatch(r"\s*(\w+=[\w.+-]+\s*)+", cp_params):
+        raise cm.BenchError(f"cp params {cp_params!r}: name=value pairs expected")
+    want = dict(re.findall(r"(\w+)=([\w.+-]+)", cp_params))
+    m = re.search(r"^\.subckt\s+cp\b.*?^\.ends\b", text, re.M | re.I | re.S)
+    if not m:
+        raise cm.BenchError("cp params: no .subckt cp in the deck")
+    block = m.group(0)
+    pm = re.search(r"^\.param\b.*$", block, re.M | re.I)
+    if not pm:
+        raise cm.BenchError("cp params: the cp subcircuit has no .param line")
+    line = pm.group(0)
+    for k, v in want.items():
+        line, n = re.subn(rf"\b{re.escape(k)}\s*=\s*[^\s]+", f"{k}={v}", line)
+        if n != 1:
+            raise cm.BenchError(f"cp params: {k!r} is not on cp's .param line {pm.group(0)!r}")
+    block = block[:pm.start()] + line + block[pm.end():]
+    return text[:m.start()] + block + text[m.end():]
+
+
 def pump_deck(c: dict, pump: str, weights: tuple, vctrls=VCTRL_POINTS_V, states=STATES,
               draws: dict | None = None, groups: dict | None = None,
               fresh: bool = True, cp_params: str = "") -> str:
@@ -214,8 +242,8 @@ def pump_deck(c: dict, pump: str, weights: tuple, vctrls=VCTRL_POINTS_V, states=
     nodes. DRAWS (offsets of this pump's logical devices) are applied with
     alter and read back. FRESH: every point starts afresh (reset, offsets
     applied again); else each op starts from the previous point's solution
-    (a continuation). CP_PARAMS: extra instance parameters of the pump
-    (e.g. "kp=5 ncm=4")."""
+    (a continuation). CP_PARAMS: cp's own parameters set otherwise in this
+    deck (cp_variant, e.g. "kp=5 ncm=4")."""
     vdd = c["vdd"]
     hi, lo = input_levels(pump, vdd)
     inst = INSTANCE[pump]
@@ -228,8 +256,7 @@ def pump_deck(c: dict, pump: str, weights: tuple, vctrls=VCTRL_POINTS_V, states=
              f"Ven en_s 0 {vdd:g}", "Ren en_s en 1k"]
     for pin in ("up_p", "up_n", "dn_p", "dn_n"):
         lines += [f"V{pin} {pin}_s 0 {lo:g}", f"R{pin} {pin}_s {pin} {R_IN_OHM:g}"]
-    lines += [f"{inst} up_p up_n dn_p dn_n en vc_p vc_n vbt vbn vdd 0 cp nup={nup} ndn={ndn}"
-              + (f" {cp_params}" if cp_params else ""),
+    lines += [f"{inst} up_p up_n dn_p dn_n en vc_p vc_n vbt vbn vdd 0 cp nup={nup} ndn={ndn}",
               f"Xlpf vc_p vc_n 0 lpf cwvc={ringb.lane_loop_wire_load()}", "Vtgt tgt 0 0",
               servo_lines("vc_p", "vc_n", "tgt"),
               anchor_lines("vc_p", "vc_n", vdd),
@@ -258,7 +285,7 @@ def pump_deck(c: dict, pump: str, weights: tuple, vctrls=VCTRL_POINTS_V, states=
             lines += ["op", f"echo STATE {state} {k}",
                       "print e_srv_p#branch v(vc_p) v(vc_n)"]
     lines += ["echo USLOCK_DONE", ".endc", ".end", ""]
-    return "\n".join(lines)
+    return cp_variant("\n".join(lines), cp_params)
 
 
 _NUM = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
@@ -579,20 +606,19 @@ def copy_tag(k: int) -> str:
     return f"k{k:02d}"
 
 
-def copy_subckt(c: dict, weights: tuple, cp_params: str = "") -> str:
+def copy_subckt(c: dict, weights: tuple) -> str:
     """.subckt lockcopy: what one copy of the lock deck holds of its own: the
     bias cell fed 100 uA (1 Mohm Norton resistance), the PLL pump under its
     lane name xcp_pll (so the lane's and the pump bench's draws apply to it
     below the copy's prefix) and the 500 ohm input resistors from the shared
-    pulse sources. The filter and the servo are per copy at the top level.
-    CP_PARAMS: extra instance parameters of the pump (e.g. "kp=5 ncm=4")."""
+    pulse sources. The filter and the servo are per copy at the top level."""
     nup, ndn = weights
     pins = "".join(f"R{p} {p}_s {p} {R_IN_OHM:g}\n" for p in ("up_p", "up_n", "dn_p", "dn_n"))
     return (".subckt lockcopy up_p_s up_n_s dn_p_s dn_n_s en vc_p vc_n vdd vddb\n"
             "Iref vddb iref 100u\nRref vddb iref 1e6\n"
             f"xbias iref vbn vddb 0 bias cwvbn={ringb.lane_wire_loads()['cwvbn']}\n" + pins
             + f"xcp_pll up_p up_n dn_p dn_n en vc_p vc_n vbt vbn vdd 0 cp nup={nup} ndn={ndn}"
-            + (f" {cp_params}" if cp_params else "") + "\n.ends lockcopy\n")
+            + "\n.ends lockcopy\n")
 
 
 def copy_servo_lines(tag: str) -> str:
@@ -639,7 +665,7 @@ def copies_deck(c: dict, weights: tuple, copies: list, e_ui: float, groups: dict
     cwvc = ringb.lane_loop_wire_load()
     d = (cm.deck_head(f"pump bench: {len(copies)} copies of the PLL pump, pulse trains, "
                       f"e = {e_ui:+.3f} UI", c)
-         + copy_subckt(c, weights, cp_params)
+         + copy_subckt(c, weights)
          + f"Vsup vdd 0 {vdd:g}\nVsupb vddb 0 {vdd:g}\nVen en 0 {vdd:g}\n"
          + src("up", (0.5 + e_ui) * UI) + src("dn", UI))
     ics, ctl = [], []
@@ -667,7 +693,7 @@ def copies_deck(c: dict, weights: tuple, copies: list, e_ui: float, groups: dict
               f"meas tran iavg_{t} avg isrv_{t} from={t_from_s:g} to={t_to:g}\n"
               f"meas tran cmavg_{t} avg vcm_{t} from={t_from_s:g} to={t_to:g}\n")
     d += "echo USLOCK_DONE\n.endc\n.end\n"
-    return d, t_from_s, t_to
+    return cp_variant(d, cp_params), t_from_s, t_to
 
 
 def lock_point_ui(i_by_e: dict) -> tuple[float, float]:
@@ -1041,8 +1067,8 @@ def main(argv=None) -> int:
                     help="only the lock point's shift per sigma of each PLL pump and bias device "
                          "(pulse trains, one copy a device)")
     ap.add_argument("--cp-params", default="",
-                    help="with --sensitivity or --source-op: extra instance parameters of the "
-                         "PLL pump, e.g. 'kp=5 ncm=4'")
+                    help="with --sensitivity or --source-op: cp's own parameters set otherwise "
+                         "in the bench's decks (cp_variant), e.g. 'kp=5 ncm=4'")
     ap.add_argument("--source-op", action="store_true",
                     help="only the PLL pump's operating point with up on (the P sources' Vsd, "
                          "vdssat, gm/gds), nominal")

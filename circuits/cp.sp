@@ -39,10 +39,10 @@
 *   currents. PLL pump nup=2 ndn=1 (err weighted twice ref); FLL pump
 *   nup=4 ndn=4 (circuits/lane.sp). An uneven pump (nup != ndn) carries the
 *   common-mode keeper's output stage, an even one does not (one keeper a
-*   loop, see below). kp = fins of Nsrc_up/Nsrc_dn per tail fin (2) and
-*   ncm = fins of the CMFB diode Ncm (2): the lane leaves both at these
-*   values; a bench may set others (benches/pump.py --sensitivity
-*   --cp-params 'kp=5 ncm=4', the density before; see sizes).
+*   loop, see below). Inside: kp = fins of Nsrc_up/Nsrc_dn per tail fin (2)
+*   and ncm = fins of the CMFB diode Ncm (2), a .param (the lane sets only
+*   the weights; benches/pump.py --cp-params rewrites them in its own decks,
+*   e.g. 'kp=5 ncm=4', the density before; see sizes).
 * function: i = (i(out_p) - i(out_n))/2 into the floating filter is
 *   Iup*d_up - Idn*d_dn (d = duty of up, dn); up sources Iup into out_p and
 *   sinks it from out_n, so a pulse moves vctrl and not the CM (what P and N
@@ -145,8 +145,8 @@
 *   mirror) and rscale (rdeg); the CM set point and window follow vdd; the
 *   P switches' headroom is tightest at slow (vdd 0.665 V, CML low ~0.32 V);
 *   leakage grows at slow (100 C).
-.subckt cp up_p up_n dn_p dn_n en out_p out_n vbt vbn vdd vss nup=2 ndn=1 kp=2 ncm=2
-.param rdeg=16k nsn=8 nsp=8
+.subckt cp up_p up_n dn_p dn_n en out_p out_n vbt vbn vdd vss nup=2 ndn=1
+.param rdeg=16k nsn=8 nsp=8 kp=2 ncm=2
 * the keeper's output stage only in an uneven pump (the lane's PLL pump, 2:1), so the
 * loop has one keeper; m -> 1e-6 (no device) in an even pump: BSIM-CMG returns NaN at m = 0
 .param mk={(nup == ndn) ? 1e-6 : 1}

@@ -341,7 +341,8 @@ def test_copies_deck_prefixes_and_widths():
     per = 2 * pb.UI
     assert (t_to - t_from) / per == pytest.approx(round((t_to - t_from) / per))
     assert f"{0.75 * pb.UI - 15e-12:g} {per:g})" in deck and f"{pb.UI - 15e-12:g} {per:g})" in deck
-    assert "cp nup=2 ndn=1 kp=5 ncm=4\n" in deck
+    assert "\n.param rdeg=16k nsn=8 nsp=8 kp=5 ncm=4\n" in deck                 # cp's own, rewritten
+    assert "cp nup=2 ndn=1\n" in deck
     assert "alter n.xk01.xcp_pll.nsrc_up delvtrand=0.012" in deck
     assert "alter n.xk01.xbias.ndio delvtrand=0.01" in deck
     assert "print @n.xk01.xcp_pll.nsrc_up[delvtrand]" in deck
@@ -471,8 +472,26 @@ def test_source_op_reads_each_device_and_refuses_a_missing_value(monkeypatch):
     assert r["nsup_on"]["vds"] == pytest.approx(0.556 - 0.34)
     assert r["nsrc_up"]["ids"] == pytest.approx(1.6e-5) and r["nsrc_up"]["gm"] / r["nsrc_up"]["gds"] == pytest.approx(4.0)
     assert r["vcmg_v"] == pytest.approx(0.338) and r["cm_v"] == pytest.approx(0.34)
-    assert " kp=5 ncm=4\n" in decks[0] and f"print @n.{inst}.nsrc_up[vdssat]" in decks[0]
+    assert "\n.param rdeg=16k nsn=8 nsp=8 kp=5 ncm=4\n" in decks[0]
+    assert f"print @n.{inst}.nsrc_up[vdssat]" in decks[0]
     monkeypatch.setattr(pb, "run_with_retry",
                         lambda deck, folder, name: (fake_log(drop=("nsrc_dn", "vdssat")), None))
     with pytest.raises(BenchError):
         pb.source_op(c, Path("/nonexistent"))
+
+
+def test_cp_variant_rewrites_cp_own_params_only():
+    text = (".subckt cpdac a b\n.param kp=7\n.ends cpdac\n"
+            ".subckt cp a b nup=2 ndn=1\n.param rdeg=16k nsn=8 nsp=8 kp=2 ncm=2\nNcm a a b b p nfin={ncm}\n"
+            ".ends cp\n.param kp=9\n")
+    got = pb.cp_variant(text, "kp=5 ncm=4")
+    assert ".param rdeg=16k nsn=8 nsp=8 kp=5 ncm=4\n" in got
+    assert ".subckt cpdac a b\n.param kp=7\n" in got and got.endswith(".param kp=9\n")
+    assert pb.cp_variant(text, "") == text
+    for bad in ("kp=5 nsx=1", "kp", "kp=5;ncm=4"):
+        with pytest.raises(BenchError):
+            pb.cp_variant(text, bad)
+    with pytest.raises(BenchError):
+        pb.cp_variant(".subckt cpdac a\n.ends\n", "kp=5")
+    # the committed cp holds both
+    assert "kp=2 ncm=2" in pb.cp_variant(leaf_netlist_text(), "kp=2 ncm=2")
