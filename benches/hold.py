@@ -226,10 +226,12 @@ def run_points(c: dict, weights: dict, rest_v: float, points, draws: dict | None
             out[k] = parse_points(log, 1, ac=ac)[0]
             if shunt is not None:
                 print(f"# {name} point {k} {p}: retried with rshunt {shunt:g}", flush=True)
-            elif suspect_point(out[k]):
-                # an op that needs about the keeper's cap or more at a node: at some
+            elif suspect_point(out[k]) or not held_point(out[k], p):
+                # an op that needs about the keeper's cap or more at a node, or one
+                # that does not hold the point (ngspice's transient op, after gmin and
+                # source stepping failed, left the 1 F servo nodes unsettled): at some
                 # seeds the 1e13 ohm shunt left a node nearly floating and the op's
-                # servo current followed gmin (docs/notes/hold-floating-op.md); the
+                # servo current followed gmin (docs/notes/cp-hold-op-shunt.md); the
                 # point is solved again with the retry's 1e11 ohm shunt, whatever it gives
                 i0 = node_currents(out[k])
                 r = pb.RETRY_SHUNTS_OHM[-1]
@@ -326,6 +328,22 @@ def suspect_point(point: dict, limit_a: float = SUSPECT_A) -> bool:
     LIMIT_A: about what the keeper (capped at ~157 nA a node at tt) and
     leakage can draw."""
     return max(abs(x) for x in node_currents(point)) > limit_a
+
+
+HELD_TOL_V = 1e-3            # a held node within this of its target (the drift check's)
+
+
+def held_point(point: dict, target, tol_v: float = HELD_TOL_V) -> bool:
+    """True when a parse_points point holds TARGET (vctrl, vcm): v(vc_p)
+    within TOL_V of vcm + vctrl/2 and v(vc_n) of vcm - vctrl/2."""
+    try:
+        vctrl, vcm = (float(x) for x in target)
+        vp, vn = float(point["vp"]), float(point["vn"])
+    except (TypeError, ValueError, KeyError) as exc:
+        raise cm.BenchError(f"held_point: garbled point or target {target!r}") from exc
+    if not all(math.isfinite(x) for x in (vctrl, vcm, vp, vn)):
+        raise cm.BenchError("held_point: non-finite point or target")
+    return abs(vp - (vcm + vctrl / 2)) <= tol_v and abs(vn - (vcm - vctrl / 2)) <= tol_v
 
 
 def servo_currents(vp: float, vn: float, hp: float, hn: float,

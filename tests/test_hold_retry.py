@@ -53,11 +53,42 @@ def test_run_points_solves_a_suspect_point_again(monkeypatch, tmp_path):
         return _log(0.15e-9, -0.1e-9)
     monkeypatch.setattr(hb.pb, "run_with_retry", first)
     monkeypatch.setattr(hb.cm, "run_ngspice", second)
-    got = hb.run_points(c, {}, 0.0, [(0.2, 0.36)], None, None, False, tmp_path, "cm")
+    got = hb.run_points(c, {}, 0.0, [(0.2, 0.35)], None, None, False, tmp_path, "cm")
     assert len(runs) == 1 and f"rshunt={pb.RETRY_SHUNTS_OHM[-1]:g}" in runs[0]
     assert hb.node_currents(got[0])[0] == pytest.approx(0.15e-9, rel=1e-3)
     # a point the keeper can hold is kept as it is
     runs.clear()
     monkeypatch.setattr(hb.pb, "run_with_retry", lambda *a, **k: (_log(40e-9, -30e-9), None))
-    got = hb.run_points(c, {}, 0.0, [(0.2, 0.36)], None, None, False, tmp_path, "cm")
+    got = hb.run_points(c, {}, 0.0, [(0.2, 0.35)], None, None, False, tmp_path, "cm")
     assert not runs and hb.node_currents(got[0])[0] == pytest.approx(40e-9, rel=1e-3)
+
+
+def test_held_point_both_nodes_and_garbled():
+    p = {"vp": 0.45, "vn": 0.25}
+    assert hb.held_point(p, (0.2, 0.35))
+    assert not hb.held_point({"vp": 0.4586, "vn": 0.25}, (0.2, 0.35))
+    assert not hb.held_point({"vp": 0.45, "vn": 0.2586}, (0.2, 0.35))
+    assert not hb.held_point(p, (-0.2, 0.35))                    # vctrl's sign swapped
+    with pytest.raises(BenchError):
+        hb.held_point({"vp": 0.45}, (0.2, 0.35))
+    with pytest.raises(BenchError):
+        hb.held_point(p, (0.2, math.nan))
+
+
+def test_run_points_solves_an_unheld_point_again(monkeypatch, tmp_path):
+    """ngspice's transient op left the point unheld with a small servo
+    current: it is solved again with the larger shunt."""
+    c = corner("tt")
+    monkeypatch.setattr(hb, "op_deck", lambda *a, **k: f"* d\n.options noopiter rshunt={pb.RSHUNT_OHM:g}\n")
+    runs = []
+
+    def unheld(deck, folder, name, shunts=None):
+        return _log(-0.4e-9, 0.4e-9).replace("v(vc_p) = 4.500000000e-01", "v(vc_p) = 4.586000000e-01"), None
+
+    def second(deck, folder, name, *a, **k):
+        runs.append(deck)
+        return _log(0.1e-9, -0.1e-9)
+    monkeypatch.setattr(hb.pb, "run_with_retry", unheld)
+    monkeypatch.setattr(hb.cm, "run_ngspice", second)
+    got = hb.run_points(c, {}, 0.0, [(0.2, 0.35)], None, None, False, tmp_path, "op")
+    assert len(runs) == 1 and got[0]["vp"] == pytest.approx(0.45)

@@ -18,9 +18,15 @@ Cause: an operating point that does not close on the devices' currents and
 moves with gmin: a node held by little more than the shunt (the bench's ops
 run gmin stepping from the start, docs/notes/hold-floating-op.md); which node
 was not found.
+3. On this cp, seed 2 at vctrl -0.2 V: "the servo held -0.1389 V": gmin and
+   source stepping failed, and ngspice's transient op left the servo's 1 F
+   nodes unsettled (vc_p 0.2586 V for 0.24 V with 0.4 nA through the servo);
+   with the 1e11 ohm shunt the op converges directly and holds the point.
 Fix (benches/hold.py run_points): a held point whose servo current at either
-loop node is 150 nA or more (about the keeper's cap) is solved again with
-the retry's 1e11 ohm shunt (at most 7 pA a node at 0.7 V) and that solution
-is taken, whatever it gives; the bench prints both. Points at the keeper's
+loop node is 150 nA or more (about the keeper's cap), or that is not held
+within 1 mV of its target at either node, is solved again with the retry's
+1e11 ohm shunt (at most 7 pA a node at 0.7 V) and that solution is taken,
+whatever it gives (the drift check still fails a point held off by more
+than 1 mV); the bench prints both. Points at the keeper's
 cap (the hold_cm search's outer candidates) are then solved twice and give
 the same currents (tt, kp = 5, CM +20 and +30 mV: 157.4 / 157.5 nA).
