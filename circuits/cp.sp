@@ -64,19 +64,23 @@
 *   nominal circuit, then 20 mismatch seeds; currents into the filter at
 *   vctrl = 0 unless a range is given):
 *   corner           tt          slow        fast
-*   PLL up / dn uA   15.88/-7.94 12.96/-6.48 18.05/-9.03  (2:1; up -5 % at vctrl +0.2 V)
-*   FLL up / dn uA   +-31.78     +-25.93     +-36.12      (4:4)
-*   PLL idle, hold   0.08, 0.05  0.71, 0.53  0.05, 0.06 nA largest over vctrl -0.2..+0.2 V
-*   FLL idle, hold   0.02, 0.01  0.21, 0.05  0.03, 0.02 nA
-*   lock residual    +0.0087     +0.0073     +0.0076 UI  (pulse trains: err 0.5 UI + e,
+*   PLL up / dn uA   15.86/-7.93 12.93/-6.47 18.03/-9.02  (2:1; up -6.2 / -8.4 / -4.0 %
+*                                                          at vctrl +0.2 V)
+*   FLL up / dn uA   +-31.77     +-25.91     +-36.11      (4:4)
+*   PLL idle, hold   0.09, 0.05  0.73, 0.53  0.06, 0.06 nA largest over vctrl -0.2..+0.2 V
+*   FLL idle, hold   0.02, 0.01  0.18, 0.05  0.02, 0.02 nA
+*   lock residual    +0.0115     +0.0093     +0.0105 UI  (pulse trains: err 0.5 UI + e,
 *                                                          ref 1 UI every 2 UI)
-*   detector gain    8.05        6.51        9.19 uA/UI
-*   seeds: PLL idle  0.97        8.3         1.8 nA  (worst; hold 0.45, 2.1, 1.5 nA)
-*   seeds: FLL idle  0.08        2.1         0.08 nA
-*   seeds: PLL up    11.2..19.0  10.9..14.5  12.1..23.6 uA (the replica's, bias cell's offsets)
-*   seeds: lock      +0.118      +0.085      +0.148 UI from the static up/dn ratio (seed 10,
-*                    +0.074      +0.057      +0.091 UI from its pulse trains)
-*   the common mode the CMFB holds while pulsing: 0.351 / 0.341 / 0.364 V (nominal).
+*   detector gain    8.09        6.51        9.25 uA/UI
+*   seeds: PLL idle  0.51        3.05        1.31 nA (worst; hold 0.42, 2.02, 1.31 nA)
+*   seeds: FLL idle  0.08        1.92        0.08 nA
+*   seeds: PLL up    11.0..18.8  10.8..14.4  11.7..23.2 uA (the replica's, bias cell's offsets)
+*   seeds: lock      -0.064      -0.067      -0.067 UI  (pulse trains, one copy of the pump
+*                    ..+0.112    ..+0.105    ..+0.121   a seed, less the nominal copy's;
+*                    0.040       0.037       0.048 UI rms; seed 18 .. seed 5 at every corner.
+*                    kp = 5 gave -0.118..+0.204, 0.068 rms at tt, docs/notes/cp-source-density.md)
+*   the common mode the CMFB holds while pulsing: 0.342 / 0.334 / 0.354 V
+*   (-8.0 / +1.1 / -13.8 mV about vdd/2; nominal).
 *   the lane's loop nodes held (python3 -m benches.hold --corner C: both pumps
 *   en = 0, the DAC at 32, the filter, four vco_cells; nominal and 3 seeds,
 *   vctrl -0.2..+0.2 V; worst magnitude, sign kept):

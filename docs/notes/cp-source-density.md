@@ -59,4 +59,21 @@ kp = 1 on Ncm 1 fin (11 uA, Ncmf_a in triode: Vds 0.04 V) it fell to -35 mV at
 tt, under the window's lower edge (-21 mV), and the keeper pushed while
 pulsing. Ncmf_b 3 fins (the pair 4:3) balances the second stage there.
 
-RESULT_TABLE
+Result (python3 -m benches.pump --corner C, 20 seeds, schematic; before: the
+cp of 42e1e09 at tt with this bench, slow and fast from cp's former header):
+
+| corner | seeds' lock points, pulse trains (less the nominal copy's) | rms | pulsing CM | lock residual | detector gain | bench CPU s (copies) |
+|---|---|---|---|---|---|---|
+| tt, kp = 5 | -0.1178 (seed 18) .. +0.2042 (seed 5) UI | 0.0678 UI | 0.3505 V | +0.0086 UI | 8.05 uA/UI | 780 (367) |
+| tt, kp = 2 | -0.0635 (seed 18) .. +0.1122 (seed 5) UI | 0.0399 UI | 0.3420 V | +0.0115 UI | 8.09 uA/UI | 703 (296) |
+| slow, kp = 2 | -0.0671 (18) .. +0.1050 (5) UI | 0.0369 UI | 0.3336 V (0.341) | +0.0093 UI (+0.0073) | 6.51 uA/UI (6.51) | 599 (281) |
+| fast, kp = 2 | -0.0668 (18) .. +0.1214 (5) UI | 0.0477 UI | 0.3537 V (0.364) | +0.0105 UI (+0.0076) | 9.25 uA/UI (9.19) | 672 (308) |
+
+The up and dn currents, idle and hold currents are unchanged within a few
+percent (cp's header). The FLL closed on
+transistors (python3 -m benches.fll --corner tt) pulls in as before: fall
+rate 5.42 %/us (5.52), x from -0.98 % to +0.02 % (-0.99 % to -0.20 %) in
+600 ring periods, 1,310 CPU s (1,409).
+What is left: the NMOS tails (0.015 UI) and switches (0.012 UI) now weigh
+about as much as the P sources' remaining 0.034 UI; the sources' Vsd (set by
+the switch drop from a CML low) is what keeps kp from going lower.
