@@ -17,9 +17,10 @@
 *     into cms; Nfol_r follows vref = vdd/2 into fr (the same shift)
 *   first stage (always on): Ncma_s (cms) / Ncma_r (fr), loads vdd-Rk_1-k_t-Rk_2-k
 *     (taps at 2/3 of the drop) on both sides: ka, ka_t, kb, kb_t
-*   main CMFB (en): Ncmf_a (ka) / Ncmf_b (kb) into the diode Ncm = vcmg, the
-*     gate of the pulsed PMOS sources: while the pump pulses, the pulses' P and
-*     N charges balance with the CM at the first stage's balance
+*   main CMFB (en): Ncmf_a (ka, 4 fins) / Ncmf_b (kb, 3 fins) into the diode
+*     Ncm = vcmg, the gate of the pulsed PMOS sources: while the pump pulses,
+*     the pulses' P and N charges balance with the CM near the centre of the
+*     keeper's window (the pair's 4:3 ratio sets where, see sizes)
 *   keeper (always on, en or not; only in an uneven pump, nup != ndn: the
 *     lane's PLL pump, so the loop has one): Nklo_* compares ka with kb_t:
 *     CM low enough that I(kb) > 1.5 I(ka) -> klo falls -> Nkup_p/n push
@@ -38,7 +39,10 @@
 *   currents. PLL pump nup=2 ndn=1 (err weighted twice ref); FLL pump
 *   nup=4 ndn=4 (circuits/lane.sp). An uneven pump (nup != ndn) carries the
 *   common-mode keeper's output stage, an even one does not (one keeper a
-*   loop, see below).
+*   loop, see below). Inside: kp = fins of Nsrc_up/Nsrc_dn per tail fin (2)
+*   and ncm = fins of the CMFB diode Ncm (2), a .param (the lane sets only
+*   the weights; benches/pump.py --cp-params rewrites them in its own decks,
+*   e.g. 'kp=5 ncm=4', the density before; see sizes).
 * function: i = (i(out_p) - i(out_n))/2 into the floating filter is
 *   Iup*d_up - Idn*d_dn (d = duty of up, dn); up sources Iup into out_p and
 *   sinks it from out_n, so a pulse moves vctrl and not the CM (what P and N
@@ -60,19 +64,23 @@
 *   nominal circuit, then 20 mismatch seeds; currents into the filter at
 *   vctrl = 0 unless a range is given):
 *   corner           tt          slow        fast
-*   PLL up / dn uA   15.88/-7.94 12.96/-6.48 18.05/-9.03  (2:1; up -5 % at vctrl +0.2 V)
-*   FLL up / dn uA   +-31.78     +-25.93     +-36.12      (4:4)
-*   PLL idle, hold   0.08, 0.05  0.71, 0.53  0.05, 0.06 nA largest over vctrl -0.2..+0.2 V
-*   FLL idle, hold   0.02, 0.01  0.21, 0.05  0.03, 0.02 nA
-*   lock residual    +0.0087     +0.0073     +0.0076 UI  (pulse trains: err 0.5 UI + e,
+*   PLL up / dn uA   15.86/-7.93 12.93/-6.47 18.03/-9.02  (2:1; up -6.2 / -8.4 / -4.0 %
+*                                                          at vctrl +0.2 V)
+*   FLL up / dn uA   +-31.77     +-25.91     +-36.11      (4:4)
+*   PLL idle, hold   0.09, 0.05  0.73, 0.53  0.06, 0.06 nA largest over vctrl -0.2..+0.2 V
+*   FLL idle, hold   0.02, 0.01  0.18, 0.05  0.02, 0.02 nA
+*   lock residual    +0.0115     +0.0093     +0.0105 UI  (pulse trains: err 0.5 UI + e,
 *                                                          ref 1 UI every 2 UI)
-*   detector gain    8.05        6.51        9.19 uA/UI
-*   seeds: PLL idle  0.97        8.3         1.8 nA  (worst; hold 0.45, 2.1, 1.5 nA)
-*   seeds: FLL idle  0.08        2.1         0.08 nA
-*   seeds: PLL up    11.2..19.0  10.9..14.5  12.1..23.6 uA (the replica's, bias cell's offsets)
-*   seeds: lock      +0.118      +0.085      +0.148 UI from the static up/dn ratio (seed 10,
-*                    +0.074      +0.057      +0.091 UI from its pulse trains)
-*   the common mode the CMFB holds while pulsing: 0.351 / 0.341 / 0.364 V (nominal).
+*   detector gain    8.09        6.51        9.25 uA/UI
+*   seeds: PLL idle  0.51        3.05        1.31 nA (worst; hold 0.42, 2.02, 1.31 nA)
+*   seeds: FLL idle  0.08        1.92        0.08 nA
+*   seeds: PLL up    11.0..18.8  10.8..14.4  11.7..23.2 uA (the replica's, bias cell's offsets)
+*   seeds: lock      -0.064      -0.067      -0.067 UI  (pulse trains, one copy of the pump
+*                    ..+0.112    ..+0.105    ..+0.121   a seed, less the nominal copy's;
+*                    0.040       0.037       0.048 UI rms; seed 18 .. seed 5 at every corner.
+*                    kp = 5 gave -0.118..+0.204, 0.068 rms at tt, docs/notes/cp-source-density.md)
+*   the common mode the CMFB holds while pulsing: 0.342 / 0.334 / 0.354 V
+*   (-8.0 / +1.1 / -13.8 mV about vdd/2; nominal).
 *   the lane's loop nodes held (python3 -m benches.hold --corner C: both pumps
 *   en = 0, the DAC at 32, the filter, four vco_cells; nominal and 3 seeds,
 *   vctrl -0.2..+0.2 V; worst magnitude, sign kept):
@@ -97,7 +105,7 @@
 *     vctrl = +0.2 V); the on switch runs near saturation (Vgs ~0.42 V).
 *   PMOS steering switches pmos_slvt, 8 fins a tail fin: the lowest Vth, so
 *     a CML low turns them on with the source pup at ~0.55 V, which leaves
-*     the source Nsrc_x (pmos_lvt, 5 fins a tail fin) ~0.15 V; a CML high
+*     the source Nsrc_x (pmos_lvt, kp = 2 fins a tail fin) ~0.15 V; a CML high
 *     (vdd) turns them off (Vsg ~-0.15 V, ~1 nA at slow).
 *   CM followers pmos_slvt nfin=8 at ~1 uA (Nfol_bd 10-fin diode fed 10 uA,
 *     1-fin sources): Vsg ~0.15 V keeps each follower's current source
@@ -109,8 +117,28 @@
 *     taps put the keeper's edges where one side carries 1.5 times the
 *     other's current, a ratio of resistors, and the first stage's offset
 *     moves both edges and the CMFB's set point together.
-*   Main CMFB Ncmf_a/b nfin=4 on a 2-fin tail (20 uA), Ncm 4 fins: the
-*     sources at 5 fins a tail fin balance the tails near the set point.
+*   PMOS sources Nsrc_x: kp = 2 fins a tail fin (~4 uA a fin at tt), on the
+*     CMFB diode Ncm of ncm = 2 fins. The lock point's ratio is
+*     r = sqrt(N_dn P_dn / (N_up P_up)): the CMFB trims the P sources' common
+*     scale, not their ratio, so a source's threshold offset moves the lock
+*     point by its current error, ~ (gm/Id) dVth. At kp = 5 (1.6 uA a fin,
+*     gm/Id ~17.5 /V) one sigma on both sources moved it 0.060 UI (rss; pulse
+*     trains, tt), the largest term of the pump; at kp = 2 it is
+*     0.034 UI (docs/notes/cp-source-density.md). kp = 1 (Ncm 1 fin) gave
+*     0.019 UI but leaves the sources out of saturation: their Vsd is set by
+*     the slvt switch above them from a CML low (~0.15 V at tt, 0.18 V at
+*     slow) against a Vdsat of 0.23 / 0.27 V (BSIM-CMG vdssat, slow: gm/gds
+*     2.0), so the switches' offsets enter the current (switch sensitivity
+*     0.010 -> 0.015 UI); at kp = 2 the sources sit at Vdsat 0.16 / 0.20 V
+*     (gm/gds 4.3 tt, 5.0 slow; kp = 5: Vdsat 0.12 / 0.15 V, gm/gds 11 / 12).
+*   Main CMFB Ncmf_a 4 fins / Ncmf_b 3 fins on a 2-fin vbn tail (~16 uA),
+*     Ncm 2 fins: at kp = 2 the diode carries ~10 uA of the tail while
+*     pulsing (kp = 5 with Ncm 4 fins carried ~7 uA); with an even pair that
+*     left the pulsing CM 12 mV below vdd/2 at tt (-18 mV at fast), 7 mV
+*     under the keeper window's centre; the 4:3 pair balances there and puts
+*     it at -8 / +1 / -14 mV about vdd/2 (tt / slow / fast, pulse trains),
+*     within 3-6 mV of the window's centre at each corner. Ncmf_a's Vds
+*     (vcmg - cmf_t) is ~0.10 V at tt, at its Vdsat.
 *   Keeper caps: 1-fin copies of a 10 uA / 100-fin PMOS diode (~100 nA up)
 *     and of a 1-fin NMOS diode fed from it (~100 nA down); push and pull
 *     devices sram 1 fin (pA when off, gates at the rails).
@@ -122,7 +150,7 @@
 *   P switches' headroom is tightest at slow (vdd 0.665 V, CML low ~0.32 V);
 *   leakage grows at slow (100 C).
 .subckt cp up_p up_n dn_p dn_n en out_p out_n vbt vbn vdd vss nup=2 ndn=1
-.param rdeg=16k nsn=8 nsp=8 kp=5
+.param rdeg=16k nsn=8 nsp=8 kp=2 ncm=2
 * the keeper's output stage only in an uneven pump (the lane's PLL pump, 2:1), so the
 * loop has one keeper; m -> 1e-6 (no device) in an even pump: BSIM-CMG returns NaN at m = 0
 .param mk={(nup == ndn) ? 1e-6 : 1}
@@ -181,10 +209,10 @@ Rkb_1 vdd kb_t {26.7k*rscale}
 Rkb_2 kb_t kb {13.3k*rscale}
 * ---- main CMFB (en): second stage ka vs kb, the ka side's current sets vcmg
 Ncmf_a vcmg ka cmf_t vss nmos_lvt l=20n nfin=4
-Ncmf_b vdd kb cmf_t vss nmos_lvt l=20n nfin=4
+Ncmf_b vdd kb cmf_t vss nmos_lvt l=20n nfin=3
 Ncmf_t cmf_t vbn cmf_en vss nmos_lvt l=20n nfin=2
 Ncmf_en cmf_en en vss vss nmos_sram l=20n nfin=8
-Ncm vcmg vcmg vdd vdd pmos_lvt l=20n nfin=4
+Ncm vcmg vcmg vdd vdd pmos_lvt l=20n nfin={ncm}
 Ncm_dis vcmg en vdd vdd pmos_lvt l=20n nfin=1
 * ---- keeper, push comparator: klo falls (push) when I(kb) > 1.5 I(ka) (CM low)
 Nklo_d klo_d kb_t klo_t vss nmos_lvt l=20n nfin=2
