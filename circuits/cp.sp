@@ -81,16 +81,20 @@
 *                    kp = 5 gave -0.118..+0.204, 0.068 rms at tt, docs/notes/cp-source-density.md)
 *   the common mode the CMFB holds while pulsing: 0.342 / 0.334 / 0.354 V
 *   (-8.0 / +1.1 / -13.8 mV about vdd/2; nominal).
-*   the lane's loop nodes held (python3 -m benches.hold --corner C: both pumps
-*   en = 0, the DAC at 32, the filter, four vco_cells; nominal and 3 seeds,
-*   vctrl -0.2..+0.2 V; worst magnitude, sign kept):
-*   dvctrl/dt        +0.085      +0.187      +0.133 mV/us (at vctrl -0.2 V)
-*   dvcm/dt          +1.07       +5.58       +1.47 mV/us  (at vctrl +0.2 V; at 0:
-*                    +0.02       +0.56       -0.07 mV/us, nominal)
-*   keeper window    -21/+11     -31/+21     -31/+1 mV about vdd/2 (nominal,
-*                                                        +-20 nA edges)
+*   the lane's loop nodes held (python3 -m benches.hold --corner C --seeds 3:
+*   both pumps en = 0, the DAC at 32, the filter, four vco_cells; nominal and
+*   3 seeds, vctrl -0.2..+0.2 V; worst magnitude, sign kept):
+*   dvctrl/dt        +0.085      -0.186      +0.133 mV/us (at vctrl -0.2 / +0.2 / -0.2 V)
+*   dvcm/dt          +1.00       +6.43       +1.38 mV/us  (at vctrl +0.2 / +0.2 / -0.2 V;
+*                    +0.02       +0.52       -0.07 mV/us at 0, nominal)
+*   keeper window    -20.8/+10.6 -30.8/+20.7 -30.7/+0.5 mV about vdd/2 (nominal,
+*                                                        +-20 nA edges); the pulsing CM
+*                    2.9 below   6.2 above   1.3 above its centre (mV)
 *   power-up (vdd and iref ramped in 100 ns): vctrl +5.2 / +3.8 / +7.8 mV,
-*   the CM at 0.323 / 0.304 / 0.341 V (the window's low edge) by 0.1 us.
+*   the CM at 0.323 / 0.304 / 0.338 V (the window's low edge) by 0.1 us.
+*   With 20 seeds (the bench's default) the bench stops at seed 9 at tt and
+*   fast (on the kp = 5 cp too): its window lies beyond the +-30 mV over which
+*   hold_cm looks for the hold state (the keeper pulls ~0.55 uA at all of them).
 * sizes:
 *   Ntail_x nmos_lvt nfin=n on vbt with Rtail = rdeg/n (16k/n, ~0.13 V at
 *     the unit): a replica (Nrep_d + Rrep, fed 10 uA from vbn through the
@@ -134,11 +138,14 @@
 *   Main CMFB Ncmf_a 4 fins / Ncmf_b 3 fins on a 2-fin vbn tail (~16 uA),
 *     Ncm 2 fins: at kp = 2 the diode carries ~10 uA of the tail while
 *     pulsing (kp = 5 with Ncm 4 fins carried ~7 uA); with an even pair that
-*     left the pulsing CM 12 mV below vdd/2 at tt (-18 mV at fast), 7 mV
-*     under the keeper window's centre; the 4:3 pair balances there and puts
-*     it at -8 / +1 / -14 mV about vdd/2 (tt / slow / fast, pulse trains),
-*     within 3-6 mV of the window's centre at each corner. Ncmf_a's Vds
-*     (vcmg - cmf_t) is ~0.10 V at tt, at its Vdsat.
+*     left the pulsing CM 12 mV below vdd/2 at tt (-18 mV at fast; design
+*     run), 7 mV under the keeper window's centre; the 4:3 pair balances
+*     there and puts it at -8.0 / +1.1 / -13.8 mV about vdd/2 (tt / slow /
+*     fast, the pump bench's pulse trains), 2.9 / 6.2 / 1.3 mV from the
+*     window's centre and at least 12.8 mV inside its edges (kp = 5 with the
+*     even pair: +0.5 / +8.7 / -3.5 mV, 4.0 mV under the upper edge at fast).
+*     The window itself (first stage, comparators) is unchanged. Ncmf_a's Vds
+*     (vcmg - cmf_t) is ~0.11 V at tt, at its Vdsat (design run).
 *   Keeper caps: 1-fin copies of a 10 uA / 100-fin PMOS diode (~100 nA up)
 *     and of a 1-fin NMOS diode fed from it (~100 nA down); push and pull
 *     devices sram 1 fin (pA when off, gates at the rails).
