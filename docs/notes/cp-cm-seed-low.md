@@ -30,7 +30,9 @@ current. Two drawn devices do it, both through bias voltages:
 The CMFB then pulls vcmg to its floor: at tt seed 2 ka - kb = +145 mV (nominal +31 mV),
 Ncmf_a carries the whole 2-fin tail and its Vds (vcmg - cmf_t) is 0.038 V (nominal 0.10 V),
 vcmg 0.316 V; the keeper pushes (klo low) but its ~100 nA caps cannot hold the CM against
-the pulses, and what the two push caps differ by is the -32 nA idle current. The N sinks'
+the pulses, and what the two push caps differ by is the -32 nA idle current (full-length
+deck without the draw of the keeper's caps and push devices nkcap_*, nkup_*: the CM still
+0.2784 V, the idle current +0.709 nA). The N sinks'
 tail node sup sits at 0.254 V. The pump's up current is then compressed while the DAC's
 (on vbt, not on the CM) is not (tt seed 2: LSB 106.9 nA against 91.5 nominal, up 16.66 uA
 against 16.30), which puts code 0's zero beyond the measured branch.
