@@ -40,7 +40,7 @@ model's timing margin and jitter tolerance are estimates, with the jitter
 and noise they assume printed beside them (`timing_*` lines).
 
 Runs (each at tt, slow and fast), all from one whole CI run, `bash
-.ci/run` on a clean clone of commit 6155210 with an empty HOME (the
+.ci/run` on a clean clone of commit 5c4e632 with an empty HOME (the
 sign-off's own runs of each bench; its table is
 `build/signoff/uslock/spec/table.md`). Every figure of that run equals,
 to its last digit, the same run's figure on commit 6ed9507 (its costs
@@ -82,8 +82,8 @@ another (docs/notes/ci-run-order.md).
 | timing_margin (stretch) | tt / slow / fast | 0.448 / 0.482 / 0.331 UI at 1e-12 (estimate) | >= 0.2 UI | model | model |
 | timing_margin_2x (stretch) | tt / slow / fast | 0.443 / 0.474 / 0.323 UI at 1e-12 (estimate; the ring and its phase buffers at doubled wires, the rest at 1x) | >= 0.2 UI | model | model |
 | jitter_tolerance (stretch) | tt / slow / fast | 73.5 / 74.2 / 58.3 UIpp at 1 MHz (estimate) | >= 0.4 UIpp | model | model |
-| scan_phase_neg | tt / slow / fast | 0.000 / 0.000 / 0.000 UI, worst over the nominal circuit and seeds 1 to 4 (seed 2: no lock point at code 0) | >= 0.3 UI | schematic | scan (pending: out of reach) |
-| scan_phase_pos | tt / slow / fast | 0.282 / 0.315 / 0.000 UI, worst over the nominal circuit and seeds 1 to 4 | >= 0.3 UI | schematic | scan (pending: out of reach) |
+| scan_phase_neg | tt / slow / fast | 0.000 / 0.000 / 0.000 UI, worst over the nominal circuit and seeds 1 to 4 (seed 2: no lock point at code 0) | >= 0.3 UI | schematic | scan (pending: not met) |
+| scan_phase_pos | tt / slow / fast | 0.282 / 0.315 / 0.000 UI, worst over the nominal circuit and seeds 1 to 4 | >= 0.3 UI | schematic | scan (pending: not met) |
 | scan_bathtub (stretch) | tt / slow / fast | 0.780 / 0.752 / 0.780 UI error-free at 1e7 bits a code (estimate; both walls inside the scan) | printed | model, phase per code from the schematic | scan |
 | band_headroom_below | tt / slow / fast | 16.3 / 16.1 / 17.7 % | >= 8 % | schematic | ring |
 | band_headroom_above | tt / slow / fast | 20.3 / 16.9 / 16.6 % | >= 8 % | schematic | ring |
@@ -177,7 +177,10 @@ inside the detector's characteristic (where the loop has a lock point)
 and gives each 0.3 UI, since the DAC's current against the characteristic
 spreads by about 1.5 over the seeds and the window allows about 1.4. Three
 designs were measured (docs/notes/scan-reach-spread.md); the rows stand on
-the pending list as out of reach, with their best figures. The scan also
+the pending list as not met, with their best figures, for the repair they
+wait for: the PLL pump's pulse sources at a higher current density (the
+lock point's mismatch is mostly theirs), an offset-current DAC of unit
+cells, and the draw on every device that moves the lock point. The scan also
 reads the lock point's spread over the seeds on transistors (code 32's
 zero: 0.42 to 0.52 UI at tt over seeds 1 to 4, 0.48 UI nominal), which the
 timing budget's pump-only estimate of the seeds does not hold.
@@ -204,18 +207,18 @@ sign-off's words, then the fault runs' CPU seconds at tt / slow / fast):
   25f): caught by spec:relock: 2000 ns (at most 300) at tt; 3 values from
   2000 to 2000, 3 outside (2000 ns is the closed loop's window, printed as
   a lower bound: no relock within it; docs/notes/fault-lpf-ccm-unit.md); model bench,
-  287 / 374 / 334 CPU s;
+  281 / 338 / 350 CPU s;
 - `flow-route-iterations` (the detailed router capped at two passes):
   caught by spec:flow_violations: 62 markers (at most 0) at tt; the flow,
-  981 CPU s;
+  838 CPU s;
 - `vco-coupling-cap` (the varactors' coupling capacitor of vco_cell
   written 5.5f for 55f: every band far above 4 GHz): caught by
   spec:band_headroom_below: -94.617 % (at least 8) at fast; 3 values from
   -94.617 to -14.795, 3 outside (docs/notes/fault-vco-coupling-cap.md);
-  ring bench, 75 / 72 / 80 CPU s;
+  ring bench, 83 / 81 / 81 CPU s;
 - `logic-band-window` (band_search counts one reference cycle too many):
   caught by spec:logic_failures: 2 cases (at most 0) at tt; logic bench,
-  15 CPU s.
+  16 CPU s.
 The ring fault replaces the earlier circuit fault on the offset DAC
 (offdac-segment-weight), whose row needed the 20-seed offdac bench at each
 corner after every other run. The ring bench now prints the
@@ -224,8 +227,8 @@ headroom as measured when 4 GHz lies outside even the chosen band
 a value instead of stopping.
 
 Pending (`signoff/pending`, printed by CI, each with its reason): the
-margin scan's two rows, out of reach after three attempts with their best
-figures (docs/notes/scan-reach-spread.md), and the junction areas that the
+margin scan's two rows, not met, with their best figures
+(docs/notes/scan-reach-spread.md), and the junction areas that the
 kit's cards do not model (docs/junctions.md: BSIM-CMG here gives no drain
 or source junction capacitance, so every transistor figure is without
 it). An open item that is not a row: the band search picks the band
@@ -241,29 +244,31 @@ machine at a time (benches/slots.py), nothing else running on it.
 
 <!-- generated: cost -->
 <!-- made by scripts/results_tables.py; do not edit by hand -->
-CPU seconds of each bench run (its `cpu_s` line: the bench and every simulator it waited for), CI run of 6155210:
+CPU seconds of each bench run (its `cpu_s` line: the bench and every simulator it waited for), CI run of 5c4e632:
 
 | bench | tt | slow | fast | tt_wscale_2.0 | slow_wscale_2.0 | fast_wscale_2.0 |
 |---|---|---|---|---|---|---|
-| channel | 6 | - | - | - | - | - |
-| fd | 612 | 580 | 595 | - | - | - |
-| flow | 1142 | - | - | - | - | - |
-| lane | 1002 | 1012 | 1012 | - | - | - |
-| logic | 23 | - | - | - | - | - |
-| model | 374 | 400 | 378 | 180 | 191 | 183 |
-| offdac | 576 | 621 | 494 | - | - | - |
-| ring | 127 | 121 | 112 | 118 | 147 | 129 |
-| scan | 466 | 609 | 437 | - | - | - |
-| fault flow-route-iterations (flow) | 981 | - | - | - | - | - |
-| fault logic-band-window (logic) | 15 | - | - | - | - | - |
-| fault lpf-ccm-unit (model) | 287 | 374 | 334 | - | - | - |
-| fault vco-coupling-cap (ring) | 75 | 72 | 80 | - | - | - |
+| channel | 5 | - | - | - | - | - |
+| fd | 605 | 563 | 587 | - | - | - |
+| flow | 1094 | - | - | - | - | - |
+| lane | 921 | 954 | 949 | - | - | - |
+| logic | 17 | - | - | - | - | - |
+| model | 372 | 404 | 413 | 193 | 201 | 208 |
+| offdac | 619 | 700 | 527 | - | - | - |
+| ring | 97 | 94 | 87 | 92 | 103 | 93 |
+| scan | 534 | 564 | 479 | - | - | - |
+| fault flow-route-iterations (flow) | 838 | - | - | - | - | - |
+| fault logic-band-window (logic) | 16 | - | - | - | - | - |
+| fault lpf-ccm-unit (model) | 281 | 338 | 350 | - | - | - |
+| fault vco-coupling-cap (ring) | 83 | 81 | 81 | - | - | - |
 
-All row runs: 11649 CPU s; the faults' runs: 2219 CPU s.
+All row runs: 11477 CPU s; the faults' runs: 2069 CPU s.
 <!-- generated: end -->
 
 What each bench run holds: lane, the model part, then the lane's
-transient (631 / 632 / 622 CPU s, 318 bits); model, the block record, the
+transient (643 / 656 / 649 CPU s, 318 bits; its model part without the
+seeds' offsets, the margin and the jitter tolerance, which the model
+bench prints); model, the block record, the
 logic on the model, the model's figures; model at wscale 2, the timing
 margin alone (the ring and its phase buffers at 2x, the rest at 1x);
 scan, the record's parts the bathtub reads, five scan transients
@@ -272,18 +277,19 @@ ended once two crossings came (docs/notes/fd-adaptive-windows.md);
 offdac, 20 seeds (docs/notes/offdac-table-copies.md); ring, band table,
 tuning curve, bisection.
 
-The sign-off's row runs took 1,548 s of wall time and its fault runs
-587 s after them (the faults' corners side by side). The whole CI run,
+The sign-off's row runs took 1,519 s of wall time and its fault runs
+510 s after them (the faults' corners side by side). The whole CI run,
 `.ci/run` on a clean clone with an empty HOME, the four faults included:
-**13,981 CPU s (3.88 CPU-hours) in 2,199 s of wall time (37 minutes)** on
+**13,653 CPU s (3.79 CPU-hours) in 2,088 s of wall time (35 minutes)** on
 this machine's 8 cores (`.ci/run`'s last line, `CI CPU: ...`), within the
 limit of 40 minutes and 4 CPU-hours; the aim of 30 minutes and 3
-CPU-hours is not met (ci.cost on the pending list). The earlier run of
+CPU-hours is not met (ci.cost on the pending list). The run of commit
+6155210 before it took 2,199 s and 13,981 CPU s. The earlier run of
 6ed9507, one bench run after another in the locked file's order (`-j 7`),
 took 3,142 s and 13,308 CPU s: the flow started last of the row runs and
 the faults' corners ran in sequence (docs/notes/ci-run-order.md). What
-ends the CI now: the row runs' last model benches (about 27 minutes in),
-then the layout fault's flow (about 10 minutes on two threads).
+ends the CI now: the row runs' last model benches (about 26 minutes in),
+then the layout fault's flow (about 9 minutes on two threads).
 
 The eye at the limiting amplifier's output at slow and the model's eye
 against it (`python3 scripts/plot_eye.py` and `python3
@@ -308,9 +314,9 @@ every corner against the specification's limits, locked in
 **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that all that failed
 stands on the pending list; it is not a sign-off.
 
-Status: the last whole CI run on a clean clone, of commit 6155210, ended
+Status: the last whole CI run on a clean clone, of commit 5c4e632, ended
 **SIGNOFF OPEN** (exit 0): spec OPEN (only the margin scan's two rows
-failed, both on the pending list as out of reach), lock PASS, faults 4 of
+failed, both on the pending list as not met), lock PASS, faults 4 of
 4 caught. It is not signed off.
 
 ## Set up and run

@@ -7,7 +7,7 @@ layout (the stock OpenROAD flow).
 
 **Where the figures come from.** Unless a line says otherwise, every
 measured figure on this page is from one whole CI run: `bash .ci/run` on a clean clone of
-commit 6155210 with an empty HOME, which ran `make test` and in it
+commit 5c4e632 with an empty HOME, which ran `make test` and in it
 `signoff run signoff/uslock.toml` (each bench at tt, slow and fast; its
 table is `build/signoff/uslock/spec/table.md` in that clone; every figure
 of it equals the earlier run of 6ed9507's to the last digit, the costs
@@ -211,7 +211,7 @@ carry their routes' estimate x wscale (docs/wire-loads.md):
 ## 4. Electrical characteristics
 
 All rows of the specification (the locked limits file), with the figures
-of the whole CI run of commit 6155210 as the README's results tables give
+of the whole CI run of commit 5c4e632 as the README's results tables give
 them. "Bench" is the sign-off bench that made the figure. Where a row is
 judged at one corner, the other corners' figures are in parentheses, for
 information.
@@ -245,8 +245,8 @@ information.
 | offdac_residual | binding | <= 4 mV | 3.11 | 3.19 | 3.24 | schematic | offdac |
 | offdac_seeds | binding | >= 20 seeds | 20 | 20 | 20 | schematic | offdac |
 | offdac_sigma | binding | >= 12 mV | 12.00 (read back) | 12.00 | 12.00 | schematic | offdac |
-| scan_phase_neg | binding | >= 0.3 UI | 0 (unmet, out of reach: section 6) | 0 | 0 | schematic | scan |
-| scan_phase_pos | binding | >= 0.3 UI | 0.282 (unmet, out of reach: section 6) | 0.315 | 0 | schematic | scan |
+| scan_phase_neg | binding | >= 0.3 UI | 0 (unmet: section 6) | 0 | 0 | schematic | scan |
+| scan_phase_pos | binding | >= 0.3 UI | 0.282 (unmet: section 6) | 0.315 | 0 | schematic | scan |
 | relock | binding | <= 300 ns | 78.9 | 70.9 | 71.0 | model | model |
 | cold_acquisition | binding | <= 10 us | 4.688 | 4.688 | 4.688 | model | model |
 | timing_margin | stretch | >= 0.2 UI at 1e-12 | 0.448 | 0.482 | 0.331 | model (estimate) | model |
@@ -461,7 +461,7 @@ at the loop nodes' voltages, and takes each code's phase where the two
 cancel; each phase's average is one balanced 24-bit stretch of the PRBS7
 period between quiet points, scaled to the period's transition density
 (docs/notes/scan-cost.md). Shift of the end codes from code 32 (UI; whole
-CI run of commit 6155210):
+CI run of commit 5c4e632):
 
 | circuit | tt: code 0 / code 63 | slow | fast |
 |---|---|---|---|
@@ -476,7 +476,7 @@ pump's averaged current on that side of the characteristic, so the loop
 cannot hold the phase there (it would slip). The rows take the worst over
 the nominal circuit and the four seeds: scan_phase_neg 0 / 0 / 0 UI,
 scan_phase_pos 0.282 / 0.315 / 0.000 UI at tt / slow / fast, against 0.3 UI:
-**unmet, and out of reach with this detector and pump** (three designs of
+**unmet with this detector and pump** (three designs of
 the DAC measured; docs/notes/scan-reach-spread.md): no one full scale both
 keeps every seed's end codes on the characteristic and gives each 0.3 UI.
 Between the measured codes the shift follows the DAC's current, linear in
@@ -518,7 +518,7 @@ not close the eye at the la input. The map over both DACs is written to
 
 Supply energy from the pads to the 1:4 outputs, clock path included: the
 lane's vdd current over the compared bits (schematic, lane bench, whole CI
-run of commit 6155210):
+run of commit 5c4e632):
 
 | corner | energy (pJ/bit) | limit |
 |---|---|---|
@@ -534,13 +534,14 @@ holds.
 
 ## 8. Known limitations
 
-- **Margin scan's phase reach: out of reach.** scan_phase_neg and
+- **Margin scan's phase reach: not met.** scan_phase_neg and
   scan_phase_pos are unmet over the mismatch seeds (section 6.1): at seed 2
   code 0 leaves no lock point at every corner, at seed 1 code 63 none at
   fast, and at seed 4 code 63 reaches 0.282 UI at tt. Three designs of
   the DAC were measured (docs/notes/scan-reach-spread.md); what would meet
-  the rows (an offset made as a ratio of the pump's own pulse currents, or
-  a better-matched detector and pump) changes the pump and is not built.
+  the rows (the pump's pulse sources at a higher current density, whose
+  mismatch sets most of the lock point's, with an offset-current DAC of
+  unit cells) changes the pump and is not built yet.
   On the pending list; the sign-off stays OPEN.
 - **Planted faults**: all four caught in that run. lpf-ccm-unit: caught by
   spec:relock: 2000 ns (at most 300) at tt; 3 values from 2000 to 2000, 3
@@ -563,12 +564,12 @@ holds.
   capacitance; every transistor figure is without it. No block or lane
   bench has been run with junction areas, so how far the figures would move
   is not known (docs/junctions.md). On the pending list.
-- **CI cost**: the whole CI run took 2,199 s of wall time and 13,981 CPU s
-  (3.88 CPU-hours) on this machine's 8 cores: within the limit of 40
+- **CI cost**: the whole CI run took 2,088 s of wall time and 13,653 CPU s
+  (3.79 CPU-hours) on this machine's 8 cores: within the limit of 40
   minutes and 4 CPU-hours, not the aim of 30 minutes and 3 CPU-hours
   (pending, ci.cost). Every bench run starts at once and the machine's
   simulator slots (benches/slots.py) hold it to 8 simulator processes;
-  the row runs took 1,548 s and the faults 587 s after them
+  the row runs took 1,519 s and the faults 510 s after them
   (docs/notes/ci-run-order.md; the README's cost table by bench and
   corner).
 - **Thin setup slack at slow**: flow_setup_slow is +0.027 ns (routed

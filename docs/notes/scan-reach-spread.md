@@ -59,3 +59,16 @@ seeds 1 to 3 against 0.48 UI nominal, and about 0.27 UI at seed 5 (six
 phases at tt, docs/notes/scan-branch.md). The timing budget's seed spread
 comes from the pump's static currents alone (-0.018 to +0.147 UI at tt);
 it does not hold the detector's part.
+
+Later: the rows are not taken as out of reach. Most of the spread of the
+characteristic and its zero over the seeds comes from one sizing choice,
+the PLL pump's PMOS pulse sources (circuits/cp.sp Nsrc_up / Nsrc_dn at
+kp = 5 fins a tail fin, undegenerated, at about 1.6 uA a fin: the lock
+ratio is sqrt(N_dn P_dn / (N_up P_up)) and the CMFB trims only the common
+part of P), together with a DAC of single devices whose full scale spreads
+12 to 13 % rms. The repair that the rows wait for: those sources at a
+higher current density, the DAC rebuilt of unit cells with their own
+degeneration, the draw on every device that moves the lock point (the
+whole detector and the phbuf that clocks it), and a scan and timing budget
+that read the lock point from pulse trains. It is not in this tree yet;
+its attempts start counting anew.
