@@ -253,16 +253,8 @@ def jobs(default: int = 1) -> int:
     """A bench's runs side by side: $USLOCK_JOBS, else DEFAULT. The slots
     (benches/slots.py) still hold the machine's simulators to their count.
     A garbled or non-positive value raises."""
-    v = os.environ.get("USLOCK_JOBS")
-    if v is None or not v.strip():
-        return default
-    try:
-        n = int(v)
-    except ValueError as exc:
-        raise BenchError(f"USLOCK_JOBS={v!r} is not a whole number") from exc
-    if n < 1:
-        raise BenchError(f"USLOCK_JOBS={v!r}: at least 1")
-    return n
+    from benches import slots
+    return slots.env_count("USLOCK_JOBS", default, BenchError)
 
 
 def write_spiceinit(folder: Path) -> None:

@@ -8,7 +8,8 @@ here instead. Every simulator process a bench starts (ngspice, Icarus's
 vvp and its compile, the OpenROAD flow) runs inside `held()`, which waits
 for free slots in a folder that every bench on the machine shares.
 
-- The folder: $USLOCK_SLOTS_DIR, else /tmp/uslock-slots-<uid> (the same for
+- The folder: $USLOCK_SLOTS_DIR, else uslock-slots-<uid> in the system's
+  temporary folder (tempfile.gettempdir(): $TMPDIR when set; the same for
   every checkout and every copy the sign-off makes for a fault, so the
   limit holds across all of them).
 - The slots: $USLOCK_SLOTS, else the machine's cores, at most 8 (the
@@ -33,6 +34,7 @@ import fcntl
 import itertools
 import os
 import re
+import tempfile
 import threading
 import time
 from contextlib import contextmanager
@@ -50,25 +52,34 @@ class SlotError(RuntimeError):
 
 
 def folder() -> Path:
-    d = os.environ.get("USLOCK_SLOTS_DIR") or f"/tmp/uslock-slots-{os.getuid()}"
+    d = (os.environ.get("USLOCK_SLOTS_DIR")
+         or str(Path(tempfile.gettempdir()) / f"uslock-slots-{os.getuid()}"))
     p = Path(d)
     p.mkdir(parents=True, exist_ok=True)
     return p
 
 
-def size() -> int:
-    """How many slots: $USLOCK_SLOTS, else min(cores, 8). A garbled or
-    non-positive value raises."""
-    v = os.environ.get("USLOCK_SLOTS")
+def env_count(name: str, default: int, error=None) -> int:
+    """The whole number >= 1 in environment variable NAME, else DEFAULT
+    when it is unset or blank. A garbled or non-positive value raises ERROR
+    (an exception class; SlotError when None)."""
+    error = error or SlotError
+    v = os.environ.get(name)
     if v is None or not v.strip():
-        return max(1, min(LIMIT, os.cpu_count() or 1))
+        return default
     try:
         n = int(v)
     except ValueError as exc:
-        raise SlotError(f"USLOCK_SLOTS={v!r} is not a whole number") from exc
+        raise error(f"{name}={v!r} is not a whole number") from exc
     if n < 1:
-        raise SlotError(f"USLOCK_SLOTS={v!r}: at least 1 slot")
+        raise error(f"{name}={v!r}: at least 1")
     return n
+
+
+def size() -> int:
+    """How many slots: $USLOCK_SLOTS, else min(cores, 8). A garbled or
+    non-positive value raises."""
+    return env_count("USLOCK_SLOTS", max(1, min(LIMIT, os.cpu_count() or 1)))
 
 
 def _alive(pid: int) -> bool:

@@ -50,11 +50,16 @@ def _num(text: str, what: str) -> float:
     return v
 
 
-def read_values(path: Path) -> dict:
-    """{row: {where: (value, unit, netlist)}} from values.csv."""
+def _existing(path: Path) -> Path:
     p = Path(path)
     if not p.is_file():
         raise TableError(f"missing {p}")
+    return p
+
+
+def read_values(path: Path) -> dict:
+    """{row: {where: (value, unit, netlist)}} from values.csv."""
+    p = _existing(path)
     with open(p, newline="") as fh:
         rd = csv.DictReader(fh)
         need = {"row", "where", "value", "unit", "netlist"}
@@ -70,9 +75,7 @@ def read_values(path: Path) -> dict:
 
 
 def read_report(path: Path) -> dict:
-    p = Path(path)
-    if not p.is_file():
-        raise TableError(f"missing {p}")
+    p = _existing(path)
     try:
         r = json.loads(p.read_text())
         spec = {it["name"]: it for it in r["checks"]["spec"]["items"]}
@@ -86,9 +89,7 @@ def read_table(path: Path) -> dict:
     """{row's words (its `about`): status} from the sign-off's spec/table.md,
     which also holds the stretch rows that report.json's spec items leave
     out."""
-    p = Path(path)
-    if not p.is_file():
-        raise TableError(f"missing {p}")
+    p = _existing(path)
     lines = [ln for ln in p.read_text().splitlines() if ln.startswith("|")]
     if len(lines) < 3 or "Status" not in lines[0]:
         raise TableError(f"{p}: not the sign-off's table")

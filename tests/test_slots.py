@@ -158,3 +158,23 @@ def test_in_parallel_costs_each_part_alone_and_names_a_failure():
         raise cm.BenchError("no value")
     with pytest.raises(cm.BenchError, match=r"^b: no value \(1 more part"):
         ch.in_parallel({"a": lambda: 1, "b": bad, "c": bad})
+
+
+def test_the_folder_defaults_to_the_temporary_folder(monkeypatch, tmp_path):
+    import tempfile
+    monkeypatch.delenv("USLOCK_SLOTS_DIR", raising=False)
+    monkeypatch.setattr(tempfile, "tempdir", str(tmp_path))
+    assert slots.folder() == tmp_path / f"uslock-slots-{os.getuid()}"
+    monkeypatch.setenv("USLOCK_SLOTS_DIR", str(tmp_path / "mine"))
+    assert slots.folder() == tmp_path / "mine"
+
+
+def test_env_count_raises_the_given_error(monkeypatch):
+    from benches.common import BenchError, jobs
+    monkeypatch.setenv("USLOCK_JOBS", "x")
+    with pytest.raises(BenchError, match="USLOCK_JOBS"):
+        jobs(2)
+    monkeypatch.setenv("USLOCK_JOBS", " ")
+    assert jobs(2) == 2
+    monkeypatch.setenv("USLOCK_JOBS", "3")
+    assert jobs(2) == 3

@@ -349,7 +349,8 @@ its independent decks side by side (`USLOCK_JOBS=8`). What holds the
 machine to 8 simulator processes is `benches/slots.py`: every ngspice run
 (one thread each), every Icarus compile and run and the flow (two slots,
 its two threads) first waits for a free slot in a folder that every bench
-on the machine shares (`/tmp/uslock-slots-<uid>`, `$USLOCK_SLOTS_DIR`),
+on the machine shares (`uslock-slots-<uid>` in the system's temporary folder,
+or `$USLOCK_SLOTS_DIR`),
 the flow's first, then the short ring and logic benches', then the lane's
 (docs/notes/ci-run-order.md).
 The same holds for any bench run by hand beside a sign-off run.

@@ -56,7 +56,8 @@ itself, and lets the sign-off start every run at once:
 - `benches/slots.py`: every simulator process (each ngspice run, one
   thread; each Icarus compile and vvp run; the flow, two slots for its
   two threads, and each OpenSTA session) first waits for free slots in a
-  folder that every bench on the machine shares (`/tmp/uslock-slots-<uid>`).
+  folder that every bench on the machine shares (`uslock-slots-<uid>` in
+  the system's temporary folder).
   There are min(cores, 8) slots. The request of highest priority goes
   first, then the earliest: the flow (50); the ring and logic benches (45:
   short, and the sign-off gives them 15 minutes); the lane's transient
