@@ -136,6 +136,11 @@ from benches.pdwindow import (IDLE_FROM_UI, IDLE_TO_UI, PRBS7_TRANSITIONS,  # no
 
 UI = ch.UI
 TSTEP = ch.TSTEP
+MAX_STEP_S = 2e-12         # the windows' largest time step: twice the project's 1 ps. A window
+                           # averages the pump's current over 254 bits, and the step's error in
+                           # that mean is far below the reach's margin: the fast seed-2 first
+                           # window gave +799.40 nA at 1 ps and +794.06 nA at 2 ps, 0.0008 UI at
+                           # the branch's ~7 uA/UI (docs/notes/scan-windows.md); it halves the cost
 PRBS7_PERIOD = ch.PRBS7_PERIOD
 CODE_MID, CODE_NEG, CODE_POS = 32, 0, 63
 WINDOW_BITS = 2 * PRBS7_PERIOD   # each phase's window: two PRBS7 periods (each transition
@@ -266,7 +271,7 @@ def scan_deck(c: dict, snap: dict, vctrl: float, la: dict, segments, draw: dict 
         alter = mm.alter_lines(d, g) + mm.readback_lines(g)
     tstop = t0 + ((idle[1] if with_idle else seg[-1][2]) + 1) * UI
     vecs = ["v(ck_p)", "v(ck_n)", "v(la_p)", "v(la_n)", "i(vhold)", "v(vc_p)", "v(vc_n)"]
-    body = (alter + f"save {' '.join(vecs)}\ntran {TSTEP:g} {tstop:.6g} 0 {TSTEP:g}\n"
+    body = (alter + f"save {' '.join(vecs)}\ntran {TSTEP:g} {tstop:.6g} 0 {MAX_STEP_S:g}\n"
             f"set wr_singlescale\nwrdata scan.txt {' '.join(vecs)}")
     deck = (cm.deck_head("margin scan: Hogge detector, PLL pump and offset-current DAC "
                          "into a held filter", c, ["hogge_pd"])

@@ -157,7 +157,7 @@
 *   P switches' headroom is tightest at slow (vdd 0.665 V, CML low ~0.32 V);
 *   leakage grows at slow (100 C).
 .subckt cp up_p up_n dn_p dn_n en out_p out_n vbt vbn vdd vss nup=2 ndn=1
-.param rdeg=16k nsn=8 nsp=8 kp=2 ncm=2
+.param rdeg=16k nsn=8 nsp=16 kp=2 ncm=1
 * the keeper's output stage only in an uneven pump (the lane's PLL pump, 2:1), so the
 * loop has one keeper; m -> 1e-6 (no device) in an even pump: BSIM-CMG returns NaN at m = 0
 .param mk={(nup == ndn) ? 1e-6 : 1}
@@ -215,8 +215,8 @@ Rka_2 ka_t ka {13.3k*rscale}
 Rkb_1 vdd kb_t {26.7k*rscale}
 Rkb_2 kb_t kb {13.3k*rscale}
 * ---- main CMFB (en): second stage ka vs kb, the ka side's current sets vcmg
-Ncmf_a vcmg ka cmf_t vss nmos_lvt l=20n nfin=4
-Ncmf_b vdd kb cmf_t vss nmos_lvt l=20n nfin=3
+Ncmf_a vcmg ka cmf_t vss nmos_lvt l=20n nfin=2
+Ncmf_b vdd kb cmf_t vss nmos_lvt l=20n nfin=5
 Ncmf_t cmf_t vbn cmf_en vss nmos_lvt l=20n nfin=2
 Ncmf_en cmf_en en vss vss nmos_sram l=20n nfin=8
 Ncm vcmg vcmg vdd vdd pmos_lvt l=20n nfin={ncm}
