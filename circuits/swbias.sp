@@ -5,12 +5,12 @@
 * (~10 % of the current a sigma); this cell sets the tails' gate vbs so
 * that a replica's I*R equals half the supply, whatever the resistors do.
 *
-*   vdd --Rr_k (40.8k = 12 x the latch's 3.4k load)-- r_k   (k = 0..7)
-*          r_k -- Nrd_k (gate vdd, the on data device) -- m_k
-*          m_k -- Nrc_k (gate vdd, the on clock device) -- t_k
-*          t_k -- Nrt_k (gate vbs, the tail) -- vss
-*   r_0..r_7 --Ra_k 100k-- ravg                  (the replicas' mean)
-*   vdd --Rdt 200k-- vtgt --Rdb 200k-- vss        (vdd/2)
+*   vdd --Rr_k (13.6k = 4 x the latch's 3.4k load)-- r_k    (k = 0..3)
+*          r_k -- Nrd_k (3 fins, gate vdd, the on data device) -- m_k
+*          m_k -- Nrc_k (2 fins, gate vdd, the on clock device) -- t_k
+*          t_k -- Nrt_k (3 fins, gate vbs, the tail) -- vss
+*   r_0..r_3 --Ra_k 100k-- ravg                  (the replicas' mean)
+*   vdd --Rdt 209k-- vtgt --Rdb 191k-- vss        (0.4775 vdd)
 *   OTA: Nop_dk (ravg) / Nop_ok (vtgt), four 1-fin cells a side, each on
 *     its own 10k to ot; Not (vbn) the tail; PMOS mirror Nopm_d (diode, od)
 *     / Nopm_o on 20k each; output vbs, Cc 1 pF to vss
@@ -20,20 +20,33 @@
 * ports: vbn:I vbs:O vdd:B vss:B
 *   vbn: the bias cell's tail bias, for the OTA's tail only.
 *   vbs: the gate of every tail in hogge_pd (its latches and XORs).
-* function: v(ravg) = vdd/2, so a 1-fin tail on vbs carries vdd/2 / 40.8k
-*   and a 12-fin tail under a 3.4k load (cml_latch) or two 6-fin tails under
-*   3.4k (cml_xor) swing vdd/2: 0.35 V at tt, 0.3325 V at slow, 0.3675 V at
-*   fast. The resistors' spread leaves it (replica and loads are one kind),
-*   and the bias diode's draw moves only the OTA's tail current.
+* function: v(ravg) = 0.4775 vdd, so a replica's I*R is 0.5225 vdd, and a
+*   12-fin tail under a 3.4k load (cml_latch) or two 6-fin tails under 3.4k
+*   (cml_xor) swing about that less the loop's error. The resistors' spread
+*   leaves it (replica and loads are one kind), and the bias diode's draw
+*   moves only the OTA's tail current.
+* operating point (schematic, op of bias + swbias with a transparent
+*   cml_latch and a cml_xor, CML inputs vdd / vdd - 0.35 V through 500 ohm;
+*   nominal circuit): swing latch / xor, against the same cells on vbn
+*   corner   vbs      latch  xor      on vbn: latch  xor
+*   tt      0.396 V   0.357  0.349            0.347  0.340
+*   slow    0.401 V   0.334  0.317            0.339  0.321
+*   fast    0.396 V   0.379  0.366            0.306  0.305
+*   (ravg sits 3 / 7 / 1.4 mV above vtgt at tt / slow / fast: the loop's
+*   finite gain.) The 0.5225 ratio puts the latch's swing at tt where vbn
+*   put it; ratio 0.5 gave 0.334 / 0.306 / 0.355 V with 1-fin replicas.
 * sizes:
-*   replica: eight cells, each the latch's stack at 1/12 scale (one fin of
-*     tail, one fin each of the on clock and data devices, both gated at vdd
-*     as a CML high is): the tail sits at about the latch's Vds, so its
-*     current density is the latch's (~8.5 uA a fin). Eight cells, each on
-*     its own load, are eight devices with their own draws; the OTA holds
-*     their mean, so a cell's threshold draw enters the swing divided by
-*     eight (sqrt 8 in sigma). Ra 100k: 2.5 times the cell's load, so the
-*     mean is read without loading a cell much.
+*   replica: four cells, each the latch's stack at 1/4 scale (tail 3 fins,
+*     clock device 2, data device 3, against 12 / 8 / 10; both gated at vdd
+*     as a CML high is): the tail node sits at the latch's (0.153 against
+*     0.147 V at tt), so the tail's current density is the latch's. 1-fin
+*     cells (1:1:1) ran their switches at lower density, the tail node
+*     0.03 V higher, and the real cells swung 4 to 7 % under the replica;
+*     3:2:3 matches within 0.01 V. Four cells, each on its own load, are
+*     four devices with their own draws; the OTA holds their mean, so a
+*     cell's threshold draw enters the swing halved (sqrt 4 in sigma).
+*     Ra 100k: over 7 times a cell's load, so the mean is read without
+*     loading a cell much.
 *   OTA: slvt NMOS inputs (the inputs sit at ~vdd/2, ~0.35 V: an lvt pair
 *     would leave its tail ~0.05 V); each side four 1-fin cells on their
 *     own 10k source resistors (four devices with their own draws: the
@@ -42,12 +55,12 @@
 *     devices' offset as seen at the inputs.
 *   Cc 1 pF: the loop's dominant pole at vbs (the OTA's output resistance),
 *     and the filter against the tails' switching kickback on vbs; the
-*     replica's own pole (40.8k with ~1 fF) lies far above.
+*     replica's own pole (13.6k with ~1 fF) lies far above.
 *   Rdt = Rdb: vtgt = vdd/2 from a ratio of like resistors.
 * corners: the swing follows vdd (half of it), not rscale; the replica's
-*   current follows 1/rscale (84 uA of replicas at tt ... 100 uA at fast).
-* power: eight replicas of ~8.6 uA at tt, the OTA's ~8 uA and the divider's
-*   1.75 uA: ~80 uA, about 13 % of the detector's ~0.6 mA.
+*   current follows 1/rscale.
+* power: four replicas of ~26 uA at tt, the OTA's ~8 uA and the divider's
+*   1.75 uA: ~115 uA, about 18 % of the detector's ~0.63 mA.
 .subckt swbias vbn vbs vdd vss
 * ---- replicas, four cells on their own loads, averaged into ravg
 Rr_0 vdd r_0 {13.6k*rscale}
