@@ -522,7 +522,7 @@ def ring_record(c: dict, folder: Path, draw: dict | None = None) -> tuple[dict, 
     """[ring] of the record, and extras for the lane and the detector bench:
     'snap' (one steady period at the lock point), 'band_state' (the running
     ring in each band), 'tune' (points), 'f_lock_hz'. With DRAW, every ring
-    deck carries the draw's bias mirror (xbias.ndio): the ring's tails are
+    deck carries the draw on the bias cell (its diode cells): the ring's tails are
     then biased as in the lane of that seed (a bias offset of 14 mV at seed
     1 ran the lane's ring 1.4 % slow against a nominal ring bench)."""
     vdd = c["vdd"]

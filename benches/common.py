@@ -33,7 +33,7 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-LEAVES = ["term", "ctle", "la_stage", "offdac", "cml_latch", "cml_xor", "swbias", "cp", "cpdac",
+LEAVES = ["term", "ctle", "la_stage", "offdac", "cml_latch", "cml_xor", "cp", "cpdac",
           "lpf", "vco_cell", "phbuf", "fd_logic", "c2c", "bias"]
 COMPOSITES = ["la", "ring", "hogge_pd", "fd", "div", "deser", "lane"]
 

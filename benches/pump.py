@@ -45,7 +45,7 @@ same decks, e = -0.25 and +0.25 UI), their spread against the nominal copy
 (lock_seeds_dev_min_ui / _max_ui / _worst_ui / _rms_ui) and its CPU.
 Exits non-zero on any failure.
 
-  --sensitivity [--cp-params 'kp=5 ncm=4'] [--devices a,b]: only the lock
+  --sensitivity [--cp-params 'kp=4 ncm=2'] [--devices a,b]: only the lock
       point's shift for +vtsigma on each PLL pump and bias device (one copy a
       device), by device and by group (sensitivity_groups).
   --source-op [--cp-params ...]: only the PLL pump's operating point with up
@@ -148,7 +148,7 @@ LOOP_PREFIXES = ("xcp_pll.", "xcp_fll.", "xcpdac.", "xbias.", "xpd.")
 
 def loop_groups(leaf_text: str, weights: dict) -> dict:
     """{logical device: [instance paths]} of the loop's devices that carry
-    mismatch, paths as below the lane ("xcp_pll.ntail_up", "xbias.ndio",
+    mismatch, paths as below the lane ("xcp_pll.ntail_up_c0", "xbias.ndio_c00",
     "xpd.xerr.nloa_p", "xring.xbuf_i.ntail", ...): both pumps, the
     offset-current DAC, the bias cell, the Hogge detector but its deciding
     latches (the front end's set holds them: offset_cal's
@@ -225,11 +225,13 @@ def anchor_current_a(vp_v: float, vn_v: float) -> float:
 
 def cp_variant(text: str, cp_params: str) -> str:
     """TEXT with the cp subcircuit's own .param values (its first .param
-    line, e.g. kp, ncm) set as CP_PARAMS ("kp=5 ncm=4") gives them; the
+    line, e.g. kp, ncm) set as CP_PARAMS ("kp=4 ncm=2") gives them; the
     lane's instances set only the weights, so a bench that measures another
     density rewrites them in its own deck. "" leaves TEXT as it is. Raises
     on a garbled CP_PARAMS, no cp subcircuit, or a name cp's .param line
-    does not hold."""
+    does not hold, or a kp that is not an even whole number of fins (the P
+    sources are four up and two dn unit cells of kp*n/4 and kp*n/2 fins) or
+    an ncm that is not a whole one."""
     if not cp_params or not cp_params.strip():
         return text
     if not re.fullmatch(r"\s*(\w+=[\w.+-]+\s*)+", cp_params):
@@ -247,6 +249,17 @@ def cp_variant(text: str, cp_params: str) -> str:
         line, n = re.subn(rf"\b{re.escape(k)}\s*=\s*[^\s]+", f"{k}={v}", line)
         if n != 1:
             raise cm.BenchError(f"cp params: {k!r} is not on cp's .param line {pm.group(0)!r}")
+    vals = dict(re.findall(r"(\w+)=([^\s]+)", line))
+    for k, low, step in (("kp", 2, 2), ("ncm", 1, 1)):
+        v = vals.get(k)
+        try:
+            ok = v is not None and float(v) == int(float(v)) and int(float(v)) >= low \
+                and int(float(v)) % step == 0
+        except ValueError:
+            ok = False
+        if not ok:
+            raise cm.BenchError(f"cp params: {k}={v!r}: the unit cells need a whole "
+                                f"{'even ' if step == 2 else ''}number of fins, at least {low}")
     block = block[:pm.start()] + line + block[pm.end():]
     return text[:m.start()] + block + text[m.end():]
 
@@ -260,7 +273,7 @@ def pump_deck(c: dict, pump: str, weights: tuple, vctrls=VCTRL_POINTS_V, states=
     alter and read back. FRESH: every point starts afresh (reset, offsets
     applied again); else each op starts from the previous point's solution
     (a continuation). CP_PARAMS: cp's own parameters set otherwise in this
-    deck (cp_variant, e.g. "kp=5 ncm=4")."""
+    deck (cp_variant, e.g. "kp=4 ncm=2")."""
     vdd = c["vdd"]
     hi, lo = input_levels(pump, vdd)
     inst = INSTANCE[pump]
@@ -613,6 +626,10 @@ COPIES_PER_DECK = 7         # copies of the PLL pump in one deck (a deck is one 
 # 2 nA of its end value (0.0003 UI) from 3 ns at both, the replica node vx settling last at slow
 LOCK_T_FROM_S = 4e-9
 LOCK_T_STOP_S = 6e-9
+# the copies' largest time step: twice the project's 1 ps. Measured (a copies deck of seven
+# copies at tt, e = +0.25 UI): the mean currents moved +1.1 to +1.7 nA (0.0002 UI at ~8 uA/UI)
+# from 1 to 2 ps and +7 nA at 4 ps; the run's CPU fell from 49.8 to 33.6 s (25.4 s at 4 ps)
+LOCK_MAX_STEP_S = 2e-12
 
 
 def copy_tag(k: int) -> str:
@@ -702,7 +719,7 @@ def copies_deck(c: dict, weights: tuple, copies: list, e_ui: float, groups: dict
             except mm.MismatchError as exc:
                 raise cm.BenchError(f"copies_deck: copy {k}: {exc}") from exc
     d += ".ic " + " ".join(ics) + "\n.control\n" + "".join(ctl)
-    d += f"tran {float(cm.system()['sim']['tstep_s']):g} {t_stop_s:g}\n"
+    d += f"tran {float(cm.system()['sim']['tstep_s']):g} {t_stop_s:g} 0 {LOCK_MAX_STEP_S:g}\n"
     for k in range(len(copies)):
         t = copy_tag(k)
         d += (f"let isrv_{t} = e_srv_p_{t}#branch\n"
@@ -895,8 +912,9 @@ def reduce_lock_offsets(points: dict, seeds) -> dict:
     return out
 
 
-# the PLL pump's devices whose operating point source_op prints (the pulse path of up)
-SOURCE_OP_DEVICES = ("nsrc_up", "nsrc_dn", "nsup_on", "ntail_up", "nsnk_upon")
+# the PLL pump's devices whose operating point source_op prints (the pulse path of up; of a
+# unit-cell array its first cell)
+SOURCE_OP_DEVICES = ("nsrc_up_c0", "nsrc_dn_c0", "nsup_on", "ntail_up_c0", "nsnk_upon")
 SOURCE_OP_PARAMS = ("ids", "vdssat", "gm", "gds")
 
 
@@ -905,13 +923,14 @@ def source_op(c: dict, folder: Path, cp_params: str = "") -> dict:
     pump bench's deck, nominal; CP_PARAMS as pump_deck's): for each of
     SOURCE_OP_DEVICES its current, BSIM-CMG's vdssat, gm, gds and its
     |Vds| from the node voltages; the P sources' Vsd = vdd - v(pup) (up:
-    conducting into vc_p) and vdd - v(pdn) (dn: dumping into vx). Returns
+    conducting into vc_p) and vdd - v(pdn) (dn: dumping into vx), less
+    their cells' source resistors' drops (v(psu_c0), v(psd_c0)). Returns
     {device: {"ids", "vdssat", "gm", "gds", "vds"}} and "vcmg_v", "cm_v".
     Raises on a missing or non-finite value."""
     weights = read_lane_weights()["pll"]
     deck = pump_deck(c, "pll", weights, (0.0,), ("up",), cp_params=cp_params)
     inst = INSTANCE["pll"]
-    nodes = ("vcmg", "pup", "pdn", "sup", "sup_s")
+    nodes = ("vcmg", "pup", "pdn", "sup", "sup_s_c0", "psu_c0", "psd_c0")
     pr = "".join(f"print @n.{inst}.{d}[{p}]\n" for d in SOURCE_OP_DEVICES for p in SOURCE_OP_PARAMS)
     pr += "".join(f"print v({inst}.{n})\n" for n in nodes)
     deck = deck.replace("echo USLOCK_DONE", pr + "echo USLOCK_DONE")
@@ -924,8 +943,9 @@ def source_op(c: dict, folder: Path, cp_params: str = "") -> dict:
             raise cm.BenchError(f"source_op: no v({inst}.{n}) in the log")
         v[n] = float(m.group(1))
     vdd = c["vdd"]
-    vds = {"nsrc_up": vdd - v["pup"], "nsrc_dn": vdd - v["pdn"], "nsup_on": v["pup"] - p["vp_v"],
-           "ntail_up": v["sup"] - v["sup_s"], "nsnk_upon": p["vn_v"] - v["sup"]}
+    vds = {"nsrc_up_c0": v["psu_c0"] - v["pup"], "nsrc_dn_c0": v["psd_c0"] - v["pdn"],
+           "nsup_on": v["pup"] - p["vp_v"], "ntail_up_c0": v["sup"] - v["sup_s_c0"],
+           "nsnk_upon": p["vn_v"] - v["sup"]}
     out = {"vcmg_v": v["vcmg"], "cm_v": 0.5 * (p["vp_v"] + p["vn_v"])}
     for d in SOURCE_OP_DEVICES:
         r = {"vds": vds[d]}
@@ -1085,13 +1105,13 @@ def main(argv=None) -> int:
                          "(pulse trains, one copy a device)")
     ap.add_argument("--cp-params", default="",
                     help="with --sensitivity or --source-op: cp's own parameters set otherwise "
-                         "in the bench's decks (cp_variant), e.g. 'kp=5 ncm=4'")
+                         "in the bench's decks (cp_variant), e.g. 'kp=4 ncm=2'")
     ap.add_argument("--source-op", action="store_true",
                     help="only the PLL pump's operating point with up on (the P sources' Vsd, "
                          "vdssat, gm/gds), nominal")
     ap.add_argument("--devices", default="",
                     help="with --sensitivity: only these devices (comma-separated loop-set paths, "
-                         "e.g. xcp_pll.nsrc_up,xcp_pll.nsrc_dn)")
+                         "e.g. xcp_pll.nsrc_up_c0,xcp_pll.nsrc_dn_c0)")
     args = ap.parse_args(argv)
     t0 = time.time()
     try:
@@ -1115,11 +1135,11 @@ def main(argv=None) -> int:
                 q = r[d]
                 print(f"  {d:10s} {q['ids'] * 1e6:8.3f} {q['vds']:.4f} {q['vdssat']:.4f} "
                       f"{q['gm'] / q['gds']:.2f}")
-            for d in ("nsrc_up", "nsrc_dn"):
-                cm.figure(f"{d}_vsd_v", r[d]["vds"], "{:.4f}")
-                cm.figure(f"{d}_vdssat_v", r[d]["vdssat"], "{:.4f}")
-                cm.figure(f"{d}_vsd_over_vdssat", r[d]["vds"] / r[d]["vdssat"], "{:.3f}")
-                cm.figure(f"{d}_gm_over_gds", r[d]["gm"] / r[d]["gds"], "{:.2f}")
+            for d, f in (("nsrc_up_c0", "nsrc_up"), ("nsrc_dn_c0", "nsrc_dn")):
+                cm.figure(f"{f}_vsd_v", r[d]["vds"], "{:.4f}")
+                cm.figure(f"{f}_vdssat_v", r[d]["vdssat"], "{:.4f}")
+                cm.figure(f"{f}_vsd_over_vdssat", r[d]["vds"] / r[d]["vdssat"], "{:.3f}")
+                cm.figure(f"{f}_gm_over_gds", r[d]["gm"] / r[d]["gds"], "{:.2f}")
             cm.figure("vcmg_v", r["vcmg_v"], "{:.4f}")
             cm.figure("cm_up_v", r["cm_v"], "{:.4f}")
             return 0

@@ -170,7 +170,21 @@ DECK_PATH = ROOT / "benches" / "decks" / "ring.sp"
 DECK_POINTS = 6           # the deck's point slots (vctrl0..5, vcm0..5)
 _PARAM_BLOCK = re.compile(r"^\* ---- parameters\n(.*?)^\* ---- end of parameters\n", re.M | re.S)
 _PARAM_LINE = re.compile(r"^\.param (\w+)=(\S+)$")
-_BIAS_ALTER = re.compile(r"^alter n\.xbias\.ndio delvtrand=(\S+)$", re.M)
+_BIAS_ALTER = re.compile(r"^alter n\.xbias\.(\w+) delvtrand=(\S+)$", re.M)
+
+
+def bias_devices() -> list:
+    """The bias cell's transistors (lower case, as ngspice names them below
+    xbias.), from circuits/bias.sp: the devices the ring deck's alter lines
+    must cover, one each. Raises when the cell holds none."""
+    text = (ROOT / "circuits" / "bias.sp").read_text()
+    m = re.search(r"^\.subckt bias\b.*?^\.ends", text, re.M | re.S)
+    if not m:
+        raise BenchError("circuits/bias.sp has no .subckt bias")
+    devs = [ln.split()[0].lower() for ln in m.group(0).splitlines() if ln[:1] in "Nn"]
+    if not devs:
+        raise BenchError("circuits/bias.sp: the bias cell holds no transistor")
+    return devs
 
 
 def deck_params(text: str | None = None) -> dict:
@@ -202,11 +216,13 @@ def _num(name: str, text: str) -> float:
     return float(m.group(1)) * scale[m.group(2).lower()]
 
 
-def set_deck(values: dict, text: str | None = None, bias_dvt: float = 0.0) -> str:
+def set_deck(values: dict, text: str | None = None, bias_dvt: dict | None = None) -> str:
     """The deck with the parameters in VALUES (name -> number or text) set
-    in its block and the bias mirror's delvtrand BIAS_DVT in its alter line;
-    every other line as written. Raises on a name the block does not hold or
-    a number that is not finite."""
+    in its block and the bias mirror's threshold offsets BIAS_DVT ({device
+    below xbias.: V}, each of the bias cell's devices 0 when not given) in
+    its alter lines; every other line as written. Raises on a name the block
+    does not hold, a number that is not finite, a device the bias cell does
+    not hold, or alter lines that are not one for each of its devices."""
     text = DECK_PATH.read_text() if text is None else text
     have = deck_params(text)
     unknown = sorted(set(values) - set(have))
@@ -225,28 +241,41 @@ def set_deck(values: dict, text: str | None = None, bias_dvt: float = 0.0) -> st
             ln = f".param {name}={v}"
         lines.append(ln)
     text = text[:m.start(1)] + "\n".join(lines) + "\n" + text[m.end(1):]
-    if len(_BIAS_ALTER.findall(text)) != 1 or not np.isfinite(bias_dvt):
-        raise BenchError("ring deck: one bias-mirror alter line, a finite offset")
-    return _BIAS_ALTER.sub(f"alter n.xbias.ndio delvtrand={float(bias_dvt):.6g}", text)
+    devs = bias_devices()
+    found = [m.group(1).lower() for m in _BIAS_ALTER.finditer(text)]
+    if sorted(found) != sorted(devs):
+        raise BenchError(f"ring deck: its bias alter lines {found} are not one for each of "
+                         f"the bias cell's devices {devs}")
+    dvt = {} if bias_dvt is None else {str(k).lower(): float(v) for k, v in bias_dvt.items()}
+    unknown = sorted(set(dvt) - set(devs))
+    if unknown:
+        raise BenchError(f"ring deck: the bias cell has no device {unknown}")
+    if not all(np.isfinite(v) for v in dvt.values()):
+        raise BenchError("ring deck: a bias offset that is not finite")
+    return _BIAS_ALTER.sub(lambda m: f"alter n.xbias.{m.group(1)} delvtrand="
+                           f"{dvt.get(m.group(1).lower(), 0.0):.6g}", text)
 
 
-def bias_offset_of(alter: str) -> float:
-    """The bias mirror's delvtrand (V) from ALTER, a draw's .control lines as
-    characterize.alter_for gives them for the bias cell (0 when empty). The
-    ring deck holds one drawn device, xbias.ndio: a line for any other
-    device, or anything but an alter line, raises."""
-    vals = []
+def bias_offset_of(alter: str) -> dict:
+    """The bias mirror's threshold offsets ({device below xbias.: V}) from
+    ALTER, a draw's .control lines as characterize.alter_for gives them for
+    the bias cell ({} when empty). The ring deck holds the bias cell's
+    devices as its only drawn ones: a line for any other device, a device
+    given twice, or anything but an alter line raises."""
+    out = {}
+    devs = set(bias_devices())
     for ln in alter.splitlines():
         s = ln.strip()
         if not s:
             continue
         m = _BIAS_ALTER.match(s)
-        if not m:
-            raise BenchError(f"the ring deck takes the bias mirror's draw only, not {s!r}")
-        vals.append(_num("delvtrand", m.group(1)))
-    if len(vals) > 1:
-        raise BenchError("the bias mirror's draw given twice")
-    return vals[0] if vals else 0.0
+        if not m or m.group(1).lower() not in devs:
+            raise BenchError(f"the ring deck takes the bias cell's draw only, not {s!r}")
+        d = m.group(1).lower()
+        if d in out:
+            raise BenchError(f"the bias cell's draw gives {d} twice")
+        out[d] = _num("delvtrand", m.group(2))
+    return out
 
 
 _ = deck_params()                               # the deck is there and well formed
@@ -264,7 +293,7 @@ def _deck(c: dict, band: int, vctrls, tstop: float, title: str,
     node -> V, names inside the ring, as ring_ic gives them: every point
     started from a running ring instead of the kick), BANDSTEP (the band
     code stepped 0..15 on band_schedule instead of BAND), ALTER (a block
-    record's mismatch draw on the bias mirror xbias.ndio, the lane's path),
+    record's mismatch draw on the bias cell's diode cells, the lane's path),
     the lane's long-net wire loads (lane_wire_loads) and the time step.
     TITLE goes on its first line."""
     vdd = c["vdd"]

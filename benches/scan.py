@@ -27,9 +27,11 @@ fixed seeds 1..SEEDS, each circuit in three steps:
 - the DAC deck: the lane's cpdac and PLL pump (enabled, inputs idle; the
   DAC's reference is a tail on the pump's vbt) on the loop nodes held at
   that window's mean voltages through 10 ohm: codes 0, 32 and 63 each an op
-  relaxed by a 400 ps transient, then every code from 63 down to 0 one op
-  each (each starting from the code before), checked against the three
-  relaxed ones;
+  relaxed by a 400 ps transient, then an op at code 0 and at each bit alone
+  (codes 1, 2, 4, 8, 16, 32): every code's current is code 0's plus its
+  bits' weights (each weight is a set of unit cells of its own into held
+  nodes, so they add), checked against ops at codes 31 (the carry) and 63
+  and against the three relaxed codes, each within 1 nA;
   then the pump's up and dn currents (its err or ref input held on, code
   32). The current into the hold, i = (i(vc_p) - i(vc_n))/2.
 - the placement: from the first point and the gain the pump's up current
@@ -136,11 +138,12 @@ from benches.pdwindow import (IDLE_FROM_UI, IDLE_TO_UI, PRBS7_TRANSITIONS,  # no
 
 UI = ch.UI
 TSTEP = ch.TSTEP
-MAX_STEP_S = 2e-12         # the windows' largest time step: twice the project's 1 ps. A window
-                           # averages the pump's current over 254 bits, and the step's error in
-                           # that mean is far below the reach's margin: the fast seed-2 first
-                           # window gave +799.40 nA at 1 ps and +794.06 nA at 2 ps, 0.0008 UI at
-                           # the branch's ~7 uA/UI (docs/notes/scan-windows.md); it halves the cost
+MAX_STEP_S = 3e-12         # the windows' largest time step: three times the project's 1 ps. A
+                           # window averages the pump's current over 254 bits, and the step's error
+                           # in that mean is far below the reach's margin: the fast seed-2 first
+                           # window gave +799.40 / +794.06 / +787.95 / +785.85 nA at 1 / 2 / 3 / 4
+                           # ps (-11.5 nA at 3 ps, 0.0016 UI at the branch's ~7 uA/UI) for 80.3 /
+                           # 46.3 / 34.7 / 26.3 CPU s (docs/notes/scan-windows.md)
 PRBS7_PERIOD = ch.PRBS7_PERIOD
 CODE_MID, CODE_NEG, CODE_POS = 32, 0, 63
 WINDOW_BITS = 2 * PRBS7_PERIOD   # each phase's window: two PRBS7 periods (each transition
@@ -169,7 +172,10 @@ SEEDS = 4                  # seeds 1..4: the lane's seed and three more
 SCAN_BITS = 1e7            # bits a code of the margin scan (the bathtub's stated count)
 TABLE_STEP_UI = 0.01       # the bathtub's detector table: the branch every 0.01 UI
 VALIDATE_HALF_UI = 0.04    # --validate: the in-place codes' two phases, this far each side
-DAC_OP_TOL_A = 1e-9        # the every-code ops against the three relaxed codes
+DAC_OP_TOL_A = 1e-9        # the codes from the bit weights against the relaxed codes and the
+                           # check codes' own ops
+BIT_CODES = (0, 1, 2, 4, 8, 16, 32)  # the DAC deck's ops that give the bit weights
+CHECK_CODES = (31, 63)     # ops that check the weights' sum: the 31 -> 32 carry and full scale
 DAC_STEP_MAX_LSB = 8.0     # a step between neighbouring codes beyond this many LSB: a
                            # spurious operating point (docs/notes/loop-cpdac-op.md)
 
@@ -532,10 +538,10 @@ def dac_deck(c: dict, vcp: float, vcn: float, draw: dict | None, codes=DAC_CODES
     own ports), the bias cell fed as in the scan deck, the code inputs at
     CMOS levels through 1 kohm; for each of CODES an op and a short
     transient, then i<code> = (i(vc_p) - i(vc_n))/2 into the hold. SWEEP:
-    then every code from 63 down to 0 one op each, each from the code
-    before's solution (o<code>), and at code 32 the pump's err input held on (iup) and its
-    ref input held on (idn). The pump's idle current is in every code's
-    figure alike and drops out of the steps."""
+    then an op at each of BIT_CODES and CHECK_CODES (o<code>), and at code
+    32 the pump's err input held on (iup) and its ref input held on (idn).
+    The pump's idle current is in every code's figure alike and drops out
+    of the steps."""
     vdd = c["vdd"]
     xcp = ch.lane_instance("xcp_pll")
     from benches import pump as pb
@@ -550,8 +556,7 @@ def dac_deck(c: dict, vcp: float, vcn: float, draw: dict | None, codes=DAC_CODES
                  f"let nl = length(vhp#branch) - 1\n"
                  f"let i{code} = (vhp#branch[nl] - vhn#branch[nl])/2\nprint i{code}\n")
     if sweep:
-        # from code 63 (the last relaxed code's state) down, each op one code step
-        for code in range(63, -1, -1):
+        for code in BIT_CODES + CHECK_CODES:
             body += (_code_alters(code, vdd) + "op\n"
                      f"let o{code} = (vhp#branch - vhn#branch)/2\nprint o{code}\n")
         body += _code_alters(CODE_MID, vdd)
@@ -565,7 +570,7 @@ def dac_deck(c: dict, vcp: float, vcn: float, draw: dict | None, codes=DAC_CODES
 
 
 def dac_check(relaxed: dict, ops: dict) -> dict:
-    """The every-code ops OPS ({code: A}, 0..63) checked against the relaxed
+    """The every-code currents OPS ({code: A}, 0..63) checked against the relaxed
     codes RELAXED ({code: A}): each within DAC_OP_TOL_A of its relaxed
     value (else an op found another solution), and every step between
     neighbouring codes within DAC_STEP_MAX_LSB of the mean LSB ((o63 -
@@ -590,10 +595,34 @@ def dac_check(relaxed: dict, ops: dict) -> dict:
     return {"lsb_a": float(lsb), "dnl_lsb": dnl, "inl_lsb": inl}
 
 
+def dac_from_bits(ops: dict) -> dict:
+    """Every code's current {0..63: A} from OPS ({code: A} at BIT_CODES and
+    CHECK_CODES): code 0's plus the weight (its code's current less code
+    0's) of each bit the code sets. The cpdac's weight 2^b is 2^b unit cells
+    of its own and the loop nodes are held, so the cells' currents add; each
+    of CHECK_CODES must equal the sum of its bits' weights within
+    DAC_OP_TOL_A (else they do not add, or an op found another solution).
+    Raises on a missing or non-finite op."""
+    need = BIT_CODES + CHECK_CODES
+    if not isinstance(ops, dict) or any(k not in ops for k in need):
+        raise cm.BenchError(f"scan: the DAC deck gave no current at every code of {need}")
+    if not all(isinstance(ops[k], (int, float)) and np.isfinite(ops[k]) for k in need):
+        raise cm.BenchError("scan: the DAC deck gave a current that is not finite")
+    base = float(ops[0])
+    w = {b: float(ops[1 << b]) - base for b in range(6)}
+    full = {k: base + sum(w[b] for b in range(6) if (k >> b) & 1) for k in range(64)}
+    for k in CHECK_CODES:
+        if abs(full[k] - ops[k]) > DAC_OP_TOL_A:
+            raise cm.BenchError(f"scan: DAC code {k}: its op {ops[k] * 1e9:+.3f} nA against "
+                                f"{full[k] * 1e9:+.3f} nA from the bit weights (they do not add)")
+    return full
+
+
 def dac_currents(c: dict, folder: Path, vcp: float, vcn: float,
                  draw: dict | None) -> tuple[dict, str]:
     """The DAC deck at VCP, VCN (dac_deck with SWEEP): {'dac_a' ({code: A},
-    every code, the ops), 'relaxed_a' (codes 0, 32, 63), 'up_a', 'dn_a' (the
+    every code, from the bit weights: dac_from_bits), 'relaxed_a' (codes 0,
+    32, 63), 'up_a', 'dn_a' (the
     pump's err and ref inputs held on, less code 32's current), 'lin'
     (dac_check), 'drawn' (devices, or None)} and the log."""
     deck = dac_deck(c, vcp, vcn, draw, sweep=True)
@@ -603,7 +632,7 @@ def dac_currents(c: dict, folder: Path, vcp: float, vcn: float,
         n_drawn = ch.check_deck_draw(_dac_lines(c, vcp, vcn), g, DAC_PREFIXES)
     log = cm.run_ngspice(deck, folder, "dac")
     relaxed = {k: cm.meas(log, f"i{k}") for k in DAC_CODES}
-    ops = {k: cm.meas(log, f"o{k}") for k in range(64)}
+    ops = dac_from_bits({k: cm.meas(log, f"o{k}") for k in BIT_CODES + CHECK_CODES})
     lin = dac_check(relaxed, ops)
     up, dn = cm.meas(log, "iup") - ops[CODE_MID], cm.meas(log, "idn") - ops[CODE_MID]
     if not (up > 0 > dn):

@@ -157,35 +157,78 @@
 *   P switches' headroom is tightest at slow (vdd 0.665 V, CML low ~0.32 V);
 *   leakage grows at slow (100 C).
 .subckt cp up_p up_n dn_p dn_n en out_p out_n vbt vbn vdd vss nup=2 ndn=1
-.param rdeg=16k nsn=8 nsp=16 kp=2 ncm=1
+.param rdeg=16k nsn=8 nsp=16 kp=2 ncm=1 rsrc=1k
 * the keeper's output stage only in an uneven pump (the lane's PLL pump, 2:1), so the
 * loop has one keeper; m -> 1e-6 (no device) in an even pump: BSIM-CMG returns NaN at m = 0
 .param mk={(nup == ndn) ? 1e-6 : 1}
+* the uneven pump's dn tail on 1.2 times its weight's resistor (its current ~6 % under half
+* the up current): the lock point 0.025-0.03 UI later, at the centre of the detector's branch
+.param kdn={(nup == ndn) ? 1 : 1.2}
 * ---- enable: vbt = vbd while en = 1, vss while en = 0
 Nen_p enb en vdd vdd pmos_lvt l=20n nfin=1
 Nen_n enb en vss vss nmos_lvt l=20n nfin=1
 Nvbt_pass vbt en vbd vss nmos_lvt l=20n nfin=1
 Nvbt_off vbt enb vss vss nmos_lvt l=20n nfin=1
 * ---- tail bias replica: 10 uA from a vbn tail into a degenerated diode
-Nrep_t rep_p vbn vss vss nmos_lvt l=20n nfin=1
-Nrep_pd rep_p rep_p vdd vdd pmos_lvt l=20n nfin=2
-Nrep_pm vbd rep_p vdd vdd pmos_lvt l=20n nfin=2
-Nrep_d vbd vbd rep_s vss nmos_lvt l=20n nfin=1
-Rrep rep_s vss {rdeg*rscale}
+* four unit cells at each step of the replica, each on its own source resistor
+Nrep_t_c0 rep_p vbn rts_c0 vss nmos_lvt l=20n nfin=1
+Rrep_t_c0 rts_c0 vss {100*rscale}
+Nrep_t_c1 rep_p vbn rts_c1 vss nmos_lvt l=20n nfin=1
+Rrep_t_c1 rts_c1 vss {100*rscale}
+Nrep_t_c2 rep_p vbn rts_c2 vss nmos_lvt l=20n nfin=1
+Rrep_t_c2 rts_c2 vss {100*rscale}
+Nrep_t_c3 rep_p vbn rts_c3 vss nmos_lvt l=20n nfin=1
+Rrep_t_c3 rts_c3 vss {100*rscale}
+Nrep_pd_c0 rep_p rep_p rpd_c0 vdd pmos_lvt l=20n nfin=2
+Rrep_pd_c0 vdd rpd_c0 {2k*rscale}
+Nrep_pd_c1 rep_p rep_p rpd_c1 vdd pmos_lvt l=20n nfin=2
+Rrep_pd_c1 vdd rpd_c1 {2k*rscale}
+Nrep_pd_c2 rep_p rep_p rpd_c2 vdd pmos_lvt l=20n nfin=2
+Rrep_pd_c2 vdd rpd_c2 {2k*rscale}
+Nrep_pd_c3 rep_p rep_p rpd_c3 vdd pmos_lvt l=20n nfin=2
+Rrep_pd_c3 vdd rpd_c3 {2k*rscale}
+Nrep_pm_c0 vbd rep_p rpm_c0 vdd pmos_lvt l=20n nfin=2
+Rrep_pm_c0 vdd rpm_c0 {2k*rscale}
+Nrep_pm_c1 vbd rep_p rpm_c1 vdd pmos_lvt l=20n nfin=2
+Rrep_pm_c1 vdd rpm_c1 {2k*rscale}
+Nrep_pm_c2 vbd rep_p rpm_c2 vdd pmos_lvt l=20n nfin=2
+Rrep_pm_c2 vdd rpm_c2 {2k*rscale}
+Nrep_pm_c3 vbd rep_p rpm_c3 vdd pmos_lvt l=20n nfin=2
+Rrep_pm_c3 vdd rpm_c3 {2k*rscale}
+Nrep_d_c0 vbd vbd rep_s_c0 vss nmos_lvt l=20n nfin=1
+Rrep_c0 rep_s_c0 vss {rdeg*rscale}
+Nrep_d_c1 vbd vbd rep_s_c1 vss nmos_lvt l=20n nfin=1
+Rrep_c1 rep_s_c1 vss {rdeg*rscale}
+Nrep_d_c2 vbd vbd rep_s_c2 vss nmos_lvt l=20n nfin=1
+Rrep_c2 rep_s_c2 vss {rdeg*rscale}
+Nrep_d_c3 vbd vbd rep_s_c3 vss nmos_lvt l=20n nfin=1
+Rrep_c3 rep_s_c3 vss {rdeg*rscale}
 * ---- degenerated NMOS tails and sram steering (on: from an output; dump: from vx)
-Ntail_up sup vbt sup_s vss nmos_lvt l=20n nfin={nup}
-Rtail_up sup_s vss {rdeg/nup*rscale}
+Ntail_up_c0 sup vbt sup_s_c0 vss nmos_lvt l=20n nfin={nup/2}
+Rtail_up_c0 sup_s_c0 vss {2*rdeg/nup*rscale}
+Ntail_up_c1 sup vbt sup_s_c1 vss nmos_lvt l=20n nfin={nup/2}
+Rtail_up_c1 sup_s_c1 vss {2*rdeg/nup*rscale}
 Nsnk_upon out_n up_p sup vss nmos_sram l=20n nfin={nsn*nup}
 Nsnk_updmp vx up_n sup vss nmos_sram l=20n nfin={nsn*nup}
 Ntail_dn sdn vbt sdn_s vss nmos_lvt l=20n nfin={ndn}
-Rtail_dn sdn_s vss {rdeg/ndn*rscale}
+Rtail_dn sdn_s vss {rdeg/ndn*kdn*rscale}
 Nsnk_dnon out_p dn_p sdn vss nmos_sram l=20n nfin={nsn*ndn}
 Nsnk_dndmp vx dn_n sdn vss nmos_sram l=20n nfin={nsn*ndn}
 * ---- PMOS sources at vcmg and slvt steering (on: into an output; dump: into vx)
-Nsrc_up pup vcmg vdd vdd pmos_lvt l=20n nfin={kp*nup}
+Nsrc_up_c0 pup vcmg psu_c0 vdd pmos_lvt l=20n nfin={kp*nup/4}
+Rsrc_up_c0 vdd psu_c0 {4*rsrc/(kp*nup)*rscale}
+Nsrc_up_c1 pup vcmg psu_c1 vdd pmos_lvt l=20n nfin={kp*nup/4}
+Rsrc_up_c1 vdd psu_c1 {4*rsrc/(kp*nup)*rscale}
+Nsrc_up_c2 pup vcmg psu_c2 vdd pmos_lvt l=20n nfin={kp*nup/4}
+Rsrc_up_c2 vdd psu_c2 {4*rsrc/(kp*nup)*rscale}
+Nsrc_up_c3 pup vcmg psu_c3 vdd pmos_lvt l=20n nfin={kp*nup/4}
+Rsrc_up_c3 vdd psu_c3 {4*rsrc/(kp*nup)*rscale}
 Nsup_on out_p up_n pup vdd pmos_slvt l=20n nfin={nsp*nup}
 Nsup_dmp vx up_p pup vdd pmos_slvt l=20n nfin={nsp*nup}
-Nsrc_dn pdn vcmg vdd vdd pmos_lvt l=20n nfin={kp*ndn}
+Nsrc_dn_c0 pdn vcmg psd_c0 vdd pmos_lvt l=20n nfin={kp*ndn/2}
+Rsrc_dn_c0 vdd psd_c0 {2*rsrc/(kp*ndn)*rscale}
+Nsrc_dn_c1 pdn vcmg psd_c1 vdd pmos_lvt l=20n nfin={kp*ndn/2}
+Rsrc_dn_c1 vdd psd_c1 {2*rsrc/(kp*ndn)*rscale}
 Nsdn_on out_n dn_n pdn vdd pmos_slvt l=20n nfin={nsp*ndn}
 Nsdn_dmp vx dn_p pdn vdd pmos_slvt l=20n nfin={nsp*ndn}
 * ---- replica node
@@ -219,7 +262,8 @@ Ncmf_a vcmg ka cmf_t vss nmos_lvt l=20n nfin=2
 Ncmf_b vdd kb cmf_t vss nmos_lvt l=20n nfin=5
 Ncmf_t cmf_t vbn cmf_en vss nmos_lvt l=20n nfin=2
 Ncmf_en cmf_en en vss vss nmos_sram l=20n nfin=8
-Ncm vcmg vcmg vdd vdd pmos_lvt l=20n nfin={ncm}
+Ncm vcmg vcmg pcm vdd pmos_lvt l=20n nfin={ncm}
+Rcm vdd pcm {rsrc/ncm*rscale}
 Ncm_dis vcmg en vdd vdd pmos_lvt l=20n nfin=1
 * ---- keeper, push comparator: klo falls (push) when I(kb) > 1.5 I(ka) (CM low)
 Nklo_d klo_d kb_t klo_t vss nmos_lvt l=20n nfin=2
@@ -261,11 +305,8 @@ Cw_enb enb vss {cwire*wscale}
 Cw_vbt vbt vss {cwire*wscale}
 Cw_vbd vbd vss {cwire*wscale}
 Cw_rep_p rep_p vss {cwire*wscale}
-Cw_rep_s rep_s vss {cwire*wscale}
 Cw_sup sup vss {cwire*wscale}
-Cw_sup_s sup_s vss {cwire*wscale}
 Cw_sdn sdn vss {cwire*wscale}
-Cw_sdn_s sdn_s vss {cwire*wscale}
 Cw_pup pup vss {cwire*wscale}
 Cw_pdn pdn vss {cwire*wscale}
 Cw_vx vx vss {cwire*wscale}

@@ -43,11 +43,10 @@
 *   0.519 UI, gain -0.98 / -1.00 per UI, ck-to-de 5.4 / 4.8 ps.
 * composite: no devices here; wire loads sit in the leaves.
 .subckt hogge_pd d_p d_n ck_p ck_n err_p err_n ref_p ref_n de_p de_n do_p do_n vbn vdd vss
-Xsw vbn vbs vdd vss swbias
-XL1 d_p d_n ck_p ck_n l1_p l1_n vbs vdd vss cml_latch
-XL2 d_p d_n ck_n ck_p l2_p l2_n vbs vdd vss cml_latch
-XL3 l1_p l1_n ck_n ck_p de_p de_n vbs vdd vss cml_latch
-XL4 l2_p l2_n ck_p ck_n do_p do_n vbs vdd vss cml_latch
-Xerr l1_p l1_n l2_p l2_n err_p err_n vbs vdd vss cml_xor
-Xref de_p de_n do_p do_n ref_p ref_n vbs vdd vss cml_xor
+XL1 d_p d_n ck_p ck_n l1_p l1_n vbn vdd vss cml_latch
+XL2 d_p d_n ck_n ck_p l2_p l2_n vbn vdd vss cml_latch
+XL3 l1_p l1_n ck_n ck_p de_p de_n vbn vdd vss cml_latch
+XL4 l2_p l2_n ck_p ck_n do_p do_n vbn vdd vss cml_latch
+Xerr l1_p l1_n l2_p l2_n err_p err_n vbn vdd vss cml_xor
+Xref de_p de_n do_p do_n ref_p ref_n vbn vdd vss cml_xor
 .ends hogge_pd

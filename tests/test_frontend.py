@@ -250,7 +250,7 @@ def test_prefixes_cover_the_same_devices_as_the_lane():
     assert set(lane) == set(ours)
     assert all(sorted(lane[k]) == sorted(ours[k]) for k in ours)
     for must in ("xctle.nin_p", "xctle.ntail", "xctle.nsh_p", "xdac.nsk_t1_p", "xla.xs1.nin_p",
-                 "xbias.ndio", "xpd.xl1.ntrk_p", "xpd.xl2.nhld_n"):
+                 "xbias.ndio_c00", "xbias.ndio_c10", "xpd.xl1.ntrk_p", "xpd.xl2.nhld_n"):
         assert must in ours
 
 

@@ -181,7 +181,7 @@ def test_lock_residual_known_and_refused():
 
 def test_loop_groups_hold_the_lane_paths():
     g = pb.loop_groups(leaf_netlist_text(), {"pll": (2, 1), "fll": (4, 4)})
-    assert "xcp_pll.ntail_up" in g and "xcp_fll.ntail_dn" in g
+    assert "xcp_pll.ntail_up_c0" in g and "xcp_fll.ntail_dn" in g
     assert any(k.startswith("xcpdac.") for k in g) and any(k.startswith("xbias.") for k in g)
     sub = pb.subset({k: 0.0 for k in g}, ("xcp_fll.",))
     assert sub and all(k.startswith("xcp_fll.") for k in sub)
@@ -202,10 +202,10 @@ def test_pump_deck_carries_the_lane_instance_and_draws():
     d = {k: 0.01 for k in g if k.startswith("xcp_pll.")}
     deck = pb.pump_deck(c, "pll", (2, 1), VCT, pb.STATES, d, g)
     assert "\nxcp_pll up_p up_n dn_p dn_n en vc_p vc_n vbt vbn vdd 0 cp nup=2 ndn=1" in deck
-    assert "alter n.xcp_pll.ntail_up delvtrand=0.01" in deck
+    assert "alter n.xcp_pll.ntail_up_c0 delvtrand=0.01" in deck
     assert deck.count("\nop\n") == len(pb.STATES) * len(VCT)
     assert deck.count("\nreset\n") == len(pb.STATES) * len(VCT)
-    assert deck.count("alter n.xcp_pll.ntail_up delvtrand=0.01") == 1 + len(pb.STATES) * len(VCT)
+    assert deck.count("alter n.xcp_pll.ntail_up_c0 delvtrand=0.01") == 1 + len(pb.STATES) * len(VCT)
     with pytest.raises(BenchError):
         pb.pump_deck(c, "pll", (2, 1), VCT, pb.STATES, d, None)
     assert (ROOT / "circuits" / "cp.sp").exists()
@@ -261,9 +261,9 @@ def test_lock_offsets_refuses_no_seed_or_no_pump_draw(monkeypatch):
     called = []
     monkeypatch.setattr(pb, "lock_points", lambda *a, **k: called.append(a) or {})
     with pytest.raises(cm.BenchError, match="no seeds"):
-        pb.lock_offsets(c, Path("/nonexistent"), [], {"xcp_pll.nsrc_up": 0.01})
+        pb.lock_offsets(c, Path("/nonexistent"), [], {"xcp_pll.nsrc_up_c0": 0.01})
     with pytest.raises(cm.BenchError, match="no PLL pump device"):
-        pb.lock_offsets(c, Path("/nonexistent"), [0, 1], {"xbias.ndio": 0.01})
+        pb.lock_offsets(c, Path("/nonexistent"), [0, 1], {"xbias.ndio_c00": 0.01})
     assert not called
 
 
@@ -321,7 +321,7 @@ def test_lock_offsets_runs_the_lane_and_every_seed_as_copies(monkeypatch):
     c = cm.corner("tt")
     weights = pb.read_lane_weights()
     groups = pb.loop_groups(cm.leaf_netlist_text(), weights)
-    lane = {"xcp_pll.nsrc_up": 0.01, "xbias.ndio": -0.004, "xcp_fll.ntail_up": 0.02}
+    lane = {"xcp_pll.nsrc_up_c0": 0.01, "xbias.ndio_c00": -0.004, "xcp_fll.ntail_up_c0": 0.02}
     seen = []
 
     def fake(c_, folder, copies, cp_params="", **kw):
@@ -330,13 +330,13 @@ def test_lock_offsets_runs_the_lane_and_every_seed_as_copies(monkeypatch):
                 "cpu_s": 1.0, "runs": 2}
     monkeypatch.setattr(pb, "lock_points", fake)
     out = pb.lock_offsets(c, Path("/nonexistent"), [3, 1], lane,
-                          lane_pll_drawn={"xcp_pll.nsrc_up": 0.01, "xbias.ndio": -0.004})
+                          lane_pll_drawn={"xcp_pll.nsrc_up_c0": 0.01, "xbias.ndio_c00": -0.004})
     assert set(out) == {"lane_ui", "seeds_ui"}
     assert out["lane_ui"] == 0.0 and out["seeds_ui"] == {3: pytest.approx(0.1), 1: pytest.approx(0.2)}
     assert list(seen[0]) == ["lane", 3, 1]
     assert seen[0]["lane"] == lane
     assert seen[0][3] == pb.loop_draws(c, 3, groups)
-    for bad in ({"xcp_pll.nsrc_up": 0.02, "xbias.ndio": -0.004}, {"xcp_pll.nsrc_up": 0.01}):
+    for bad in ({"xcp_pll.nsrc_up_c0": 0.02, "xbias.ndio_c00": -0.004}, {"xcp_pll.nsrc_up_c0": 0.01}):
         with pytest.raises(BenchError):
             pb.lock_offsets(c, Path("/nonexistent"), [0], lane, lane_pll_drawn=bad)
 
@@ -344,23 +344,23 @@ def test_lock_offsets_runs_the_lane_and_every_seed_as_copies(monkeypatch):
 def test_copies_deck_prefixes_and_widths():
     c = cm.corner("tt")
     g = pb.loop_groups(leaf_netlist_text(), {"pll": (2, 1), "fll": (4, 4)})
-    dr = {"xcp_pll.nsrc_up": 0.012, "xbias.ndio": 0.01, "xcp_fll.ntail_up": 0.03}
-    deck, t_from, t_to = pb.copies_deck(c, (2, 1), [None, dr], 0.25, g, cp_params="kp=5 ncm=4")
+    dr = {"xcp_pll.nsrc_up_c0": 0.012, "xbias.ndio_c00": 0.01, "xcp_fll.ntail_up_c0": 0.03}
+    deck, t_from, t_to = pb.copies_deck(c, (2, 1), [None, dr], 0.25, g, cp_params="kp=4 ncm=2")
     per = 2 * pb.UI
     assert (t_to - t_from) / per == pytest.approx(round((t_to - t_from) / per))
     assert f"{0.75 * pb.UI - 15e-12:g} {per:g})" in deck and f"{pb.UI - 15e-12:g} {per:g})" in deck
-    assert "\n.param rdeg=16k nsn=8 nsp=8 kp=5 ncm=4\n" in deck                 # cp's own, rewritten
+    assert "\n.param rdeg=16k nsn=8 nsp=16 kp=4 ncm=2 rsrc=1k\n" in deck                 # cp's own, rewritten
     assert "cp nup=2 ndn=1\n" in deck
-    assert "alter n.xk01.xcp_pll.nsrc_up delvtrand=0.012" in deck
-    assert "alter n.xk01.xbias.ndio delvtrand=0.01" in deck
-    assert "print @n.xk01.xcp_pll.nsrc_up[delvtrand]" in deck
+    assert "alter n.xk01.xcp_pll.nsrc_up_c0 delvtrand=0.012" in deck
+    assert "alter n.xk01.xbias.ndio_c00 delvtrand=0.01" in deck
+    assert "print @n.xk01.xcp_pll.nsrc_up_c0[delvtrand]" in deck
     assert "xk00." not in deck.split(".control")[1].split("tran")[0]     # the nominal: no alter
     assert "ntail_up" not in deck.split(".control")[1]                   # the FLL pump is not here
     assert deck.count(" vddb lockcopy\n") == 2 and "meas tran iavg_k01 avg isrv_k01" in deck
     with pytest.raises(BenchError):
         pb.copies_deck(c, (2, 1), [], 0.25, g)
     with pytest.raises(BenchError):
-        pb.copies_deck(c, (2, 1), [{"xcp_fll.ntail_up": 0.01}], 0.25, g)
+        pb.copies_deck(c, (2, 1), [{"xcp_fll.ntail_up_c0": 0.01}], 0.25, g)
 
 
 def test_parse_copies_missing_and_garbled():
@@ -398,7 +398,7 @@ def test_lock_points_reads_back_every_copy(monkeypatch, tmp_path):
             return "\n".join(out) + "\nUSLOCK_DONE\n", 2.0
         return fake
     monkeypatch.setattr(pb.cm, "run_ngspice_cpu", fake_factory())
-    copies = {"nominal": None, "a": {"xcp_pll.nsrc_up": 0.012}, "b": {"xcp_pll.ntail_dn": -0.01}}
+    copies = {"nominal": None, "a": {"xcp_pll.nsrc_up_c0": 0.012}, "b": {"xcp_pll.ntail_dn": -0.01}}
     r = pb.lock_points(c, tmp_path, copies, per_deck=2)
     assert r["runs"] == 4 and r["cpu_s"] == pytest.approx(8.0)
     # decks of two: nominal k00, a k01 | b k00
@@ -416,16 +416,16 @@ def test_lock_points_reads_back_every_copy(monkeypatch, tmp_path):
 
 
 def test_sensitivity_groups_rss_and_refused():
-    sh = {"xcp_pll.nsrc_up": 0.03, "xcp_pll.nsrc_dn": -0.04, "xcp_pll.ntail_up": 0.01,
-          "xcp_pll.nsup_on": 0.002, "xbias.ndio": -0.001, "xcp_pll.ncmf_a": 0.0005,
+    sh = {"xcp_pll.nsrc_up_c0": 0.03, "xcp_pll.nsrc_dn_c0": -0.04, "xcp_pll.ntail_up_c0": 0.01,
+          "xcp_pll.nsup_on": 0.002, "xbias.ndio_c00": -0.001, "xcp_pll.ncmf_a": 0.0005,
           "xcp_pll.nklo_d": 0.0}
     g = pb.sensitivity_groups(sh)
     assert g["P sources"][0] == pytest.approx(0.05)
-    assert [d for d, _ in g["P sources"][1]] == ["xcp_pll.nsrc_dn", "xcp_pll.nsrc_up"]
+    assert [d for d, _ in g["P sources"][1]] == ["xcp_pll.nsrc_dn_c0", "xcp_pll.nsrc_up_c0"]
     assert g["NMOS tails"][0] == pytest.approx(0.01) and g["switches"][0] == pytest.approx(0.002)
     assert g["bias cell"][0] == pytest.approx(0.001)
     assert g["CMFB and CM sense"][0] == pytest.approx(0.0005) and g["keeper"][0] == 0.0
-    for bad in ({}, {"xcp_fll.nsrc_up": 0.01}, {"xcp_pll.zzz": 0.01}, {"xcp_pll.nsrc_up": math.nan}):
+    for bad in ({}, {"xcp_fll.nsrc_up": 0.01}, {"xcp_pll.zzz": 0.01}, {"xcp_pll.nsrc_up_c0": math.nan}):
         with pytest.raises(BenchError):
             pb.sensitivity_groups(bad)
     assert pb.sensitivity_group("xcp_pll.nrep_d") == "tail bias replica"
@@ -457,7 +457,8 @@ def test_reduce_pump_plan_reads_up_and_dn_at_zero():
 
 
 def test_source_op_reads_each_device_and_refuses_a_missing_value(monkeypatch):
-    """source_op: Vsd of the P sources from vdd less their drain nodes, BSIM-CMG's
+    """source_op: Vsd of the P sources' first cells from their source nodes less their
+    drain nodes, BSIM-CMG's
     values as printed (magnitudes); a missing value fails."""
     c = cm.corner("tt")
     inst = pb.INSTANCE["pll"]
@@ -469,21 +470,23 @@ def test_source_op_reads_each_device_and_refuses_a_missing_value(monkeypatch):
                 if (d, q) != drop:
                     out.append(f"@n.{inst}.{d}[{q}] = {val:e}")
         out += [f"v({inst}.vcmg) = 0.338", f"v({inst}.pup) = 0.556", f"v({inst}.pdn) = 0.5",
-                f"v({inst}.sup) = 0.27", f"v({inst}.sup_s) = 0.12"]
+                f"v({inst}.sup) = 0.27", f"v({inst}.sup_s_c0) = 0.12",
+                f"v({inst}.psu_c0) = 0.696", f"v({inst}.psd_c0) = 0.692"]
         return "\n".join(out) + "\n"
     decks = []
     monkeypatch.setattr(pb, "run_with_retry", lambda deck, folder, name: (decks.append(deck) or fake_log(), None))
-    r = pb.source_op(c, Path("/nonexistent"), "kp=5 ncm=4")
-    assert r["nsrc_up"]["vds"] == pytest.approx(0.7 - 0.556)
-    assert r["nsrc_dn"]["vds"] == pytest.approx(0.7 - 0.5)
-    assert r["ntail_up"]["vds"] == pytest.approx(0.15)
+    r = pb.source_op(c, Path("/nonexistent"), "kp=4 ncm=2")
+    assert r["nsrc_up_c0"]["vds"] == pytest.approx(0.696 - 0.556)
+    assert r["nsrc_dn_c0"]["vds"] == pytest.approx(0.692 - 0.5)
+    assert r["ntail_up_c0"]["vds"] == pytest.approx(0.15)
     assert r["nsup_on"]["vds"] == pytest.approx(0.556 - 0.34)
-    assert r["nsrc_up"]["ids"] == pytest.approx(1.6e-5) and r["nsrc_up"]["gm"] / r["nsrc_up"]["gds"] == pytest.approx(4.0)
+    assert r["nsrc_up_c0"]["ids"] == pytest.approx(1.6e-5)
+    assert r["nsrc_up_c0"]["gm"] / r["nsrc_up_c0"]["gds"] == pytest.approx(4.0)
     assert r["vcmg_v"] == pytest.approx(0.338) and r["cm_v"] == pytest.approx(0.34)
-    assert "\n.param rdeg=16k nsn=8 nsp=8 kp=5 ncm=4\n" in decks[0]
-    assert f"print @n.{inst}.nsrc_up[vdssat]" in decks[0]
+    assert "\n.param rdeg=16k nsn=8 nsp=16 kp=4 ncm=2 rsrc=1k\n" in decks[0]
+    assert f"print @n.{inst}.nsrc_up_c0[vdssat]" in decks[0]
     monkeypatch.setattr(pb, "run_with_retry",
-                        lambda deck, folder, name: (fake_log(drop=("nsrc_dn", "vdssat")), None))
+                        lambda deck, folder, name: (fake_log(drop=("nsrc_dn_c0", "vdssat")), None))
     with pytest.raises(BenchError):
         pb.source_op(c, Path("/nonexistent"))
 
@@ -492,8 +495,8 @@ def test_cp_variant_rewrites_cp_own_params_only():
     text = (".subckt cpdac a b\n.param kp=7\n.ends cpdac\n"
             ".subckt cp a b nup=2 ndn=1\n.param rdeg=16k nsn=8 nsp=8 kp=2 ncm=2\nNcm a a b b p nfin={ncm}\n"
             ".ends cp\n.param kp=9\n")
-    got = pb.cp_variant(text, "kp=5 ncm=4")
-    assert ".param rdeg=16k nsn=8 nsp=8 kp=5 ncm=4\n" in got
+    got = pb.cp_variant(text, "kp=4 ncm=2")
+    assert ".param rdeg=16k nsn=8 nsp=8 kp=4 ncm=2\n" in got
     assert ".subckt cpdac a b\n.param kp=7\n" in got and got.endswith(".param kp=9\n")
     assert pb.cp_variant(text, "") == text
     for bad in ("kp=5 nsx=1", "kp", "kp=5;ncm=4"):
@@ -501,5 +504,10 @@ def test_cp_variant_rewrites_cp_own_params_only():
             pb.cp_variant(text, bad)
     with pytest.raises(BenchError):
         pb.cp_variant(".subckt cpdac a\n.ends\n", "kp=5")
+    # the unit cells need whole fins: kp even, ncm whole, both at least their least
+    for bad in ("kp=3", "kp=5", "kp=0", "kp=2.5", "ncm=0", "ncm=1.5", "kp=abc"):
+        with pytest.raises(BenchError):
+            pb.cp_variant(text, bad)
+    assert "kp=6 ncm=3" in pb.cp_variant(text, "kp=6 ncm=3")
     # the committed cp holds both
     assert "kp=2 ncm=2" in pb.cp_variant(leaf_netlist_text(), "kp=2 ncm=2")

@@ -82,11 +82,15 @@ def test_deck_params_garbled_raise():
 
 def test_set_deck_sets_only_what_it_is_given():
     text = ring.DECK_PATH.read_text()
-    out = ring.set_deck({"band": 12, "vctrl1": -0.125, "cwi": "1f"}, text, bias_dvt=0.0144)
+    out = ring.set_deck({"band": 12, "vctrl1": -0.125, "cwi": "1f"}, text,
+                        bias_dvt={"ndio_c03": 0.0144, "ndio_c10": -0.002})
     p = ring.deck_params(out)
     assert p["band"] == "12" and float(p["vctrl1"]) == -0.125 and p["cwi"] == "1f"
     assert p["vctrl0"] == "0" and p["tstop"] == ring.deck_params(text)["tstop"]
-    assert "alter n.xbias.ndio delvtrand=0.0144" in out
+    assert "alter n.xbias.ndio_c03 delvtrand=0.0144" in out
+    assert "alter n.xbias.ndio_c10 delvtrand=-0.002" in out
+    assert "alter n.xbias.ndio_c00 delvtrand=0\n" in out          # not given: nominal
+    assert len(re.findall(r"^alter n\.xbias\.", out, re.M)) == len(ring.bias_devices()) == 11
     # outside the block and the alter line nothing moves
     strip = re.compile(r"^\.param \w+=\S+$|^alter n\.xbias.*$", re.M)
     assert strip.sub("", out) == strip.sub("", text)
@@ -94,19 +98,28 @@ def test_set_deck_sets_only_what_it_is_given():
         ring.set_deck({"bnad": 3}, text)
     with pytest.raises(BenchError):
         ring.set_deck({"vctrl0": float("nan")}, text)
+    with pytest.raises(BenchError):
+        ring.set_deck({}, text, bias_dvt={"ndio": 0.01})              # not a device of the cell
+    with pytest.raises(BenchError):
+        ring.set_deck({}, text, bias_dvt={"ndio_c01": float("inf")})
+    with pytest.raises(BenchError):                                   # a cell's line missing
+        ring.set_deck({}, text.replace("alter n.xbias.ndio_c07 delvtrand=0\n", ""))
 
 
 def test_bias_offset_of_the_draw():
-    assert ring.bias_offset_of("") == 0.0
-    assert ring.bias_offset_of("alter n.xbias.ndio delvtrand=0.0144\n") == pytest.approx(0.0144)
-    assert ring.bias_offset_of("alter n.xbias.ndio delvtrand=-3m\n") == pytest.approx(-0.003)
+    assert ring.bias_offset_of("") == {}
+    got = ring.bias_offset_of("alter n.xbias.ndio_c00 delvtrand=0.0144\n"
+                              "alter n.xbias.ndio_c05 delvtrand=-3m\n")
+    assert got == {"ndio_c00": pytest.approx(0.0144), "ndio_c05": pytest.approx(-0.003)}
     with pytest.raises(BenchError):
         ring.bias_offset_of("alter n.xpd.xl1.ntrk_p delvtrand=0.01\n")   # another device
     with pytest.raises(BenchError):
-        ring.bias_offset_of("alter n.xbias.ndio delvtrand=0.01\n"
-                            "alter n.xbias.ndio delvtrand=0.02\n")      # twice
+        ring.bias_offset_of("alter n.xbias.ndio delvtrand=0.01\n")       # not a cell of it
     with pytest.raises(BenchError):
-        ring.bias_offset_of("alter n.xbias.ndio delvtrand=abc\n")
+        ring.bias_offset_of("alter n.xbias.ndio_c01 delvtrand=0.01\n"
+                            "alter n.xbias.ndio_c01 delvtrand=0.02\n")   # twice
+    with pytest.raises(BenchError):
+        ring.bias_offset_of("alter n.xbias.ndio_c01 delvtrand=abc\n")
 
 
 # ------------------------------------------------------------- what the command's decks hold
@@ -119,7 +132,7 @@ def test_deck_points_and_kick():
     assert (float(p["vcm0"]), float(p["vcm1"])) == (0.34, 0.36)
     assert float(p["vm"]) == 0.51 and float(p["tstop"]) == 2.4e-9
     assert p["ic_s0_p"] == "{vm+0.01}"                                   # the kick
-    assert "alter n.xbias.ndio delvtrand=0\n" in d
+    assert "alter n.xbias.ndio_c00 delvtrand=0\n" in d and "alter n.xbias.ndio_c10 delvtrand=0\n" in d
 
 
 def test_deck_state_start_operating_point_and_band_steps():

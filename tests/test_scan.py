@@ -663,6 +663,36 @@ def test_code_zeros_raises(dac, codes):
         scan.code_zeros([0.1, 0.5, 0.9], [1e-6, 0.0, -1e-6], dac, codes)
 
 
+# ------------------------------------------------------------------ dac_from_bits
+def test_dac_from_bits_known_codes():
+    # bit weights 85 nA x 2^b, bit 3 one LSB heavy; code 0 at -2.7 uA
+    w = {b: 85e-9 * (1 << b) + (85e-9 if b == 3 else 0.0) for b in range(6)}
+    ops = {0: -2.7e-6, **{1 << b: -2.7e-6 + w[b] for b in range(6)}}
+    ops[31] = -2.7e-6 + sum(w[b] for b in range(5))
+    ops[63] = -2.7e-6 + sum(w.values())
+    got = scan.dac_from_bits(ops)
+    assert sorted(got) == list(range(64))
+    assert got[0] == pytest.approx(-2.7e-6)
+    assert got[7] == pytest.approx(-2.7e-6 + 7 * 85e-9)           # bit 3 not set
+    assert got[8] == pytest.approx(-2.7e-6 + 9 * 85e-9)           # bit 3 alone: one LSB heavy
+    assert got[45] == pytest.approx(-2.7e-6 + 46 * 85e-9)         # 32 + 8 + 4 + 1
+    assert got[63] == pytest.approx(ops[63]) and got[32] == pytest.approx(ops[32])
+
+
+def test_dac_from_bits_refuses_weights_that_do_not_add_or_a_missing_op():
+    ops = {k: -2.7e-6 + 85e-9 * k for k in (0, 1, 2, 4, 8, 16, 32, 31, 63)}
+    scan.dac_from_bits(ops)
+    for k in (31, 63):                                   # a check code 2 nA off the sum
+        with pytest.raises(BenchError):
+            scan.dac_from_bits({**ops, k: ops[k] + 2e-9})
+    with pytest.raises(BenchError):
+        scan.dac_from_bits({k: v for k, v in ops.items() if k != 16})
+    with pytest.raises(BenchError):
+        scan.dac_from_bits({**ops, 4: math.nan})
+    with pytest.raises(BenchError):
+        scan.dac_from_bits(None)
+
+
 # ------------------------------------------------------------------ dac_check
 def _ops(lsb=85e-9, off=-2.7e-6):
     return {k: off + k * lsb for k in range(64)}
@@ -792,20 +822,22 @@ def test_dac_deck_sweep_every_code_and_the_pumps_states():
     lines = deck.splitlines()
     prints = [ln for ln in lines if ln.startswith("print ")]
     assert prints == (["print i0", "print i32", "print i63"]
-                      + [f"print o{k}" for k in range(63, -1, -1)] + ["print iup", "print idn"])
-    assert deck.count("\ntran ") == 3 and deck.count("\nop\n") == 66
+                      + [f"print o{k}" for k in (0, 1, 2, 4, 8, 16, 32, 31, 63)]
+                      + ["print iup", "print idn"])
+    assert deck.count("\ntran ") == 3 and deck.count("\nop\n") == 11
     vdd = c["vdd"]
-    # each op after its code's six drivers; no reset between them (each from the code before)
+    # each op after its code's six drivers; no reset between them
     body = deck.split("print i63")[1]
     assert "reset" not in body
-    for k in (5, 40, 0):
-        blk = body.split(f"print o{k + 1}\n")[1].split(f"print o{k}\n")[0]
+    seq = ["print i63"] + [f"print o{k}" for k in (0, 1, 2, 4, 8, 16, 32, 31, 63)]
+    for prev, k in zip(seq, (0, 1, 2, 4, 8, 16, 32, 31, 63)):
+        blk = deck.split(prev + "\n")[1].split(f"print o{k}\n")[0]
         seen = {int(ln.split()[1][3:]): float(ln.split("=")[1]) for ln in blk.splitlines()
                 if ln.startswith("alter vcs")}
         assert seen == {b: (vdd if (k >> b) & 1 else 0.0) for b in range(6)}, k
     # up: the err pair's + input high and - input low, back after; dn: the ref pair's
     xcp = ch.lane_instance("xcp_pll")
-    up_blk = body.split("print o0\n")[1].split("print iup")[0]
+    up_blk = body.split("print o63\n")[1].split("print iup")[0]
     assert f"alter vin_{xcp[1]} dc = {vdd:g}" in up_blk
     assert f"alter vin_{xcp[2]} dc = {vdd - 0.35:g}" in up_blk
     dn_blk = body.split("print iup")[1].split("print idn")[0]

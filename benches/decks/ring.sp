@@ -51,8 +51,9 @@
 *   oponly      1: the operating point only (the rest level), no transient
 *   cwi, cwq, cwvbn  the long nets' wire loads, as circuits/lane.sp gives
 *               xring and xbias (docs/floorplan.md; times wscale in the cells)
-*   and, in .control, the bias mirror's threshold offset (delvtrand of
-*   xbias.ndio, V: a block record's mismatch draw; 0 is nominal).
+*   and, in .control, the bias mirror's threshold offsets (delvtrand of
+*   each of the bias cell's eleven diode cells xbias.ndio_c00..c10, V: a
+*   block record's mismatch draw; 0 is nominal).
 *
 * Bench circuit: the ring with its own supply Vsup (no source shares a
 * net's name: ngspice 45 crashes on .ic when one does); the bias cell fed
@@ -203,8 +204,18 @@ Cw_q_n q_n 0 {cwire*wscale}
 + v(xring.xs3.va_p)={ic_xs3_va_p} v(xring.xs3.va_n)={ic_xs3_va_n} v(xring.xs3.vb_p)={ic_xs3_vb_p} v(xring.xs3.vb_n)={ic_xs3_vb_n}
 
 .control
-* the bias mirror's threshold offset (V), before every analysis
-alter n.xbias.ndio delvtrand=0
+* the bias mirror's threshold offsets (V), one a diode cell, before every analysis
+alter n.xbias.ndio_c00 delvtrand=0
+alter n.xbias.ndio_c01 delvtrand=0
+alter n.xbias.ndio_c02 delvtrand=0
+alter n.xbias.ndio_c03 delvtrand=0
+alter n.xbias.ndio_c04 delvtrand=0
+alter n.xbias.ndio_c05 delvtrand=0
+alter n.xbias.ndio_c06 delvtrand=0
+alter n.xbias.ndio_c07 delvtrand=0
+alter n.xbias.ndio_c08 delvtrand=0
+alter n.xbias.ndio_c09 delvtrand=0
+alter n.xbias.ndio_c10 delvtrand=0
 set wr_singlescale
 set wr_vecnames
 if oponly eq 1
