@@ -5,10 +5,13 @@
 * current is steered either into the loop nodes or into the replica node vx,
 * never left on an output.
 *
-*   up: Nsrc_up (PMOS, gate vcmg) -> pup -+- Nsup_on  (slvt, gate up_n) --> out_p
-*                                         +- Nsup_dmp (slvt, gate up_p) --> vx
-*       out_n -- Nsnk_upon  (sram, gate up_p) -+- sup - Ntail_up (vbt) - Rtail_up - vss
-*       vx    -- Nsnk_updmp (sram, gate up_n) -+
+*   up: Nsrc_up_c0..c3 (PMOS unit cells, gate vcmg, each on Rsrc_up_cK to vdd)
+*         -> pup -+- Nsup_on  (slvt, gate up_n) --> out_p
+*                 +- Nsup_dmp (slvt, gate up_p) --> vx
+*       out_n -- Nsnk_upon  (sram, gate up_p) -+- sup - Ntail_up_c0/c1 (vbt, unit
+*       vx    -- Nsnk_updmp (sram, gate up_n) -+        cells, each on Rtail_up_cK) - vss
+*   dn: two P cells Nsrc_dn_c0/c1, one tail Ntail_dn on Rtail_dn (kdn times its
+*       weight's resistor in the uneven pump)
 *   dn: the same with out_p and out_n swapped (PMOS into out_n, NMOS from out_p)
 *   vx: replica node, Rx_t / Rx_b at ~vdd/2; both polarities dump into it,
 *       so it carries only their difference
@@ -17,10 +20,10 @@
 *     into cms; Nfol_r follows vref = vdd/2 into fr (the same shift)
 *   first stage (always on): Ncma_s (cms) / Ncma_r (fr), loads vdd-Rk_1-k_t-Rk_2-k
 *     (taps at 2/3 of the drop) on both sides: ka, ka_t, kb, kb_t
-*   main CMFB (en): Ncmf_a (ka, 4 fins) / Ncmf_b (kb, 3 fins) into the diode
-*     Ncm = vcmg, the gate of the pulsed PMOS sources: while the pump pulses,
-*     the pulses' P and N charges balance with the CM near the centre of the
-*     keeper's window (the pair's 4:3 ratio sets where, see sizes)
+*   main CMFB (en): Ncmf_a (ka, 2 fins) / Ncmf_b (kb, 5 fins) into the diode
+*     Ncm (on Rcm) = vcmg, the gate of the pulsed PMOS sources: while the
+*     pump pulses, the pulses' P and N charges balance with the CM near the
+*     centre of the keeper's window (the pair's 2:5 ratio sets where)
 *   keeper (always on, en or not; only in an uneven pump, nup != ndn: the
 *     lane's PLL pump, so the loop has one): Nklo_* compares ka with kb_t:
 *     CM low enough that I(kb) > 1.5 I(ka) -> klo falls -> Nkup_p/n push
@@ -37,12 +40,18 @@
 *   CMOS (vdd / 0). en: CMOS, 1 = pump, 0 = hold.
 * parameters: nup, ndn = tail fins (units of ~8 uA at tt) of the up and dn
 *   currents. PLL pump nup=2 ndn=1 (err weighted twice ref); FLL pump
-*   nup=4 ndn=4 (circuits/lane.sp). An uneven pump (nup != ndn) carries the
+*   nup=4 ndn=4 (circuits/lane.sp). nup even: the up tail is two cells of
+*   nup/2 fins; kp even: the P sources are four up cells of kp*nup/4 fins
+*   and two dn cells of kp*ndn/2 fins (benches/pump.py cp_variant refuses
+*   others). An uneven pump (nup != ndn) carries the
 *   common-mode keeper's output stage, an even one does not (one keeper a
-*   loop, see below). Inside: kp = fins of Nsrc_up/Nsrc_dn per tail fin (2)
-*   and ncm = fins of the CMFB diode Ncm (2), a .param (the lane sets only
-*   the weights; benches/pump.py --cp-params rewrites them in its own decks,
-*   e.g. 'kp=5 ncm=4', the density before; see sizes).
+*   loop, see below). Inside, a .param (the lane sets only the weights;
+*   benches/pump.py --cp-params rewrites them in its own decks, e.g.
+*   'kp=4 ncm=2'; see sizes): kp = P-source fins per tail fin (2), ncm =
+*   fins of the CMFB diode Ncm (1), nsp = P-switch fins per tail fin (16),
+*   nsn = N-switch fins per tail fin (8), rsrc = a P cell's source resistor
+*   for one fin (1k), rdeg = a tail fin's resistor (16k); and kdn, the dn
+*   tail's resistor over its weight's: 1.2 in an uneven pump, 1 in an even.
 * function: i = (i(out_p) - i(out_n))/2 into the floating filter is
 *   Iup*d_up - Idn*d_dn (d = duty of up, dn); up sources Iup into out_p and
 *   sinks it from out_n, so a pulse moves vctrl and not the CM (what P and N
@@ -96,21 +105,36 @@
 *   fast (on the kp = 5 cp too): its window lies beyond the +-30 mV over which
 *   hold_cm looks for the hold state (the keeper pulls ~0.55 uA at all of them).
 * sizes:
-*   Ntail_x nmos_lvt nfin=n on vbt with Rtail = rdeg/n (16k/n, ~0.13 V at
-*     the unit): a replica (Nrep_d + Rrep, fed 10 uA from vbn through the
-*     PMOS mirror Nrep_pd/Nrep_pm) sets vbt, so the tail runs at the
-*     replica's density; the resistor (no mismatch) cuts a tail's current
-*     error from a 12 mV threshold offset from 10.2 % (plain vbn tail) to
-*     4.3 % (sensitivity run, tt); the enable acts on vbt, not in series
-*     with the tail, so the resistor gets that headroom.
+*   Tails nmos_lvt on vbt with rdeg a fin (16k, ~0.13 V at the unit): up
+*     two cells of nup/2 fins on 2 rdeg/nup each, dn one device of ndn fins
+*     on kdn rdeg/ndn. A replica (Nrep_d + Rrep, fed 10 uA from vbn
+*     through the PMOS mirror Nrep_pd/Nrep_pm) sets vbt, so the tails run at
+*     the replica's density. (Four unit cells a step of the replica were
+*     tried, attempt 3 of docs/notes/scan-reach-attempts.md: their part of
+*     the lock point is 0.0005 UI a sigma, and their 28 small-resistor
+*     nodes made every deck with a pump 30 % slower.) The tail's
+*     resistor (no mismatch) cuts its current error from a 12 mV threshold
+*     offset from 10.2 % (plain vbn tail) to 4.3 % (sensitivity run, tt);
+*     the enable acts on vbt, not in series with the tail, so the resistor
+*     gets that headroom. kdn = 1.2 in the uneven pump: the dn current runs
+*     under half the up current (-10 % at the pump bench's DC point; ~-6 %
+*     in pulses), which moves the lock point (code 32's zero in the margin
+*     scan) 0.028 / 0.024 / 0.028 UI later at tt / slow / fast, to about
+*     0.506 / 0.491 / 0.506 UI, the centre of the detector's branch (~0.09
+*     to 0.92 UI): both end codes' zeros then stay on it
+*     (docs/notes/scan-reach-attempts.md, attempt 5).
 *   NMOS steering switches nmos_sram, 8 fins a tail fin: the highest Vth, so
 *     a CML low (0.35 V) leaves the off switch at Vgs ~0.07 V over the tail
 *     node (~0.28 V) and leaks tens of pA (lvt would leak ~30 nA at
 *     vctrl = +0.2 V); the on switch runs near saturation (Vgs ~0.42 V).
-*   PMOS steering switches pmos_slvt, 8 fins a tail fin: the lowest Vth, so
-*     a CML low turns them on with the source pup at ~0.55 V, which leaves
-*     the source Nsrc_x (pmos_lvt, kp = 2 fins a tail fin) ~0.15 V; a CML high
-*     (vdd) turns them off (Vsg ~-0.15 V, ~1 nA at slow).
+*   PMOS steering switches pmos_slvt, nsp = 16 fins a tail fin: the lowest
+*     Vth, so a CML low turns them on with the source pup at ~0.53 V, which
+*     leaves the P sources (pmos_lvt, kp = 2 fins a tail fin) 0.168 / 0.210 /
+*     0.158 V of Vsd at tt / slow / fast against a vdssat of 0.160 / 0.197 /
+*     0.138 V (pump bench --source-op, nominal; gm/gds 6.5 to 7.5); a CML
+*     high (vdd) turns them off. At 8 fins a tail fin the switches' Vsg was
+*     ~20 mV higher, and at seeds whose bias draws raised the detector's CML
+*     low the sources fell into triode (docs/notes/cp-cm-seed-low.md).
 *   CM followers pmos_slvt nfin=8 at ~1 uA (Nfol_bd 10-fin diode fed 10 uA,
 *     1-fin sources): Vsg ~0.15 V keeps each follower's current source
 *     saturated up to out = 0.45 V; Rav 2 Mohm: at vctrl = 0.2 V the
@@ -121,8 +145,14 @@
 *     taps put the keeper's edges where one side carries 1.5 times the
 *     other's current, a ratio of resistors, and the first stage's offset
 *     moves both edges and the CMFB's set point together.
-*   PMOS sources Nsrc_x: kp = 2 fins a tail fin (~4 uA a fin at tt), on the
-*     CMFB diode Ncm of ncm = 2 fins. The lock point's ratio is
+*   PMOS sources: kp = 2 fins a tail fin (~4 uA a fin at tt) as unit
+*     cells, four up (kp*nup/4 fins each) and two dn (kp*ndn/2), each on its
+*     own rsrc = 1k a fin to vdd (~4 mV), mirrored from the CMFB diode Ncm
+*     (ncm = 1 fin) on the same 1k a fin: the up and dn currents move by
+*     their cells' mean draws, so the P sources' part of the lock point's
+*     sigma falls by sqrt(1/4 + 1/2) / sqrt(2) = 0.61 against one device a
+*     side (in the scan at tt seed 2 the two single sources' draws, -12.2 and
+*     +6.2 mV, moved the lock point ~0.053 UI). The lock point's ratio is
 *     r = sqrt(N_dn P_dn / (N_up P_up)): the CMFB trims the P sources' common
 *     scale, not their ratio, so a source's threshold offset moves the lock
 *     point by its current error, ~ (gm/Id) dVth. At kp = 5 (1.6 uA a fin,
@@ -133,19 +163,18 @@
 *     the slvt switch above them from a CML low (~0.15 V at tt, 0.18 V at
 *     slow) against a Vdsat of 0.23 / 0.27 V (BSIM-CMG vdssat, slow: gm/gds
 *     2.0), so the switches' offsets enter the current (switch sensitivity
-*     0.010 -> 0.015 UI); at kp = 2 the sources sit at Vdsat 0.16 / 0.20 V
+*     0.010 -> 0.015 UI); at kp = 2 (nsp = 8) the sources sat at Vdsat 0.16 / 0.20 V
 *     (gm/gds 4.3 tt, 5.0 slow; kp = 5: Vdsat 0.12 / 0.15 V, gm/gds 11 / 12).
-*   Main CMFB Ncmf_a 4 fins / Ncmf_b 3 fins on a 2-fin vbn tail (~16 uA),
-*     Ncm 2 fins: at kp = 2 the diode carries ~10 uA of the tail while
-*     pulsing (kp = 5 with Ncm 4 fins carried ~7 uA); with an even pair that
-*     left the pulsing CM 12 mV below vdd/2 at tt (-18 mV at fast; design
-*     run), 7 mV under the keeper window's centre; the 4:3 pair balances
-*     there and puts it at -8.0 / +1.1 / -13.8 mV about vdd/2 (tt / slow /
-*     fast, the pump bench's pulse trains), 2.9 / 6.2 / 1.3 mV from the
-*     window's centre and at least 12.8 mV inside its edges (kp = 5 with the
-*     even pair: +0.5 / +8.7 / -3.5 mV, 4.0 mV under the upper edge at fast).
-*     The window itself (first stage, comparators) is unchanged. Ncmf_a's Vds
-*     (vcmg - cmf_t) is ~0.11 V at tt, at its Vdsat (design run).
+*   Main CMFB Ncmf_a 2 fins / Ncmf_b 5 fins on a 2-fin vbn tail (~16 uA),
+*     Ncm 1 fin: the diode needs half the current of a 2-fin one for the
+*     same vcmg, so Ncmf_a works far from the end of its tail's range when
+*     a seed's N side asks the P side for more (with a 2-fin diode and a
+*     4:3 pair the CMFB sat at its floor at tt seed 2, vcmg 0.316 V); the
+*     2:5 pair puts the pulsing CM near the keeper window's centre: the
+*     scan's first window (12 ns cuts, attempt-2 draws) gave 0.3459 / 0.3330
+*     / 0.3610 V at tt / slow / fast nominal (2:4 gave 0.3494 / 0.3378 /
+*     0.3645 V, 3.5 mV under the fast window's upper edge). The window
+*     itself (first stage, comparators) is unchanged.
 *   Keeper caps: 1-fin copies of a 10 uA / 100-fin PMOS diode (~100 nA up)
 *     and of a 1-fin NMOS diode fed from it (~100 nA down); push and pull
 *     devices sram 1 fin (pA when off, gates at the rails).
@@ -154,8 +183,8 @@
 *   Reference divider 2 x 200k (1.75 uA), vref = vdd/2.
 * corners: the tail currents follow vbn (the replica is fed from a vbn
 *   mirror) and rscale (rdeg); the CM set point and window follow vdd; the
-*   P switches' headroom is tightest at slow (vdd 0.665 V, CML low ~0.32 V);
-*   leakage grows at slow (100 C).
+*   P sources' headroom is tightest at fast in the lane (the detector's CML
+*   low ~0.43 V at vdd 0.735 V); leakage grows at slow (100 C).
 .subckt cp up_p up_n dn_p dn_n en out_p out_n vbt vbn vdd vss nup=2 ndn=1
 .param rdeg=16k nsn=8 nsp=16 kp=2 ncm=1 rsrc=1k
 * the keeper's output stage only in an uneven pump (the lane's PLL pump, 2:1), so the
@@ -170,39 +199,11 @@ Nen_n enb en vss vss nmos_lvt l=20n nfin=1
 Nvbt_pass vbt en vbd vss nmos_lvt l=20n nfin=1
 Nvbt_off vbt enb vss vss nmos_lvt l=20n nfin=1
 * ---- tail bias replica: 10 uA from a vbn tail into a degenerated diode
-* four unit cells at each step of the replica, each on its own source resistor
-Nrep_t_c0 rep_p vbn rts_c0 vss nmos_lvt l=20n nfin=1
-Rrep_t_c0 rts_c0 vss {100*rscale}
-Nrep_t_c1 rep_p vbn rts_c1 vss nmos_lvt l=20n nfin=1
-Rrep_t_c1 rts_c1 vss {100*rscale}
-Nrep_t_c2 rep_p vbn rts_c2 vss nmos_lvt l=20n nfin=1
-Rrep_t_c2 rts_c2 vss {100*rscale}
-Nrep_t_c3 rep_p vbn rts_c3 vss nmos_lvt l=20n nfin=1
-Rrep_t_c3 rts_c3 vss {100*rscale}
-Nrep_pd_c0 rep_p rep_p rpd_c0 vdd pmos_lvt l=20n nfin=2
-Rrep_pd_c0 vdd rpd_c0 {2k*rscale}
-Nrep_pd_c1 rep_p rep_p rpd_c1 vdd pmos_lvt l=20n nfin=2
-Rrep_pd_c1 vdd rpd_c1 {2k*rscale}
-Nrep_pd_c2 rep_p rep_p rpd_c2 vdd pmos_lvt l=20n nfin=2
-Rrep_pd_c2 vdd rpd_c2 {2k*rscale}
-Nrep_pd_c3 rep_p rep_p rpd_c3 vdd pmos_lvt l=20n nfin=2
-Rrep_pd_c3 vdd rpd_c3 {2k*rscale}
-Nrep_pm_c0 vbd rep_p rpm_c0 vdd pmos_lvt l=20n nfin=2
-Rrep_pm_c0 vdd rpm_c0 {2k*rscale}
-Nrep_pm_c1 vbd rep_p rpm_c1 vdd pmos_lvt l=20n nfin=2
-Rrep_pm_c1 vdd rpm_c1 {2k*rscale}
-Nrep_pm_c2 vbd rep_p rpm_c2 vdd pmos_lvt l=20n nfin=2
-Rrep_pm_c2 vdd rpm_c2 {2k*rscale}
-Nrep_pm_c3 vbd rep_p rpm_c3 vdd pmos_lvt l=20n nfin=2
-Rrep_pm_c3 vdd rpm_c3 {2k*rscale}
-Nrep_d_c0 vbd vbd rep_s_c0 vss nmos_lvt l=20n nfin=1
-Rrep_c0 rep_s_c0 vss {rdeg*rscale}
-Nrep_d_c1 vbd vbd rep_s_c1 vss nmos_lvt l=20n nfin=1
-Rrep_c1 rep_s_c1 vss {rdeg*rscale}
-Nrep_d_c2 vbd vbd rep_s_c2 vss nmos_lvt l=20n nfin=1
-Rrep_c2 rep_s_c2 vss {rdeg*rscale}
-Nrep_d_c3 vbd vbd rep_s_c3 vss nmos_lvt l=20n nfin=1
-Rrep_c3 rep_s_c3 vss {rdeg*rscale}
+Nrep_t rep_p vbn vss vss nmos_lvt l=20n nfin=1
+Nrep_pd rep_p rep_p vdd vdd pmos_lvt l=20n nfin=2
+Nrep_pm vbd rep_p vdd vdd pmos_lvt l=20n nfin=2
+Nrep_d vbd vbd rep_s vss nmos_lvt l=20n nfin=1
+Rrep rep_s vss {rdeg*rscale}
 * ---- degenerated NMOS tails and sram steering (on: from an output; dump: from vx)
 Ntail_up_c0 sup vbt sup_s_c0 vss nmos_lvt l=20n nfin={nup/2}
 Rtail_up_c0 sup_s_c0 vss {2*rdeg/nup*rscale}
@@ -305,6 +306,7 @@ Cw_enb enb vss {cwire*wscale}
 Cw_vbt vbt vss {cwire*wscale}
 Cw_vbd vbd vss {cwire*wscale}
 Cw_rep_p rep_p vss {cwire*wscale}
+Cw_rep_s rep_s vss {cwire*wscale}
 Cw_sup sup vss {cwire*wscale}
 Cw_sdn sdn vss {cwire*wscale}
 Cw_pup pup vss {cwire*wscale}

@@ -15,7 +15,11 @@ that it relies on. The numbers live in `config/system.toml`.
   (`benches/mismatch.py`). Parallel instances of one device (`NAME_00`,
   `NAME_01`, ... on the same four nets) share one draw; a cell with its own
   degeneration resistor (its own source net) is a device of its own, named
-  alike or not (`mismatch.group_parallel`). The lane's draw covers every
+  alike or not (`mismatch.group_parallel`). Arrays of such unit cells are
+  used where one device's draw would otherwise set a ratio or a whole
+  current: the cpdac's weights, the bias cell's diode, the pumps' tail-bias
+  replica, the pumps' P sources (four up and two dn cells) and up tail (two
+  cells). The lane's draw covers every
   device that sets the lock point: the whole Hogge detector (latches and
   XORs), the phbuf that clocks it (`xring.xbuf_i`, found as the one driver
   of xpd's clock nets), both pumps, the cpdac, the bias cell, and the
@@ -25,7 +29,10 @@ that it relies on. The numbers live in `config/system.toml`.
 
 ## Bias
 - One `bias` cell in the lane mirrors `iref` (100 uA, from outside the IP)
-  into a diode `nmos_lvt l=20n nfin=10`; its gate is `vbn`.
+  into a diode of eleven unit cells (`nmos_lvt l=20n nfin=1`, each on its
+  own 1.1k source resistor); their gate is `vbn`. vbn moves by the mean of
+  the eleven cells' draws (12 mV / sqrt 11 sigma); one 10-fin diode moved
+  every tail of the IP by its one draw.
 - Every tail in the IP is an `nmos_lvt l=20n` with its gate on `vbn`:
   `nfin=n` gives about `n * 10 uA` (each cell states the current it measured
   at its own Vds).

@@ -87,3 +87,13 @@ the sigma the draw gives the 10-fin bias diode (one 12 mV draw whatever its size
 corners before it replaces the header's figures.
 CPU (single ngspice each): 12 ns cuts 21-50 s, full-length scan decks 87-111 s, pulse-train
 copies 148 s for 13 copies at tt, pump bench 76-88 s a corner, sensitivity 51-53 s.
+
+Fix (docs/notes/scan-reach-attempts.md, attempts 2 to 5): the cp change tried above, with
+the CMFB pair at 2:5 (nsp 16, ncm 1), puts the P sources back in saturation (Vsd over
+vdssat 1.05 / 1.07 / 1.14 at tt / slow / fast, pump bench --source-op); the bias cell's
+diode as eleven unit cells and the pump's replica as four cells a step take away the two
+draws that moved every tail (vbn by 3.6 mV sigma, not 12). In the scan bench of attempt 3
+on, every circuit's idle current stays within 5.3 nA and its loop nodes near the keeper
+window at all three corners (fast seed 2 included). What the regulated-swing bias of
+attempt 2 showed is kept there: the detector's swing at fast needs a bias that tracks the
+resistors without a larger draw of its own.

@@ -77,3 +77,25 @@ rate 5.42 %/us (5.52), x from -0.98 % to +0.02 % (-0.99 % to -0.20 %) in
 What is left: the NMOS tails (0.015 UI) and switches (0.012 UI) now weigh
 about as much as the P sources' remaining 0.034 UI; the sources' Vsd (set by
 the switch drop from a CML low) is what keeps kp from going lower.
+
+Later (docs/notes/scan-reach-attempts.md, attempt 5: the P sources as four up
+and two dn unit cells on 1k a fin, the up tail as two cells, nsp 16, ncm 1,
+the CMFB pair 2:5, kdn 1.2; the bias diode and the replica as unit cells):
+the same command at tt, every PLL pump and bias device (1,315 CPU s, with
+USLOCK_JOBS=3; schematic, pulse trains, UI per sigma, rss of a group):
+
+| group | attempt 5 |
+|---|---|
+| P sources (dn cells +0.0135 each, up cells -0.0066 each) | 0.0231 |
+| NMOS tails (Ntail_dn +0.0105, up cells -0.0050 each) | 0.0127 |
+| switches (Nsup_on -0.0070, Nsdn_on +0.0047, Nsnk_upon -0.0040, Nsnk_dnon +0.0027) | 0.0103 |
+| tail bias replica (16 cells) | 0.0005 |
+| bias cell (11 cells) | 0.0002 |
+| CMFB and CM sense, keeper, enable | 0.0001 |
+| all devices | 0.0283 |
+| nominal lock point (pulse trains), gain, CM | -0.0186 UI, 7.76 uA/UI, 0.3478 V |
+
+The P sources' part fell from 0.0393 (one device a side, nsp 16, ncm 1) to
+0.0231 UI, as their cells' mean predicts (0.61 times); the nominal copy's
+lock point moved by -0.031 UI with kdn (the err pulse needed at balance is
+shorter when the dn current is smaller).

@@ -93,3 +93,15 @@ its code 0 read none where the 0.03 margin found 0.1834 UI. What would
 hold both: the 0.08 UI margin with the lower (upper) clip moved in by twice
 a positive (negative) offset of measured against set phase, or a fourth
 window; neither is run here.
+
+Later (docs/notes/scan-reach-attempts.md, attempt 5 on): the DAC deck takes
+code 0 and each bit alone (codes 1, 2, 4, 8, 16, 32) as ops, and every code's
+current as code 0's plus its bits' weights (each weight is its own set of unit
+cells into held nodes, so they add), checked against ops at codes 31 (the
+31 -> 32 carry) and 63 and against the three relaxed codes within 1 nA
+(scan.dac_from_bits; 11 ops where 66 were). The windows run at a largest step
+of 3 ps, not 1 ps: on one window (fast seed 2's first, 292 bits, the tree of
+commit 2928389) the mean current read +799.40 / +794.06 / +787.95 / +785.85 nA
+at 1 / 2 / 3 / 4 ps (3 ps: -11.5 nA, 0.0016 UI at the branch's ~7 uA/UI) for
+80.3 / 46.3 / 34.7 / 26.3 CPU s. The cost a corner then falls to the figures
+of the CI run (README).
