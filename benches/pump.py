@@ -621,15 +621,18 @@ def curves(c: dict, folder: Path, seed: int | None, draws: dict | None = None,
 # ----------------------------------------------------------------- lock points from pulse trains
 LOCK_E_UI = (-0.25, 0.25)   # the copies' err widths, 0.5 UI + e: the two ends of lock_residual's
 COPIES_PER_DECK = 7         # copies of the PLL pump in one deck (a deck is one ngspice run)
-# the copies' window: the mean over the 8 whole periods from 3 ns. Measured (tt and slow, the
-# nominal copy and one with +12 mV on Nsrc_up, the per-period mean current over 14 ns): within
-# 2 nA of its end value (0.0003 UI) from 3 ns at both, the replica node vx settling last at slow
+# the copies' window: the mean over the 2 whole periods from 3 ns. Measured (tt and slow, the
+# nominal copy and one with +12 mV on Nsrc_up, the per-period mean current over 14 ns): every
+# period's mean within 2 nA of its end value (0.0003 UI) from 3 ns at both, the replica node vx
+# settling last at slow; the pulse train is periodic, so two periods' mean is eight's
 LOCK_T_FROM_S = 3e-9
-LOCK_T_STOP_S = 5e-9
-# the copies' largest time step: twice the project's 1 ps. Measured (a copies deck of seven
-# copies at tt, e = +0.25 UI): the mean currents moved +1.1 to +1.7 nA (0.0002 UI at ~8 uA/UI)
-# from 1 to 2 ps and +7 nA at 4 ps; the run's CPU fell from 49.8 to 33.6 s (25.4 s at 4 ps)
-LOCK_MAX_STEP_S = 2e-12
+LOCK_T_STOP_S = 3.5e-9
+# the copies' largest time step: four times the project's 1 ps. Measured (a copies deck of seven
+# copies at tt, e = +0.25 UI): the mean currents moved +1.1 to +1.7 nA from 1 to 2 ps and +1.8 to
+# +10.8 nA at 4 ps (at most 0.0014 UI at ~8 uA/UI; between copies, which the seeds' deviations
+# from the lane's copy see, within 9 nA, 0.0011 UI); the run's CPU 49.8 / 33.6 / 25.4 s at 1 /
+# 2 / 4 ps
+LOCK_MAX_STEP_S = 4e-12
 
 
 def copy_tag(k: int) -> str:

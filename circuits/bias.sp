@@ -61,4 +61,15 @@ Rflt iref vbn {10k*rscale}
 Cdec vbn vss {200f*cscale}
 Cw_iref iref vss {cwire*wscale}
 Cw_vbn vbn vss {cwvbn*wscale}
+Cw_sdio_c00 sdio_c00 vss {cwire*wscale}
+Cw_sdio_c01 sdio_c01 vss {cwire*wscale}
+Cw_sdio_c02 sdio_c02 vss {cwire*wscale}
+Cw_sdio_c03 sdio_c03 vss {cwire*wscale}
+Cw_sdio_c04 sdio_c04 vss {cwire*wscale}
+Cw_sdio_c05 sdio_c05 vss {cwire*wscale}
+Cw_sdio_c06 sdio_c06 vss {cwire*wscale}
+Cw_sdio_c07 sdio_c07 vss {cwire*wscale}
+Cw_sdio_c08 sdio_c08 vss {cwire*wscale}
+Cw_sdio_c09 sdio_c09 vss {cwire*wscale}
+Cw_sdio_c10 sdio_c10 vss {cwire*wscale}
 .ends bias

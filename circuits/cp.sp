@@ -309,6 +309,16 @@ Cw_rep_p rep_p vss {cwire*wscale}
 Cw_rep_s rep_s vss {cwire*wscale}
 Cw_sup sup vss {cwire*wscale}
 Cw_sdn sdn vss {cwire*wscale}
+Cw_sdn_s sdn_s vss {cwire*wscale}
+Cw_sup_s_c0 sup_s_c0 vss {cwire*wscale}
+Cw_sup_s_c1 sup_s_c1 vss {cwire*wscale}
+Cw_psu_c0 psu_c0 vss {cwire*wscale}
+Cw_psu_c1 psu_c1 vss {cwire*wscale}
+Cw_psu_c2 psu_c2 vss {cwire*wscale}
+Cw_psu_c3 psu_c3 vss {cwire*wscale}
+Cw_psd_c0 psd_c0 vss {cwire*wscale}
+Cw_psd_c1 psd_c1 vss {cwire*wscale}
+Cw_pcm pcm vss {cwire*wscale}
 Cw_pup pup vss {cwire*wscale}
 Cw_pdn pdn vss {cwire*wscale}
 Cw_vx vx vss {cwire*wscale}

@@ -136,8 +136,8 @@ it. The one-sided margins are printed beside it.
   copy's offsets applied with `alter` and read back; all copies are driven by
   the same err pulse, 0.5 UI + e wide, and ref pulse, 1 UI wide, every 2 UI
   (the Hogge detector at a transition density of one half), at e = -0.25 and
-  +0.25 UI, and a copy's lock point is the e where its mean current (over 8
-  whole periods after 4 ns) is zero. Each seed's lock point less the lane's is
+  +0.25 UI, and a copy's lock point is the e where its mean current (over 2
+  whole periods after 3 ns, a largest step of 4 ps) is zero. Each seed's lock point less the lane's is
   its deviation. The most negative and the most positive of these deviations
   move the lock phase at every loop voltage of the record (a seed whose err
   pulse is d wider samples d later), and the worst of all these rows sets the
@@ -151,7 +151,12 @@ it. The one-sided margins are printed beside it.
   +0.1561 UI in 27.6 CPU s on the cp of commit 42e1e09 (the CI run of that
   commit), and missed the P sources' share: at seed 5 the pump bench's pulse
   trains (kp = 5) put the lock point 0.204 UI from the nominal where the
-  static estimate gave 0.006 UI.
+  static estimate gave 0.006 UI. On the pump of the margin scan's attempts
+  (P sources as unit cells, docs/notes/scan-reach-attempts.md) the model
+  bench at tt (the tree of commit d25a9f5) printed a timing margin of 0.6386
+  UI and a relock of 70.9 ns, the part `static offset over seeds` 468 CPU s
+  of the bench's 1,005 (eight benches at once on the machine); the CI run's
+  figures are the README's.
 - **Ring random jitter**: from "Jitter and phase noise in ring oscillators"
   (Hajimiri, Limotyrakis and Lee), section V-B on the differential ring,
   equations 31 to 35, with the accumulation of its equation 8:

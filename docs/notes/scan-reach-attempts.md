@@ -113,11 +113,35 @@ about 0.09 to 0.92 UI, and code 0's zero lies 0.36 / 0.39 / 0.36 UI below
 it; at slow, where the reach is largest, code 0's zero sits at the branch's
 end at the nominal circuit already (0.0772 UI, 0.013 UI beyond it).
 
-## Attempt 5 (the tree of attempt 4, the lock point centred)
+## Attempt 5 (commit d25a9f5: the tree of attempt 4, the lock point centred)
 What: the PLL pump's dn tail on 1.2 times its weight's resistor (cp's
 kdn, 1 in the even FLL pump): its current ~6 % under half the up current,
 which moves the lock point 0.028 / 0.024 / 0.028 UI later (tt / slow /
 fast; the current at 0.5 UI of the scan's first window rose by 214 / 158 /
 251 nA at the nominal circuit, 12 ns cuts), toward the branch's centre.
+Also the scan's DAC from its bit weights (docs/notes/scan-windows.md).
 
-Figures: below, when run.
+Figures (scan bench, windows at a 2 ps largest step):
+
+| corner | reach - / + (UI) | failing circuits | lock-point spread (UI) |
+|---|---|---|---|
+| tt | **-0.3464 / +0.3123** (met) | none | 0.064 |
+| slow | 0 / +0.360 | seeds 2 (lock point 0.464), 3 (0.510): code 0 below the branch | 0.050 |
+| fast | -0.3254 / **+0.2927** | seed 3 (+0.2927; its code 0 reaches -0.3254) | 0.087 |
+
+What is left, at two corners:
+- slow, code 0: the detector's characteristic is flatter on its low side
+  there (seed 3: 4.98 uA/UI between the lower and the middle window against
+  6.73 uA/UI between the middle and the upper one), so code 0's 32 LSB
+  carry its zero 0.45 UI or more below the lock point, past the branch's
+  end (the current at the lower window, measured phase 0.119 UI, is 0.57 uA
+  short of the DAC's 2.475 uA). The nominal circuit's code 0 reaches
+  -0.397 UI at slow against -0.366 at tt.
+- fast seed 3, code 63: the pump's up and dn currents at the held loop
+  nodes are 23.65 / -11.66 uA against 18.79 / -8.95 uA nominal, while the
+  DAC's full scale is nominal's (3.28 / 3.12 uA): the DAC, on the pump's vbt,
+  does not follow what moves the pump's current at that seed, so the
+  detector's slope is 26 % steeper and the reach 0.2927 UI.
+- A full scale that meets both would have to be smaller at slow and larger
+  at fast seed 3: the DAC's current against the detector's slope spreads
+  by about 1.25 over these circuits, where the branch leaves about 1.15.
