@@ -61,12 +61,17 @@ its leaf cells):
 | deser (with 5 c2c) | 1446 | 9.5 | 36 | 0 | 27 | 5.2 |
 | ring (4 vco_cell, 4 phbuf) | 6140 | 40.3 | 64 | 880 | 182 | 13.5 |
 | Q dummies xqd1..3 | 198 | 1.3 | 6 | 0 | 4 | 2.1 |
-| cp_pll, cp_fll | 670 | 4.4 | 26 | 200 | 42 | 6.5 |
-| cpdac | 218 | 1.4 | 0 | 0 | 1 | 1.2 |
+| cp_pll, cp_fll | 984 | 6.5 | 42 | 200 | 53 | 7.2 |
+| cpdac | 495 | 3.3 | 163 | 0 | 85 | 9.2 |
 | lpf | 0 | 0 | 1 | 5100 | 638 | 25.3 |
-| bias | 10 | 0.1 | 1 | 200 | 26 | 5.1 |
+| bias | 11 | 0.1 | 12 | 200 | 31 | 5.6 |
 
-About 11 200 fins, 74 um² of devices; with the passives about 1 200 um².
+About 11 800 fins, 78 um² of devices; with the passives about 1 300 um².
+The rows of the pumps, the cpdac and the bias are counted from the circuits
+of commit 1149666 (their unit cells: the cpdac's 163 resistors, each a
+cell's own degeneration, take 82 um² at the table's 0.5 um² a resistor);
+the sketch below and the loop nodes' route estimate still place the
+earlier cpdac of about 1 um² (signoff/pending, floorplan.cpdac_row).
 The capacitors (the filter's 5 pF, the centre tap's 1.5 pF, the ring's
 sixteen 55 fF couplings) take most of it, the transistors little.
 

@@ -145,3 +145,65 @@ What is left, at two corners:
 - A full scale that meets both would have to be smaller at slow and larger
   at fast seed 3: the DAC's current against the detector's slope spreads
   by about 1.25 over these circuits, where the branch leaves about 1.15.
+
+## Attempt 6 (commit 1149666, on branch wt-int; not on main)
+What: attempt 5 with the pump's tail-bias replica back to single devices
+(the four-cell steps added 28 small-resistor nodes to every deck with a
+pump, and 0.0005 UI a sigma of the lock point's spread), wire loads on the
+unit cells' source nets, and the scan windows at a 3 ps largest step
+(docs/notes/scan-windows.md).
+
+Figures (the whole CI run of commit 1149666 on a clean clone with an empty
+HOME, its spec/scan/C/command.log):
+
+| corner | reach - / + (UI) | failing circuits | lock-point spread (UI) | scan CPU s |
+|---|---|---|---|---|
+| tt | **-0.3441 / +0.3092** (met) | none (worst: seed 3) | 0.0586 | 947 |
+| slow | 0 / 0 | seed 2 (both end codes beyond the branch), seed 3 (code 0) | 0.0560 | 959 |
+| fast | 0 / +0.2854 | seed 3 (code 0 not found; code 63 +0.2854) | 0.0805 | 995 |
+
+The nominal circuit: -0.3672 / +0.3339 (tt), -0.3965 / +0.3753 (slow),
+-0.3689 / +0.3362 UI (fast). Every circuit's loop nodes sat at 0.32-0.36 V
+with an idle current under 1 nA.
+
+What is left:
+- slow seed 2: its DAC's LSB is 88.3 nA against 78.3 nA nominal (+13 %)
+  while the pump's up current at the held nodes is nominal's (12.64 uA):
+  both end codes' zeros lie beyond the branch (windows at 0.096 and 0.926
+  UI of set phase, +2.2 / -2.6 uA there against the DAC's 2.83 / 2.74 uA).
+  With the replica's cells (attempt 5) the same seed kept code 63 at
+  +0.440 UI. The reach at slow sits at 0.40 UI for the nominal circuit.
+- slow seed 3: as in attempt 5, code 0 below the branch.
+- fast seed 3: code 63 reaches +0.2854 UI; code 0's zero is not found: the
+  lower window came out at 0.2708 UI of measured phase, because the
+  placement's gain (the transition density times the pump's up current at
+  the held nodes, 22.0 uA against 19.0 nominal) is 16 % over the nominal's,
+  and the zero lies more than the 0.04 UI continuation below that window.
+  The DAC deck holds both loop nodes, so the pump's common-mode loop is
+  open there and its P current is not the pulsing one: that gain is the
+  bench's estimate, not the circuit's (a fourth window, or a placement
+  from the first window's own slope, would look lower; not run).
+- The scan bench cost 947 / 959 / 995 CPU s a corner in that run, over
+  the 900 aimed at.
+
+The same CI run failed outside these rows, so this tree is not on main:
+- fd_wrong_sign: 6 points at fast (0 at tt and slow; 0 everywhere on
+  main). Five points (-2, +0.2, +0.5, +1, +2 %) held pulses of one of the
+  fd's two samplers only (benches/fd.py decisions_wrong), and their FLL
+  currents fell to about a third of main's (+1 %: +258 nA against +683);
+  the fd bench draws on the bias cell and the FLL pump only, so the cause
+  lies in those two cells' changes at fast; not traced.
+- every offdac row: the offdac bench had not started a deck after its 40
+  minutes: it waited for simulator slots (priority 0) behind benches that
+  now cost more.
+- The CI's whole cost rose over its limit (40 minutes, 4 CPU-hours): its
+  row runs took 2,434 s and their benches 16,596 CPU s without offdac
+  (main's last CI: 1,519 s and 11,477 CPU s with it); by bench, against
+  main's CI run of 5c4e632: lane 1,574-1,666 (921-954), model 811-847
+  (372-413) and at doubled wires 480-554 (193-208), fd 883-913 (563-605),
+  ring 118-136 (87-103), scan 947-995 (479-564).
+
+Best figures over the attempts, worst over the nominal circuit and seeds 1
+to 4: tt -0.3464 / +0.3123 UI (attempt 5), slow 0 / +0.3603 UI (attempt
+5), fast -0.3254 / +0.3015 UI (attempts 5 and 4; no one attempt met both
+at fast).
