@@ -107,7 +107,8 @@ MODEL_JTOL_F_HZ = 1e6
 # long benches do not hold every slot past them); the lane's transient 40
 # and its other runs 30 (its chain is the longest of the ngspice runs: the
 # record's longest part, the closed loop, then a transient of about 600 CPU
-# s); the fd bench 20 (twelve points one after another, about 600 CPU s);
+# s); the offdac bench 25 (20 seeds; at 0 it waited past its 40-minute time-out);
+# the fd bench 20 (twelve points one after another, about 600 CPU s);
 # every other run 0, served in the order asked.
 LANE_PRIORITY = 30
 LANE_TRAN_PRIORITY = 40

@@ -175,6 +175,12 @@ def part_cpu_s(results) -> dict:
 
 
 # ------------------------------------------------------------- bench
+OFFDAC_PRIORITY = 25       # slot priority of the offdac bench's runs (benches/lane.py has the
+                           # scale): above fd's, under the lane's; at 0 its 20 seeds waited past
+                           # its 40-minute time-out behind the lanes, fd and the scan in the CI
+                           # run of 1149666
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default=None)
@@ -184,6 +190,7 @@ def main(argv=None) -> int:
                          "codes 0 and 63")
     a = ap.parse_args(argv)
     t_start = time.time()
+    cm.BENCH_PRIORITY = OFFDAC_PRIORITY
     c = cm.corner(a.corner)
     if a.seeds < 1:
         raise cm.BenchError("need at least one seed")

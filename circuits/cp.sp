@@ -127,8 +127,12 @@
 *     a CML low (0.35 V) leaves the off switch at Vgs ~0.07 V over the tail
 *     node (~0.28 V) and leaks tens of pA (lvt would leak ~30 nA at
 *     vctrl = +0.2 V); the on switch runs near saturation (Vgs ~0.42 V).
-*   PMOS steering switches pmos_slvt, nsp = 16 fins a tail fin: the lowest
-*     Vth, so a CML low turns them on with the source pup at ~0.53 V, which
+*   PMOS steering switches pmos_slvt, nsp = 16 fins a tail fin in the
+*     uneven (PLL) pump, 8 in the even (FLL) pump (nspx), whose CMOS inputs
+*     turn them fully on (at 16 there fd_logic's up pulses, into twice the
+*     gate load, stopped at 0.56 V at fast and the fd bench lost pulses at
+*     five offsets: the CI run of commit 1149666). In the PLL pump: the
+*     lowest Vth, so a CML low turns them on with the source pup at ~0.53 V, which
 *     leaves the P sources (pmos_lvt, kp = 2 fins a tail fin) 0.168 / 0.210 /
 *     0.158 V of Vsd at tt / slow / fast against a vdssat of 0.160 / 0.197 /
 *     0.138 V (pump bench --source-op, nominal; gm/gds 6.5 to 7.5); a CML
@@ -193,6 +197,10 @@
 * the uneven pump's dn tail on 1.2 times its weight's resistor (its current ~6 % under half
 * the up current): the lock point 0.025-0.03 UI later, at the centre of the detector's branch
 .param kdn={(nup == ndn) ? 1 : 1.2}
+* the P switches: nsp fins a tail fin in the uneven pump, whose CML inputs leave them a
+* small gate drive; 8 in the even (FLL) pump, whose CMOS inputs turn them fully on: 16 there
+* doubled fd_logic's load and its up pulses stopped at 0.56 V at fast
+.param nspx={(nup == ndn) ? 8 : nsp}
 * ---- enable: vbt = vbd while en = 1, vss while en = 0
 Nen_p enb en vdd vdd pmos_lvt l=20n nfin=1
 Nen_n enb en vss vss nmos_lvt l=20n nfin=1
@@ -224,14 +232,14 @@ Nsrc_up_c2 pup vcmg psu_c2 vdd pmos_lvt l=20n nfin={kp*nup/4}
 Rsrc_up_c2 vdd psu_c2 {4*rsrc/(kp*nup)*rscale}
 Nsrc_up_c3 pup vcmg psu_c3 vdd pmos_lvt l=20n nfin={kp*nup/4}
 Rsrc_up_c3 vdd psu_c3 {4*rsrc/(kp*nup)*rscale}
-Nsup_on out_p up_n pup vdd pmos_slvt l=20n nfin={nsp*nup}
-Nsup_dmp vx up_p pup vdd pmos_slvt l=20n nfin={nsp*nup}
+Nsup_on out_p up_n pup vdd pmos_slvt l=20n nfin={nspx*nup}
+Nsup_dmp vx up_p pup vdd pmos_slvt l=20n nfin={nspx*nup}
 Nsrc_dn_c0 pdn vcmg psd_c0 vdd pmos_lvt l=20n nfin={kp*ndn/2}
 Rsrc_dn_c0 vdd psd_c0 {2*rsrc/(kp*ndn)*rscale}
 Nsrc_dn_c1 pdn vcmg psd_c1 vdd pmos_lvt l=20n nfin={kp*ndn/2}
 Rsrc_dn_c1 vdd psd_c1 {2*rsrc/(kp*ndn)*rscale}
-Nsdn_on out_n dn_n pdn vdd pmos_slvt l=20n nfin={nsp*ndn}
-Nsdn_dmp vx dn_p pdn vdd pmos_slvt l=20n nfin={nsp*ndn}
+Nsdn_on out_n dn_n pdn vdd pmos_slvt l=20n nfin={nspx*ndn}
+Nsdn_dmp vx dn_p pdn vdd pmos_slvt l=20n nfin={nspx*ndn}
 * ---- replica node
 Rx_t vdd vx {20k*rscale}
 Rx_b vx vss {20k*rscale}
