@@ -40,12 +40,10 @@ model's timing margin and jitter tolerance are estimates, with the jitter
 and noise they assume printed beside them (`timing_*` lines).
 
 Runs (each at tt, slow and fast), all from one whole CI run, `bash
-.ci/run` on a clean clone of commit 5c4e632 with an empty HOME (the
+.ci/run` on a clean clone of commit 518026e with an empty HOME (the
 sign-off's own runs of each bench; its table is
-`build/signoff/uslock/spec/table.md`). Every figure of that run equals,
-to its last digit, the same run's figure on commit 6ed9507 (its costs
-aside): the decks are the same, run side by side instead of one after
-another (docs/notes/ci-run-order.md).
+`build/signoff/uslock/spec/table.md`); the rows table below is generated
+from that run by scripts/results_tables.py.
 - **lane**: `python3 -m benches.lane --bench lane --corner C` (seed 1; the
   model part, then the whole transistor lane with the logic's codes);
 - **model**: its first part alone, `python3 -m benches.lane --bench model
@@ -68,41 +66,8 @@ another (docs/notes/ci-run-order.md).
 - **channel**: `python3 -m benches.channel`.
 `signoff run signoff/uslock.toml` runs them all at every corner.
 
-| row | corner | value | limit | from | run |
-|---|---|---|---|---|---|
-| prbs_errors_tt, prbs_errors | tt / slow / fast | 0 / 0 / 0 bit errors | 0 | schematic | lane |
-| prbs_bits_tt, prbs_bits | tt / slow / fast | 262 / 262 / 262 bits | >= 254 | schematic | lane |
-| prbs_settle_tt, prbs_settle | tt / slow / fast | 0 / 0 / 0 bits (measured: the first bit of the error-free run to the end) | <= 40 | schematic | lane |
-| la_eye_height | slow | 786.5 mV (tt 706.6, fast 584.0) | >= 150 mV | schematic | lane |
-| la_eye_width | slow | 0.909 UI (tt 0.899, fast 0.946) | >= 0.55 UI | schematic | lane |
-| energy | tt | 0.631 pJ/bit (slow 0.530, fast 0.700) | <= 4.5 | schematic | lane |
-| model_agreement | tt / slow / fast | 7.77 / 4.42 / 9.99 % | <= 20 % | model against schematic | lane |
-| relock | tt / slow / fast | 78.9 / 70.9 / 71.0 ns (worst of 8 data phases, 10 us idle) | <= 300 ns | model | model |
-| cold_acquisition | tt / slow / fast | 4.688 / 4.688 / 4.688 us | <= 10 us | model | model |
-| timing_margin (stretch) | tt / slow / fast | 0.448 / 0.482 / 0.331 UI at 1e-12 (estimate) | >= 0.2 UI | model | model |
-| timing_margin_2x (stretch) | tt / slow / fast | 0.443 / 0.474 / 0.323 UI at 1e-12 (estimate; the ring and its phase buffers at doubled wires, the rest at 1x) | >= 0.2 UI | model | model |
-| jitter_tolerance (stretch) | tt / slow / fast | 73.5 / 74.2 / 58.3 UIpp at 1 MHz (estimate) | >= 0.4 UIpp | model | model |
-| scan_phase_neg | tt / slow / fast | 0.000 / 0.000 / 0.000 UI, worst over the nominal circuit and seeds 1 to 4 (seed 2: no lock point at code 0) | >= 0.3 UI | schematic | scan (pending: not met) |
-| scan_phase_pos | tt / slow / fast | 0.282 / 0.315 / 0.000 UI, worst over the nominal circuit and seeds 1 to 4 | >= 0.3 UI | schematic | scan (pending: not met) |
-| scan_bathtub (stretch) | tt / slow / fast | 0.780 / 0.752 / 0.780 UI error-free at 1e7 bits a code (estimate; both walls inside the scan) | printed | model, phase per code from the schematic | scan |
-| band_headroom_below | tt / slow / fast | 16.3 / 16.1 / 17.7 % | >= 8 % | schematic | ring |
-| band_headroom_above | tt / slow / fast | 20.3 / 16.9 / 16.6 % | >= 8 % | schematic | ring |
-| band_headroom_below_2x | tt / slow / fast | 17.3 / 14.3 / 14.8 % | >= 8 % | schematic, wires doubled | ring |
-| band_headroom_above_2x | tt / slow / fast | 18.2 / 18.8 / 20.1 % | >= 8 % | schematic, wires doubled | ring |
-| fd_wrong_sign | tt / slow / fast | 0 / 0 / 0 points | 0 | schematic | fd |
-| fd_points, fd_offset_smallest, fd_offset_largest | tt / slow / fast | 12 points, 0.2 % and 8 % each way (the offsets as set; measured in their runs: docs/notes/fd-adaptive-windows.md) | >= 12, <= 0.2, >= 8 | schematic | fd |
-| offdac_reach_neg | tt / slow / fast | 57.9 / 60.3 / 57.5 mV | >= 50 | schematic | offdac |
-| offdac_reach_pos | tt / slow / fast | 65.8 / 65.6 / 65.0 mV | >= 50 | schematic | offdac |
-| offdac_monotonic | tt / slow / fast | 0 / 0 / 0 steps | 0 | schematic | offdac |
-| offdac_step | tt / slow / fast | 3.43 / 3.81 / 3.44 mV | <= 4 | schematic | offdac |
-| offdac_residual | tt / slow / fast | 3.11 / 3.19 / 3.24 mV | <= 4 | schematic | offdac |
-| offdac_seeds, offdac_sigma | tt / slow / fast | 20 seeds, 12.00 mV read back | >= 20, >= 12 | schematic | offdac |
-| logic_failures, logic_cases, logic_out_of_band, logic_reset | - | 0 failed / 14 cases / 1 flagged / 0 unknown bits | 0, >= 6, 1, 0 | model (RTL in Icarus) | logic |
-| flow_setup_slow, flow_setup_fast | slow / fast library | +0.027 / +0.207 ns | >= 0 | routed layout (OpenRCX parasitics), OpenSTA, 5 % derate | flow |
-| flow_hold_slow, flow_hold_fast | slow / fast library | +0.067 / +0.028 ns | >= 0 | routed layout, OpenSTA, 5 % derate | flow |
-| flow_violations, flow_derate, flow_clock | - | 0 markers, 5.000 % (read back from OpenSTA), 0.5000 ns (OpenSTA's clock report) | 0, >= 5, <= 0.5 | detailed router; OpenSTA | flow |
-| channel_loss | tt | 8.40 dB at 4 GHz | >= 8 | generated ladder, ngspice ac | channel |
-| channel_pulse | tt | 0.54 % | <= 5 % | ladder against the model's S21 | channel |
+<!-- generated: rows -->
+<!-- generated: end -->
 
 The flow's routed block: 4,600 cells, 552.14 um^2 (the flow's final
 metrics). Its setup slack at the slow library, +0.027 ns, is thin: its
@@ -110,24 +75,25 @@ worst path is the divider's bit used as data through the word clock's tree
 (docs/flow.md).
 
 Codes that the logic found on the model and the lane then used (band, os
-code): tt 9, 36; slow 12, 37; fast 7, 37. The lane's offsets are drawn on
-248 logical devices (front end, deciding latches, bias, both pumps, cpdac)
-at seed 1 and read back at 12.00 mV rms. The offset DAC's search found no
-split at the chosen code at 1 / 6 / 3 of the 20 seeds (tt / slow / fast),
-each with a residual under 4 mV (docs/notes/frontend-offset-topology.md).
+code): tt 9, 36; slow 12, 36; fast 6, 36. The lane's offsets are drawn on
+480 logical devices (front end, deciding latches, the whole Hogge detector
+and the phbuf that clocks it, bias, both pumps, cpdac) at seed 1 and read
+back at 11.99 mV rms (lane_mismatch_devices, lane_vt_sigma_mv at tt).
 The timing budget takes the PLL pump's static phase offset at the lane's
 seed over the loop voltage's range, and its spread over the pump bench's
-20 fixed seeds (docs/model.md): the seeds' estimates lie -0.016 to +0.156
-/ -0.018 to +0.115 / -0.001 to +0.213 UI from the lane seed's at tt / slow
-/ fast (static currents, which overstate what pulse trains give:
-docs/notes/cp-tail-mismatch.md), and the margins above include the worst.
+20 fixed seeds from pulse trains (one copy of the PLL pump a seed,
+docs/model.md): at tt the seeds lie -0.0001 to +0.077 UI from the lane
+seed's (timing_static_offset_seeds_min_ui / _max_ui), and the margins
+include the worst.
 
 **Wire loads, 1x against 2x.** Every local net carries the specification's
 0.15 fF; the long nets carry their routes' estimate (docs/floorplan.md:
 lengths from a floorplan sketch, 0.19 fF/um from the flow's asap7 RC
 settings): the I and Q clocks 5.7 fF a wire, vbn 17.1 fF, the loop nodes
-3.8 fF, each times wscale (docs/wire-loads.md). From the same CI run (ring
-bench and model bench, schematic and model):
+3.8 fF, each times wscale (docs/wire-loads.md). From the CI run of commit
+5c4e632 (ring bench and model bench, schematic and model), before the
+pumps' and the bias cell's unit cells; this table is not refreshed from
+the run above, whose ring and timing-margin rows are in the rows table:
 
 | corner | wscale | band | headroom below / above (%) | Kvco at lock (GHz/V) | I / Q swing at the latches (V; need 0.3) | I/Q phase (deg) | timing margin (UI, model) |
 |---|---|---|---|---|---|---|---|
@@ -150,40 +116,39 @@ schematic; not a sign-off row): 0 bit errors in 262 bits compared, la eye
 786.7 mV and 0.908 UI, band 13 (docs/wire-loads.md).
 
 **Margin scan** (`python3 -m benches.scan`, docs/model.md section 4a,
-docs/notes/scan-*.md). The offset-current DAC (circuits/cpdac.sp) is
-push-pull, degenerated, and takes its unit from one PLL-pump tail on the
-pump's own bias (cp's new port vbt), so its full scale follows the pump's
-current. The bench measures the Hogge detector and PLL pump's averaged
-current into the held filter at six data phases round the UI (two more
-inside the gap when an end code needs them), the DAC's current at codes 0,
-32 and 63 at the loop nodes' voltages, and takes each code's phase where
-the two cancel (schematic). Each phase's average is one balanced 24-bit
-stretch of the PRBS7 period between quiet points, scaled to the period's
-transition density (docs/notes/scan-cost.md: on the same waveforms the
-zeros lie within 0.0015 UI of whole-period averages). Shift of the end
-codes from code 32:
+docs/notes/scan-*.md). The offset-current DAC (circuits/cpdac.sp) is built
+from unit cells (63 a side, each on its own degeneration) with its
+reference on the PLL pump's own bias vbt, so its full scale follows the
+pump's current. The bench measures the Hogge detector and PLL pump's
+averaged current into the held filter over 254-bit windows (two PRBS7
+periods) at three placed phases, the DAC's current at every code at the
+loop nodes' voltages (from its bit weights, checked at codes 31 and 63),
+and takes each code's phase where the two cancel (schematic). The draw
+covers every device that sets the lock point: the whole detector, the
+phbuf that clocks it, both pumps, the DAC and the bias (341 devices in the
+scan's decks). Shift of the end codes from code 32 (the lock point), the
+same CI run:
 
 | circuit | tt: code 0 / code 63 (UI) | slow | fast |
 |---|---|---|---|
-| nominal | -0.335 / +0.317 | -0.370 / +0.348 | -0.336 / +0.311 |
-| seed 1 (the lane's) | -0.404 / +0.413 | -0.419 / +0.431 | -0.422 / no lock point |
-| seed 2 | no lock point / +0.375 | no lock point / +0.415 | no lock point / +0.427 |
-| seed 3 | -0.328 / +0.334 | -0.379 / +0.364 | -0.328 / +0.327 |
-| seed 4 | -0.308 / +0.282 | -0.345 / +0.315 | -0.308 / +0.284 |
+| nominal | -0.367 / +0.334 | -0.397 / +0.375 | -0.369 / +0.336 |
+| seed 1 (the lane's) | -0.356 / +0.334 | -0.387 / +0.387 | -0.357 / +0.332 |
+| seed 2 | -0.408 / +0.390 | no zero on the branch / none | -0.400 / +0.362 |
+| seed 3 | -0.344 / +0.309 | none / +0.359 | none / +0.285 |
+| seed 4 | -0.363 / +0.328 | -0.397 / +0.367 | -0.359 / +0.323 |
+| lock-point spread | 0.059 | 0.056 | 0.081 |
 
-The rows take the worst over the nominal circuit and the four seeds, so
-both stay unmet: no one full scale both keeps every seed's end codes
-inside the detector's characteristic (where the loop has a lock point)
-and gives each 0.3 UI, since the DAC's current against the characteristic
-spreads by about 1.5 over the seeds and the window allows about 1.4. Three
-designs were measured (docs/notes/scan-reach-spread.md); the rows stand on
-the pending list as not met, with their best figures, for the repair they
-wait for: the PLL pump's pulse sources at a higher current density (the
-lock point's mismatch is mostly theirs), an offset-current DAC of unit
-cells, and the draw on every device that moves the lock point. The scan also
-reads the lock point's spread over the seeds on transistors (code 32's
-zero: 0.42 to 0.52 UI at tt over seeds 1 to 4, 0.48 UI nominal), which the
-timing budget's pump-only estimate of the seeds does not hold.
+The rows take the worst over the nominal circuit and the four seeds: met
+at tt (0.3441 / 0.3092 UI), not at slow (0 / 0) and fast (0 / 0.2854).
+"None": the code's zero lies beyond the detector's measured branch (about
+0.09 to 0.92 UI of measured phase) by more than the bench's 0.04 UI
+continuation: at slow the reach is about 0.40 UI and seed 2's DAC runs 13 %
+over nominal, so its end codes fall off both ends; at fast seed 3 the
+lower window was placed too high (its placement gain from the pump's
+current at held nodes, 16 % over nominal's). Six attempts of this design
+are recorded in docs/notes/scan-reach-attempts.md; both rows stay on the
+pending list as not met. The lock point's spread over those circuits is
+under 0.1 UI at every corner.
 
 The bathtub (model estimate, at 1e7 bits a code; the phase per code from
 the transistor scan at the lane's seed, the error ratios from the model's

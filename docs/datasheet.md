@@ -216,66 +216,17 @@ them. "Bench" is the sign-off bench that made the figure. Where a row is
 judged at one corner, the other corners' figures are in parentheses, for
 information.
 
-### 4.1 Rows judged at the corners
+### 4.1 Every row, at every corner it is judged at
 
-| row | kind | limit | tt | slow | fast | from | bench |
-|---|---|---|---|---|---|---|---|
-| prbs_errors_tt | binding | <= 0 bits | 0 | - | - | schematic | lane |
-| prbs_bits_tt | binding | >= 254 bits | 262 | - | - | schematic | lane |
-| prbs_settle_tt | binding | <= 40 bits | 0 | - | - | schematic | lane |
-| prbs_errors | binding | <= 0 bits | 0 | 0 | 0 | schematic | lane |
-| prbs_bits | binding | >= 254 bits | 262 | 262 | 262 | schematic | lane |
-| prbs_settle | binding | <= 40 bits | 0 | 0 | 0 | schematic | lane |
-| la_eye_height | binding | >= 150 mV, slow | (706.6) | 786.5 | (584.0) | schematic | lane |
-| la_eye_width | binding | >= 0.55 UI, slow | (0.899) | 0.909 | (0.946) | schematic | lane |
-| energy | binding | <= 4.5 pJ/bit, tt | 0.631 | (0.530) | (0.700) | schematic | lane |
-| model_agreement | binding | <= 20 % | 7.77 | 4.42 | 9.99 | model against schematic | lane |
-| band_headroom_below | binding | >= 8 % | 16.3 | 16.1 | 17.7 | schematic | ring |
-| band_headroom_above | binding | >= 8 % | 20.3 | 16.9 | 16.6 | schematic | ring |
-| band_headroom_below_2x | binding | >= 8 % | 17.3 | 14.3 | 14.8 | schematic, wires doubled | ring |
-| band_headroom_above_2x | binding | >= 8 % | 18.2 | 18.8 | 20.1 | schematic, wires doubled | ring |
-| fd_wrong_sign | binding | <= 0 points | 0 | 0 | 0 | schematic | fd |
-| fd_points | binding | >= 12 points | 12 | 12 | 12 | schematic | fd |
-| fd_offset_smallest | binding | <= 0.2 % each way | 0.2 | 0.2 | 0.2 | schematic | fd |
-| fd_offset_largest | binding | >= 8 % each way | 8 | 8 | 8 | schematic | fd |
-| offdac_reach_neg | binding | >= 50 mV | 57.9 | 60.3 | 57.5 | schematic | offdac |
-| offdac_reach_pos | binding | >= 50 mV | 65.8 | 65.6 | 65.0 | schematic | offdac |
-| offdac_monotonic | binding | <= 0 steps | 0 | 0 | 0 | schematic | offdac |
-| offdac_step | binding | <= 4 mV | 3.43 | 3.81 | 3.44 | schematic | offdac |
-| offdac_residual | binding | <= 4 mV | 3.11 | 3.19 | 3.24 | schematic | offdac |
-| offdac_seeds | binding | >= 20 seeds | 20 | 20 | 20 | schematic | offdac |
-| offdac_sigma | binding | >= 12 mV | 12.00 (read back) | 12.00 | 12.00 | schematic | offdac |
-| scan_phase_neg | binding | >= 0.3 UI | 0 (unmet: section 6) | 0 | 0 | schematic | scan |
-| scan_phase_pos | binding | >= 0.3 UI | 0.282 (unmet: section 6) | 0.315 | 0 | schematic | scan |
-| relock | binding | <= 300 ns | 78.9 | 70.9 | 71.0 | model | model |
-| cold_acquisition | binding | <= 10 us | 4.688 | 4.688 | 4.688 | model | model |
-| timing_margin | stretch | >= 0.2 UI at 1e-12 | 0.448 | 0.482 | 0.331 | model (estimate) | model |
-| timing_margin_2x | stretch | >= 0.2 UI at 1e-12 | 0.443 | 0.474 | 0.323 | model (estimate; the ring and its phase buffers at doubled wires, the rest at 1x) | model |
-| jitter_tolerance | stretch | >= 0.4 UIpp at 1 MHz | 73.5 | 74.2 | 58.3 | model (estimate) | model |
-| scan_bathtub | stretch | none (printed, gates nothing) | 0.780 | 0.752 | 0.780 | model (estimate at 1e7 bits a code; phase per code from the schematic) | scan |
+<!-- generated: rows -->
+<!-- generated: end -->
 
 Units: bits, mV, UI, pJ/bit, %, points, steps, seeds, ns, us, UIpp as in
 the limit column. The lane simulates 318 bits at each corner and compares
 262 of them after the 40-bit settle; relock is the worst of 8 data phases
 after a 10 us idle.
 
-### 4.2 Rows of the channel, the logic and the flow (run once)
-
-| row | kind | limit | value | from | bench |
-|---|---|---|---|---|---|
-| channel_loss | binding | >= 8 dB at 4 GHz | 8.40 dB | generated ladder, ngspice ac | channel |
-| channel_pulse | binding | <= 5 % | 0.54 % | ladder against the model's S21 | channel |
-| logic_failures | binding | <= 0 cases | 0 failed | model (RTL in Icarus) | logic |
-| logic_cases | binding | >= 6 cases | 14 cases | model (RTL in Icarus) | logic |
-| logic_out_of_band | binding | >= 1 | 1 flagged | model (RTL in Icarus) | logic |
-| logic_reset | binding | <= 0 bits | 0 unknown bits | model (RTL in Icarus) | logic |
-| flow_setup_slow | binding | >= 0 ns | +0.027 ns (slow library) | routed layout (OpenRCX parasitics), OpenSTA, 5 % derate | flow |
-| flow_hold_slow | binding | >= 0 ns | +0.067 ns (slow library) | routed layout, OpenSTA, 5 % derate | flow |
-| flow_setup_fast | binding | >= 0 ns | +0.207 ns (fast library) | routed layout (OpenRCX parasitics), OpenSTA, 5 % derate | flow |
-| flow_hold_fast | binding | >= 0 ns | +0.028 ns (fast library) | routed layout, OpenSTA, 5 % derate | flow |
-| flow_violations | binding | <= 0 markers | 0 markers | detailed router | flow |
-| flow_derate | binding | >= 5 % | 5.000 % (read back from OpenSTA) | OpenSTA | flow |
-| flow_clock | binding | <= 0.5 ns | 0.5000 ns (OpenSTA's clock report) | OpenSTA | flow |
+### 4.2 The flow's routed block
 
 The routed block: 4,600 cells, 552.14 um^2 (the flow's final metrics).
 
@@ -454,42 +405,30 @@ all its bits; keep bit 0, restart, at 0):
 ### 6.1 Phase per code (schematic, scan bench)
 
 The scan bench (`python3 -m benches.scan`) measures, open loop, the Hogge
-detector and PLL pump's averaged current into the held filter at six data
-phases round the UI (and two inside the gap near the characteristic's
-jump when an end code needs them), the DAC's current at codes 0, 32 and 63
-at the loop nodes' voltages, and takes each code's phase where the two
-cancel; each phase's average is one balanced 24-bit stretch of the PRBS7
-period between quiet points, scaled to the period's transition density
-(docs/notes/scan-cost.md). Shift of the end codes from code 32 (UI; whole
-CI run of commit 5c4e632):
+detector and PLL pump's averaged current into the held filter over 254-bit
+windows (two PRBS7 periods) at three placed phases, the unit-cell DAC's
+current at every code at the loop nodes' voltages (from its bit weights,
+checked at codes 31 and 63), and takes each code's phase where the two
+cancel, with the draw on every device that sets the lock point (341 in its
+decks). Shift of the end codes from code 32 (UI; whole CI run of commit
+518026e):
 
 | circuit | tt: code 0 / code 63 | slow | fast |
 |---|---|---|---|
-| nominal | -0.335 / +0.317 | -0.370 / +0.348 | -0.336 / +0.311 |
-| seed 1 (the lane's draw) | -0.404 / +0.413 | -0.419 / +0.431 | -0.422 / no lock point |
-| seed 2 | no lock point / +0.375 | no lock point / +0.415 | no lock point / +0.427 |
-| seed 3 | -0.328 / +0.334 | -0.379 / +0.364 | -0.328 / +0.327 |
-| seed 4 | -0.308 / +0.282 | -0.345 / +0.315 | -0.308 / +0.284 |
+| nominal | -0.367 / +0.334 | -0.397 / +0.375 | -0.369 / +0.336 |
+| seed 1 (the lane's draw) | -0.356 / +0.334 | -0.387 / +0.387 | -0.357 / +0.332 |
+| seed 2 | -0.408 / +0.390 | none / none | -0.400 / +0.362 |
+| seed 3 | -0.344 / +0.309 | none / +0.359 | none / +0.285 |
+| seed 4 | -0.363 / +0.328 | -0.397 / +0.367 | -0.359 / +0.323 |
+| lock-point spread (max - min of code 32's zero) | 0.059 | 0.056 | 0.081 |
 
-"No lock point": the DAC's current at that code exceeds the detector and
-pump's averaged current on that side of the characteristic, so the loop
-cannot hold the phase there (it would slip). The rows take the worst over
-the nominal circuit and the four seeds: scan_phase_neg 0 / 0 / 0 UI,
-scan_phase_pos 0.282 / 0.315 / 0.000 UI at tt / slow / fast, against 0.3 UI:
-**unmet with this detector and pump** (three designs of
-the DAC measured; docs/notes/scan-reach-spread.md): no one full scale both
-keeps every seed's end codes on the characteristic and gives each 0.3 UI.
-Between the measured codes the shift follows the DAC's current, linear in
-the code (binary weighted; steps 0.84 to 1.01 of an LSB at tt on its DC
-bench, benches/loop.py). Codes that leave no lock point show up in a scan
-as errors, not as a phase.
-
-The settling time of step 4 is not measured: the PLL's closed-loop
-bandwidth is 51 to 85 MHz over the corners (section 4.4, model), so a
-wait of 1 us is some fifty of its time constants; a host may wait longer.
-The transistor lane runs at cs = 32 only, the model's plant refuses any
-other code, and the logic bench checks the overrides on the pins only
-(case reset_regs): no closed-loop run has moved the code.
+"None": the code's zero lies beyond the detector's measured branch by
+more than the bench's 0.04 UI continuation. The rows take the worst over
+the nominal circuit and the four seeds: scan_phase_neg 0.3441 / 0 / 0 UI,
+scan_phase_pos 0.3092 / 0 / 0.2854 UI at tt / slow / fast, against 0.3
+UI: met at tt, **unmet at slow and fast** (six attempts of this design
+recorded in docs/notes/scan-reach-attempts.md). Codes that leave no zero
+show up in a scan as errors, not as a phase.
 
 ### 6.2 Bathtub (model estimate)
 
@@ -518,15 +457,15 @@ not close the eye at the la input. The map over both DACs is written to
 
 Supply energy from the pads to the 1:4 outputs, clock path included: the
 lane's vdd current over the compared bits (schematic, lane bench, whole CI
-run of commit 5c4e632):
+run of commit 518026e):
 
 | corner | energy (pJ/bit) | limit |
 |---|---|---|
-| tt | 0.631 | <= 4.5 (judged at tt) |
-| slow | 0.530 | - |
-| fast | 0.700 | - |
+| tt | 0.697 | <= 4.5 (judged at tt) |
+| slow | 0.554 | - |
+| fast | 0.807 | - |
 
-At 8 Gb/s, 0.631 pJ/bit is 5.05 mW from vdd at tt (arithmetic from the
+At 8 Gb/s, 0.697 pJ/bit is 5.58 mW from vdd at tt (arithmetic from the
 row, not a separate figure). Not in it: the RTL (no power figure is made
 for the routed logic), the reference current iref itself, and the offset
 DAC's sources, which draw from the pads' common mode that the transmitter
@@ -534,15 +473,13 @@ holds.
 
 ## 8. Known limitations
 
-- **Margin scan's phase reach: not met.** scan_phase_neg and
-  scan_phase_pos are unmet over the mismatch seeds (section 6.1): at seed 2
-  code 0 leaves no lock point at every corner, at seed 1 code 63 none at
-  fast, and at seed 4 code 63 reaches 0.282 UI at tt. Three designs of
-  the DAC were measured (docs/notes/scan-reach-spread.md); what would meet
-  the rows (the pump's pulse sources at a higher current density, whose
-  mismatch sets most of the lock point's, with an offset-current DAC of
-  unit cells) changes the pump and is not built yet.
-  On the pending list; the sign-off stays OPEN.
+- **Margin scan's phase reach: not met at slow and fast.** scan_phase_neg
+  and scan_phase_pos are met at tt and unmet at slow (seeds 2 and 3: end
+  codes' zeros beyond the detector's branch, the reach there about 0.40
+  UI) and fast (seed 3: code 63 +0.2854 UI, code 0 not found below a
+  window placed too high) over the mismatch seeds (section 6.1; six
+  attempts in docs/notes/scan-reach-attempts.md). On the pending list;
+  the sign-off stays OPEN.
 - **Planted faults**: all four caught in that run. lpf-ccm-unit: caught by
   spec:relock: 2000 ns (at most 300) at tt; 3 values from 2000 to 2000, 3
   outside (the closed loop's window, printed as a lower bound);
@@ -555,10 +492,11 @@ holds.
   bench at each corner in sequence after every other run; the ring fault
   on a 100 CPU-second bench stands in its place
   (docs/notes/fault-vco-coupling-cap.md).
-- **Lock point's spread over seeds**: the scan reads the detector and
-  pump's zero on transistors at 0.42 to 0.52 UI over seeds 1 to 4 at tt
-  (0.48 UI nominal); the timing budget's seed spread comes from the pump's
-  static currents alone and does not hold the detector's part.
+- **Lock point's spread over seeds**: the scan reads code 32's zero on
+  transistors within 0.059 / 0.056 / 0.081 UI over the nominal circuit and
+  seeds 1 to 4 (tt / slow / fast); the timing budget's seed spread comes
+  from pulse trains on copies of the PLL pump (docs/model.md), which do not
+  hold the detector's part.
 - **Junction areas: not met.** The kit's BSIM-CMG cards leave the junction
   section empty and no device line sets areas, so no device has junction
   capacitance; every transistor figure is without it. No block or lane
