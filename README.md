@@ -67,6 +67,57 @@ from that run by scripts/results_tables.py.
 `signoff run signoff/uslock.toml` runs them all at every corner.
 
 <!-- generated: rows -->
+<!-- made by scripts/results_tables.py; do not edit by hand -->
+Every row of the specification, from the CI run of 518026e (values.csv of its sign-off). The netlist column is the sign-off's: schematic where the bench simulates the cells from their SPICE netlists (no layout is extracted), the bench's own command otherwise; whether a figure is a transistor figure or the model's on the block record of the same run, the row's words say.
+
+| row | limit | value by corner | verdict | netlist (the sign-off's) | about |
+|---|---|---|---|---|---|
+| prbs_errors_tt | <= 0 bits | tt: 0 bits | met | schematic | PRBS7 bit errors at 8 Gb/s through the channel, typical (transistors, schematic) |
+| prbs_bits_tt | >= 254 bits | tt: 262 bits | met | schematic | bits compared after the settle, typical (transistors, schematic) |
+| prbs_settle_tt | <= 40 bits | tt: 0 bits | met | schematic | bits left uncompared at the start, typical (transistors, schematic) |
+| prbs_errors | <= 0 bits | tt: 0 / slow: 0 / fast: 0 bits | met | schematic | PRBS7 bit errors at 8 Gb/s through the channel, every corner (transistors, schematic) |
+| prbs_bits | >= 254 bits | tt: 262 / slow: 262 / fast: 262 bits | met | schematic | bits compared after the settle, every corner (transistors, schematic) |
+| prbs_settle | <= 40 bits | tt: 0 / slow: 0 / fast: 0 bits | met | schematic | bits left uncompared at the start, every corner (transistors, schematic) |
+| la_eye_height | >= 150 mV | slow: 837.8 mV | met | schematic | differential eye height at the limiting-amplifier output (transistors, schematic) |
+| la_eye_width | >= 0.55 UI | slow: 0.901 UI | met | schematic | eye width at the limiting-amplifier output (transistors, schematic) |
+| energy | <= 4.5 pJ/bit | tt: 0.697 pJ/bit | met | schematic | supply energy from pad to the 1:4 outputs, clock path included (transistors, schematic) |
+| model_agreement | <= 20 % | tt: 6.16 / slow: 3.07 / fast: 8.43 % | met | schematic | model eye height against the transistor lane's at the same node, as a share of the latter |
+| band_headroom_below | >= 8 % | tt: 16.258 / slow: 16.106 / fast: 17.707 % | met | schematic | how far the chosen band's lowest frequency lies below 4 GHz (transistors, ring bench) |
+| band_headroom_above | >= 8 % | tt: 20.295 / slow: 16.866 / fast: 16.568 % | met | schematic | how far the chosen band's highest frequency lies above 4 GHz (transistors, ring bench) |
+| band_headroom_below_2x | >= 8 % | tt wscale=2.0: 17.243 / slow wscale=2.0: 14.349 / fast wscale=2.0: 14.816 % | met | schematic | as band_headroom_below, with wire loads doubled (transistors, ring bench) |
+| band_headroom_above_2x | >= 8 % | tt wscale=2.0: 18.199 / slow wscale=2.0: 18.741 / fast wscale=2.0: 20.044 % | met | schematic | as band_headroom_above, with wire loads doubled (transistors, ring bench) |
+| fd_wrong_sign | <= 0 points | tt: 0 / slow: 0 / fast: 0 points | met | schematic | offsets at which the detector's averaged output has the wrong sign (transistors, detector and ring bench) |
+| fd_points | >= 12 points | tt: 12 / slow: 12 / fast: 12 points | met | schematic | offsets tried, six or more on each side (transistors, detector and ring bench) |
+| fd_offset_smallest | <= 0.2 % | tt: 0.2 / slow: 0.2 / fast: 0.2 % | met | schematic | the smallest offset tried, on each side (transistors, detector and ring bench) |
+| fd_offset_largest | >= 8 % | tt: 8 / slow: 8 / fast: 8 % | met | schematic | the largest offset tried, on each side (transistors, detector and ring bench) |
+| offdac_reach_neg | >= 50 mV | tt: 57.139 / slow: 59.285 / fast: 56.692 mV | met | schematic | input-referred offset reached at the most negative code, as a magnitude, worst seed (transistors, block bench) |
+| offdac_reach_pos | >= 50 mV | tt: 65.674 / slow: 64.626 / fast: 64.562 mV | met | schematic | input-referred offset reached at the most positive code, worst seed (transistors, block bench) |
+| offdac_monotonic | <= 0 steps | tt: 0 / slow: 0 / fast: 0 steps | met | schematic | code steps that move the offset backwards, over all seeds (transistors, block bench) |
+| offdac_step | <= 4 mV | tt: 3.4199 / slow: 3.7729 / fast: 3.4304 mV | met | schematic | largest input-referred step between adjacent codes, over all seeds (transistors, block bench) |
+| offdac_residual | <= 4 mV | tt: 2.9263 / slow: 2.9974 / fast: 3.0783 mV | met | schematic | input-referred offset left after the trim search, worst seed (transistors, block bench) |
+| offdac_seeds | >= 20 seeds | tt: 20 / slow: 20 / fast: 20 seeds | met | schematic | fixed mismatch seeds simulated (transistors, block bench) |
+| offdac_sigma | >= 12 mV | tt: 12 / slow: 12 / fast: 12 mV | met | schematic | threshold-offset sigma that the seeds draw (transistors, block bench) |
+| scan_phase_neg | >= 0.3 UI | tt: 0.3441 / slow: 0 / fast: 0 UI | not met | schematic | sampling-phase shift at the most negative charge-pump offset code, as a magnitude: where the phase detector and charge pump's averaged current cancels the offset DAC's (transistors, open-loop bench) |
+| scan_phase_pos | >= 0.3 UI | tt: 0.3092 / slow: 0 / fast: 0.2854 UI | not met | schematic | sampling-phase shift at the most positive charge-pump offset code: where the phase detector and charge pump's averaged current cancels the offset DAC's (transistors, open-loop bench) |
+| relock | <= 300 ns | tt: 71 / slow: 71 / fast: 71 ns | met | schematic | relock from idle with band code and loop voltage held (model) |
+| cold_acquisition | <= 10 us | tt: 4.688 / slow: 4.688 / fast: 4.688 us | met | schematic | cold acquisition, band search included (model) |
+| timing_margin (stretch) | >= 0.2 UI | tt: 0.6449 / slow: 0.6171 / fast: 0.6368 UI | met on the schematic (stretch) | schematic | estimated timing margin at BER 1e-12, with its assumed jitter stated in the bench's output (model, estimate) |
+| timing_margin_2x (stretch) | >= 0.2 UI | tt wscale=2.0: 0.6447 / slow wscale=2.0: 0.6134 / fast wscale=2.0: 0.6457 UI | met on the schematic (stretch) | schematic | as timing_margin, with the ring and phase buffers characterised at doubled wire loads (model, estimate) |
+| jitter_tolerance (stretch) | >= 0.4 UIpp | tt: 150.803 / slow: 101.545 / fast: 171.897 UIpp | met on the schematic (stretch) | schematic | sinusoidal jitter tolerated at 1 MHz (model, estimate) |
+| scan_bathtub (stretch) | printed UI | tt: 0.6892 / slow: 0.7478 / fast: 0.6895 UI | measured on the schematic (stretch) | schematic | error-free width of the margin scan's bathtub, at its stated count of bits (model) |
+| channel_loss | >= 8 dB | tt: 8.404 dB | met | the bench's own command | insertion loss at 4 GHz (the channel's SPICE ladder, ngspice ac) |
+| channel_pulse | <= 5 % | tt: 0.544 % | met | the bench's own command | largest difference of the ladder's 1-UI pulse response from the FFT of the model's S21, as a share of its peak |
+| logic_failures | <= 0 cases | tt: 0 cases | met | the bench's own command | failed cases of the logic's self-checking bench around the model (RTL in Icarus) |
+| logic_cases | >= 6 cases | tt: 14 cases | met | the bench's own command | cases run by the logic's bench (RTL in Icarus) |
+| logic_out_of_band | >= 1 flag | tt: 1 flag | met | the bench's own command | 1 when a reference outside every band ends in the flagged failure (RTL in Icarus) |
+| logic_reset | <= 0 bits | tt: 0 bits | met | the bench's own command | output bits unknown after reset (RTL in Icarus) |
+| flow_setup_slow | >= 0 ns | tt: 0.027 ns | met | the bench's own command | worst setup slack, slow library, 5% derate (routed, OpenROAD) |
+| flow_hold_slow | >= 0 ns | tt: 0.0666 ns | met | the bench's own command | worst hold slack, slow library, 5% derate (routed, OpenROAD) |
+| flow_setup_fast | >= 0 ns | tt: 0.2066 ns | met | the bench's own command | worst setup slack, fast library, 5% derate (routed, OpenROAD) |
+| flow_hold_fast | >= 0 ns | tt: 0.0282 ns | met | the bench's own command | worst hold slack, fast library, 5% derate (routed, OpenROAD) |
+| flow_violations | <= 0 markers | tt: 0 markers | met | the bench's own command | detailed-route violations left (routed, OpenROAD) |
+| flow_derate | >= 5 % | tt: 5 % | met | the bench's own command | on-chip-variation derate applied to cells and nets, early and late |
+| flow_clock | <= 0.5 ns | tt: 0.5 ns | met | the bench's own command | period of the 4:16 stage's clock as constrained (2 GHz) |
 <!-- generated: end -->
 
 The flow's routed block: 4,600 cells, 552.14 um^2 (the flow's final
@@ -158,8 +209,8 @@ the la input and the loop's tracking error): error-free over cs codes
 (0.780 UI) at the offset code nearest zero offset (os code 36 / 37 / 37), with both
 walls inside the scan; every one of the 64 offset-DAC codes leaves an
 error-free run. `python3 scripts/plot_bathtub.py` on the bench's
-`margin_scan_<corner>.csv` draws it (this plot: the tt map of the same CI
-run, `python3 scripts/plot_bathtub.py --csv margin_scan_tt.csv --os-code
+`margin_scan_<corner>.csv` draws it (this plot: the tt map of the CI run of
+6ed9507, not redrawn, `python3 scripts/plot_bathtub.py --csv margin_scan_tt.csv --os-code
 36 --bits 1e7 --run "scan bench, tt, CI run of 6ed9507"`):
 
 ![margin scan at tt](docs/img/bathtub.png)
@@ -209,52 +260,49 @@ machine at a time (benches/slots.py), nothing else running on it.
 
 <!-- generated: cost -->
 <!-- made by scripts/results_tables.py; do not edit by hand -->
-CPU seconds of each bench run (its `cpu_s` line: the bench and every simulator it waited for), CI run of 5c4e632:
+CPU seconds of each bench run (its `cpu_s` line: the bench and every simulator it waited for), CI run of 518026e:
 
 | bench | tt | slow | fast | tt_wscale_2.0 | slow_wscale_2.0 | fast_wscale_2.0 |
 |---|---|---|---|---|---|---|
-| channel | 5 | - | - | - | - | - |
-| fd | 605 | 563 | 587 | - | - | - |
-| flow | 1094 | - | - | - | - | - |
-| lane | 921 | 954 | 949 | - | - | - |
-| logic | 17 | - | - | - | - | - |
-| model | 372 | 404 | 413 | 193 | 201 | 208 |
-| offdac | 619 | 700 | 527 | - | - | - |
-| ring | 97 | 94 | 87 | 92 | 103 | 93 |
-| scan | 534 | 564 | 479 | - | - | - |
-| fault flow-route-iterations (flow) | 838 | - | - | - | - | - |
-| fault logic-band-window (logic) | 16 | - | - | - | - | - |
-| fault lpf-ccm-unit (model) | 281 | 338 | 350 | - | - | - |
-| fault vco-coupling-cap (ring) | 83 | 81 | 81 | - | - | - |
+| channel | 8 | - | - | - | - | - |
+| fd | 886 | 822 | 838 | - | - | - |
+| flow | 1230 | - | - | - | - | - |
+| lane | 1516 | 1638 | 1510 | - | - | - |
+| logic | 20 | - | - | - | - | - |
+| model | 734 | 748 | 694 | 416 | 404 | 399 |
+| offdac | 745 | 846 | 578 | - | - | - |
+| ring | 131 | 133 | 130 | 130 | 145 | 131 |
+| scan | 1032 | 973 | 1053 | - | - | - |
+| fault flow-route-iterations (flow) | 1121 | - | - | - | - | - |
+| fault logic-band-window (logic) | 18 | - | - | - | - | - |
+| fault lpf-ccm-unit (model) | 639 | 945 | 662 | - | - | - |
+| fault vco-coupling-cap (ring) | 89 | 91 | 94 | - | - | - |
 
-All row runs: 11477 CPU s; the faults' runs: 2069 CPU s.
+All row runs: 17890 CPU s; the faults' runs: 3658 CPU s.
 <!-- generated: end -->
 
 What each bench run holds: lane, the model part, then the lane's
-transient (643 / 656 / 649 CPU s, 318 bits; its model part without the
-seeds' offsets, the margin and the jitter tolerance, which the model
-bench prints); model, the block record, the
-logic on the model, the model's figures; model at wscale 2, the timing
-margin alone (the ring and its phase buffers at 2x, the rest at 1x);
-scan, the record's parts the bathtub reads, five scan transients
-(nominal, seeds 1 to 4), the bathtub; fd, twelve offsets, each window
-ended once two crossings came (docs/notes/fd-adaptive-windows.md);
-offdac, 20 seeds (docs/notes/offdac-table-copies.md); ring, band table,
-tuning curve, bisection.
+transient (318 bits; its model part without the seeds' offsets, the
+margin and the jitter tolerance, which the model bench prints); model, the
+block record, the seeds' lock points from pulse trains, the logic on the
+model, the model's figures; model at wscale 2, the timing margin alone
+(the ring and its phase buffers at 2x, the rest at 1x); scan, the
+record's parts the bathtub reads, five circuits of three 254-bit windows
+and a DAC deck each, the bathtub; fd, twelve offsets, each window ended
+once two crossings came (docs/notes/fd-adaptive-windows.md); offdac, 20
+seeds (docs/notes/offdac-table-copies.md); ring, band table, tuning curve,
+bisection.
 
-The sign-off's row runs took 1,519 s of wall time and its fault runs
-510 s after them (the faults' corners side by side). The whole CI run,
-`.ci/run` on a clean clone with an empty HOME, the four faults included:
-**13,653 CPU s (3.79 CPU-hours) in 2,088 s of wall time (35 minutes)** on
-this machine's 8 cores (`.ci/run`'s last line, `CI CPU: ...`), within the
-limit of 40 minutes and 4 CPU-hours; the aim of 30 minutes and 3
-CPU-hours is not met (ci.cost on the pending list). The run of commit
-6155210 before it took 2,199 s and 13,981 CPU s. The earlier run of
-6ed9507, one bench run after another in the locked file's order (`-j 7`),
-took 3,142 s and 13,308 CPU s: the flow started last of the row runs and
-the faults' corners ran in sequence (docs/notes/ci-run-order.md). What
-ends the CI now: the row runs' last model benches (about 26 minutes in),
-then the layout fault's flow (about 9 minutes on two threads).
+The sign-off's row runs took 2,389 s of wall time and its fault runs
+671 s after them. The whole CI run, `.ci/run` on a clean clone with
+an empty HOME, the four faults included: **21,700 CPU s (6.03 CPU-hours)
+in 3,142 s of wall time** on this machine's 8 cores (`.ci/run`'s last
+line), over the limit of 40 minutes and 4 CPU-hours (ci.cost on the
+pending list): the unit cells of the offset-current DAC, the pumps and the
+bias cell, the draw on the whole detector, the seeds' pulse trains in the
+model bench and the scan's 254-bit windows made the lane, model, fd and
+scan benches dearer (docs/notes/scan-reach-attempts.md, attempt 6). The
+CI run of commit 5c4e632 before them took 2,088 s and 13,653 CPU s.
 
 The eye at the limiting amplifier's output at slow and the model's eye
 against it (`python3 scripts/plot_eye.py` and `python3
@@ -279,10 +327,13 @@ every corner against the specification's limits, locked in
 **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that all that failed
 stands on the pending list; it is not a sign-off.
 
-Status: the last whole CI run on a clean clone, of commit 5c4e632, ended
-**SIGNOFF OPEN** (exit 0): spec OPEN (only the margin scan's two rows
-failed, both on the pending list as not met), lock PASS, faults 4 of
-4 caught. It is not signed off.
+Status: the last whole CI run on a clean clone, of commit 518026e (branch
+wt-int), ended **SIGNOFF FAIL** (exit 2): spec OPEN (only the margin
+scan's two rows failed, both on the pending list as not met), lock PASS,
+faults 3 of 4 caught: lpf-ccm-unit was not, because with that fault the
+model bench at tt stopped (its closed loop's cold acquisition failed, so
+no relock figure) while slow and fast printed the 2000 ns bound. That tree
+is not on main. It is not signed off.
 
 ## Set up and run
 

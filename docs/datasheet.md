@@ -7,11 +7,9 @@ layout (the stock OpenROAD flow).
 
 **Where the figures come from.** Unless a line says otherwise, every
 measured figure on this page is from one whole CI run: `bash .ci/run` on a clean clone of
-commit 5c4e632 with an empty HOME, which ran `make test` and in it
+commit 518026e with an empty HOME, which ran `make test` and in it
 `signoff run signoff/uslock.toml` (each bench at tt, slow and fast; its
-table is `build/signoff/uslock/spec/table.md` in that clone; every figure
-of it equals the earlier run of 6ed9507's to the last digit, the costs
-aside). Each figure is marked with its source:
+table is `build/signoff/uslock/spec/table.md` in that clone). Each figure is marked with its source:
 - **schematic**: transistor level, ngspice 45, ASAP7 BSIM-CMG, 1 ps
   maximum step;
 - **model**: the Python model on the block record that the same run
@@ -211,14 +209,63 @@ carry their routes' estimate x wscale (docs/wire-loads.md):
 ## 4. Electrical characteristics
 
 All rows of the specification (the locked limits file), with the figures
-of the whole CI run of commit 5c4e632 as the README's results tables give
-them. "Bench" is the sign-off bench that made the figure. Where a row is
-judged at one corner, the other corners' figures are in parentheses, for
-information.
+of the whole CI run of commit 518026e, generated from it by
+scripts/results_tables.py (the README's rows table).
 
 ### 4.1 Every row, at every corner it is judged at
 
 <!-- generated: rows -->
+<!-- made by scripts/results_tables.py; do not edit by hand -->
+Every row of the specification, from the CI run of 518026e (values.csv of its sign-off). The netlist column is the sign-off's: schematic where the bench simulates the cells from their SPICE netlists (no layout is extracted), the bench's own command otherwise; whether a figure is a transistor figure or the model's on the block record of the same run, the row's words say.
+
+| row | limit | value by corner | verdict | netlist (the sign-off's) | about |
+|---|---|---|---|---|---|
+| prbs_errors_tt | <= 0 bits | tt: 0 bits | met | schematic | PRBS7 bit errors at 8 Gb/s through the channel, typical (transistors, schematic) |
+| prbs_bits_tt | >= 254 bits | tt: 262 bits | met | schematic | bits compared after the settle, typical (transistors, schematic) |
+| prbs_settle_tt | <= 40 bits | tt: 0 bits | met | schematic | bits left uncompared at the start, typical (transistors, schematic) |
+| prbs_errors | <= 0 bits | tt: 0 / slow: 0 / fast: 0 bits | met | schematic | PRBS7 bit errors at 8 Gb/s through the channel, every corner (transistors, schematic) |
+| prbs_bits | >= 254 bits | tt: 262 / slow: 262 / fast: 262 bits | met | schematic | bits compared after the settle, every corner (transistors, schematic) |
+| prbs_settle | <= 40 bits | tt: 0 / slow: 0 / fast: 0 bits | met | schematic | bits left uncompared at the start, every corner (transistors, schematic) |
+| la_eye_height | >= 150 mV | slow: 837.8 mV | met | schematic | differential eye height at the limiting-amplifier output (transistors, schematic) |
+| la_eye_width | >= 0.55 UI | slow: 0.901 UI | met | schematic | eye width at the limiting-amplifier output (transistors, schematic) |
+| energy | <= 4.5 pJ/bit | tt: 0.697 pJ/bit | met | schematic | supply energy from pad to the 1:4 outputs, clock path included (transistors, schematic) |
+| model_agreement | <= 20 % | tt: 6.16 / slow: 3.07 / fast: 8.43 % | met | schematic | model eye height against the transistor lane's at the same node, as a share of the latter |
+| band_headroom_below | >= 8 % | tt: 16.258 / slow: 16.106 / fast: 17.707 % | met | schematic | how far the chosen band's lowest frequency lies below 4 GHz (transistors, ring bench) |
+| band_headroom_above | >= 8 % | tt: 20.295 / slow: 16.866 / fast: 16.568 % | met | schematic | how far the chosen band's highest frequency lies above 4 GHz (transistors, ring bench) |
+| band_headroom_below_2x | >= 8 % | tt wscale=2.0: 17.243 / slow wscale=2.0: 14.349 / fast wscale=2.0: 14.816 % | met | schematic | as band_headroom_below, with wire loads doubled (transistors, ring bench) |
+| band_headroom_above_2x | >= 8 % | tt wscale=2.0: 18.199 / slow wscale=2.0: 18.741 / fast wscale=2.0: 20.044 % | met | schematic | as band_headroom_above, with wire loads doubled (transistors, ring bench) |
+| fd_wrong_sign | <= 0 points | tt: 0 / slow: 0 / fast: 0 points | met | schematic | offsets at which the detector's averaged output has the wrong sign (transistors, detector and ring bench) |
+| fd_points | >= 12 points | tt: 12 / slow: 12 / fast: 12 points | met | schematic | offsets tried, six or more on each side (transistors, detector and ring bench) |
+| fd_offset_smallest | <= 0.2 % | tt: 0.2 / slow: 0.2 / fast: 0.2 % | met | schematic | the smallest offset tried, on each side (transistors, detector and ring bench) |
+| fd_offset_largest | >= 8 % | tt: 8 / slow: 8 / fast: 8 % | met | schematic | the largest offset tried, on each side (transistors, detector and ring bench) |
+| offdac_reach_neg | >= 50 mV | tt: 57.139 / slow: 59.285 / fast: 56.692 mV | met | schematic | input-referred offset reached at the most negative code, as a magnitude, worst seed (transistors, block bench) |
+| offdac_reach_pos | >= 50 mV | tt: 65.674 / slow: 64.626 / fast: 64.562 mV | met | schematic | input-referred offset reached at the most positive code, worst seed (transistors, block bench) |
+| offdac_monotonic | <= 0 steps | tt: 0 / slow: 0 / fast: 0 steps | met | schematic | code steps that move the offset backwards, over all seeds (transistors, block bench) |
+| offdac_step | <= 4 mV | tt: 3.4199 / slow: 3.7729 / fast: 3.4304 mV | met | schematic | largest input-referred step between adjacent codes, over all seeds (transistors, block bench) |
+| offdac_residual | <= 4 mV | tt: 2.9263 / slow: 2.9974 / fast: 3.0783 mV | met | schematic | input-referred offset left after the trim search, worst seed (transistors, block bench) |
+| offdac_seeds | >= 20 seeds | tt: 20 / slow: 20 / fast: 20 seeds | met | schematic | fixed mismatch seeds simulated (transistors, block bench) |
+| offdac_sigma | >= 12 mV | tt: 12 / slow: 12 / fast: 12 mV | met | schematic | threshold-offset sigma that the seeds draw (transistors, block bench) |
+| scan_phase_neg | >= 0.3 UI | tt: 0.3441 / slow: 0 / fast: 0 UI | not met | schematic | sampling-phase shift at the most negative charge-pump offset code, as a magnitude: where the phase detector and charge pump's averaged current cancels the offset DAC's (transistors, open-loop bench) |
+| scan_phase_pos | >= 0.3 UI | tt: 0.3092 / slow: 0 / fast: 0.2854 UI | not met | schematic | sampling-phase shift at the most positive charge-pump offset code: where the phase detector and charge pump's averaged current cancels the offset DAC's (transistors, open-loop bench) |
+| relock | <= 300 ns | tt: 71 / slow: 71 / fast: 71 ns | met | schematic | relock from idle with band code and loop voltage held (model) |
+| cold_acquisition | <= 10 us | tt: 4.688 / slow: 4.688 / fast: 4.688 us | met | schematic | cold acquisition, band search included (model) |
+| timing_margin (stretch) | >= 0.2 UI | tt: 0.6449 / slow: 0.6171 / fast: 0.6368 UI | met on the schematic (stretch) | schematic | estimated timing margin at BER 1e-12, with its assumed jitter stated in the bench's output (model, estimate) |
+| timing_margin_2x (stretch) | >= 0.2 UI | tt wscale=2.0: 0.6447 / slow wscale=2.0: 0.6134 / fast wscale=2.0: 0.6457 UI | met on the schematic (stretch) | schematic | as timing_margin, with the ring and phase buffers characterised at doubled wire loads (model, estimate) |
+| jitter_tolerance (stretch) | >= 0.4 UIpp | tt: 150.803 / slow: 101.545 / fast: 171.897 UIpp | met on the schematic (stretch) | schematic | sinusoidal jitter tolerated at 1 MHz (model, estimate) |
+| scan_bathtub (stretch) | printed UI | tt: 0.6892 / slow: 0.7478 / fast: 0.6895 UI | measured on the schematic (stretch) | schematic | error-free width of the margin scan's bathtub, at its stated count of bits (model) |
+| channel_loss | >= 8 dB | tt: 8.404 dB | met | the bench's own command | insertion loss at 4 GHz (the channel's SPICE ladder, ngspice ac) |
+| channel_pulse | <= 5 % | tt: 0.544 % | met | the bench's own command | largest difference of the ladder's 1-UI pulse response from the FFT of the model's S21, as a share of its peak |
+| logic_failures | <= 0 cases | tt: 0 cases | met | the bench's own command | failed cases of the logic's self-checking bench around the model (RTL in Icarus) |
+| logic_cases | >= 6 cases | tt: 14 cases | met | the bench's own command | cases run by the logic's bench (RTL in Icarus) |
+| logic_out_of_band | >= 1 flag | tt: 1 flag | met | the bench's own command | 1 when a reference outside every band ends in the flagged failure (RTL in Icarus) |
+| logic_reset | <= 0 bits | tt: 0 bits | met | the bench's own command | output bits unknown after reset (RTL in Icarus) |
+| flow_setup_slow | >= 0 ns | tt: 0.027 ns | met | the bench's own command | worst setup slack, slow library, 5% derate (routed, OpenROAD) |
+| flow_hold_slow | >= 0 ns | tt: 0.0666 ns | met | the bench's own command | worst hold slack, slow library, 5% derate (routed, OpenROAD) |
+| flow_setup_fast | >= 0 ns | tt: 0.2066 ns | met | the bench's own command | worst setup slack, fast library, 5% derate (routed, OpenROAD) |
+| flow_hold_fast | >= 0 ns | tt: 0.0282 ns | met | the bench's own command | worst hold slack, fast library, 5% derate (routed, OpenROAD) |
+| flow_violations | <= 0 markers | tt: 0 markers | met | the bench's own command | detailed-route violations left (routed, OpenROAD) |
+| flow_derate | >= 5 % | tt: 5 % | met | the bench's own command | on-chip-variation derate applied to cells and nets, early and late |
+| flow_clock | <= 0.5 ns | tt: 0.5 ns | met | the bench's own command | period of the 4:16 stage's clock as constrained (2 GHz) |
 <!-- generated: end -->
 
 Units: bits, mV, UI, pJ/bit, %, points, steps, seeds, ns, us, UIpp as in
@@ -502,14 +549,9 @@ holds.
   capacitance; every transistor figure is without it. No block or lane
   bench has been run with junction areas, so how far the figures would move
   is not known (docs/junctions.md). On the pending list.
-- **CI cost**: the whole CI run took 2,088 s of wall time and 13,653 CPU s
-  (3.79 CPU-hours) on this machine's 8 cores: within the limit of 40
-  minutes and 4 CPU-hours, not the aim of 30 minutes and 3 CPU-hours
-  (pending, ci.cost). Every bench run starts at once and the machine's
-  simulator slots (benches/slots.py) hold it to 8 simulator processes;
-  the row runs took 1,519 s and the faults 510 s after them
-  (docs/notes/ci-run-order.md; the README's cost table by bench and
-  corner).
+- **CI cost**: the whole CI run of commit 518026e took 3,142 s of wall
+  time and 21,700 CPU s (6.03 CPU-hours) on this machine's 8 cores: over
+  the limit of 40 minutes and 4 CPU-hours (ci.cost on the pending list).
 - **Thin setup slack at slow**: flow_setup_slow is +0.027 ns (routed
   layout, OpenSTA, 5 % derate); its worst path is the divider's bit used as
   data through the word clock's tree (docs/flow.md). The flow's LVS is not

@@ -207,3 +207,18 @@ Best figures over the attempts, worst over the nominal circuit and seeds 1
 to 4: tt -0.3464 / +0.3123 UI (attempt 5), slow 0 / +0.3603 UI (attempt
 5), fast -0.3254 / +0.3015 UI (attempts 5 and 4; no one attempt met both
 at fast).
+
+Later (commit 518026e, the CI run of that commit on a clean clone): the
+FLL pump's P switches back to 8 fins a tail fin (cp's nspx: at 16 in the
+even pump fd_logic's up pulses, into twice the gate load, stopped at 0.56 V
+at fast against 0.75 V with 8, read from the fd bench's +1 % deck of the
+run of 1149666), and the offdac bench at slot priority 25. That run:
+fd_wrong_sign 0 at every corner, every offdac row met, spec OPEN with only
+the two scan rows failing (their figures unchanged from attempt 6), lanes
+0 errors in 262 bits at each corner, timing margin 0.6171 to 0.6449 UI.
+It ended SIGNOFF FAIL: the planted fault lpf-ccm-unit was not caught,
+because with it the model bench at tt stopped (the closed loop's cold
+acquisition failed in the logic's cocotb case, so the bench gave no
+relock figure) where slow and fast printed relock 2000 ns; and the whole
+run took 3,142 s and 21,700 CPU s, over the CI's limit. So this tree stays
+on branch wt-int, not on main.
