@@ -331,8 +331,10 @@ Status: the last whole CI run on a clean clone, of commit 518026e (branch
 wt-int), ended **SIGNOFF FAIL** (exit 2): spec OPEN (only the margin
 scan's two rows failed, both on the pending list as not met), lock PASS,
 faults 3 of 4 caught: lpf-ccm-unit was not, because with that fault the
-model bench at tt stopped (its closed loop's cold acquisition failed, so
-no relock figure) while slow and fast printed the 2000 ns bound. That tree
+model bench at tt stopped (its closed loop's model drove the ring to an fd
+offset of -4.0018 %, just outside the record's fd table, -3.967 to +3.035
+%, and the model refused it) while slow and fast printed the 2000 ns
+bound. That tree
 is not on main. It is not signed off.
 
 ## Set up and run

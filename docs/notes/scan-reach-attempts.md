@@ -217,8 +217,11 @@ fd_wrong_sign 0 at every corner, every offdac row met, spec OPEN with only
 the two scan rows failing (their figures unchanged from attempt 6), lanes
 0 errors in 262 bits at each corner, timing margin 0.6171 to 0.6449 UI.
 It ended SIGNOFF FAIL: the planted fault lpf-ccm-unit was not caught,
-because with it the model bench at tt stopped (the closed loop's cold
-acquisition failed in the logic's cocotb case, so the bench gave no
-relock figure) where slow and fast printed relock 2000 ns; and the whole
+because with it the model bench at tt stopped where slow and fast printed
+relock 2000 ns: the closed loop's model drove the ring to an fd offset of
+-4.0018 %, outside the record's fd current table (-3.9673 .. +3.0350 %,
+its -4 % point measured at -3.967 %), and model/acquire.py refused to
+read beyond the table, so the logic's cocotb case failed and the bench
+gave no relock figure; and the whole
 run took 3,142 s and 21,700 CPU s, over the CI's limit. So this tree stays
 on branch wt-int, not on main.
