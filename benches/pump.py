@@ -192,17 +192,22 @@ def subset(d: dict, prefixes) -> dict:
 
 
 # ----------------------------------------------------------------- deck
-def servo_lines(node_p: str, node_n: str, target_node: str) -> str:
-    """The bench servo: holds v(node_p) - v(node_n) at v(target_node) through
-    R_SERVO_OHM on each node; its two sources are referred to the floating
-    node srv_cm, so the servo carries a differential current only. Its
-    current into node_p is -i(e_srv_p), read as e_srv_p#branch (the current
-    out of node_p through the servo)."""
-    err = f"(v({target_node}) - (v({node_p}) - v({node_n})))"
-    return (f"E_srv_p srv_sp srv_cm VOL = '{SERVO_GAIN:g}*{err}/2'\n"
-            f"E_srv_n srv_sn srv_cm VOL = '-{SERVO_GAIN:g}*{err}/2'\n"
-            f"R_srv_p srv_sp {node_p} {R_SERVO_OHM:g}\nR_srv_n srv_sn {node_n} {R_SERVO_OHM:g}\n"
-            "R_srv_cm srv_cm 0 1e12\n")
+def servo_lines(node_p: str, node_n: str, target_node: str | None, tag: str = "") -> str:
+    """The bench servo: holds v(node_p) - v(node_n) at v(target_node) (at 0
+    when TARGET_NODE is None) through R_SERVO_OHM on each node; its two
+    sources are referred to the floating node srv_cm<TAG>, so the servo
+    carries a differential current only. Its current into node_p is
+    -i(e_srv_p<TAG>), read as e_srv_p<TAG>#branch (the current out of node_p
+    through the servo). TAG (e.g. "_k03") names one copy's servo in a deck
+    that holds several."""
+    tgt = f"v({target_node})" if target_node is not None else "0"
+    err = f"({tgt} - (v({node_p}) - v({node_n})))"
+    t = tag
+    return (f"E_srv_p{t} srv_sp{t} srv_cm{t} VOL = '{SERVO_GAIN:g}*{err}/2'\n"
+            f"E_srv_n{t} srv_sn{t} srv_cm{t} VOL = '-{SERVO_GAIN:g}*{err}/2'\n"
+            f"R_srv_p{t} srv_sp{t} {node_p} {R_SERVO_OHM:g}\n"
+            f"R_srv_n{t} srv_sn{t} {node_n} {R_SERVO_OHM:g}\n"
+            f"R_srv_cm{t} srv_cm{t} 0 1e12\n")
 
 
 def anchor_lines(node_p: str, node_n: str, vdd: float) -> str:
@@ -621,10 +626,11 @@ def curves(c: dict, folder: Path, seed: int | None, draws: dict | None = None,
 # ----------------------------------------------------------------- lock points from pulse trains
 LOCK_E_UI = (-0.25, 0.25)   # the copies' err widths, 0.5 UI + e: the two ends of lock_residual's
 COPIES_PER_DECK = 7         # copies of the PLL pump in one deck (a deck is one ngspice run)
-# the copies' window: the mean over the 2 whole periods from 3 ns. Measured (tt and slow, the
-# nominal copy and one with +12 mV on Nsrc_up, the per-period mean current over 14 ns): every
-# period's mean within 2 nA of its end value (0.0003 UI) from 3 ns at both, the replica node vx
-# settling last at slow; the pulse train is periodic, so two periods' mean is eight's
+# the copies' window: the mean over the whole periods (2 UI each, 250 ps) between 3 and 3.5
+# ns, two. Measured (tt and slow, the nominal copy and one with +12 mV on Nsrc_up, the
+# per-period mean current over 14 ns): every period's mean within 2 nA of its end value
+# (0.0003 UI) from 3 ns at both, the replica node vx settling last at slow; the pulse train is
+# periodic, so two settled periods' mean is eight's
 LOCK_T_FROM_S = 3e-9
 LOCK_T_STOP_S = 3.5e-9
 # the copies' largest time step: four times the project's 1 ps. Measured (a copies deck of seven
@@ -633,6 +639,13 @@ LOCK_T_STOP_S = 3.5e-9
 # from the lane's copy see, within 9 nA, 0.0011 UI); the run's CPU 49.8 / 33.6 / 25.4 s at 1 /
 # 2 / 4 ps
 LOCK_MAX_STEP_S = 4e-12
+
+
+def whole_periods(t_from_s: float, t_stop_s: float, per_s: float) -> int:
+    """The count of whole periods PER_S between T_FROM_S and T_STOP_S, a
+    period that ends on T_STOP_S counted (0.5 ns over 250 ps is 1.99999...
+    in floating point, and a plain floor would drop it)."""
+    return math.floor((t_stop_s - t_from_s) / per_s + 1e-9)
 
 
 def copy_tag(k: int) -> str:
@@ -658,19 +671,6 @@ def copy_subckt(c: dict, weights: tuple) -> str:
             + "\n.ends lockcopy\n")
 
 
-def copy_servo_lines(tag: str) -> str:
-    """The bench servo of copy TAG (servo_lines' circuit, vctrl held at 0):
-    linear sources referred to the floating node srv_cm_TAG, so it carries a
-    differential current only; its current out of vc_p_TAG is
-    e_srv_p_TAG#branch."""
-    g = SERVO_GAIN / 2
-    return (f"E_srv_p_{tag} srv_sp_{tag} srv_cm_{tag} vc_n_{tag} vc_p_{tag} {g:g}\n"
-            f"E_srv_n_{tag} srv_sn_{tag} srv_cm_{tag} vc_p_{tag} vc_n_{tag} {g:g}\n"
-            f"R_srv_p_{tag} srv_sp_{tag} vc_p_{tag} {R_SERVO_OHM:g}\n"
-            f"R_srv_n_{tag} srv_sn_{tag} vc_n_{tag} {R_SERVO_OHM:g}\n"
-            f"R_srv_cm_{tag} srv_cm_{tag} 0 1e12\n")
-
-
 def copies_deck(c: dict, weights: tuple, copies: list, e_ui: float, groups: dict,
                 cp_params: str = "", t_stop_s: float = LOCK_T_STOP_S,
                 t_from_s: float = LOCK_T_FROM_S) -> tuple[str, float, float]:
@@ -689,7 +689,7 @@ def copies_deck(c: dict, weights: tuple, copies: list, e_ui: float, groups: dict
     hi, lo = input_levels("pll", vdd)
     per = 2 * UI
     edge = 15e-12
-    n = math.floor((t_stop_s - t_from_s) / per)
+    n = whole_periods(t_from_s, t_stop_s, per)
     if n < 1:
         raise cm.BenchError("copies_deck: the window holds no whole period")
     t_to = t_from_s + n * per
@@ -709,7 +709,8 @@ def copies_deck(c: dict, weights: tuple, copies: list, e_ui: float, groups: dict
     for k, dr in enumerate(copies):
         t = copy_tag(k)
         d += (f"x{t} up_p_s up_n_s dn_p_s dn_n_s en vc_p_{t} vc_n_{t} vdd vddb lockcopy\n"
-              f"Xlpf_{t} vc_p_{t} vc_n_{t} 0 lpf cwvc={cwvc}\n" + copy_servo_lines(t))
+              f"Xlpf_{t} vc_p_{t} vc_n_{t} 0 lpf cwvc={cwvc}\n"
+              + servo_lines(f"vc_p_{t}", f"vc_n_{t}", None, tag=f"_{t}"))
         ics += [f"v(vc_p_{t})={vcm:g}", f"v(vc_n_{t})={vcm:g}", f"v(xlpf_{t}.zc)={vcm:g}"]
         if dr:
             sub = subset(dr, (INSTANCE["pll"] + ".", "xbias."))
@@ -1040,7 +1041,7 @@ def lock_deck(c: dict, weights: tuple, e_ui: float, t_stop_s: float = 14e-9,
     hi, lo = input_levels("pll", vdd)
     per = 2 * UI
     edge = 15e-12
-    n = math.floor((t_stop_s - t_from_s) / per)
+    n = whole_periods(t_from_s, t_stop_s, per)
     t_to = t_from_s + n * per
 
     def src(name, width):

@@ -175,15 +175,16 @@ _BIAS_ALTER = re.compile(r"^alter n\.xbias\.(\w+) delvtrand=(\S+)$", re.M)
 
 def bias_devices() -> list:
     """The bias cell's transistors (lower case, as ngspice names them below
-    xbias.), from circuits/bias.sp: the devices the ring deck's alter lines
-    must cover, one each. Raises when the cell holds none."""
-    text = (ROOT / "circuits" / "bias.sp").read_text()
-    m = re.search(r"^\.subckt bias\b.*?^\.ends", text, re.M | re.S)
-    if not m:
-        raise BenchError("circuits/bias.sp has no .subckt bias")
-    devs = [ln.split()[0].lower() for ln in m.group(0).splitlines() if ln[:1] in "Nn"]
+    xbias.), from the leaf cells the ring deck holds (leaf_netlist_text:
+    $SIGNOFF_NETLIST under signoff): the devices its alter lines must cover,
+    one each. Raises when the cell is missing or holds none."""
+    from benches import mismatch as mm
+    subs = mm.subckts(leaf_netlist_text())
+    if "bias" not in subs:
+        raise BenchError("the leaf cells hold no .subckt bias")
+    devs = [ln.split()[0].lower() for ln in subs["bias"][1] if ln[:1] in "Nn"]
     if not devs:
-        raise BenchError("circuits/bias.sp: the bias cell holds no transistor")
+        raise BenchError("the bias cell holds no transistor")
     return devs
 
 

@@ -511,3 +511,29 @@ def test_cp_variant_rewrites_cp_own_params_only():
     assert "kp=6 ncm=3" in pb.cp_variant(text, "kp=6 ncm=3")
     # the committed cp holds both
     assert "kp=2 ncm=2" in pb.cp_variant(leaf_netlist_text(), "kp=2 ncm=2")
+
+
+def test_servo_lines_tagged_copy_holds_zero():
+    one = pb.servo_lines("vc_p", "vc_n", "tgt")
+    assert "E_srv_p srv_sp srv_cm VOL = '" in one and "(v(tgt) - (v(vc_p) - v(vc_n)))" in one
+    k = pb.servo_lines("vc_p_k03", "vc_n_k03", None, tag="_k03")
+    assert "E_srv_p_k03 srv_sp_k03 srv_cm_k03 VOL = '" in k
+    assert "(0 - (v(vc_p_k03) - v(vc_n_k03)))" in k
+    assert f"R_srv_p_k03 srv_sp_k03 vc_p_k03 {pb.R_SERVO_OHM:g}" in k
+    assert "R_srv_cm_k03 srv_cm_k03 0 1e12" in k and "srv_cm " not in k
+
+
+def test_copies_deck_window_holds_two_whole_periods():
+    # 0.5 ns over 250 ps is 1.99999... in floating point: the window must still hold two periods
+    c = cm.corner("tt")
+    g = pb.loop_groups(leaf_netlist_text(), pb.read_lane_weights())
+    deck, t_from, t_to = pb.copies_deck(c, (2, 1), [None], 0.25, g)
+    assert t_from == pytest.approx(3e-9) and t_to == pytest.approx(3.5e-9)
+    assert "to=3.5e-09" in deck
+
+
+def test_whole_periods_counts_a_period_ending_on_the_stop():
+    assert pb.whole_periods(3e-9, 3.5e-9, 2.5e-10) == 2
+    assert pb.whole_periods(6e-9, 14e-9, 2.5e-10) == 32
+    assert pb.whole_periods(3e-9, 3.49e-9, 2.5e-10) == 1
+    assert pb.whole_periods(3e-9, 3.2e-9, 2.5e-10) == 0

@@ -136,8 +136,8 @@ it. The one-sided margins are printed beside it.
   copy's offsets applied with `alter` and read back; all copies are driven by
   the same err pulse, 0.5 UI + e wide, and ref pulse, 1 UI wide, every 2 UI
   (the Hogge detector at a transition density of one half), at e = -0.25 and
-  +0.25 UI, and a copy's lock point is the e where its mean current (over 2
-  whole periods after 3 ns, a largest step of 4 ps) is zero. Each seed's lock point less the lane's is
+  +0.25 UI, and a copy's lock point is the e where its mean current (over the
+  two whole periods between 3 and 3.5 ns, a largest step of 4 ps) is zero. Each seed's lock point less the lane's is
   its deviation. The most negative and the most positive of these deviations
   move the lock phase at every loop voltage of the record (a seed whose err
   pulse is d wider samples d later), and the worst of all these rows sets the
