@@ -637,35 +637,50 @@ def pump_hold_figures(rec: dict) -> dict:
     return out
 
 
-def window_figure(loop: dict, key: str, window_key: str) -> tuple[float, bool]:
+def window_figure(loop: dict, key: str, window_key: str,
+                  min_key: str | None = None) -> tuple[float, bool]:
     """(value, lower_bound) of a closed-loop time: the measured value, or,
-    when it did not come within the run's window (inf), the window itself as
-    a lower bound. Raises on a missing, negative or garbled value or window."""
+    when it did not come (inf), what the run showed it to be at least: the
+    loop's MIN_KEY when it gives one (a run that stopped inside its window),
+    else the window itself. Raises on a missing, negative or garbled value,
+    window or bound."""
     try:
         v = float(loop[key])
         w = float(loop[window_key])
+        m = None if min_key is None or loop.get(min_key) is None else float(loop[min_key])
     except (KeyError, TypeError, ValueError) as exc:
-        raise cm.BenchError(f"closed loop: {key} or {window_key} missing or garbled") from exc
+        raise cm.BenchError(f"closed loop: {key}, {window_key} or {min_key} missing or garbled") from exc
     if math.isnan(v) or v < 0 or not math.isfinite(w) or w <= 0:
         raise cm.BenchError(f"closed loop: {key} {v!r}, window {w!r}")
+    if m is not None and (not math.isfinite(m) or m <= 0 or not math.isinf(v)):
+        raise cm.BenchError(f"closed loop: {min_key} {m!r} with {key} {v!r}")
     if math.isinf(v):
-        return w, True
+        return (w if m is None else m), True
     return v, False
 
 
 def print_model(mp: dict) -> None:
     loop, m, j, e = mp["loop"], mp["margin"], mp["jtol"], mp["eye"]
-    for name, key, window, unit, fmt in (
-            ("relock_ns", "relock_ns", "relock_window_ns", "ns", "{:.1f}"),
-            ("cold_acquisition_us", "cold_acquisition_us", "cold_window_us", "us", "{:.3f}")):
-        v, lo = window_figure(loop, key, window)
+    for name, key, window, lower, unit, fmt in (
+            ("relock_ns", "relock_ns", "relock_window_ns", "relock_min_ns", "ns", "{:.1f}"),
+            ("cold_acquisition_us", "cold_acquisition_us", "cold_window_us", None, "us", "{:.3f}")):
+        v, lo = window_figure(loop, key, window, lower)
         if lo:
             why = (loop.get("no_lock")
                    or (loop.get("cold_not_settled") if name == "cold_acquisition_us" else None)
+                   or (loop.get("stopped") if name == "relock_ns" else None)
                    or "no relock from idle at some data phase")
-            print(f"# {name}: not within the closed loop's window of {v:g} {unit} ({why}); "
-                  "printed as that window, a lower bound", flush=True)
+            if v == float(loop[window]):
+                print(f"# {name}: not within the closed loop's window of {v:g} {unit} ({why}); "
+                      "printed as that window, a lower bound", flush=True)
+            else:
+                print(f"# {name}: not within the closed loop's window of {float(loop[window]):g} "
+                      f"{unit}, and at least {v:.1f} {unit} ({why}); printed as that lower bound",
+                      flush=True)
         cm.figure(name, v, fmt)
+    if loop.get("stopped"):
+        print(f"# closed loop: the idles stopped {loop['stopped']}; the idles after it not run",
+              flush=True)
     if m is not None:
         cm.figure("timing_margin_ui", float(m["margin_ui"]), "{:.4f}")
         cm.figure("jtol_1mhz_uipp", float(j["jtol_uipp"]), "{:.4f}")

@@ -78,6 +78,16 @@ class ModelError(ValueError):
     """The record or a call gives the loop model something it cannot use."""
 
 
+class OutsideTable(ModelError):
+    """A point outside a measured table of the record: the model has no
+    content there and stops (it neither extrapolates nor clamps). Carries
+    what was looked up, the point and the table's ends."""
+
+    def __init__(self, *, what: str, value: float, lo: float, hi: float):
+        super().__init__(f"{what}: {value:.6g} outside the record's table {lo:.6g} .. {hi:.6g}")
+        self.what, self.value, self.lo, self.hi = what, value, lo, hi
+
+
 class NotSettled(ModelError):
     """A phase trace whose last sample is still outside the tolerance: the
     loop has not settled within the record (a measured outcome, not a
@@ -151,9 +161,12 @@ class Pchip:
 
 
 def linear_in_table(*, x, y, xv: float, what: str) -> float:
-    """Linear interpolation in a rising table; a point outside it raises."""
+    """Linear interpolation in a rising table; a point outside it raises
+    OutsideTable (a NaN, which is no point, raises ModelError)."""
+    if math.isnan(xv):
+        raise ModelError(f"{what}: NaN")
     if not x[0] <= xv <= x[-1]:
-        raise ModelError(f"{what}: {xv:.6g} outside the record's table {x[0]:.6g} .. {x[-1]:.6g}")
+        raise OutsideTable(what=what, value=xv, lo=x[0], hi=x[-1])
     k = min(max(bisect.bisect_right(x, xv) - 1, 0), len(x) - 2)
     return y[k] + (y[k + 1] - y[k]) * (xv - x[k]) / (x[k + 1] - x[k])
 
@@ -789,18 +802,29 @@ def relock_time_s(*, t_first_edge_s: float, t_lock_s: float, t_settle_s: float) 
 
 def worst_over_phases(*, results: list) -> dict:
     """The worst (largest) relock of a list of {"phase_ui", "relock_s"}
-    (math.inf for a relock that did not come), with its phase."""
+    (math.inf for a relock that did not come), with its phase. A result
+    with no relock may carry "relock_min_s", what its run showed the relock
+    to be at least (its window, or the time to where the run stopped);
+    relock_min_s is the largest of those, None when none carries one."""
     if not results:
         raise ModelError("worst_over_phases: no results")
+    mins = []
     for r in results:
         if "phase_ui" not in r or "relock_s" not in r:
             raise ModelError(f"worst_over_phases: garbled result {r!r}")
         v = r["relock_s"]
         if not isinstance(v, (int, float)) or math.isnan(v) or v < 0:
             raise ModelError(f"worst_over_phases: bad relock {v!r}")
+        m = r.get("relock_min_s")
+        if m is not None:
+            if not math.isinf(v):
+                raise ModelError(f"worst_over_phases: a lower bound on a relock that came {r!r}")
+            if not isinstance(m, (int, float)) or not math.isfinite(m) or m <= 0:
+                raise ModelError(f"worst_over_phases: bad lower bound {m!r}")
+            mins.append(float(m))
     w = max(results, key=lambda r: r["relock_s"])
     return {"phase_ui": float(w["phase_ui"]), "relock_s": float(w["relock_s"]),
-            "phases": len(results)}
+            "phases": len(results), "relock_min_s": max(mins) if mins else None}
 
 
 def expected_band(*, band_hz, f_target_hz: float) -> int:

@@ -308,8 +308,22 @@ def test_worst_phase_in_both_orders():
     assert w["phase_ui"] == 0.75 and math.isinf(w["relock_s"])
 
 
+def test_worst_phase_lower_bound_is_the_largest_in_both_orders():
+    res = [{"phase_ui": 0.0, "relock_s": 70e-9},
+           {"phase_ui": 0.25, "relock_s": math.inf, "relock_min_s": 2e-6},
+           {"phase_ui": 0.5, "relock_s": math.inf, "relock_min_s": 1.5e-6}]
+    for order in (res, res[::-1]):
+        w = aq.worst_over_phases(results=order)
+        assert math.isinf(w["relock_s"]) and w["relock_min_s"] == 2e-6
+    assert aq.worst_over_phases(results=res[:1])["relock_min_s"] is None
+
+
 @pytest.mark.parametrize("bad", [[], [{"phase_ui": 0.0}], [{"phase_ui": 0.0, "relock_s": -1.0}],
-                                 [{"phase_ui": 0.0, "relock_s": math.nan}]])
+                                 [{"phase_ui": 0.0, "relock_s": math.nan}],
+                                 [{"phase_ui": 0.0, "relock_s": 70e-9, "relock_min_s": 1e-6}],
+                                 [{"phase_ui": 0.0, "relock_s": math.inf, "relock_min_s": math.nan}],
+                                 [{"phase_ui": 0.0, "relock_s": math.inf, "relock_min_s": -1e-6}],
+                                 [{"phase_ui": 0.0, "relock_s": math.inf, "relock_min_s": "x"}]])
 def test_worst_phase_refuses_garbled(bad):
     with pytest.raises(aq.ModelError):
         aq.worst_over_phases(results=bad)
@@ -413,3 +427,16 @@ def test_cal_bits_follow_the_offset_sign(nominal):
         ones.append(sum(bits) / len(bits))
     assert ones[0] < 0.01 and ones[3] > 0.99
     assert 0.1 < ones[1] < 0.35 and 0.85 < ones[2] < 0.98     # -0.82 / +1.51 mV over 1 mV rms
+
+
+def test_outside_a_table_is_its_own_error_with_the_point():
+    x, y = [-4.0, -3.0, 3.0], [-2e-6, -1.5e-6, 1.4e-6]
+    assert aq.linear_in_table(x=x, y=y, xv=-3.5, what="fd") == pytest.approx(-1.75e-6)
+    for xv, end in ((-4.0018, -4.0), (3.2, 3.0)):
+        with pytest.raises(aq.OutsideTable) as e:
+            aq.linear_in_table(x=x, y=y, xv=xv, what="fd")
+        assert e.value.value == xv and (e.value.lo, e.value.hi) == (-4.0, 3.0)
+        assert isinstance(e.value, aq.ModelError)
+    with pytest.raises(aq.ModelError) as e:
+        aq.linear_in_table(x=x, y=y, xv=math.nan, what="fd")
+    assert not isinstance(e.value, aq.OutsideTable)

@@ -258,6 +258,18 @@ def test_window_figure_value_or_window_as_lower_bound():
             lb.window_figure(bad, "relock_ns", "relock_window_ns")
 
 
+def test_window_figure_takes_a_stopped_runs_lower_bound():
+    from benches import lane as lb
+    loop = {"relock_ns": math.inf, "relock_window_ns": 2000.0, "relock_min_ns": 1567.0}
+    assert lb.window_figure(loop, "relock_ns", "relock_window_ns", "relock_min_ns") == (1567.0, True)
+    assert lb.window_figure(dict(loop, relock_min_ns=None), "relock_ns", "relock_window_ns",
+                            "relock_min_ns") == (2000.0, True)
+    for bad in (dict(loop, relock_min_ns="x"), dict(loop, relock_min_ns=-5.0),
+                dict(loop, relock_min_ns=math.inf), dict(loop, relock_ns=71.0)):
+        with pytest.raises(Exception):
+            lb.window_figure(bad, "relock_ns", "relock_window_ns", "relock_min_ns")
+
+
 def _fake_margin(margin_ui=0.43):
     return {"margin": {"margin_ui": margin_ui, "q": 7.03, "eye_width_ui": 0.95},
             "os_code": 36, "eye": {"height_v": 0.65},

@@ -334,3 +334,16 @@ def test_reset_case_end_to_end(tmp_path):
     res = lb.read_results(lb.run_tests(tmp_path, "reset_regs", {}))
     assert res["reset_regs"] == "pass"
     assert lb.read_facts(tmp_path, "reset_regs")["unknown_output_bits"] == 0
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
+def test_relock_window_that_leaves_the_table_is_a_lower_bound(tmp_path):
+    """benches/logic_tb/logic_cases.py relock_stops_outside_table: the ring
+    beyond the fd table when the relock time-out (128 reference cycles of
+    8 ns) hands it to the FLL, so the stop comes about 1.024 us after the
+    first edge, not at the window's end (1.2 us) nor at its start."""
+    res = lb.read_results(lb.run_tests(tmp_path, "relock_stops_outside_table",
+                                       {"USLOCK_STOP_CASE": "1"}))
+    assert res["relock_stops_outside_table"] == "pass", (tmp_path / "sim.log").read_text()[-3000:]
+    facts = lb.read_facts(tmp_path, "relock_stops_outside_table")
+    assert 1.0e-6 < facts["relock_min_s"] < 1.1e-6

@@ -27,7 +27,7 @@ from cocotb.utils import get_sim_time
 
 from benches import logic as lb
 from model import params
-from model.acquire import (ModelError, NotSettled, Plant, circular_error_ui, expected_band, expected_offset_code,
+from model.acquire import (ModelError, NotSettled, OutsideTable, Plant, circular_error_ui, expected_band, expected_offset_code,
                            fd_offset_pct, relock_time_s, settle_time_s, worst_over_phases)
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -100,6 +100,7 @@ class Bench:
         self.push_tgl = 0
         self.trace_every = 1
         self.windows: list = []
+        self.stopped = None       # set when the plant left a measured table (PlantStopped)
 
     # ---------------------------------------------------------- outputs
     def read_ctl(self) -> dict:
@@ -126,8 +127,16 @@ class Bench:
             f0 = self.plant.ring_hz(c["band"])
             p0 = self.plant.phase_ui()
             phi0 = self.plant.phi
-            bits, _ = self.plant.advance(dt_s=dt, band=c["band"], os_code=c["os"], cal=c["cal"],
-                                         cs=c["cs"], fll_en=c["fll_en"], pll_en=c["pll_en"])
+            try:
+                bits, _ = self.plant.advance(dt_s=dt, band=c["band"], os_code=c["os"], cal=c["cal"],
+                                             cs=c["cs"], fll_en=c["fll_en"], pll_en=c["pll_en"])
+            except OutsideTable as exc:
+                # the model has no content beyond its tables: the plant stops
+                # here, and every waiter is woken to see it (PlantStopped)
+                self.stopped = {"error": str(exc), "t_s": self.t, "state": c["state"]}
+                ev, self.tick = self.tick, Event()
+                ev.set()
+                return
             if self.ring_runs:
                 # ck2g over this step at the ring's mean frequency in it, so
                 # that its edges and the bits stay in step over any run
@@ -145,7 +154,10 @@ class Bench:
             await Timer(round(dt * 1e12), unit="ps")
 
     async def boundary(self) -> None:
-        await self.tick.wait()
+        if self.stopped is None:
+            await self.tick.wait()
+        if self.stopped is not None:
+            raise PlantStopped(self.stopped)
 
     async def do(self, fn):
         """Run FN at the next step boundary (plant and DUT in step); returns its value."""
@@ -292,6 +304,16 @@ class Bench:
 
     def names(self, states) -> str:
         return " -> ".join(STATE_NAMES[s] if s < len(STATE_NAMES) else str(s) for s in states)
+
+
+class PlantStopped(Exception):
+    """The plant left one of the record's measured tables (model.acquire
+    OutsideTable) and stopped; what, when and the sequencer's state then."""
+
+    def __init__(self, info: dict):
+        super().__init__(f"{info['error']} at {info['t_s'] * 1e6:.3f} us, sequencer in "
+                         f"{STATE_NAMES[info['state']]}")
+        self.info = info
 
 
 async def acquire(b: Bench, timeout_s: float) -> float:
@@ -653,7 +675,28 @@ async def idle_then_relock(b: Bench, idle_s: float, phase_ui: float, window_s: f
         return b.plant.data_on(phase_ui=phase_ui) - (b.t_release or 0.0)
     f_wake = b.plant.ring_hz(codes_in["band"])
     t_edge = await b.do(wake)
-    await b.run_for(window_s)
+    try:
+        await b.run_for(window_s)
+    except PlantStopped as exc:
+        # The plant left a measured table inside the window. Decided only
+        # with the sequencer in Fll at the stop: the PLL is not in control
+        # and the ring is off by more than the fd table's end (about 3 %),
+        # so the phase is slipping and the end condition is not met there;
+        # the relock is longer than the time from the edge to the stop.
+        # In any other state the outcome is undecided: it raises.
+        if exc.info["state"] != S_FLL:
+            raise
+        t_stop = exc.info["t_s"]
+        path = b.visited()[-4:]
+        if not path or path[-1] != S_FLL:
+            path.append(S_FLL)
+        return {"t_edge": t_edge, "t_lock": None, "t_settle": None, "relock_s": math.inf,
+                "relock_min_s": t_stop - t_edge,
+                "final_ui": None, "phase_ui": phase_ui, "ring_hz_wake": f_wake,
+                "stopped": (f"with the data back at {phase_ui:g} UI the sequencer went "
+                            f"{b.names(path)}, and the FLL drove the ring out of "
+                            f"the record's table {(t_stop - t_edge) * 1e9:.0f} ns after the "
+                            f"first edge: {exc}")}
     rows = b.trace[k0:]
     t = [r[0] for r in rows]
     p = [r[4] for r in rows]
@@ -668,6 +711,7 @@ async def idle_then_relock(b: Bench, idle_s: float, phase_ui: float, window_s: f
     relock = (math.inf if t_lock is None or t_settle is None else
               relock_time_s(t_first_edge_s=t_edge, t_lock_s=t_lock, t_settle_s=t_settle))
     return {"t_edge": t_edge, "t_lock": t_lock, "t_settle": t_settle, "relock_s": relock,
+            "relock_min_s": window_s if math.isinf(relock) else None,
             "final_ui": final, "phase_ui": phase_ui, "ring_hz_wake": f_wake}
 
 
@@ -721,6 +765,42 @@ async def relock_timeout(dut):
     assert path[k:k + 4] == [S_RELOCK, S_FLL, S_PLL, S_LOCKED], b.names(path[k:])
 
 
+STOP_CASE_TOP_PCT = 2.0      # relock_stops_outside_table: the fd table's top there (%)
+
+
+@cocotb.test(skip=os.environ.get("USLOCK_STOP_CASE") is None)
+async def relock_stops_outside_table(dut):
+    """The harness's rule for a plant that leaves its table in a relock
+    window (run from tests/test_logic.py, not a case of the bench): the
+    hold_drift_fast record with its fd table cut at STOP_CASE_TOP_PCT (the
+    5 % point dropped), so that the ring, 3 % slow after the idle and
+    pulled to about 2.5 % by the PLL in Relock, is beyond the table when
+    the relock time-out (128 reference cycles, 1.024 us) hands it to the
+    FLL: the window ends as a stop with the sequencer in Fll, relock inf,
+    at least the time to the stop."""
+    rec = load_case("hold_drift_fast")
+    x, y = rec["fll"]["fd_offset_pct"], rec["fll"]["fd_current_a"]
+    top = STOP_CASE_TOP_PCT
+    k = next(i for i, v in enumerate(x) if v >= top)
+    y_top = y[k - 1] + (y[k] - y[k - 1]) * (top - x[k - 1]) / (x[k] - x[k - 1])
+    rec["fll"]["fd_offset_pct"], rec["fll"]["fd_current_a"] = x[:k] + [top], y[:k] + [y_top]
+    b = Bench(dut, record=rec, prbs_order=7, seed=10, ref_hz=REF_HZ)
+    await b.start()
+    await acquire(b, 20e-6)
+    await b.run_for(500e-9)
+    r = await idle_then_relock(b, lb.RELOCK_IDLE_S, 0.5, 1.2e-6)
+    write_facts("relock_stops_outside_table",
+                {k: r.get(k) for k in ("relock_min_s", "stopped", "t_lock")})
+    assert r.get("stopped") and math.isinf(r["relock_s"]) and r["t_lock"] is None, f"{r}"
+    assert "fll" in r["stopped"] and "outside the record's table" in r["stopped"], r["stopped"]
+    try:                      # a plant that stopped stays stopped: a later wait raises
+        await b.run_for(10e-9)
+    except PlantStopped:
+        pass
+    else:
+        raise AssertionError("the plant ran on after its stop")
+
+
 # ============================================================== closed loop
 CL_COLD_WINDOW_S = 20e-6     # closed_loop: the cold acquisition's window (twice the limit)
 CL_RELOCK_WINDOW_S = 2e-6    # closed_loop: each relock's window after the first data edge
@@ -730,8 +810,11 @@ CL_SETTLE_STEP_S = 2e-6      # closed_loop: the run after the cold lock, repeate
 @cocotb.test(skip=os.environ.get("USLOCK_CL_RECORD") is None)
 async def closed_loop(dut):
     """model.acquire.closed_loop: cold acquisition, then relock after idles
-    of 0.1, 1, 10 and 100 us at 8 data phases each, on the record in
-    USLOCK_CL_RECORD; results into USLOCK_CL_OUT."""
+    of 10 (the row's, first), 0.1, 1 and 100 us at 8 data phases each, on
+    the record in USLOCK_CL_RECORD; results into USLOCK_CL_OUT. Where the
+    plant leaves a measured table (PlantStopped), the idles stop there: a
+    relock not come by then carries the lower bound its run showed
+    (relock_min_ns for the row's idle), an undecided one raises."""
     rec = params.load(os.environ["USLOCK_CL_RECORD"])
     b = Bench(dut, record=rec, prbs_order=7, seed=11, ref_hz=REF_HZ)
     await b.start()
@@ -787,16 +870,29 @@ async def closed_loop(dut):
         cold_trace["phase_err_ui"].append(circular_error_ui(phase_ui=r[4], final_ui=final))
     b.trace_every = 1
     by_idle, detail = {}, {}
+    stopped = None
+    relock_min_ns = None      # the row's relock at least (when it did not come)
     phases = [k / 8 for k in range(8)]
-    for idle_us in (0.1, 1.0, 10.0, 100.0):
+    for idle_us in (10.0, 0.1, 1.0, 100.0):   # the row's idle first, from the cold lock
         res = []
         for ph in phases:
             r = await idle_then_relock(b, idle_us * 1e-6, ph, CL_RELOCK_WINDOW_S)
-            res.append({"phase_ui": ph, "relock_s": r["relock_s"]})
+            res.append({"phase_ui": ph, "relock_s": r["relock_s"],
+                        "relock_min_s": r.get("relock_min_s")})
             if r.get("failed_before_idle"):
                 break             # the logic failed: no idle, the idles stop here
+            if r.get("stopped"):
+                stopped = f"after {idle_us:g} us of idle, {r['stopped']}"
+                break             # the plant stopped: the idles stop here
             if r["t_lock"] is None or b.read_ctl()["state"] != S_LOCKED:
-                ok = await b.wait_until(lambda c: c["state"] == S_LOCKED, 30e-6)
+                try:
+                    ok = await b.wait_until(lambda c: c["state"] == S_LOCKED, 30e-6)
+                except PlantStopped as exc:
+                    # this phase's relock is already inf (not within its
+                    # window); the plant stopped on the way to a new lock
+                    stopped = (f"after {idle_us:g} us of idle at {ph:g} UI, no relock within "
+                               f"the window, and on the way to a new lock: {exc}")
+                    break
                 if not ok:
                     # never locked again: this phase's relock stays inf (did
                     # not come within its window) and the idles stop here
@@ -804,7 +900,9 @@ async def closed_loop(dut):
             b.trace = b.trace[-4000:]
         w = worst_over_phases(results=res)
         by_idle[str(idle_us)] = None if math.isinf(w["relock_s"]) else w["relock_s"] * 1e9
-        if len(res) < len(phases):
+        if idle_us == 10.0 and w["relock_min_s"] is not None:
+            relock_min_ns = w["relock_min_s"] * 1e9
+        if len(res) < len(phases) or stopped:
             break
         detail[str(idle_us)] = [{"phase_ui": x["phase_ui"],
                                  "relock_ns": None if math.isinf(x["relock_s"])
@@ -816,7 +914,8 @@ async def closed_loop(dut):
            "cold_lock_us": t_lock * 1e6,
            "cold_settle_us": None if t_settle is None else t_settle * 1e6,
            "cold_not_settled": not_settled, "relock_ns": by_idle.get("10.0"),
-           "relock_ns_by_idle": by_idle, "relock_phases": detail,
+           "relock_ns_by_idle": by_idle, "relock_phases": detail, "stopped": stopped,
+           "relock_min_ns": relock_min_ns,
            "lock_criterion": LOCK_CRITERION, "trace": cold_trace,
            "underruns": b.underruns(), "sim_time_us": get_sim_time("us")}
     Path(os.environ["USLOCK_CL_OUT"]).write_text(json.dumps(out))

@@ -153,3 +153,53 @@ slip's tt record (closed loop only, a scratch script, not kept) relock is
   on the clean record (7.28 us at 100p): a factor of ten adds 1.1 us, about
   40 would be needed, and a unit letter (5n) would run past the FLL's
   16.4 us time-out (estimate, not run).
+
+## The ring beyond the fd table at tt
+
+Seen: in the whole CI run of commit 518026e (branch wt-int, the pump with
+its P sources at kp = 2 and the wider mismatch draw), the fault's model
+bench at tt exited non-zero, so it printed no relock (no catch); slow and
+fast printed relock 2000 ns. The closed loop's log (sim.log of that run)
+ended on `fd offset (%): -4.00183 outside the record's table -3.96733 ..
+3.03496` at 28.9 us of simulated time.
+
+Cause: the closed loop on that run's tt record of the slip, rerun by
+hand (benches.logic run_closed_loop from a scratch script, not kept):
+the cold acquisition came at 5.25 us; after the 0.1 us idle the data
+phases 0 and 0.125 UI did not relock within their windows; after the 1 us
+idle at 0 UI the sequencer went Idle, Relock, Locked, Relock, then Fll on
+its relock time-out, and the FLL drove the ring past the table's -4 %
+point (measured at -3.967 %). The plant has no content beyond its tables
+and raised; the harness took that for a crash.
+
+Fix (benches/logic_tb/logic_cases.py, model/acquire.py, benches/lane.py):
+- A point outside a measured table raises `OutsideTable` (a kind of
+  ModelError). The plant's loop stops on it and every later wait raises
+  `PlantStopped`: the model neither extrapolates nor clamps.
+- In a relock window, a stop with the sequencer in Fll is decided: the PLL
+  is not in control and the ring is beyond the fd table's end (about 3 %
+  off), so the phase slips and the end condition is not met at the stop.
+  That phase's relock is counted as not come, at least the time from the
+  first edge to the stop. A stop in any other state raises (undecided).
+  A stop on the way to a new lock after a phase that did not relock
+  leaves that phase's relock as not come within its window.
+- The idles stop there. The row's idle, 10 us, now runs first, from the
+  cold lock, so the row's figure never rests on an idle that did not run.
+- The bench prints the row's relock as that lower bound (the largest over
+  the phases that did not relock: a window, or the time to a stop), with
+  the reason.
+- Tests: tests/test_acquire.py (OutsideTable, the lower bound in both
+  orders, garbled bounds), tests/test_lane.py (the figure from a bound),
+  tests/test_logic.py (a cocotb run of relock_stops_outside_table: the
+  hold_drift_fast record with its fd table cut at 2 %; the stop came
+  1054 ns after the first edge, against the relock time-out of 1.024 us).
+
+Measured after (the closed loop alone, rerun by hand on the records that
+518026e's fault run wrote; figures from the model): tt relock at least
+1567 ns ("after 10 us of idle, with the data back at 0 UI the sequencer
+went ... relock -> fll, and the FLL drove the ring out of the record's
+table 1567 ns after the first edge"), cold acquisition 5.254 us; slow and
+fast relock not within the 2000 ns window at 10 us of idle (printed as
+2000 ns), cold 5.313 / 5.144 us. On the clean tt record of the same run
+the relock is 70.9 ns after 10 us of idle (70.9-71.0 ns after 0.1, 1 and
+100 us), as before the change of order.
