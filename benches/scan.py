@@ -138,12 +138,13 @@ from benches.pdwindow import (IDLE_FROM_UI, IDLE_TO_UI, PRBS7_TRANSITIONS,  # no
 
 UI = ch.UI
 TSTEP = ch.TSTEP
-MAX_STEP_S = 3e-12         # the windows' largest time step: three times the project's 1 ps. A
+MAX_STEP_S = 4e-12         # the windows' largest time step: four times the project's 1 ps. A
                            # window averages the pump's current over 254 bits, and the step's error
                            # in that mean is far below the reach's margin: the fast seed-2 first
                            # window gave +799.40 / +794.06 / +787.95 / +785.85 nA at 1 / 2 / 3 / 4
-                           # ps (-11.5 nA at 3 ps, 0.0016 UI at the branch's ~7 uA/UI) for 80.3 /
-                           # 46.3 / 34.7 / 26.3 CPU s (docs/notes/scan-windows.md)
+                           # ps (-13.6 nA at 4 ps, 0.0019 UI at the branch's ~7 uA/UI; 3 ps,
+                           # -11.5 nA) for 80.3 / 46.3 / 34.7 / 26.3 CPU s; 4 ps brings the
+                           # bench inside 900 CPU s a corner (docs/notes/scan-windows.md)
 PRBS7_PERIOD = ch.PRBS7_PERIOD
 CODE_MID, CODE_NEG, CODE_POS = 32, 0, 63
 WINDOW_BITS = 2 * PRBS7_PERIOD   # each phase's window: two PRBS7 periods (each transition

@@ -105,3 +105,15 @@ commit 2928389) the mean current read +799.40 / +794.06 / +787.95 / +785.85 nA
 at 1 / 2 / 3 / 4 ps (3 ps: -11.5 nA, 0.0016 UI at the branch's ~7 uA/UI) for
 80.3 / 46.3 / 34.7 / 26.3 CPU s. The cost a corner then falls to the figures
 of the CI run (README).
+
+Then the largest step went to 4 ps. In the CI run of commit 518026e the
+bench took 1,032 / 973 / 1,053 CPU s at tt / slow / fast, over the 900 CPU s
+aim a corner. A timed run of the nominal circuit at tt (that tree plus the
+closed loop's change, `run_seed` by hand with the pump bench beside it, one
+ngspice thread a deck) spent 50.4 CPU s on the first window, 30.2 on the DAC
+deck and 109.5 on the two placed windows, and the fixed parts (ring about
+90, offset table 47, front end 23, bathtub 26 CPU s in that CI run) are shared
+by the five circuits. At 4 ps the same window's mean moved by 2.1 nA more
+than at 3 ps (-13.6 nA against 1 ps, 0.0019 UI) for 24 % less CPU, which
+takes about 38 CPU s from each circuit (estimate from the window timings
+above, not run at 4 ps on this tree before the CI run).
