@@ -4,7 +4,7 @@ transistors, and its bathtub from the model.
   python3 -m benches.scan --corner tt        (also slow, fast; --seeds N, --validate)
 
 Reach (transistors, schematic, open loop), for the nominal circuit and the
-fixed seeds 1..SEEDS, each circuit in three steps:
+fixed seeds 1..SEEDS, each circuit in three steps and a fourth where needed:
 - the scan transient: the detector bench of benches/characterize.py (the
   ring's own tap waveform from the bisected ring at this corner through
   50 ohm into the I phbuf under the lane's I load, PRBS7 at the la output's
@@ -42,6 +42,15 @@ fixed seeds 1..SEEDS, each circuit in three steps:
   of measured phase: the characteristic's jump lies where the data edge
   meets a clock edge, near 1 UI, and its flank rises from about 0.93 UI):
   three points a circuit (docs/notes/scan-windows.md).
+- the outer window, only where it is needed: an end code whose zero the
+  three points do not give, its current not yet cancelled at the branch's
+  end point on its side, gets a third transient with a window
+  PLACE_MARGIN_UI beyond the zero predicted on the branch's own secant at
+  that end (outer_placement; inside BRANCH_UI, and OUTER_MIN_UI or more
+  beyond the end point, else no window). The placement's gain comes from
+  the pump's current with both loop nodes held; where that current reads
+  high the end window falls short of the zero (fast seed 3: 22.0 uA
+  against 19.0 nominal, docs/notes/scan-reach-attempts.md).
 - each code's zero: the phase at which the characteristic (code_branch:
   the points' run that falls at every step round the one nearest zero,
   points past the characteristic's jump left out; between points the
@@ -677,6 +686,53 @@ def placement(first: tuple, dac_a: dict, up_a: float) -> dict:
             "set_ui": (lo - off, hi - off)}
 
 
+OUTER_MIN_UI = 0.02        # an outer window only this far or more beyond the branch's end point
+
+
+def outer_placement(points, zeros: dict, dac_a: dict) -> dict:
+    """The third transient's windows, for an end code whose zero the first
+    two transients did not find (ZEROS[code] None) while its current is
+    still not cancelled at the branch's end point on its side: the zero
+    predicted on the secant between that end point and the point of the
+    branch nearest it (the measured characteristic's own slope there, not
+    the placement's gain), the window PLACE_MARGIN_UI beyond it, inside
+    BRANCH_UI, and only when that lies OUTER_MIN_UI or more beyond the end
+    point; measured to set phase by the end point's own offset. POINTS are
+    the code-32 points (set phase, code, measured phase, current). Returns
+    {'set_ui' (rising, none, one or two), 'measured_ui', 'codes'}. Raises on
+    a garbled input."""
+    pts = sorted((float(q[2]), float(q[1]), float(q[0]), float(q[3])) for q in points
+                 if q[1] == CODE_MID)
+    if len(pts) < 2 or not all(math.isfinite(v) for q in pts for v in q):
+        raise cm.BenchError(f"outer_placement: {len(pts)} finite code-32 points, two needed")
+    for k in (CODE_MID, CODE_NEG, CODE_POS):
+        if k not in dac_a or not math.isfinite(dac_a[k]) or k not in zeros:
+            raise cm.BenchError(f"outer_placement: no DAC current or zero entry for code {k}")
+    b_ph, b_cur = code_branch([(q[0], q[3]) for q in pts])
+    by_meas = {q[0]: q for q in pts}
+    out = []
+    for code, end, near, side in ((CODE_NEG, 0, 1, -1), (CODE_POS, -1, -2, +1)):
+        if zeros[code] is not None:
+            continue
+        p_end, i_end = b_ph[end], b_cur[end]
+        y_end = i_end + dac_a[code] - dac_a[CODE_MID]
+        if side * y_end <= 0:       # cancelled at the end point: the zero lies inside, no window
+            continue
+        slope = (b_cur[near] - i_end) / (b_ph[near] - p_end)
+        if not slope < 0:
+            raise cm.BenchError(f"outer_placement: the branch does not fall at its end ({slope!r})")
+        z = p_end - y_end / slope
+        m = z + side * PLACE_MARGIN_UI
+        m = max(m, BRANCH_UI[0]) if side < 0 else min(m, BRANCH_UI[1])
+        if side * (m - p_end) < OUTER_MIN_UI:
+            continue
+        q = by_meas[p_end]
+        out.append((m, m - (q[0] - q[2]), code))
+    out.sort()
+    return {"measured_ui": tuple(o[0] for o in out), "set_ui": tuple(o[1] for o in out),
+            "codes": tuple(o[2] for o in out)}
+
+
 # ----------------------------------------------------------------- one circuit
 class _Limit:
     """At most N of a bench's parts at once (USLOCK_JOBS), the rest waiting."""
@@ -716,8 +772,9 @@ def run_seed(c: dict, folder: Path, snap: dict, vctrl: float, la: dict,
              seed: int | None) -> dict:
     """One circuit (seed None: nominal): the first window at LOCK_GUESS_UI,
     the DAC deck at its loop nodes, the two windows placed round the end
-    codes' predicted zeros, the branch, every code's zero and the two
-    reaches (the module docstring)."""
+    codes' predicted zeros, an outer window where an end code's zero lies
+    beyond them (outer_placement), the branch, every code's zero and the
+    two reaches (the module docstring)."""
     draw = ch.lane_draw(c, seed) if seed is not None else None
     tag = "nominal" if seed is None else f"seed{seed}"
     sub = folder / tag
@@ -729,12 +786,24 @@ def run_seed(c: dict, folder: Path, snap: dict, vctrl: float, la: dict,
     ends = transient_points(c, sub / "ends", "scan", snap, vctrl, la,
                             tuple((p, CODE_MID) for p in place["set_ui"]), draw, with_idle=False)
     pts = first["points"] + ends["points"]
+    # a third transient where an end code's zero lies beyond the placed window
+    z2 = code_zeros(*code_branch([(p, i) for _, code, p, i in pts if code == CODE_MID]),
+                    dac["dac_a"], codes=DAC_CODES)
+    outer = outer_placement(pts, z2, dac["dac_a"])
+    logs = [first["log"], ends["log"]]
+    if outer["set_ui"]:
+        more = transient_points(c, sub / "outer", "scan", snap, vctrl, la,
+                                tuple((p, CODE_MID) for p in outer["set_ui"]), draw,
+                                with_idle=False)
+        pts = pts + more["points"]
+        logs.append(more["log"])
+    place = dict(place, outer=outer)
     sigma = None
     if draw is not None:              # the offsets ngspice holds, read back from every deck
         _, g, _ = ch.detector_deck_draw(draw)
         back = mm.read_back(first["log"], g)
-        if mm.read_back(ends["log"], g) != back:
-            raise cm.BenchError(f"{tag}: the two transients hold different offsets")
+        if any(mm.read_back(lg, g) != back for lg in logs[1:]):
+            raise cm.BenchError(f"{tag}: the transients hold different offsets")
         _, gd = ch.draw_subset(draw, DAC_PREFIXES)
         back_d = mm.read_back(dlog, gd)
         for k in set(back) & set(back_d):
@@ -1014,6 +1083,12 @@ def print_seed(r: dict) -> None:
               f"code {k} {pl['zeros_ui'][k]:.4f}" for k in DAC_CODES)
           + " UI; windows set at " + ", ".join(f"{p:.4f}" for p in pl["set_ui"]) + " UI",
           flush=True)
+    o = pl.get("outer")
+    if o and o["set_ui"]:
+        print(f"# {r['tag']}: outer window(s) for code(s) "
+              + ", ".join(str(k) for k in o["codes"]) + " (zero beyond the placed window; "
+              "the branch's own secant at its end): set at "
+              + ", ".join(f"{p:.4f}" for p in o["set_ui"]) + " UI", flush=True)
     b_ph, _ = r["branch"]
 
     def zero_text(z):

@@ -768,6 +768,64 @@ def test_placement_raises(first, dac, up):
         scan.placement(first, dac, up)
 
 
+def _fast_seed3_like():
+    # code-32 points (set, code, measured, current): the first at 0.5 set / 0.51 measured, the
+    # ends placed too near; code 0 steps -2.9 uA, code 63 +2.8 uA
+    pts = [(0.5, 32, 0.51, 0.1e-6), (0.26, 32, 0.271, 2.0e-6), (0.88, 32, 0.89, -3.3e-6)]
+    dac = {0: -2.9e-6, 32: 0.0, 63: 2.8e-6}
+    return pts, dac
+
+
+def test_outer_placement_known_answer():
+    pts, dac = _fast_seed3_like()
+    # code 0 not cancelled at 0.271 (2.0 - 2.9 < 0): the secant 0.271..0.51 falls
+    # (0.1 - 2.0) / 0.239 uA/UI; its zero at 0.271 - (-0.9) / that; the window 0.03 beyond
+    slope = (0.1e-6 - 2.0e-6) / (0.51 - 0.271)
+    z0 = 0.271 - (2.0e-6 - 2.9e-6) / slope
+    o = scan.outer_placement(pts, {0: None, 32: 0.52, 63: 0.85}, dac)
+    assert z0 == pytest.approx(0.1578, abs=1e-4)
+    assert o["codes"] == (0,)
+    assert o["measured_ui"] == pytest.approx((z0 - 0.03,))
+    assert o["set_ui"] == pytest.approx((z0 - 0.03 - 0.011,))       # the end point's own offset
+    # the same on the other side, mirrored: code 63 not cancelled at its end
+    pts2 = [(0.5, 32, 0.5, -0.1e-6), (0.72, 32, 0.73, -2.0e-6), (0.2, 32, 0.2, 3.3e-6)]
+    o2 = scan.outer_placement(pts2, {0: 0.15, 32: 0.49, 63: None}, dac)
+    slope2 = (-0.1e-6 + 2.0e-6) / (0.5 - 0.73)
+    z63 = 0.73 - (-2.0e-6 + 2.8e-6) / slope2
+    assert o2["codes"] == (63,) and o2["measured_ui"] == pytest.approx((z63 + 0.03,))
+    assert z63 > 0.73
+
+
+def test_outer_placement_none_when_found_cancelled_or_no_room():
+    pts, dac = _fast_seed3_like()
+    # both zeros found: no window
+    assert scan.outer_placement(pts, {0: 0.2, 32: 0.52, 63: 0.85}, dac)["set_ui"] == ()
+    # code 0 cancelled at the end point already (zero None for another reason): no window
+    pts_c = [(0.5, 32, 0.51, 0.1e-6), (0.26, 32, 0.271, 3.0e-6), (0.88, 32, 0.89, -3.3e-6)]
+    assert scan.outer_placement(pts_c, {0: None, 32: 0.52, 63: 0.85}, dac)["set_ui"] == ()
+    # the end point at the branch's clip already: a window would lie under 0.02 UI beyond it
+    pts_e = [(0.5, 32, 0.51, 0.1e-6), (0.09, 32, 0.10, 2.0e-6), (0.88, 32, 0.89, -3.3e-6)]
+    assert scan.outer_placement(pts_e, {0: None, 32: 0.52, 63: 0.85}, dac)["set_ui"] == ()
+    # both ends short: two windows, rising
+    pts_b = [(0.5, 32, 0.51, 0.1e-6), (0.26, 32, 0.271, 2.0e-6), (0.7, 32, 0.71, -2.0e-6)]
+    o = scan.outer_placement(pts_b, {0: None, 32: 0.52, 63: None}, dac)
+    assert o["codes"] == (0, 63) and o["measured_ui"][0] < 0.271 and o["measured_ui"][1] > 0.71
+
+
+@pytest.mark.parametrize("pts,zeros,dac", [
+    ([(0.5, 32, 0.51, 0.1e-6)], {0: None, 32: 0.5, 63: None}, {0: -1e-6, 32: 0.0, 63: 1e-6}),
+    ([(0.5, 32, 0.51, math.nan), (0.3, 32, 0.3, 1e-6)], {0: None, 32: 0.5, 63: None},
+     {0: -1e-6, 32: 0.0, 63: 1e-6}),
+    ([(0.5, 32, 0.51, 0.1e-6), (0.3, 32, 0.3, 1e-6)], {0: None, 32: 0.5},
+     {0: -1e-6, 32: 0.0, 63: 1e-6}),
+    ([(0.5, 32, 0.51, 0.1e-6), (0.3, 32, 0.3, 1e-6)], {0: None, 32: 0.5, 63: None},
+     {0: -1e-6, 32: 0.0}),
+])
+def test_outer_placement_raises(pts, zeros, dac):
+    with pytest.raises(BenchError):
+        scan.outer_placement(pts, zeros, dac)
+
+
 # ------------------------------------------------------------------ lock points, worst seeds
 def _res(tag, z32, neg=0.3, pos=0.3):
     return {"tag": tag, "zeros": {0: z32 - neg, 32: z32, 63: z32 + pos}, "neg": neg, "pos": pos}
