@@ -244,6 +244,14 @@ def run_points(c: dict, weights: dict, rest_v: float, points, draws: dict | None
                 print(f"# {name} point {k} {p}: servo currents {i0[0] * 1e9:+.1f} / "
                       f"{i0[1] * 1e9:+.1f} nA with rshunt {pb.RSHUNT_OHM:g}, solved again with "
                       f"rshunt {r:g}: {i1[0] * 1e9:+.1f} / {i1[1] * 1e9:+.1f} nA", flush=True)
+            if ac and abs(out[k]["vp"] - out[k]["vn"] - p[0]) > HELD_TOL_V:
+                # an operating point (ac: the drift's point, whose vctrl drift() checks to
+                # HELD_TOL_V) that the retries did not hold (fast seed 2 at vctrl -0.2 V:
+                # the first op's ac failed at iref, and the 1e11 ohm solve held -0.1727 V):
+                # the continuation from (0, vdd/2) below. The common-mode search's points
+                # (no ac) read only the servo current's sign, as before
+                raise cm.BenchError(f"{name} point {k}: the retries held "
+                                    f"({out[k]['vp']:.4f}, {out[k]['vn']:.4f}) V")
         except cm.BenchError as exc:
             steps = [(p[0] * f, vmid + (p[1] - vmid) * f)
                      for f in np.linspace(0.0, 1.0, CONT_STEPS)]

@@ -69,41 +69,47 @@
 *   mismatch moved apart made the keepers push and pull against each other
 *   at their caps (a seed at tt: -517..+285 nA over +-30 mV of CM), so the
 *   even pump (the FLL's) has none (its devices at m = 1e-6).
-* operating point (schematic; python3 -m benches.pump --corner tt|slow|fast,
-*   nominal circuit, then 20 mismatch seeds; currents into the filter at
-*   vctrl = 0 unless a range is given):
+* operating point (schematic, the tree of commit d22a7d4; python3 -m
+*   benches.pump --corner tt|slow|fast, nominal circuit, then 20 mismatch
+*   seeds; currents into the filter at vctrl = 0 unless a range is given):
 *   corner           tt          slow        fast
-*   PLL up / dn uA   15.86/-7.93 12.93/-6.47 18.03/-9.02  (2:1; up -6.2 / -8.4 / -4.0 %
+*   PLL up / dn uA   15.89/-7.15 12.92/-5.85 18.03/-8.10  (dn 0.45 of up: kdn 1.2;
+*                                                          up -6.0 / -8.6 / -3.7 %
 *                                                          at vctrl +0.2 V)
-*   FLL up / dn uA   +-31.77     +-25.91     +-36.11      (4:4)
-*   PLL idle, hold   0.09, 0.05  0.73, 0.53  0.06, 0.06 nA largest over vctrl -0.2..+0.2 V
-*   FLL idle, hold   0.02, 0.01  0.18, 0.05  0.02, 0.02 nA
-*   lock residual    +0.0115     +0.0093     +0.0105 UI  (pulse trains: err 0.5 UI + e,
+*   FLL up / dn uA   +-31.81     +-25.85     +-36.09      (4:4)
+*   PLL idle, hold   0.08, 0.05  0.76, 0.67  0.06, 0.06 nA largest over vctrl -0.2..+0.2 V
+*   FLL idle, hold   0.02, 0.01  0.17, 0.05  0.02, 0.02 nA
+*   lock residual    -0.0167     -0.0165     -0.0181 UI  (pulse trains: err 0.5 UI + e,
 *                                                          ref 1 UI every 2 UI)
-*   detector gain    8.09        6.51        9.25 uA/UI
-*   seeds: PLL idle  0.51        3.05        1.31 nA (worst; hold 0.42, 2.02, 1.31 nA)
-*   seeds: FLL idle  0.08        1.92        0.08 nA
-*   seeds: PLL up    11.0..18.8  10.8..14.4  11.7..23.2 uA (the replica's, bias cell's offsets)
-*   seeds: lock      -0.064      -0.067      -0.067 UI  (pulse trains, one copy of the pump
-*                    ..+0.112    ..+0.105    ..+0.121   a seed, less the nominal copy's;
-*                    0.040       0.037       0.048 UI rms; seed 18 .. seed 5 at every corner.
+*   detector gain    7.81        6.32        8.89 uA/UI
+*   seeds: PLL idle  0.48        2.55        0.57 nA (worst; hold 0.31, -1.83, 0.56 nA)
+*   seeds: FLL idle  0.08        1.66        0.08 nA
+*   seeds: PLL up    13.7..18.9  12.1..14.3  14.5..23.9 uA (the replica's, bias cell's offsets)
+*   seeds: lock      -0.035      -0.031      -0.042 UI  (pulse trains, one copy of the pump
+*                    ..+0.042    ..+0.041    ..+0.041   a seed, less the nominal copy's, the
+*                    0.022       0.020       0.025 UI rms; pump's and bias cell's draws, seeds
+*                    0..19 as the model bench's timing budget takes them (benches.pump
+*                    lock_points from a scratch script, not kept); seed 1 or 13 .. seed 15.
 *                    kp = 5 gave -0.118..+0.204, 0.068 rms at tt, docs/notes/cp-source-density.md)
-*   the common mode the CMFB holds while pulsing: 0.342 / 0.334 / 0.354 V
-*   (-8.0 / +1.1 / -13.8 mV about vdd/2; nominal).
+*   the common mode the CMFB holds while pulsing: 0.3475 / 0.3354 / 0.3616 V
+*   (-2.5 / +2.9 / -5.9 mV about vdd/2; nominal).
 *   the lane's loop nodes held (python3 -m benches.hold --corner C --seeds 3:
 *   both pumps en = 0, the DAC at 32, the filter, four vco_cells; nominal and
-*   3 seeds, vctrl -0.2..+0.2 V; worst magnitude, sign kept):
-*   dvctrl/dt        +0.085      -0.186      +0.133 mV/us (at vctrl -0.2 / +0.2 / -0.2 V)
-*   dvcm/dt          +1.00       +6.43       +1.38 mV/us  (at vctrl +0.2 / +0.2 / -0.2 V;
-*                    +0.02       +0.52       -0.07 mV/us at 0, nominal)
-*   keeper window    -20.8/+10.6 -30.8/+20.7 -30.7/+0.5 mV about vdd/2 (nominal,
-*                                                        +-20 nA edges); the pulsing CM
-*                    2.9 below   6.2 above   1.3 above its centre (mV)
-*   power-up (vdd and iref ramped in 100 ns): vctrl +5.2 / +3.8 / +7.8 mV,
-*   the CM at 0.323 / 0.304 / 0.338 V (the window's low edge) by 0.1 us.
-*   With 20 seeds (the bench's default) the bench stops at seed 9 at tt and
-*   fast (on the kp = 5 cp too): its window lies beyond the +-30 mV over which
-*   hold_cm looks for the hold state (the keeper pulls ~0.55 uA at all of them).
+*   seeds 0..2, vctrl -0.2..+0.2 V; worst magnitude, sign kept; tt and slow:
+*   at fast the bench stopped at seed 2, vctrl -0.2 V, whose operating point
+*   no retry held, docs/notes/hold-fast-seed2-op.md):
+*   dvctrl/dt        +0.085      +0.192      mV/us (at vctrl -0.2 / -0.2 V)
+*   dvcm/dt          +0.83       +4.66       mV/us (at vctrl +0.2 / +0.2 V;
+*                    -0.41       +4.29       mV/us nominal, worst over vctrl)
+*   keeper window    -20.8/+10.6 -30.8/+20.7 mV about vdd/2 (nominal, +-20 nA
+*                                            edges); the pulsing CM
+*                    2.6 above   7.9 above   its centre (mV)
+*   power-up (vdd and iref ramped in 100 ns): vctrl +5.2 / +3.8 mV, the CM at
+*   0.323 / 0.304 V (the window's low edge) by 0.1 us.
+*   With 20 seeds (the bench's default) the bench stopped at seed 9 at tt and
+*   fast on an earlier pump (kp = 5 too): its window lies beyond the +-30 mV
+*   over which hold_cm looks for the hold state (the keeper pulls ~0.55 uA at
+*   all of them); not rerun at 20 seeds on this pump.
 * sizes:
 *   Tails nmos_lvt on vbt with rdeg a fin (16k, ~0.13 V at the unit): up
 *     two cells of nup/2 fins on 2 rdeg/nup each, dn one device of ndn fins

@@ -99,3 +99,31 @@ The P sources' part fell from 0.0393 (one device a side, nsp 16, ncm 1) to
 0.0231 UI, as their cells' mean predicts (0.61 times); the nominal copy's
 lock point moved by -0.031 UI with kdn (the err pulse needed at balance is
 shorter when the dn current is smaller).
+
+The final pump (the tree of commit d22a7d4: as attempt 5, with the FLL
+pump's P switches back at 8 fins a tail fin; schematic):
+- `python3 -m benches.pump --corner C` (20 seeds, USLOCK_JOBS=2; about
+  600 s of wall time a corner): the up and dn currents, idle and hold
+  currents, lock residual, detector gain and pulsing common mode in cp.sp's
+  header (tt: up 15.89 / dn -7.15 uA, gain 7.81 uA/UI, lock residual
+  -0.0167 UI, CM 0.3475 V).
+- The seeds' lock points from pulse trains, seeds 0..19 (the seeds the
+  model bench's timing budget takes), one copy of the pump a seed with the
+  pump's and bias cell's draws, less the nominal copy's (benches.pump
+  lock_points from a scratch script, not kept; 211-264 CPU s a corner):
+
+| corner | nominal copy | seeds less nominal | rms |
+|---|---|---|---|
+| tt | -0.0191 UI | -0.0351 (seed 1) .. +0.0421 (seed 15) UI | 0.0222 UI |
+| slow | -0.0187 UI | -0.0313 (seed 13) .. +0.0414 (seed 15) UI | 0.0204 UI |
+| fast | -0.0202 UI | -0.0424 (seed 1) .. +0.0410 (seed 15) UI | 0.0249 UI |
+
+  (kp = 5: 0.0678 UI rms at tt; kp = 2 as one device a side: 0.0399.)
+- The hold bench (`--seeds 3`) at tt and slow in cp.sp's header; at fast it
+  stopped at seed 2 (docs/notes/hold-fast-seed2-op.md).
+- The FLL closed on transistors, `python3 -m benches.fll --corner tt`
+  (USLOCK_JOBS=2): band 7, x from -1.022 % to -0.150 % in 600 ring periods
+  (151 ns), fall rate 5.41 %/us (5.42 on the kp = 2 pump of one device a
+  side), 4 up and 36 dn pulses; 2,610 CPU s, twice the 1,310 of that pump:
+  the deck holds both pumps, the cpdac and the bias cell, all now unit
+  cells.
