@@ -61,6 +61,10 @@ CASES = ("reset_regs", "nominal", "bands_low", "out_of_band_high", "out_of_band_
          "offset_beyond_reach", "prbs7_errors", "prbs15_errors", "timeouts_programmed",
          "fll_timeout", "pll_timeout", "loss_of_lock", "idle_relock", "relock_timeout")
 OUT_OF_BAND = ("out_of_band_high", "out_of_band_low")
+# tests of the same cocotb module that are not the bench's cases (each skipped
+# unless its caller sets its variable): the model bench's closed loop, and the
+# harness's stop outside a table (tests/test_logic.py)
+HARNESS_TESTS = ("closed_loop", "relock_stops_outside_table")
 
 # ------------------------------------------------------------ the case records
 # The nominal case is the block record that the model bench wrote at tt
@@ -533,6 +537,14 @@ def build(r, folder: Path) -> Path:
     return build_dir
 
 
+def check_listed(results: dict) -> None:
+    """Every test in RESULTS is one of CASES or HARNESS_TESTS; another raises
+    (a case added to the module but not to the bench's list)."""
+    for name in results:
+        if name not in CASES and name not in HARNESS_TESTS:
+            raise BenchError(f"a test {name!r} that the bench does not list")
+
+
 def run_tests(folder: Path, testcase: str | None, extra_env: dict) -> Path:
     """Run the cocotb module in Icarus; returns its results file."""
     r = _runner()
@@ -717,9 +729,7 @@ def main(argv=None) -> int:
         results = read_results(run_tests(folder, args.case, {}))
         for name, what in case_descriptions(plan).items():
             print(f"# case {name}: {results.get(name, 'not run')} ({what})")
-        for name in results:
-            if name not in CASES and name != "closed_loop":
-                raise BenchError(f"a test {name!r} that the bench does not list")
+        check_listed(results)
         if args.case:
             return 0 if all(v == "pass" for v in results.values()) else 1
         reset = read_facts(folder, "reset_regs")

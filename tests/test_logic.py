@@ -347,3 +347,19 @@ def test_relock_window_that_leaves_the_table_is_a_lower_bound(tmp_path):
     assert res["relock_stops_outside_table"] == "pass", (tmp_path / "sim.log").read_text()[-3000:]
     facts = lb.read_facts(tmp_path, "relock_stops_outside_table")
     assert 1.0e-6 < facts["relock_min_s"] < 1.1e-6
+
+
+def test_every_test_of_the_module_is_listed():
+    ok = {c: "pass" for c in lb.CASES} | {"closed_loop": "skip", "relock_stops_outside_table": "skip"}
+    lb.check_listed(ok)
+    with pytest.raises(BenchError):
+        lb.check_listed(dict(ok, new_case="pass"))
+
+
+def test_the_module_holds_no_test_the_bench_does_not_list():
+    import re
+    from pathlib import Path
+    src = (Path(lb.__file__).parent / "logic_tb" / "logic_cases.py").read_text()
+    names = re.findall(r"@cocotb\.test\([^\n]*\)\s*\nasync def (\w+)", src)
+    assert names and set(names) <= set(lb.CASES) | set(lb.HARNESS_TESTS), \
+        sorted(set(names) - set(lb.CASES) - set(lb.HARNESS_TESTS))
