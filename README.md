@@ -40,7 +40,7 @@ model's timing margin and jitter tolerance are estimates, with the jitter
 and noise they assume printed beside them (`timing_*` lines).
 
 Runs (each at tt, slow and fast), all from one whole CI run, `bash
-.ci/run` on a clean clone of commit 518026e with an empty HOME (the
+.ci/run` on a clean clone of commit a3ce476 with an empty HOME (the
 sign-off's own runs of each bench; its table is
 `build/signoff/uslock/spec/table.md`); the rows table below is generated
 from that run by scripts/results_tables.py.
@@ -68,7 +68,7 @@ from that run by scripts/results_tables.py.
 
 <!-- generated: rows -->
 <!-- made by scripts/results_tables.py; do not edit by hand -->
-Every row of the specification, from the CI run of 518026e (values.csv of its sign-off). The netlist column is the sign-off's: schematic where the bench simulates the cells from their SPICE netlists (no layout is extracted), the bench's own command otherwise; whether a figure is a transistor figure or the model's on the block record of the same run, the row's words say.
+Every row of the specification, from the CI run of a3ce476 (values.csv of its sign-off). The netlist column is the sign-off's: schematic where the bench simulates the cells from their SPICE netlists (no layout is extracted), the bench's own command otherwise; whether a figure is a transistor figure or the model's on the block record of the same run, the row's words say.
 
 | row | limit | value by corner | verdict | netlist (the sign-off's) | about |
 |---|---|---|---|---|---|
@@ -97,14 +97,14 @@ Every row of the specification, from the CI run of 518026e (values.csv of its si
 | offdac_residual | <= 4 mV | tt: 2.9263 / slow: 2.9974 / fast: 3.0783 mV | met | schematic | input-referred offset left after the trim search, worst seed (transistors, block bench) |
 | offdac_seeds | >= 20 seeds | tt: 20 / slow: 20 / fast: 20 seeds | met | schematic | fixed mismatch seeds simulated (transistors, block bench) |
 | offdac_sigma | >= 12 mV | tt: 12 / slow: 12 / fast: 12 mV | met | schematic | threshold-offset sigma that the seeds draw (transistors, block bench) |
-| scan_phase_neg | >= 0.3 UI | tt: 0.3441 / slow: 0 / fast: 0 UI | not met | schematic | sampling-phase shift at the most negative charge-pump offset code, as a magnitude: where the phase detector and charge pump's averaged current cancels the offset DAC's (transistors, open-loop bench) |
-| scan_phase_pos | >= 0.3 UI | tt: 0.3092 / slow: 0 / fast: 0.2854 UI | not met | schematic | sampling-phase shift at the most positive charge-pump offset code: where the phase detector and charge pump's averaged current cancels the offset DAC's (transistors, open-loop bench) |
-| relock | <= 300 ns | tt: 71 / slow: 71 / fast: 71 ns | met | schematic | relock from idle with band code and loop voltage held (model) |
+| scan_phase_neg | >= 0.3 UI | tt: 0.3441 / slow: 0 / fast: 0.341 UI | not met | schematic | sampling-phase shift at the most negative charge-pump offset code, as a magnitude: where the phase detector and charge pump's averaged current cancels the offset DAC's (transistors, open-loop bench) |
+| scan_phase_pos | >= 0.3 UI | tt: 0.3087 / slow: 0 / fast: 0.2846 UI | not met | schematic | sampling-phase shift at the most positive charge-pump offset code: where the phase detector and charge pump's averaged current cancels the offset DAC's (transistors, open-loop bench) |
+| relock | <= 300 ns | tt: 70.9 / slow: 70.9 / fast: 70.9 ns | met | schematic | relock from idle with band code and loop voltage held (model) |
 | cold_acquisition | <= 10 us | tt: 4.688 / slow: 4.688 / fast: 4.688 us | met | schematic | cold acquisition, band search included (model) |
-| timing_margin (stretch) | >= 0.2 UI | tt: 0.6449 / slow: 0.6171 / fast: 0.6368 UI | met on the schematic (stretch) | schematic | estimated timing margin at BER 1e-12, with its assumed jitter stated in the bench's output (model, estimate) |
-| timing_margin_2x (stretch) | >= 0.2 UI | tt wscale=2.0: 0.6447 / slow wscale=2.0: 0.6134 / fast wscale=2.0: 0.6457 UI | met on the schematic (stretch) | schematic | as timing_margin, with the ring and phase buffers characterised at doubled wire loads (model, estimate) |
-| jitter_tolerance (stretch) | >= 0.4 UIpp | tt: 150.803 / slow: 101.545 / fast: 171.897 UIpp | met on the schematic (stretch) | schematic | sinusoidal jitter tolerated at 1 MHz (model, estimate) |
-| scan_bathtub (stretch) | printed UI | tt: 0.6892 / slow: 0.7478 / fast: 0.6895 UI | measured on the schematic (stretch) | schematic | error-free width of the margin scan's bathtub, at its stated count of bits (model) |
+| timing_margin (stretch) | >= 0.2 UI | tt: 0.6449 / slow: 0.6163 / fast: 0.6368 UI | met on the schematic (stretch) | schematic | estimated timing margin at BER 1e-12, with its assumed jitter stated in the bench's output (model, estimate) |
+| timing_margin_2x (stretch) | >= 0.2 UI | tt wscale=2.0: 0.6447 / slow wscale=2.0: 0.6125 / fast wscale=2.0: 0.6457 UI | met on the schematic (stretch) | schematic | as timing_margin, with the ring and phase buffers characterised at doubled wire loads (model, estimate) |
+| jitter_tolerance (stretch) | >= 0.4 UIpp | tt: 150.803 / slow: 101.404 / fast: 171.897 UIpp | met on the schematic (stretch) | schematic | sinusoidal jitter tolerated at 1 MHz (model, estimate) |
+| scan_bathtub (stretch) | printed UI | tt: 0.6878 / slow: 0.7471 / fast: 0.6883 UI | measured on the schematic (stretch) | schematic | error-free width of the margin scan's bathtub, at its stated count of bits (model) |
 | channel_loss | >= 8 dB | tt: 8.404 dB | met | the bench's own command | insertion loss at 4 GHz (the channel's SPICE ladder, ngspice ac) |
 | channel_pulse | <= 5 % | tt: 0.544 % | met | the bench's own command | largest difference of the ladder's 1-UI pulse response from the FFT of the model's S21, as a share of its peak |
 | logic_failures | <= 0 cases | tt: 0 cases | met | the bench's own command | failed cases of the logic's self-checking bench around the model (RTL in Icarus) |
@@ -182,24 +182,28 @@ same CI run:
 
 | circuit | tt: code 0 / code 63 (UI) | slow | fast |
 |---|---|---|---|
-| nominal | -0.367 / +0.334 | -0.397 / +0.375 | -0.369 / +0.336 |
-| seed 1 (the lane's) | -0.356 / +0.334 | -0.387 / +0.387 | -0.357 / +0.332 |
-| seed 2 | -0.408 / +0.390 | no zero on the branch / none | -0.400 / +0.362 |
-| seed 3 | -0.344 / +0.309 | none / +0.359 | none / +0.285 |
-| seed 4 | -0.363 / +0.328 | -0.397 / +0.367 | -0.359 / +0.323 |
-| lock-point spread | 0.059 | 0.056 | 0.081 |
+| nominal | -0.369 / +0.332 | -0.396 / +0.376 | -0.370 / +0.334 |
+| seed 1 (the lane's) | -0.356 / +0.332 | -0.387 / +0.386 | -0.357 / +0.332 |
+| seed 2 | -0.409 / +0.393 | none / none | -0.401 / +0.360 |
+| seed 3 | -0.344 / +0.309 | none / +0.358 | -0.341 / +0.285 |
+| seed 4 | -0.364 / +0.327 | -0.397 / +0.367 | -0.360 / +0.322 |
+| lock-point spread | 0.059 | 0.056 | 0.080 |
 
 The rows take the worst over the nominal circuit and the four seeds: met
-at tt (0.3441 / 0.3092 UI), not at slow (0 / 0) and fast (0 / 0.2854).
-"None": the code's zero lies beyond the detector's measured branch (about
-0.09 to 0.92 UI of measured phase) by more than the bench's 0.04 UI
-continuation: at slow the reach is about 0.40 UI and seed 2's DAC runs 13 %
-over nominal, so its end codes fall off both ends; at fast seed 3 the
-lower window was placed too high (its placement gain from the pump's
-current at held nodes, 16 % over nominal's). Six attempts of this design
-are recorded in docs/notes/scan-reach-attempts.md; both rows stay on the
-pending list as not met. The lock point's spread over those circuits is
-under 0.1 UI at every corner.
+at tt (0.3441 / 0.3087 UI), not at slow (0 / 0) and fast (0.3410 /
+0.2846). "None": the code's zero does not lie on the detector's measured
+branch (about 0.09 to 0.92 UI of measured phase) or within the bench's
+0.04 UI continuation of it. Where an end code's zero lies beyond the
+placed window, the bench measures an outer window placed on the branch's
+own slope (slow seed 3). At slow the detector's current at its branch's
+ends (seed 2: +2.42 uA at 0.090 UI, -1.38 uA at 0.920 UI; seed 3: about
++1.92 uA at its peak near 0.1 UI) is smaller than the DAC's end-code steps
+(2.3 to 2.8 uA a side), so those codes have no zero; at fast seed 3 code
+63's zero lies on the branch at +0.285 UI, the DAC's full scale against
+that seed's slope. Six attempts of this design are recorded in
+docs/notes/scan-reach-attempts.md; both rows stay on the pending list as
+not met. The lock point's spread over those circuits is under 0.1 UI at
+every corner.
 
 The bathtub (model estimate, at 1e7 bits a code; the phase per code from
 the transistor scan at the lane's seed, the error ratios from the model's
@@ -220,21 +224,24 @@ it is a deliberate test bug; the sign-off applies it to a copy and reruns
 its row at every corner), in the same CI run, all four caught (the
 sign-off's words, then the fault runs' CPU seconds at tt / slow / fast):
 - `lpf-ccm-unit` (the filter's common-mode capacitors written 25p for
-  25f): caught by spec:relock: 2000 ns (at most 300) at tt; 3 values from
-  2000 to 2000, 3 outside (2000 ns is the closed loop's window, printed as
-  a lower bound: no relock within it; docs/notes/fault-lpf-ccm-unit.md); model bench,
-  281 / 338 / 350 CPU s;
+  25f): caught by spec:relock: 2000 ns (at most 300) at slow; 3 values
+  from 1567 to 2000, 3 outside (at tt the closed loop's model drove the
+  ring out of the record's fd table after a relock time-out, and the
+  relock is printed as the 1567 ns it was at least; at slow and fast,
+  2000 ns is the closed loop's window, printed as a lower bound: no relock
+  within it; docs/notes/fault-lpf-ccm-unit.md); model bench, 736 / 1,036 /
+  667 CPU s;
 - `flow-route-iterations` (the detailed router capped at two passes):
   caught by spec:flow_violations: 62 markers (at most 0) at tt; the flow,
-  838 CPU s;
+  1,208 CPU s;
 - `vco-coupling-cap` (the varactors' coupling capacitor of vco_cell
   written 5.5f for 55f: every band far above 4 GHz): caught by
-  spec:band_headroom_below: -94.617 % (at least 8) at fast; 3 values from
-  -94.617 to -14.795, 3 outside (docs/notes/fault-vco-coupling-cap.md);
-  ring bench, 83 / 81 / 81 CPU s;
+  spec:band_headroom_below: -94.601 % (at least 8) at fast; 3 values from
+  -94.601 to -14.755, 3 outside (docs/notes/fault-vco-coupling-cap.md);
+  ring bench, 96 / 98 / 102 CPU s;
 - `logic-band-window` (band_search counts one reference cycle too many):
   caught by spec:logic_failures: 2 cases (at most 0) at tt; logic bench,
-  16 CPU s.
+  19 CPU s.
 The ring fault replaces the earlier circuit fault on the offset DAC
 (offdac-segment-weight), whose row needed the 20-seed offdac bench at each
 corner after every other run. The ring bench now prints the
@@ -256,29 +263,32 @@ the cost work (fd.*, scan.*), each with its reason.
 
 Cost, from the same CI run: every bench run started at once, each
 ngspice run with one thread, at most 8 simulator processes on the
-machine at a time (benches/slots.py), nothing else running on it.
+machine at a time (benches/slots.py). Not alone on the machine: a bench
+run of another branch (the logic bench, its pytest and one model bench at
+tt, about 800 CPU s) shared the same 8 simulator slots during it, so the
+wall time is longer than the run alone would take.
 
 <!-- generated: cost -->
 <!-- made by scripts/results_tables.py; do not edit by hand -->
-CPU seconds of each bench run (its `cpu_s` line: the bench and every simulator it waited for), CI run of 518026e:
+CPU seconds of each bench run (its `cpu_s` line: the bench and every simulator it waited for), CI run of a3ce476:
 
 | bench | tt | slow | fast | tt_wscale_2.0 | slow_wscale_2.0 | fast_wscale_2.0 |
 |---|---|---|---|---|---|---|
-| channel | 8 | - | - | - | - | - |
-| fd | 886 | 822 | 838 | - | - | - |
-| flow | 1230 | - | - | - | - | - |
-| lane | 1516 | 1638 | 1510 | - | - | - |
-| logic | 20 | - | - | - | - | - |
-| model | 734 | 748 | 694 | 416 | 404 | 399 |
-| offdac | 745 | 846 | 578 | - | - | - |
-| ring | 131 | 133 | 130 | 130 | 145 | 131 |
-| scan | 1032 | 973 | 1053 | - | - | - |
-| fault flow-route-iterations (flow) | 1121 | - | - | - | - | - |
-| fault logic-band-window (logic) | 18 | - | - | - | - | - |
-| fault lpf-ccm-unit (model) | 639 | 945 | 662 | - | - | - |
-| fault vco-coupling-cap (ring) | 89 | 91 | 94 | - | - | - |
+| channel | 9 | - | - | - | - | - |
+| fd | 834 | 795 | 826 | - | - | - |
+| flow | 1358 | - | - | - | - | - |
+| lane | 1555 | 1698 | 1532 | - | - | - |
+| logic | 19 | - | - | - | - | - |
+| model | 744 | 833 | 676 | 402 | 450 | 388 |
+| offdac | 812 | 874 | 703 | - | - | - |
+| ring | 117 | 115 | 108 | 111 | 125 | 110 |
+| scan | 714 | 794 | 698 | - | - | - |
+| fault flow-route-iterations (flow) | 1208 | - | - | - | - | - |
+| fault logic-band-window (logic) | 19 | - | - | - | - | - |
+| fault lpf-ccm-unit (model) | 736 | 1036 | 667 | - | - | - |
+| fault vco-coupling-cap (ring) | 96 | 98 | 102 | - | - | - |
 
-All row runs: 17890 CPU s; the faults' runs: 3658 CPU s.
+All row runs: 17399 CPU s; the faults' runs: 3961 CPU s.
 <!-- generated: end -->
 
 What each bench run holds: lane, the model part, then the lane's
@@ -288,21 +298,23 @@ block record, the seeds' lock points from pulse trains, the logic on the
 model, the model's figures; model at wscale 2, the timing margin alone
 (the ring and its phase buffers at 2x, the rest at 1x); scan, the
 record's parts the bathtub reads, five circuits of three 254-bit windows
-and a DAC deck each, the bathtub; fd, twelve offsets, each window ended
+(and an outer one where an end code's zero lies beyond them) and a DAC
+deck each, the bathtub; fd, twelve offsets, each window ended
 once two crossings came (docs/notes/fd-adaptive-windows.md); offdac, 20
 seeds (docs/notes/offdac-table-copies.md); ring, band table, tuning curve,
 bisection.
 
-The sign-off's row runs took 2,389 s of wall time and its fault runs
-671 s after them. The whole CI run, `.ci/run` on a clean clone with
-an empty HOME, the four faults included: **21,700 CPU s (6.03 CPU-hours)
-in 3,142 s of wall time** on this machine's 8 cores (`.ci/run`'s last
+The sign-off's row runs took 2,428 s of wall time and its fault runs
+731 s after them. The whole CI run, `.ci/run` on a clean clone with
+an empty HOME, the four faults included: **21,498 CPU s (5.97 CPU-hours)
+in 3,231 s of wall time** on this machine's 8 cores (`.ci/run`'s last
 line), over the limit of 40 minutes and 4 CPU-hours (ci.cost on the
 pending list): the unit cells of the offset-current DAC, the pumps and the
-bias cell, the draw on the whole detector, the seeds' pulse trains in the
-model bench and the scan's 254-bit windows made the lane, model, fd and
-scan benches dearer (docs/notes/scan-reach-attempts.md, attempt 6). The
-CI run of commit 5c4e632 before them took 2,088 s and 13,653 CPU s.
+bias cell, the draw on the whole detector and the seeds' pulse trains in
+the model bench made the lane, model and fd benches dearer
+(docs/notes/scan-reach-attempts.md, attempt 6); the scan bench took 714 /
+794 / 698 CPU s at tt / slow / fast at its 4 ps largest step. The CI run
+of commit 5c4e632 before them took 2,088 s and 13,653 CPU s.
 
 The eye at the limiting amplifier's output at slow and the model's eye
 against it (`python3 scripts/plot_eye.py` and `python3
@@ -327,15 +339,10 @@ every corner against the specification's limits, locked in
 **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that all that failed
 stands on the pending list; it is not a sign-off.
 
-Status: the last whole CI run on a clean clone, of commit 518026e (branch
-wt-int), ended **SIGNOFF FAIL** (exit 2): spec OPEN (only the margin
+Status: the last whole CI run on a clean clone, of commit a3ce476, ended
+**SIGNOFF OPEN** (exit 0): spec OPEN, 40 of 42 rows met (only the margin
 scan's two rows failed, both on the pending list as not met), lock PASS,
-faults 3 of 4 caught: lpf-ccm-unit was not, because with that fault the
-model bench at tt stopped (its closed loop's model drove the ring to an fd
-offset of -4.0018 %, just outside the record's fd table, -3.967 to +3.035
-%, and the model refused it) while slow and fast printed the 2000 ns
-bound. That tree
-is not on main. It is not signed off.
+faults 4 of 4 caught. It is not signed off.
 
 ## Set up and run
 

@@ -7,7 +7,7 @@ layout (the stock OpenROAD flow).
 
 **Where the figures come from.** Unless a line says otherwise, every
 measured figure on this page is from one whole CI run: `bash .ci/run` on a clean clone of
-commit 518026e with an empty HOME, which ran `make test` and in it
+commit a3ce476 with an empty HOME, which ran `make test` and in it
 `signoff run signoff/uslock.toml` (each bench at tt, slow and fast; its
 table is `build/signoff/uslock/spec/table.md` in that clone). Each figure is marked with its source:
 - **schematic**: transistor level, ngspice 45, ASAP7 BSIM-CMG, 1 ps
@@ -209,14 +209,14 @@ carry their routes' estimate x wscale (docs/wire-loads.md):
 ## 4. Electrical characteristics
 
 All rows of the specification (the locked limits file), with the figures
-of the whole CI run of commit 518026e, generated from it by
+of the whole CI run of commit a3ce476, generated from it by
 scripts/results_tables.py (the README's rows table).
 
 ### 4.1 Every row, at every corner it is judged at
 
 <!-- generated: rows -->
 <!-- made by scripts/results_tables.py; do not edit by hand -->
-Every row of the specification, from the CI run of 518026e (values.csv of its sign-off). The netlist column is the sign-off's: schematic where the bench simulates the cells from their SPICE netlists (no layout is extracted), the bench's own command otherwise; whether a figure is a transistor figure or the model's on the block record of the same run, the row's words say.
+Every row of the specification, from the CI run of a3ce476 (values.csv of its sign-off). The netlist column is the sign-off's: schematic where the bench simulates the cells from their SPICE netlists (no layout is extracted), the bench's own command otherwise; whether a figure is a transistor figure or the model's on the block record of the same run, the row's words say.
 
 | row | limit | value by corner | verdict | netlist (the sign-off's) | about |
 |---|---|---|---|---|---|
@@ -245,14 +245,14 @@ Every row of the specification, from the CI run of 518026e (values.csv of its si
 | offdac_residual | <= 4 mV | tt: 2.9263 / slow: 2.9974 / fast: 3.0783 mV | met | schematic | input-referred offset left after the trim search, worst seed (transistors, block bench) |
 | offdac_seeds | >= 20 seeds | tt: 20 / slow: 20 / fast: 20 seeds | met | schematic | fixed mismatch seeds simulated (transistors, block bench) |
 | offdac_sigma | >= 12 mV | tt: 12 / slow: 12 / fast: 12 mV | met | schematic | threshold-offset sigma that the seeds draw (transistors, block bench) |
-| scan_phase_neg | >= 0.3 UI | tt: 0.3441 / slow: 0 / fast: 0 UI | not met | schematic | sampling-phase shift at the most negative charge-pump offset code, as a magnitude: where the phase detector and charge pump's averaged current cancels the offset DAC's (transistors, open-loop bench) |
-| scan_phase_pos | >= 0.3 UI | tt: 0.3092 / slow: 0 / fast: 0.2854 UI | not met | schematic | sampling-phase shift at the most positive charge-pump offset code: where the phase detector and charge pump's averaged current cancels the offset DAC's (transistors, open-loop bench) |
-| relock | <= 300 ns | tt: 71 / slow: 71 / fast: 71 ns | met | schematic | relock from idle with band code and loop voltage held (model) |
+| scan_phase_neg | >= 0.3 UI | tt: 0.3441 / slow: 0 / fast: 0.341 UI | not met | schematic | sampling-phase shift at the most negative charge-pump offset code, as a magnitude: where the phase detector and charge pump's averaged current cancels the offset DAC's (transistors, open-loop bench) |
+| scan_phase_pos | >= 0.3 UI | tt: 0.3087 / slow: 0 / fast: 0.2846 UI | not met | schematic | sampling-phase shift at the most positive charge-pump offset code: where the phase detector and charge pump's averaged current cancels the offset DAC's (transistors, open-loop bench) |
+| relock | <= 300 ns | tt: 70.9 / slow: 70.9 / fast: 70.9 ns | met | schematic | relock from idle with band code and loop voltage held (model) |
 | cold_acquisition | <= 10 us | tt: 4.688 / slow: 4.688 / fast: 4.688 us | met | schematic | cold acquisition, band search included (model) |
-| timing_margin (stretch) | >= 0.2 UI | tt: 0.6449 / slow: 0.6171 / fast: 0.6368 UI | met on the schematic (stretch) | schematic | estimated timing margin at BER 1e-12, with its assumed jitter stated in the bench's output (model, estimate) |
-| timing_margin_2x (stretch) | >= 0.2 UI | tt wscale=2.0: 0.6447 / slow wscale=2.0: 0.6134 / fast wscale=2.0: 0.6457 UI | met on the schematic (stretch) | schematic | as timing_margin, with the ring and phase buffers characterised at doubled wire loads (model, estimate) |
-| jitter_tolerance (stretch) | >= 0.4 UIpp | tt: 150.803 / slow: 101.545 / fast: 171.897 UIpp | met on the schematic (stretch) | schematic | sinusoidal jitter tolerated at 1 MHz (model, estimate) |
-| scan_bathtub (stretch) | printed UI | tt: 0.6892 / slow: 0.7478 / fast: 0.6895 UI | measured on the schematic (stretch) | schematic | error-free width of the margin scan's bathtub, at its stated count of bits (model) |
+| timing_margin (stretch) | >= 0.2 UI | tt: 0.6449 / slow: 0.6163 / fast: 0.6368 UI | met on the schematic (stretch) | schematic | estimated timing margin at BER 1e-12, with its assumed jitter stated in the bench's output (model, estimate) |
+| timing_margin_2x (stretch) | >= 0.2 UI | tt wscale=2.0: 0.6447 / slow wscale=2.0: 0.6125 / fast wscale=2.0: 0.6457 UI | met on the schematic (stretch) | schematic | as timing_margin, with the ring and phase buffers characterised at doubled wire loads (model, estimate) |
+| jitter_tolerance (stretch) | >= 0.4 UIpp | tt: 150.803 / slow: 101.404 / fast: 171.897 UIpp | met on the schematic (stretch) | schematic | sinusoidal jitter tolerated at 1 MHz (model, estimate) |
+| scan_bathtub (stretch) | printed UI | tt: 0.6878 / slow: 0.7471 / fast: 0.6883 UI | measured on the schematic (stretch) | schematic | error-free width of the margin scan's bathtub, at its stated count of bits (model) |
 | channel_loss | >= 8 dB | tt: 8.404 dB | met | the bench's own command | insertion loss at 4 GHz (the channel's SPICE ladder, ngspice ac) |
 | channel_pulse | <= 5 % | tt: 0.544 % | met | the bench's own command | largest difference of the ladder's 1-UI pulse response from the FFT of the model's S21, as a share of its peak |
 | logic_failures | <= 0 cases | tt: 0 cases | met | the bench's own command | failed cases of the logic's self-checking bench around the model (RTL in Icarus) |
@@ -457,22 +457,23 @@ windows (two PRBS7 periods) at three placed phases, the unit-cell DAC's
 current at every code at the loop nodes' voltages (from its bit weights,
 checked at codes 31 and 63), and takes each code's phase where the two
 cancel, with the draw on every device that sets the lock point (341 in its
-decks). Shift of the end codes from code 32 (UI; whole CI run of commit
-518026e):
+decks), and an outer window on the branch's own slope where an end code's
+zero lies beyond the placed ones. Shift of the end codes from code 32 (UI;
+whole CI run of commit a3ce476):
 
 | circuit | tt: code 0 / code 63 | slow | fast |
 |---|---|---|---|
-| nominal | -0.367 / +0.334 | -0.397 / +0.375 | -0.369 / +0.336 |
-| seed 1 (the lane's draw) | -0.356 / +0.334 | -0.387 / +0.387 | -0.357 / +0.332 |
-| seed 2 | -0.408 / +0.390 | none / none | -0.400 / +0.362 |
-| seed 3 | -0.344 / +0.309 | none / +0.359 | none / +0.285 |
-| seed 4 | -0.363 / +0.328 | -0.397 / +0.367 | -0.359 / +0.323 |
-| lock-point spread (max - min of code 32's zero) | 0.059 | 0.056 | 0.081 |
+| nominal | -0.369 / +0.332 | -0.396 / +0.376 | -0.370 / +0.334 |
+| seed 1 (the lane's draw) | -0.356 / +0.332 | -0.387 / +0.386 | -0.357 / +0.332 |
+| seed 2 | -0.409 / +0.393 | none / none | -0.401 / +0.360 |
+| seed 3 | -0.344 / +0.309 | none / +0.358 | -0.341 / +0.285 |
+| seed 4 | -0.364 / +0.327 | -0.397 / +0.367 | -0.360 / +0.322 |
+| lock-point spread (max - min of code 32's zero) | 0.059 | 0.056 | 0.080 |
 
-"None": the code's zero lies beyond the detector's measured branch by
-more than the bench's 0.04 UI continuation. The rows take the worst over
-the nominal circuit and the four seeds: scan_phase_neg 0.3441 / 0 / 0 UI,
-scan_phase_pos 0.3092 / 0 / 0.2854 UI at tt / slow / fast, against 0.3
+"None": the code's zero does not lie on the detector's measured branch or
+within the bench's 0.04 UI continuation of it. The rows take the worst over
+the nominal circuit and the four seeds: scan_phase_neg 0.3441 / 0 / 0.3410 UI,
+scan_phase_pos 0.3087 / 0 / 0.2846 UI at tt / slow / fast, against 0.3
 UI: met at tt, **unmet at slow and fast** (six attempts of this design
 recorded in docs/notes/scan-reach-attempts.md). Codes that leave no zero
 show up in a scan as errors, not as a phase.
@@ -504,7 +505,7 @@ not close the eye at the la input. The map over both DACs is written to
 
 Supply energy from the pads to the 1:4 outputs, clock path included: the
 lane's vdd current over the compared bits (schematic, lane bench, whole CI
-run of commit 518026e):
+run of commit a3ce476):
 
 | corner | energy (pJ/bit) | limit |
 |---|---|---|
@@ -521,17 +522,19 @@ holds.
 ## 8. Known limitations
 
 - **Margin scan's phase reach: not met at slow and fast.** scan_phase_neg
-  and scan_phase_pos are met at tt and unmet at slow (seeds 2 and 3: end
-  codes' zeros beyond the detector's branch, the reach there about 0.40
-  UI) and fast (seed 3: code 63 +0.2854 UI, code 0 not found below a
-  window placed too high) over the mismatch seeds (section 6.1; six
+  and scan_phase_pos are met at tt and unmet at slow (seeds 2 and 3: the
+  detector's current at its branch's ends is smaller than the DAC's
+  end-code steps, so those codes have no zero on the branch) and fast
+  (seed 3: code 63 +0.2846 UI, the DAC's full scale against that seed's
+  slope; code 0 -0.3410 UI) over the mismatch seeds (section 6.1; six
   attempts in docs/notes/scan-reach-attempts.md). On the pending list;
   the sign-off stays OPEN.
 - **Planted faults**: all four caught in that run. lpf-ccm-unit: caught by
-  spec:relock: 2000 ns (at most 300) at tt; 3 values from 2000 to 2000, 3
-  outside (the closed loop's window, printed as a lower bound);
-  vco-coupling-cap: caught by spec:band_headroom_below: -94.617 % (at
-  least 8) at fast; 3 values from -94.617 to -14.795, 3 outside;
+  spec:relock: 2000 ns (at most 300) at slow; 3 values from 1567 to 2000,
+  3 outside (at tt a lower bound from where the closed loop's model left
+  its fd table, at slow and fast the closed loop's window);
+  vco-coupling-cap: caught by spec:band_headroom_below: -94.601 % (at
+  least 8) at fast; 3 values from -94.601 to -14.755, 3 outside;
   flow-route-iterations: caught by spec:flow_violations: 62 markers (at
   most 0) at tt; logic-band-window: caught by spec:logic_failures: 2 cases
   (at most 0) at tt. The circuit fault on the offset DAC
@@ -540,7 +543,7 @@ holds.
   on a 100 CPU-second bench stands in its place
   (docs/notes/fault-vco-coupling-cap.md).
 - **Lock point's spread over seeds**: the scan reads code 32's zero on
-  transistors within 0.059 / 0.056 / 0.081 UI over the nominal circuit and
+  transistors within 0.059 / 0.056 / 0.080 UI over the nominal circuit and
   seeds 1 to 4 (tt / slow / fast); the timing budget's seed spread comes
   from pulse trains on copies of the PLL pump (docs/model.md), which do not
   hold the detector's part.
@@ -549,9 +552,10 @@ holds.
   capacitance; every transistor figure is without it. No block or lane
   bench has been run with junction areas, so how far the figures would move
   is not known (docs/junctions.md). On the pending list.
-- **CI cost**: the whole CI run of commit 518026e took 3,142 s of wall
-  time and 21,700 CPU s (6.03 CPU-hours) on this machine's 8 cores: over
-  the limit of 40 minutes and 4 CPU-hours (ci.cost on the pending list).
+- **CI cost**: the whole CI run of commit a3ce476 took 3,231 s of wall
+  time and 21,498 CPU s (5.97 CPU-hours) on this machine's 8 cores, with a
+  bench run of another branch sharing its simulator slots: over the limit
+  of 40 minutes and 4 CPU-hours (ci.cost on the pending list).
 - **Thin setup slack at slow**: flow_setup_slow is +0.027 ns (routed
   layout, OpenSTA, 5 % derate); its worst path is the divider's bit used as
   data through the word clock's tree (docs/flow.md). The flow's LVS is not

@@ -203,3 +203,8 @@ fast relock not within the 2000 ns window at 10 us of idle (printed as
 2000 ns), cold 5.313 / 5.144 us. On the clean tt record of the same run
 the relock is 70.9 ns after 10 us of idle (70.9-71.0 ns after 0.1, 1 and
 100 us), as before the change of order.
+
+In the whole CI run of commit a3ce476 (`.ci/run` on a clean clone) the
+sign-off printed "caught by spec:relock: 2000 ns (at most 300) at slow; 3
+values from 1567 to 2000, 3 outside": tt 1567.0 ns (the lower bound, the
+same stop as above), slow and fast 2000 ns (the window).

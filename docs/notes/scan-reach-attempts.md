@@ -225,3 +225,36 @@ read beyond the table, so the logic's cocotb case failed and the bench
 gave no relock figure; and the whole
 run took 3,142 s and 21,700 CPU s, over the CI's limit. So this tree stays
 on branch wt-int, not on main.
+
+Later (commits aaa8da2 and a3ce476, their CI runs on clean clones; the
+circuits of attempt 6 unchanged): the scan's windows at a 4 ps largest
+step, and an outer window where an end code's zero lies beyond the placed
+windows (benches/scan.py outer_placement: the zero on the branch's own
+secant at that end, 0.03 UI beyond it, inside the branch's span). The
+closed loop's model now stops where it leaves a measured table, and the
+planted fault lpf-ccm-unit prints a relock figure at tt as well
+(docs/notes/fault-lpf-ccm-unit.md). The CI run of a3ce476 (schematic,
+worst over the nominal circuit and seeds 1 to 4; the same figures in the
+run of aaa8da2):
+- tt: -0.3441 / +0.3087 UI (seed 3), met; lock-point spread 0.059 UI.
+- slow: 0 / 0. Seed 2's windows sit at the branch's two ends (0.0897 UI,
+  +2.422 uA; 0.9198 UI, -1.380 uA), where the detector's current is
+  smaller than the DAC's code-0 and code-63 steps (-2.829 / +2.735 uA):
+  no outer window fits inside the branch. Seed 3's outer window (set
+  0.0275 UI, measured 0.0900 UI) read +1.883 uA, less than the +1.919 uA
+  at 0.1220 UI: the characteristic peaks near 1.92 uA at that end, under
+  code 0's step of 2.450 uA, so code 0 has no zero there; its code 63
+  reaches +0.3580 UI. Spread 0.056 UI.
+- fast: -0.3410 / +0.2846 UI (seed 3). Code 0's zero came at 0.2323 UI,
+  0.0398 UI below the lower window (within the bench's 0.04 UI
+  continuation: no outer window was needed); code 63's zero lies on the
+  branch at 0.8579 UI, where the DAC's +2.849 uA is cancelled: the reach
+  is the DAC's full scale against that seed's slope. Spread 0.080 UI.
+
+So the bench now finds every zero that lies on the measured branch; what
+is left at slow is the detector's current range at its branch's ends
+(about +1.9 to +2.4 uA and -1.4 uA at seeds 2 and 3) against the DAC's
+full scale (2.3 to 2.8 uA a side), and at fast seed 3 the full scale
+against the slope. Best figures over the attempts, worst over the nominal
+circuit and seeds 1 to 4: tt -0.3464 / +0.3123 UI (attempt 5), slow 0 /
++0.3603 UI (attempt 5), fast -0.3410 (this run) / +0.3015 UI (attempt 4).

@@ -117,3 +117,11 @@ by the five circuits. At 4 ps the same window's mean moved by 2.1 nA more
 than at 3 ps (-13.6 nA against 1 ps, 0.0019 UI) for 24 % less CPU, which
 takes about 38 CPU s from each circuit (estimate from the window timings
 above, not run at 4 ps on this tree before the CI run).
+
+Measured after, in the whole CI run of commit a3ce476: 713.6 / 793.5 /
+697.6 CPU s at tt / slow / fast (each circuit 138-168 CPU s; one outer
+window, at slow seed 3), inside the 900 CPU s aim. The CI run of aaa8da2,
+the same tree but for the logic bench, read 961 / 948 / 922: the two runs'
+loads on the machine differed (the later one shared its slots with a
+bench run of another branch), so a circuit's CPU varies by about 10 % from
+run to run.
